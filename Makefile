@@ -1,0 +1,60 @@
+# Amtis build and test targets. `make library` builds the library at its default corners,
+# `make check` runs every test and the sample sign-off.
+
+BUILD       := build/cmake
+AMTIS       := $(BUILD)/amtis
+KIT_LIBRARY := sky130_fd_sc_hd
+SAMPLE      := lpflow_clkbufkapwr_8 lpflow_inputiso1p_1
+CELLS       := $(SAMPLE)
+CORNERS     := tt_025C_1v80 tt_100C_1v80
+JOBS        ?= $(shell nproc)
+
+SAMPLE_LIBS  := $(foreach c,$(CORNERS),build/sample/$(c)/amtis_lpflow__$(c).lib)
+LIBRARY_LIBS := $(foreach c,$(CORNERS),build/lib/$(c)/amtis_lpflow__$(c).lib)
+
+.PHONY: setup amtis unit check-pending sample library signoff-sample signoff-library check clean FORCE
+
+setup:
+	scripts/setup
+
+$(AMTIS): FORCE
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD) -j $(JOBS)
+
+amtis: $(AMTIS)
+
+unit: $(AMTIS)
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+check-pending: $(AMTIS)
+	$(AMTIS) check-pending signoff/sample.toml
+	$(AMTIS) check-pending signoff/lpflow.toml
+
+# one characterise session per cell; make -j runs cells side by side, one ngspice thread each
+build/stamps/%.characterised: $(AMTIS) FORCE
+	@mkdir -p build/stamps
+	$(AMTIS) characterise $(KIT_LIBRARY)__$* | tee $@.part
+	mv $@.part $@
+
+build/sample/%.lib: $(foreach c,$(SAMPLE),build/stamps/$(c).characterised)
+	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/sample $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+
+build/lib/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).characterised)
+	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/lib $(addprefix $(KIT_LIBRARY)__,$(CELLS))
+
+sample: $(SAMPLE_LIBS)
+
+library: setup $(LIBRARY_LIBS)
+
+signoff-sample: sample
+	signoff run signoff/sample.toml
+
+signoff-library: library
+	signoff run signoff/lpflow.toml
+
+check: setup unit check-pending signoff-sample
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,108 @@
+Design review findings
+======================
+
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. The table below keeps every finding of the first review (R1 to R11, from the architecture's design review) and every case of the second (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - The process corner switched by ``alterparam`` on the kit's ``sw_*`` parameters runs ss delays 12% to 22% fast, because ten parameters carry a Monte Carlo term that ngspice refuses and the latch's special_nfet_01v8 takes its corner from ``corners/ss.spice``.
+     - high
+     - One circuit per process corner in the cell's one session, each loaded with ``source`` from a bench that takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, selected with ``setcirc`` by the title that ``setcirc`` lists.
+     - ``Ngspice.CornerCircuitsMatchFreshSessions``: the tt, ss and ff circuits of one session against three fresh sessions, within 0.5% on the clkbufkapwr_8 rise delay at 1.60 V, 100 C, and ss at least 5% slower and ff at least 5% faster than tt.
+   * - R2
+     - ``reset`` puts the temperature back to 27 C, so a 125 C row came out at the 27 C delay.
+     - high
+     - ``set temp`` follows every ``reset`` in the generated commands, and every analysis output is checked for its "Doing analysis at TEMP" line.
+     - ``Ngspice.TemperatureSurvivesReset`` (27 C then 125 C in one session against a fresh 125 C session, within 0.5%, and a ``reset`` without ``set temp`` refused by the log check); ``Ngspice.TemperatureCheckRefusesWrongLine``; the check runs on every analysis of every session.
+   * - R3
+     - The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 has no path from the output pull-down to VGND, so X never reaches a rail.
+     - high
+     - A DC rail check of every output in every input state at tt, 1.80 V, 25 C before any characterisation, failing with the error RailCheck. The cell waits for the netlist converted from the kit's CDL.
+     - ``Ngspice.RailCheckFailsKitLevelShifterNetlist`` (X at 0.43 V for A low) and ``Ngspice.RailCheckPassesSampleCells``. The converted netlist is pending (CDL converter).
+   * - R4
+     - Searches meant to fail collide with the error rule, the hold push-out lands on the capture boundary, and a Qcrit bench upset at zero charge gave 0.0015 fC with no error.
+     - high
+     - Every search simulates both bracket ends first and stops with SearchBracket when they do not enclose the root, and with SearchSteps after 12 narrowing steps. The max_capacitance search names no measurement that may fail. The latch and Qcrit searches with their "no capture" steps are pending.
+     - ``Search`` unit tests (bracket ends first, a bracket that does not enclose, expansion one past its limit, 12 steps exhausted). Latch setup and hold and the Qcrit search: pending.
+   * - R5
+     - Swapping the VDD and temperature columns of an orthogonal design only renames them, so the planted swap changed nothing.
+     - medium
+     - The run list is compared with ``tests/cases/screening_runs.csv``, and the fault patch swaps the columns in the factor table.
+     - pending: screening stage (run-list test and the swap_vdd_temperature fault).
+   * - R6
+     - ln y is undefined for the negative delays of clkinvkapwr_2 at ff, 2.00 V, -45 C.
+     - high
+     - Delays fitted in the linear domain, ln only for strictly positive figures.
+     - pending: surrogate.
+   * - R7
+     - Qcrit by fixed bisection costs 26,400 transients per cell.
+     - high
+     - Every load and both pulse shapes in one transient, each source changed by ``alter``, and Brent's method to 0.05 fC.
+     - pending: Qcrit stage and its measured session times.
+   * - R8
+     - The CPU and CI budgets do not close, and each stored transient holds 16 MB until ``reset``.
+     - high
+     - Brent's method with at most 12 steps, a time step chosen against a 1 ps run, ``destroy all`` after every measurement, one ngspice thread per session, and a CI sample of clkbufkapwr_8 and inputiso1p_1.
+     - ``Ngspice.MaximumStepAgainstOnePicosecond``; the measured session and CI times in the budget table of the reference manual.
+   * - R9
+     - The ln quadratic misses 5% or 2 ps at some entries.
+     - high
+     - An error split between surface and interpolation, a voltage domain per process, a per-entry basis, and no wider figure (see S1).
+     - pending: surrogate. The interpolation part of the split is measured now: midpoints that still miss 2% or 1 ps with a full index are written to ``results.csv`` and reported by ``amtis characterise``.
+   * - R10
+     - 0.5 fC cannot be met at loads near max_capacitance.
+     - high
+     - Qcrit on its own load axis of 2 to 50 fF, fitted as ln(Qcrit/VDD) with reltol = 1e-5, and a Qcrit miss leaves only that entry out.
+     - pending: Qcrit stage (qcrit_error row).
+   * - R11
+     - A fixed bracket of plus and minus 0.05 V is narrower than the crossover error that the delay budget allows.
+     - high
+     - A direct crossover found by its own search and judged within 2e/s.
+     - pending: inversion bench and the drop_vt_term fault.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - case
+     - resolution
+     - test or run that covers it
+   * - S1
+     - A wider error figure for a class of arcs at the extrapolated corners lets a cell that misses the 5% bound be written and signed off with nothing pending.
+     - Not built yet. The rule for the surrogate: no ``[models] wider`` figure is set; a cell, arc or corner whose model misses is left out of that corner's Liberty and listed with its measured error.
+     - pending row ``amtis:surrogate:no_wider``.
+   * - S2
+     - The written Liberty carried no slew limit, and max_capacitance came from one fast training point, so a weak corner could drive loads far past the table's slew axis with no violation.
+     - Fixed. Every library carries the kit header's ``default_max_transition`` (1.5 ns), and every output carries ``max_capacitance`` searched at that corner itself.
+     - ``LibertyWriter`` tests; the max_capacitance rows of each corner in ``results.csv`` differ between tt_025C_1v80 and tt_100C_1v80.
+   * - S3
+     - Latch Qcrit struck on the driven output while the latch is transparent, never on the held state.
+     - Not built yet. The rule for the latch: strike the storage node with SLEEP_B low, in both stored states, call an upset a flipped final state, and report the lower charge.
+     - pending row ``amtis:latch:qcrit_storage_node``.
+   * - S4
+     - No independent check covers the latch's setup, hold and pulse-width values, so a swapped constraint edge passes every row.
+     - Not built yet. The rule: read each constraint from the written Liberty and simulate the edge just inside and just outside it, expecting capture and failure.
+     - pending row ``amtis:latch:constraint_check``.
+   * - S5
+     - Minimum pulse width set at the point of failure, where Q is already late.
+     - Not built yet. The rule: end the search where the SLEEP_B to Q delay is 10% above its wide-pulse value and Q holds the new value after closing.
+     - pending row ``amtis:latch:pulse_width_criterion``.
+   * - S6
+     - The Qcrit bench reads the models, so the delivered CSV table is never checked.
+     - Not built yet. The rule: ``amtis qcrit-check`` reads the written CSV of its corner and compares every row with the direct search; a missing row not on the pending list fails.
+     - pending row ``amtis:qcrit:playback_reads_csv``.

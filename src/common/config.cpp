@@ -1,0 +1,360 @@
+#include "common/config.h"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <sys/stat.h>
+
+namespace amtis {
+
+namespace {
+
+bool is_file(const std::string &path)
+{
+    struct stat info;
+    return stat(path.c_str(), &info) == 0 && S_ISREG(info.st_mode);
+}
+
+bool is_dir(const std::string &path)
+{
+    struct stat info;
+    return stat(path.c_str(), &info) == 0 && S_ISDIR(info.st_mode);
+}
+
+toml::table parse_toml(const std::string &path, const std::string &what)
+{
+    if (!is_file(path))
+        throw Error(what, "missing file " + path);
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error &error) {
+        std::ostringstream message;
+        message << path << ":" << error.source().begin.line << ": " << error.description();
+        throw Error(what, message.str());
+    }
+}
+
+std::string need_string(const toml::node_view<const toml::node> &node, const std::string &where)
+{
+    auto value = node.value<std::string>();
+    if (!value)
+        throw Error("CellDescription", "missing string " + where);
+    return *value;
+}
+
+std::vector<std::pair<std::string, std::string>> read_attributes(const toml::node_view<const toml::node> &node,
+                                                                 const std::string &where)
+{
+    std::vector<std::pair<std::string, std::string>> attributes;
+    if (!node)
+        return attributes;
+    const toml::table *table = node.as_table();
+    if (!table)
+        throw Error("CellDescription", where + ".attributes is not a table");
+    for (const auto &[key, value] : *table) {
+        auto text = value.value<std::string>();
+        if (!text)
+            throw Error("CellDescription", where + ".attributes." + std::string(key.str()) + " is not a string");
+        attributes.emplace_back(std::string(key.str()), *text);
+    }
+    return attributes;
+}
+
+Cell read_cell(const toml::table &entry, const std::vector<Supply> &library_supplies)
+{
+    Cell cell;
+    const toml::node_view<const toml::node> node(entry);
+    cell.name = need_string(node["name"], "cell.name");
+    const std::string where = "cell " + cell.name;
+    cell.netlist = node["netlist"].value_or(std::string());
+    cell.attributes = read_attributes(node["attributes"], where);
+
+    const toml::array *supplies = node["supplies"].as_array();
+    if (!supplies || supplies->empty())
+        throw Error("CellDescription", where + " has no supplies");
+    for (const auto &item : *supplies) {
+        auto name = item.value<std::string>();
+        if (!name)
+            throw Error("CellDescription", where + ".supplies holds a non-string");
+        const Supply *found = nullptr;
+        for (const auto &supply : library_supplies)
+            if (supply.name == *name)
+                found = &supply;
+        if (!found)
+            throw Error("CellDescription", where + " names supply " + *name + ", which the library does not describe");
+        cell.supplies.push_back(*found);
+    }
+
+    const toml::array *pins = node["pin"].as_array();
+    if (!pins || pins->empty())
+        throw Error("CellDescription", where + " has no pins");
+    for (const auto &item : *pins) {
+        const toml::node_view<const toml::node> pin_node(item);
+        Pin pin;
+        pin.name = need_string(pin_node["name"], where + " pin.name");
+        pin.direction = need_string(pin_node["direction"], where + " pin " + pin.name + ".direction");
+        if (pin.direction != "input" && pin.direction != "output")
+            throw Error("CellDescription", where + " pin " + pin.name + " has direction " + pin.direction);
+        pin.function = pin_node["function"].value_or(std::string());
+        if (pin.direction == "output" && pin.function.empty())
+            throw Error("CellDescription", where + " output " + pin.name + " has no function");
+        pin.related_power = pin_node["related_power"].value_or(std::string("VPWR"));
+        pin.related_ground = pin_node["related_ground"].value_or(std::string("VGND"));
+        pin.attributes = read_attributes(pin_node["attributes"], where + " pin " + pin.name);
+        if (!cell.supply(pin.related_power) || !cell.supply(pin.related_ground))
+            throw Error("CellDescription", where + " pin " + pin.name + " relates to a supply the cell lacks");
+        cell.pins.push_back(pin);
+    }
+
+    if (const toml::table *latch = node["latch"].as_table()) {
+        const toml::node_view<const toml::node> latch_node(*latch);
+        cell.latch_enable = need_string(latch_node["enable"], where + " latch.enable");
+        cell.latch_data = need_string(latch_node["data_in"], where + " latch.data_in");
+    }
+
+    const toml::array *arcs = node["arc"].as_array();
+    if (!arcs || arcs->empty())
+        throw Error("CellDescription", where + " has no arcs");
+    for (const auto &item : *arcs) {
+        const toml::node_view<const toml::node> arc_node(item);
+        Arc arc;
+        arc.from = need_string(arc_node["from"], where + " arc.from");
+        arc.to = need_string(arc_node["to"], where + " arc.to");
+        arc.sense = need_string(arc_node["sense"], where + " arc.sense");
+        arc.type = arc_node["type"].value_or(std::string("combinational"));
+        if (!cell.pin(arc.from) || !cell.pin(arc.to))
+            throw Error("CellDescription", where + " arc " + arc.from + " to " + arc.to + " names an unknown pin");
+        if (const toml::table *side = arc_node["side"].as_table()) {
+            for (const auto &[key, value] : *side) {
+                auto level = value.value<int64_t>();
+                if (!level || (*level != 0 && *level != 1) || !cell.pin(std::string(key.str())))
+                    throw Error("CellDescription", where + " arc " + arc.from + " to " + arc.to + " has a bad side state");
+                arc.side[std::string(key.str())] = static_cast<int>(*level);
+            }
+        }
+        if (arc.type == "combinational") {
+            for (const auto &input : cell.inputs())
+                if (input != arc.from && !arc.side.count(input))
+                    throw Error("CellDescription", where + " arc " + arc.from + " to " + arc.to + " leaves input " + input + " without a side state");
+        }
+        cell.arcs.push_back(arc);
+    }
+    return cell;
+}
+
+}  // namespace
+
+std::string Kit::models() const { return root + "/libs.tech/combined/sky130.lib.spice"; }
+std::string Kit::netlist() const { return root + "/libs.ref/" + cell_library + "/spice/" + cell_library + ".spice"; }
+std::string Kit::lef() const { return root + "/libs.ref/" + cell_library + "/lef/" + cell_library + ".lef"; }
+std::string Kit::liberty(const std::string &file) const { return root + "/libs.ref/" + cell_library + "/lib/" + file; }
+
+const Pin *Cell::pin(const std::string &pin_name) const
+{
+    for (const auto &pin : pins)
+        if (pin.name == pin_name)
+            return &pin;
+    return nullptr;
+}
+
+const Supply *Cell::supply(const std::string &supply_name) const
+{
+    for (const auto &supply : supplies)
+        if (supply.name == supply_name)
+            return &supply;
+    return nullptr;
+}
+
+std::vector<std::string> Cell::inputs() const
+{
+    std::vector<std::string> names;
+    for (const auto &pin : pins)
+        if (pin.direction == "input")
+            names.push_back(pin.name);
+    return names;
+}
+
+std::vector<std::string> Cell::outputs() const
+{
+    std::vector<std::string> names;
+    for (const auto &pin : pins)
+        if (pin.direction == "output")
+            names.push_back(pin.name);
+    return names;
+}
+
+const Cell &Project::cell(const std::string &name) const
+{
+    for (const auto &cell : cells)
+        if (cell.name == name || cell.name == kit.cell_library + "__" + name)
+            return cell;
+    throw Error("CellDescription", "no cell " + name + " in the description");
+}
+
+const Corner &Project::corner(const std::string &name) const
+{
+    for (const auto &corner : corners)
+        if (corner.name == name)
+            return corner;
+    throw Error("Corner", "no corner " + name + " in " + limits);
+}
+
+std::string Project::path(const std::string &relative) const
+{
+    if (!relative.empty() && relative[0] == '/')
+        return relative;
+    return root + "/" + relative;
+}
+
+Kit find_kit(const std::string &name, const std::string &cell_library)
+{
+    const char *pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root || !*pdk_root)
+        throw Error("Kit", "PDK_ROOT is not set");
+    Kit kit;
+    kit.name = name;
+    kit.root = std::string(pdk_root) + "/" + name;
+    kit.cell_library = cell_library;
+    if (!is_dir(kit.root))
+        throw Error("Kit", "kit " + name + " is not installed under " + pdk_root);
+    for (const auto &file : {kit.models(), kit.netlist(), kit.lef()})
+        if (!is_file(file))
+            throw Error("Kit", "kit " + name + " lacks " + file);
+    return kit;
+}
+
+std::vector<std::string> read_ports(const std::string &netlist, const std::string &cell)
+{
+    std::ifstream in(netlist);
+    if (!in)
+        throw Error("Kit", "cannot read " + netlist);
+    std::string line;
+    const std::string key = ".subckt " + cell + " ";
+    while (std::getline(in, line)) {
+        if (line.compare(0, key.size(), key) != 0)
+            continue;
+        std::string ports_text = line.substr(key.size());
+        while (in.peek() == '+' && std::getline(in, line))
+            ports_text += " " + line.substr(1);
+        std::istringstream words(ports_text);
+        std::vector<std::string> ports;
+        std::string word;
+        while (words >> word)
+            ports.push_back(word);
+        if (ports.empty())
+            throw Error("Kit", cell + " has no ports in " + netlist);
+        return ports;
+    }
+    throw Error("Kit", "no subcircuit " + cell + " in " + netlist);
+}
+
+double read_area(const std::string &lef, const std::string &cell)
+{
+    std::ifstream in(lef);
+    if (!in)
+        throw Error("Kit", "cannot read " + lef);
+    std::string line;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first, second;
+        words >> first >> second;
+        if (first == "MACRO")
+            inside = second == cell;
+        else if (inside && first == "SIZE") {
+            std::istringstream size(line);
+            std::string keyword, by;
+            double width = 0, height = 0;
+            if (!(size >> keyword >> width >> by >> height) || by != "BY" || width <= 0 || height <= 0)
+                throw Error("Kit", "unreadable SIZE of " + cell + " in " + lef + ": " + line);
+            return width * height;
+        }
+    }
+    throw Error("Kit", "no MACRO " + cell + " with a SIZE in " + lef);
+}
+
+std::vector<Corner> read_corners(const std::string &limits)
+{
+    const toml::table table = parse_toml(limits, "Limits");
+    const toml::array *entries = table["corner"].as_array();
+    if (!entries || entries->empty())
+        throw Error("Limits", limits + " has no corners");
+    std::vector<Corner> corners;
+    for (const auto &item : *entries) {
+        const toml::node_view<const toml::node> node(item);
+        Corner corner;
+        corner.name = node["name"].value_or(std::string());
+        corner.process = node["process"].value_or(std::string());
+        auto vdd = node["vdd"].value<double>();
+        auto temp = node["temp"].value<double>();
+        if (corner.name.empty() || corner.process.empty() || !vdd || !temp)
+            throw Error("Limits", limits + " has an incomplete corner " + corner.name);
+        corner.vdd = *vdd;
+        corner.temp = *temp;
+        corners.push_back(corner);
+    }
+    return corners;
+}
+
+Project load_project(const std::string &root, const std::string &description)
+{
+    Project project;
+    project.root = root;
+    const toml::table table = parse_toml(project.path(description), "CellDescription");
+    const toml::node_view<const toml::node> library(table["library"].node());
+    project.library_name = need_string(library["name"], "library.name");
+    project.limits = need_string(library["limits"], "library.limits");
+    project.kit = find_kit(need_string(library["kit"], "library.kit"), need_string(library["cell_library"], "library.cell_library"));
+    project.corners = read_corners(project.path(project.limits));
+
+    if (const toml::array *direct = library["direct_corners"].as_array())
+        for (const auto &item : *direct) {
+            const std::string name = item.value_or(std::string());
+            project.corner(name);
+            project.direct_corners.push_back(name);
+        }
+    if (const toml::table *headers = library["kit_liberty"].as_table())
+        for (const auto &[process, file] : *headers)
+            project.kit_liberty[std::string(process.str())] = file.value_or(std::string());
+
+    const toml::array *supplies = table["supply"].as_array();
+    if (!supplies)
+        throw Error("CellDescription", "no supplies described");
+    for (const auto &item : *supplies) {
+        const toml::node_view<const toml::node> node(item);
+        Supply supply;
+        supply.name = need_string(node["name"], "supply.name");
+        supply.pg_type = need_string(node["pg_type"], "supply " + supply.name + ".pg_type");
+        supply.related_bias = node["related_bias"].value_or(std::string());
+        const std::string level = need_string(node["level"], "supply " + supply.name + ".level");
+        if (level != "vdd" && level != "0")
+            throw Error("CellDescription", "supply " + supply.name + " has level " + level);
+        supply.at_vdd = level == "vdd";
+        project.supplies.push_back(supply);
+    }
+
+    const toml::array *cells = table["cell"].as_array();
+    if (!cells)
+        throw Error("CellDescription", "no cells described");
+    for (const auto &item : *cells) {
+        const toml::table *entry = item.as_table();
+        if (!entry)
+            throw Error("CellDescription", "a [[cell]] entry is not a table");
+        Cell cell = read_cell(*entry, project.supplies);
+        cell.ports = read_ports(project.kit.netlist(), cell.name);
+        cell.area = read_area(project.kit.lef(), cell.name);
+        for (const auto &pin : cell.pins)
+            if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
+                throw Error("CellDescription", cell.name + " pin " + pin.name + " is not a port of the kit netlist");
+        for (const auto &supply : cell.supplies)
+            if (std::find(cell.ports.begin(), cell.ports.end(), supply.name) == cell.ports.end())
+                throw Error("CellDescription", cell.name + " supply " + supply.name + " is not a port of the kit netlist");
+        project.cells.push_back(cell);
+    }
+    return project;
+}
+
+}  // namespace amtis

@@ -1,0 +1,203 @@
+#include "common/config.h"
+#include "liberty/kit_header.h"
+#include "liberty/writer.h"
+#include "measure/characterise.h"
+#include "signoff/pending.h"
+#include "spice/ngspice.h"
+#include "spice/runfolder.h"
+
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace amtis;
+
+namespace {
+
+const char *const usage =
+    "usage: amtis [--root DIR] COMMAND ...\n"
+    "  characterise CELL [--corners A,B]   direct runs at the corners (default: the description's direct corners)\n"
+    "  rail CELL                           DC rail check of every output, in a session of its own\n"
+    "  liberty --direct CORNER [--out DIR] CELL...\n"
+    "                                      Liberty of the cells at a corner from their characterise runs\n"
+    "  check-pending CONFIG [PENDING]      every locked corner has a lib or an amtis:corner row\n";
+
+std::vector<std::string> split_list(const std::string &text)
+{
+    std::vector<std::string> items;
+    std::string item;
+    std::istringstream in(text);
+    while (std::getline(in, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+std::vector<Corner> direct_points(const Project &project, const std::string &list)
+{
+    std::vector<Corner> points;
+    for (const auto &name : list.empty() ? project.direct_corners : split_list(list))
+        points.push_back(project.corner(name));
+    if (points.empty())
+        throw Error("Corner", "no corners to characterise at");
+    return points;
+}
+
+int command_characterise(const Project &project, const std::vector<std::string> &args)
+{
+    std::string cell_name, corners;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--corners" && i + 1 < args.size())
+            corners = args[++i];
+        else if (cell_name.empty())
+            cell_name = args[i];
+        else
+            throw Error("Usage", "unexpected argument " + args[i]);
+    }
+    if (cell_name.empty())
+        throw Error("Usage", "characterise needs a cell");
+    const Cell &cell = project.cell(cell_name);
+    const auto points = direct_points(project, corners);
+    const auto outcome = characterise(project, cell, points, kit_thresholds(project, points), Settings(),
+                                      project.path("build/runs"));
+    std::printf("%s: %s %s", cell.name.c_str(), outcome.reused ? "reused" : "ran", outcome.folder.c_str());
+    if (!outcome.reused)
+        std::printf(" in %.1f s", outcome.seconds);
+    std::printf("\n");
+    for (const auto &point : points) {
+        const CellResult result = collect(cell, point, outcome.rows);
+        std::printf("  %s: index %zu slews x %zu loads", point.name.c_str(), result.slews.size(), result.loads.size());
+        for (const auto &[pin, load] : result.max_capacitance)
+            std::printf(", %s max_capacitance %.4f pF", pin.c_str(), load);
+        std::printf("\n");
+    }
+    std::map<std::string, std::pair<int, double>> misses;
+    for (const auto &row : outcome.rows)
+        if (row.figure == "interpolation_miss") {
+            auto &entry = misses[row.point];
+            ++entry.first;
+            entry.second = std::max(entry.second, std::fabs(row.value));
+        }
+    for (const auto &[point, entry] : misses)
+        std::printf("  %s: %d midpoints still miss the interpolation bound with the index full, worst by %.4f ns\n",
+                    point.c_str(), entry.first, entry.second);
+    return 0;
+}
+
+int command_rail(const Project &project, const std::vector<std::string> &args)
+{
+    if (args.size() != 1)
+        throw Error("Usage", "rail needs one cell");
+    const Cell &cell = project.cell(args[0]);
+    rail_stage(project, cell, kit_thresholds(project, {}), Settings(), project.path("build/runs"));
+    std::printf("%s: every output reaches its rails\n", cell.name.c_str());
+    return 0;
+}
+
+int command_liberty(const Project &project, const std::vector<std::string> &args)
+{
+    std::vector<std::string> names;
+    std::string corner_name, out = "build/lib";
+    bool direct = false;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--direct" && i + 1 < args.size()) {
+            direct = true;
+            corner_name = args[++i];
+        } else if (args[i] == "--out" && i + 1 < args.size()) {
+            out = args[++i];
+        } else {
+            names.push_back(args[i]);
+        }
+    }
+    if (!direct || names.empty())
+        throw Error("Usage", "liberty --direct CORNER [--out DIR] CELL...");
+    const Corner &corner = project.corner(corner_name);
+    const std::string folder = project.path(out + "/" + corner.name);
+    const std::string output = folder + "/" + project.library_name + "__" + corner.name + ".lib";
+    std::remove(output.c_str());
+
+    const auto points = direct_points(project, "");
+    bool listed = false;
+    for (const auto &point : points)
+        listed = listed || point.name == corner.name;
+    if (!listed)
+        throw Error("Corner", corner.name + " is not a direct corner of the description");
+    const auto thresholds = kit_thresholds(project, points);
+
+    auto file = project.kit_liberty.find(corner.process);
+    if (file == project.kit_liberty.end())
+        throw Error("KitLiberty", "cells description names no kit Liberty for process " + corner.process);
+    const KitHeader header = read_kit_header(project.kit.liberty(file->second));
+
+    std::vector<CellResult> cells;
+    std::string provenance = "amtis liberty --direct " + corner.name + ", direct ngspice runs:";
+    for (const auto &name : names) {
+        const Cell &cell = project.cell(name);
+        const RunFolder run = characterise_folder(project, cell, points, thresholds, Settings(), project.path("build/runs"));
+        const std::string results = run.path + "/results.csv";
+        cells.push_back(collect(cell, corner, read_results(results)));
+        provenance += " " + cell.name + " " + run.hash.substr(0, 16);
+    }
+
+    std::vector<Supply> voltage_map = project.supplies;
+    const std::string text = write_liberty(project.library_name + "__" + corner.name, header, corner, voltage_map, cells, provenance);
+    make_dirs(folder);
+    write_text(output, text);
+    std::printf("%s\n", output.c_str());
+    return 0;
+}
+
+int command_check_pending(const std::string &root, const std::vector<std::string> &args)
+{
+    if (args.empty() || args.size() > 2)
+        throw Error("Usage", "check-pending CONFIG [PENDING]");
+    const std::string pending = args.size() == 2 ? args[1] : "signoff/pending";
+    const auto problems = check_pending(root, args[0], pending);
+    for (const auto &problem : problems)
+        std::printf("%s\n", problem.c_str());
+    if (!problems.empty())
+        throw Error("Pending", std::to_string(problems.size()) + " locked corner(s) without a lib or a pending row in " + args[0]);
+    std::printf("%s: every locked corner has a lib or an amtis:corner row\n", args[0].c_str());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    std::string root = ".";
+    if (args.size() >= 2 && args[0] == "--root") {
+        root = args[1];
+        args.erase(args.begin(), args.begin() + 2);
+    }
+    if (args.empty() || args[0] == "help" || args[0] == "--help") {
+        std::fputs(usage, args.empty() ? stderr : stdout);
+        return args.empty() ? 2 : 0;
+    }
+    const std::string command = args[0];
+    args.erase(args.begin());
+    try {
+        if (command == "check-pending")
+            return command_check_pending(root, args);
+        const Project project = load_project(root);
+        if (command == "characterise")
+            return command_characterise(project, args);
+        if (command == "rail")
+            return command_rail(project, args);
+        if (command == "liberty")
+            return command_liberty(project, args);
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const Error &error) {
+        std::fprintf(stderr, "amtis: %s\n", error.what());
+        return 1;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "amtis: %s\n", error.what());
+        return 1;
+    }
+}

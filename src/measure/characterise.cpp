@@ -1,0 +1,715 @@
+#include "measure/characterise.h"
+
+#include "common/logic.h"
+#include "liberty/kit_header.h"
+#include "measure/search.h"
+#include "spice/deck.h"
+#include "spice/ngspice.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+namespace amtis {
+
+namespace {
+
+std::string num(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+// ngspice wants seconds and farads in the commands
+std::string ns(double value) { return num(value * 1e-9); }
+
+// VDD that a bench is written with, before any alterparam
+const double bench_vdd = 1.8;
+std::string pf(double value) { return num(value * 1e-12); }
+
+std::string dc_pulse(double level) { return "[ " + num(level) + " " + num(level) + " 0 1e-12 1e-12 1e-9 2e-9 ]"; }
+
+std::string lower(std::string text)
+{
+    for (auto &c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+double need(const std::map<std::string, double> &values, const std::string &name)
+{
+    auto found = values.find(lower(name));
+    if (found == values.end())
+        throw Error("Measurement", "ngspice gave no value for " + name);
+    return found->second;
+}
+
+bool output_rises_first(const Arc &arc) { return arc.sense != "negative_unate"; }
+
+}  // namespace
+
+std::string Settings::text() const
+{
+    std::ostringstream out;
+    out << "* settings instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
+        << " slew_low=" << slew_low << " load_low=" << load_low << " interpolation=" << interpolation_relative << "/"
+        << interpolation_absolute << " max_step=" << max_step << " start_delay=" << start_delay
+        << " settle_base=" << settle_base << " capacitance=" << capacitance_slew << "/" << capacitance_load
+        << " search=" << search_start << "/" << max_expansions << "/" << max_steps << "/" << load_tolerance << "/"
+        << transition_tolerance << " rail=" << rail_fraction << " settle=" << settle_fraction << "\n";
+    return out.str();
+}
+
+std::map<std::string, Thresholds> kit_thresholds(const Project &project, const std::vector<Corner> &points)
+{
+    std::map<std::string, Thresholds> thresholds;
+    std::vector<std::string> processes{"tt"};
+    for (const auto &point : points)
+        processes.push_back(point.process);
+    for (const auto &process : processes) {
+        if (thresholds.count(process))
+            continue;
+        auto file = project.kit_liberty.find(process);
+        if (file == project.kit_liberty.end())
+            throw Error("KitLiberty", "cells description names no kit Liberty for process " + process);
+        const KitHeader header = read_kit_header(project.kit.liberty(file->second));
+        Thresholds t;
+        t.input_rise = header.input_threshold_rise();
+        t.input_fall = header.input_threshold_fall();
+        t.output_rise = header.output_threshold_rise();
+        t.output_fall = header.output_threshold_fall();
+        t.slew_lower_rise = header.slew_lower_threshold_rise();
+        t.slew_upper_rise = header.slew_upper_threshold_rise();
+        t.slew_lower_fall = header.slew_lower_threshold_fall();
+        t.slew_upper_fall = header.slew_upper_threshold_fall();
+        t.slew_derate = header.slew_derate();
+        t.max_transition = header.default_max_transition();
+        thresholds[process] = t;
+    }
+    return thresholds;
+}
+
+std::unique_ptr<Session> open_session(const Project &project, const Cell &cell, const std::string &stage,
+                                      const std::vector<std::string> &processes, const Settings &settings,
+                                      const std::string &folder)
+{
+    make_dirs(folder);
+    const std::string header = session_header(project, cell, stage, processes);
+    for (const auto &process : processes) {
+        const Bench bench = make_bench(project, cell, process, bench_vdd, settings.instances);
+        write_text(folder + "/bench_" + process + ".cir", bench.text);
+    }
+    auto session = std::make_unique<Session>(folder, header.substr(0, header.find('\n')));
+    session->run(header.substr(header.find('\n') + 1));
+    return session;
+}
+
+std::string session_header(const Project &project, const Cell &cell, const std::string &stage,
+                           const std::vector<std::string> &processes)
+{
+    std::string sources;
+    for (const auto &process : processes)
+        sources += "source bench_" + process + ".cir\n";
+    const std::string path = project.path("decks/session.sp");
+    return render(read_text(path), {{"stage", stage}, {"cell", cell.name}, {"sources", sources}}, path);
+}
+
+Characteriser::Characteriser(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                             const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                             Session &session)
+    : project_(project), cell_(cell), points_(points), thresholds_(thresholds), settings_(settings), session_(session)
+{
+    if (points_.empty())
+        throw Error("Characterise", "no points to characterise " + cell.name + " at");
+    for (const auto &[title, number] : session_.circuits()) {
+        std::istringstream words(title);
+        std::string star, amtis, bench, name, process;
+        words >> star >> amtis >> bench >> name >> process;
+        if (amtis == "amtis" && bench == "bench" && name == cell.name) {
+            circuits_[process] = title;
+            vsup_[process] = bench_vdd;
+        }
+    }
+    for (const auto &point : points_) {
+        if (!circuits_.count(point.process))
+            throw Error("Characterise", "session has no circuit for process " + point.process);
+        if (!thresholds_.count(point.process))
+            throw Error("Characterise", "no kit thresholds for process " + point.process);
+    }
+}
+
+void Characteriser::select(const Corner &point)
+{
+    if (selected_ && current_.name == point.name)
+        return;
+    if (!circuits_.count(point.process))
+        throw Error("Characterise", "session has no circuit for process " + point.process);
+    // a reset moves its circuit in setcirc's numbering, so the number is looked up every time
+    const std::string &title = circuits_.at(point.process);
+    const auto listing = session_.circuits();
+    auto found = listing.find(title);
+    if (found == listing.end())
+        throw Error("Circuit", "setcirc no longer lists " + title);
+    const std::string output = session_.run("setcirc " + std::to_string(found->second));
+    if (output.find(title) == std::string::npos)
+        throw Error("Circuit", "setcirc " + std::to_string(found->second) + " did not select " + title);
+    current_ = point;
+    selected_ = true;
+
+    // a reset reparses the circuit (about 4 s), so it runs only when VDD changes
+    auto supply = vsup_.find(point.process);
+    if (supply == vsup_.end() || supply->second != point.vdd) {
+        session_.run("alterparam vsup=" + num(point.vdd) + "\nreset");
+        vsup_[point.process] = point.vdd;
+    }
+    session_.run("set temp=" + num(point.temp));
+}
+
+double Characteriser::hold_for(double load) const
+{
+    const Thresholds &t = thresholds_.at(current().process);
+    const double per_pf = ns_per_pf_ > 0 ? ns_per_pf_ : 20.0;
+    return settings_.settle_base + 4 * std::max(per_pf * load, 0.1 * t.max_transition);
+}
+
+std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const std::vector<double> &loads, double hold)
+{
+    const Corner &point = current();
+    const Thresholds &t = thresholds_.at(point.process);
+    const double vdd = point.vdd;
+    const std::string out_pin = arc.to;
+    if (loads.empty() || static_cast<int>(loads.size()) > settings_.instances)
+        throw Error("Characterise", "a row holds 1 to " + std::to_string(settings_.instances) + " loads");
+
+    // input ramp: full swing over slew / (upper - lower), times the derate
+    const double ramp = slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
+    const double start = settings_.start_delay;
+    const double second_edge = start + ramp + hold;
+    const double stop = start + 2 * ramp + 2 * hold;
+
+    std::string commands;
+    for (const auto &pin : cell_.inputs()) {
+        std::string pulse;
+        if (pin == arc.from)
+            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(ramp) + " " + ns(hold) + " " +
+                    ns(2 * stop) + " ]";
+        else
+            pulse = dc_pulse(arc.side.count(pin) ? arc.side.at(pin) * vdd : 0.0);
+        commands += "alter @" + input_source(pin) + "[pulse] = " + pulse + "\n";
+        commands += "alter @" + capacitance_source(pin) + "[pulse] = " + dc_pulse(0) + "\n";
+    }
+    for (int k = 0; k < settings_.instances; ++k) {
+        const double load = k < static_cast<int>(loads.size()) ? loads[k] : settings_.load_low;
+        for (const auto &output : cell_.outputs())
+            commands += "alter " + load_name(k, output) + " = " + pf(load) + "\n";
+    }
+    session_.run(commands);
+    session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.max_step), point.temp);
+
+    const bool rises_first = output_rises_first(arc);
+    const std::string in = "v(" + input_node(arc.from) + ")";
+    // the input rises first; a negative-unate output falls on that edge
+    const std::string in_for_out_rise = rises_first ? "rise=1" : "fall=1";
+    const std::string in_for_out_fall = rises_first ? "fall=1" : "rise=1";
+    const double in_level_for_out_rise = (rises_first ? t.input_rise : t.input_fall) * vdd;
+    const double in_level_for_out_fall = (rises_first ? t.input_fall : t.input_rise) * vdd;
+
+    commands.clear();
+    for (size_t k = 0; k < loads.size(); ++k) {
+        const std::string out = "v(" + output_node(static_cast<int>(k), out_pin) + ")";
+        const std::string id = std::to_string(k);
+        commands += "meas tran dr" + id + " trig " + in + " val=" + num(in_level_for_out_rise) + " " + in_for_out_rise +
+                    " targ " + out + " val=" + num(t.output_rise * vdd) + " rise=1\n";
+        commands += "meas tran df" + id + " trig " + in + " val=" + num(in_level_for_out_fall) + " " + in_for_out_fall +
+                    " targ " + out + " val=" + num(t.output_fall * vdd) + " fall=1\n";
+        commands += "meas tran tr" + id + " trig " + out + " val=" + num(t.slew_lower_rise * vdd) + " rise=1 targ " + out +
+                    " val=" + num(t.slew_upper_rise * vdd) + " rise=1\n";
+        commands += "meas tran tf" + id + " trig " + out + " val=" + num(t.slew_upper_fall * vdd) + " fall=1 targ " + out +
+                    " val=" + num(t.slew_lower_fall * vdd) + " fall=1\n";
+        commands += "meas tran sa" + id + " find " + out + " at=" + ns(start) + "\n";
+        commands += "meas tran sb" + id + " find " + out + " at=" + ns(second_edge) + "\n";
+        commands += "meas tran sc" + id + " find " + out + " at=" + ns(stop - 0.001) + "\n";
+    }
+    commands += "destroy all";
+    const auto values = Session::values(session_.run(commands));
+
+    std::vector<EdgeValues> result;
+    const double low_level = 0, high_level = vdd;
+    const double first_level = rises_first ? high_level : low_level;
+    const double other_level = rises_first ? low_level : high_level;
+    for (size_t k = 0; k < loads.size(); ++k) {
+        const std::string id = std::to_string(k);
+        const double levels[3] = {need(values, "sa" + id), need(values, "sb" + id), need(values, "sc" + id)};
+        const double wanted[3] = {other_level, first_level, other_level};
+        for (int s = 0; s < 3; ++s)
+            if (std::fabs(levels[s] - wanted[s]) > settings_.settle_fraction * vdd) {
+                std::ostringstream message;
+                message << cell_.name << " " << arc.from << " to " << arc.to << " at " << point.name << ", slew " << slew
+                        << " ns, load " << loads[k] << " pF: output at " << levels[s] << " V, not settled at "
+                        << wanted[s] << " V before " << (s == 0 ? "the first edge" : s == 1 ? "the second edge" : "the end");
+                throw Error("Settle", message.str());
+            }
+        EdgeValues edge;
+        edge.cell_rise = need(values, "dr" + id) * 1e9;
+        edge.cell_fall = need(values, "df" + id) * 1e9;
+        edge.rise_transition = need(values, "tr" + id) * 1e9 / t.slew_derate;
+        edge.fall_transition = need(values, "tf" + id) * 1e9 / t.slew_derate;
+        if (edge.rise_transition <= 0 || edge.fall_transition <= 0)
+            throw Error("Measurement", cell_.name + ": non-positive transition at " + point.name);
+        result.push_back(edge);
+    }
+    return result;
+}
+
+PinCapacitance Characteriser::capacitance(const std::string &pin)
+{
+    const Corner &point = current();
+    const Thresholds &t = thresholds_.at(point.process);
+    const double vdd = point.vdd;
+    std::map<std::string, int> side;
+    for (const auto &arc : cell_.arcs)
+        if (arc.from == pin && arc.type == "combinational") {
+            side = arc.side;
+            break;
+        }
+
+    const double ramp = settings_.capacitance_slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
+    const double hold = hold_for(settings_.capacitance_load);
+    const double start = settings_.start_delay;
+    const double stop = start + 2 * ramp + 2 * hold;
+
+    std::string commands;
+    for (const auto &input : cell_.inputs()) {
+        commands += "alter @" + input_source(input) + "[pulse] = " + dc_pulse(0) + "\n";
+        std::string pulse;
+        if (input == pin)
+            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(ramp) + " " + ns(hold) + " " +
+                    ns(2 * stop) + " ]";
+        else
+            pulse = dc_pulse(side.count(input) ? side.at(input) * vdd : 0.0);
+        commands += "alter @" + capacitance_source(input) + "[pulse] = " + pulse + "\n";
+    }
+    for (const auto &output : cell_.outputs())
+        commands += "alter " + capacitance_load_name(output) + " = " + pf(settings_.capacitance_load) + "\n";
+    session_.run(commands);
+    session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.max_step), point.temp);
+
+    const std::string current_vector = "i(" + capacitance_source(pin) + ")";
+    const double middle = start + ramp + hold;
+    commands = "meas tran qr integ " + current_vector + " from=" + ns(start) + " to=" + ns(middle) + "\n";
+    commands += "meas tran qf integ " + current_vector + " from=" + ns(middle) + " to=" + ns(stop) + "\n";
+    commands += "destroy all";
+    const auto values = Session::values(session_.run(commands));
+
+    // the source delivers the rising charge, so its branch current is negative then
+    PinCapacitance result;
+    result.rise = -need(values, "qr") / vdd * 1e12;
+    result.fall = need(values, "qf") / vdd * 1e12;
+    if (result.rise <= 0 || result.fall <= 0) {
+        std::ostringstream message;
+        message << cell_.name << " pin " << pin << " at " << point.name << ": charge gives " << result.rise << " pF rising and "
+                << result.fall << " pF falling";
+        throw Error("Capacitance", message.str());
+    }
+    return result;
+}
+
+double Characteriser::max_capacitance(const Arc &arc, double &ns_per_pf)
+{
+    const Thresholds &t = thresholds_.at(current().process);
+    const double slew = t.max_transition;
+    // the hold after each edge follows the transition per pF seen at the last load past the start
+    double per_pf = 20.0;
+    auto transition_excess = [&](double load) {
+        const double hold = settings_.settle_base + 4 * std::max(per_pf * load, t.max_transition);
+        const EdgeValues edge = row(arc, slew, {load}, hold).front();
+        const double worse = std::max(edge.rise_transition, edge.fall_transition);
+        if (load >= settings_.search_start)
+            per_pf = worse / load;
+        return worse - t.max_transition;
+    };
+    const Bracket bracket = expand_bracket(transition_excess, settings_.load_low, settings_.search_start, settings_.max_expansions);
+    if (bracket.f_low >= 0)
+        throw Error("SearchBracket", cell_.name + ": transition already exceeds " + num(t.max_transition) + " ns at " +
+                                         num(settings_.load_low) + " pF");
+    const SearchResult found = brent(transition_excess, bracket, settings_.load_tolerance, settings_.transition_tolerance,
+                                     settings_.max_steps);
+    ns_per_pf = t.max_transition / found.x;
+    return found.x;
+}
+
+void Characteriser::rail_check(std::vector<ResultRow> &rows)
+{
+    const Corner nominal{"rail", "tt", 1.80, 25};
+    select(nominal);
+    const auto inputs = cell_.inputs();
+    const double vdd = nominal.vdd;
+    for (unsigned state = 0; state < (1u << inputs.size()); ++state) {
+        std::map<std::string, int> levels;
+        for (size_t i = 0; i < inputs.size(); ++i)
+            levels[inputs[i]] = (state >> i) & 1u;
+        if (!cell_.latch_enable.empty() && levels[cell_.latch_enable] == 0)
+            continue;
+
+        std::string commands;
+        std::string label;
+        for (const auto &input : inputs) {
+            commands += "alter @" + input_source(input) + "[pulse] = " + dc_pulse(levels[input] * vdd) + "\n";
+            label += (label.empty() ? "" : " ") + input + "=" + std::to_string(levels[input]);
+        }
+        session_.run(commands);
+        session_.analyse("op", nominal.temp);
+        std::string print = "print";
+        for (const auto &output : cell_.outputs())
+            print += " v(" + output_node(0, output) + ")";
+        const auto values = Session::values(session_.run(print + "\ndestroy all"));
+
+        for (const auto &output : cell_.outputs()) {
+            const Pin &pin = *cell_.pin(output);
+            const bool high = cell_.latch_enable.empty() ? evaluate_function(pin.function, levels)
+                                                         : levels.at(cell_.latch_data) != 0;
+            const double level = need(values, "v(" + output_node(0, output) + ")");
+            const double rail = high ? vdd : 0.0;
+            rows.push_back({nominal.name, "rail", output, label, 0, 0, level});
+            if (std::fabs(level - rail) > settings_.rail_fraction * vdd) {
+                std::ostringstream message;
+                message << cell_.name << " output " << output << " sits at " << level << " V for " << label << ", not within "
+                        << settings_.rail_fraction * 100 << "% of " << (high ? pin.related_power : pin.related_ground) << " ("
+                        << rail << " V) at tt, 1.80 V, 25 C";
+                throw Error("RailCheck", message.str());
+            }
+        }
+    }
+}
+
+std::vector<ResultRow> Characteriser::run()
+{
+    std::vector<ResultRow> rows;
+    rail_check(rows);
+
+    std::vector<Arc> arcs;
+    for (const auto &arc : cell_.arcs)
+        if (arc.type == "combinational")
+            arcs.push_back(arc);
+    const auto outputs = cell_.outputs();
+    const double top_slew = thresholds_.at(points_.front().process).max_transition;
+
+    // max_capacitance at every point, the least over the arcs into each output
+    std::map<std::string, std::map<std::string, double>> max_cap;   // point, output
+    std::map<std::string, double> per_pf;
+    double top_load = 0;
+    for (const auto &point : points_) {
+        select(point);
+        double slope = 0;
+        for (const auto &arc : arcs) {
+            double arc_slope = 0;
+            const double load = max_capacitance(arc, arc_slope);
+            slope = std::max(slope, arc_slope);
+            auto &least = max_cap[point.name];
+            if (!least.count(arc.to) || load < least[arc.to])
+                least[arc.to] = load;
+        }
+        per_pf[point.name] = slope;
+        for (const auto &[output, load] : max_cap[point.name]) {
+            rows.push_back({point.name, "max_capacitance", output, "", top_slew, round_index(load), round_index(load)});
+            top_load = std::max(top_load, load);
+        }
+    }
+    if (top_load <= settings_.load_low)
+        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
+
+    // index grids, refined where interpolation between points misses
+    std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
+    std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
+    std::map<std::tuple<std::string, size_t, double, double>, EdgeValues> cache;
+    auto fill = [&](const Corner &point, size_t arc_index, const std::vector<double> &row_slews,
+                    const std::vector<double> &row_loads) {
+        bool selected = false;
+        for (double slew : row_slews) {
+            std::vector<double> missing;
+            for (double load : row_loads)
+                if (!cache.count({point.name, arc_index, slew, load}))
+                    missing.push_back(load);
+            for (size_t begin = 0; begin < missing.size(); begin += settings_.instances) {
+                if (!selected) {
+                    select(point);
+                    ns_per_pf_ = per_pf[point.name];
+                    selected = true;
+                }
+                const std::vector<double> chunk(missing.begin() + begin,
+                                                missing.begin() + std::min(missing.size(), begin + settings_.instances));
+                const auto edges = row(arcs[arc_index], slew, chunk, hold_for(chunk.back()));
+                for (size_t k = 0; k < chunk.size(); ++k)
+                    cache[{point.name, arc_index, slew, chunk[k]}] = edges[k];
+            }
+        }
+    };
+
+    std::vector<Miss> unresolved;
+    for (int round = 0;; ++round) {
+        const auto dense_slews = with_midpoints(slews);
+        const auto dense_loads = with_midpoints(loads);
+        std::vector<Miss> misses;
+        for (const auto &point : points_)
+            for (size_t a = 0; a < arcs.size(); ++a) {
+                fill(point, a, dense_slews, dense_loads);
+                for (int kind = 0; kind < 4; ++kind) {
+                    std::vector<std::vector<double>> values(dense_slews.size(), std::vector<double>(dense_loads.size()));
+                    for (size_t i = 0; i < dense_slews.size(); ++i)
+                        for (size_t j = 0; j < dense_loads.size(); ++j) {
+                            const EdgeValues &e = cache.at({point.name, a, dense_slews[i], dense_loads[j]});
+                            values[i][j] = kind == 0 ? e.cell_rise : kind == 1 ? e.cell_fall : kind == 2 ? e.rise_transition : e.fall_transition;
+                        }
+                    const auto found = interpolation_misses(dense_slews, dense_loads, values, settings_.interpolation_relative,
+                                                            settings_.interpolation_absolute);
+                    misses.insert(misses.end(), found.begin(), found.end());
+                    if (!found.empty()) {
+                        const auto worst = *std::max_element(found.begin(), found.end(),
+                                                             [](const Miss &a, const Miss &b) { return a.excess < b.excess; });
+                        static const char *const kinds[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+                        std::cerr << "  " << point.name << " " << arcs[a].from << " " << kinds[kind] << ": " << found.size()
+                                  << " misses, worst " << worst.error << " ns against " << worst.simulated << " ns at the "
+                                  << (worst.axis == 0 ? "slew" : "load") << " midpoint " << worst.value << "\n";
+                    }
+                }
+            }
+        const Refinement refined = refine(slews, loads, misses, settings_.max_points);
+        std::cerr << cell_.name << ": grid round " << round << ", " << slews.size() << " slews x " << loads.size()
+                  << " loads, " << misses.size() << " midpoint misses\n";
+        if (!refined.changed) {
+            unresolved = refined.unresolved;
+            break;
+        }
+        slews = refined.slews;
+        loads = refined.loads;
+    }
+
+    for (const auto &point : points_) {
+        for (double slew : slews)
+            rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
+        for (double load : loads)
+            rows.push_back({point.name, "index_load", "", "", 0, load, load});
+        for (size_t a = 0; a < arcs.size(); ++a)
+            for (double slew : slews)
+                for (double load : loads) {
+                    const EdgeValues &e = cache.at({point.name, a, slew, load});
+                    rows.push_back({point.name, "cell_rise", arcs[a].to, arcs[a].from, slew, load, e.cell_rise});
+                    rows.push_back({point.name, "cell_fall", arcs[a].to, arcs[a].from, slew, load, e.cell_fall});
+                    rows.push_back({point.name, "rise_transition", arcs[a].to, arcs[a].from, slew, load, e.rise_transition});
+                    rows.push_back({point.name, "fall_transition", arcs[a].to, arcs[a].from, slew, load, e.fall_transition});
+                }
+        for (const auto &miss : unresolved)
+            rows.push_back({point.name, "interpolation_miss", "", miss.axis == 0 ? "slew" : "load", miss.axis == 0 ? miss.value : 0,
+                            miss.axis == 1 ? miss.value : 0, miss.error});
+    }
+
+    // pin capacitance by charge over swing
+    for (const auto &point : points_) {
+        select(point);
+        ns_per_pf_ = per_pf[point.name];
+        for (const auto &pin : cell_.inputs()) {
+            const PinCapacitance c = capacitance(pin);
+            rows.push_back({point.name, "rise_capacitance", pin, "", settings_.capacitance_slew, settings_.capacitance_load, c.rise});
+            rows.push_back({point.name, "fall_capacitance", pin, "", settings_.capacitance_slew, settings_.capacitance_load, c.fall});
+        }
+    }
+    return rows;
+}
+
+namespace {
+
+std::vector<std::string> processes_of(const std::vector<Corner> &points)
+{
+    std::set<std::string> processes{"tt"};
+    for (const auto &point : points)
+        processes.insert(point.process);
+    return {processes.begin(), processes.end()};
+}
+
+std::string plan_text(const Cell &cell, const std::vector<Corner> &points,
+                      const std::map<std::string, Thresholds> &thresholds, const Settings &settings)
+{
+    std::ostringstream out;
+    out << "* cell " << cell.name << "\n";
+    for (const auto &point : points)
+        out << "* point " << point.name << " " << point.process << " " << num(point.vdd) << " " << num(point.temp) << "\n";
+    for (const auto &[process, t] : thresholds)
+        out << "* thresholds " << process << " " << t.input_rise << " " << t.input_fall << " " << t.output_rise << " "
+            << t.output_fall << " " << t.slew_lower_rise << " " << t.slew_upper_rise << " " << t.slew_lower_fall << " "
+            << t.slew_upper_fall << " " << t.slew_derate << " " << t.max_transition << "\n";
+    for (const auto &arc : cell.arcs) {
+        out << "* arc " << arc.from << " " << arc.to << " " << arc.sense << " " << arc.type;
+        for (const auto &[pin, level] : arc.side)
+            out << " " << pin << "=" << level;
+        out << "\n";
+    }
+    out << settings.text();
+    return out.str();
+}
+
+struct Generated {
+    std::string deck;           // header, plan and every circuit, hashed
+    std::string header;
+    std::vector<Bench> benches;
+};
+
+Generated generate(const Project &project, const Cell &cell, const std::string &stage, const std::vector<Corner> &points,
+                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings)
+{
+    Generated generated;
+    const auto processes = processes_of(points);
+    generated.header = session_header(project, cell, stage, processes);
+    generated.deck = generated.header + plan_text(cell, points, thresholds, settings);
+    for (const auto &process : processes) {
+        generated.benches.push_back(make_bench(project, cell, process, bench_vdd, settings.instances));
+        generated.deck += generated.benches.back().text;
+    }
+    return generated;
+}
+
+std::string stamps(const Project &project, const Cell &cell)
+{
+    std::vector<std::string> files{project.kit.models(), project.kit.netlist()};
+    if (!cell.netlist.empty())
+        files.push_back(project.path(cell.netlist));
+    const std::string corners = project.kit.root + "/libs.tech/combined/corners/";
+    for (const auto &name : {"tt.spice", "ss.spice", "ff.spice"})
+        files.push_back(corners + name);
+    return file_stamps(files);
+}
+
+template <typename Body>
+CharacteriseOutcome run_session(const Project &project, const Cell &cell, const std::string &stage,
+                                const std::vector<Corner> &points, const std::map<std::string, Thresholds> &thresholds,
+                                const Settings &settings, const std::string &runs, Body body)
+{
+    const Generated generated = generate(project, cell, stage, points, thresholds, settings);
+    const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell));
+    CharacteriseOutcome outcome;
+    outcome.folder = folder.path;
+    if (folder.complete()) {
+        outcome.reused = true;
+        outcome.rows = read_results(folder.path + "/results.csv");
+        return outcome;
+    }
+
+    folder.prepare();
+    write_text(folder.path + "/deck.sp", generated.deck);
+    for (const auto &bench : generated.benches)
+        write_text(folder.path + "/bench_" + bench.process + ".cir", bench.text);
+    try {
+        const std::string title = generated.header.substr(0, generated.header.find('\n'));
+        Session session(folder.path, title);
+        session.run(generated.header.substr(generated.header.find('\n') + 1));
+        Characteriser characteriser(project, cell, points, thresholds, settings, session);
+        outcome.rows = body(characteriser);
+        outcome.seconds = session.seconds();
+        session.close();
+        write_results(folder.path + "/results.csv", outcome.rows);
+    } catch (const Error &error) {
+        const std::string failed = folder.fail();
+        throw Error(error.name(), std::string(error.what()).substr(error.name().size() + 2) + " (session folder " + failed + ")");
+    }
+    return outcome;
+}
+
+}  // namespace
+
+RunFolder characterise_folder(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                              const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                              const std::string &runs)
+{
+    const Generated generated = generate(project, cell, "characterise", points, thresholds, settings);
+    return run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell));
+}
+
+CharacteriseOutcome characterise(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                                 const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                                 const std::string &runs)
+{
+    return run_session(project, cell, "characterise", points, thresholds, settings, runs,
+                       [](Characteriser &characteriser) { return characteriser.run(); });
+}
+
+void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,
+                const Settings &settings, const std::string &runs)
+{
+    const std::vector<Corner> nominal{{"rail", "tt", 1.80, 25}};
+    run_session(project, cell, "rail", nominal, thresholds, settings, runs, [](Characteriser &characteriser) {
+        std::vector<ResultRow> rows;
+        characteriser.rail_check(rows);
+        return rows;
+    });
+}
+
+CellResult collect(const Cell &cell, const Corner &corner, const std::vector<ResultRow> &rows)
+{
+    CellResult result;
+    result.cell = cell;
+    result.corner = corner;
+    for (const auto &row : rows) {
+        if (row.point != corner.name)
+            continue;
+        if (row.figure == "index_slew")
+            result.slews.push_back(row.value);
+        else if (row.figure == "index_load")
+            result.loads.push_back(row.value);
+        else if (row.figure == "max_capacitance")
+            result.max_capacitance[row.pin] = row.value;
+        else if (row.figure == "rise_capacitance")
+            result.capacitance[row.pin].rise = row.value;
+        else if (row.figure == "fall_capacitance")
+            result.capacitance[row.pin].fall = row.value;
+    }
+    if (result.slews.empty() || result.loads.empty())
+        throw Error("Results", cell.name + " has no index at " + corner.name);
+
+    auto index_of = [](const std::vector<double> &axis, double value, const std::string &what) {
+        for (size_t i = 0; i < axis.size(); ++i)
+            if (std::fabs(axis[i] - value) <= 1e-9)
+                return i;
+        throw Error("Results", what + " " + std::to_string(value) + " is not on the index");
+    };
+    for (const auto &arc : cell.arcs) {
+        if (arc.type != "combinational")
+            continue;
+        ArcTables tables;
+        tables.arc = arc;
+        Table *all[4] = {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition};
+        for (Table *table : all) {
+            table->slews = result.slews;
+            table->loads = result.loads;
+            table->values.assign(result.slews.size(), std::vector<double>(result.loads.size(), std::nan("")));
+        }
+        for (const auto &row : rows) {
+            if (row.point != corner.name || row.pin != arc.to || row.related_pin != arc.from)
+                continue;
+            Table *table = row.figure == "cell_rise" ? &tables.cell_rise
+                         : row.figure == "cell_fall" ? &tables.cell_fall
+                         : row.figure == "rise_transition" ? &tables.rise_transition
+                         : row.figure == "fall_transition" ? &tables.fall_transition : nullptr;
+            if (!table)
+                continue;
+            table->values[index_of(result.slews, row.slew, "slew")][index_of(result.loads, row.load, "load")] = row.value;
+        }
+        for (Table *table : all)
+            for (const auto &line : table->values)
+                for (double value : line)
+                    if (!std::isfinite(value))
+                        throw Error("Results", cell.name + " " + arc.from + " to " + arc.to + " has a missing table entry at " + corner.name);
+        result.arcs.push_back(tables);
+    }
+    for (const auto &input : cell.inputs())
+        if (!result.capacitance.count(input))
+            throw Error("Results", cell.name + " pin " + input + " has no capacitance at " + corner.name);
+    for (const auto &output : cell.outputs())
+        if (!result.max_capacitance.count(output))
+            throw Error("Results", cell.name + " output " + output + " has no max_capacitance at " + corner.name);
+    return result;
+}
+
+}  // namespace amtis

@@ -1,0 +1,128 @@
+#pragma once
+
+#include "common/config.h"
+#include "measure/table.h"
+#include "spice/runfolder.h"
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace amtis {
+
+class Session;
+
+// thresholds as fractions of the swing, from the kit Liberty of the process
+struct Thresholds {
+    double input_rise = 0.5, input_fall = 0.5;
+    double output_rise = 0.5, output_fall = 0.5;
+    double slew_lower_rise = 0.2, slew_upper_rise = 0.8;
+    double slew_lower_fall = 0.2, slew_upper_fall = 0.8;
+    double slew_derate = 1.0;
+    double max_transition = 1.5;    // ns, the library's default_max_transition
+};
+
+struct Settings {
+    int instances = 15;             // load instances in one transient
+    int start_points = 8;
+    int max_points = 14;
+    double slew_low = 0.01;         // ns
+    double load_low = 0.0005;       // pF
+    double interpolation_relative = 0.02;
+    double interpolation_absolute = 0.001;   // ns
+    double max_step = 0.02;         // ns, chosen against a 1 ps run
+    double start_delay = 0.05;      // ns before the first edge
+    double settle_base = 0.5;       // ns of hold after a ramp, plus four transitions
+    double capacitance_slew = 0.1;  // ns
+    double capacitance_load = 0.005;          // pF
+    double search_start = 0.1;      // pF, first upper end of the max_capacitance search
+    int max_expansions = 6;
+    int max_steps = 12;
+    double load_tolerance = 0.0001;            // pF
+    double transition_tolerance = 0.001;       // ns
+    double rail_fraction = 0.1;
+    double settle_fraction = 0.02;
+
+    std::string text() const;
+};
+
+struct EdgeValues {
+    double cell_rise = 0, cell_fall = 0;
+    double rise_transition = 0, fall_transition = 0;   // ns, Liberty values (measured over derate)
+};
+
+// one cell in one session, at the points given
+class Characteriser {
+public:
+    Characteriser(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                  const std::map<std::string, Thresholds> &thresholds, const Settings &settings, Session &session);
+
+    // DC: every output within rail_fraction of its rail in every input state, at tt, 1.80 V, 25 C
+    void rail_check(std::vector<ResultRow> &rows);
+    std::vector<ResultRow> run();
+
+    // one transient of an arc at one slew, one instance per load
+    std::vector<EdgeValues> row(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
+    // charge over swing of an input pin, rise and fall, pF
+    PinCapacitance capacitance(const std::string &pin);
+    // load at which the worse output transition of the arc reaches max_transition at the largest slew
+    double max_capacitance(const Arc &arc, double &ns_per_pf);
+
+    void select(const Corner &point);
+
+private:
+    double hold_for(double load) const;
+    const Corner &current() const { return current_; }
+
+    const Project &project_;
+    const Cell &cell_;
+    std::vector<Corner> points_;
+    std::map<std::string, Thresholds> thresholds_;
+    Settings settings_;
+    Session &session_;
+    std::map<std::string, std::string> circuits_;   // bench title by process
+    std::map<std::string, double> vsup_;            // VDD each circuit was last reset at
+    Corner current_;
+    bool selected_ = false;
+    double ns_per_pf_ = 0;
+};
+
+// thresholds of every process of the points and of tt, from the kit Liberty the description names
+std::map<std::string, Thresholds> kit_thresholds(const Project &project, const std::vector<Corner> &points);
+
+// generated text of the session header, whose hash keys the run folder
+std::string session_header(const Project &project, const Cell &cell, const std::string &stage,
+                           const std::vector<std::string> &processes);
+
+struct CharacteriseOutcome {
+    std::string folder;
+    bool reused = false;
+    double seconds = 0;
+    std::vector<ResultRow> rows;
+};
+
+// the characterise stage of one cell: reuses a complete folder, else runs a fresh session;
+// a failed session is renamed HASH.failed and rethrown with its first offending line
+CharacteriseOutcome characterise(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                                 const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                                 const std::string &runs);
+
+// the run folder that characterise would use, without running anything
+RunFolder characterise_folder(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                              const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                              const std::string &runs);
+
+// a session in folder with one circuit for each process, loaded in the order given
+std::unique_ptr<Session> open_session(const Project &project, const Cell &cell, const std::string &stage,
+                                      const std::vector<std::string> &processes, const Settings &settings,
+                                      const std::string &folder);
+
+// the rail check alone, in a session of its own
+void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,
+                const Settings &settings, const std::string &runs);
+
+// CellResult of a point, from the rows of a characterise session
+CellResult collect(const Cell &cell, const Corner &corner, const std::vector<ResultRow> &rows);
+
+}  // namespace amtis

@@ -1,0 +1,28 @@
+#pragma once
+
+#include <functional>
+
+namespace amtis {
+
+struct Bracket {
+    double low = 0, f_low = 0;
+    double high = 0, f_high = 0;
+};
+
+struct SearchResult {
+    double x = 0;
+    double f = 0;
+    int steps = 0;              // evaluations after the bracket ends
+};
+
+// simulates low and high first; while f keeps its sign at high, low moves to high and high
+// doubles, at most max_expansions times. An end that does not bracket a root is SearchBracket.
+Bracket expand_bracket(const std::function<double(double)> &f, double low, double high, int max_expansions);
+
+// Brent's method (secant and inverse quadratic steps guarded by bisection) on a bracket whose
+// ends are already simulated. Stops when the bracket is narrower than x_tolerance or
+// |f| <= f_tolerance; more than max_steps evaluations is SearchSteps.
+SearchResult brent(const std::function<double(double)> &f, const Bracket &bracket, double x_tolerance,
+                   double f_tolerance, int max_steps);
+
+}  // namespace amtis

@@ -1,0 +1,32 @@
+#pragma once
+
+#include "common/config.h"
+
+#include <map>
+#include <string>
+
+namespace amtis {
+
+// fills every {{key}}; a key without a value, or a value nobody asked for, is an error
+std::string render(const std::string &template_text, const std::map<std::string, std::string> &values,
+                   const std::string &name);
+
+struct Bench {
+    std::string process;
+    std::string title;          // first line, which setcirc lists
+    std::string text;
+};
+
+// node names shared by the bench and the measurements
+std::string input_node(const std::string &pin);
+std::string capacitance_input_node(const std::string &pin);
+std::string output_node(int instance, const std::string &pin);
+std::string capacitance_output_node(const std::string &pin);
+std::string input_source(const std::string &pin);
+std::string capacitance_source(const std::string &pin);
+std::string load_name(int instance, const std::string &pin);
+std::string capacitance_load_name(const std::string &pin);
+
+Bench make_bench(const Project &project, const Cell &cell, const std::string &process, double vdd, int instances);
+
+}  // namespace amtis

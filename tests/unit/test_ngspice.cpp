@@ -1,0 +1,206 @@
+#include "common/config.h"
+#include "measure/characterise.h"
+#include "spice/ngspice.h"
+#include "spice/runfolder.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <string>
+
+using namespace amtis;
+
+namespace {
+
+const char *const clkbuf = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+const char *const inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+std::string scratch(const std::string &name)
+{
+    std::string pattern = "/tmp/amtis-" + name + "-XXXXXX";
+    if (!mkdtemp(pattern.data()))
+        throw std::runtime_error("mkdtemp");
+    return pattern;
+}
+
+Project project() { return load_project(AMTIS_SOURCE_DIR); }
+
+const Arc &first_arc(const Cell &cell)
+{
+    return cell.arcs.front();
+}
+
+// rise delay of the first arc at one slew and load, in a session of the processes given
+double delay_at(const Project &p, const Cell &cell, const std::vector<std::string> &processes, const Corner &point,
+                const std::string &folder)
+{
+    auto session = open_session(p, cell, "test", processes, Settings(), folder);
+    Characteriser characteriser(p, cell, {point}, kit_thresholds(p, {point}), Settings(), *session);
+    characteriser.select(point);
+    const double delay = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
+    session->close();
+    return delay;
+}
+
+}  // namespace
+
+// R1: every process circuit of a session against a fresh session on the same .lib section
+TEST(Ngspice, CornerCircuitsMatchFreshSessions)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(clkbuf);
+    const std::vector<std::string> processes{"tt", "ss", "ff"};
+    const std::string folder = scratch("r1");
+
+    auto session = open_session(p, cell, "test", processes, Settings(), folder + "/all");
+    std::map<std::string, double> shared;
+    std::vector<Corner> points;
+    for (const auto &process : processes)
+        points.push_back({process + "_100C_1v60", process, 1.60, 100});
+    Characteriser characteriser(p, cell, points, kit_thresholds(p, points), Settings(), *session);
+    for (const auto &point : points) {
+        characteriser.select(point);
+        shared[point.process] = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
+    }
+    session->close();
+
+    for (const auto &point : points) {
+        const double fresh = delay_at(p, cell, {point.process}, point, folder + "/" + point.process);
+        EXPECT_NEAR(shared[point.process], fresh, 0.005 * fresh) << point.process;
+    }
+    // the circuits really differ: ss is slower and ff faster than tt
+    EXPECT_GT(shared["ss"], 1.05 * shared["tt"]);
+    EXPECT_LT(shared["ff"], 0.95 * shared["tt"]);
+}
+
+// R2: after alterparam and reset at 125 C the delay is the 125 C one, not the 27 C one
+TEST(Ngspice, TemperatureSurvivesReset)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(clkbuf);
+    const std::string folder = scratch("r2");
+    // at 1.40 V the delay moves with temperature by far more than the 0.5% bound
+    const Corner cold{"tt_027C_1v40", "tt", 1.40, 27};
+    const Corner hot{"tt_125C_1v40", "tt", 1.40, 125};
+
+    const Corner between{"tt_027C_1v60", "tt", 1.60, 27};
+    auto session = open_session(p, cell, "test", {"tt"}, Settings(), folder + "/session");
+    Characteriser characteriser(p, cell, {cold, between, hot}, kit_thresholds(p, {cold}), Settings(), *session);
+    characteriser.select(cold);
+    const double at_cold = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
+
+    // a change of VDD between them, so the hot row follows an alterparam and a reset
+    characteriser.select(between);
+    characteriser.select(hot);
+    const double at_hot = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
+    EXPECT_NE(read_text(folder + "/session/session.sp").find("alterparam vsup=1.4\nreset\nset temp=125"), std::string::npos);
+
+    // a reset with no set temp after it runs at 27 C, which the log check refuses
+    session->run("alterparam vsup=1.4\nreset");
+    EXPECT_THROW(session->analyse("op", 125), Error);
+    session->close();
+
+    const double fresh_hot = delay_at(p, cell, {"tt"}, hot, folder + "/fresh");
+    EXPECT_NEAR(at_hot, fresh_hot, 0.005 * fresh_hot);
+    EXPECT_GT(std::fabs(at_hot - at_cold), 0.02 * at_cold);
+}
+
+TEST(Ngspice, TemperatureCheckRefusesWrongLine)
+{
+    const std::string log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n";
+    try {
+        check_temperature(log, 125);
+        FAIL() << "a 27 C analysis passed as 125 C";
+    } catch (const Error &error) {
+        EXPECT_EQ(error.name(), "Temperature");
+    }
+    EXPECT_NO_THROW(check_temperature(log, 27));
+    EXPECT_THROW(check_temperature("no analysis here\n", 27), Error);
+}
+
+// R3: the kit's SPICE netlist of lsbuf_lh_isowell_4 never reaches VGND; the sample cells do
+TEST(Ngspice, RailCheckFailsKitLevelShifterNetlist)
+{
+    const Project p = project();
+    const std::string runs = scratch("r3");
+    try {
+        rail_stage(p, p.cell("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"), kit_thresholds(p, {}), Settings(), runs);
+        FAIL() << "the kit netlist of lsbuf passed the rail check";
+    } catch (const Error &error) {
+        EXPECT_EQ(error.name(), "RailCheck");
+        EXPECT_NE(std::string(error.what()).find("output X"), std::string::npos);
+    }
+}
+
+TEST(Ngspice, RailCheckPassesSampleCells)
+{
+    const Project p = project();
+    const std::string runs = scratch("r3pass");
+    for (const char *name : {clkbuf, inputiso})
+        EXPECT_NO_THROW(rail_stage(p, p.cell(name), kit_thresholds(p, {}), Settings(), runs)) << name;
+}
+
+// pin capacitance by charge over swing against AC admittance integrated over the swing
+TEST(Ngspice, PinCapacitanceMatchesAdmittance)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(clkbuf);
+    const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    const std::string folder = scratch("pincap");
+    auto session = open_session(p, cell, "test", {"tt"}, Settings(), folder);
+    Characteriser characteriser(p, cell, {point}, kit_thresholds(p, {point}), Settings(), *session);
+    characteriser.select(point);
+    const PinCapacitance charge = characteriser.capacitance("A");
+
+    // small-signal capacitance at 37 bias points, integrated by the trapezoid rule
+    const int steps = 36;
+    double integral = 0, previous = 0;
+    for (int k = 0; k <= steps; ++k) {
+        const double level = point.vdd * k / steps;
+        char commands[512];
+        std::snprintf(commands, sizeof commands,
+                      "alter @vcin_a[pulse] = [ %.6g %.6g 0 1e-12 1e-12 1e-9 2e-9 ]\nalter @vcin_a[acmag] = 1\n", level, level);
+        session->run(commands);
+        session->analyse("ac lin 1 1e6 1e6", point.temp);
+        const auto values = Session::values(session->run("let cpin = -imag(i(vcin_a))/(2*pi*1e6)\nprint cpin\ndestroy all"));
+        const double c = values.at("cpin") * 1e12;
+        if (k > 0)
+            integral += 0.5 * (c + previous) * point.vdd / steps;
+        previous = c;
+    }
+    session->run("alter @vcin_a[acmag] = 0");
+    session->close();
+    const double admittance = integral / point.vdd;
+    EXPECT_NEAR(charge.rise, admittance, 0.05 * admittance);
+    EXPECT_NEAR(charge.fall, admittance, 0.05 * admittance);
+}
+
+// the 20 ps maximum step against a 1 ps one at the ends of the slew index
+TEST(Ngspice, MaximumStepAgainstOnePicosecond)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(clkbuf);
+    const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    const std::string folder = scratch("step");
+    Settings coarse, fine;
+    fine.max_step = 0.001;
+    auto session = open_session(p, cell, "test", {"tt"}, coarse, folder);
+    const auto thresholds = kit_thresholds(p, {point});
+    Characteriser with_coarse(p, cell, {point}, thresholds, coarse, *session);
+    with_coarse.select(point);
+    Characteriser with_fine(p, cell, {point}, thresholds, fine, *session);
+    with_fine.select(point);
+    for (double slew : {0.01, 1.5}) {
+        const std::vector<double> loads{0.0005, 0.05, 0.5};
+        const auto a = with_coarse.row(first_arc(cell), slew, loads, 4.0);
+        const auto b = with_fine.row(first_arc(cell), slew, loads, 4.0);
+        for (size_t k = 0; k < loads.size(); ++k) {
+            EXPECT_NEAR(a[k].cell_rise, b[k].cell_rise, std::max(0.002 * std::fabs(b[k].cell_rise), 0.0002));
+            EXPECT_NEAR(a[k].cell_fall, b[k].cell_fall, std::max(0.002 * std::fabs(b[k].cell_fall), 0.0002));
+            EXPECT_NEAR(a[k].rise_transition, b[k].rise_transition, std::max(0.002 * b[k].rise_transition, 0.0002));
+            EXPECT_NEAR(a[k].fall_transition, b[k].fall_transition, std::max(0.002 * b[k].fall_transition, 0.0002));
+        }
+    }
+    session->close();
+}

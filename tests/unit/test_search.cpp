@@ -1,0 +1,177 @@
+#include "common/model.h"
+#include "measure/search.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <string>
+#include <vector>
+
+using namespace amtis;
+
+namespace {
+
+void expect_error(const std::function<void()> &action, const std::string &name)
+{
+    try {
+        action();
+        FAIL() << "no amtis::Error thrown";
+    } catch (const Error &error) {
+        EXPECT_EQ(error.name(), name) << error.what();
+    }
+}
+
+Bracket ends(const std::function<double(double)> &f, double low, double high)
+{
+    return {low, f(low), high, f(high)};
+}
+
+// -1 below 0.3 and +1 from there on: every step is a bisection
+double step_function(double x) { return x < 0.3 ? -1.0 : 1.0; }
+
+}  // namespace
+
+TEST(Search, LinearRootWithinTolerance)
+{
+    int evaluations = 0;
+    auto f = [&](double x) { ++evaluations; return 3 * x - 2; };
+    const Bracket bracket = ends(f, 0, 2);
+    evaluations = 0;
+
+    const SearchResult result = brent(f, bracket, 1e-9, 0, 50);
+
+    EXPECT_NEAR(result.x, 2.0 / 3.0, 1e-9);
+    EXPECT_EQ(result.steps, evaluations);
+}
+
+TEST(Search, CurvedRootWithinTolerance)
+{
+    int evaluations = 0;
+    auto f = [&](double x) { ++evaluations; return x * x * x - 2; };
+    const Bracket bracket = ends(f, 0, 2);
+    evaluations = 0;
+
+    const SearchResult result = brent(f, bracket, 1e-9, 0, 50);
+
+    EXPECT_NEAR(result.x, std::cbrt(2.0), 1e-9);
+    EXPECT_EQ(result.steps, evaluations);
+    // bisection alone would take 31 steps
+    EXPECT_LT(evaluations, 20);
+}
+
+TEST(Search, DecreasingRoot)
+{
+    auto f = [](double x) { return 2 - x * x * x; };
+
+    const SearchResult result = brent(f, ends(f, 0, 2), 1e-9, 0, 50);
+
+    EXPECT_NEAR(result.x, std::cbrt(2.0), 1e-9);
+}
+
+TEST(Search, EndOnRootTakesNoSteps)
+{
+    auto f = [](double x) { return x - 1; };
+
+    const SearchResult result = brent(f, ends(f, 1, 3), 1e-9, 0, 50);
+
+    EXPECT_EQ(result.x, 1);
+    EXPECT_EQ(result.steps, 0);
+}
+
+TEST(Search, BracketEndsEvaluatedFirst)
+{
+    std::vector<double> order;
+    auto f = [&](double x) { order.push_back(x); return x - 10; };
+
+    expand_bracket(f, 1, 2, 5);
+
+    ASSERT_GE(order.size(), 2u);
+    EXPECT_EQ(order[0], 1);
+    EXPECT_EQ(order[1], 2);
+}
+
+TEST(Search, ExpansionDoublesHigh)
+{
+    std::vector<double> order;
+    auto f = [&](double x) { order.push_back(x); return x - 10; };
+
+    const Bracket bracket = expand_bracket(f, 1, 2, 3);
+
+    EXPECT_EQ(order, (std::vector<double>{1, 2, 4, 8, 16}));
+    EXPECT_EQ(bracket.low, 8);
+    EXPECT_EQ(bracket.high, 16);
+    EXPECT_EQ(bracket.f_low, -2);
+    EXPECT_EQ(bracket.f_high, 6);
+}
+
+TEST(Search, ExpansionOnePastLimit)
+{
+    auto f = [](double x) { return x - 10; };
+
+    expect_error([&] { expand_bracket(f, 1, 2, 2); }, "SearchBracket");
+}
+
+TEST(Search, ExpansionOfDecreasingFunction)
+{
+    auto f = [](double x) { return 10 - x; };
+
+    const Bracket bracket = expand_bracket(f, 1, 2, 3);
+
+    EXPECT_EQ(bracket.low, 8);
+    EXPECT_EQ(bracket.high, 16);
+}
+
+TEST(Search, ExpansionWithoutSignChange)
+{
+    int evaluations = 0;
+    auto f = [&](double x) { ++evaluations; return x * x + 1; };
+
+    expect_error([&] { expand_bracket(f, 1, 2, 4); }, "SearchBracket");
+    EXPECT_EQ(evaluations, 6);
+}
+
+TEST(Search, BrentEndsOfSameSign)
+{
+    int evaluations = 0;
+    auto f = [&](double x) { ++evaluations; return x + 1; };
+    const Bracket bracket = ends(f, 0, 2);
+    evaluations = 0;
+
+    expect_error([&] { brent(f, bracket, 1e-9, 0, 50); }, "SearchBracket");
+    EXPECT_EQ(evaluations, 0);
+}
+
+TEST(Search, StepCapJustEnough)
+{
+    int evaluations = 0;
+    auto f = [&](double x) { ++evaluations; return step_function(x); };
+    const Bracket bracket = ends(step_function, 0, 1);
+
+    const SearchResult result = brent(f, bracket, 1.0 / 1024, 0, 10);
+
+    EXPECT_EQ(result.steps, 10);
+    EXPECT_EQ(evaluations, 10);
+    EXPECT_NEAR(result.x, 0.3, 1.0 / 1024);
+}
+
+TEST(Search, StepCapOneShort)
+{
+    const Bracket bracket = ends(step_function, 0, 1);
+
+    expect_error([&] { brent(step_function, bracket, 1.0 / 1024, 0, 9); }, "SearchSteps");
+}
+
+TEST(Search, StopsOnValueTolerance)
+{
+    int evaluations = 0;
+    auto f = [&](double x) { ++evaluations; return x * x * x - 2; };
+    const Bracket bracket = ends(f, 0, 2);
+    evaluations = 0;
+
+    const SearchResult result = brent(f, bracket, 1e-12, 1e-3, 50);
+
+    EXPECT_LE(std::fabs(result.f), 1e-3);
+    EXPECT_NEAR(result.x, std::cbrt(2.0), 1e-3);
+    EXPECT_EQ(result.steps, evaluations);
+}
