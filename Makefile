@@ -17,7 +17,7 @@ LIBRARY_LIBS := $(foreach c,$(CORNERS),build/lib/$(c)/amtis_lpflow__$(c).lib)
 setup:
 	scripts/setup
 
-$(AMTIS): FORCE
+$(AMTIS): setup FORCE
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD) -j $(JOBS)
 
@@ -44,7 +44,7 @@ build/lib/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).characterised)
 
 sample: $(SAMPLE_LIBS)
 
-library: setup $(LIBRARY_LIBS)
+library: $(LIBRARY_LIBS)
 
 signoff-sample: sample
 	signoff run signoff/sample.toml
@@ -52,7 +52,7 @@ signoff-sample: sample
 signoff-library: library
 	signoff run signoff/lpflow.toml
 
-check: setup unit check-pending signoff-sample
+check: unit check-pending signoff-sample
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -64,6 +64,21 @@ std::string Settings::text() const
     return out.str();
 }
 
+std::map<std::string, double> least_per_output(const std::vector<std::pair<std::string, double>> &loads)
+{
+    std::map<std::string, double> least;
+    for (const auto &[output, load] : loads) {
+        auto found = least.find(output);
+        if (found == least.end() || load < found->second)
+            least[output] = load;
+    }
+    return least;
+}
+
+double worse_transition(const EdgeValues &edge) { return std::max(edge.rise_transition, edge.fall_transition); }
+
+bool near_rail(double level, double rail, double vdd, double fraction) { return std::fabs(level - rail) <= fraction * vdd; }
+
 std::map<std::string, Thresholds> kit_thresholds(const Project &project, const std::vector<Corner> &points)
 {
     std::map<std::string, Thresholds> thresholds;
@@ -246,7 +261,7 @@ std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const st
         const double levels[3] = {need(values, "sa" + id), need(values, "sb" + id), need(values, "sc" + id)};
         const double wanted[3] = {other_level, first_level, other_level};
         for (int s = 0; s < 3; ++s)
-            if (std::fabs(levels[s] - wanted[s]) > settings_.settle_fraction * vdd) {
+            if (!near_rail(levels[s], wanted[s], vdd, settings_.settle_fraction)) {
                 std::ostringstream message;
                 message << cell_.name << " " << arc.from << " to " << arc.to << " at " << point.name << ", slew " << slew
                         << " ns, load " << loads[k] << " pF: output at " << levels[s] << " V, not settled at "
@@ -326,8 +341,7 @@ double Characteriser::max_capacitance(const Arc &arc, double &ns_per_pf)
     double per_pf = 20.0;
     auto transition_excess = [&](double load) {
         const double hold = settings_.settle_base + 4 * std::max(per_pf * load, t.max_transition);
-        const EdgeValues edge = row(arc, slew, {load}, hold).front();
-        const double worse = std::max(edge.rise_transition, edge.fall_transition);
+        const double worse = worse_transition(row(arc, slew, {load}, hold).front());
         if (load >= settings_.search_start)
             per_pf = worse / load;
         return worse - t.max_transition;
@@ -375,7 +389,7 @@ void Characteriser::rail_check(std::vector<ResultRow> &rows)
             const double level = need(values, "v(" + output_node(0, output) + ")");
             const double rail = high ? vdd : 0.0;
             rows.push_back({nominal.name, "rail", output, label, 0, 0, level});
-            if (std::fabs(level - rail) > settings_.rail_fraction * vdd) {
+            if (!near_rail(level, rail, vdd, settings_.rail_fraction)) {
                 std::ostringstream message;
                 message << cell_.name << " output " << output << " sits at " << level << " V for " << label << ", not within "
                         << settings_.rail_fraction * 100 << "% of " << (high ? pin.related_power : pin.related_ground) << " ("
@@ -399,26 +413,25 @@ std::vector<ResultRow> Characteriser::run()
     const double top_slew = thresholds_.at(points_.front().process).max_transition;
 
     // max_capacitance at every point, the least over the arcs into each output
-    std::map<std::string, std::map<std::string, double>> max_cap;   // point, output
     std::map<std::string, double> per_pf;
-    double top_load = 0;
+    std::vector<double> point_loads;
     for (const auto &point : points_) {
         select(point);
         double slope = 0;
+        std::vector<std::pair<std::string, double>> arc_loads;
         for (const auto &arc : arcs) {
             double arc_slope = 0;
-            const double load = max_capacitance(arc, arc_slope);
+            arc_loads.emplace_back(arc.to, max_capacitance(arc, arc_slope));
             slope = std::max(slope, arc_slope);
-            auto &least = max_cap[point.name];
-            if (!least.count(arc.to) || load < least[arc.to])
-                least[arc.to] = load;
         }
         per_pf[point.name] = slope;
-        for (const auto &[output, load] : max_cap[point.name]) {
+        for (const auto &[output, load] : least_per_output(arc_loads)) {
             rows.push_back({point.name, "max_capacitance", output, "", top_slew, round_index(load), round_index(load)});
-            top_load = std::max(top_load, load);
+            point_loads.push_back(load);
         }
     }
+    // the load index reaches the greatest max_capacitance, so no corner extrapolates below its limit
+    const double top_load = *std::max_element(point_loads.begin(), point_loads.end());
     if (top_load <= settings_.load_low)
         throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
 

@@ -52,6 +52,13 @@ struct EdgeValues {
     double rise_transition = 0, fall_transition = 0;   // ns, Liberty values (measured over derate)
 };
 
+// the least load of each output over its arcs
+std::map<std::string, double> least_per_output(const std::vector<std::pair<std::string, double>> &loads);
+// the greater of the two output transitions, which the max_capacitance search holds to the limit
+double worse_transition(const EdgeValues &edge);
+// a level within fraction of vdd of a rail (the DC rail check and the settle check)
+bool near_rail(double level, double rail, double vdd, double fraction);
+
 // one cell in one session, at the points given
 class Characteriser {
 public:

@@ -204,3 +204,25 @@ TEST(Ngspice, MaximumStepAgainstOnePicosecond)
     }
     session->close();
 }
+
+// max_capacitance by search against a second transient of three instances around it
+TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(inputiso);
+    const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    const std::string folder = scratch("maxcap");
+    auto session = open_session(p, cell, "test", {"tt"}, Settings(), folder);
+    const auto thresholds = kit_thresholds(p, {point});
+    Characteriser characteriser(p, cell, {point}, thresholds, Settings(), *session);
+    characteriser.select(point);
+    double per_pf = 0;
+    const double load = characteriser.max_capacitance(first_arc(cell), per_pf);
+
+    const double limit = thresholds.at("tt").max_transition;
+    const auto edges = characteriser.row(first_arc(cell), limit, {0.95 * load, load, 1.05 * load}, 8.0);
+    session->close();
+    EXPECT_LT(worse_transition(edges[0]), limit);
+    EXPECT_NEAR(worse_transition(edges[1]), limit, 0.002);
+    EXPECT_GT(worse_transition(edges[2]), limit);
+}

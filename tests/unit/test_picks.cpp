@@ -1,0 +1,36 @@
+#include "measure/characterise.h"
+
+#include <gtest/gtest.h>
+
+using namespace amtis;
+
+TEST(Picks, LeastLoadPerOutputInBothOrders)
+{
+    const auto forward = least_per_output({{"X", 0.15}, {"X", 0.14}, {"Y", 0.30}});
+    const auto backward = least_per_output({{"Y", 0.30}, {"X", 0.14}, {"X", 0.15}});
+    EXPECT_DOUBLE_EQ(forward.at("X"), 0.14);
+    EXPECT_DOUBLE_EQ(backward.at("X"), 0.14);
+    EXPECT_DOUBLE_EQ(forward.at("Y"), 0.30);
+}
+
+TEST(Picks, WorseTransitionInBothOrders)
+{
+    EdgeValues rise_slower;
+    rise_slower.rise_transition = 1.6;
+    rise_slower.fall_transition = 1.2;
+    EdgeValues fall_slower;
+    fall_slower.rise_transition = 1.2;
+    fall_slower.fall_transition = 1.6;
+    EXPECT_DOUBLE_EQ(worse_transition(rise_slower), 1.6);
+    EXPECT_DOUBLE_EQ(worse_transition(fall_slower), 1.6);
+}
+
+TEST(Picks, RailLimitJustInsideAndJustPast)
+{
+    // 10% of 1.8 V is 0.18 V, from either rail
+    EXPECT_TRUE(near_rail(0.1799, 0.0, 1.8, 0.1));
+    EXPECT_FALSE(near_rail(0.1801, 0.0, 1.8, 0.1));
+    EXPECT_TRUE(near_rail(1.6201, 1.8, 1.8, 0.1));
+    EXPECT_FALSE(near_rail(1.6199, 1.8, 1.8, 0.1));
+    EXPECT_FALSE(near_rail(0.43, 0.0, 1.8, 0.1));
+}
