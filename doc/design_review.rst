@@ -89,7 +89,7 @@ Second review
    * - S2
      - The written Liberty carried no slew limit, and max_capacitance came from one fast training point, so a weak corner could drive loads far past the table's slew axis with no violation.
      - Fixed. Every library carries the kit header's ``default_max_transition`` (1.5 ns), and every output carries ``max_capacitance`` searched at that corner itself.
-     - ``LibertyWriter`` tests; the max_capacitance rows of each corner in ``results.csv`` differ between tt_025C_1v80 and tt_100C_1v80.
+     - ``LibertyWriter`` and ``LibertyCommand`` tests. A direct run of lpflow_inputiso1p_1 at ss_n40C_1v44 (``amtis characterise sky130_fd_sc_hd__lpflow_inputiso1p_1 --corners ss_n40C_1v44``, run folder dbad8f9c) gave max_capacitance 0.049 pF, against 0.142 pF at tt_025C_1v80 and 0.153 pF at tt_100C_1v80, so a limit carried over from a tt point would be three times too large there.
    * - S3
      - Latch Qcrit struck on the driven output while the latch is transparent, never on the held state.
      - Not built yet. The rule for the latch: strike the storage node with SLEEP_B low, in both stored states, call an upset a flipped final state, and report the lower charge.

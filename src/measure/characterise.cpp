@@ -55,7 +55,7 @@ bool output_rises_first(const Arc &arc) { return arc.sense != "negative_unate"; 
 std::string Settings::text() const
 {
     std::ostringstream out;
-    out << "* settings instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
+    out << "* settings revision=" << revision << " instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
         << " slew_low=" << slew_low << " load_low=" << load_low << " interpolation=" << interpolation_relative << "/"
         << interpolation_absolute << " max_step=" << max_step << " start_delay=" << start_delay
         << " settle_base=" << settle_base << " capacitance=" << capacitance_slew << "/" << capacitance_load
@@ -202,15 +202,16 @@ std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const st
 
     // input ramp: full swing over slew / (upper - lower), times the derate
     const double ramp = slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
+    const double fall_ramp = slew * t.slew_derate / (t.slew_upper_fall - t.slew_lower_fall);
     const double start = settings_.start_delay;
     const double second_edge = start + ramp + hold;
-    const double stop = start + 2 * ramp + 2 * hold;
+    const double stop = start + ramp + fall_ramp + 2 * hold;
 
     std::string commands;
     for (const auto &pin : cell_.inputs()) {
         std::string pulse;
         if (pin == arc.from)
-            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(ramp) + " " + ns(hold) + " " +
+            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(fall_ramp) + " " + ns(hold) + " " +
                     ns(2 * stop) + " ]";
         else
             pulse = dc_pulse(arc.side.count(pin) ? arc.side.at(pin) * vdd : 0.0);
@@ -293,16 +294,17 @@ PinCapacitance Characteriser::capacitance(const std::string &pin)
         }
 
     const double ramp = settings_.capacitance_slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
+    const double fall_ramp = settings_.capacitance_slew * t.slew_derate / (t.slew_upper_fall - t.slew_lower_fall);
     const double hold = hold_for(settings_.capacitance_load);
     const double start = settings_.start_delay;
-    const double stop = start + 2 * ramp + 2 * hold;
+    const double stop = start + ramp + fall_ramp + 2 * hold;
 
     std::string commands;
     for (const auto &input : cell_.inputs()) {
         commands += "alter @" + input_source(input) + "[pulse] = " + dc_pulse(0) + "\n";
         std::string pulse;
         if (input == pin)
-            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(ramp) + " " + ns(hold) + " " +
+            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(fall_ramp) + " " + ns(hold) + " " +
                     ns(2 * stop) + " ]";
         else
             pulse = dc_pulse(side.count(input) ? side.at(input) * vdd : 0.0);

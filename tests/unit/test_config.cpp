@@ -3,6 +3,8 @@
 #include "common/model.h"
 #include "spice/runfolder.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -68,10 +70,7 @@ private:
 std::string copy_project(const std::string &kit)
 {
     namespace fs = std::filesystem;
-    std::string pattern = "/tmp/amtis-config-XXXXXX";
-    if (!mkdtemp(pattern.data()))
-        throw std::runtime_error("mkdtemp failed");
-    const fs::path source = AMTIS_SOURCE_DIR, root = pattern;
+    const fs::path source = AMTIS_SOURCE_DIR, root = scratch_folder("config");
 
     fs::create_directories(root / "cells");
     fs::create_directories(root / "signoff");

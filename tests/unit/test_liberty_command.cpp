@@ -2,6 +2,8 @@
 #include "measure/characterise.h"
 #include "spice/runfolder.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdio>
@@ -37,9 +39,7 @@ protected:
         const char *pdk = std::getenv("PDK_ROOT");
         ASSERT_NE(pdk, nullptr) << "PDK_ROOT must name the process kits";
         real_pdk_ = pdk;
-        char pattern[] = "/tmp/amtis-libcmd-XXXXXX";
-        ASSERT_NE(mkdtemp(pattern), nullptr);
-        root_ = pattern;
+        root_ = scratch_folder("libcmd");
         pdk_ = root_ + "/pdk";
         const std::string kit = real_pdk_ + "/sky130A";
         const std::string lib = pdk_ + "/sky130A/libs.ref/sky130_fd_sc_hd";

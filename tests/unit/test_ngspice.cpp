@@ -3,10 +3,14 @@
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
+#include <memory>
 #include <string>
 
 using namespace amtis;
@@ -16,14 +20,6 @@ namespace {
 const char *const clkbuf = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
 const char *const inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 
-std::string scratch(const std::string &name)
-{
-    std::string pattern = "/tmp/amtis-" + name + "-XXXXXX";
-    if (!mkdtemp(pattern.data()))
-        throw std::runtime_error("mkdtemp");
-    return pattern;
-}
-
 Project project() { return load_project(AMTIS_SOURCE_DIR); }
 
 const Arc &first_arc(const Cell &cell)
@@ -31,15 +27,30 @@ const Arc &first_arc(const Cell &cell)
     return cell.arcs.front();
 }
 
+// a session of the processes given, with a characteriser selected at one point
+struct Opened {
+    std::unique_ptr<Session> session;
+    std::unique_ptr<Characteriser> characteriser;
+};
+
+Opened open_at(const Project &p, const Cell &cell, const std::vector<std::string> &processes, const Corner &point,
+               const std::string &folder, const Settings &settings = Settings())
+{
+    Opened opened;
+    opened.session = open_session(p, cell, "test", processes, settings, folder);
+    opened.characteriser = std::make_unique<Characteriser>(p, cell, std::vector<Corner>{point}, kit_thresholds(p, {point}),
+                                                           settings, *opened.session);
+    opened.characteriser->select(point);
+    return opened;
+}
+
 // rise delay of the first arc at one slew and load, in a session of the processes given
 double delay_at(const Project &p, const Cell &cell, const std::vector<std::string> &processes, const Corner &point,
                 const std::string &folder)
 {
-    auto session = open_session(p, cell, "test", processes, Settings(), folder);
-    Characteriser characteriser(p, cell, {point}, kit_thresholds(p, {point}), Settings(), *session);
-    characteriser.select(point);
-    const double delay = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
-    session->close();
+    Opened opened = open_at(p, cell, processes, point, folder);
+    const double delay = opened.characteriser->row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
+    opened.session->close();
     return delay;
 }
 
@@ -51,7 +62,7 @@ TEST(Ngspice, CornerCircuitsMatchFreshSessions)
     const Project p = project();
     const Cell &cell = p.cell(clkbuf);
     const std::vector<std::string> processes{"tt", "ss", "ff"};
-    const std::string folder = scratch("r1");
+    const std::string folder = scratch_folder("r1");
 
     auto session = open_session(p, cell, "test", processes, Settings(), folder + "/all");
     std::map<std::string, double> shared;
@@ -79,7 +90,7 @@ TEST(Ngspice, TemperatureSurvivesReset)
 {
     const Project p = project();
     const Cell &cell = p.cell(clkbuf);
-    const std::string folder = scratch("r2");
+    const std::string folder = scratch_folder("r2");
     // at 1.40 V the delay moves with temperature by far more than the 0.5% bound
     const Corner cold{"tt_027C_1v40", "tt", 1.40, 27};
     const Corner hot{"tt_125C_1v40", "tt", 1.40, 125};
@@ -123,7 +134,7 @@ TEST(Ngspice, TemperatureCheckRefusesWrongLine)
 TEST(Ngspice, RailCheckFailsKitLevelShifterNetlist)
 {
     const Project p = project();
-    const std::string runs = scratch("r3");
+    const std::string runs = scratch_folder("r3");
     try {
         rail_stage(p, p.cell("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"), kit_thresholds(p, {}), Settings(), runs);
         FAIL() << "the kit netlist of lsbuf passed the rail check";
@@ -136,7 +147,7 @@ TEST(Ngspice, RailCheckFailsKitLevelShifterNetlist)
 TEST(Ngspice, RailCheckPassesSampleCells)
 {
     const Project p = project();
-    const std::string runs = scratch("r3pass");
+    const std::string runs = scratch_folder("r3pass");
     for (const char *name : {clkbuf, inputiso})
         EXPECT_NO_THROW(rail_stage(p, p.cell(name), kit_thresholds(p, {}), Settings(), runs)) << name;
 }
@@ -147,11 +158,9 @@ TEST(Ngspice, PinCapacitanceMatchesAdmittance)
     const Project p = project();
     const Cell &cell = p.cell(clkbuf);
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
-    const std::string folder = scratch("pincap");
-    auto session = open_session(p, cell, "test", {"tt"}, Settings(), folder);
-    Characteriser characteriser(p, cell, {point}, kit_thresholds(p, {point}), Settings(), *session);
-    characteriser.select(point);
-    const PinCapacitance charge = characteriser.capacitance("A");
+    Opened opened = open_at(p, cell, {"tt"}, point, scratch_folder("pincap"));
+    Session *session = opened.session.get();
+    const PinCapacitance charge = opened.characteriser->capacitance("A");
 
     // small-signal capacitance at 37 bias points, integrated by the trapezoid rule
     const int steps = 36;
@@ -172,6 +181,8 @@ TEST(Ngspice, PinCapacitanceMatchesAdmittance)
     session->run("alter @vcin_a[acmag] = 0");
     session->close();
     const double admittance = integral / point.vdd;
+    std::printf("clkbufkapwr_8 A at tt, 1.80 V, 25 C: charge %.5f pF rising, %.5f pF falling; admittance %.5f pF\n",
+                charge.rise, charge.fall, admittance);
     EXPECT_NEAR(charge.rise, admittance, 0.05 * admittance);
     EXPECT_NEAR(charge.fall, admittance, 0.05 * admittance);
 }
@@ -182,7 +193,7 @@ TEST(Ngspice, MaximumStepAgainstOnePicosecond)
     const Project p = project();
     const Cell &cell = p.cell(clkbuf);
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
-    const std::string folder = scratch("step");
+    const std::string folder = scratch_folder("step");
     Settings coarse, fine;
     fine.max_step = 0.001;
     auto session = open_session(p, cell, "test", {"tt"}, coarse, folder);
@@ -211,17 +222,13 @@ TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)
     const Project p = project();
     const Cell &cell = p.cell(inputiso);
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
-    const std::string folder = scratch("maxcap");
-    auto session = open_session(p, cell, "test", {"tt"}, Settings(), folder);
-    const auto thresholds = kit_thresholds(p, {point});
-    Characteriser characteriser(p, cell, {point}, thresholds, Settings(), *session);
-    characteriser.select(point);
+    Opened opened = open_at(p, cell, {"tt"}, point, scratch_folder("maxcap"));
     double per_pf = 0;
-    const double load = characteriser.max_capacitance(first_arc(cell), per_pf);
+    const double load = opened.characteriser->max_capacitance(first_arc(cell), per_pf);
 
-    const double limit = thresholds.at("tt").max_transition;
-    const auto edges = characteriser.row(first_arc(cell), limit, {0.95 * load, load, 1.05 * load}, 8.0);
-    session->close();
+    const double limit = kit_thresholds(p, {point}).at("tt").max_transition;
+    const auto edges = opened.characteriser->row(first_arc(cell), limit, {0.95 * load, load, 1.05 * load}, 8.0);
+    opened.session->close();
     EXPECT_LT(worse_transition(edges[0]), limit);
     EXPECT_NEAR(worse_transition(edges[1]), limit, 0.002);
     EXPECT_GT(worse_transition(edges[2]), limit);

@@ -2,6 +2,8 @@
 #include "signoff/pending.h"
 #include "spice/runfolder.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -57,9 +59,7 @@ class Pending : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        std::string pattern = "/tmp/amtis-pending-XXXXXX";
-        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
-        root = pattern;
+        root = scratch_folder("pending");
         write_text(root + "/limits.toml", limits);
     }
 

@@ -1,6 +1,8 @@
 #include "common/model.h"
 #include "spice/runfolder.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -23,9 +25,7 @@ class Results : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        std::string pattern = "/tmp/amtis-results-XXXXXX";
-        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
-        folder = pattern;
+        folder = scratch_folder("results");
         file = folder + "/results.csv";
     }
 

@@ -1,0 +1,101 @@
+Characterisation engine
+=======================
+
+``amtis characterise CELL`` simulates one cell of ``cells/lpflow.toml`` in one ngspice session and writes its delay, transition, capacitance and max_capacitance figures to ``results.csv`` in the cell's run folder. ``amtis liberty --direct CORNER CELL...`` turns the rows of a corner into a Liberty file. In direct mode the points of the session are the corners themselves (``direct_corners`` of the description, tt_025C_1v80 and tt_100C_1v80), so every written number was simulated at the written corner.
+
+Cell descriptions
+-----------------
+
+Each cell lists its supplies, pins, functions and arcs. Port order is read from the ``.subckt`` line of the kit's SPICE netlist (continuation lines included) and the area from the ``SIZE`` of the kit LEF, so neither is typed into the description. Every combinational arc names the level of every other input (the side state), which is the non-controlling value of the arc. Supplies carry their pg_type and related bias pin and are driven at the corner's VDD or at 0 V. KAPWR and LOWLVPWR are driven at VDD.
+
+================================  ===============================  ======================================
+cell                              arcs                             notes
+================================  ===============================  ======================================
+lpflow_inputiso1p_1               A to X, SLEEP to X               isolation cell, characterised
+lpflow_clkbufkapwr_8              A to X                           A and X related to KAPWR, characterised
+lpflow_isobufsrc_4                A to X, SLEEP to X (negative)    described only
+lpflow_clkinvkapwr_2              A to Y (negative)                described only
+lpflow_inputisolatch_1            D to Q, SLEEP_B to Q, setup,     described only
+                                  hold, pulse width
+lpflow_lsbuf_lh_isowell_4         A to X                           kit SPICE netlist fails the rail check
+================================  ===============================  ======================================
+
+The ngspice session
+-------------------
+
+The session deck is generated from ``decks/session.sp`` and one bench per process corner from ``decks/bench.cir``. A bench takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, includes the kit netlist, and holds fifteen row instances on shared ideal input sources, each output with its own load capacitor, and one capacitance instance on sources of its own. ngspice runs in pipe mode with ``num_threads=1``. Commands are sent one batch at a time, and each batch ends with an echoed marker so that its output can be read and checked before the next.
+
+The session loads each bench with ``source`` and selects it with ``setcirc``. A ``reset`` moves the circuit it reloads in ``setcirc``'s numbering, so the number is read from the ``setcirc`` listing by the bench title before every selection, and the title that ``setcirc N`` prints is checked. VDD is changed with ``alterparam vsup`` and ``reset``, which reparses the circuit and is run only when VDD changes. ``set temp`` follows every selection and therefore every ``reset``. Sources and loads are changed with ``alter`` before every run, and ``destroy all`` follows every measurement.
+
+Every analysis output must contain a "Doing analysis at TEMP" line with the intended temperature (error Temperature). A batch whose output holds an ngspice error, a failed measurement, a missing vector or "timestep too small" fails the session with that line. No search in this release expects a measurement to fail.
+
+Run folders
+-----------
+
+A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, and the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
+
+``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. A folder whose file reads back with a matching count is reused. A session that fails is renamed ``HASH.failed`` and its error names the folder. No value is filled in for a failed run, and ``amtis liberty`` refuses a missing, truncated or unclosed ``results.csv`` and then writes no Liberty (it removes an earlier file of the same corner first).
+
+DC rail check
+-------------
+
+Before anything is measured, the session sets every input state at tt, 1.80 V, 25 C and runs an operating point. Every output must lie within 10% of VDD of the rail that its function gives (for the latch, with SLEEP_B high, Q follows D). A miss stops the stage with the error RailCheck. The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 fails it, with X at 0.43 V for A low.
+
+Measurements
+------------
+
+Thresholds, slew derate and default_max_transition are read from the kit Liberty named for the process in the description (tt: ``sky130_fd_sc_hd__tt_025C_1v80.lib``). Delays are taken at 50% of the swing and transitions between 20% and 80%. The input is a straight ramp whose full swing lasts slew x derate / (0.8 - 0.2). A row transient ramps the related pin up and back down, with the other inputs at their side state, so one transient gives cell_rise, cell_fall, rise_transition and fall_transition for every load instance. A negative-unate arc takes cell_rise from the falling input.
+
+The hold after each edge is 0.5 ns plus four times the larger of 10% of default_max_transition and the transition expected at the row's largest load (default_max_transition / max_capacitance per pF). Every output must be within 2% of VDD of its rail before the first edge, before the second edge and at the end of the run (error Settle).
+
+=======================  ==================================================================================
+figure                   method
+=======================  ==================================================================================
+cell_rise, cell_fall,    one transient per slew, one instance per load (at most 15), on the index grid below
+transitions
+max_capacitance          for each arc, the load at which the worse output transition reaches
+                         default_max_transition (1.5 ns) at a 1.5 ns input slew, at every point; the least
+                         over the arcs into an output is written
+pin capacitance          charge drawn from the pin's own source over a 100 ps ramp, with a 5 fF load on the
+                         output and the arc's side state, divided by VDD, rising and falling
+=======================  ==================================================================================
+
+The max_capacitance search simulates 0.5 fF and 100 fF first, doubles the upper end at most six times until the transition passes the limit (error SearchBracket otherwise), then narrows the bracket by Brent's method to 0.1 fF or 1 ps with at most 12 steps (error SearchSteps).
+
+Index grids
+-----------
+
+Slews run from 10 ps to default_max_transition and loads from 0.5 fF to the greatest max_capacitance of the session's points, each on a geometric grid of eight points rounded to 0.1 fs and 0.1 aF. Every interval midpoint of both axes, and every centre of a grid cell, is simulated at every point and compared with bilinear interpolation of the grid entries around it, for all four tables of every arc. A midpoint that misses by more than 2% or 1 ps becomes an index point, worst first, while its axis holds fewer than 14 points, and the check repeats. A midpoint still missing with a full index is written to ``results.csv`` as an interpolation_miss row and printed by ``amtis characterise``. The grid is the same at every point of the session.
+
+Time step
+---------
+
+Row transients run with a 20 ps maximum step and ``.option trtol=0.005`` in the bench. The choice was made in a probe of the inputiso1p_1 bench at tt, 1.80 V, 25 C, with fifteen loads from 0.5 fF to 140 fF and slews of 10 ps, 153 ps and 1.12 ns, against the same runs with a 1 ps step. With ngspice's default trtol a 20 ps step put the 20% to 80% edge of a light load inside one or two time points, and rise_transition at 0.5 fF and 153 ps read 24.7 ps against 15.6 ps. With trtol = 0.005 the largest difference was 0.2 ps (0.54%), for about 1.4 times the run time, where a 5 ps step with the default trtol left 0.6 ps for 3.3 times. ``Ngspice.MaximumStepAgainstOnePicosecond`` holds the choice to 0.2% or 0.2 ps on clkbufkapwr_8 (loads 0.5 fF, 50 fF and 500 fF, slews 10 ps and 1.5 ns).
+
+Liberty
+-------
+
+The library header takes the units, thresholds, slew derate, default_max_transition, nom_process and the operating_conditions attributes other than voltage and temperature from the kit header. The corner sets nom_voltage, nom_temperature, the operating_conditions group named after it, default_operating_conditions and a voltage_map entry for every supply of the description. Each cell has its own lu_table_template, its area, attributes, pg_pins, input pins with capacitance (the mean of rise and fall), rise_capacitance and fall_capacitance, outputs with function, max_capacitance of that corner and one timing group per arc. Numbers have a fixed format, so the same runs give the same bytes. The first comment line names the command and the run folder hash of every cell.
+
+Checks of the project
+---------------------
+
+=====================================  ========================================================================  ==============
+check                                  how                                                                       bound
+=====================================  ========================================================================  ==============
+corner circuits                        tt, ss and ff circuits of one session against fresh sessions              0.5%
+temperature after reset                a 125 C row after alterparam and reset against a fresh 125 C session      0.5%
+DC rail check                          every output in every input state, in every characterise session           10% of VDD
+pin capacitance                        charge over swing against AC admittance integrated over the swing          5%
+max_capacitance                        a second transient at 0.95, 1 and 1.05 times the searched load             2 ps
+time step                              20 ps step against 1 ps, three loads, 10 ps and 1.5 ns slews               0.2% or 0.2 ps
+interpolation                          every midpoint and cell centre of the index at every point                 2% or 1 ps
+pending list                           ``make check-pending``: every locked corner has a lib or a row            none missing
+=====================================  ========================================================================  ==============
+
+The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, Config, Deck and Picks hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
+
+Budgets
+-------
+
+.. include:: budget.rst
