@@ -75,6 +75,13 @@ std::map<std::string, double> least_per_output(const std::vector<std::pair<std::
     return least;
 }
 
+double index_top(const std::vector<double> &loads)
+{
+    if (loads.empty())
+        throw Error("Characterise", "no max_capacitance to end the load index at");
+    return *std::max_element(loads.begin(), loads.end());
+}
+
 double worse_transition(const EdgeValues &edge) { return std::max(edge.rise_transition, edge.fall_transition); }
 
 bool near_rail(double level, double rail, double vdd, double fraction) { return std::fabs(level - rail) <= fraction * vdd; }
@@ -433,7 +440,7 @@ std::vector<ResultRow> Characteriser::run()
         }
     }
     // the load index reaches the greatest max_capacitance, so no corner extrapolates below its limit
-    const double top_load = *std::max_element(point_loads.begin(), point_loads.end());
+    const double top_load = index_top(point_loads);
     if (top_load <= settings_.load_low)
         throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
 

@@ -57,6 +57,8 @@ struct EdgeValues {
 
 // the least load of each output over its arcs
 std::map<std::string, double> least_per_output(const std::vector<std::pair<std::string, double>> &loads);
+// the greatest of the max_capacitance values of the points, which the load index reaches
+double index_top(const std::vector<double> &loads);
 // the greater of the two output transitions, which the max_capacitance search holds to the limit
 double worse_transition(const EdgeValues &edge);
 // a level within fraction of vdd of a rail (the DC rail check and the settle check)

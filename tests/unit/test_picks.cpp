@@ -13,6 +13,13 @@ TEST(Picks, LeastLoadPerOutputInBothOrders)
     EXPECT_DOUBLE_EQ(forward.at("Y"), 0.30);
 }
 
+TEST(Picks, IndexTopIsGreatestInBothOrders)
+{
+    EXPECT_DOUBLE_EQ(index_top({1.1375, 1.2226}), 1.2226);
+    EXPECT_DOUBLE_EQ(index_top({1.2226, 1.1375}), 1.2226);
+    EXPECT_THROW(index_top({}), Error);
+}
+
 TEST(Picks, WorseTransitionInBothOrders)
 {
     EdgeValues rise_slower;
