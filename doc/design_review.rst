@@ -29,7 +29,7 @@ First review
      - The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 has no path from the output pull-down to VGND, so X never reaches a rail.
      - high
      - A DC rail check of every output in every input state at tt, 1.80 V, 25 C before any characterisation, failing with the error RailCheck. The cell waits for the netlist converted from the kit's CDL.
-     - ``Ngspice.RailCheckFailsKitLevelShifterNetlist`` (X at 0.43 V for A low) and ``Ngspice.RailCheckPassesSampleCells``. The converted netlist is pending (CDL converter).
+     - ``Ngspice.RailCheckFailsKitLevelShifterNetlist`` (X at 0.43 V for A low) and ``Ngspice.RailCheckPassesEveryOtherCell`` (the other five described cells). The converted netlist is pending (CDL converter).
    * - R4
      - Searches meant to fail collide with the error rule, the hold push-out lands on the capture boundary, and a Qcrit bench upset at zero charge gave 0.0015 fC with no error.
      - high

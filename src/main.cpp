@@ -8,6 +8,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -139,6 +140,9 @@ int command_liberty(const Project &project, const std::vector<std::string> &args
         const Cell &cell = project.cell(name);
         const RunFolder run = characterise_folder(project, cell, points, thresholds, Settings(), project.path("build/runs"));
         const std::string results = run.path + "/results.csv";
+        if (!std::ifstream(results))
+            throw Error("Results", "missing " + results + ": " + cell.name +
+                                       " has no characterise run for the current description and kit; run amtis characterise " + cell.name);
         cells.push_back(collect(cell, corner, read_results(results)));
         provenance += " " + cell.name + " " + run.hash.substr(0, 16);
     }

@@ -130,7 +130,7 @@ TEST(Ngspice, TemperatureCheckRefusesWrongLine)
     EXPECT_THROW(check_temperature("no analysis here\n", 27), Error);
 }
 
-// R3: the kit's SPICE netlist of lsbuf_lh_isowell_4 never reaches VGND; the sample cells do
+// R3: the kit's SPICE netlist of lsbuf_lh_isowell_4 never reaches VGND; the other five cells do
 TEST(Ngspice, RailCheckFailsKitLevelShifterNetlist)
 {
     const Project p = project();
@@ -144,12 +144,13 @@ TEST(Ngspice, RailCheckFailsKitLevelShifterNetlist)
     }
 }
 
-TEST(Ngspice, RailCheckPassesSampleCells)
+TEST(Ngspice, RailCheckPassesEveryOtherCell)
 {
     const Project p = project();
     const std::string runs = scratch_folder("r3pass");
-    for (const char *name : {clkbuf, inputiso})
-        EXPECT_NO_THROW(rail_stage(p, p.cell(name), kit_thresholds(p, {}), Settings(), runs)) << name;
+    for (const auto &cell : p.cells)
+        if (cell.name != "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4")
+            EXPECT_NO_THROW(rail_stage(p, cell, kit_thresholds(p, {}), Settings(), runs)) << cell.name;
 }
 
 // pin capacitance by charge over swing against AC admittance integrated over the swing

@@ -2,7 +2,7 @@
 
 Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
-The method and its stages are described in the reference manual under `doc/`. In this release the Liberty of the two kit-shipped typical corners, tt_025C_1v80 and tt_100C_1v80, is written from direct runs at the corner itself (`amtis liberty --direct CORNER`). The surrogate that predicts the other corners from a training grid comes later.
+The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks, and the measured budget) and `design_review.rst` (the review findings and the tests that cover them). In this release the Liberty of the two kit-shipped typical corners, tt_025C_1v80 and tt_100C_1v80, is written from direct runs at the corner itself (`amtis liberty --direct CORNER`). The surrogate that predicts the other corners from a training grid comes later.
 
 ## Commands
 
