@@ -1,12 +1,13 @@
-The figures below come from one run of ``.ci/run`` on commit 384ef69 (2026-12-22), in a fresh clone with an empty HOME, held to two cores of the eight-core build machine with ``taskset -c 0,1``. ``make -j 2 check`` ran ctest and the two characterise sessions side by side, so each session shared its core with the tests for part of its run. ngspice is 45, with the combined models.
+The figures below come from one run of ``.ci/run`` on commit 2335f70 (2026-12-22), in a fresh clone with an empty HOME, held to two cores of the eight-core build machine with ``taskset -c 0,1``. ``make -j 2 check`` ran ctest and the two characterise sessions side by side, so each session shared its core with the tests for part of its run. ngspice is 45, with the combined models. An earlier run on commit 384ef69 gave the same figures within 2%.
 
 ===========================================  ==========================  =====================================================
 item                                         budget                      measured
 ===========================================  ==========================  =====================================================
-CI sample, two cells                         30 min on 2 cores           clkbufkapwr_8 session 443 s (100 transients),
-                                                                         inputiso1p_1 session 147 s (188 transients)
-CI in all, including signoff                 60 min on 2 cores           8 min 32 s for ``.ci/run`` (506 s for ``make check``,
-                                                                         307 s of it in ctest, signoff about 15 s)
+CI sample, two cells                         30 min on 2 cores           clkbufkapwr_8 session 452 s (100 transients),
+                                                                         inputiso1p_1 session 149 s (188 transients)
+CI in all, including signoff                 60 min on 2 cores           8 min 50 s for ``.ci/run`` (527 s for ``make check``,
+                                                                         317 s of it in ctest, side by side with the
+                                                                         sessions)
 full library, six cells                      60 min on 8 cores           two cells built in this release, as above
 memory of one ngspice session                1 GB                        257 MB peak resident, sampled every second over the
                                                                          sample sessions of commit 384ef69 plus the revision
