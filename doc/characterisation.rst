@@ -32,7 +32,7 @@ Every analysis output must contain a "Doing analysis at TEMP" line with the inte
 Run folders
 -----------
 
-A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, and the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
+A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice`` and ``src/measure``, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The digest replaces the ``revision`` number of the hashed settings, which had to be raised by hand. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
 
 ``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. A folder whose file reads back with a matching count is reused. A session that fails is renamed ``HASH.failed`` and its error names the folder. No value is filled in for a failed run, and ``amtis liberty`` refuses a missing, truncated or unclosed ``results.csv`` and then writes no Liberty (it removes an earlier file of the same corner first).
 
@@ -75,7 +75,9 @@ Row transients run with a 20 ps maximum step and ``.option trtol=0.005`` in the 
 Liberty
 -------
 
-The library header takes the units, thresholds, slew derate, default_max_transition, nom_process and the operating_conditions attributes other than voltage and temperature from the kit header. The corner sets nom_voltage, nom_temperature, the operating_conditions group named after it, default_operating_conditions and a voltage_map entry for every supply of the description. Each cell has its own lu_table_template, its area, attributes, pg_pins, input pins with capacitance (the mean of rise and fall), rise_capacitance and fall_capacitance, outputs with function, max_capacitance of that corner and one timing group per arc. Numbers have a fixed format, so the same runs give the same bytes. The first comment line names the command and the run folder hash of every cell.
+The library header takes the units, thresholds, slew derate, default_max_transition, nom_process and the operating_conditions attributes other than voltage and temperature from the kit header. The corner sets nom_voltage, nom_temperature, the operating_conditions group named after it, default_operating_conditions and a voltage_map entry for every supply of the description. Each cell has its own lu_table_template, its area, attributes, pg_pins, input pins with capacitance (the mean of rise and fall), rise_capacitance and fall_capacitance, outputs with function, power_down_function, max_capacitance of that corner and one timing group per arc. Every number of the library header (units, thresholds, slew derate, default_max_transition, nom_process, operating conditions and voltage_map) is printed with four decimals, and a kit value that would lose a digit in that format is refused. Table values and indexes have seven decimals, so the same runs give the same bytes.
+
+The pg_type of each supply comes from the cell description and must be one of Liberty's own (KAPWR is ``backup_power``, as the kit writes it). The power_down_function of an output lists the related power pin of the output and of every input with an arc to it, each negated, and then the output's related ground pin, so X of clkbufkapwr_8 carries ``(!KAPWR+VGND)`` and X of inputiso1p_1 ``(!VPWR+VGND)``. The first comment line names the command and the run folder hash of every cell.
 
 Checks of the project
 ---------------------
@@ -90,10 +92,14 @@ pin capacitance                        charge over swing against AC admittance i
 max_capacitance                        a second transient at 0.95, 1 and 1.05 times the searched load             2 ps
 time step                              20 ps step against 1 ps, three loads, 10 ps and 1.5 ns slews               0.2% or 0.2 ps
 interpolation                          every midpoint and cell centre of the index at every point                 2% or 1 ps
-pending list                           ``make check-pending``: every locked corner has a lib or a row            none missing
+run folder key                         a changed deck template or measurement source changes the code            exact
+                                       digest and the key; a comment in the Liberty writer does not
+pending list                           ``make check-pending``: every locked corner has a lib or a present        none
+                                       row, and no row stands under an accuracy check but a 'tool:' row
+                                       that names its own check
 =====================================  ========================================================================  ==============
 
-The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, Config, Deck and Picks hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
+The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, PendingRows, PendingKeys, CodeDigest, Config, Deck and Picks hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
 
 Budgets
 -------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. The table below keeps every finding of the first review (R1 to R11, from the architecture's design review) and every case of the second (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan and R16 to R20 on the redesigned surrogate. The tables below keep every finding (R1 to R20) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -64,12 +64,12 @@ First review
      - 0.5 fC cannot be met at loads near max_capacitance.
      - high
      - Qcrit on its own load axis of 2 to 50 fF, fitted as ln(Qcrit/VDD) with reltol = 1e-5, and a Qcrit miss leaves only that entry out.
-     - pending: Qcrit stage (qcrit_error row).
+     - pending: Qcrit stage and the qcrit bench (``amtis:bench:qcrit``).
    * - R11
      - A fixed bracket of plus and minus 0.05 V is narrower than the crossover error that the delay budget allows.
      - high
      - A direct crossover found by its own search and judged within 2e/s.
-     - pending: inversion bench and the drop_vt_term fault.
+     - pending: inversion bench (``amtis:bench:inversion``) and the drop_vt_term fault.
 
 Second review
 -------------
@@ -106,3 +106,74 @@ Second review
      - The Qcrit bench reads the models, so the delivered CSV table is never checked.
      - Not built yet. The rule: ``amtis qcrit-check`` reads the written CSV of its corner and compares every row with the direct search; a missing row not on the pending list fails.
      - pending row ``amtis:qcrit:playback_reads_csv``.
+
+Review of the changes after the engine landed
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R12
+     - A spec row in the locked limits before its bench exists can only wait on the pending list, where an accuracy row must never stand, and a 'tool:' reason would hide it.
+     - medium
+     - The three spec rows (qcrit_error, path_error, inversion_misses) left the locked limits. Each comes back with the issue that builds its bench, and until then the bench stands as ``amtis:bench:qcrit``, ``amtis:bench:paths`` or ``amtis:bench:inversion`` with what it will judge and its bound. ``amtis check-pending`` fails on a row under ``NAME:spec:ROW``, ``NAME:reference[:ITEM]`` or ``NAME:arcs[:ITEM]`` unless its reason starts with 'tool:' and names the own check that stands in, a GoogleTest case ``Suite.Case`` of ``tests/unit`` or a target ``make TARGET`` of the Makefile. A ``NAME:liberty:CELL/CORNER/present`` row stays allowed, and one that tells of a miss must carry its measured error (a figure in %, ps, ns, fC, fF, pF or times). A corner without a lib fails signoff's liberty item ``CORNER/present`` (signoff 1.6c), so a corner left out stands as ``*:liberty:CORNER/present``, which takes the place of the project's earlier ``amtis:corner:CORNER`` row.
+     - ``Pending`` and ``PendingRows`` tests: a spec row, a reference row and an arcs item each fail, a 'tool:' row naming a test or a target passes, one naming none or an unknown one fails, a ``/present`` row passes, a clean list passes. ``make check-pending`` runs the check on both configurations, and every signoff run compares the lock.
+   * - R13
+     - With no wider figure, a miss of clkinvkapwr_2 at a corner leaves that corner's library without an inverter, which ABC cannot map.
+     - high
+     - A corner's library is written only while it holds the inverter and a two-input cell, otherwise the whole corner stays out as ``*:liberty:CORNER/present`` with the measured error.
+     - pending: surrogate. Mapping is pending as ``amtis:mapping`` until clkinvkapwr_2 is in the sample, because ``abc -liberty`` refuses the present two-cell library.
+   * - R14
+     - The CI budget left out the refinement points and the longer ss rows.
+     - high
+     - A load index of its own for each process, ending at that process's largest max_capacitance.
+     - pending: surrogate and its budget table.
+   * - R15
+     - A common surface error of 3% moves the ss median against the kit's tables past 25%.
+     - medium
+     - The median signed error of the written tables against the direct validation runs is held to 1% for each process.
+     - pending: surrogate validation.
+
+Review of the surrogate's redesign
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R16
+     - clkinvkapwr_2 cell_fall at 1.5 ns and 0.5 fF misses every form of the family by 1.5 to 3.6 times at tt.
+     - high
+     - An entry whose best leave-one-out score exceeds the surface's share is marked direct and simulated at every written corner.
+     - pending: surrogate.
+   * - R17
+     - Validation points that stop at -20 C and 140 C pass an entry that misses at ss_n40C_1v44.
+     - high
+     - Validation held to the surface's share, with points at -40 C and 150 C.
+     - pending: surrogate validation.
+   * - R18
+     - The crossover window built on the arc's worst error covers the whole domain.
+     - medium
+     - e is the validated error of the centre entry at 125 C and -40 C.
+     - pending: inversion bench (``amtis:bench:inversion``).
+   * - R19
+     - One CI cell needs more than 30 minutes of one core.
+     - medium
+     - The per-point cost is the lever, timed for one point of each process and one search step.
+     - pending: surrogate and its budget table.
+   * - R20
+     - Selection by leave-one-out error alone gives an exact quadratic a cubic term by rounding.
+     - medium
+     - Among the forms within 0.05 of the best score the one with the fewest terms is taken.
+     - pending: surrogate (unit test on an exact quadratic).

@@ -25,7 +25,9 @@ const char *const usage =
     "  rail CELL                           DC rail check of every output, in a session of its own\n"
     "  liberty --direct CORNER [--out DIR] CELL...\n"
     "                                      Liberty of the cells at a corner from their characterise runs\n"
-    "  check-pending CONFIG [PENDING]      every locked corner has a lib or an amtis:corner row\n";
+    "  check-pending CONFIG [PENDING]      every locked corner has a lib or a row\n"
+    "                                      NAME:liberty:CORNER/present, and no row stands under an\n"
+    "                                      accuracy check\n";
 
 std::vector<std::string> split_list(const std::string &text)
 {
@@ -164,8 +166,9 @@ int command_check_pending(const std::string &root, const std::vector<std::string
     for (const auto &problem : problems)
         std::printf("%s\n", problem.c_str());
     if (!problems.empty())
-        throw Error("Pending", std::to_string(problems.size()) + " locked corner(s) without a lib or a pending row in " + args[0]);
-    std::printf("%s: every locked corner has a lib or an amtis:corner row\n", args[0].c_str());
+        throw Error("Pending", std::to_string(problems.size()) + " problem(s) with " + pending + " against " + args[0]);
+    std::printf("%s: every locked corner has a lib or a present row, and no row stands under an accuracy check\n",
+                args[0].c_str());
     return 0;
 }
 

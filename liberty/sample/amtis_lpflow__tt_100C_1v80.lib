@@ -1,5 +1,5 @@
 library ("amtis_lpflow__tt_100C_1v80") {
-    /* amtis liberty --direct tt_100C_1v80, direct ngspice runs: sky130_fd_sc_hd__lpflow_clkbufkapwr_8 78d350af3d7d5f5d sky130_fd_sc_hd__lpflow_inputiso1p_1 60d25faec89ae5d1 */
+    /* amtis liberty --direct tt_100C_1v80, direct ngspice runs: sky130_fd_sc_hd__lpflow_clkbufkapwr_8 92d426028e3ce680 sky130_fd_sc_hd__lpflow_inputiso1p_1 d6f3835aa3bfd8e1 */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -7,24 +7,24 @@ library ("amtis_lpflow__tt_100C_1v80") {
     current_unit : "1mA";
     leakage_power_unit : "1nW";
     pulling_resistance_unit : "1kohm";
-    default_max_transition : 1.5000000000;
-    input_threshold_pct_rise : 50.000000000;
-    input_threshold_pct_fall : 50.000000000;
-    output_threshold_pct_rise : 50.000000000;
-    output_threshold_pct_fall : 50.000000000;
-    slew_lower_threshold_pct_rise : 20.000000000;
-    slew_lower_threshold_pct_fall : 20.000000000;
-    slew_upper_threshold_pct_rise : 80.00000000;
-    slew_upper_threshold_pct_fall : 80.00000000;
-    slew_derate_from_library : 1.0000000000;
-    capacitive_load_unit (1.0000000000, "pf");
+    default_max_transition : 1.5000;
+    input_threshold_pct_rise : 50.0000;
+    input_threshold_pct_fall : 50.0000;
+    output_threshold_pct_rise : 50.0000;
+    output_threshold_pct_fall : 50.0000;
+    slew_lower_threshold_pct_rise : 20.0000;
+    slew_lower_threshold_pct_fall : 20.0000;
+    slew_upper_threshold_pct_rise : 80.0000;
+    slew_upper_threshold_pct_fall : 80.0000;
+    slew_derate_from_library : 1.0000;
+    capacitive_load_unit (1.0000, "pf");
     nom_voltage : 1.8000;
     nom_temperature : 100.0000;
-    nom_process : 1.0000000000;
+    nom_process : 1.0000;
     operating_conditions ("tt_100C_1v80") {
         voltage : 1.8000;
         temperature : 100.0000;
-        process : 1.0000000000;
+        process : 1.0000;
         tree_type : "balanced_tree";
     }
     default_operating_conditions : "tt_100C_1v80";
@@ -50,7 +50,7 @@ library ("amtis_lpflow__tt_100C_1v80") {
         area : 13.7632;
         always_on : true;
         pg_pin ("KAPWR") {
-            pg_type : "primary_power";
+            pg_type : "backup_power";
             voltage_name : "KAPWR";
             related_bias_pin : "VPB";
         }
@@ -83,6 +83,7 @@ library ("amtis_lpflow__tt_100C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A)";
+            power_down_function : "(!KAPWR+VGND)";
             max_capacitance : 1.2226276;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -195,6 +196,7 @@ library ("amtis_lpflow__tt_100C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A) | (SLEEP)";
+            power_down_function : "(!VPWR+VGND)";
             max_capacitance : 0.1529269;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cstdlib>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <sys/stat.h>
 
@@ -328,6 +329,11 @@ Project load_project(const std::string &root, const std::string &description)
         Supply supply;
         supply.name = need_string(node["name"], "supply.name");
         supply.pg_type = need_string(node["pg_type"], "supply " + supply.name + ".pg_type");
+        static const std::set<std::string> pg_types = {"primary_power", "primary_ground", "backup_power", "backup_ground",
+                                                       "internal_power", "internal_ground", "nwell", "pwell",
+                                                       "deepnwell", "deeppwell"};
+        if (!pg_types.count(supply.pg_type))
+            throw Error("CellDescription", "supply " + supply.name + " has pg_type " + supply.pg_type + ", which Liberty does not know");
         supply.related_bias = node["related_bias"].value_or(std::string());
         const std::string level = need_string(node["level"], "supply " + supply.name + ".level");
         if (level != "vdd" && level != "0")

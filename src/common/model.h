@@ -27,7 +27,7 @@ struct Corner {
 
 struct Supply {
     std::string name;
-    std::string pg_type;        // primary_power, primary_ground, nwell, pwell
+    std::string pg_type;        // primary_power, backup_power, primary_ground, nwell, pwell
     std::string related_bias;   // empty for a bias pin
     bool at_vdd = true;         // driven at the corner's VDD, else at 0 V
 };

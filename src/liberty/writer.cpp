@@ -1,5 +1,6 @@
 #include "liberty/writer.h"
 
+#include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <set>
@@ -11,8 +12,7 @@ namespace {
 const int time_digits = 7;
 const int capacitance_digits = 7;
 const int area_digits = 4;
-const int voltage_digits = 4;
-const int temperature_digits = 4;
+const int header_digits = 4;
 
 [[noreturn]] void fail(const std::string &message) {
     throw Error("Liberty", message);
@@ -50,6 +50,25 @@ bool is_number(const std::string &text) {
     double value = 0;
     const auto [stop, status] = std::from_chars(begin, end, value);
     return status == std::errc() && stop == end && std::isfinite(value);
+}
+
+double parse_number(const std::string &text) {
+    const char *begin = text.data() + (!text.empty() && text[0] == '+' ? 1 : 0);
+    double value = 0;
+    std::from_chars(begin, text.data() + text.size(), value);
+    return value;
+}
+
+// every number of the library header in one format; a value that the format would round is refused
+std::string header_number(double value, const std::string &what) {
+    const std::string printed = fixed(value, header_digits, what);
+    if (std::fabs(parse_number(printed) - value) > 1e-9 * std::max(1.0, std::fabs(value)))
+        fail(what + " " + std::to_string(value) + " has more digits than the header format keeps");
+    return printed;
+}
+
+std::string header_value(const std::string &text, const std::string &what) {
+    return is_number(text) ? header_number(parse_number(text), what) : text;
 }
 
 std::string attribute_value(const std::string &value, const std::string &what) {
@@ -118,25 +137,30 @@ void write_header(Text &out, const std::string &library_name, const KitHeader &h
 
     for (const auto &[name, value] : header.attributes)
         if (name != "nom_process")
-            out.attribute(1, name, value);
-    out.line(1, "capacitive_load_unit (" + header.capacitive_load_unit + ");");
-    out.attribute(1, "nom_voltage", fixed(corner.vdd, voltage_digits, "corner voltage"));
-    out.attribute(1, "nom_temperature", fixed(corner.temp, temperature_digits, "corner temperature"));
-    out.attribute(1, "nom_process", header.value("nom_process"));
+            out.attribute(1, name, header_value(value, name));
+    const std::string &unit = header.capacitive_load_unit;
+    const std::size_t comma = unit.find(',');
+    if (comma == std::string::npos)
+        fail("capacitive_load_unit is not a number and a unit: " + unit);
+    out.line(1, "capacitive_load_unit (" + header_value(unit.substr(0, comma), "capacitive_load_unit") +
+                    unit.substr(comma) + ");");
+    out.attribute(1, "nom_voltage", header_number(corner.vdd, "corner voltage"));
+    out.attribute(1, "nom_temperature", header_number(corner.temp, "corner temperature"));
+    out.attribute(1, "nom_process", header_value(header.value("nom_process"), "nom_process"));
 
     const std::string corner_name = quoted(corner.name, "corner name");
     out.line(1, "operating_conditions (" + corner_name + ") {");
-    out.attribute(2, "voltage", fixed(corner.vdd, voltage_digits, "corner voltage"));
-    out.attribute(2, "temperature", fixed(corner.temp, temperature_digits, "corner temperature"));
+    out.attribute(2, "voltage", header_number(corner.vdd, "corner voltage"));
+    out.attribute(2, "temperature", header_number(corner.temp, "corner temperature"));
     for (const auto &[name, value] : header.operating_conditions)
-        out.attribute(2, name, value);
+        out.attribute(2, name, header_value(value, "operating condition " + name));
     out.line(1, "}");
     out.attribute(1, "default_operating_conditions", corner_name);
 
     for (const auto &supply : voltage_map) {
         const double volts = supply.at_vdd ? corner.vdd : 0.0;
         out.line(1, "voltage_map (" + quoted(supply.name, "supply name") + ", " +
-                        fixed(volts, voltage_digits, "voltage of " + supply.name) + ");");
+                        header_number(volts, "voltage of " + supply.name) + ");");
     }
 }
 
@@ -192,6 +216,22 @@ void write_pin_common(Text &out, const Pin &pin, const std::string &what) {
         out.attribute(3, "related_ground_pin", quoted(pin.related_ground, what + " related ground"));
     for (const auto &[name, value] : pin.attributes)
         out.attribute(3, name, attribute_value(value, what + " attribute " + name));
+}
+
+// off whenever a supply of the output or of an input that drives it is off, or its ground is up
+std::string power_down_function(const CellResult &result, const Pin &output, const std::string &what) {
+    std::set<std::string> powers{output.related_power};
+    for (const auto &tables : result.arcs)
+        if (tables.arc.to == output.name)
+            if (const Pin *from = find_pin(result.cell, tables.arc.from); from && from->direction == "input")
+                powers.insert(from->related_power);
+    if (powers.count("") || output.related_ground.empty())
+        fail(what + " has no related power or ground pin for its power_down_function");
+
+    std::string text = "(";
+    for (const auto &power : powers)
+        text += "!" + power + "+";
+    return text + output.related_ground + ")";
 }
 
 void check_arcs(const CellResult &result) {
@@ -266,6 +306,7 @@ void write_cell(Text &out, const CellResult &result) {
         out.attribute(3, "direction", "\"output\"");
         if (!pin.function.empty())
             out.attribute(3, "function", quoted(pin.function, where + " function"));
+        out.attribute(3, "power_down_function", quoted(power_down_function(result, pin, where), where));
         out.attribute(3, "max_capacitance", fixed(found->second, capacitance_digits, where + " max_capacitance"));
         write_pin_common(out, pin, where);
 

@@ -3,6 +3,7 @@
 #include "common/logic.h"
 #include "liberty/kit_header.h"
 #include "measure/search.h"
+#include "spice/code_digest.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 
@@ -55,7 +56,7 @@ bool output_rises_first(const Arc &arc) { return arc.sense != "negative_unate"; 
 std::string Settings::text() const
 {
     std::ostringstream out;
-    out << "* settings revision=" << revision << " instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
+    out << "* settings instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
         << " slew_low=" << slew_low << " load_low=" << load_low << " interpolation=" << interpolation_relative << "/"
         << interpolation_absolute << " max_step=" << max_step << " start_delay=" << start_delay
         << " settle_base=" << settle_base << " capacitance=" << capacitance_slew << "/" << capacitance_load
@@ -610,7 +611,7 @@ CharacteriseOutcome run_session(const Project &project, const Cell &cell, const 
                                 const Settings &settings, const std::string &runs, Body body)
 {
     const Generated generated = generate(project, cell, stage, points, thresholds, settings);
-    const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell));
+    const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell), code_digest());
     CharacteriseOutcome outcome;
     outcome.folder = folder.path;
     if (folder.complete()) {
@@ -646,7 +647,7 @@ RunFolder characterise_folder(const Project &project, const Cell &cell, const st
                               const std::string &runs)
 {
     const Generated generated = generate(project, cell, "characterise", points, thresholds, settings);
-    return run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell));
+    return run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell), code_digest());
 }
 
 CharacteriseOutcome characterise(const Project &project, const Cell &cell, const std::vector<Corner> &points,

@@ -24,9 +24,6 @@ struct Thresholds {
 };
 
 struct Settings {
-    // part of the hashed plan: raise it with any change to how a session measures, so that
-    // no run folder of the earlier code is reused
-    int revision = 1;
     int instances = 15;             // load instances in one transient
     int start_points = 8;
     int max_points = 14;

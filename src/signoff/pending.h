@@ -14,8 +14,17 @@ struct PendingRow {
 // rows of a pending list; a row without a reason is an error
 std::vector<PendingRow> read_pending(const std::string &path);
 
-// every corner of the configuration's locked limits has a lib in the configuration or an
-// amtis:corner:NAME row, never both, and every such row names a locked corner
+// NAME:spec:ROW, NAME:reference[:ITEM] or NAME:arcs[:ITEM], a row under one of signoff's accuracy checks
+bool accuracy_key(const std::string &key);
+
+// no row under an accuracy check but a 'tool:' row that names the own check standing in, a test
+// Suite.Case of root/tests/unit or a make target of root/Makefile; a NAME:liberty:CELL/CORNER/present
+// row that tells of a miss carries its measured error
+std::vector<std::string> check_rows(const std::string &root, const std::vector<PendingRow> &rows);
+
+// every corner of the configuration's locked limits has a lib in the configuration or a row
+// NAME:liberty:CORNER/present (NAME the configuration's name or *), never both, every such row
+// names a locked corner, and check_rows holds
 std::vector<std::string> check_pending(const std::string &root, const std::string &config, const std::string &pending);
 
 }  // namespace amtis

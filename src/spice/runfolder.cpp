@@ -152,10 +152,12 @@ std::string RunFolder::fail() const
 }
 
 RunFolder run_folder(const std::string &runs, const std::string &cell, const std::string &deck,
-                     const std::string &ngspice, const std::string &stamps)
+                     const std::string &ngspice, const std::string &stamps, const std::string &code)
 {
+    if (code.empty())
+        throw Error("RunFolder", "no code digest for the run folder key");
     RunFolder folder;
-    folder.hash = sha256_hex(deck + "\n" + ngspice + "\n" + stamps);
+    folder.hash = sha256_hex(deck + "\n" + ngspice + "\n" + stamps + "code " + code + "\n");
     folder.path = runs + "/" + cell + "/" + folder.hash;
     return folder;
 }

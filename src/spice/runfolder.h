@@ -24,7 +24,7 @@ void write_results(const std::string &path, const std::vector<ResultRow> &rows);
 // size and modification time of each file, the stamp of a kit that the deck includes
 std::string file_stamps(const std::vector<std::string> &files);
 
-// build/runs/CELL/HASH, keyed by the deck, the ngspice version and the kit files
+// build/runs/CELL/HASH, keyed by the deck, the ngspice version, the kit files and the code digest
 struct RunFolder {
     std::string path;
     std::string hash;
@@ -35,7 +35,7 @@ struct RunFolder {
 };
 
 RunFolder run_folder(const std::string &runs, const std::string &cell, const std::string &deck,
-                     const std::string &ngspice, const std::string &stamps);
+                     const std::string &ngspice, const std::string &stamps, const std::string &code);
 
 void make_dirs(const std::string &path);
 std::string read_text(const std::string &path);

@@ -224,6 +224,21 @@ TEST(Config, LoadProject)
     const Cell &clkbuf = project.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8");
     ASSERT_NE(clkbuf.pin("X"), nullptr);
     EXPECT_EQ(clkbuf.pin("X")->related_power, "KAPWR");
+    ASSERT_NE(clkbuf.supply("KAPWR"), nullptr);
+    EXPECT_EQ(clkbuf.supply("KAPWR")->pg_type, "backup_power");
+    EXPECT_EQ(clkbuf.supply("VPWR")->pg_type, "primary_power");
+}
+
+TEST(Config, UnknownPgTypeFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const std::string root = copy_project("sky130A");
+    std::string description = read_text(root + "/cells/lpflow.toml");
+    description.replace(description.find("\"backup_power\""), 14, "\"backup_pwr\"");
+    write_text(root + "/cells/lpflow.toml", description);
+
+    expect_error([&] { load_project(root); }, "CellDescription", "backup_pwr");
+    std::filesystem::remove_all(root);
 }
 
 TEST(Config, CopiedProjectLoads)

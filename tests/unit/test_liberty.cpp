@@ -225,3 +225,94 @@ TEST(LibertyWriter, MissingMaxCapacitanceThrows) {
     result.max_capacitance.clear();
     expect_error([&] { write({result}); }, "Liberty");
 }
+
+// power pins and the header format
+
+namespace {
+
+amtis::CellResult kapwr_buffer() {
+    amtis::CellResult result = isolation_cell();
+    amtis::Cell &cell = result.cell;
+    cell.name = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+    cell.attributes = {{"always_on", "true"}};
+    cell.supplies = {{"KAPWR", "backup_power", "VPB", true},
+                     {"VPWR", "primary_power", "VPB", true},
+                     {"VGND", "primary_ground", "VNB", false},
+                     {"VPB", "nwell", "", true},
+                     {"VNB", "pwell", "", false}};
+    cell.pins = {{"A", "input", "", "KAPWR", "VGND", {}}, {"X", "output", "(A)", "KAPWR", "VGND", {}}};
+    result.capacitance = {{"A", {0.0034, 0.0034}}};
+    result.arcs.resize(1);
+    result.arcs[0].arc = arc("A", "X", "positive_unate", "SLEEP_B");
+    result.arcs[0].arc.side.clear();
+    return result;
+}
+
+std::string attribute_of(const std::string &group_text, const std::string &name) {
+    const auto start = group_text.find(name + " : ");
+    if (start == std::string::npos)
+        return "";
+    const auto from = start + name.size() + 3;
+    return group_text.substr(from, group_text.find(';', from) - from);
+}
+
+}  // namespace
+
+TEST(LibertyWriter, BackupPowerFromDescription) {
+    const std::string text = write({kapwr_buffer()});
+
+    EXPECT_EQ(attribute_of(group(text, "pg_pin (\"KAPWR\")"), "pg_type"), "\"backup_power\"");
+    EXPECT_EQ(attribute_of(group(text, "pg_pin (\"VPWR\")"), "pg_type"), "\"primary_power\"");
+}
+
+TEST(LibertyWriter, PowerDownFunctionOfKapwrOutput) {
+    const std::string text = write({kapwr_buffer()});
+
+    EXPECT_EQ(attribute_of(group(text, "pin (\"X\")"), "power_down_function"), "\"(!KAPWR+VGND)\"");
+    EXPECT_EQ(attribute_of(group(text, "pin (\"A\")"), "power_down_function"), "");
+}
+
+TEST(LibertyWriter, PowerDownFunctionFollowsSupplies) {
+    amtis::CellResult vpwr = kapwr_buffer();
+    for (auto &pin : vpwr.cell.pins)
+        pin.related_power = "VPWR";
+    amtis::CellResult split = kapwr_buffer();
+    split.cell.pins[0].related_power = "VPWR";
+
+    EXPECT_EQ(attribute_of(group(write({vpwr}), "pin (\"X\")"), "power_down_function"), "\"(!VPWR+VGND)\"");
+    EXPECT_EQ(attribute_of(group(write({split}), "pin (\"X\")"), "power_down_function"), "\"(!KAPWR+!VPWR+VGND)\"");
+}
+
+TEST(LibertyWriter, PowerDownFunctionOfTwoInputCell) {
+    const std::string text = write({isolation_cell()});
+
+    EXPECT_EQ(attribute_of(group(text, "pin (\"X\")"), "power_down_function"), "\"(!KAPWR+VGND)\"");
+}
+
+TEST(LibertyWriter, HeaderNumbersInOneFormat) {
+    const std::string text = write({isolation_cell()});
+    const std::string header = text.substr(0, text.find("lu_table_template"));
+
+    for (const auto &name : {"default_max_transition", "input_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                             "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature"}) {
+        const std::string value = attribute_of(header, name);
+        ASSERT_FALSE(value.empty()) << name;
+        EXPECT_EQ(value.size() - value.find('.'), 5u) << name << " : " << value;
+    }
+    EXPECT_NE(header.find("slew_upper_threshold_pct_rise : 80.0000;"), std::string::npos);
+    EXPECT_NE(header.find("input_threshold_pct_rise : 50.0000;"), std::string::npos);
+    EXPECT_NE(header.find("capacitive_load_unit (1.0000, \"pf\");"), std::string::npos);
+    EXPECT_NE(header.find("process : 1.0000;"), std::string::npos);
+}
+
+TEST(LibertyWriter, HeaderNumberBeyondFormatThrows) {
+    amtis::KitHeader header = amtis::read_kit_header(case_path("kit_header.lib"));
+    for (auto &[name, value] : header.attributes)
+        if (name == "slew_derate_from_library")
+            value = "0.123456";
+    const amtis::Corner corner{"amtis_ss_100C_1v60", "ss", 1.6, 100};
+    amtis::CellResult cell = isolation_cell();
+    cell.corner = corner;
+
+    expect_error([&] { amtis::write_liberty("lib", header, corner, {}, {cell}, ""); }, "Liberty");
+}

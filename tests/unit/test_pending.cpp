@@ -102,12 +102,12 @@ TEST_F(Pending, CornerWithNeitherLibNorRow)
 
 TEST_F(Pending, CornerWithRow)
 {
-    EXPECT_TRUE(check(std::string(tt_lib) + ss_lib, "amtis:corner:ff_n40C_1v95 no ff session yet\n").empty());
+    EXPECT_TRUE(check(std::string(tt_lib) + ss_lib, "config:liberty:ff_n40C_1v95/present no ff session yet\n").empty());
 }
 
 TEST_F(Pending, CornerWithLibAndRow)
 {
-    const auto problems = check(std::string(tt_lib) + ss_lib + ff_lib, "amtis:corner:ff_n40C_1v95 no ff session yet\n");
+    const auto problems = check(std::string(tt_lib) + ss_lib + ff_lib, "config:liberty:ff_n40C_1v95/present no ff session yet\n");
 
     ASSERT_EQ(problems.size(), 1u);
     EXPECT_TRUE(names(problems[0], "ff_n40C_1v95")) << problems[0];
@@ -115,10 +115,37 @@ TEST_F(Pending, CornerWithLibAndRow)
 
 TEST_F(Pending, RowForUnlockedCorner)
 {
-    const auto problems = check(std::string(tt_lib) + ss_lib + ff_lib, "amtis:corner:tt_150C_1v80 not characterised\n");
+    const auto problems = check(std::string(tt_lib) + ss_lib + ff_lib, "config:liberty:tt_150C_1v80/present not characterised\n");
 
     ASSERT_EQ(problems.size(), 1u);
     EXPECT_TRUE(names(problems[0], "tt_150C_1v80")) << problems[0];
+}
+
+TEST_F(Pending, CornerRowForEveryConfiguration)
+{
+    EXPECT_TRUE(check(std::string(tt_lib) + ss_lib, "*:liberty:ff_n40C_1v95/present no ff session yet\n").empty());
+}
+
+TEST_F(Pending, CornerRowOfAnotherConfiguration)
+{
+    const auto problems = check(std::string(tt_lib) + ss_lib, "lpflow:liberty:ff_n40C_1v95/present no ff session yet\n");
+
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_TRUE(names(problems[0], "ff_n40C_1v95")) << problems[0];
+}
+
+TEST_F(Pending, CellRowIsNoCornerRow)
+{
+    const auto problems = check(std::string(tt_lib) + ss_lib, "config:liberty:inv_1/ff_n40C_1v95/present not built\n");
+
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_TRUE(names(problems[0], "ff_n40C_1v95")) << problems[0];
+}
+
+TEST_F(Pending, CornerRowForMissCarriesError)
+{
+    EXPECT_EQ(check(std::string(tt_lib) + ss_lib, "*:liberty:ff_n40C_1v95/present left out: the inverter missed\n").size(), 1u);
+    EXPECT_TRUE(check(std::string(tt_lib) + ss_lib, "*:liberty:ff_n40C_1v95/present left out: the inverter missed by 4.1%\n").empty());
 }
 
 TEST_F(Pending, EmptyLibListIsNoLib)
@@ -131,7 +158,7 @@ TEST_F(Pending, EmptyLibListIsNoLib)
 
 TEST_F(Pending, OtherKeysIgnored)
 {
-    const std::string rows = "# open items\n\nsample:spec:qcrit_error bisection not run\n";
+    const std::string rows = "# open items\n\namtis:bench:qcrit not built yet\nsample:liberty:X/tt_025C_1v80/present not built\n";
 
     EXPECT_TRUE(check(std::string(tt_lib) + ss_lib + ff_lib, rows).empty());
 }
@@ -149,7 +176,7 @@ TEST_F(Pending, IncludeList)
 
 TEST_F(Pending, RowWithoutReason)
 {
-    expect_error([&] { check(std::string(tt_lib) + ss_lib, "amtis:corner:ff_n40C_1v95   \n"); }, "Pending");
+    expect_error([&] { check(std::string(tt_lib) + ss_lib, "config:liberty:ff_n40C_1v95/present   \n"); }, "Pending");
 }
 
 TEST_F(Pending, ReadRows)
@@ -192,4 +219,91 @@ TEST_F(Pending, ConfigWithoutInclude)
     write_text(root + "/pending.txt", "");
 
     expect_error([&] { check_pending(root, "config.toml", "pending.txt"); }, "Pending");
+}
+
+// rows under accuracy checks
+
+class PendingRows : public Pending {
+protected:
+    std::vector<std::string> rows(const std::string &text)
+    {
+        std::filesystem::create_directories(root + "/tests/unit");
+        write_text(root + "/tests/unit/test_own.cpp", "TEST(Own, Stand)\n{\n}\nTEST_F(Fixture, Other) {}\n");
+        write_text(root + "/Makefile", "AMTIS := build/amtis\ncheck-own: $(AMTIS)\n\ttrue\n");
+        return check(std::string(tt_lib) + ss_lib + ff_lib, text);
+    }
+};
+
+TEST_F(PendingRows, CleanList)
+{
+    EXPECT_TRUE(rows("# nothing open\namtis:bench:paths timed-path bench not built; bound 10%\n").empty());
+}
+
+TEST_F(PendingRows, SpecRowFails)
+{
+    const auto problems = rows("sample:spec:qcrit_error the qcrit bench is not built yet\n");
+
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_TRUE(names(problems[0], "sample:spec:qcrit_error")) << problems[0];
+}
+
+TEST_F(PendingRows, ReferenceRowFails)
+{
+    EXPECT_EQ(rows("lpflow:reference 26% at ss_n40C_1v44\n").size(), 1u);
+    EXPECT_EQ(rows("lpflow:reference:ss_n40C_1v44 26% against the kit\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ArcsItemFails)
+{
+    EXPECT_EQ(rows("sample:arcs:sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/delay 6% off\n").size(), 1u);
+    EXPECT_EQ(rows("sample:arcs the arcs check is not met\n").size(), 1u);
+    EXPECT_EQ(rows("*:arcs:* every arc\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolRowNamingOwnTestPasses)
+{
+    EXPECT_TRUE(rows("sample:arcs:x/tt/delay tool: signoff reads the wrong edge; Own.Stand stands in\n").empty());
+    EXPECT_TRUE(rows("sample:reference tool: the kit table is garbled; make check-own stands in\n").empty());
+}
+
+TEST_F(PendingRows, ToolRowNamingNoCheckFails)
+{
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: signoff reads the wrong edge\n").size(), 1u);
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: Own.Missing stands in\n").size(), 1u);
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: make check-absent stands in\n").size(), 1u);
+    EXPECT_EQ(rows("sample:spec:qcrit_error tool: make AMTIS stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolPrefixOnlyAtStart)
+{
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay waits, tool: Own.Stand stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, PresentRowPasses)
+{
+    EXPECT_TRUE(rows("lpflow:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/present not characterised yet\n").empty());
+}
+
+TEST_F(PendingRows, PresentRowForMissCarriesError)
+{
+    const std::string key = "sample:liberty:sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_150C_1v80/present ";
+
+    EXPECT_EQ(rows(key + "left out: cell_fall missed the surface share at 1.70 V 150 C\n").size(), 1u);
+    EXPECT_TRUE(rows(key + "left out: cell_fall missed the surface share by 4.2% at 1.70 V 150 C\n").empty());
+    EXPECT_TRUE(rows(key + "left out: cell_fall misses by 2.9 times the share\n").empty());
+}
+
+TEST(PendingKeys, AccuracyKeys)
+{
+    EXPECT_TRUE(accuracy_key("lpflow:spec:path_error"));
+    EXPECT_TRUE(accuracy_key("lpflow:reference"));
+    EXPECT_TRUE(accuracy_key("lpflow:reference:tt_025C_1v80"));
+    EXPECT_TRUE(accuracy_key("lpflow:arcs"));
+    EXPECT_TRUE(accuracy_key("sample-base:arcs:a/b/c"));
+    EXPECT_FALSE(accuracy_key("lpflow:spec"));
+    EXPECT_FALSE(accuracy_key("lpflow:liberty:X/tt/present"));
+    EXPECT_FALSE(accuracy_key("amtis:bench:qcrit"));
+    EXPECT_FALSE(accuracy_key("amtis:corner:tt_n40C_1v60"));
+    EXPECT_FALSE(accuracy_key("amtis:mapping"));
+    EXPECT_FALSE(accuracy_key("reference"));
 }

@@ -133,8 +133,8 @@ TEST_F(Results, MissingHeader)
 
 TEST_F(Results, SameInputsSameHash)
 {
-    const RunFolder first = run_folder(folder, "cell", "deck", "ngspice-42", "stamps");
-    const RunFolder second = run_folder(folder, "cell", "deck", "ngspice-42", "stamps");
+    const RunFolder first = run_folder(folder, "cell", "deck", "ngspice-42", "stamps", "code");
+    const RunFolder second = run_folder(folder, "cell", "deck", "ngspice-42", "stamps", "code");
 
     EXPECT_EQ(first.hash, second.hash);
     EXPECT_EQ(first.path, second.path);
@@ -142,16 +142,22 @@ TEST_F(Results, SameInputsSameHash)
 
 TEST_F(Results, InputsChangeHash)
 {
-    const std::string base = run_folder(folder, "cell", "deck", "ngspice-42", "stamps").hash;
+    const std::string base = run_folder(folder, "cell", "deck", "ngspice-42", "stamps", "code").hash;
 
-    EXPECT_NE(run_folder(folder, "cell", "deck 2", "ngspice-42", "stamps").hash, base);
-    EXPECT_NE(run_folder(folder, "cell", "deck", "ngspice-43", "stamps").hash, base);
-    EXPECT_NE(run_folder(folder, "cell", "deck", "ngspice-42", "stamps 2").hash, base);
+    EXPECT_NE(run_folder(folder, "cell", "deck 2", "ngspice-42", "stamps", "code").hash, base);
+    EXPECT_NE(run_folder(folder, "cell", "deck", "ngspice-43", "stamps", "code").hash, base);
+    EXPECT_NE(run_folder(folder, "cell", "deck", "ngspice-42", "stamps 2", "code").hash, base);
+    EXPECT_NE(run_folder(folder, "cell", "deck", "ngspice-42", "stamps", "code 2").hash, base);
+}
+
+TEST_F(Results, FolderWithoutCodeDigest)
+{
+    EXPECT_THROW(run_folder(folder, "cell", "deck", "ngspice-42", "stamps", ""), Error);
 }
 
 TEST_F(Results, FolderPath)
 {
-    const RunFolder run = run_folder(folder + "/runs", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "deck", "ngspice-42", "");
+    const RunFolder run = run_folder(folder + "/runs", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "deck", "ngspice-42", "", "code");
 
     EXPECT_EQ(run.hash.size(), 64u);
     EXPECT_EQ(run.hash.find_first_not_of("0123456789abcdef"), std::string::npos);
@@ -160,7 +166,7 @@ TEST_F(Results, FolderPath)
 
 TEST_F(Results, CompleteFolder)
 {
-    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "");
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "", "code");
     make_dirs(run.path);
     write_results(run.path + "/results.csv", sample_rows());
 
@@ -169,7 +175,7 @@ TEST_F(Results, CompleteFolder)
 
 TEST_F(Results, TruncatedFolderIncomplete)
 {
-    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "");
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "", "code");
     make_dirs(run.path);
     write_text(run.path + "/results.csv", good.substr(0, good.size() - 8));
 
@@ -178,7 +184,7 @@ TEST_F(Results, TruncatedFolderIncomplete)
 
 TEST_F(Results, EmptyFolderIncomplete)
 {
-    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "");
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "", "code");
     make_dirs(run.path);
 
     EXPECT_FALSE(run.complete());
@@ -186,7 +192,7 @@ TEST_F(Results, EmptyFolderIncomplete)
 
 TEST_F(Results, FailRenamesFolder)
 {
-    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "");
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "", "code");
     make_dirs(run.path);
     write_text(run.path + "/session.log", "aborted\n");
 
@@ -199,7 +205,7 @@ TEST_F(Results, FailRenamesFolder)
 
 TEST_F(Results, PrepareEmptiesStaleFolder)
 {
-    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "");
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-42", "", "code");
     make_dirs(run.path);
     write_results(run.path + "/results.csv", sample_rows());
     make_dirs(run.path + ".failed");

@@ -23,7 +23,7 @@ The stages can also be run alone:
 | `amtis characterise CELL` | `build/runs/CELL/HASH/` (generated deck, circuits, session script and log, `results.csv`) |
 | `amtis rail CELL` | the DC rail check alone, in its own run folder |
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` (default DIR `build/lib`) |
-| `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor an `amtis:corner` row |
+| `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, or when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason that names the own check standing in |
 
 ## Tools the project needs
 
@@ -33,6 +33,6 @@ The stages can also be run alone:
 | sky130A under `$PDK_ROOT` | sky130_fd_sc_hd netlists, LEF and Liberty headers, the combined device models |
 | `signoff` | the project's sign-off of the written Liberty |
 
-`signoff run signoff/sample.toml` (CI) and `signoff run signoff/lpflow.toml` (full library) judge what Amtis writes. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the single list of unmet figures and of the corners, cells, specification rows and faults not built yet.
+`signoff run signoff/sample.toml` (CI) and `signoff run signoff/lpflow.toml` (full library) judge what Amtis writes. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the single list of the corners, cells, benches and faults not built yet. An accuracy figure never stands there: a cell or corner that misses is left out of the written library and listed by name with its measured error.
 
 The locked limits in `signoff/lpflow.limits.toml` are copied from the shared lock and never edited.
