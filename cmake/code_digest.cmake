@@ -9,7 +9,9 @@ set(CODE_DIGEST_PATTERNS
     decks/*
     src/common/*.h src/common/*.cpp
     src/spice/*.h src/spice/*.cpp
-    src/measure/*.h src/measure/*.cpp)
+    src/measure/*.h src/measure/*.cpp
+    src/strike/*.h src/strike/*.cpp
+    src/screen/design.h src/screen/design.cpp src/screen/screening.h src/screen/screening.cpp)
 
 function(code_digest_files root result)
     set(files)

@@ -25,14 +25,14 @@ The ngspice session
 
 The session deck is generated from ``decks/session.sp`` and one bench per process corner from ``decks/bench.cir``. A bench takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, includes the kit netlist, and holds fifteen row instances on shared ideal input sources, each output with its own load capacitor, and one capacitance instance on sources of its own. ngspice runs in pipe mode with ``num_threads=1``. Commands are sent one batch at a time, and each batch ends with an echoed marker so that its output can be read and checked before the next.
 
-The session loads each bench with ``source`` and selects it with ``setcirc``. A ``reset`` moves the circuit it reloads in ``setcirc``'s numbering, so the number is read from the ``setcirc`` listing by the bench title before every selection, and the title that ``setcirc N`` prints is checked. VDD is changed with ``alterparam vsup`` and ``reset``, which reparses the circuit and is run only when VDD changes. ``set temp`` follows every selection and therefore every ``reset``. Sources and loads are changed with ``alter`` before every run, and ``destroy all`` follows every measurement.
+The session loads each bench with ``source`` and selects it with ``setcirc``. A ``source`` or a ``reset`` renumbers the circuits in ``setcirc``'s listing, so the number is read from the listing by the bench title before every selection, and the title that ``setcirc N`` prints is checked. VDD is changed by altering the DC value of every source that sits at VDD (the supplies, and in a strike circuit the inputs held high and the capacitance source), only when VDD changes. ``alterparam`` and ``reset`` are not used, because ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only: an ``alterparam`` on an earlier circuit fails with "No internal deck available", and its ``reset`` reloads the other circuit. ``set temp`` follows every selection. Sources and loads are changed with ``alter`` before every run, and ``destroy all`` follows every measurement.
 
 Every analysis output must contain a "Doing analysis at TEMP" line with the intended temperature (error Temperature). A batch whose output holds an ngspice error, a failed measurement, a missing vector or "timestep too small" fails the session with that line. No search in this release expects a measurement to fail.
 
 Run folders
 -----------
 
-A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice`` and ``src/measure``, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The digest replaces the ``revision`` number of the hashed settings, which had to be raised by hand. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
+A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice``, ``src/measure`` and ``src/strike`` and of the screening design and session, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The digest replaces the ``revision`` number of the hashed settings, which had to be raised with every change to how a session measures. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
 
 ``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. A folder whose file reads back with a matching count is reused. A session that fails is renamed ``HASH.failed`` and its error names the folder. No value is filled in for a failed run, and ``amtis liberty`` refuses a missing, truncated or unclosed ``results.csv`` and then writes no Liberty (it removes an earlier file of the same corner first).
 

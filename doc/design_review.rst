@@ -23,8 +23,8 @@ First review
    * - R2
      - ``reset`` puts the temperature back to 27 C, so a 125 C row came out at the 27 C delay.
      - high
-     - ``set temp`` follows every ``reset`` in the generated commands, and every analysis output is checked for its "Doing analysis at TEMP" line.
-     - ``Ngspice.TemperatureSurvivesReset`` (27 C then 125 C in one session against a fresh 125 C session, within 0.5%, and a ``reset`` without ``set temp`` refused by the log check); ``Ngspice.TemperatureCheckRefusesWrongLine``; the check runs on every analysis of every session.
+     - ``set temp`` follows every selection of a circuit, and every analysis output is checked for its "Doing analysis at TEMP" line. VDD is no longer changed with ``alterparam`` and ``reset`` but by altering the DC value of every source at VDD: the screening session showed that ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only, so an ``alterparam`` on an earlier circuit fails with "No internal deck available" and its ``reset`` reloads the other circuit.
+     - ``Ngspice.TemperatureSurvivesReset`` (27 C then 125 C in one session, with a VDD change between, against a fresh 125 C session within 0.5%, and a ``reset`` without ``set temp`` refused by the log check); ``Ngspice.SupplyChangesAcrossCircuits`` (VDD moved back and forth on the tt and ss circuits of one session, against a fresh session within 0.5%); ``Ngspice.ResetOfEarlierCircuitIsRefused`` (the ngspice behaviour itself, on two resistor circuits); ``Ngspice.TemperatureCheckRefusesWrongLine``; the check runs on every analysis of every session.
    * - R3
      - The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 has no path from the output pull-down to VGND, so X never reaches a rail.
      - high
@@ -33,13 +33,13 @@ First review
    * - R4
      - Searches meant to fail collide with the error rule, the hold push-out lands on the capture boundary, and a Qcrit bench upset at zero charge gave 0.0015 fC with no error.
      - high
-     - Every search simulates both bracket ends first and stops with SearchBracket when they do not enclose the root, and with SearchSteps after 12 narrowing steps. The max_capacitance search names no measurement that may fail. The latch and Qcrit searches with their "no capture" steps are pending.
-     - ``Search`` unit tests (bracket ends first, a bracket that does not enclose, expansion one past its limit, 12 steps exhausted). Latch setup and hold and the Qcrit search: pending.
+     - Every search simulates both bracket ends first and stops with SearchBracket when they do not enclose the root, and with SearchSteps after 12 narrowing steps. The max_capacitance search names no measurement that may fail. The Qcrit search simulates zero charge first (an output already upset there is QcritBracket), doubles the upper end from 100 fC at most six times (no upset at 6.4 pC is QcritBracket), and names its upset-time measurement as one that may fail, so a step that does not upset the output is counted as no capture. The latch searches are pending.
+     - ``Search`` unit tests (bracket ends first, a bracket that does not enclose, expansion one past its limit, 12 steps exhausted, the stepped search). ``Strike.UpsetWithNoChargeFails``, ``Strike.ZeroMarginWithNoChargeFails``, ``Strike.UpsetJustInsideTheLastEnd`` (6399 fC), ``Strike.NoUpsetAtTheLastEndFails`` (6401 fC), ``Strike.NoCaptureStepsAreCounted``, ``Strike.TooFewStepsFail``, and ``Strike.QcritScale``, whose ngspice search passes through no-capture steps without failing the session. Latch setup and hold: pending.
    * - R5
      - Swapping the VDD and temperature columns of an orthogonal design only renames them, so the planted swap changed nothing.
      - medium
      - The run list is compared with ``tests/cases/screening_runs.csv``, and the fault patch swaps the columns in the factor table.
-     - pending: screening stage (run-list test and the swap_vdd_temperature fault).
+     - ``Design.RunListMatchesCase`` compares both 24-run lists with ``tests/cases/screening_runs.csv``, made by ``tests/cases/screening_runs.py`` from the construction and labelled by reading each record against it. The ``swap_vdd_temperature`` fault of ``signoff/sample.toml`` swaps the design columns of the VDD and temperature rows of the factor table and must fail that test.
    * - R6
      - ln y is undefined for the negative delays of clkinvkapwr_2 at ff, 2.00 V, -45 C.
      - high
@@ -49,7 +49,7 @@ First review
      - Qcrit by fixed bisection costs 26,400 transients per cell.
      - high
      - Every load and both pulse shapes in one transient, each source changed by ``alter``, and Brent's method to 0.05 fC.
-     - pending: Qcrit stage and its measured session times.
+     - Every load and both pulse shapes of a search are instances of one strike circuit, each with its own source whose charge and pulse times are altered, and ``search_qcrit`` runs the Brent searches of all instances side by side on shared transients (``Strike.SearchesSideBySide``). The screening sessions' times are in the screening chapter of the reference manual.
    * - R8
      - The CPU and CI budgets do not close, and each stored transient holds 16 MB until ``reset``.
      - high
@@ -64,7 +64,7 @@ First review
      - 0.5 fC cannot be met at loads near max_capacitance.
      - high
      - Qcrit on its own load axis of 2 to 50 fF, fitted as ln(Qcrit/VDD) with reltol = 1e-5, and a Qcrit miss leaves only that entry out.
-     - pending: Qcrit stage and the qcrit bench (``amtis:bench:qcrit``).
+     - The strike circuit runs with reltol = 1e-5 and a 2 ps maximum step, held to 0.1 fC against a 1 ps step at 2 fF and 50 fF (``Strike.MaximumStepAgainstOnePicosecond``). Qcrit is searched on the screening loads. The Qcrit load axis of 2 to 50 fF in the library, the ln(Qcrit/VDD) fit and the qcrit bench are pending (``amtis:bench:qcrit``).
    * - R11
      - A fixed bracket of plus and minus 0.05 V is narrower than the crossover error that the delay budget allows.
      - high

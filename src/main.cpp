@@ -2,6 +2,7 @@
 #include "liberty/kit_header.h"
 #include "liberty/writer.h"
 #include "measure/characterise.h"
+#include "screen/screening.h"
 #include "signoff/pending.h"
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
@@ -23,6 +24,7 @@ const char *const usage =
     "usage: amtis [--root DIR] COMMAND ...\n"
     "  characterise CELL [--corners A,B]   direct runs at the corners (default: the description's direct corners)\n"
     "  rail CELL                           DC rail check of every output, in a session of its own\n"
+    "  screen CELL                         Plackett-Burman screening with fold-over, both variants, and Qcrit\n"
     "  liberty --direct CORNER [--out DIR] CELL...\n"
     "                                      Liberty of the cells at a corner from their characterise runs\n"
     "  check-pending CONFIG [PENDING]      every locked corner has a lib or a row\n"
@@ -98,6 +100,46 @@ int command_rail(const Project &project, const std::vector<std::string> &args)
     const Cell &cell = project.cell(args[0]);
     rail_stage(project, cell, kit_thresholds(project, {}), Settings(), project.path("build/runs"));
     std::printf("%s: every output reaches its rails\n", cell.name.c_str());
+    return 0;
+}
+
+int command_screen(const Project &project, const std::vector<std::string> &args)
+{
+    if (args.size() != 1)
+        throw Error("Usage", "screen needs one cell");
+    const Cell &cell = project.cell(args[0]);
+    const ScreenOutcome outcome = screen_session(project, cell, project.path("build/runs"));
+    const auto variants = analyse_screening(cell, outcome.rows);
+
+    const std::string folder = project.path("build/screening");
+    make_dirs(folder);
+    write_text(folder + "/" + cell.name + ".csv", screening_csv(cell, variants));
+    write_text(folder + "/" + cell.name + ".runs.csv",
+               run_list_csv({{Variant::wide, run_list(Variant::wide)}, {Variant::narrow, run_list(Variant::narrow)}}));
+    make_dirs(project.path("reports/screening"));
+    const std::string report = project.path("reports/screening/" + cell.name + ".md");
+    write_text(report, screening_report(cell, variants, outcome, refit_tau(),
+                                        {project.path("tests/fixtures/paper_table2.tsv"),
+                                         project.path("tests/fixtures/paper_table4.tsv")}));
+
+    std::printf("%s: %s %s", cell.name.c_str(), outcome.reused ? "reused" : "ran", outcome.folder.c_str());
+    if (!outcome.reused)
+        std::printf(" in %.1f s", outcome.seconds);
+    std::printf(", %d points\n", outcome.points);
+    for (const auto &variant : variants) {
+        std::printf("  %s: kept", variant_name(variant.variant).c_str());
+        for (const auto &factor : variant.kept)
+            std::printf(" %s", factor.c_str());
+        std::printf("; Qcrit %.2f to %.2f fC\n", variant.qcrit_least, variant.qcrit_greatest);
+    }
+    std::printf("  %s\n", report.c_str());
+
+    const auto failed = failed_checks(variants);
+    for (const auto &line : failed)
+        std::printf("  one-at-a-time check failed: %s\n", line.c_str());
+    if (!failed.empty())
+        throw Error("ScreeningCheck", std::to_string(failed.size()) + " effect(s) of " + cell.name +
+                                          " disagree with their one-at-a-time pair; see " + report);
     return 0;
 }
 
@@ -196,6 +238,8 @@ int main(int argc, char **argv)
             return command_characterise(project, args);
         if (command == "rail")
             return command_rail(project, args);
+        if (command == "screen")
+            return command_screen(project, args);
         if (command == "liberty")
             return command_liberty(project, args);
         std::fputs(usage, stderr);

@@ -1,4 +1,5 @@
 #include "common/config.h"
+#include "common/logic.h"
 
 #include <toml++/toml.hpp>
 
@@ -142,6 +143,30 @@ Cell read_cell(const toml::table &entry, const std::vector<Supply> &library_supp
                     throw Error("CellDescription", where + " arc " + arc.from + " to " + arc.to + " leaves input " + input + " without a side state");
         }
         cell.arcs.push_back(arc);
+    }
+
+    // strike node and the input state that holds it high
+    if (const toml::table *strike = node["strike"].as_table()) {
+        const toml::node_view<const toml::node> strike_node(*strike);
+        cell.strike_node = need_string(strike_node["node"], where + " strike.node");
+        const Pin *struck = cell.pin(cell.strike_node);
+        if (!struck || struck->direction != "output")
+            throw Error("CellDescription", where + " strikes " + cell.strike_node + ", which is not an output");
+        const toml::table *state = strike_node["state"].as_table();
+        if (!state)
+            throw Error("CellDescription", where + " strike has no state");
+        for (const auto &[key, value] : *state) {
+            auto level = value.value<int64_t>();
+            const Pin *pin = cell.pin(std::string(key.str()));
+            if (!level || (*level != 0 && *level != 1) || !pin || pin->direction != "input")
+                throw Error("CellDescription", where + " strike state has a bad level for " + std::string(key.str()));
+            cell.strike_state[std::string(key.str())] = static_cast<int>(*level);
+        }
+        for (const auto &input : cell.inputs())
+            if (!cell.strike_state.count(input))
+                throw Error("CellDescription", where + " strike state leaves input " + input + " unset");
+        if (cell.latch_enable.empty() && !evaluate_function(struck->function, cell.strike_state))
+            throw Error("CellDescription", where + " strike state does not hold " + cell.strike_node + " high");
     }
     return cell;
 }

@@ -60,6 +60,8 @@ struct Cell {
     std::vector<std::pair<std::string, std::string>> attributes;
     std::string latch_enable;          // latch cells only
     std::string latch_data;
+    std::string strike_node;           // empty for a cell without Qcrit
+    std::map<std::string, int> strike_state;
 
     const Pin *pin(const std::string &pin_name) const;
     const Supply *supply(const std::string &supply_name) const;

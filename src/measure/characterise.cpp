@@ -3,6 +3,7 @@
 #include "common/logic.h"
 #include "liberty/kit_header.h"
 #include "measure/search.h"
+#include "spice/circuits.h"
 #include "spice/code_digest.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
@@ -28,8 +29,6 @@ std::string num(double value)
 // ngspice wants seconds and farads in the commands
 std::string ns(double value) { return num(value * 1e-9); }
 
-// VDD that a bench is written with, before any alterparam
-const double bench_vdd = 1.8;
 std::string pf(double value) { return num(value * 1e-12); }
 
 std::string dc_pulse(double level) { return "[ " + num(level) + " " + num(level) + " 0 1e-12 1e-12 1e-9 2e-9 ]"; }
@@ -144,52 +143,36 @@ std::string session_header(const Project &project, const Cell &cell, const std::
 Characteriser::Characteriser(const Project &project, const Cell &cell, const std::vector<Corner> &points,
                              const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
                              Session &session)
+    : Characteriser(project, cell, points, thresholds, settings, session, nullptr)
+{
+}
+
+Characteriser::Characteriser(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                             const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                             Session &session, Circuits *circuits)
     : project_(project), cell_(cell), points_(points), thresholds_(thresholds), settings_(settings), session_(session)
 {
+    if (!circuits) {
+        owned_ = std::make_unique<Circuits>(session, bench_vdd);
+        circuits = owned_.get();
+    }
+    circuits_ = circuits;
     if (points_.empty())
         throw Error("Characterise", "no points to characterise " + cell.name + " at");
-    for (const auto &[title, number] : session_.circuits()) {
-        std::istringstream words(title);
-        std::string star, amtis, bench, name, process;
-        words >> star >> amtis >> bench >> name >> process;
-        if (amtis == "amtis" && bench == "bench" && name == cell.name) {
-            circuits_[process] = title;
-            vsup_[process] = bench_vdd;
-        }
-    }
     for (const auto &point : points_) {
-        if (!circuits_.count(point.process))
+        if (!circuits_->has("bench", cell.name, point.process))
             throw Error("Characterise", "session has no circuit for process " + point.process);
         if (!thresholds_.count(point.process))
             throw Error("Characterise", "no kit thresholds for process " + point.process);
     }
 }
 
+Characteriser::~Characteriser() = default;
+
 void Characteriser::select(const Corner &point)
 {
-    if (selected_ && current_.name == point.name)
-        return;
-    if (!circuits_.count(point.process))
-        throw Error("Characterise", "session has no circuit for process " + point.process);
-    // a reset moves its circuit in setcirc's numbering, so the number is looked up every time
-    const std::string &title = circuits_.at(point.process);
-    const auto listing = session_.circuits();
-    auto found = listing.find(title);
-    if (found == listing.end())
-        throw Error("Circuit", "setcirc no longer lists " + title);
-    const std::string output = session_.run("setcirc " + std::to_string(found->second));
-    if (output.find(title) == std::string::npos)
-        throw Error("Circuit", "setcirc " + std::to_string(found->second) + " did not select " + title);
+    circuits_->select(circuits_->find("bench", cell_.name, point.process), point.vdd, point.temp, vdd_sources(cell_));
     current_ = point;
-    selected_ = true;
-
-    // a reset reparses the circuit (about 4 s), so it runs only when VDD changes
-    auto supply = vsup_.find(point.process);
-    if (supply == vsup_.end() || supply->second != point.vdd) {
-        session_.run("alterparam vsup=" + num(point.vdd) + "\nreset");
-        vsup_[point.process] = point.vdd;
-    }
-    session_.run("set temp=" + num(point.temp));
 }
 
 double Characteriser::hold_for(double load) const

@@ -12,6 +12,10 @@
 namespace amtis {
 
 class Session;
+class Circuits;
+
+// VDD that a bench is written with, before any alterparam
+constexpr double bench_vdd = 1.8;
 
 // thresholds as fractions of the swing, from the kit Liberty of the process
 struct Thresholds {
@@ -66,6 +70,11 @@ class Characteriser {
 public:
     Characteriser(const Project &project, const Cell &cell, const std::vector<Corner> &points,
                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings, Session &session);
+    // sharing the circuit selection with other stages of the same session
+    Characteriser(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                  const std::map<std::string, Thresholds> &thresholds, const Settings &settings, Session &session,
+                  Circuits *circuits);
+    ~Characteriser();
 
     // DC: every output within rail_fraction of its rail in every input state, at tt, 1.80 V, 25 C
     void rail_check(std::vector<ResultRow> &rows);
@@ -79,9 +88,10 @@ public:
     double max_capacitance(const Arc &arc, double &ns_per_pf);
 
     void select(const Corner &point);
+    // hold after each edge of a row whose largest load is load
+    double hold_for(double load) const;
 
 private:
-    double hold_for(double load) const;
     const Corner &current() const { return current_; }
 
     const Project &project_;
@@ -90,10 +100,9 @@ private:
     std::map<std::string, Thresholds> thresholds_;
     Settings settings_;
     Session &session_;
-    std::map<std::string, std::string> circuits_;   // bench title by process
-    std::map<std::string, double> vsup_;            // VDD each circuit was last reset at
+    std::unique_ptr<Circuits> owned_;
+    Circuits *circuits_ = nullptr;
     Corner current_;
-    bool selected_ = false;
     double ns_per_pf_ = 0;
 };
 

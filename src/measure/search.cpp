@@ -42,84 +42,118 @@ Bracket expand_bracket(const std::function<double(double)> &f, double low, doubl
     return bracket;
 }
 
+BrentSearch::BrentSearch(const Bracket &bracket, double x_tolerance, double f_tolerance, int max_steps)
+    : a_(bracket.low), fa_(bracket.f_low), b_(bracket.high), fb_(bracket.f_high), x_tolerance_(x_tolerance),
+      f_tolerance_(f_tolerance), max_steps_(max_steps)
+{
+    if (!opposite(fa_, fb_))
+        throw Error("SearchBracket", "ends do not enclose a root: " + describe(a_, fa_, b_, fb_));
+    if (std::fabs(fa_) <= f_tolerance || std::fabs(fb_) <= f_tolerance) {
+        result_.x = std::fabs(fa_) < std::fabs(fb_) ? a_ : b_;
+        result_.f = std::fabs(fa_) < std::fabs(fb_) ? fa_ : fb_;
+        done_ = true;
+        return;
+    }
+    if (std::fabs(fa_) < std::fabs(fb_)) {
+        std::swap(a_, b_);
+        std::swap(fa_, fb_);
+    }
+    c_ = a_;
+    fc_ = fa_;
+    d_ = b_ - a_;
+    e_ = d_;
+    prepare();
+}
+
+void BrentSearch::prepare()
+{
+    if (std::fabs(b_ - c_) <= x_tolerance_ || std::fabs(fb_) <= f_tolerance_) {
+        result_.x = b_;
+        result_.f = fb_;
+        done_ = true;
+        return;
+    }
+    if (result_.steps == max_steps_)
+        throw Error("SearchSteps", "no convergence in " + std::to_string(max_steps_) + " steps: bracket " +
+                                       describe(std::min(b_, c_), b_ < c_ ? fb_ : fc_, std::max(b_, c_), b_ < c_ ? fc_ : fb_));
+
+    const double middle = 0.5 * (c_ - b_);
+    if (std::fabs(e_) >= x_tolerance_ && std::fabs(fa_) > std::fabs(fb_)) {
+        double p, q;
+        const double s = fb_ / fa_;
+        if (a_ == c_) {
+            p = 2 * middle * s;
+            q = 1 - s;
+        } else {
+            const double r = fb_ / fc_, t = fa_ / fc_;
+            p = s * (2 * middle * t * (t - r) - (b_ - a_) * (r - 1));
+            q = (t - 1) * (r - 1) * (s - 1);
+        }
+        if (p > 0)
+            q = -q;
+        else
+            p = -p;
+        if (2 * p < std::min(3 * middle * q - std::fabs(x_tolerance_ * q), std::fabs(e_ * q))) {
+            e_ = d_;
+            d_ = p / q;
+        } else {
+            d_ = middle;
+            e_ = d_;
+        }
+    } else {
+        d_ = middle;
+        e_ = d_;
+    }
+    a_ = b_;
+    fa_ = fb_;
+    next_ = b_ + (std::fabs(d_) > x_tolerance_ / 2 ? d_ : (middle > 0 ? x_tolerance_ / 2 : -x_tolerance_ / 2));
+}
+
+double BrentSearch::next() const
+{
+    if (done_)
+        throw Error("Search", "the search has ended");
+    return next_;
+}
+
+void BrentSearch::feed(double f)
+{
+    if (done_)
+        throw Error("Search", "the search has ended");
+    b_ = next_;
+    fb_ = f;
+    ++result_.steps;
+    if ((fb_ > 0) == (fc_ > 0) && fb_ != 0) {
+        c_ = a_;
+        fc_ = fa_;
+        d_ = b_ - a_;
+        e_ = d_;
+    }
+    if (std::fabs(fc_) < std::fabs(fb_)) {
+        a_ = b_;
+        b_ = c_;
+        c_ = a_;
+        fa_ = fb_;
+        fb_ = fc_;
+        fc_ = fa_;
+    }
+    prepare();
+}
+
+SearchResult BrentSearch::result() const
+{
+    if (!done_)
+        throw Error("Search", "the search has not ended");
+    return result_;
+}
+
 SearchResult brent(const std::function<double(double)> &f, const Bracket &bracket, double x_tolerance,
                    double f_tolerance, int max_steps)
 {
-    double a = bracket.low, fa = bracket.f_low;
-    double b = bracket.high, fb = bracket.f_high;
-    if (!opposite(fa, fb))
-        throw Error("SearchBracket", "ends do not enclose a root: " + describe(a, fa, b, fb));
-    SearchResult result;
-    if (std::fabs(fa) <= f_tolerance || std::fabs(fb) <= f_tolerance) {
-        result.x = std::fabs(fa) < std::fabs(fb) ? a : b;
-        result.f = std::fabs(fa) < std::fabs(fb) ? fa : fb;
-        return result;
-    }
-
-    if (std::fabs(fa) < std::fabs(fb)) {
-        std::swap(a, b);
-        std::swap(fa, fb);
-    }
-    double c = a, fc = fa, d = b - a, e = d;
-    for (;;) {
-        if (std::fabs(b - c) <= x_tolerance || std::fabs(fb) <= f_tolerance) {
-            result.x = b;
-            result.f = fb;
-            return result;
-        }
-        if (result.steps == max_steps)
-            throw Error("SearchSteps", "no convergence in " + std::to_string(max_steps) + " steps: bracket " +
-                                           describe(std::min(b, c), b < c ? fb : fc, std::max(b, c), b < c ? fc : fb));
-
-        const double middle = 0.5 * (c - b);
-        double step;
-        if (std::fabs(e) >= x_tolerance && std::fabs(fa) > std::fabs(fb)) {
-            double p, q;
-            const double s = fb / fa;
-            if (a == c) {
-                p = 2 * middle * s;
-                q = 1 - s;
-            } else {
-                const double r = fb / fc, t = fa / fc;
-                p = s * (2 * middle * t * (t - r) - (b - a) * (r - 1));
-                q = (t - 1) * (r - 1) * (s - 1);
-            }
-            if (p > 0)
-                q = -q;
-            else
-                p = -p;
-            if (2 * p < std::min(3 * middle * q - std::fabs(x_tolerance * q), std::fabs(e * q))) {
-                e = d;
-                d = p / q;
-            } else {
-                d = middle;
-                e = d;
-            }
-        } else {
-            d = middle;
-            e = d;
-        }
-        a = b;
-        fa = fb;
-        step = std::fabs(d) > x_tolerance / 2 ? d : (middle > 0 ? x_tolerance / 2 : -x_tolerance / 2);
-        b += step;
-        fb = f(b);
-        ++result.steps;
-        if ((fb > 0) == (fc > 0) && fb != 0) {
-            c = a;
-            fc = fa;
-            d = b - a;
-            e = d;
-        }
-        if (std::fabs(fc) < std::fabs(fb)) {
-            a = b;
-            b = c;
-            c = a;
-            fa = fb;
-            fb = fc;
-            fc = fa;
-        }
-    }
+    BrentSearch search(bracket, x_tolerance, f_tolerance, max_steps);
+    while (!search.done())
+        search.feed(f(search.next()));
+    return search.result();
 }
 
 }  // namespace amtis

@@ -61,6 +61,17 @@ std::string capacitance_input_node(const std::string &pin) { return "cin_" + low
 std::string output_node(int instance, const std::string &pin) { return "o" + std::to_string(instance) + "_" + lower(pin); }
 std::string capacitance_output_node(const std::string &pin) { return "co_" + lower(pin); }
 std::string input_source(const std::string &pin) { return "vin_" + lower(pin); }
+std::string supply_source(const std::string &supply) { return "v_" + lower(supply); }
+
+std::vector<std::string> vdd_sources(const Cell &cell)
+{
+    std::vector<std::string> sources;
+    for (const auto &supply : cell.supplies)
+        if (supply.at_vdd)
+            sources.push_back(supply_source(supply.name));
+    return sources;
+}
+
 std::string capacitance_source(const std::string &pin) { return "vcin_" + lower(pin); }
 std::string load_name(int instance, const std::string &pin) { return "cl" + std::to_string(instance) + "_" + lower(pin); }
 std::string capacitance_load_name(const std::string &pin) { return "clc_" + lower(pin); }
@@ -69,7 +80,7 @@ Bench make_bench(const Project &project, const Cell &cell, const std::string &pr
 {
     std::string supplies;
     for (const auto &supply : cell.supplies)
-        supplies += "v_" + lower(supply.name) + " " + lower(supply.name) + " 0 " + (supply.at_vdd ? "{vsup}" : "0") + "\n";
+        supplies += supply_source(supply.name) + " " + lower(supply.name) + " 0 dc " + (supply.at_vdd ? "{vsup}" : "0") + "\n";
 
     std::string inputs;
     std::string capacitance;

@@ -4,6 +4,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace amtis {
 
@@ -23,6 +24,9 @@ std::string capacitance_input_node(const std::string &pin);
 std::string output_node(int instance, const std::string &pin);
 std::string capacitance_output_node(const std::string &pin);
 std::string input_source(const std::string &pin);
+std::string supply_source(const std::string &supply);
+// sources of a bench whose DC value is VDD
+std::vector<std::string> vdd_sources(const Cell &cell);
 std::string capacitance_source(const std::string &pin);
 std::string load_name(int instance, const std::string &pin);
 std::string capacitance_load_name(const std::string &pin);

@@ -229,6 +229,61 @@ TEST(Config, LoadProject)
     EXPECT_EQ(clkbuf.supply("VPWR")->pg_type, "primary_power");
 }
 
+TEST(Config, StrikeDescription)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+
+    const Project project = load_project(AMTIS_SOURCE_DIR);
+
+    const Cell &iso = project.cell(inputiso);
+    EXPECT_EQ(iso.strike_node, "X");
+    EXPECT_EQ(iso.strike_state.at("A"), 1);
+    EXPECT_EQ(iso.strike_state.at("SLEEP"), 0);
+    EXPECT_EQ(project.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2").strike_state.at("A"), 0);
+    EXPECT_TRUE(project.cell("sky130_fd_sc_hd__lpflow_inputisolatch_1").strike_node.empty());
+}
+
+namespace {
+
+// the description with one strike line of inputiso1p_1 replaced
+void expect_strike_error(const std::string &strike, const std::string &part)
+{
+    const std::string root = copy_project("sky130A");
+    std::string description = read_text(root + "/cells/lpflow.toml");
+    const std::string line = "strike = { node = \"X\", state = { A = 1, SLEEP = 0 } }";
+    description.replace(description.find(line), line.size(), strike);
+    write_text(root + "/cells/lpflow.toml", description);
+
+    expect_error([&] { load_project(root); }, "CellDescription", part);
+    std::filesystem::remove_all(root);
+}
+
+}  // namespace
+
+TEST(Config, StrikeStateThatLeavesOutputLowFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_strike_error("strike = { node = \"X\", state = { A = 0, SLEEP = 0 } }", "does not hold X high");
+}
+
+TEST(Config, StrikeOnInputFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_strike_error("strike = { node = \"A\", state = { A = 1, SLEEP = 0 } }", "not an output");
+}
+
+TEST(Config, StrikeStateMissingInputFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_strike_error("strike = { node = \"X\", state = { A = 1 } }", "SLEEP unset");
+}
+
+TEST(Config, StrikeStateBadLevelFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_strike_error("strike = { node = \"X\", state = { A = 2, SLEEP = 0 } }", "bad level");
+}
+
 TEST(Config, UnknownPgTypeFails)
 {
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";

@@ -85,7 +85,7 @@ TEST(Ngspice, CornerCircuitsMatchFreshSessions)
     EXPECT_LT(shared["ff"], 0.95 * shared["tt"]);
 }
 
-// R2: after alterparam and reset at 125 C the delay is the 125 C one, not the 27 C one
+// R2: after a change of VDD and temperature the delay is the 125 C one, not the 27 C one
 TEST(Ngspice, TemperatureSurvivesReset)
 {
     const Project p = project();
@@ -101,11 +101,14 @@ TEST(Ngspice, TemperatureSurvivesReset)
     characteriser.select(cold);
     const double at_cold = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
 
-    // a change of VDD between them, so the hot row follows an alterparam and a reset
+    // a change of VDD between them, so the hot row follows an alter of every supply at VDD
     characteriser.select(between);
     characteriser.select(hot);
     const double at_hot = characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise;
-    EXPECT_NE(read_text(folder + "/session/session.sp").find("alterparam vsup=1.4\nreset\nset temp=125"), std::string::npos);
+    const std::string script = read_text(folder + "/session/session.sp");
+    const std::size_t altered = script.rfind("alter v_kapwr dc = 1.4\nalter v_vpwr dc = 1.4\nalter v_vpb dc = 1.4\n");
+    ASSERT_NE(altered, std::string::npos);
+    EXPECT_NE(script.find("set temp=125", altered), std::string::npos);
 
     // a reset with no set temp after it runs at 27 C, which the log check refuses
     session->run("alterparam vsup=1.4\nreset");
@@ -115,6 +118,50 @@ TEST(Ngspice, TemperatureSurvivesReset)
     const double fresh_hot = delay_at(p, cell, {"tt"}, hot, folder + "/fresh");
     EXPECT_NEAR(at_hot, fresh_hot, 0.005 * fresh_hot);
     EXPECT_GT(std::fabs(at_hot - at_cold), 0.02 * at_cold);
+}
+
+// VDD moved back and forth on two circuits of one session gives the values of fresh sessions
+TEST(Ngspice, SupplyChangesAcrossCircuits)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(clkbuf);
+    const std::string folder = scratch_folder("vdd");
+    const std::vector<Corner> points{{"tt_100C_1v40", "tt", 1.40, 100}, {"ss_100C_1v60", "ss", 1.60, 100},
+                                     {"tt_100C_1v95", "tt", 1.95, 100}, {"ss_100C_1v40", "ss", 1.40, 100},
+                                     {"tt_100C_1v40", "tt", 1.40, 100}};
+
+    auto session = open_session(p, cell, "test", {"tt", "ss"}, Settings(), folder + "/shared");
+    Characteriser characteriser(p, cell, points, kit_thresholds(p, points), Settings(), *session);
+    std::vector<double> shared;
+    for (const auto &point : points) {
+        characteriser.select(point);
+        shared.push_back(characteriser.row(first_arc(cell), 0.1, {0.02}, 3.0).front().cell_rise);
+    }
+    session->close();
+
+    EXPECT_NEAR(shared[4], shared[0], 0.001 * shared[0]);
+    EXPECT_GT(shared[0], 1.2 * shared[2]);
+    const double fresh = delay_at(p, cell, {"ss"}, points[3], folder + "/fresh");
+    EXPECT_NEAR(shared[3], fresh, 0.005 * fresh);
+}
+
+// the reason VDD is altered on the sources: ngspice 45 keeps the deck of the circuit loaded or
+// reset last only, so an alterparam on an earlier circuit is refused and its reset reloads another
+TEST(Ngspice, ResetOfEarlierCircuitIsRefused)
+{
+    const std::string folder = scratch_folder("reset");
+    write_text(folder + "/first.cir", "* first circuit\n.param vsup=1.8\nv1 a 0 {vsup}\nr1 a 0 1k\n.end\n");
+    write_text(folder + "/second.cir", "* second circuit\n.param vsup=1.8\nv1 a 0 {vsup}\nr1 a 0 1k\n.end\n");
+    write_text(folder + "/run.sp", "* probe\n.control\nsource first.cir\nsource second.cir\nsetcirc 2\n"
+                                   "alterparam vsup=1.4\nreset\nsetcirc 2\nalterparam vsup=1.3\nreset\n"
+                                   "setcirc 2\nalterparam vsup=1.2\n.endc\n.end\n");
+    // ngspice exits 1 on the refused command, so the status is not asked for
+    const std::string command = "cd '" + folder + "' && ngspice -b run.sp > out.txt 2>&1";
+    std::system(command.c_str());
+    const std::string output = read_text(folder + "/out.txt");
+
+    EXPECT_NE(output.find("Reset re-loads circuit"), std::string::npos) << output;
+    EXPECT_NE(output.find("No internal deck available"), std::string::npos) << output;
 }
 
 TEST(Ngspice, TemperatureCheckRefusesWrongLine)

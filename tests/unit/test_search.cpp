@@ -175,3 +175,63 @@ TEST(Search, StopsOnValueTolerance)
     EXPECT_NEAR(result.x, std::cbrt(2.0), 1e-3);
     EXPECT_EQ(result.steps, evaluations);
 }
+
+// one evaluation at a time
+
+TEST(Search, SteppedSearchTakesTheSameSteps)
+{
+    auto f = [](double x) { return x * x * x - 2; };
+    std::vector<double> called;
+    auto logged = [&](double x) { called.push_back(x); return f(x); };
+    const SearchResult whole = brent(logged, ends(f, 0, 2), 1e-9, 0, 50);
+
+    BrentSearch search(ends(f, 0, 2), 1e-9, 0, 50);
+    std::vector<double> stepped;
+    while (!search.done()) {
+        stepped.push_back(search.next());
+        search.feed(f(stepped.back()));
+    }
+
+    EXPECT_EQ(stepped, called);
+    EXPECT_EQ(search.result().x, whole.x);
+    EXPECT_EQ(search.result().steps, whole.steps);
+}
+
+TEST(Search, InterleavedSearchesStayApart)
+{
+    auto first = [](double x) { return x - 0.25; };
+    auto second = [](double x) { return x * x - 0.5; };
+    BrentSearch one(ends(first, 0, 1), 1e-9, 0, 50), two(ends(second, 0, 1), 1e-9, 0, 50);
+
+    while (!one.done() || !two.done()) {
+        if (!one.done())
+            one.feed(first(one.next()));
+        if (!two.done())
+            two.feed(second(two.next()));
+    }
+
+    EXPECT_NEAR(one.result().x, 0.25, 1e-9);
+    EXPECT_NEAR(two.result().x, std::sqrt(0.5), 1e-9);
+}
+
+TEST(Search, SteppedSearchEndsAndRefuses)
+{
+    BrentSearch search(ends(step_function, 0, 1), 1e-3, 0, 50);
+    EXPECT_THROW(search.result(), Error);
+    while (!search.done())
+        search.feed(step_function(search.next()));
+
+    EXPECT_NEAR(search.result().x, 0.3, 1e-3);
+    expect_error([&] { search.next(); }, "Search");
+    expect_error([&] { search.feed(1); }, "Search");
+}
+
+TEST(Search, SteppedSearchPastItsSteps)
+{
+    BrentSearch search(ends(step_function, 0, 1), 1e-9, 0, 3);
+
+    expect_error([&] {
+        while (!search.done())
+            search.feed(step_function(search.next()));
+    }, "SearchSteps");
+}

@@ -1,0 +1,370 @@
+#include "strike/qcrit.h"
+
+#include "common/model.h"
+#include "spice/circuits.h"
+#include "spice/ngspice.h"
+#include "spice/runfolder.h"
+#include "measure/search.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace amtis {
+
+namespace {
+
+std::string num(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+std::string lower(std::string text)
+{
+    for (auto &c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string id(std::size_t k) { return std::to_string(k); }
+
+std::string struck_node(std::size_t k, const std::string &pin) { return "s" + id(k) + "_" + lower(pin); }
+
+const double pi = 3.14159265358979323846;
+
+void check_pulse(const StrikePulse &pulse)
+{
+    if (pulse.shape == "I1") {
+        if (!(pulse.tb > 0) || !(pulse.ta > pulse.tb))
+            throw Error("Pulse", "I1 needs ta > tb > 0, not ta " + num(pulse.ta) + " ps and tb " + num(pulse.tb) + " ps");
+    } else if (pulse.shape == "I2") {
+        if (!(pulse.tau > 0))
+            throw Error("Pulse", "I2 needs tau > 0, not " + num(pulse.tau) + " ps");
+    } else {
+        throw Error("Pulse", "unknown pulse shape '" + pulse.shape + "'");
+    }
+}
+
+double need(const std::map<std::string, double> &values, const std::string &name)
+{
+    auto found = values.find(lower(name));
+    if (found == values.end())
+        throw Error("Measurement", "ngspice gave no value for " + name);
+    return found->second;
+}
+
+}  // namespace
+
+double qcrit_threshold(double vdd) { return 0.5 * vdd; }
+
+std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t count, const QcritLimits &limits)
+{
+    std::vector<QcritResult> results(count);
+    auto evaluate = [&](const std::vector<double> &charges) {
+        const std::vector<double> values = margins(charges);
+        if (values.size() != count)
+            throw Error("Measurement", "strike run gave " + std::to_string(values.size()) + " margins for " +
+                                           std::to_string(count) + " instances");
+        for (std::size_t k = 0; k < count; ++k) {
+            if (!std::isfinite(values[k]))
+                throw Error("Measurement", "strike run gave no finite margin for instance " + id(k));
+            results[k].log.push_back({charges[k], values[k]});
+            if (values[k] >= 0)
+                ++results[k].no_capture;
+        }
+        return values;
+    };
+
+    // bracket ends
+    std::vector<Bracket> brackets(count);
+    const std::vector<double> at_zero = evaluate(std::vector<double>(count, 0.0));
+    for (std::size_t k = 0; k < count; ++k) {
+        if (at_zero[k] <= 0)
+            throw Error("QcritBracket", "instance " + id(k) + " is upset with no charge (margin " + num(at_zero[k]) + " V)");
+        brackets[k] = {0.0, at_zero[k], limits.start, 0.0};
+    }
+    std::vector<bool> open(count, true);
+    for (int expansion = 0;; ++expansion) {
+        std::vector<double> charges(count, 0.0);
+        for (std::size_t k = 0; k < count; ++k)
+            if (open[k])
+                charges[k] = brackets[k].high;
+        const std::vector<double> values = evaluate(charges);
+        bool any = false;
+        for (std::size_t k = 0; k < count; ++k) {
+            if (!open[k])
+                continue;
+            if (values[k] < 0) {
+                brackets[k].f_high = values[k];
+                open[k] = false;
+                continue;
+            }
+            if (expansion == limits.expansions)
+                throw Error("QcritBracket", "instance " + id(k) + " is not upset at " + num(brackets[k].high) + " fC");
+            brackets[k].low = brackets[k].high;
+            brackets[k].f_low = values[k];
+            brackets[k].high *= 2;
+            any = true;
+        }
+        if (!any)
+            break;
+    }
+
+    // Brent steps, side by side
+    std::vector<BrentSearch> searches;
+    for (std::size_t k = 0; k < count; ++k)
+        searches.emplace_back(brackets[k], limits.tolerance, 0.0, limits.steps);
+    for (;;) {
+        std::vector<double> charges(count, 0.0);
+        bool any = false;
+        for (std::size_t k = 0; k < count; ++k)
+            if (!searches[k].done()) {
+                charges[k] = searches[k].next();
+                any = true;
+            }
+        if (!any)
+            break;
+        const std::vector<double> values = evaluate(charges);
+        for (std::size_t k = 0; k < count; ++k)
+            if (!searches[k].done())
+                searches[k].feed(values[k]);
+    }
+    for (std::size_t k = 0; k < count; ++k) {
+        const SearchResult found = searches[k].result();
+        results[k].qcrit = found.x;
+        results[k].steps = found.steps;
+    }
+    return results;
+}
+
+const std::vector<double> &qcrit_loads()
+{
+    static const std::vector<double> loads = {0.002, 0.005, 0.010, 0.020, 0.050};
+    return loads;
+}
+
+Bench make_strike_bench(const Project &project, const Cell &cell, const std::string &kind, const std::string &process,
+                        double vdd, const std::vector<std::string> &shapes, double strike_start)
+{
+    if (cell.strike_node.empty())
+        throw Error("CellDescription", cell.name + " has no strike node");
+    if (shapes.empty())
+        throw Error("Pulse", "a strike circuit needs at least one instance");
+    const Pin &struck = *cell.pin(cell.strike_node);
+    const std::string ground = lower(struck.related_ground);
+
+    std::string supplies;
+    for (const auto &supply : cell.supplies)
+        supplies += supply_source(supply.name) + " " + lower(supply.name) + " 0 dc " + (supply.at_vdd ? "{vsup}" : "0") + "\n";
+
+    std::string inputs;
+    for (const auto &[pin, level] : cell.strike_state)
+        inputs += "vs_" + lower(pin) + " sin_" + lower(pin) + " 0 dc " + (level ? "{vsup}" : "0") + "\n";
+
+    auto instance_line = [&](const std::string &name, const std::string &prefix) {
+        std::string line = name;
+        for (const auto &port : cell.ports) {
+            const Pin *pin = cell.pin(port);
+            if (!pin)
+                line += " " + (cell.supply(port) ? lower(port) : "nc_" + lower(port));
+            else
+                line += " " + (pin->direction == "input" ? "sin_" + lower(port) : prefix + lower(port));
+        }
+        return line + " " + cell.name + "\n";
+    };
+
+    // I1 is eq. 2 and I2 eq. 3 of the paper, in fC and ps, so the current comes out in mA
+    std::string instances;
+    for (std::size_t k = 0; k < shapes.size(); ++k) {
+        const std::string node = struck_node(k, cell.strike_node);
+        const std::string elapsed = "max(time-{tstrike},0)*1e12";
+        instances += instance_line("x" + id(k), "s" + id(k) + "_");
+        for (const auto &output : cell.outputs())
+            instances += "cs" + id(k) + "_" + lower(output) + " " + struck_node(k, output) + " 0 1f\n";
+        instances += "vq" + id(k) + " q" + id(k) + " 0 dc 0\n";
+        instances += "vsense" + id(k) + " " + node + " i" + id(k) + " dc 0\n";
+        if (shapes[k] == "I1") {
+            instances += "vta" + id(k) + " ta" + id(k) + " 0 dc 100\n";
+            instances += "vtb" + id(k) + " tb" + id(k) + " 0 dc 5\n";
+            instances += "bstrike" + id(k) + " i" + id(k) + " " + ground + " i=v(q" + id(k) + ")*1e-3/(v(ta" + id(k) +
+                         ")-v(tb" + id(k) + "))*(exp(-" + elapsed + "/v(ta" + id(k) + "))-exp(-" + elapsed + "/v(tb" +
+                         id(k) + ")))\n";
+        } else if (shapes[k] == "I2") {
+            instances += "vtau" + id(k) + " tau" + id(k) + " 0 dc 100\n";
+            instances += "bstrike" + id(k) + " i" + id(k) + " " + ground + " i=2*v(q" + id(k) + ")*1e-3/(v(tau" + id(k) +
+                         ")*" + num(std::sqrt(pi)) + ")*sqrt(" + elapsed + "/v(tau" + id(k) + "))*exp(-" + elapsed +
+                         "/v(tau" + id(k) + "))\n";
+        } else {
+            throw Error("Pulse", "unknown pulse shape '" + shapes[k] + "'");
+        }
+    }
+
+    std::string capacitance = instance_line("xcout", "cout_");
+    for (const auto &output : cell.outputs())
+        if (output != cell.strike_node)
+            capacitance += "ccout_" + lower(output) + " cout_" + lower(output) + " 0 1f\n";
+    capacitance += "vcout cout_" + lower(cell.strike_node) + " 0 dc {vsup} ac 1\n";
+
+    Bench bench;
+    bench.process = process;
+    const std::string netlist = cell.netlist.empty() ? project.kit.netlist() : project.path(cell.netlist);
+    const std::string template_path = project.path("decks/strike.cir");
+    bench.text = render(read_text(template_path),
+                        {{"kind", kind},
+                         {"cell", cell.name},
+                         {"process", process},
+                         {"models", project.kit.models()},
+                         {"netlist", netlist},
+                         {"vdd", num(vdd)},
+                         {"strike_start", num(strike_start * 1e-9)},
+                         {"supplies", supplies},
+                         {"inputs", inputs},
+                         {"instances", instances},
+                         {"capacitance", capacitance}},
+                        template_path);
+    bench.title = bench.text.substr(0, bench.text.find('\n'));
+    return bench;
+}
+
+Striker::Striker(const Cell &cell, const std::string &kind, const std::vector<std::string> &shapes,
+                 const QcritLimits &limits, Session &session, Circuits &circuits)
+    : cell_(cell), kind_(kind), shapes_(shapes), limits_(limits), session_(session), circuits_(circuits)
+{
+}
+
+void Striker::select(const Corner &point)
+{
+    std::vector<std::string> sources = vdd_sources(cell_);
+    for (const auto &[pin, level] : cell_.strike_state)
+        if (level)
+            sources.push_back("vs_" + lower(pin));
+    sources.push_back("vcout");
+    circuits_.select(circuits_.find(kind_, cell_.name, point.process), point.vdd, point.temp, sources);
+}
+
+void Striker::prepare(const std::vector<double> &loads, const std::vector<StrikePulse> &pulses)
+{
+    if (loads.size() != shapes_.size() || pulses.size() != shapes_.size())
+        throw Error("Pulse", "the strike circuit holds " + std::to_string(shapes_.size()) + " instances");
+    std::string commands;
+    for (std::size_t k = 0; k < shapes_.size(); ++k) {
+        check_pulse(pulses[k]);
+        if (pulses[k].shape != shapes_[k])
+            throw Error("Pulse", "instance " + id(k) + " is " + shapes_[k] + ", not " + pulses[k].shape);
+        if (!(loads[k] >= 0))
+            throw Error("Pulse", "instance " + id(k) + " has load " + num(loads[k]) + " pF");
+        commands += "alter cs" + id(k) + "_" + lower(cell_.strike_node) + " = " + num(loads[k] * 1e-12) + "\n";
+        if (pulses[k].shape == "I1")
+            commands += "alter vta" + id(k) + " dc = " + num(pulses[k].ta) + "\nalter vtb" + id(k) + " dc = " +
+                        num(pulses[k].tb) + "\n";
+        else
+            commands += "alter vtau" + id(k) + " dc = " + num(pulses[k].tau) + "\n";
+    }
+    session_.run(commands);
+}
+
+std::string Striker::transient(const std::vector<StrikePulse> &pulses) const
+{
+    double longest = 0, step = limits_.max_step;
+    for (const auto &pulse : pulses) {
+        if (pulse.shape == "I1") {
+            longest = std::max(longest, pulse.ta);
+            step = std::min(step, pulse.tb / 2 * 1e-3);
+        } else {
+            longest = std::max(longest, pulse.tau);
+            step = std::min(step, pulse.tau / 10 * 1e-3);
+        }
+    }
+    const double stop = limits_.strike_start + std::max(0.5, 10 * longest * 1e-3);
+    return "tran " + num(step * 1e-9) + " " + num(stop * 1e-9) + " 0 " + num(step * 1e-9);
+}
+
+std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<double> &loads,
+                                        const std::vector<StrikePulse> &pulses)
+{
+    select(point);
+    prepare(loads, pulses);
+    const std::string analysis = transient(pulses);
+    const double threshold = qcrit_threshold(point.vdd);
+    const std::string start = num(limits_.strike_start * 1e-9);
+
+    auto margins = [&](const std::vector<double> &charges) {
+        std::string commands;
+        for (std::size_t k = 0; k < charges.size(); ++k)
+            commands += "alter vq" + id(k) + " dc = " + num(charges[k]) + "\n";
+        session_.run(commands);
+        session_.analyse(analysis, point.temp);
+
+        // an output that is not upset never crosses the threshold, so tup may fail: a no-capture step
+        commands.clear();
+        std::set<std::string> may_fail;
+        for (std::size_t k = 0; k < charges.size(); ++k) {
+            const std::string out = "v(" + struck_node(k, cell_.strike_node) + ")";
+            commands += "meas tran vmin" + id(k) + " min " + out + " from=" + start + "\n";
+            commands += "meas tran tup" + id(k) + " when " + out + "=" + num(threshold) + " fall=1\n";
+            may_fail.insert("tup" + id(k));
+        }
+        commands += "destroy all";
+        const auto values = Session::values(session_.run(commands, may_fail));
+        std::vector<double> result;
+        for (std::size_t k = 0; k < charges.size(); ++k)
+            result.push_back(need(values, "vmin" + id(k)) - threshold);
+        return result;
+    };
+    return search_qcrit(margins, shapes_.size(), limits_);
+}
+
+double Striker::injected_charge(const Corner &point, std::size_t instance, double load, const StrikePulse &pulse,
+                                double charge)
+{
+    if (instance >= shapes_.size())
+        throw Error("Pulse", "no strike instance " + id(instance));
+    select(point);
+    std::vector<double> loads(shapes_.size(), load);
+    std::vector<StrikePulse> pulses;
+    for (const auto &shape : shapes_)
+        pulses.push_back(shape == "I1" ? StrikePulse{"I1", 100, 5, 0} : StrikePulse{"I2", 0, 0, 100});
+    pulses[instance] = pulse;
+    prepare(loads, pulses);
+
+    std::string commands;
+    for (std::size_t k = 0; k < shapes_.size(); ++k)
+        commands += "alter vq" + id(k) + " dc = " + num(k == instance ? charge : 0.0) + "\n";
+    session_.run(commands);
+    session_.analyse(transient(pulses), point.temp);
+    const auto values = Session::values(session_.run("meas tran qin integ i(vsense" + id(instance) + ")\ndestroy all"));
+    return need(values, "qin") * 1e15;
+}
+
+double Striker::output_capacitance(const Corner &point)
+{
+    select(point);
+    const int intervals = 8;
+    const double low = qcrit_threshold(point.vdd), high = point.vdd;
+    const double frequency = 1e9;
+    std::vector<double> capacitance;
+    for (int i = 0; i <= intervals; ++i) {
+        const double level = low + (high - low) * i / intervals;
+        session_.run("alter vcout dc = " + num(level));
+        session_.analyse("ac lin 1 " + num(frequency) + " " + num(frequency), point.temp);
+        const auto values = Session::values(session_.run("print imag(i(vcout))\ndestroy all"));
+        const double farads = -need(values, "imag(i(vcout))") / (2 * pi * frequency);
+        if (!(farads > 0))
+            throw Error("Capacitance", cell_.name + " output " + cell_.strike_node + " at " + num(level) + " V: AC gives " +
+                                           num(farads) + " F");
+        capacitance.push_back(farads * 1e12);
+    }
+    session_.run("alter vcout dc = " + num(point.vdd));
+
+    // trapezoid over the swing, divided by the swing
+    double sum = 0;
+    for (int i = 0; i < intervals; ++i)
+        sum += 0.5 * (capacitance[i] + capacitance[i + 1]);
+    return sum / intervals;
+}
+
+}  // namespace amtis

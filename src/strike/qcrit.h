@@ -1,0 +1,90 @@
+#pragma once
+
+#include "common/config.h"
+#include "spice/deck.h"
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace amtis {
+
+class Session;
+class Circuits;
+
+// a strike current pulse: I1 (eq. 2) with ta and tb, or I2 (eq. 3) with tau, times in ps
+struct StrikePulse {
+    std::string shape;
+    double ta = 0, tb = 0, tau = 0;
+};
+
+struct QcritLimits {
+    double start = 100;         // fC, first upper end of the bracket
+    int expansions = 6;         // doublings of the upper end, so 6.4 pC at most
+    double tolerance = 0.05;    // fC, bracket width at the end
+    int steps = 12;             // Brent steps after the bracket
+    double max_step = 0.002;    // ns, never more than tb / 2 or tau / 10
+    double strike_start = 0.02; // ns
+};
+
+struct QcritStep {
+    double charge = 0;          // fC
+    double margin = 0;          // V, least output voltage less the threshold; below zero is an upset
+};
+
+struct QcritResult {
+    double qcrit = 0;           // fC
+    int steps = 0;              // Brent steps after the bracket
+    int no_capture = 0;         // steps that did not upset the output
+    std::vector<QcritStep> log;
+};
+
+// the output voltage below which a strike counts as an upset
+double qcrit_threshold(double vdd);
+
+// margins of every instance for the charges given, one transient for all of them
+using StrikeMargins = std::function<std::vector<double>(const std::vector<double> &charges)>;
+
+// Qcrit of count instances searched side by side: zero charge must not upset (QcritBracket), the
+// upper end doubles from limits.start until the output is upset (QcritBracket past the last
+// doubling), then Brent's method narrows every bracket to limits.tolerance
+std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t count, const QcritLimits &limits);
+
+// a strike circuit of one process, titled "* amtis KIND CELL PROCESS": one instance for each shape
+// given, in that order, each pulse starting at strike_start (ns)
+Bench make_strike_bench(const Project &project, const Cell &cell, const std::string &kind, const std::string &process,
+                        double vdd, const std::vector<std::string> &shapes, double strike_start);
+
+// the Qcrit load axis, pF
+const std::vector<double> &qcrit_loads();
+
+// strikes on the cell's strike circuits in a session that has loaded them
+class Striker {
+public:
+    Striker(const Cell &cell, const std::string &kind, const std::vector<std::string> &shapes, const QcritLimits &limits,
+            Session &session, Circuits &circuits);
+
+    // instance k struck with pulses[k] on loads[k] (pF)
+    std::vector<QcritResult> qcrit(const Corner &point, const std::vector<double> &loads,
+                                   const std::vector<StrikePulse> &pulses);
+
+    // charge of one pulse as ngspice integrates the injected current, fC
+    double injected_charge(const Corner &point, std::size_t instance, double load, const StrikePulse &pulse, double charge);
+
+    // capacitance of the struck output held high, from the AC admittance integrated from VDD/2 to VDD, pF
+    double output_capacitance(const Corner &point);
+
+private:
+    void select(const Corner &point);
+    void prepare(const std::vector<double> &loads, const std::vector<StrikePulse> &pulses);
+    std::string transient(const std::vector<StrikePulse> &pulses) const;
+
+    const Cell &cell_;
+    std::string kind_;
+    std::vector<std::string> shapes_;
+    QcritLimits limits_;
+    Session &session_;
+    Circuits &circuits_;
+};
+
+}  // namespace amtis
