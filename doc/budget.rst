@@ -20,3 +20,5 @@ search steps                                 6 expansions, 12 steps      max_cap
 ===========================================  ==========================  =====================================================
 
 The same sessions on four otherwise idle cores took 374 s (clkbufkapwr_8) and 134 s (inputiso1p_1). Both runs gave the same table values to the last printed digit. The two sessions ran at tt_025C_1v80 and tt_100C_1v80, both at 1.80 V, so neither needed a ``reset``. A lone DC rail check session (``amtis rail``) takes about 9 s, most of it in loading the circuit.
+
+The screening release adds the two screening sessions and the planted faults to CI. In the ``.ci/run`` of commit a418bd3 (2026-12-22, fresh clone, empty HOME, ``taskset -c 0,1``) ``make check`` took 756 s, 191 s of it in ctest. The screening sessions took 269 s (clkbufkapwr_8) and 196 s (inputiso1p_1) for 65 simulated points each, the characterise sessions 220 s and 96 s, all side by side on the two cores, and signoff's faults check built and ran the two fault copies in 216 s.

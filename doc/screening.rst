@@ -91,14 +91,14 @@ The paper's average ranks come from Table II (wide) and Table IV (10%), extracte
 Results of the CI sample
 ------------------------
 
-The figures below come from ``make -j 2 screening`` on 2026-12-22, on an eight-core machine shared with a ctest run, whose reports are the ones committed under ``reports/screening/``. The tree was that of the commit that adds this chapter. Every one-at-a-time comparison passed.
+The figures below come from ``make -j 2 screening`` on 2026-12-22, on the tree of the commit that adds the committed reports under ``reports/screening/``, which that run wrote. Every one-at-a-time comparison passed. The sessions of a418bd3 (an earlier tree of the same release, in its ``.ci/run``) gave the same effects, ranks and Qcrit values to the printed digits. Session times are those of the CI run on two cores. The report run took 252 s and 364 s on a busier eight-core machine.
 
 ==========================  =============================  ============================  ===============  =======
 cell                        kept (wide and narrow)         Qcrit over the runs (fC)      Brent steps      session
 ==========================  =============================  ============================  ===============  =======
-lpflow_inputiso1p_1         all six factors                wide 5.95 to 83.79,           at most 7        177 s
+lpflow_inputiso1p_1         all six factors                wide 5.95 to 83.79,           at most 7        196 s
                                                            narrow 18.99 to 36.74
-lpflow_clkbufkapwr_8        all six factors                wide 35.52 to 236.67,         at most 7        245 s
+lpflow_clkbufkapwr_8        all six factors                wide 35.52 to 236.67,         at most 7        269 s
                                                            narrow 86.69 to 172.92
 ==========================  =============================  ============================  ===============  =======
 

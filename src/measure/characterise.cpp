@@ -19,19 +19,12 @@ namespace amtis {
 
 namespace {
 
-std::string num(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
 // ngspice wants seconds and farads in the commands
-std::string ns(double value) { return num(value * 1e-9); }
+std::string ns(double value) { return spice_number(value * 1e-9); }
 
-std::string pf(double value) { return num(value * 1e-12); }
+std::string pf(double value) { return spice_number(value * 1e-12); }
 
-std::string dc_pulse(double level) { return "[ " + num(level) + " " + num(level) + " 0 1e-12 1e-12 1e-9 2e-9 ]"; }
+std::string dc_pulse(double level) { return "[ " + spice_number(level) + " " + spice_number(level) + " 0 1e-12 1e-12 1e-9 2e-9 ]"; }
 
 std::string lower(std::string text)
 {
@@ -202,7 +195,7 @@ std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const st
     for (const auto &pin : cell_.inputs()) {
         std::string pulse;
         if (pin == arc.from)
-            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(fall_ramp) + " " + ns(hold) + " " +
+            pulse = "[ 0 " + spice_number(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(fall_ramp) + " " + ns(hold) + " " +
                     ns(2 * stop) + " ]";
         else
             pulse = dc_pulse(arc.side.count(pin) ? arc.side.at(pin) * vdd : 0.0);
@@ -229,14 +222,14 @@ std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const st
     for (size_t k = 0; k < loads.size(); ++k) {
         const std::string out = "v(" + output_node(static_cast<int>(k), out_pin) + ")";
         const std::string id = std::to_string(k);
-        commands += "meas tran dr" + id + " trig " + in + " val=" + num(in_level_for_out_rise) + " " + in_for_out_rise +
-                    " targ " + out + " val=" + num(t.output_rise * vdd) + " rise=1\n";
-        commands += "meas tran df" + id + " trig " + in + " val=" + num(in_level_for_out_fall) + " " + in_for_out_fall +
-                    " targ " + out + " val=" + num(t.output_fall * vdd) + " fall=1\n";
-        commands += "meas tran tr" + id + " trig " + out + " val=" + num(t.slew_lower_rise * vdd) + " rise=1 targ " + out +
-                    " val=" + num(t.slew_upper_rise * vdd) + " rise=1\n";
-        commands += "meas tran tf" + id + " trig " + out + " val=" + num(t.slew_upper_fall * vdd) + " fall=1 targ " + out +
-                    " val=" + num(t.slew_lower_fall * vdd) + " fall=1\n";
+        commands += "meas tran dr" + id + " trig " + in + " val=" + spice_number(in_level_for_out_rise) + " " + in_for_out_rise +
+                    " targ " + out + " val=" + spice_number(t.output_rise * vdd) + " rise=1\n";
+        commands += "meas tran df" + id + " trig " + in + " val=" + spice_number(in_level_for_out_fall) + " " + in_for_out_fall +
+                    " targ " + out + " val=" + spice_number(t.output_fall * vdd) + " fall=1\n";
+        commands += "meas tran tr" + id + " trig " + out + " val=" + spice_number(t.slew_lower_rise * vdd) + " rise=1 targ " + out +
+                    " val=" + spice_number(t.slew_upper_rise * vdd) + " rise=1\n";
+        commands += "meas tran tf" + id + " trig " + out + " val=" + spice_number(t.slew_upper_fall * vdd) + " fall=1 targ " + out +
+                    " val=" + spice_number(t.slew_lower_fall * vdd) + " fall=1\n";
         commands += "meas tran sa" + id + " find " + out + " at=" + ns(start) + "\n";
         commands += "meas tran sb" + id + " find " + out + " at=" + ns(second_edge) + "\n";
         commands += "meas tran sc" + id + " find " + out + " at=" + ns(stop - 0.001) + "\n";
@@ -295,7 +288,7 @@ PinCapacitance Characteriser::capacitance(const std::string &pin)
         commands += "alter @" + input_source(input) + "[pulse] = " + dc_pulse(0) + "\n";
         std::string pulse;
         if (input == pin)
-            pulse = "[ 0 " + num(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(fall_ramp) + " " + ns(hold) + " " +
+            pulse = "[ 0 " + spice_number(vdd) + " " + ns(start) + " " + ns(ramp) + " " + ns(fall_ramp) + " " + ns(hold) + " " +
                     ns(2 * stop) + " ]";
         else
             pulse = dc_pulse(side.count(input) ? side.at(input) * vdd : 0.0);
@@ -341,8 +334,8 @@ double Characteriser::max_capacitance(const Arc &arc, double &ns_per_pf)
     };
     const Bracket bracket = expand_bracket(transition_excess, settings_.load_low, settings_.search_start, settings_.max_expansions);
     if (bracket.f_low >= 0)
-        throw Error("SearchBracket", cell_.name + ": transition already exceeds " + num(t.max_transition) + " ns at " +
-                                         num(settings_.load_low) + " pF");
+        throw Error("SearchBracket", cell_.name + ": transition already exceeds " + spice_number(t.max_transition) + " ns at " +
+                                         spice_number(settings_.load_low) + " pF");
     const SearchResult found = brent(transition_excess, bracket, settings_.load_tolerance, settings_.transition_tolerance,
                                      settings_.max_steps);
     ns_per_pf = t.max_transition / found.x;
@@ -526,6 +519,56 @@ std::vector<ResultRow> Characteriser::run()
     return rows;
 }
 
+std::vector<ResultRow> run_in_folder(const RunFolder &folder, const std::string &header, const std::string &deck,
+                                     const std::vector<std::pair<std::string, std::string>> &files,
+                                     const std::function<std::vector<ResultRow>(Session &)> &body, double &seconds)
+{
+    folder.prepare();
+    write_text(folder.path + "/deck.sp", deck);
+    for (const auto &[name, text] : files)
+        write_text(folder.path + "/" + name, text);
+    std::vector<ResultRow> rows;
+    try {
+        Session session(folder.path, header.substr(0, header.find('\n')));
+        session.run(header.substr(header.find('\n') + 1));
+        rows = body(session);
+        seconds = session.seconds();
+        session.close();
+        write_results(folder.path + "/results.csv", rows);
+    } catch (const Error &error) {
+        const std::string failed = folder.fail();
+        throw Error(error.name(), std::string(error.what()).substr(error.name().size() + 2) + " (session folder " + failed + ")");
+    }
+    return rows;
+}
+
+std::string thresholds_and_arcs(const Cell &cell, const std::map<std::string, Thresholds> &thresholds)
+{
+    std::ostringstream out;
+    for (const auto &[process, t] : thresholds)
+        out << "* thresholds " << process << " " << t.input_rise << " " << t.input_fall << " " << t.output_rise << " "
+            << t.output_fall << " " << t.slew_lower_rise << " " << t.slew_upper_rise << " " << t.slew_lower_fall << " "
+            << t.slew_upper_fall << " " << t.slew_derate << " " << t.max_transition << "\n";
+    for (const auto &arc : cell.arcs) {
+        out << "* arc " << arc.from << " " << arc.to << " " << arc.sense << " " << arc.type;
+        for (const auto &[pin, level] : arc.side)
+            out << " " << pin << "=" << level;
+        out << "\n";
+    }
+    return out.str();
+}
+
+std::string kit_stamps(const Project &project, const Cell &cell)
+{
+    std::vector<std::string> files{project.kit.models(), project.kit.netlist()};
+    if (!cell.netlist.empty())
+        files.push_back(project.path(cell.netlist));
+    const std::string corners = project.kit.root + "/libs.tech/combined/corners/";
+    for (const auto &name : {"tt.spice", "ss.spice", "ff.spice"})
+        files.push_back(corners + name);
+    return file_stamps(files);
+}
+
 namespace {
 
 std::vector<std::string> processes_of(const std::vector<Corner> &points)
@@ -542,18 +585,8 @@ std::string plan_text(const Cell &cell, const std::vector<Corner> &points,
     std::ostringstream out;
     out << "* cell " << cell.name << "\n";
     for (const auto &point : points)
-        out << "* point " << point.name << " " << point.process << " " << num(point.vdd) << " " << num(point.temp) << "\n";
-    for (const auto &[process, t] : thresholds)
-        out << "* thresholds " << process << " " << t.input_rise << " " << t.input_fall << " " << t.output_rise << " "
-            << t.output_fall << " " << t.slew_lower_rise << " " << t.slew_upper_rise << " " << t.slew_lower_fall << " "
-            << t.slew_upper_fall << " " << t.slew_derate << " " << t.max_transition << "\n";
-    for (const auto &arc : cell.arcs) {
-        out << "* arc " << arc.from << " " << arc.to << " " << arc.sense << " " << arc.type;
-        for (const auto &[pin, level] : arc.side)
-            out << " " << pin << "=" << level;
-        out << "\n";
-    }
-    out << settings.text();
+        out << "* point " << point.name << " " << point.process << " " << spice_number(point.vdd) << " " << spice_number(point.temp) << "\n";
+    out << thresholds_and_arcs(cell, thresholds) << settings.text();
     return out.str();
 }
 
@@ -577,16 +610,6 @@ Generated generate(const Project &project, const Cell &cell, const std::string &
     return generated;
 }
 
-std::string stamps(const Project &project, const Cell &cell)
-{
-    std::vector<std::string> files{project.kit.models(), project.kit.netlist()};
-    if (!cell.netlist.empty())
-        files.push_back(project.path(cell.netlist));
-    const std::string corners = project.kit.root + "/libs.tech/combined/corners/";
-    for (const auto &name : {"tt.spice", "ss.spice", "ff.spice"})
-        files.push_back(corners + name);
-    return file_stamps(files);
-}
 
 template <typename Body>
 CharacteriseOutcome run_session(const Project &project, const Cell &cell, const std::string &stage,
@@ -594,7 +617,7 @@ CharacteriseOutcome run_session(const Project &project, const Cell &cell, const 
                                 const Settings &settings, const std::string &runs, Body body)
 {
     const Generated generated = generate(project, cell, stage, points, thresholds, settings);
-    const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell), code_digest());
+    const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
     CharacteriseOutcome outcome;
     outcome.folder = folder.path;
     if (folder.complete()) {
@@ -603,23 +626,13 @@ CharacteriseOutcome run_session(const Project &project, const Cell &cell, const 
         return outcome;
     }
 
-    folder.prepare();
-    write_text(folder.path + "/deck.sp", generated.deck);
+    std::vector<std::pair<std::string, std::string>> files;
     for (const auto &bench : generated.benches)
-        write_text(folder.path + "/bench_" + bench.process + ".cir", bench.text);
-    try {
-        const std::string title = generated.header.substr(0, generated.header.find('\n'));
-        Session session(folder.path, title);
-        session.run(generated.header.substr(generated.header.find('\n') + 1));
+        files.emplace_back("bench_" + bench.process + ".cir", bench.text);
+    outcome.rows = run_in_folder(folder, generated.header, generated.deck, files, [&](Session &session) {
         Characteriser characteriser(project, cell, points, thresholds, settings, session);
-        outcome.rows = body(characteriser);
-        outcome.seconds = session.seconds();
-        session.close();
-        write_results(folder.path + "/results.csv", outcome.rows);
-    } catch (const Error &error) {
-        const std::string failed = folder.fail();
-        throw Error(error.name(), std::string(error.what()).substr(error.name().size() + 2) + " (session folder " + failed + ")");
-    }
+        return body(characteriser);
+    }, outcome.seconds);
     return outcome;
 }
 
@@ -630,7 +643,7 @@ RunFolder characterise_folder(const Project &project, const Cell &cell, const st
                               const std::string &runs)
 {
     const Generated generated = generate(project, cell, "characterise", points, thresholds, settings);
-    return run_folder(runs, cell.name, generated.deck, ngspice_version(), stamps(project, cell), code_digest());
+    return run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
 }
 
 CharacteriseOutcome characterise(const Project &project, const Cell &cell, const std::vector<Corner> &points,

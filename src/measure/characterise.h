@@ -4,6 +4,7 @@
 #include "measure/table.h"
 #include "spice/runfolder.h"
 
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
@@ -108,6 +109,19 @@ private:
 
 // thresholds of every process of the points and of tt, from the kit Liberty the description names
 std::map<std::string, Thresholds> kit_thresholds(const Project &project, const std::vector<Corner> &points);
+
+// body in a fresh session in folder, after deck.sp and the circuit files (name, text) are written;
+// its rows go to results.csv, and a failed session is renamed HASH.failed and its error rethrown
+// naming that folder
+std::vector<ResultRow> run_in_folder(const RunFolder &folder, const std::string &header, const std::string &deck,
+                                     const std::vector<std::pair<std::string, std::string>> &files,
+                                     const std::function<std::vector<ResultRow>(Session &)> &body, double &seconds);
+
+// the thresholds and arcs lines of a hashed plan
+std::string thresholds_and_arcs(const Cell &cell, const std::map<std::string, Thresholds> &thresholds);
+
+// size and modification time of the model, corner and netlist files a session of the cell reads
+std::string kit_stamps(const Project &project, const Cell &cell);
 
 // generated text of the session header, whose hash keys the run folder
 std::string session_header(const Project &project, const Cell &cell, const std::string &stage,

@@ -24,13 +24,6 @@ namespace {
 const std::vector<std::string> processes = {"ff", "ss", "tt"};
 const std::vector<std::string> shapes = {"I1", "I2"};
 
-std::string num(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
 std::string fixed(double value, int digits)
 {
     char text[64];
@@ -93,35 +86,15 @@ std::string plan_text(const Cell &cell, const std::vector<Point> &points, const 
         out << " " << pin << "=" << level;
     out << "\n";
     for (const auto &point : points)
-        out << "* point " << point.label << " " << point.levels.process << " " << num(point.levels.vdd) << " "
-            << num(point.levels.temp) << " " << num(point.levels.slew) << " " << num(point.levels.load) << "\n";
+        out << "* point " << point.label << " " << point.levels.process << " " << spice_number(point.levels.vdd) << " "
+            << spice_number(point.levels.temp) << " " << spice_number(point.levels.slew) << " " << spice_number(point.levels.load) << "\n";
     for (const auto &pulse : pulses)
-        out << "* pulse " << pulse.shape << " " << num(pulse.ta) << " " << num(pulse.tb) << " " << num(pulse.tau) << "\n";
-    out << "* qcrit " << num(limits.start) << " " << limits.expansions << " " << num(limits.tolerance) << " "
-        << limits.steps << " " << num(limits.max_step) << " " << num(limits.strike_start) << "\n";
-    for (const auto &[process, t] : thresholds)
-        out << "* thresholds " << process << " " << t.input_rise << " " << t.input_fall << " " << t.output_rise << " "
-            << t.output_fall << " " << t.slew_lower_rise << " " << t.slew_upper_rise << " " << t.slew_lower_fall << " "
-            << t.slew_upper_fall << " " << t.slew_derate << " " << t.max_transition << "\n";
-    for (const auto &arc : cell.arcs) {
-        out << "* arc " << arc.from << " " << arc.to << " " << arc.sense << " " << arc.type;
-        for (const auto &[pin, level] : arc.side)
-            out << " " << pin << "=" << level;
-        out << "\n";
-    }
+        out << "* pulse " << pulse.shape << " " << spice_number(pulse.ta) << " " << spice_number(pulse.tb) << " " << spice_number(pulse.tau) << "\n";
+    out << "* qcrit " << spice_number(limits.start) << " " << limits.expansions << " " << spice_number(limits.tolerance) << " "
+        << limits.steps << " " << spice_number(limits.max_step) << " " << spice_number(limits.strike_start) << "\n";
+    out << thresholds_and_arcs(cell, thresholds);
     out << settings.text();
     return out.str();
-}
-
-std::string kit_stamps(const Project &project, const Cell &cell)
-{
-    std::vector<std::string> files{project.kit.models(), project.kit.netlist()};
-    if (!cell.netlist.empty())
-        files.push_back(project.path(cell.netlist));
-    const std::string corners = project.kit.root + "/libs.tech/combined/corners/";
-    for (const auto &name : {"tt.spice", "ss.spice", "ff.spice"})
-        files.push_back(corners + name);
-    return file_stamps(files);
 }
 
 double value_of(const std::map<std::tuple<std::string, std::string, std::string, std::string>, double> &values,
@@ -156,23 +129,23 @@ ScreenOutcome screen_session(const Project &project, const Cell &cell, const std
     std::vector<std::string> axis_shapes;
     for (std::size_t i = 0; i < qcrit_loads().size(); ++i)
         axis_shapes.insert(axis_shapes.end(), shapes.begin(), shapes.end());
-    std::vector<std::pair<std::string, Bench>> benches;
+    std::vector<std::pair<std::string, std::string>> benches;
     for (const auto &process : processes) {
-        benches.emplace_back("bench_" + process + ".cir", make_bench(project, cell, process, bench_vdd, settings.instances));
+        benches.emplace_back("bench_" + process + ".cir", make_bench(project, cell, process, bench_vdd, settings.instances).text);
         benches.emplace_back("strike_" + process + ".cir",
-                             make_strike_bench(project, cell, "strike", process, bench_vdd, shapes, limits.strike_start));
+                             make_strike_bench(project, cell, "strike", process, bench_vdd, shapes, limits.strike_start).text);
     }
     benches.emplace_back("qcrit_tt.cir",
-                         make_strike_bench(project, cell, "qcrit", "tt", bench_vdd, axis_shapes, limits.strike_start));
+                         make_strike_bench(project, cell, "qcrit", "tt", bench_vdd, axis_shapes, limits.strike_start).text);
     std::string sources;
-    for (const auto &[file, bench] : benches)
+    for (const auto &[file, text] : benches)
         sources += "source " + file + "\n";
     const std::string template_path = project.path("decks/session.sp");
     const std::string header =
         render(read_text(template_path), {{"stage", "screen"}, {"cell", cell.name}, {"sources", sources}}, template_path);
     std::string deck = header + plan_text(cell, points, pulses, limits, thresholds, settings);
-    for (const auto &[file, bench] : benches)
-        deck += bench.text;
+    for (const auto &[file, text] : benches)
+        deck += text;
 
     const RunFolder folder = run_folder(runs, cell.name, deck, ngspice_version(), kit_stamps(project, cell), code_digest());
     ScreenOutcome outcome;
@@ -187,47 +160,40 @@ ScreenOutcome screen_session(const Project &project, const Cell &cell, const std
         return outcome;
     }
 
-    folder.prepare();
-    write_text(folder.path + "/deck.sp", deck);
-    for (const auto &[file, bench] : benches)
-        write_text(folder.path + "/" + file, bench.text);
-    try {
-        Session session(folder.path, header.substr(0, header.find('\n')));
-        session.run(header.substr(header.find('\n') + 1));
+    outcome.rows = run_in_folder(folder, header, deck, benches, [&](Session &session) {
         Circuits circuits(session, bench_vdd);
-
         std::vector<Corner> simulated;
         for (const auto &[process, vdd, temp, slew, load] : unique)
-            simulated.push_back({process + "_" + num(vdd) + "_" + num(temp), process, vdd, temp});
+            simulated.push_back({process + "_" + spice_number(vdd) + "_" + spice_number(temp), process, vdd, temp});
         Characteriser characteriser(project, cell, simulated, thresholds, settings, session, &circuits);
         Striker striker(cell, "strike", shapes, limits, session, circuits);
         const auto arcs = combinational(cell);
 
-        // sorted by process, VDD and temperature, so each circuit is reset once for each VDD
+        // in the order of process, VDD and temperature, so each circuit's supplies change once for each VDD
         std::map<Key, std::vector<ResultRow>> measured;
         for (const auto &key : unique) {
             const auto &[process, vdd, temp, slew, load] = key;
-            const Corner point{process + "_" + num(vdd) + "_" + num(temp), process, vdd, temp};
-            std::vector<ResultRow> rows;
+            const Corner point{process + "_" + spice_number(vdd) + "_" + spice_number(temp), process, vdd, temp};
+            std::vector<ResultRow> &point_rows = measured[key];
             characteriser.select(point);
             for (const auto &arc : arcs) {
                 const EdgeValues edge = characteriser.row(arc, slew, {load}, characteriser.hold_for(load)).front();
-                rows.push_back({"", "cell_rise", arc.to, arc.from, slew, load, edge.cell_rise});
-                rows.push_back({"", "cell_fall", arc.to, arc.from, slew, load, edge.cell_fall});
+                point_rows.push_back({"", "cell_rise", arc.to, arc.from, slew, load, edge.cell_rise});
+                point_rows.push_back({"", "cell_fall", arc.to, arc.from, slew, load, edge.cell_fall});
             }
             const auto found = striker.qcrit(point, {load, load}, pulses);
             for (std::size_t k = 0; k < shapes.size(); ++k) {
-                rows.push_back({"", "qcrit", cell.strike_node, shapes[k], 0, load, found[k].qcrit});
-                rows.push_back({"", "qcrit_steps", cell.strike_node, shapes[k], 0, load, static_cast<double>(found[k].steps)});
-                rows.push_back({"", "qcrit_no_capture", cell.strike_node, shapes[k], 0, load,
-                                static_cast<double>(found[k].no_capture)});
+                point_rows.push_back({"", "qcrit", cell.strike_node, shapes[k], 0, load, found[k].qcrit});
+                point_rows.push_back({"", "qcrit_steps", cell.strike_node, shapes[k], 0, load, static_cast<double>(found[k].steps)});
+                point_rows.push_back({"", "qcrit_no_capture", cell.strike_node, shapes[k], 0, load,
+                                      static_cast<double>(found[k].no_capture)});
             }
-            measured[key] = rows;
         }
+        std::vector<ResultRow> rows;
         for (const auto &point : points)
             for (auto row : measured.at(key_of(point.levels))) {
                 row.point = point.label;
-                outcome.rows.push_back(row);
+                rows.push_back(row);
             }
 
         // the Qcrit load axis at the nominal point, every search in one transient per step
@@ -241,17 +207,12 @@ ScreenOutcome screen_session(const Project &project, const Cell &cell, const std
             }
         const auto found = axis.qcrit(nominal_point(), axis_loads, axis_pulses);
         for (std::size_t k = 0; k < found.size(); ++k) {
-            outcome.rows.push_back({"axis", "qcrit", cell.strike_node, axis_shapes[k], 0, axis_loads[k], found[k].qcrit});
-            outcome.rows.push_back({"axis", "qcrit_steps", cell.strike_node, axis_shapes[k], 0, axis_loads[k],
-                                    static_cast<double>(found[k].steps)});
+            rows.push_back({"axis", "qcrit", cell.strike_node, axis_shapes[k], 0, axis_loads[k], found[k].qcrit});
+            rows.push_back({"axis", "qcrit_steps", cell.strike_node, axis_shapes[k], 0, axis_loads[k],
+                            static_cast<double>(found[k].steps)});
         }
-        outcome.seconds = session.seconds();
-        session.close();
-        write_results(folder.path + "/results.csv", outcome.rows);
-    } catch (const Error &error) {
-        const std::string failed = folder.fail();
-        throw Error(error.name(), std::string(error.what()).substr(error.name().size() + 2) + " (session folder " + failed + ")");
-    }
+        return rows;
+    }, outcome.seconds);
     return outcome;
 }
 
@@ -339,9 +300,9 @@ std::string screening_csv(const Cell &cell, const std::vector<VariantScreening> 
             for (std::size_t f = 0; f < factors.size(); ++f) {
                 std::ostringstream line;
                 line << cell.name << "," << variant_name(variant.variant) << "," << screened.response << ","
-                     << factors[f].name << "," << factors[f].column << "," << num(screened.effects[factors[f].column - 1])
-                     << "," << num(screened.standard_error) << "," << screened.ranks[factors[f].column - 1] << ","
-                     << (screened.kept[factors[f].column - 1] ? "yes" : "no") << "," << num(variant.differences[r][f]) << ","
+                     << factors[f].name << "," << factors[f].column << "," << spice_number(screened.effects[factors[f].column - 1])
+                     << "," << spice_number(screened.standard_error) << "," << screened.ranks[factors[f].column - 1] << ","
+                     << (screened.kept[factors[f].column - 1] ? "yes" : "no") << "," << spice_number(variant.differences[r][f]) << ","
                      << (variant.checks[r][f].passed ? "pass" : "fail") << "\n";
                 text += line.str();
                 ++count;
@@ -402,8 +363,8 @@ std::string screening_report(const Cell &cell, const std::vector<VariantScreenin
         for (std::size_t f = 0; f < factors.size(); ++f) {
             const FactorColumn &factor = factors[f];
             const bool text = !factor.low_text.empty();
-            out << "| " << factor.name << " | " << (text ? factor.low_text : num(factor.low)) << " | "
-                << (text ? factor.high_text : num(factor.high)) << " |";
+            out << "| " << factor.name << " | " << (text ? factor.low_text : spice_number(factor.low)) << " | "
+                << (text ? factor.high_text : spice_number(factor.high)) << " |";
             for (std::size_t r = 0; r < variant.responses.size(); ++r) {
                 const ResponseScreening &screened = variant.responses[r];
                 const int column = factor.column - 1;

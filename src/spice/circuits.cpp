@@ -1,38 +1,16 @@
 #include "spice/circuits.h"
 
 #include "common/model.h"
+#include "spice/ngspice.h"
 
 #include <cstdio>
 #include <sstream>
 
 namespace amtis {
 
-namespace {
-
-std::string num(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-}  // namespace
-
 Circuits::Circuits(Session &session, double loaded_vdd) : session_(session), loaded_vdd_(loaded_vdd) {}
 
-bool Circuits::has(const std::string &kind, const std::string &cell, const std::string &process) const
-{
-    for (const auto &[title, number] : session_.circuits()) {
-        std::istringstream words(title);
-        std::string star, amtis, title_kind, name, title_process;
-        words >> star >> amtis >> title_kind >> name >> title_process;
-        if (amtis == "amtis" && title_kind == kind && name == cell && title_process == process)
-            return true;
-    }
-    return false;
-}
-
-std::string Circuits::find(const std::string &kind, const std::string &cell, const std::string &process) const
+std::string Circuits::title_of(const std::string &kind, const std::string &cell, const std::string &process) const
 {
     for (const auto &[title, number] : session_.circuits()) {
         std::istringstream words(title);
@@ -41,7 +19,20 @@ std::string Circuits::find(const std::string &kind, const std::string &cell, con
         if (amtis == "amtis" && title_kind == kind && name == cell && title_process == process)
             return title;
     }
-    throw Error("Circuit", "session has no " + kind + " circuit of " + cell + " for process " + process);
+    return "";
+}
+
+bool Circuits::has(const std::string &kind, const std::string &cell, const std::string &process) const
+{
+    return !title_of(kind, cell, process).empty();
+}
+
+std::string Circuits::find(const std::string &kind, const std::string &cell, const std::string &process) const
+{
+    const std::string title = title_of(kind, cell, process);
+    if (title.empty())
+        throw Error("Circuit", "session has no " + kind + " circuit of " + cell + " for process " + process);
+    return title;
 }
 
 void Circuits::select(const std::string &title, double vdd, double temp, const std::vector<std::string> &vdd_sources)
@@ -66,11 +57,11 @@ void Circuits::select(const std::string &title, double vdd, double temp, const s
     if (current != vdd) {
         std::string commands;
         for (const auto &source : vdd_sources)
-            commands += "alter " + source + " dc = " + num(vdd) + "\n";
+            commands += "alter " + source + " dc = " + spice_number(vdd) + "\n";
         session_.run(commands);
         vdd_of_[title] = vdd;
     }
-    session_.run("set temp=" + num(temp));
+    session_.run("set temp=" + spice_number(temp));
     vdd_ = vdd;
     temp_ = temp;
 }

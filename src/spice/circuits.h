@@ -22,6 +22,8 @@ public:
     void select(const std::string &title, double vdd, double temp, const std::vector<std::string> &vdd_sources);
 
 private:
+    std::string title_of(const std::string &kind, const std::string &cell, const std::string &process) const;
+
     Session &session_;
     double loaded_vdd_;
     std::map<std::string, double> vdd_of_;  // VDD each circuit's sources were last altered to

@@ -61,6 +61,8 @@ std::string capacitance_input_node(const std::string &pin) { return "cin_" + low
 std::string output_node(int instance, const std::string &pin) { return "o" + std::to_string(instance) + "_" + lower(pin); }
 std::string capacitance_output_node(const std::string &pin) { return "co_" + lower(pin); }
 std::string input_source(const std::string &pin) { return "vin_" + lower(pin); }
+std::string spice_name(std::string name) { return lower(std::move(name)); }
+
 std::string supply_source(const std::string &supply) { return "v_" + lower(supply); }
 
 std::vector<std::string> vdd_sources(const Cell &cell)
@@ -76,6 +78,16 @@ std::string capacitance_source(const std::string &pin) { return "vcin_" + lower(
 std::string load_name(int instance, const std::string &pin) { return "cl" + std::to_string(instance) + "_" + lower(pin); }
 std::string capacitance_load_name(const std::string &pin) { return "clc_" + lower(pin); }
 
+std::string instance_line(const Cell &cell, const std::string &name, const std::function<std::string(const Pin &)> &pin_node)
+{
+    std::string line = name;
+    for (const auto &port : cell.ports) {
+        const Pin *pin = cell.pin(port);
+        line += " " + (pin ? pin_node(*pin) : cell.supply(port) ? lower(port) : "nc_" + lower(port));
+    }
+    return line + " " + cell.name + "\n";
+}
+
 Bench make_bench(const Project &project, const Cell &cell, const std::string &process, double vdd, int instances)
 {
     std::string supplies;
@@ -89,32 +101,17 @@ Bench make_bench(const Project &project, const Cell &cell, const std::string &pr
         capacitance += capacitance_source(pin) + " " + capacitance_input_node(pin) + " 0 pulse(0 0 0 1p 1p 1n 2n)\n";
     }
 
-    auto instance_line = [&](const std::string &name, auto node_of) {
-        std::string line = name;
-        for (const auto &port : cell.ports)
-            line += " " + node_of(port);
-        return line + " " + cell.name + "\n";
-    };
-    auto supply_or = [&](const std::string &port, const std::string &signal) {
-        return cell.supply(port) ? lower(port) : signal;
-    };
 
     std::string rows;
     for (int k = 0; k < instances; ++k) {
-        rows += instance_line("x" + std::to_string(k), [&](const std::string &port) {
-            const Pin *pin = cell.pin(port);
-            if (!pin)
-                return supply_or(port, "nc_" + lower(port));
-            return pin->direction == "input" ? input_node(port) : output_node(k, port);
+        rows += instance_line(cell, "x" + std::to_string(k), [&](const Pin &pin) {
+            return pin.direction == "input" ? input_node(pin.name) : output_node(k, pin.name);
         });
         for (const auto &output : cell.outputs())
             rows += load_name(k, output) + " " + output_node(k, output) + " 0 1f\n";
     }
-    capacitance += instance_line("xcap", [&](const std::string &port) {
-        const Pin *pin = cell.pin(port);
-        if (!pin)
-            return supply_or(port, "nc_" + lower(port));
-        return pin->direction == "input" ? capacitance_input_node(port) : capacitance_output_node(port);
+    capacitance += instance_line(cell, "xcap", [&](const Pin &pin) {
+        return pin.direction == "input" ? capacitance_input_node(pin.name) : capacitance_output_node(pin.name);
     });
     for (const auto &output : cell.outputs())
         capacitance += capacitance_load_name(output) + " " + capacitance_output_node(output) + " 0 1f\n";

@@ -2,6 +2,7 @@
 
 #include "common/config.h"
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -18,6 +19,9 @@ struct Bench {
     std::string text;
 };
 
+// a name in lower case, as ngspice keeps it
+std::string spice_name(std::string name);
+
 // node names shared by the bench and the measurements
 std::string input_node(const std::string &pin);
 std::string capacitance_input_node(const std::string &pin);
@@ -30,6 +34,10 @@ std::vector<std::string> vdd_sources(const Cell &cell);
 std::string capacitance_source(const std::string &pin);
 std::string load_name(int instance, const std::string &pin);
 std::string capacitance_load_name(const std::string &pin);
+
+// an instance of the cell in port order: pins on the nodes pin_node gives, supplies on their own
+// nodes and any other port on a node of its own
+std::string instance_line(const Cell &cell, const std::string &name, const std::function<std::string(const Pin &)> &pin_node);
 
 Bench make_bench(const Project &project, const Cell &cell, const std::string &process, double vdd, int instances);
 

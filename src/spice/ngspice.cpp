@@ -6,6 +6,7 @@
 #include <cerrno>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <cstring>
 #include <poll.h>
 #include <regex>
@@ -31,6 +32,13 @@ std::string lower(std::string text)
 }
 
 }  // namespace
+
+std::string spice_number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
 
 std::string ngspice_version()
 {

@@ -12,6 +12,9 @@ namespace amtis {
 
 std::string ngspice_version();
 
+// a number as the commands take it, nine significant digits
+std::string spice_number(double value);
+
 // ngspice in pipe mode, fed one command batch at a time
 class Session {
 public:

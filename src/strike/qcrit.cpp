@@ -16,23 +16,9 @@ namespace amtis {
 
 namespace {
 
-std::string num(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-std::string lower(std::string text)
-{
-    for (auto &c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string id(std::size_t k) { return std::to_string(k); }
 
-std::string struck_node(std::size_t k, const std::string &pin) { return "s" + id(k) + "_" + lower(pin); }
+std::string struck_node(std::size_t k, const std::string &pin) { return "s" + id(k) + "_" + spice_name(pin); }
 
 const double pi = 3.14159265358979323846;
 
@@ -40,10 +26,10 @@ void check_pulse(const StrikePulse &pulse)
 {
     if (pulse.shape == "I1") {
         if (!(pulse.tb > 0) || !(pulse.ta > pulse.tb))
-            throw Error("Pulse", "I1 needs ta > tb > 0, not ta " + num(pulse.ta) + " ps and tb " + num(pulse.tb) + " ps");
+            throw Error("Pulse", "I1 needs ta > tb > 0, not ta " + spice_number(pulse.ta) + " ps and tb " + spice_number(pulse.tb) + " ps");
     } else if (pulse.shape == "I2") {
         if (!(pulse.tau > 0))
-            throw Error("Pulse", "I2 needs tau > 0, not " + num(pulse.tau) + " ps");
+            throw Error("Pulse", "I2 needs tau > 0, not " + spice_number(pulse.tau) + " ps");
     } else {
         throw Error("Pulse", "unknown pulse shape '" + pulse.shape + "'");
     }
@@ -51,7 +37,7 @@ void check_pulse(const StrikePulse &pulse)
 
 double need(const std::map<std::string, double> &values, const std::string &name)
 {
-    auto found = values.find(lower(name));
+    auto found = values.find(spice_name(name));
     if (found == values.end())
         throw Error("Measurement", "ngspice gave no value for " + name);
     return found->second;
@@ -84,7 +70,7 @@ std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t 
     const std::vector<double> at_zero = evaluate(std::vector<double>(count, 0.0));
     for (std::size_t k = 0; k < count; ++k) {
         if (at_zero[k] <= 0)
-            throw Error("QcritBracket", "instance " + id(k) + " is upset with no charge (margin " + num(at_zero[k]) + " V)");
+            throw Error("QcritBracket", "instance " + id(k) + " is upset with no charge (margin " + spice_number(at_zero[k]) + " V)");
         brackets[k] = {0.0, at_zero[k], limits.start, 0.0};
     }
     std::vector<bool> open(count, true);
@@ -104,7 +90,7 @@ std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t 
                 continue;
             }
             if (expansion == limits.expansions)
-                throw Error("QcritBracket", "instance " + id(k) + " is not upset at " + num(brackets[k].high) + " fC");
+                throw Error("QcritBracket", "instance " + id(k) + " is not upset at " + spice_number(brackets[k].high) + " fC");
             brackets[k].low = brackets[k].high;
             brackets[k].f_low = values[k];
             brackets[k].high *= 2;
@@ -155,26 +141,20 @@ Bench make_strike_bench(const Project &project, const Cell &cell, const std::str
     if (shapes.empty())
         throw Error("Pulse", "a strike circuit needs at least one instance");
     const Pin &struck = *cell.pin(cell.strike_node);
-    const std::string ground = lower(struck.related_ground);
+    const std::string ground = spice_name(struck.related_ground);
 
     std::string supplies;
     for (const auto &supply : cell.supplies)
-        supplies += supply_source(supply.name) + " " + lower(supply.name) + " 0 dc " + (supply.at_vdd ? "{vsup}" : "0") + "\n";
+        supplies += supply_source(supply.name) + " " + spice_name(supply.name) + " 0 dc " + (supply.at_vdd ? "{vsup}" : "0") + "\n";
 
     std::string inputs;
     for (const auto &[pin, level] : cell.strike_state)
-        inputs += "vs_" + lower(pin) + " sin_" + lower(pin) + " 0 dc " + (level ? "{vsup}" : "0") + "\n";
+        inputs += "vs_" + spice_name(pin) + " sin_" + spice_name(pin) + " 0 dc " + (level ? "{vsup}" : "0") + "\n";
 
-    auto instance_line = [&](const std::string &name, const std::string &prefix) {
-        std::string line = name;
-        for (const auto &port : cell.ports) {
-            const Pin *pin = cell.pin(port);
-            if (!pin)
-                line += " " + (cell.supply(port) ? lower(port) : "nc_" + lower(port));
-            else
-                line += " " + (pin->direction == "input" ? "sin_" + lower(port) : prefix + lower(port));
-        }
-        return line + " " + cell.name + "\n";
+    auto held = [&](const std::string &name, const std::string &prefix) {
+        return instance_line(cell, name, [&](const Pin &pin) {
+            return (pin.direction == "input" ? "sin_" : prefix) + spice_name(pin.name);
+        });
     };
 
     // I1 is eq. 2 and I2 eq. 3 of the paper, in fC and ps, so the current comes out in mA
@@ -182,9 +162,9 @@ Bench make_strike_bench(const Project &project, const Cell &cell, const std::str
     for (std::size_t k = 0; k < shapes.size(); ++k) {
         const std::string node = struck_node(k, cell.strike_node);
         const std::string elapsed = "max(time-{tstrike},0)*1e12";
-        instances += instance_line("x" + id(k), "s" + id(k) + "_");
+        instances += held("x" + id(k), "s" + id(k) + "_");
         for (const auto &output : cell.outputs())
-            instances += "cs" + id(k) + "_" + lower(output) + " " + struck_node(k, output) + " 0 1f\n";
+            instances += "cs" + id(k) + "_" + spice_name(output) + " " + struck_node(k, output) + " 0 1f\n";
         instances += "vq" + id(k) + " q" + id(k) + " 0 dc 0\n";
         instances += "vsense" + id(k) + " " + node + " i" + id(k) + " dc 0\n";
         if (shapes[k] == "I1") {
@@ -196,18 +176,18 @@ Bench make_strike_bench(const Project &project, const Cell &cell, const std::str
         } else if (shapes[k] == "I2") {
             instances += "vtau" + id(k) + " tau" + id(k) + " 0 dc 100\n";
             instances += "bstrike" + id(k) + " i" + id(k) + " " + ground + " i=2*v(q" + id(k) + ")*1e-3/(v(tau" + id(k) +
-                         ")*" + num(std::sqrt(pi)) + ")*sqrt(" + elapsed + "/v(tau" + id(k) + "))*exp(-" + elapsed +
+                         ")*" + spice_number(std::sqrt(pi)) + ")*sqrt(" + elapsed + "/v(tau" + id(k) + "))*exp(-" + elapsed +
                          "/v(tau" + id(k) + "))\n";
         } else {
             throw Error("Pulse", "unknown pulse shape '" + shapes[k] + "'");
         }
     }
 
-    std::string capacitance = instance_line("xcout", "cout_");
+    std::string capacitance = held("xcout", "cout_");
     for (const auto &output : cell.outputs())
         if (output != cell.strike_node)
-            capacitance += "ccout_" + lower(output) + " cout_" + lower(output) + " 0 1f\n";
-    capacitance += "vcout cout_" + lower(cell.strike_node) + " 0 dc {vsup} ac 1\n";
+            capacitance += "ccout_" + spice_name(output) + " cout_" + spice_name(output) + " 0 1f\n";
+    capacitance += "vcout cout_" + spice_name(cell.strike_node) + " 0 dc {vsup} ac 1\n";
 
     Bench bench;
     bench.process = process;
@@ -219,8 +199,8 @@ Bench make_strike_bench(const Project &project, const Cell &cell, const std::str
                          {"process", process},
                          {"models", project.kit.models()},
                          {"netlist", netlist},
-                         {"vdd", num(vdd)},
-                         {"strike_start", num(strike_start * 1e-9)},
+                         {"vdd", spice_number(vdd)},
+                         {"strike_start", spice_number(strike_start * 1e-9)},
                          {"supplies", supplies},
                          {"inputs", inputs},
                          {"instances", instances},
@@ -241,7 +221,7 @@ void Striker::select(const Corner &point)
     std::vector<std::string> sources = vdd_sources(cell_);
     for (const auto &[pin, level] : cell_.strike_state)
         if (level)
-            sources.push_back("vs_" + lower(pin));
+            sources.push_back("vs_" + spice_name(pin));
     sources.push_back("vcout");
     circuits_.select(circuits_.find(kind_, cell_.name, point.process), point.vdd, point.temp, sources);
 }
@@ -256,13 +236,13 @@ void Striker::prepare(const std::vector<double> &loads, const std::vector<Strike
         if (pulses[k].shape != shapes_[k])
             throw Error("Pulse", "instance " + id(k) + " is " + shapes_[k] + ", not " + pulses[k].shape);
         if (!(loads[k] >= 0))
-            throw Error("Pulse", "instance " + id(k) + " has load " + num(loads[k]) + " pF");
-        commands += "alter cs" + id(k) + "_" + lower(cell_.strike_node) + " = " + num(loads[k] * 1e-12) + "\n";
+            throw Error("Pulse", "instance " + id(k) + " has load " + spice_number(loads[k]) + " pF");
+        commands += "alter cs" + id(k) + "_" + spice_name(cell_.strike_node) + " = " + spice_number(loads[k] * 1e-12) + "\n";
         if (pulses[k].shape == "I1")
-            commands += "alter vta" + id(k) + " dc = " + num(pulses[k].ta) + "\nalter vtb" + id(k) + " dc = " +
-                        num(pulses[k].tb) + "\n";
+            commands += "alter vta" + id(k) + " dc = " + spice_number(pulses[k].ta) + "\nalter vtb" + id(k) + " dc = " +
+                        spice_number(pulses[k].tb) + "\n";
         else
-            commands += "alter vtau" + id(k) + " dc = " + num(pulses[k].tau) + "\n";
+            commands += "alter vtau" + id(k) + " dc = " + spice_number(pulses[k].tau) + "\n";
     }
     session_.run(commands);
 }
@@ -280,7 +260,7 @@ std::string Striker::transient(const std::vector<StrikePulse> &pulses) const
         }
     }
     const double stop = limits_.strike_start + std::max(0.5, 10 * longest * 1e-3);
-    return "tran " + num(step * 1e-9) + " " + num(stop * 1e-9) + " 0 " + num(step * 1e-9);
+    return "tran " + spice_number(step * 1e-9) + " " + spice_number(stop * 1e-9) + " 0 " + spice_number(step * 1e-9);
 }
 
 std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<double> &loads,
@@ -290,12 +270,12 @@ std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<d
     prepare(loads, pulses);
     const std::string analysis = transient(pulses);
     const double threshold = qcrit_threshold(point.vdd);
-    const std::string start = num(limits_.strike_start * 1e-9);
+    const std::string start = spice_number(limits_.strike_start * 1e-9);
 
     auto margins = [&](const std::vector<double> &charges) {
         std::string commands;
         for (std::size_t k = 0; k < charges.size(); ++k)
-            commands += "alter vq" + id(k) + " dc = " + num(charges[k]) + "\n";
+            commands += "alter vq" + id(k) + " dc = " + spice_number(charges[k]) + "\n";
         session_.run(commands);
         session_.analyse(analysis, point.temp);
 
@@ -305,7 +285,7 @@ std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<d
         for (std::size_t k = 0; k < charges.size(); ++k) {
             const std::string out = "v(" + struck_node(k, cell_.strike_node) + ")";
             commands += "meas tran vmin" + id(k) + " min " + out + " from=" + start + "\n";
-            commands += "meas tran tup" + id(k) + " when " + out + "=" + num(threshold) + " fall=1\n";
+            commands += "meas tran tup" + id(k) + " when " + out + "=" + spice_number(threshold) + " fall=1\n";
             may_fail.insert("tup" + id(k));
         }
         commands += "destroy all";
@@ -333,7 +313,7 @@ double Striker::injected_charge(const Corner &point, std::size_t instance, doubl
 
     std::string commands;
     for (std::size_t k = 0; k < shapes_.size(); ++k)
-        commands += "alter vq" + id(k) + " dc = " + num(k == instance ? charge : 0.0) + "\n";
+        commands += "alter vq" + id(k) + " dc = " + spice_number(k == instance ? charge : 0.0) + "\n";
     session_.run(commands);
     session_.analyse(transient(pulses), point.temp);
     const auto values = Session::values(session_.run("meas tran qin integ i(vsense" + id(instance) + ")\ndestroy all"));
@@ -349,16 +329,16 @@ double Striker::output_capacitance(const Corner &point)
     std::vector<double> capacitance;
     for (int i = 0; i <= intervals; ++i) {
         const double level = low + (high - low) * i / intervals;
-        session_.run("alter vcout dc = " + num(level));
-        session_.analyse("ac lin 1 " + num(frequency) + " " + num(frequency), point.temp);
+        session_.run("alter vcout dc = " + spice_number(level));
+        session_.analyse("ac lin 1 " + spice_number(frequency) + " " + spice_number(frequency), point.temp);
         const auto values = Session::values(session_.run("print imag(i(vcout))\ndestroy all"));
         const double farads = -need(values, "imag(i(vcout))") / (2 * pi * frequency);
         if (!(farads > 0))
-            throw Error("Capacitance", cell_.name + " output " + cell_.strike_node + " at " + num(level) + " V: AC gives " +
-                                           num(farads) + " F");
+            throw Error("Capacitance", cell_.name + " output " + cell_.strike_node + " at " + spice_number(level) + " V: AC gives " +
+                                           spice_number(farads) + " F");
         capacitance.push_back(farads * 1e12);
     }
-    session_.run("alter vcout dc = " + num(point.vdd));
+    session_.run("alter vcout dc = " + spice_number(point.vdd));
 
     // trapezoid over the swing, divided by the swing
     double sum = 0;

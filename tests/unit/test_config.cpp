@@ -3,6 +3,7 @@
 #include "common/model.h"
 #include "spice/runfolder.h"
 
+#include "expect_error.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -20,17 +21,6 @@ using namespace amtis;
 namespace {
 
 const char *const inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
-
-void expect_error(const std::function<void()> &action, const std::string &name, const std::string &part = "")
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 bool eval(const std::string &function, int a, int b)
 {

@@ -1,6 +1,8 @@
 #include "common/model.h"
 #include "spice/deck.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <functional>
@@ -8,21 +10,6 @@
 #include <string>
 
 using namespace amtis;
-
-namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name, const std::string &part)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
-
-}  // namespace
 
 TEST(Deck, FillsKeys)
 {

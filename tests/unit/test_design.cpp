@@ -1,6 +1,7 @@
 #include "common/model.h"
 #include "screen/design.h"
 
+#include "expect_error.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -15,16 +16,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
-}
 
 int column_sum(const std::vector<DesignRow> &design, int column)
 {

@@ -2,6 +2,8 @@
 #include "screen/design.h"
 #include "screen/effects.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <array>
@@ -14,16 +16,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
-}
 
 // y = constant + sum of coefficient * x over the 11 columns; a column's effect is twice its coefficient
 std::vector<double> respond(const std::vector<DesignRow> &design, double constant,

@@ -1,6 +1,8 @@
 #include "liberty/kit_header.h"
 #include "liberty/writer.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -11,15 +13,6 @@ namespace {
 
 std::string case_path(const std::string &name) {
     return std::string(AMTIS_SOURCE_DIR) + "/tests/cases/liberty/" + name;
-}
-
-void expect_error(const std::function<void()> &action, const std::string &name) {
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const amtis::Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
 }
 
 std::size_t count(const std::string &text, const std::string &part) {

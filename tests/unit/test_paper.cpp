@@ -2,6 +2,8 @@
 #include "scratch.h"
 #include "screen/paper.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -13,16 +15,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
-}
 
 std::string fixture(const std::string &name) { return std::string(AMTIS_SOURCE_DIR) + "/tests/fixtures/" + name; }
 

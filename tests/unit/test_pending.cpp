@@ -2,6 +2,7 @@
 #include "signoff/pending.h"
 #include "spice/runfolder.h"
 
+#include "expect_error.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -70,16 +71,6 @@ protected:
         write_text(root + "/config.toml", "include = \"limits.toml\"\n" + corners);
         write_text(root + "/pending.txt", rows);
         return check_pending(root, "config.toml", "pending.txt");
-    }
-
-    static void expect_error(const std::function<void()> &action, const std::string &name)
-    {
-        try {
-            action();
-            FAIL() << "no amtis::Error thrown";
-        } catch (const Error &error) {
-            EXPECT_EQ(error.name(), name) << error.what();
-        }
     }
 
     std::string root;

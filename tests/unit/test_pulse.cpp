@@ -1,6 +1,8 @@
 #include "common/model.h"
 #include "strike/pulse.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -15,16 +17,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
-}
 
 const std::vector<double> charges = {1.0, 3.7};
 

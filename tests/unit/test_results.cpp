@@ -1,6 +1,7 @@
 #include "common/model.h"
 #include "spice/runfolder.h"
 
+#include "expect_error.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -35,17 +36,6 @@ protected:
     {
         write_text(file, text);
         expect_error([&] { read_results(file); }, "Results", file);
-    }
-
-    static void expect_error(const std::function<void()> &action, const std::string &name, const std::string &part)
-    {
-        try {
-            action();
-            FAIL() << "no amtis::Error thrown";
-        } catch (const Error &error) {
-            EXPECT_EQ(error.name(), name) << error.what();
-            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-        }
     }
 
     std::string folder;

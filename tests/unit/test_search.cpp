@@ -1,6 +1,8 @@
 #include "common/model.h"
 #include "measure/search.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -11,16 +13,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
-}
 
 Bracket ends(const std::function<double(double)> &f, double low, double high)
 {

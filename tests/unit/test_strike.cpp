@@ -8,6 +8,7 @@
 #include "strike/pulse.h"
 #include "strike/qcrit.h"
 
+#include "expect_error.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -22,17 +23,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name, const std::string &part = "")
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 // an output that falls by charge / capacitance, the threshold at 0.9 V
 StrikeMargins linear(const std::vector<double> &capacitances, int *transients = nullptr)

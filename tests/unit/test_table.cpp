@@ -1,6 +1,8 @@
 #include "common/model.h"
 #include "measure/table.h"
 
+#include "expect_error.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -12,16 +14,6 @@
 using namespace amtis;
 
 namespace {
-
-void expect_error(const std::function<void()> &action, const std::string &name)
-{
-    try {
-        action();
-        FAIL() << "no amtis::Error thrown";
-    } catch (const Error &error) {
-        EXPECT_EQ(error.name(), name) << error.what();
-    }
-}
 
 double bilinear(double slew, double load) { return 0.1 + 0.7 * slew + 3.1 * load + 5.3 * slew * load; }
 
