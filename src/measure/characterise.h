@@ -15,7 +15,7 @@ namespace amtis {
 class Session;
 class Circuits;
 
-// VDD that a bench is written with, before any alterparam
+// VDD that a bench is written with, before its supply sources are altered
 constexpr double bench_vdd = 1.8;
 
 // thresholds as fractions of the swing, from the kit Liberty of the process
