@@ -8,15 +8,22 @@ SHELL       := /bin/bash
 BUILD       := build/cmake
 AMTIS       := $(BUILD)/amtis
 KIT_LIBRARY := sky130_fd_sc_hd
-SAMPLE      := lpflow_clkbufkapwr_8 lpflow_inputiso1p_1
-CELLS       := $(SAMPLE)
-CORNERS     := tt_025C_1v80 tt_100C_1v80
+SAMPLE      := lpflow_clkinvkapwr_2 lpflow_inputiso1p_1
+CELLS       := $(SAMPLE) lpflow_clkbufkapwr_8
+CORNERS     := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v60 tt_060C_1v50 tt_150C_1v80 tt_150C_1v40
+DIRECT      := tt_025C_1v80 tt_100C_1v80
 JOBS        ?= $(shell nproc)
 
-SAMPLE_LIBS  := $(foreach c,$(CORNERS),build/sample/$(c)/amtis_lpflow__$(c).lib)
-LIBRARY_LIBS := $(foreach c,$(CORNERS),build/lib/$(c)/amtis_lpflow__$(c).lib)
+SAMPLE_LIBS    := $(foreach c,$(CORNERS),build/sample/$(c)/amtis_lpflow__$(c).lib)
+LIBRARY_LIBS   := $(foreach c,$(CORNERS),build/lib/$(c)/amtis_lpflow__$(c).lib)
+REFERENCE_LIBS := $(foreach c,$(DIRECT),build/direct/$(c)/amtis_lpflow__$(c).lib)
+LIBRARY_DIRECT := $(foreach c,$(DIRECT),build/lib-direct/$(c)/amtis_lpflow__$(c).lib)
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: setup amtis unit test-case check-pending screening sample library signoff-sample signoff-library check clean FORCE
+.PHONY: setup amtis unit test-case check-pending screening sample library reference check-mapping signoff-sample \
+        signoff-library check clean FORCE
 
 setup:
 	scripts/setup
@@ -40,10 +47,24 @@ check-pending: $(AMTIS)
 	$(AMTIS) check-pending signoff/sample.toml
 	$(AMTIS) check-pending signoff/lpflow.toml
 
-# one characterise session per cell; make -j runs cells side by side, one ngspice thread each
-build/stamps/%.characterised: $(AMTIS) FORCE
+# one session per cell and stage; make -j runs cells side by side, one ngspice thread each
+build/stamps/%.trained: $(AMTIS) FORCE
 	@mkdir -p build/stamps
 	$(AMTIS) characterise $(KIT_LIBRARY)__$* | tee $@.part
+	mv $@.part $@
+
+build/stamps/%.fitted: build/stamps/%.trained build/stamps/%.screened
+	$(AMTIS) fit $(KIT_LIBRARY)__$* | tee $@.part
+	mv $@.part $@
+
+build/stamps/%.validated: build/stamps/%.fitted
+	$(AMTIS) validate $(KIT_LIBRARY)__$* | tee $@.part
+	mv $@.part $@
+
+# direct runs at the kit's own corners, the reference mode
+build/stamps/%.direct: $(AMTIS) FORCE
+	@mkdir -p build/stamps
+	$(AMTIS) characterise $(KIT_LIBRARY)__$* --corners $(subst $(space),$(comma),$(DIRECT)) | tee $@.part
 	mv $@.part $@
 
 # screening of a cell, both variants, writes build/screening/ and reports/screening/
@@ -52,25 +73,40 @@ build/stamps/%.screened: $(AMTIS) FORCE
 	$(AMTIS) screen $(KIT_LIBRARY)__$* | tee $@.part
 	mv $@.part $@
 
-build/sample/%.lib: $(foreach c,$(SAMPLE),build/stamps/$(c).characterised)
-	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/sample $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+# a corner that loses its inverter or its two-input cell is not written; amtis liberty then
+# insists on its pending row
+build/sample/%.lib: $(foreach c,$(SAMPLE),build/stamps/$(c).validated)
+	$(AMTIS) liberty $(notdir $(*D)) --out build/sample --name sample $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
-build/lib/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).characterised)
-	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/lib $(addprefix $(KIT_LIBRARY)__,$(CELLS))
+build/lib/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).validated)
+	$(AMTIS) liberty $(notdir $(*D)) --out build/lib --name lpflow $(addprefix $(KIT_LIBRARY)__,$(CELLS))
+
+build/direct/%.lib: $(foreach c,$(SAMPLE),build/stamps/$(c).direct)
+	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/direct $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+
+build/lib-direct/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).direct)
+	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/lib-direct $(addprefix $(KIT_LIBRARY)__,$(CELLS))
 
 screening: $(foreach c,$(SAMPLE),build/stamps/$(c).screened)
 
 sample: $(SAMPLE_LIBS)
 
-library: $(LIBRARY_LIBS)
+library: $(LIBRARY_LIBS) $(LIBRARY_DIRECT)
 
-signoff-sample: sample
+reference: $(REFERENCE_LIBS)
+
+# every library written maps the isolation domain with its own cells; a sample corner that is not
+# written stands in signoff/pending, which amtis liberty has checked
+check-mapping: sample reference
+	scripts/check_mapping $(wildcard $(SAMPLE_LIBS)) $(REFERENCE_LIBS)
+
+signoff-sample: sample reference
 	signoff run signoff/sample.toml
 
 signoff-library: library
 	signoff run signoff/lpflow.toml
 
-check: unit check-pending screening signoff-sample
+check: unit check-pending screening check-mapping signoff-sample
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,7 +1,7 @@
 Characterisation engine
 =======================
 
-``amtis characterise CELL`` simulates one cell of ``cells/lpflow.toml`` in one ngspice session and writes its delay, transition, capacitance and max_capacitance figures to ``results.csv`` in the cell's run folder. ``amtis liberty --direct CORNER CELL...`` turns the rows of a corner into a Liberty file. In direct mode the points of the session are the corners themselves (``direct_corners`` of the description, tt_025C_1v80 and tt_100C_1v80), so every written number was simulated at the written corner.
+``amtis characterise CELL`` simulates one cell of ``cells/lpflow.toml`` in one ngspice session and writes its delay, transition, capacitance and max_capacitance figures to ``results.csv`` in the cell's run folder. Without ``--corners`` the points of the session are the training grid of each process, which the surrogate chapter describes. With ``--corners`` the points are the corners themselves (the reference mode), and ``amtis liberty --direct CORNER CELL...`` turns the rows of a corner into a Liberty file, so every written number was simulated at the written corner.
 
 Cell descriptions
 -----------------
@@ -14,7 +14,7 @@ cell                              arcs                             notes
 lpflow_inputiso1p_1               A to X, SLEEP to X               isolation cell, characterised
 lpflow_clkbufkapwr_8              A to X                           A and X related to KAPWR, characterised
 lpflow_isobufsrc_4                A to X, SLEEP to X (negative)    described only
-lpflow_clkinvkapwr_2              A to Y (negative)                described only
+lpflow_clkinvkapwr_2              A to Y (negative)                A and Y related to KAPWR, characterised
 lpflow_inputisolatch_1            D to Q, SLEEP_B to Q, setup,     described only
                                   hold, pulse width
 lpflow_lsbuf_lh_isowell_4         A to X                           kit SPICE netlist fails the rail check
@@ -90,6 +90,13 @@ temperature after reset                a 125 C row after alterparam and reset ag
 DC rail check                          every output in every input state, in every characterise session           10% of VDD
 pin capacitance                        charge over swing against AC admittance integrated over the swing          5%
 max_capacitance                        a second transient at 0.95, 1 and 1.05 times the searched load             2 ps
+max_capacitance from the table         the training table's value against the search at ten training points       2%
+                                       in every training session
+validation                             every predicted entry at eight points that the fit never saw               3% or 1 ps,
+                                                                                                                  median 1%
+direct rows at a corner                the corner stage's rows against the same row alone in a fresh session      0.5%
+mapping                                ``make check-mapping``: Yosys maps ``tests/cases/iso_domain.v`` with       no cell left
+                                       every library written                                                      unmapped
 time step                              20 ps step against 1 ps, three loads, 10 ps and 1.5 ns slews               0.2% or 0.2 ps
 interpolation                          every midpoint and cell centre of the index at every point                 2% or 1 ps
 run folder key                         a changed deck template or measurement source changes the code            exact
@@ -99,7 +106,7 @@ pending list                           ``make check-pending``: every locked corn
                                        that names its own check
 =====================================  ========================================================================  ==============
 
-The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, PendingRows, PendingKeys, CodeDigest, Config, Deck and Picks hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
+The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, PendingRows, PendingKeys, CodeDigest, Config, Deck, Picks, Fit, Surface, Surrogate and Mapping hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
 
 Budgets
 -------

@@ -43,8 +43,8 @@ First review
    * - R6
      - ln y is undefined for the negative delays of clkinvkapwr_2 at ff, 2.00 V, -45 C.
      - high
-     - Delays fitted in the linear domain, ln only for strictly positive figures.
-     - pending: surrogate.
+     - Delays fitted as y or ln(y + 0.5 s / 0.6), so the logarithm measures a delay from the start of the input ramp, and ln y only for strictly positive figures. A delay at or below minus the offset rules the logarithm out for that entry, and a transition, capacitance or max_capacitance at or below zero is the error NonPositive naming the cell, table and entry.
+     - ``Fit.DelayChangingSignStaysLinear`` and ``Surrogate.DelayChangingSignFitted`` (a delay from +0.35 ns to -0.07 ns over the grid, predicted within 1 ps at the validation points), ``Fit.NonPositiveTransition`` and ``Surrogate.FitProcessNonPositiveTransitionNamesEntry``.
    * - R7
      - Qcrit by fixed bisection costs 26,400 transients per cell.
      - high
@@ -53,13 +53,13 @@ First review
    * - R8
      - The CPU and CI budgets do not close, and each stored transient holds 16 MB until ``reset``.
      - high
-     - Brent's method with at most 12 steps, a time step chosen against a 1 ps run, ``destroy all`` after every measurement, one ngspice thread per session, and a CI sample of clkbufkapwr_8 and inputiso1p_1.
+     - Brent's method with at most 12 steps, a time step chosen against a 1 ps run, ``destroy all`` after every measurement, one ngspice thread per session, and a CI sample of clkinvkapwr_2 and inputiso1p_1, with clkbufkapwr_8 in the full library.
      - ``Ngspice.MaximumStepAgainstOnePicosecond``; the measured session and CI times in the budget table of the reference manual.
    * - R9
      - The ln quadratic misses 5% or 2 ps at some entries.
      - high
      - An error split between surface and interpolation, a voltage domain per process, a per-entry basis, and no wider figure (see S1).
-     - pending: surrogate. The interpolation part of the split is measured now: midpoints that still miss 2% or 1 ps with a full index are written to ``results.csv`` and reported by ``amtis characterise``.
+     - Validation holds every predicted entry to 3% or 1 ps at the eight tt validation points (``Surrogate.ValidationJustPast3PercentMisses``, ``Surrogate.ValidationJustPastOnePicosecondMisses``), and signoff's arcs check judges every written tt corner in CI. The interpolation part of the split is measured at the two refinement points of each training grid: midpoints that still miss 2% or 1 ps with a full index are written to ``results.csv`` and reported by ``amtis characterise``.
    * - R10
      - 0.5 fC cannot be met at loads near max_capacitance.
      - high
@@ -84,8 +84,8 @@ Second review
      - test or run that covers it
    * - S1
      - A wider error figure for a class of arcs at the extrapolated corners lets a cell that misses the 5% bound be written and signed off with nothing pending.
-     - Not built yet. The rule for the surrogate: no ``[models] wider`` figure is set; a cell, arc or corner whose model misses is left out of that corner's Liberty and listed with its measured error.
-     - pending row ``amtis:surrogate:no_wider``.
+     - No ``[models] wider`` figure is set. A cell whose validation misses is left out of every corner of its process and listed with its measured error, and a corner that loses its inverter or its two-input cell is left out whole.
+     - ``Pending.WiderFigureFails`` (``amtis check-pending`` refuses a configuration with a wider figure, run on both configurations by ``make check-pending``), ``Surrogate.BufferMissLeavesCellOutOnly``, ``Surrogate.InverterMissDropsCorner``; ``amtis liberty`` fails when a part it leaves out has no pending row.
    * - S2
      - The written Liberty carried no slew limit, and max_capacitance came from one fast training point, so a weak corner could drive loads far past the table's slew axis with no violation.
      - Fixed. Every library carries the kit header's ``default_max_transition`` (1.5 ns), and every output carries ``max_capacitance`` searched at that corner itself.
@@ -128,17 +128,17 @@ Review of the changes after the engine landed
      - With no wider figure, a miss of clkinvkapwr_2 at a corner leaves that corner's library without an inverter, which ABC cannot map.
      - high
      - A corner's library is written only while it holds the inverter and a two-input cell, otherwise the whole corner stays out as ``*:liberty:CORNER/present`` with the measured error.
-     - pending: surrogate. Mapping is pending as ``amtis:mapping`` until clkinvkapwr_2 is in the sample, because ``abc -liberty`` refuses the present two-cell library.
+     - ``Surrogate.InverterMissDropsCorner``, ``Surrogate.TwoInputMissDropsCorner`` and ``Surrogate.TwoMissesReportedAlikeInBothOrders`` (two cells missing by unequal amounts, given in both orders, give the same decision and report). ``make check-mapping`` maps ``tests/cases/iso_domain.v`` with every sample library that was written and with the two libraries of the reference mode, and ``Mapping.WithoutInverterFails`` shows the check failing on a library with the inverter cut out. In this release the rule drops every tt corner of the sample, because inputiso1p_1 misses at one validation point (the surrogate chapter gives the figures).
    * - R14
      - The CI budget left out the refinement points and the longer ss rows.
      - high
-     - A load index of its own for each process, ending at that process's largest max_capacitance.
-     - pending: surrogate and its budget table.
+     - A load index of its own for each process, ending at that process's largest max_capacitance, searched at the lowest and highest training VDD of every training temperature.
+     - ``amtis characterise`` on the tt grid, and the budget table with the CI run that made each figure.
    * - R15
      - A common surface error of 3% moves the ss median against the kit's tables past 25%.
      - medium
-     - The median signed error of the written tables against the direct validation runs is held to 1% for each process.
-     - pending: surrogate validation.
+     - The median signed error of the predicted tables against the direct validation runs is held to 1% for each process, and a cell that misses it is left out of the process's corners.
+     - ``Surrogate.MedianSignedErrorJustPastOnePercentMisses`` (1.01% and -1.01% miss, 0.99% and -0.99% pass); the validation report of each cell. The ss medians wait for part 2.
 
 Review of the surrogate's redesign
 ----------------------------------
@@ -156,12 +156,12 @@ Review of the surrogate's redesign
      - clkinvkapwr_2 cell_fall at 1.5 ns and 0.5 fF misses every form of the family by 1.5 to 3.6 times at tt.
      - high
      - An entry whose best leave-one-out score exceeds the surface's share is marked direct and simulated at every written corner.
-     - pending: surrogate.
+     - ``Fit.SpikeOnFlatDelayJustAboveShareIsDirect`` (score 1.02) and ``Fit.SpikeOnFlatDelayJustBelowShareIsNotDirect`` (0.98); ``Ngspice.DirectRowMatchesFreshSession`` (the corner stage's rows against the same row alone in a fresh session, within 0.5%). ``FitMiss.SpikeJustAboveShareIsDirect`` and ``FitMiss.SpikeJustBelowShareIsNotDirect`` are kept as known misses: their spike on a curved delay gives a best score of 0.83 and 0.81, not 1.02 and 0.98, because another form absorbs part of the spike. The direct count per cell and arc is in every validation report.
    * - R17
      - Validation points that stop at -20 C and 140 C pass an entry that misses at ss_n40C_1v44.
      - high
      - Validation held to the surface's share, with points at -40 C and 150 C.
-     - pending: surrogate validation.
+     - ``Surrogate.ProcessGridsFromDescription`` (the eight validation points, the last at 1.70 V and 150 C), ``Surrogate.ValidationPointOnTrainingGridRefused``; the validation reports.
    * - R18
      - The crossover window built on the arc's worst error covers the whole domain.
      - medium
@@ -171,9 +171,9 @@ Review of the surrogate's redesign
      - One CI cell needs more than 30 minutes of one core.
      - medium
      - The per-point cost is the lever, timed for one point of each process and one search step.
-     - pending: surrogate and its budget table.
+     - The budget table, with the time of one training point, one refinement, one search step and each session, and the CI run that made them.
    * - R20
      - Selection by leave-one-out error alone gives an exact quadratic a cubic term by rounding.
      - medium
      - Among the forms within 0.05 of the best score the one with the fewest terms is taken.
-     - pending: surrogate (unit test on an exact quadratic).
+     - ``Fit.QuadraticInVddRecovered``, ``Fit.RoundedQuadraticGainsNoTerm`` (an exact quadratic rounded to 0.1 fs gains no term), ``Fit.CubicInVoltageTakesCube``, ``Fit.FewerTermsWinWithinWindow``.

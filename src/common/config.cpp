@@ -4,6 +4,8 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <set>
@@ -325,6 +327,115 @@ std::vector<Corner> read_corners(const std::string &limits)
     return corners;
 }
 
+std::string point_name(const std::string &process, double vdd, double temp)
+{
+    char text[64];
+    const long rounded = std::lround(temp);
+    if (rounded < 0)
+        std::snprintf(text, sizeof text, "%s_n%02ldC_%dv%02d", process.c_str(), -rounded, static_cast<int>(std::floor(vdd + 1e-9)),
+                      static_cast<int>(std::lround((vdd - std::floor(vdd + 1e-9)) * 100)));
+    else
+        std::snprintf(text, sizeof text, "%s_%03ldC_%dv%02d", process.c_str(), rounded, static_cast<int>(std::floor(vdd + 1e-9)),
+                      static_cast<int>(std::lround((vdd - std::floor(vdd + 1e-9)) * 100)));
+    return text;
+}
+
+std::vector<Corner> Process::training() const
+{
+    std::vector<Corner> points;
+    for (double temp : training_temp)
+        for (double vdd : training_vdd)
+            points.push_back({point_name(name, vdd, temp), name, vdd, temp});
+    return points;
+}
+
+const Process &Project::process(const std::string &name) const
+{
+    auto found = processes.find(name);
+    if (found == processes.end())
+        throw Error("Process", "the cell description has no training grid for process " + name);
+    return found->second;
+}
+
+bool predicted_corner_extrapolated(const Project &project, const Corner &corner)
+{
+    const Process &process = project.process(corner.process);
+    std::ostringstream where;
+    where << corner.name << " (" << corner.vdd << " V, " << corner.temp << " C)";
+    if (corner.vdd < process.vdd_low - 1e-9 || corner.vdd > process.vdd_high + 1e-9) {
+        where << " lies outside the voltage domain of " << process.name << ", " << process.vdd_low << " to " << process.vdd_high << " V";
+        throw Error("Domain", where.str());
+    }
+    if (corner.temp < project.temp_low - 1e-9 || corner.temp > project.temp_high + 1e-9) {
+        where << " lies outside the temperature range " << project.temp_low << " to " << project.temp_high
+              << " C of the surfaces";
+        throw Error("Domain", where.str());
+    }
+    return corner.temp > project.extrapolated_above + 1e-9;
+}
+
+namespace {
+
+std::vector<double> need_numbers(const toml::node_view<const toml::node> &node, const std::string &where)
+{
+    const toml::array *array = node.as_array();
+    if (!array || array->empty())
+        throw Error("CellDescription", where + " is missing");
+    std::vector<double> numbers;
+    for (const auto &item : *array) {
+        auto value = item.value<double>();
+        if (!value)
+            throw Error("CellDescription", where + " holds a value that is not a number");
+        numbers.push_back(*value);
+    }
+    return numbers;
+}
+
+bool near(double a, double b) { return std::fabs(a - b) <= 1e-9; }
+
+Process read_process(const std::string &name, const toml::node_view<const toml::node> &node)
+{
+    Process process;
+    process.name = name;
+    const std::string where = "process." + name;
+    process.training_vdd = need_numbers(node["training_vdd"], where + ".training_vdd");
+    process.training_temp = need_numbers(node["training_temp"], where + ".training_temp");
+    for (const auto *axis : {&process.training_vdd, &process.training_temp})
+        for (size_t i = 1; i < axis->size(); ++i)
+            if ((*axis)[i] <= (*axis)[i - 1])
+                throw Error("CellDescription", where + " training values must rise");
+    const auto domain = need_numbers(node["vdd_domain"], where + ".vdd_domain");
+    if (domain.size() != 2 || domain[1] <= domain[0])
+        throw Error("CellDescription", where + ".vdd_domain must be [low, high]");
+    process.vdd_low = domain[0];
+    process.vdd_high = domain[1];
+    const toml::array *validation = node["validation"].as_array();
+    if (!validation || validation->empty())
+        throw Error("CellDescription", where + ".validation is missing");
+    for (const auto &item : *validation) {
+        const auto pair = need_numbers(toml::node_view<const toml::node>(item), where + ".validation");
+        if (pair.size() != 2)
+            throw Error("CellDescription", where + ".validation entries are [VDD, T]");
+        process.validation.push_back({point_name(name, pair[0], pair[1]), name, pair[0], pair[1]});
+    }
+    return process;
+}
+
+// validation points and specification corners stay off the training grid
+void check_off_grid(const Process &process, const std::vector<Corner> &corners)
+{
+    std::vector<Corner> points = process.validation;
+    for (const auto &corner : corners)
+        if (corner.process == process.name)
+            points.push_back(corner);
+    for (const auto &point : points)
+        for (const auto &training : process.training())
+            if (near(point.vdd, training.vdd) && near(point.temp, training.temp))
+                throw Error("CellDescription", point.name + " lies on the training grid of " + process.name);
+}
+
+}  // namespace
+
 Project load_project(const std::string &root, const std::string &description)
 {
     Project project;
@@ -342,6 +453,21 @@ Project load_project(const std::string &root, const std::string &description)
             project.corner(name);
             project.direct_corners.push_back(name);
         }
+    if (library["temperature_domain"]) {
+        const auto range = need_numbers(library["temperature_domain"], "library.temperature_domain");
+        if (range.size() != 2 || range[1] <= range[0])
+            throw Error("CellDescription", "library.temperature_domain must be [low, high]");
+        project.temp_low = range[0];
+        project.temp_high = range[1];
+    }
+    project.extrapolated_above = library["extrapolated_above"].value_or(project.extrapolated_above);
+    if (const toml::table *processes = table["process"].as_table())
+        for (const auto &[name, node] : *processes) {
+            Process process = read_process(std::string(name.str()), toml::node_view<const toml::node>(node));
+            check_off_grid(process, project.corners);
+            project.processes[process.name] = process;
+        }
+
     if (const toml::table *headers = library["kit_liberty"].as_table())
         for (const auto &[process, file] : *headers)
             project.kit_liberty[std::string(process.str())] = file.value_or(std::string());

@@ -19,6 +19,17 @@ struct Kit {
     std::string liberty(const std::string &file) const;
 };
 
+// training grid, validation points and voltage domain of one process corner
+struct Process {
+    std::string name;
+    std::vector<double> training_vdd;
+    std::vector<double> training_temp;
+    std::vector<Corner> validation;
+    double vdd_low = 0, vdd_high = 0;
+
+    std::vector<Corner> training() const;
+};
+
 struct Project {
     std::string root;
     std::string library_name;
@@ -29,11 +40,22 @@ struct Project {
     std::vector<Supply> supplies;                       // library voltage map
     std::vector<Cell> cells;
     std::vector<Corner> corners;                        // locked specification corners
+    std::map<std::string, Process> processes;
+    double temp_low = -40, temp_high = 150;             // C, every prediction lies in between
+    double extrapolated_above = 125;
 
     const Cell &cell(const std::string &name) const;
     const Corner &corner(const std::string &name) const;
+    const Process &process(const std::string &name) const;
     std::string path(const std::string &relative) const;
 };
+
+// name of a training or validation point, in the corners' own form (tt_n45C_1v35)
+std::string point_name(const std::string &process, double vdd, double temp);
+
+// a prediction at the corner is refused outside the process's voltage domain or the temperature range;
+// true where the corner lies above extrapolated_above
+bool predicted_corner_extrapolated(const Project &project, const Corner &corner);
 
 // cells/lpflow.toml, the locked limits it names, the kit's netlist and LEF
 Project load_project(const std::string &root, const std::string &description = "cells/lpflow.toml");

@@ -9,6 +9,7 @@
 #include "spice/ngspice.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <iostream>
@@ -43,6 +44,39 @@ double need(const std::map<std::string, double> &values, const std::string &name
 
 bool output_rises_first(const Arc &arc) { return arc.sense != "negative_unate"; }
 
+const char *const table_kinds[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+double edge_value(const EdgeValues &edge, int kind)
+{
+    return kind == 0 ? edge.cell_rise : kind == 1 ? edge.cell_fall : kind == 2 ? edge.rise_transition : edge.fall_transition;
+}
+
+// wall time and transients of a step, as a row of the results (slew holds the transients)
+class Clock {
+public:
+    explicit Clock(const int &transients) : transients_(transients), first_(transients), start_(std::chrono::steady_clock::now()) {}
+    void row(const std::string &point, const std::string &figure, std::vector<ResultRow> &rows) const
+    {
+        const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_).count();
+        rows.push_back({point, figure, "", "", static_cast<double>(transients_ - first_), 0, seconds});
+    }
+
+private:
+    const int &transients_;
+    int first_;
+    std::chrono::steady_clock::time_point start_;
+};
+
+// the searched point with the least (or greatest) max_capacitance
+Corner extreme_point(const std::vector<std::pair<Corner, double>> &searched, bool greatest)
+{
+    size_t pick = 0;
+    for (size_t i = 1; i < searched.size(); ++i)
+        if (greatest ? searched[i].second > searched[pick].second : searched[i].second < searched[pick].second)
+            pick = i;
+    return searched[pick].first;
+}
+
 }  // namespace
 
 std::string Settings::text() const
@@ -76,6 +110,38 @@ double index_top(const std::vector<double> &loads)
 }
 
 double worse_transition(const EdgeValues &edge) { return std::max(edge.rise_transition, edge.fall_transition); }
+
+double load_at_transition(const std::vector<double> &loads, const std::vector<double> &transitions, double limit,
+                          double tolerance)
+{
+    if (loads.size() < 2 || loads.size() != transitions.size())
+        throw Error("MaxCapacitance", "a load row needs two or more loads with a transition each");
+    for (size_t j = 0; j < transitions.size(); ++j)
+        if (!std::isfinite(transitions[j]) || transitions[j] <= 0)
+            throw Error("MaxCapacitance", "transition " + std::to_string(transitions[j]) + " ns at load " + std::to_string(loads[j]) + " pF");
+    if (transitions.front() >= limit)
+        throw Error("MaxCapacitance", "transition already at " + std::to_string(transitions.front()) + " ns at the first load");
+    for (size_t j = 0; j + 1 < loads.size(); ++j)
+        if (transitions[j + 1] >= limit) {
+            const double share = (limit - transitions[j]) / (transitions[j + 1] - transitions[j]);
+            return loads[j] + share * (loads[j + 1] - loads[j]);
+        }
+    // the index ends at the searched max_capacitance, which the search holds only to its tolerance
+    if (transitions.back() >= limit - tolerance)
+        return loads.back();
+    throw Error("IndexTop", "transition " + std::to_string(transitions.back()) + " ns at the last load " +
+                                std::to_string(loads.back()) + " pF is short of " + std::to_string(limit) + " ns");
+}
+
+void check_table_max_capacitance(const std::string &where, double table, double searched, double relative)
+{
+    if (!(searched > 0) || !(table > 0) || std::fabs(table - searched) > relative * searched) {
+        std::ostringstream message;
+        message << where << ": max_capacitance " << table << " pF from the transition table against " << searched
+                << " pF searched, more than " << relative * 100 << "% apart";
+        throw Error("MaxCapacitance", message.str());
+    }
+}
 
 bool near_rail(double level, double rail, double vdd, double fraction) { return std::fabs(level - rail) <= fraction * vdd; }
 
@@ -209,6 +275,7 @@ std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const st
     }
     session_.run(commands);
     session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.max_step), point.temp);
+    ++transients_;
 
     const bool rises_first = output_rises_first(arc);
     const std::string in = "v(" + input_node(arc.from) + ")";
@@ -386,91 +453,99 @@ void Characteriser::rail_check(std::vector<ResultRow> &rows)
     }
 }
 
-std::vector<ResultRow> Characteriser::run()
+std::vector<Arc> Characteriser::timing_arcs() const
 {
-    std::vector<ResultRow> rows;
-    rail_check(rows);
-
     std::vector<Arc> arcs;
     for (const auto &arc : cell_.arcs)
         if (arc.type == "combinational")
             arcs.push_back(arc);
-    const auto outputs = cell_.outputs();
-    const double top_slew = thresholds_.at(points_.front().process).max_transition;
+    return arcs;
+}
 
-    // max_capacitance at every point, the least over the arcs into each output
-    std::map<std::string, double> per_pf;
-    std::vector<double> point_loads;
-    for (const auto &point : points_) {
-        select(point);
-        double slope = 0;
-        std::vector<std::pair<std::string, double>> arc_loads;
-        for (const auto &arc : arcs) {
-            double arc_slope = 0;
-            arc_loads.emplace_back(arc.to, max_capacitance(arc, arc_slope));
-            slope = std::max(slope, arc_slope);
-        }
-        per_pf[point.name] = slope;
-        for (const auto &[output, load] : least_per_output(arc_loads)) {
-            rows.push_back({point.name, "max_capacitance", output, "", top_slew, round_index(load), round_index(load)});
-            point_loads.push_back(load);
+double Characteriser::search_point(const Corner &point, std::vector<ResultRow> &rows, const std::string &figure)
+{
+    select(point);
+    const double top_slew = thresholds_.at(point.process).max_transition;
+    double slope = 0;
+    std::vector<std::pair<std::string, double>> arc_loads;
+    for (const auto &arc : timing_arcs()) {
+        double arc_slope = 0;
+        arc_loads.emplace_back(arc.to, max_capacitance(arc, arc_slope));
+        slope = std::max(slope, arc_slope);
+    }
+    double least = 0;
+    bool first = true;
+    for (const auto &[output, load] : least_per_output(arc_loads)) {
+        rows.push_back({point.name, figure, output, "", top_slew, round_index(load), round_index(load)});
+        least = first ? load : std::min(least, load);
+        first = false;
+    }
+    slopes_[point.name] = slope;
+    return least;
+}
+
+void Characteriser::fill(const Corner &point, size_t arc_index, const std::vector<double> &row_slews,
+                         const std::vector<double> &row_loads)
+{
+    const auto arcs = timing_arcs();
+    bool selected = false;
+    for (double slew : row_slews) {
+        std::vector<double> missing;
+        for (double load : row_loads)
+            if (!cache_.count({point.name, arc_index, slew, load}))
+                missing.push_back(load);
+        for (size_t begin = 0; begin < missing.size(); begin += settings_.instances) {
+            if (!selected) {
+                select(point);
+                ns_per_pf_ = slope_at(point);
+                selected = true;
+            }
+            const std::vector<double> chunk(missing.begin() + begin,
+                                            missing.begin() + std::min(missing.size(), begin + settings_.instances));
+            const auto edges = row(arcs[arc_index], slew, chunk, hold_for(chunk.back()));
+            for (size_t k = 0; k < chunk.size(); ++k)
+                cache_[{point.name, arc_index, slew, chunk[k]}] = edges[k];
         }
     }
-    // the load index reaches the greatest max_capacitance, so no corner extrapolates below its limit
-    const double top_load = index_top(point_loads);
-    if (top_load <= settings_.load_low)
-        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
+}
 
-    // index grids, refined where interpolation between points misses
-    std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
-    std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
-    std::map<std::tuple<std::string, size_t, double, double>, EdgeValues> cache;
-    auto fill = [&](const Corner &point, size_t arc_index, const std::vector<double> &row_slews,
-                    const std::vector<double> &row_loads) {
-        bool selected = false;
-        for (double slew : row_slews) {
-            std::vector<double> missing;
-            for (double load : row_loads)
-                if (!cache.count({point.name, arc_index, slew, load}))
-                    missing.push_back(load);
-            for (size_t begin = 0; begin < missing.size(); begin += settings_.instances) {
-                if (!selected) {
-                    select(point);
-                    ns_per_pf_ = per_pf[point.name];
-                    selected = true;
-                }
-                const std::vector<double> chunk(missing.begin() + begin,
-                                                missing.begin() + std::min(missing.size(), begin + settings_.instances));
-                const auto edges = row(arcs[arc_index], slew, chunk, hold_for(chunk.back()));
-                for (size_t k = 0; k < chunk.size(); ++k)
-                    cache[{point.name, arc_index, slew, chunk[k]}] = edges[k];
-            }
-        }
-    };
+double Characteriser::slope_at(const Corner &point) const
+{
+    auto found = slopes_.find(point.name);
+    if (found != slopes_.end())
+        return found->second;
 
-    std::vector<Miss> unresolved;
+    // a training point takes the slowest search of its own temperature
+    double slope = 0;
+    for (const auto &other : points_)
+        if (other.temp == point.temp && slopes_.count(other.name))
+            slope = std::max(slope, slopes_.at(other.name));
+    return slope > 0 ? slope : slope_;
+}
+
+std::vector<Miss> Characteriser::refine_index(const std::vector<Corner> &points, std::vector<double> &slews,
+                                              std::vector<double> &loads)
+{
+    const auto arcs = timing_arcs();
     for (int round = 0;; ++round) {
         const auto dense_slews = with_midpoints(slews);
         const auto dense_loads = with_midpoints(loads);
         std::vector<Miss> misses;
-        for (const auto &point : points_)
+        for (const auto &point : points)
             for (size_t a = 0; a < arcs.size(); ++a) {
                 fill(point, a, dense_slews, dense_loads);
                 for (int kind = 0; kind < 4; ++kind) {
                     std::vector<std::vector<double>> values(dense_slews.size(), std::vector<double>(dense_loads.size()));
                     for (size_t i = 0; i < dense_slews.size(); ++i)
-                        for (size_t j = 0; j < dense_loads.size(); ++j) {
-                            const EdgeValues &e = cache.at({point.name, a, dense_slews[i], dense_loads[j]});
-                            values[i][j] = kind == 0 ? e.cell_rise : kind == 1 ? e.cell_fall : kind == 2 ? e.rise_transition : e.fall_transition;
-                        }
+                        for (size_t j = 0; j < dense_loads.size(); ++j)
+                            values[i][j] = edge_value(cache_.at({point.name, a, dense_slews[i], dense_loads[j]}), kind);
                     const auto found = interpolation_misses(dense_slews, dense_loads, values, settings_.interpolation_relative,
                                                             settings_.interpolation_absolute);
                     misses.insert(misses.end(), found.begin(), found.end());
                     if (!found.empty()) {
                         const auto worst = *std::max_element(found.begin(), found.end(),
                                                              [](const Miss &a, const Miss &b) { return a.excess < b.excess; });
-                        static const char *const kinds[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-                        std::cerr << "  " << point.name << " " << arcs[a].from << " " << kinds[kind] << ": " << found.size()
+                        std::cerr << "  " << point.name << " " << arcs[a].from << " " << table_kinds[kind] << ": " << found.size()
                                   << " misses, worst " << worst.error << " ns against " << worst.simulated << " ns at the "
                                   << (worst.axis == 0 ? "slew" : "load") << " midpoint " << worst.value << "\n";
                     }
@@ -479,42 +554,206 @@ std::vector<ResultRow> Characteriser::run()
         const Refinement refined = refine(slews, loads, misses, settings_.max_points);
         std::cerr << cell_.name << ": grid round " << round << ", " << slews.size() << " slews x " << loads.size()
                   << " loads, " << misses.size() << " midpoint misses\n";
-        if (!refined.changed) {
-            unresolved = refined.unresolved;
-            break;
-        }
+        if (!refined.changed)
+            return refined.unresolved;
         slews = refined.slews;
         loads = refined.loads;
     }
+}
+
+void Characteriser::table_rows(const Corner &point, const std::vector<double> &slews, const std::vector<double> &loads,
+                               std::vector<ResultRow> &rows)
+{
+    const auto arcs = timing_arcs();
+    for (size_t a = 0; a < arcs.size(); ++a)
+        fill(point, a, slews, loads);
+    for (double slew : slews)
+        rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
+    for (double load : loads)
+        rows.push_back({point.name, "index_load", "", "", 0, load, load});
+    for (size_t a = 0; a < arcs.size(); ++a)
+        for (double slew : slews)
+            for (double load : loads) {
+                const EdgeValues &e = cache_.at({point.name, a, slew, load});
+                for (int kind = 0; kind < 4; ++kind)
+                    rows.push_back({point.name, table_kinds[kind], arcs[a].to, arcs[a].from, slew, load, edge_value(e, kind)});
+            }
+}
+
+std::map<std::string, double> Characteriser::table_max_capacitance(const Corner &point, const std::vector<double> &loads)
+{
+    const auto arcs = timing_arcs();
+    const Thresholds &t = thresholds_.at(point.process);
+    std::vector<std::pair<std::string, double>> arc_loads;
+    for (size_t a = 0; a < arcs.size(); ++a) {
+        fill(point, a, {t.max_transition}, loads);
+        std::vector<double> worse;
+        for (double load : loads)
+            worse.push_back(worse_transition(cache_.at({point.name, a, t.max_transition, load})));
+        try {
+            arc_loads.emplace_back(arcs[a].to, load_at_transition(loads, worse, t.max_transition, settings_.transition_tolerance));
+        } catch (const Error &error) {
+            throw Error(error.name(), cell_.name + " " + arcs[a].from + " to " + arcs[a].to + " at " + point.name + ": " +
+                                          std::string(error.what()).substr(error.name().size() + 2));
+        }
+    }
+    return least_per_output(arc_loads);
+}
+
+void Characteriser::capacitance_rows(const Corner &point, std::vector<ResultRow> &rows)
+{
+    select(point);
+    ns_per_pf_ = slope_at(point);
+    for (const auto &pin : cell_.inputs()) {
+        const PinCapacitance c = capacitance(pin);
+        rows.push_back({point.name, "rise_capacitance", pin, "", settings_.capacitance_slew, settings_.capacitance_load, c.rise});
+        rows.push_back({point.name, "fall_capacitance", pin, "", settings_.capacitance_slew, settings_.capacitance_load, c.fall});
+    }
+}
+
+std::vector<ResultRow> Characteriser::run()
+{
+    std::vector<ResultRow> rows;
+    rail_check(rows);
+
+    // max_capacitance searched at every point; the load index reaches the greatest
+    const double top_slew = thresholds_.at(points_.front().process).max_transition;
+    std::vector<double> point_loads;
+    for (const auto &point : points_)
+        search_point(point, rows, "max_capacitance");
+    for (const auto &row : rows)
+        if (row.figure == "max_capacitance")
+            point_loads.push_back(row.value);
+    const double top_load = index_top(point_loads);
+    if (top_load <= settings_.load_low)
+        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
+
+    std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
+    std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
+    const auto unresolved = refine_index(points_, slews, loads);
 
     for (const auto &point : points_) {
-        for (double slew : slews)
-            rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
-        for (double load : loads)
-            rows.push_back({point.name, "index_load", "", "", 0, load, load});
-        for (size_t a = 0; a < arcs.size(); ++a)
-            for (double slew : slews)
-                for (double load : loads) {
-                    const EdgeValues &e = cache.at({point.name, a, slew, load});
-                    rows.push_back({point.name, "cell_rise", arcs[a].to, arcs[a].from, slew, load, e.cell_rise});
-                    rows.push_back({point.name, "cell_fall", arcs[a].to, arcs[a].from, slew, load, e.cell_fall});
-                    rows.push_back({point.name, "rise_transition", arcs[a].to, arcs[a].from, slew, load, e.rise_transition});
-                    rows.push_back({point.name, "fall_transition", arcs[a].to, arcs[a].from, slew, load, e.fall_transition});
-                }
+        table_rows(point, slews, loads, rows);
         for (const auto &miss : unresolved)
             rows.push_back({point.name, "interpolation_miss", "", miss.axis == 0 ? "slew" : "load", miss.axis == 0 ? miss.value : 0,
                             miss.axis == 1 ? miss.value : 0, miss.error});
     }
+    for (const auto &point : points_)
+        capacitance_rows(point, rows);
+    return rows;
+}
 
-    // pin capacitance by charge over swing
+std::vector<ResultRow> Characteriser::train()
+{
+    std::vector<ResultRow> rows;
+    rail_check(rows);
+
+    // max_capacitance searched at the lowest and the highest VDD of every temperature, because the drive
+    // need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C)
+    double vdd_low = points_.front().vdd, vdd_high = vdd_low;
     for (const auto &point : points_) {
-        select(point);
-        ns_per_pf_ = per_pf[point.name];
-        for (const auto &pin : cell_.inputs()) {
-            const PinCapacitance c = capacitance(pin);
-            rows.push_back({point.name, "rise_capacitance", pin, "", settings_.capacitance_slew, settings_.capacitance_load, c.rise});
-            rows.push_back({point.name, "fall_capacitance", pin, "", settings_.capacitance_slew, settings_.capacitance_load, c.fall});
+        vdd_low = std::min(vdd_low, point.vdd);
+        vdd_high = std::max(vdd_high, point.vdd);
+    }
+    std::vector<std::pair<Corner, double>> searched;
+    for (const auto &point : points_)
+        if (point.vdd == vdd_low || point.vdd == vdd_high) {
+            const Clock clock(transients_);
+            searched.emplace_back(point, search_point(point, rows, "max_capacitance_search"));
+            clock.row(point.name, "time_search", rows);
         }
+    if (searched.size() < 2)
+        throw Error("Characterise", cell_.name + ": the training grid has no two voltages to search max_capacitance at");
+    const auto slowest = extreme_point(searched, false);
+    const auto fastest = extreme_point(searched, true);
+    double top_load = 0;
+    for (const auto &row : rows)
+        if (row.figure == "max_capacitance_search")
+            top_load = std::max(top_load, row.value);
+    if (top_load <= settings_.load_low)
+        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
+    slope_ = 0;
+    for (const auto &[name, slope] : slopes_)
+        slope_ = std::max(slope_, slope);
+    rows.push_back({"session", "ns_per_pf", "", "", 0, 0, slope_});
+
+    // the index is refined at the slowest and the fastest point only, then holds at every point
+    const double top_slew = thresholds_.at(points_.front().process).max_transition;
+    std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
+    std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
+    std::vector<Corner> refined{slowest};
+    if (fastest.name != slowest.name)
+        refined.push_back(fastest);
+    const Clock refinement_clock(transients_);
+    const auto unresolved = refine_index(refined, slews, loads);
+    refinement_clock.row("session", "time_refinement", rows);
+    for (const auto &point : refined)
+        rows.push_back({point.name, "refinement_point", "", "", 0, 0, point.name == slowest.name ? 0.0 : 1.0});
+
+    for (const auto &point : points_) {
+        const Clock clock(transients_);
+        table_rows(point, slews, loads, rows);
+        clock.row(point.name, "time_tables", rows);
+        for (const auto &miss : unresolved)
+            rows.push_back({point.name, "interpolation_miss", "", miss.axis == 0 ? "slew" : "load", miss.axis == 0 ? miss.value : 0,
+                            miss.axis == 1 ? miss.value : 0, miss.error});
+        for (const auto &[output, load] : table_max_capacitance(point, loads))
+            rows.push_back({point.name, "max_capacitance", output, "", top_slew, 0, load});
+    }
+
+    // the table value against the search where both exist
+    for (const auto &row : rows)
+        if (row.figure == "max_capacitance_search")
+            for (const auto &other : rows)
+                if (other.figure == "max_capacitance" && other.point == row.point && other.pin == row.pin)
+                    check_table_max_capacitance(cell_.name + " " + row.pin + " at " + row.point, other.value, row.value,
+                                                settings_.max_capacitance_relative);
+
+    for (const auto &point : points_) {
+        const Clock clock(transients_);
+        capacitance_rows(point, rows);
+        clock.row(point.name, "time_capacitance", rows);
+    }
+    return rows;
+}
+
+std::vector<ResultRow> Characteriser::on_index(const std::vector<double> &slews, const std::vector<double> &loads, double slope)
+{
+    std::vector<ResultRow> rows;
+    slope_ = slope;
+    const double top_slew = thresholds_.at(points_.front().process).max_transition;
+    for (const auto &point : points_) {
+        table_rows(point, slews, loads, rows);
+        for (const auto &[output, load] : table_max_capacitance(point, loads))
+            rows.push_back({point.name, "max_capacitance", output, "", top_slew, 0, load});
+    }
+    for (const auto &point : points_)
+        capacitance_rows(point, rows);
+    return rows;
+}
+
+std::vector<ResultRow> Characteriser::rows_at(const std::vector<std::pair<std::string, double>> &requests,
+                                              const std::vector<double> &loads, double slope, bool capacitance)
+{
+    std::vector<ResultRow> rows;
+    slope_ = slope;
+    const auto arcs = timing_arcs();
+    for (const auto &point : points_) {
+        for (const auto &[from, slew] : requests) {
+            size_t a = 0;
+            while (a < arcs.size() && arcs[a].from != from)
+                ++a;
+            if (a == arcs.size())
+                throw Error("Characterise", cell_.name + " has no arc from " + from);
+            fill(point, a, {slew}, loads);
+            for (double load : loads) {
+                const EdgeValues &e = cache_.at({point.name, a, slew, load});
+                for (int kind = 0; kind < 4; ++kind)
+                    rows.push_back({point.name, table_kinds[kind], arcs[a].to, arcs[a].from, slew, load, edge_value(e, kind)});
+            }
+        }
+        if (capacitance)
+            capacitance_rows(point, rows);
     }
     return rows;
 }
@@ -597,12 +836,13 @@ struct Generated {
 };
 
 Generated generate(const Project &project, const Cell &cell, const std::string &stage, const std::vector<Corner> &points,
-                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings)
+                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                   const std::string &plan = "")
 {
     Generated generated;
     const auto processes = processes_of(points);
     generated.header = session_header(project, cell, stage, processes);
-    generated.deck = generated.header + plan_text(cell, points, thresholds, settings);
+    generated.deck = generated.header + plan_text(cell, points, thresholds, settings) + plan;
     for (const auto &process : processes) {
         generated.benches.push_back(make_bench(project, cell, process, bench_vdd, settings.instances));
         generated.deck += generated.benches.back().text;
@@ -614,9 +854,9 @@ Generated generate(const Project &project, const Cell &cell, const std::string &
 template <typename Body>
 CharacteriseOutcome run_session(const Project &project, const Cell &cell, const std::string &stage,
                                 const std::vector<Corner> &points, const std::map<std::string, Thresholds> &thresholds,
-                                const Settings &settings, const std::string &runs, Body body)
+                                const Settings &settings, const std::string &runs, Body body, const std::string &plan = "")
 {
-    const Generated generated = generate(project, cell, stage, points, thresholds, settings);
+    const Generated generated = generate(project, cell, stage, points, thresholds, settings, plan);
     const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
     CharacteriseOutcome outcome;
     outcome.folder = folder.path;
@@ -652,6 +892,61 @@ CharacteriseOutcome characterise(const Project &project, const Cell &cell, const
 {
     return run_session(project, cell, "characterise", points, thresholds, settings, runs,
                        [](Characteriser &characteriser) { return characteriser.run(); });
+}
+
+RunFolder train_folder(const Project &project, const Cell &cell, const Process &process,
+                       const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
+{
+    const Generated generated = generate(project, cell, "train", process.training(), thresholds, settings);
+    return run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
+}
+
+CharacteriseOutcome train(const Project &project, const Cell &cell, const Process &process,
+                          const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
+{
+    return run_session(project, cell, "train", process.training(), thresholds, settings, runs,
+                       [](Characteriser &characteriser) { return characteriser.train(); });
+}
+
+namespace {
+
+std::string index_plan(const std::vector<double> &slews, const std::vector<double> &loads, double slope)
+{
+    std::ostringstream out;
+    out << "* index_slew";
+    for (double slew : slews)
+        out << " " << spice_number(slew);
+    out << "\n* index_load";
+    for (double load : loads)
+        out << " " << spice_number(load);
+    out << "\n* ns_per_pf " << spice_number(slope) << "\n";
+    return out.str();
+}
+
+}  // namespace
+
+CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                                  const std::vector<double> &slews, const std::vector<double> &loads, double slope,
+                                  const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                                  const std::string &runs)
+{
+    return run_session(project, cell, "validate", points, thresholds, settings, runs,
+                       [&](Characteriser &characteriser) { return characteriser.on_index(slews, loads, slope); },
+                       index_plan(slews, loads, slope));
+}
+
+CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,
+                                const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
+                                double slope, bool capacitance, const std::map<std::string, Thresholds> &thresholds,
+                                const Settings &settings, const std::string &runs)
+{
+    std::string plan = index_plan({}, loads, slope);
+    for (const auto &[from, slew] : requests)
+        plan += "* row " + from + " " + spice_number(slew) + "\n";
+    plan += capacitance ? "* capacitance\n" : "";
+    return run_session(project, cell, "corner", {corner}, thresholds, settings, runs,
+                       [&](Characteriser &characteriser) { return characteriser.rows_at(requests, loads, slope, capacitance); },
+                       plan);
 }
 
 void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,

@@ -8,6 +8,7 @@
 #include <map>
 #include <memory>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace amtis {
@@ -48,6 +49,7 @@ struct Settings {
     double transition_tolerance = 0.001;       // ns
     double rail_fraction = 0.1;
     double settle_fraction = 0.02;
+    double max_capacitance_relative = 0.02;   // table value against the search
 
     std::string text() const;
 };
@@ -63,6 +65,12 @@ std::map<std::string, double> least_per_output(const std::vector<std::pair<std::
 double index_top(const std::vector<double> &loads);
 // the greater of the two output transitions, which the max_capacitance search holds to the limit
 double worse_transition(const EdgeValues &edge);
+// load at which a row's worse transition reaches limit, linear between index points; the last load
+// stands where its transition is within tolerance below the limit
+double load_at_transition(const std::vector<double> &loads, const std::vector<double> &transitions, double limit,
+                          double tolerance);
+// max_capacitance read from the table held to the searched value
+void check_table_max_capacitance(const std::string &where, double table, double searched, double relative);
 // a level within fraction of vdd of a rail (the DC rail check and the settle check)
 bool near_rail(double level, double rail, double vdd, double fraction);
 
@@ -79,7 +87,16 @@ public:
 
     // DC: every output within rail_fraction of its rail in every input state, at tt, 1.80 V, 25 C
     void rail_check(std::vector<ResultRow> &rows);
+    // direct mode: max_capacitance searched and the index refined at every point
     std::vector<ResultRow> run();
+    // training grid: searched at its lowest and highest VDD, refined at the slowest and the fastest of them,
+    // max_capacitance of every point read from its transition table
+    std::vector<ResultRow> train();
+    // every point on a given index, hold after each edge from slope (ns per pF)
+    std::vector<ResultRow> on_index(const std::vector<double> &slews, const std::vector<double> &loads, double slope);
+    // single rows (arc's from pin, slew) on the given loads at every point, and the pin capacitance if asked
+    std::vector<ResultRow> rows_at(const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
+                                   double slope, bool capacitance);
 
     // one transient of an arc at one slew, one instance per load
     std::vector<EdgeValues> row(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
@@ -94,6 +111,15 @@ public:
 
 private:
     const Corner &current() const { return current_; }
+    std::vector<Arc> timing_arcs() const;
+    double search_point(const Corner &point, std::vector<ResultRow> &rows, const std::string &figure);
+    void fill(const Corner &point, size_t arc_index, const std::vector<double> &row_slews, const std::vector<double> &row_loads);
+    double slope_at(const Corner &point) const;
+    std::vector<Miss> refine_index(const std::vector<Corner> &points, std::vector<double> &slews, std::vector<double> &loads);
+    void table_rows(const Corner &point, const std::vector<double> &slews, const std::vector<double> &loads,
+                    std::vector<ResultRow> &rows);
+    std::map<std::string, double> table_max_capacitance(const Corner &point, const std::vector<double> &loads);
+    void capacitance_rows(const Corner &point, std::vector<ResultRow> &rows);
 
     const Project &project_;
     const Cell &cell_;
@@ -105,6 +131,10 @@ private:
     Circuits *circuits_ = nullptr;
     Corner current_;
     double ns_per_pf_ = 0;
+    int transients_ = 0;
+    double slope_ = 0;                              // ns per pF at a point that was not searched
+    std::map<std::string, double> slopes_;          // by searched point
+    std::map<std::tuple<std::string, size_t, double, double>, EdgeValues> cache_;
 };
 
 // thresholds of every process of the points and of tt, from the kit Liberty the description names
@@ -149,6 +179,24 @@ RunFolder characterise_folder(const Project &project, const Cell &cell, const st
 std::unique_ptr<Session> open_session(const Project &project, const Cell &cell, const std::string &stage,
                                       const std::vector<std::string> &processes, const Settings &settings,
                                       const std::string &folder);
+
+// the training grid of a process in the cell's one session, and the folder it uses
+CharacteriseOutcome train(const Project &project, const Cell &cell, const Process &process,
+                          const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs);
+RunFolder train_folder(const Project &project, const Cell &cell, const Process &process,
+                       const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs);
+
+// direct runs at points on a fixed index (validation)
+CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, const std::vector<Corner> &points,
+                                  const std::vector<double> &slews, const std::vector<double> &loads, double slope,
+                                  const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                                  const std::string &runs);
+
+// single table rows (arc's from pin, slew) at a corner, for entries marked direct
+CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,
+                                const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
+                                double slope, bool capacitance, const std::map<std::string, Thresholds> &thresholds,
+                                const Settings &settings, const std::string &runs);
 
 // the rail check alone, in a session of its own
 void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,

@@ -217,6 +217,9 @@ std::vector<std::string> check_pending(const std::string &root, const std::strin
     }
 
     std::vector<std::string> problems;
+    // a miss of the surrogate leaves the part out; no wider error figure is ever set (finding S1)
+    if (table["models"]["wider"])
+        problems.push_back(config + " sets a [models] wider figure; a cell or corner that misses is left out and listed instead");
     const std::set<std::string> locked_set(locked.begin(), locked.end());
     for (const auto &corner : locked) {
         const bool lib = with_lib.count(corner) > 0, row = rows.count(corner) > 0;

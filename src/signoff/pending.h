@@ -24,7 +24,7 @@ std::vector<std::string> check_rows(const std::string &root, const std::vector<P
 
 // every corner of the configuration's locked limits has a lib in the configuration or a row
 // NAME:liberty:CORNER/present (NAME the configuration's name or *), never both, every such row
-// names a locked corner, and check_rows holds
+// names a locked corner, the configuration sets no [models] wider figure, and check_rows holds
 std::vector<std::string> check_pending(const std::string &root, const std::string &config, const std::string &pending);
 
 }  // namespace amtis

@@ -17,18 +17,6 @@ namespace {
 
 const char *const header = "point,figure,pin,related_pin,slew_ns,load_pf,value";
 
-std::vector<std::string> split(const std::string &line)
-{
-    std::vector<std::string> fields;
-    std::string field;
-    std::istringstream in(line);
-    while (std::getline(in, field, ','))
-        fields.push_back(field);
-    if (!line.empty() && line.back() == ',')
-        fields.push_back("");
-    return fields;
-}
-
 double number(const std::string &text, const std::string &where)
 {
     char *end = nullptr;
@@ -77,7 +65,7 @@ std::vector<ResultRow> read_results(const std::string &path)
         const std::string where = path + ":" + std::to_string(line_number);
         if (closed)
             throw Error("Results", where + ": line after the closing row");
-        const auto fields = split(line);
+        const auto fields = split_csv(line);
         if (fields.size() != 7)
             throw Error("Results", where + ": " + std::to_string(fields.size()) + " fields, not 7");
         if (fields[0] == "end") {
@@ -201,6 +189,18 @@ void write_text(const std::string &path, const std::string &text)
     }
     if (std::rename(temporary.c_str(), path.c_str()) != 0)
         throw Error("File", "cannot move " + temporary + " to " + path);
+}
+
+std::vector<std::string> split_csv(const std::string &line)
+{
+    std::vector<std::string> fields;
+    std::string field;
+    std::istringstream in(line);
+    while (std::getline(in, field, ','))
+        fields.push_back(field);
+    if (!line.empty() && line.back() == ',')
+        fields.push_back("");
+    return fields;
 }
 
 }  // namespace amtis

@@ -17,6 +17,8 @@ struct ResultRow {
 };
 
 std::string format_rows(const std::vector<ResultRow> &rows);
+// the fields of one CSV line, an empty last field kept
+std::vector<std::string> split_csv(const std::string &line);
 // reads results.csv; a missing file, a garbled line or a closing row that does not match fails
 std::vector<ResultRow> read_results(const std::string &path);
 void write_results(const std::string &path, const std::vector<ResultRow> &rows);

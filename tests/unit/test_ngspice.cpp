@@ -281,3 +281,34 @@ TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)
     EXPECT_NEAR(worse_transition(edges[1]), limit, 0.002);
     EXPECT_GT(worse_transition(edges[2]), limit);
 }
+
+// an entry marked direct is taken from the corner stage's session, which runs every marked row of the
+// cell; the same row alone in a fresh session at the corner gives the same values
+TEST(Ngspice, DirectRowMatchesFreshSession)
+{
+    const Project p = project();
+    const Cell &cell = p.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+    const Corner &corner = p.corner("tt_060C_1v50");
+    const std::vector<double> loads{0.0005, 0.02};
+    const std::string folder = scratch_folder("direct");
+    const auto outcome = corner_rows(p, cell, corner, {{"A", 0.01}, {"A", 1.5}}, loads, 3.0, true,
+                                     kit_thresholds(p, {corner}), Settings(), folder + "/runs");
+
+    Opened opened = open_at(p, cell, {"tt"}, corner, folder + "/fresh");
+    const auto fresh = opened.characteriser->row(first_arc(cell), 1.5, loads, opened.characteriser->hold_for(loads.back()));
+    opened.session->close();
+
+    int compared = 0;
+    for (const auto &row : outcome.rows) {
+        if (row.slew != 1.5 || row.related_pin != "A")
+            continue;
+        const size_t k = row.load == loads[0] ? 0 : 1;
+        const double value = row.figure == "cell_rise"         ? fresh[k].cell_rise
+                             : row.figure == "cell_fall"       ? fresh[k].cell_fall
+                             : row.figure == "rise_transition" ? fresh[k].rise_transition
+                                                               : fresh[k].fall_transition;
+        EXPECT_NEAR(row.value, value, 0.005 * std::fabs(value)) << row.figure << " at " << row.load << " pF";
+        ++compared;
+    }
+    EXPECT_EQ(compared, 8);
+}

@@ -91,6 +91,21 @@ TEST_F(Pending, CornerWithNeitherLibNorRow)
     EXPECT_TRUE(names(problems[0], "ff_n40C_1v95")) << problems[0];
 }
 
+TEST_F(Pending, WiderFigureFails)
+{
+    const auto problems = check(std::string(tt_lib) + ss_lib + ff_lib +
+                                    "\n[models]\nwider = {slew = {factor = 2, reason = \"extrapolated\"}}\n",
+                                "");
+
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_TRUE(names(problems[0], "wider")) << problems[0];
+}
+
+TEST_F(Pending, OtherModelsKeysPass)
+{
+    EXPECT_TRUE(check(std::string(tt_lib) + ss_lib + ff_lib + "\n[models]\nwaveform = [[0, 0], [1, 1]]\n", "").empty());
+}
+
 TEST_F(Pending, CornerWithRow)
 {
     EXPECT_TRUE(check(std::string(tt_lib) + ss_lib, "config:liberty:ff_n40C_1v95/present no ff session yet\n").empty());

@@ -1,5 +1,5 @@
 library ("amtis_lpflow__tt_100C_1v80") {
-    /* amtis liberty --direct tt_100C_1v80, direct ngspice runs: sky130_fd_sc_hd__lpflow_clkbufkapwr_8 92d426028e3ce680 sky130_fd_sc_hd__lpflow_inputiso1p_1 d6f3835aa3bfd8e1 */
+    /* amtis liberty --direct tt_100C_1v80, direct ngspice runs: sky130_fd_sc_hd__lpflow_clkinvkapwr_2 9c336eb1148260a8 sky130_fd_sc_hd__lpflow_inputiso1p_1 f5a095373407b41e */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -34,11 +34,11 @@ library ("amtis_lpflow__tt_100C_1v80") {
     voltage_map ("VNB", 0.0000);
     voltage_map ("VPB", 1.8000);
     voltage_map ("VPWR", 1.8000);
-    lu_table_template ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
+    lu_table_template ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-        index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
+        index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+        index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
     }
     lu_table_template ("amtis_sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         variable_1 : "input_net_transition";
@@ -46,8 +46,8 @@ library ("amtis_lpflow__tt_100C_1v80") {
         index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
         index_2 ("0.0005000, 0.0008163, 0.0011325, 0.0018489, 0.0025652, 0.0041877, 0.0058102, 0.0094852, 0.0131602, 0.0298083, 0.0675166, 0.1529269");
     }
-    cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-        area : 13.7632;
+    cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+        area : 5.0048;
         always_on : true;
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
@@ -74,82 +74,94 @@ library ("amtis_lpflow__tt_100C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0035426;
-            rise_capacitance : 0.0035438;
-            fall_capacitance : 0.0035414;
+            capacitance : 0.0046779;
+            rise_capacitance : 0.0046787;
+            fall_capacitance : 0.0046770;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }
-        pin ("X") {
+        pin ("Y") {
             direction : "output";
-            function : "(A)";
+            function : "(!A)";
             power_down_function : "(!KAPWR+VGND)";
-            max_capacitance : 1.2226276;
+            max_capacitance : 0.3885463;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "A";
-                timing_sense : "positive_unate";
+                timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0658021, 0.0669881, 0.0680969, 0.0711522, 0.0738528, 0.0808469, 0.0868185, 0.1023281, 0.1160899, 0.1549525, 0.1926463, 0.4203453, 1.1129740", \
-                        "0.0692167, 0.0703998, 0.0715126, 0.0745662, 0.0772652, 0.0842572, 0.0902272, 0.1057335, 0.1194951, 0.1583650, 0.1960620, 0.4237544, 1.1163760", \
-                        "0.0764597, 0.0776463, 0.0787555, 0.0818080, 0.0845076, 0.0914948, 0.0974576, 0.1129411, 0.1266938, 0.1655574, 0.2032607, 0.4309895, 1.1236200", \
-                        "0.0919336, 0.0931140, 0.0942192, 0.0972611, 0.0999465, 0.1068967, 0.1128266, 0.1282431, 0.1419617, 0.1808252, 0.2185529, 0.4463442, 1.1390190", \
-                        "0.1191781, 0.1205032, 0.1217481, 0.1251318, 0.1280853, 0.1355361, 0.1417356, 0.1574841, 0.1712748, 0.2101399, 0.2478581, 0.4756960, 1.1684510", \
-                        "0.1383476, 0.1398113, 0.1411878, 0.1449815, 0.1482913, 0.1565897, 0.1633368, 0.1799617, 0.1941756, 0.2334493, 0.2711648, 0.4989076, 1.1916670", \
-                        "0.1529992, 0.1545578, 0.1560328, 0.1601163, 0.1637046, 0.1727379, 0.1800274, 0.1975584, 0.2121864, 0.2518409, 0.2896856, 0.5173996, 1.2101070", \
-                        "0.1752726, 0.1769718, 0.1785825, 0.1830719, 0.1870672, 0.1972467, 0.2054988, 0.2248885, 0.2404241, 0.2809989, 0.3189444, 0.5467128, 1.2392750", \
-                        "0.1915725, 0.1933695, 0.1950687, 0.1998537, 0.2041279, 0.2151441, 0.2241523, 0.2452532, 0.2617485, 0.3033860, 0.3415199, 0.5692350, 1.2617070", \
-                        "0.2148344, 0.2167490, 0.2185973, 0.2237804, 0.2284752, 0.2407226, 0.2508817, 0.2748771, 0.2933386, 0.3374842, 0.3762501, 0.6037851, 1.2962400", \
-                        "0.2301783, 0.2321939, 0.2341275, 0.2396269, 0.2446137, 0.2577459, 0.2687630, 0.2950569, 0.3152988, 0.3622440, 0.4018775, 0.6296151, 1.3220330");
+                cell_rise ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0114079, 0.0125136, 0.0135914, 0.0163150, 0.0189315, 0.0255215, 0.0319402, 0.0485175, 0.0649756, 0.1079867, 0.1509254, 0.2634135, 0.3758666, 0.9649900", \
+                        "0.0153618, 0.0167343, 0.0178240, 0.0204226, 0.0229900, 0.0295779, 0.0360347, 0.0526852, 0.0691953, 0.1122553, 0.1552282, 0.2677198, 0.3801877, 0.9693398", \
+                        "0.0201030, 0.0220968, 0.0238787, 0.0278733, 0.0312421, 0.0382805, 0.0446921, 0.0613630, 0.0779061, 0.1210371, 0.1640426, 0.2765983, 0.3890839, 0.9782412", \
+                        "0.0235034, 0.0260200, 0.0282707, 0.0333000, 0.0375350, 0.0465250, 0.0537739, 0.0703699, 0.0869079, 0.1300598, 0.1730814, 0.2856591, 0.3981498, 0.9873519", \
+                        "0.0262007, 0.0291338, 0.0317742, 0.0376920, 0.0426758, 0.0532488, 0.0617682, 0.0794802, 0.0959845, 0.1391183, 0.1821591, 0.2947564, 0.4072692, 0.9964762", \
+                        "0.0306040, 0.0341974, 0.0374590, 0.0448473, 0.0511122, 0.0644543, 0.0751915, 0.0972400, 0.1147041, 0.1577620, 0.2007682, 0.3133734, 0.4258859, 1.0151320", \
+                        "0.0341474, 0.0382704, 0.0420336, 0.0505949, 0.0578997, 0.0735475, 0.0861888, 0.1121139, 0.1325433, 0.1765061, 0.2194677, 0.3320408, 0.4445481, 1.0338060", \
+                        "0.0401171, 0.0451059, 0.0496221, 0.0600583, 0.0690178, 0.0884559, 0.1043247, 0.1370215, 0.1627300, 0.2147841, 0.2579227, 0.3703517, 0.4828202, 1.0720270", \
+                        "0.0450138, 0.0507116, 0.0558615, 0.0677806, 0.0780641, 0.1005023, 0.1189731, 0.1573385, 0.1875994, 0.2486809, 0.2964787, 0.4087834, 0.5211600, 1.1102740", \
+                        "0.0532976, 0.0601352, 0.0663107, 0.0806712, 0.0930998, 0.1203781, 0.1430588, 0.1907835, 0.2288257, 0.3058187, 0.3657347, 0.4877356, 0.5999181, 1.1886690", \
+                        "0.0602349, 0.0679146, 0.0750052, 0.0912850, 0.1054400, 0.1366159, 0.1626391, 0.2178253, 0.2622247, 0.3526999, 0.4231757, 0.5647459, 0.6789001, 1.2672100", \
+                        "0.0720251, 0.0811263, 0.0895427, 0.1090696, 0.1261243, 0.1636991, 0.1951906, 0.2624513, 0.3171704, 0.4302081, 0.5189945, 0.6971179, 0.8354072, 1.4282720", \
+                        "0.0771189, 0.0869513, 0.0958214, 0.1167630, 0.1350043, 0.1752959, 0.2090861, 0.2814037, 0.3404171, 0.4629760, 0.5596805, 0.7540286, 0.9047064, 1.5089630", \
+                        "0.0819801, 0.0922781, 0.1017748, 0.1238358, 0.1431866, 0.1859869, 0.2218879, 0.2988332, 0.3617648, 0.4929620, 0.5969331, 0.8064807, 0.9688268, 1.5897700");
                 }
-                rise_transition ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0150734, 0.0159055, 0.0166705, 0.0188793, 0.0209282, 0.0266480, 0.0320585, 0.0481937, 0.0645829, 0.1162383, 0.1691771, 0.4972681, 1.4990380", \
-                        "0.0150861, 0.0159005, 0.0166748, 0.0188759, 0.0209252, 0.0266238, 0.0320415, 0.0482130, 0.0645968, 0.1162124, 0.1692250, 0.4972126, 1.4990370", \
-                        "0.0150933, 0.0158940, 0.0166865, 0.0188707, 0.0209069, 0.0266603, 0.0320710, 0.0482350, 0.0645857, 0.1162583, 0.1692566, 0.4973378, 1.4990160", \
-                        "0.0150972, 0.0159239, 0.0167059, 0.0189241, 0.0209787, 0.0267165, 0.0321369, 0.0483106, 0.0646775, 0.1162331, 0.1692447, 0.4972273, 1.4990510", \
-                        "0.0182907, 0.0191166, 0.0199224, 0.0221095, 0.0240890, 0.0295125, 0.0345810, 0.0499300, 0.0657879, 0.1166138, 0.1694396, 0.4973011, 1.4990300", \
-                        "0.0214121, 0.0223062, 0.0232099, 0.0256208, 0.0277489, 0.0333027, 0.0382807, 0.0530395, 0.0683215, 0.1179418, 0.1701371, 0.4973489, 1.4990330", \
-                        "0.0239899, 0.0249410, 0.0259120, 0.0285401, 0.0308522, 0.0367104, 0.0417166, 0.0560672, 0.0708056, 0.1194848, 0.1710800, 0.4974206, 1.4990510", \
-                        "0.0283891, 0.0294433, 0.0304343, 0.0333385, 0.0359414, 0.0425570, 0.0479014, 0.0620198, 0.0759361, 0.1224780, 0.1730197, 0.4978698, 1.4990300", \
-                        "0.0321368, 0.0331937, 0.0342585, 0.0373183, 0.0401360, 0.0473119, 0.0531354, 0.0675267, 0.0809856, 0.1256740, 0.1750416, 0.4982958, 1.4990740", \
-                        "0.0387156, 0.0398211, 0.0408748, 0.0441086, 0.0471770, 0.0552526, 0.0619273, 0.0774980, 0.0907732, 0.1326988, 0.1797519, 0.4992671, 1.4995290", \
-                        "0.0445756, 0.0455590, 0.0466682, 0.0500010, 0.0531866, 0.0619036, 0.0691647, 0.0861912, 0.0997911, 0.1401303, 0.1850735, 0.5003238, 1.4999100");
+                rise_transition ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0061938, 0.0075143, 0.0088278, 0.0122862, 0.0157483, 0.0248142, 0.0338759, 0.0575871, 0.0812965, 0.1434102, 0.2055474, 0.3682882, 0.5308887, 1.3831770", \
+                        "0.0083147, 0.0091255, 0.0100508, 0.0128271, 0.0158830, 0.0248236, 0.0338797, 0.0575556, 0.0812627, 0.1433507, 0.2055611, 0.3681799, 0.5308900, 1.3831590", \
+                        "0.0127986, 0.0141756, 0.0154236, 0.0178661, 0.0199748, 0.0268905, 0.0347849, 0.0575927, 0.0813082, 0.1434273, 0.2055167, 0.3682982, 0.5308635, 1.3831780", \
+                        "0.0160563, 0.0177192, 0.0192077, 0.0225954, 0.0255462, 0.0315164, 0.0382638, 0.0587698, 0.0813344, 0.1433772, 0.2055640, 0.3682484, 0.5308987, 1.3831810", \
+                        "0.0190402, 0.0209101, 0.0226847, 0.0265776, 0.0299085, 0.0372406, 0.0430197, 0.0616488, 0.0828141, 0.1434302, 0.2054314, 0.3682610, 0.5307759, 1.3831780", \
+                        "0.0242879, 0.0266756, 0.0289114, 0.0337586, 0.0378963, 0.0467181, 0.0540482, 0.0703257, 0.0889119, 0.1446980, 0.2055562, 0.3682774, 0.5308961, 1.3831590", \
+                        "0.0289169, 0.0317756, 0.0343044, 0.0400860, 0.0449365, 0.0551951, 0.0635756, 0.0812063, 0.0977091, 0.1491653, 0.2068130, 0.3682280, 0.5307830, 1.3831740", \
+                        "0.0374364, 0.0408796, 0.0440223, 0.0511582, 0.0572718, 0.0702869, 0.0806845, 0.1023241, 0.1198935, 0.1643130, 0.2160868, 0.3686672, 0.5307709, 1.3831400", \
+                        "0.0452067, 0.0490469, 0.0526745, 0.0608945, 0.0679940, 0.0833180, 0.0955578, 0.1208449, 0.1409145, 0.1842816, 0.2312650, 0.3740627, 0.5310220, 1.3831800", \
+                        "0.0596359, 0.0643652, 0.0685333, 0.0785440, 0.0872111, 0.1061911, 0.1217085, 0.1536581, 0.1786554, 0.2297222, 0.2720679, 0.3981111, 0.5421082, 1.3831640", \
+                        "0.0733076, 0.0783963, 0.0832963, 0.0945530, 0.1044765, 0.1263007, 0.1443179, 0.1819261, 0.2114660, 0.2709247, 0.3181797, 0.4329333, 0.5657577, 1.3831570", \
+                        "0.0993242, 0.1053660, 0.1110645, 0.1244801, 0.1362827, 0.1626312, 0.1849162, 0.2316588, 0.2689933, 0.3440596, 0.4023345, 0.5224273, 0.6371879, 1.3897430", \
+                        "0.1121435, 0.1182442, 0.1243358, 0.1386285, 0.1512790, 0.1795231, 0.2034414, 0.2539076, 0.2946618, 0.3767976, 0.4402990, 0.5694010, 0.6800966, 1.4027990", \
+                        "0.1245898, 0.1309491, 0.1373049, 0.1523521, 0.1656911, 0.1956232, 0.2210537, 0.2750251, 0.3186443, 0.4073553, 0.4757907, 0.6139018, 0.7261581, 1.4212480");
                 }
-                cell_fall ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0795635, 0.0806971, 0.0817736, 0.0847606, 0.0874394, 0.0943970, 0.1002932, 0.1151806, 0.1278714, 0.1620071, 0.1939903, 0.3841989, 0.9615311", \
-                        "0.0836203, 0.0847557, 0.0858287, 0.0888172, 0.0914921, 0.0984490, 0.1043449, 0.1192319, 0.1319246, 0.1660653, 0.1980508, 0.3882624, 0.9656034", \
-                        "0.0921547, 0.0932874, 0.0943621, 0.0973448, 0.1000195, 0.1069671, 0.1128538, 0.1277238, 0.1404112, 0.1745564, 0.2065484, 0.3967743, 0.9741384", \
-                        "0.1101313, 0.1112625, 0.1123328, 0.1153130, 0.1179818, 0.1249099, 0.1307731, 0.1455898, 0.1582570, 0.1924069, 0.2244171, 0.4147001, 0.9921236", \
-                        "0.1467925, 0.1479539, 0.1490412, 0.1520523, 0.1547381, 0.1616686, 0.1675188, 0.1823034, 0.1949614, 0.2291361, 0.2611814, 0.4515784, 1.0291290", \
-                        "0.1775682, 0.1788504, 0.1800374, 0.1833642, 0.1863273, 0.1939051, 0.2001980, 0.2157422, 0.2287779, 0.2632507, 0.2953223, 0.4856851, 1.0632850", \
-                        "0.2031115, 0.2044844, 0.2057589, 0.2093268, 0.2125054, 0.2206631, 0.2274063, 0.2437985, 0.2573060, 0.2925780, 0.3249263, 0.5152125, 1.0927920", \
-                        "0.2459685, 0.2474742, 0.2488839, 0.2528229, 0.2563412, 0.2654370, 0.2729719, 0.2910691, 0.3055532, 0.3421622, 0.3749948, 0.5657798, 1.1431750", \
-                        "0.2813587, 0.2829625, 0.2844616, 0.2886795, 0.2924580, 0.3022507, 0.3104002, 0.3299952, 0.3454588, 0.3834429, 0.4167622, 0.6079922, 1.1852270", \
-                        "0.3412496, 0.3429731, 0.3446215, 0.3492451, 0.3533973, 0.3642299, 0.3733001, 0.3952756, 0.4125520, 0.4533790, 0.4877927, 0.6793808, 1.2568880", \
-                        "0.3916592, 0.3934886, 0.3952382, 0.4001467, 0.4045768, 0.4161573, 0.4259104, 0.4496697, 0.4684280, 0.5120417, 0.5476254, 0.7399666, 1.3175810");
+                cell_fall ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0139087, 0.0153722, 0.0167983, 0.0203859, 0.0238063, 0.0323189, 0.0405043, 0.0614294, 0.0821026, 0.1359750, 0.1897282, 0.3304462, 0.4711161, 1.2081590", \
+                        "0.0170697, 0.0184332, 0.0197857, 0.0232711, 0.0266717, 0.0352627, 0.0435650, 0.0647038, 0.0854975, 0.1395133, 0.1933309, 0.3341154, 0.4748082, 1.2118910", \
+                        "0.0214342, 0.0235054, 0.0254165, 0.0298085, 0.0336095, 0.0421283, 0.0504190, 0.0716876, 0.0926088, 0.1468242, 0.2007386, 0.3416368, 0.4823804, 1.2195280", \
+                        "0.0243309, 0.0268717, 0.0292198, 0.0346125, 0.0392801, 0.0494812, 0.0579211, 0.0791206, 0.1000706, 0.1543874, 0.2083692, 0.3493565, 0.4901406, 1.2273480", \
+                        "0.0264302, 0.0293721, 0.0320774, 0.0383089, 0.0437092, 0.0555132, 0.0652761, 0.0867584, 0.1076760, 0.1620230, 0.2160443, 0.3570961, 0.4979136, 1.2351760", \
+                        "0.0294524, 0.0330272, 0.0363310, 0.0439625, 0.0505833, 0.0651103, 0.0771468, 0.1025202, 0.1235727, 0.1778315, 0.2318675, 0.3729863, 0.5138495, 1.2511950", \
+                        "0.0315247, 0.0356233, 0.0394053, 0.0481527, 0.0557675, 0.0725245, 0.0864539, 0.1158593, 0.1395742, 0.1938549, 0.2478432, 0.3889594, 0.5298394, 1.2672350", \
+                        "0.0342461, 0.0392243, 0.0437843, 0.0543736, 0.0635967, 0.0839879, 0.1010432, 0.1372382, 0.1665060, 0.2271405, 0.2808985, 0.4218403, 0.5626856, 1.3001010", \
+                        "0.0359233, 0.0415651, 0.0467288, 0.0588337, 0.0693401, 0.0926317, 0.1121886, 0.1539122, 0.1877770, 0.2580458, 0.3143626, 0.4549666, 0.5957101, 1.3330210", \
+                        "0.0374321, 0.0442776, 0.0505513, 0.0650443, 0.0776664, 0.1056709, 0.1292692, 0.1799938, 0.2214809, 0.3080267, 0.3771737, 0.5234062, 0.6637466, 1.4005740", \
+                        "0.0377130, 0.0454601, 0.0524952, 0.0690097, 0.0833398, 0.1151540, 0.1419917, 0.1998697, 0.2474735, 0.3473450, 0.4274210, 0.5922218, 0.7323543, 1.4683660", \
+                        "0.0360925, 0.0452331, 0.0536645, 0.0732973, 0.0904796, 0.1285630, 0.1607328, 0.2302513, 0.2877392, 0.4094136, 0.5077233, 0.7108520, 0.8722943, 1.6077500", \
+                        "0.0345006, 0.0444221, 0.0532221, 0.0741739, 0.0926262, 0.1333726, 0.1677911, 0.2422115, 0.3037675, 0.4346094, 0.5406306, 0.7602416, 0.9349426, 1.6777550", \
+                        "0.0328678, 0.0429868, 0.0525832, 0.0747208, 0.0941054, 0.1372907, 0.1737764, 0.2526965, 0.3180779, 0.4571255, 0.5701816, 0.8049692, 0.9919696, 1.7479730");
                 }
-                fall_transition ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0144096, 0.0152322, 0.0159867, 0.0181113, 0.0200050, 0.0250462, 0.0295252, 0.0422082, 0.0545980, 0.0931131, 0.1328540, 0.3837272, 1.1552660", \
-                        "0.0144154, 0.0152313, 0.0159862, 0.0181148, 0.0200041, 0.0250443, 0.0295198, 0.0422055, 0.0546051, 0.0931102, 0.1328604, 0.3837186, 1.1553270", \
-                        "0.0144107, 0.0152314, 0.0159896, 0.0181105, 0.0200049, 0.0250481, 0.0295311, 0.0422222, 0.0546108, 0.0931187, 0.1328562, 0.3837208, 1.1553250", \
-                        "0.0144282, 0.0152222, 0.0159958, 0.0181161, 0.0200113, 0.0250503, 0.0295649, 0.0422723, 0.0546702, 0.0931387, 0.1328799, 0.3837276, 1.1553290", \
-                        "0.0155534, 0.0163118, 0.0170702, 0.0191173, 0.0209670, 0.0258735, 0.0302833, 0.0428192, 0.0550938, 0.0933430, 0.1329860, 0.3837313, 1.1553020", \
-                        "0.0185515, 0.0193570, 0.0201681, 0.0223578, 0.0243059, 0.0293276, 0.0336631, 0.0457028, 0.0574276, 0.0945456, 0.1336092, 0.3837527, 1.1553290", \
-                        "0.0212112, 0.0220557, 0.0229089, 0.0252275, 0.0272821, 0.0325480, 0.0369453, 0.0488654, 0.0603837, 0.0967627, 0.1351312, 0.3838107, 1.1552720", \
-                        "0.0259154, 0.0268414, 0.0277108, 0.0302103, 0.0324552, 0.0382406, 0.0430009, 0.0550017, 0.0660925, 0.1010147, 0.1384558, 0.3846852, 1.1553260", \
-                        "0.0299405, 0.0308540, 0.0317896, 0.0343987, 0.0368002, 0.0429957, 0.0480984, 0.0605505, 0.0714822, 0.1051827, 0.1415090, 0.3857078, 1.1553480", \
-                        "0.0367365, 0.0377280, 0.0387068, 0.0414826, 0.0440510, 0.0508607, 0.0565088, 0.0701829, 0.0812974, 0.1134887, 0.1479141, 0.3875737, 1.1561360", \
-                        "0.0424664, 0.0434838, 0.0444886, 0.0473747, 0.0500117, 0.0572692, 0.0633557, 0.0781125, 0.0897625, 0.1213506, 0.1543471, 0.3892390, 1.1568780");
+                fall_transition ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0062460, 0.0077599, 0.0092849, 0.0132743, 0.0172425, 0.0276892, 0.0381321, 0.0655186, 0.0929037, 0.1646446, 0.2363623, 0.4243364, 0.6122569, 1.5971410", \
+                        "0.0070203, 0.0082611, 0.0095643, 0.0132683, 0.0172593, 0.0277074, 0.0381513, 0.0655204, 0.0928844, 0.1646505, 0.2363798, 0.4243105, 0.6122687, 1.5971020", \
+                        "0.0108726, 0.0123747, 0.0137558, 0.0167639, 0.0197476, 0.0286042, 0.0383322, 0.0655106, 0.0928973, 0.1646469, 0.2363658, 0.4243364, 0.6122529, 1.5971350", \
+                        "0.0139432, 0.0158056, 0.0174790, 0.0213269, 0.0246579, 0.0322684, 0.0408002, 0.0658443, 0.0928966, 0.1646461, 0.2363651, 0.4243367, 0.6122557, 1.5971380", \
+                        "0.0166555, 0.0188336, 0.0207862, 0.0252381, 0.0290334, 0.0373224, 0.0448629, 0.0678851, 0.0933910, 0.1646436, 0.2363598, 0.4243354, 0.6122649, 1.5971060", \
+                        "0.0214578, 0.0241815, 0.0266304, 0.0321271, 0.0368220, 0.0469296, 0.0553730, 0.0754147, 0.0981646, 0.1649534, 0.2363496, 0.4243308, 0.6122327, 1.5971400", \
+                        "0.0257872, 0.0289173, 0.0317436, 0.0380976, 0.0435541, 0.0552427, 0.0649063, 0.0855528, 0.1060111, 0.1681561, 0.2366112, 0.4243366, 0.6122793, 1.5971300", \
+                        "0.0339323, 0.0376743, 0.0410550, 0.0488177, 0.0554731, 0.0698929, 0.0817130, 0.1066917, 0.1271706, 0.1814776, 0.2437118, 0.4243097, 0.6122573, 1.5971310", \
+                        "0.0414509, 0.0457170, 0.0494913, 0.0583605, 0.0659683, 0.0825681, 0.0961746, 0.1249909, 0.1483682, 0.2002546, 0.2571802, 0.4272095, 0.6122835, 1.5971230", \
+                        "0.0558279, 0.0608324, 0.0653803, 0.0758487, 0.0850265, 0.1051105, 0.1216757, 0.1570352, 0.1856038, 0.2453529, 0.2960793, 0.4477644, 0.6189039, 1.5971420", \
+                        "0.0692739, 0.0749007, 0.0800795, 0.0920060, 0.1023124, 0.1251114, 0.1440090, 0.1846415, 0.2176329, 0.2862872, 0.3418199, 0.4802799, 0.6392587, 1.5971160", \
+                        "0.0953522, 0.1020237, 0.1080027, 0.1221461, 0.1345749, 0.1617083, 0.1845074, 0.2336348, 0.2738801, 0.3580206, 0.4255195, 0.5671693, 0.7059665, 1.5989380", \
+                        "0.1081864, 0.1150231, 0.1214334, 0.1364132, 0.1495032, 0.1788656, 0.2033410, 0.2557649, 0.2990985, 0.3899006, 0.4627907, 0.6143736, 0.7475040, 1.6077290", \
+                        "0.1207593, 0.1277416, 0.1345895, 0.1504220, 0.1642637, 0.1952886, 0.2211818, 0.2768557, 0.3228725, 0.4197169, 0.4975528, 0.6591001, 0.7925901, 1.6226450");
                 }
             }
         }

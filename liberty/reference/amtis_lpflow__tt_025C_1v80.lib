@@ -1,5 +1,5 @@
 library ("amtis_lpflow__tt_025C_1v80") {
-    /* amtis liberty --direct tt_025C_1v80, direct ngspice runs: sky130_fd_sc_hd__lpflow_clkbufkapwr_8 92d426028e3ce680 sky130_fd_sc_hd__lpflow_inputiso1p_1 d6f3835aa3bfd8e1 */
+    /* amtis liberty --direct tt_025C_1v80, direct ngspice runs: sky130_fd_sc_hd__lpflow_clkinvkapwr_2 9c336eb1148260a8 sky130_fd_sc_hd__lpflow_inputiso1p_1 f5a095373407b41e */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -34,11 +34,11 @@ library ("amtis_lpflow__tt_025C_1v80") {
     voltage_map ("VNB", 0.0000);
     voltage_map ("VPB", 1.8000);
     voltage_map ("VPWR", 1.8000);
-    lu_table_template ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
+    lu_table_template ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-        index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
+        index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+        index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
     }
     lu_table_template ("amtis_sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         variable_1 : "input_net_transition";
@@ -46,8 +46,8 @@ library ("amtis_lpflow__tt_025C_1v80") {
         index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
         index_2 ("0.0005000, 0.0008163, 0.0011325, 0.0018489, 0.0025652, 0.0041877, 0.0058102, 0.0094852, 0.0131602, 0.0298083, 0.0675166, 0.1529269");
     }
-    cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-        area : 13.7632;
+    cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+        area : 5.0048;
         always_on : true;
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
@@ -74,82 +74,94 @@ library ("amtis_lpflow__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0034164;
-            rise_capacitance : 0.0034175;
-            fall_capacitance : 0.0034153;
+            capacitance : 0.0044976;
+            rise_capacitance : 0.0044949;
+            fall_capacitance : 0.0045003;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }
-        pin ("X") {
+        pin ("Y") {
             direction : "output";
-            function : "(A)";
+            function : "(!A)";
             power_down_function : "(!KAPWR+VGND)";
-            max_capacitance : 1.1374860;
+            max_capacitance : 0.4239255;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "A";
-                timing_sense : "positive_unate";
+                timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0636108, 0.0647508, 0.0658207, 0.0687639, 0.0713777, 0.0782255, 0.0841680, 0.0999933, 0.1144190, 0.1561865, 0.1971926, 0.4455693, 1.2013940", \
-                        "0.0673117, 0.0684519, 0.0695223, 0.0724646, 0.0750771, 0.0819238, 0.0878649, 0.1036869, 0.1181138, 0.1598839, 0.2008957, 0.4492857, 1.2051040", \
-                        "0.0750717, 0.0762114, 0.0772811, 0.0802231, 0.0828356, 0.0896773, 0.0956098, 0.1114045, 0.1258167, 0.1675918, 0.2086150, 0.4570250, 1.2128550", \
-                        "0.0914235, 0.0925599, 0.0936237, 0.0965514, 0.0991504, 0.1059531, 0.1118527, 0.1275808, 0.1419651, 0.1837393, 0.2247843, 0.4732997, 1.2291840", \
-                        "0.1204491, 0.1217402, 0.1229486, 0.1262005, 0.1290270, 0.1362356, 0.1423489, 0.1583289, 0.1727496, 0.2145015, 0.2555520, 0.5041813, 1.2601400", \
-                        "0.1412774, 0.1427690, 0.1441558, 0.1478675, 0.1510672, 0.1590117, 0.1655549, 0.1821862, 0.1968962, 0.2388806, 0.2798986, 0.5284762, 1.2844670", \
-                        "0.1572507, 0.1589024, 0.1604422, 0.1645518, 0.1680921, 0.1767786, 0.1837851, 0.2011072, 0.2160955, 0.2582711, 0.2993766, 0.5478973, 1.3038800", \
-                        "0.1812652, 0.1831752, 0.1849435, 0.1897287, 0.1938299, 0.2038906, 0.2118585, 0.2307297, 0.2463737, 0.2890523, 0.3301194, 0.5786673, 1.3345650", \
-                        "0.1982356, 0.2003276, 0.2022817, 0.2075895, 0.2121517, 0.2233604, 0.2321976, 0.2526947, 0.2690917, 0.3124335, 0.3535345, 0.6020332, 1.3577990", \
-                        "0.2205482, 0.2229211, 0.2251459, 0.2312356, 0.2365423, 0.2496225, 0.2599497, 0.2835776, 0.3017192, 0.3468295, 0.3881476, 0.6361977, 1.3919910", \
-                        "0.2329168, 0.2354762, 0.2378854, 0.2445554, 0.2503958, 0.2649602, 0.2765034, 0.3028440, 0.3227785, 0.3701042, 0.4118487, 0.6595809, 1.4152980");
+                cell_rise ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0122373, 0.0134556, 0.0146339, 0.0175966, 0.0204362, 0.0276049, 0.0346020, 0.0526791, 0.0706393, 0.1175604, 0.1644233, 0.2871804, 0.4098993, 1.0528460", \
+                        "0.0170900, 0.0182182, 0.0193208, 0.0221757, 0.0249789, 0.0321613, 0.0391986, 0.0573625, 0.0753716, 0.1223585, 0.1692510, 0.2920239, 0.4147414, 1.0577190", \
+                        "0.0239384, 0.0258915, 0.0276254, 0.0315062, 0.0347772, 0.0418607, 0.0488720, 0.0670698, 0.0851279, 0.1321888, 0.1791303, 0.3019588, 0.4247146, 1.0677120", \
+                        "0.0294643, 0.0319562, 0.0341578, 0.0390710, 0.0431846, 0.0519189, 0.0589842, 0.0771339, 0.0951955, 0.1423000, 0.1892627, 0.3121130, 0.4348764, 1.0779310", \
+                        "0.0341442, 0.0371155, 0.0397453, 0.0455866, 0.0504575, 0.0607358, 0.0690190, 0.0872780, 0.1053209, 0.1524239, 0.1994092, 0.3223065, 0.4450943, 1.0881400", \
+                        "0.0422184, 0.0460170, 0.0494113, 0.0569195, 0.0631632, 0.0762612, 0.0867206, 0.1081854, 0.1261791, 0.1732427, 0.2202199, 0.3431538, 0.4659580, 1.1090490", \
+                        "0.0490918, 0.0536000, 0.0576247, 0.0665780, 0.0740269, 0.0896179, 0.1020234, 0.1272792, 0.1471693, 0.1941428, 0.2411075, 0.3640261, 0.4868516, 1.1299750", \
+                        "0.0610764, 0.0668012, 0.0718829, 0.0833129, 0.0928648, 0.1128839, 0.1287802, 0.1609285, 0.1859939, 0.2370936, 0.2839687, 0.4068096, 0.5296297, 1.1727880", \
+                        "0.0715100, 0.0781933, 0.0841406, 0.0976385, 0.1089420, 0.1327620, 0.1516961, 0.1899282, 0.2195904, 0.2791496, 0.3269789, 0.4496993, 0.5724614, 1.2156120", \
+                        "0.0903145, 0.0984990, 0.1059367, 0.1227789, 0.1370343, 0.1673151, 0.1915474, 0.2405722, 0.2784968, 0.3540108, 0.4124381, 0.5376909, 0.6603306, 1.3033100", \
+                        "0.1071212, 0.1165639, 0.1251405, 0.1447053, 0.1613432, 0.1969428, 0.2256191, 0.2839036, 0.3290470, 0.4186710, 0.4875790, 0.6258835, 0.7483650, 1.3910880", \
+                        "0.1384031, 0.1499121, 0.1602594, 0.1841801, 0.2047124, 0.2490638, 0.2851705, 0.3593005, 0.4170965, 0.5318685, 0.6197014, 0.7938603, 0.9288695, 1.5708880", \
+                        "0.1530051, 0.1652573, 0.1765418, 0.2022280, 0.2244156, 0.2724216, 0.3116840, 0.3926378, 0.4559568, 0.5819645, 0.6783518, 0.8688841, 1.0158940, 1.6608940", \
+                        "0.1672502, 0.1803119, 0.1920961, 0.2195372, 0.2431764, 0.2945539, 0.3366880, 0.4239080, 0.4924081, 0.6289107, 0.7333618, 0.9394884, 1.0979630, 1.7509910");
                 }
-                rise_transition ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0137954, 0.0145293, 0.0152673, 0.0173792, 0.0194242, 0.0253505, 0.0311189, 0.0487021, 0.0666410, 0.1230767, 0.1805949, 0.5337891, 1.6107810", \
-                        "0.0137958, 0.0145252, 0.0152682, 0.0173796, 0.0194150, 0.0253581, 0.0311123, 0.0487077, 0.0666627, 0.1231135, 0.1806344, 0.5337130, 1.6107580", \
-                        "0.0137975, 0.0145278, 0.0152695, 0.0173751, 0.0194240, 0.0253560, 0.0311232, 0.0487172, 0.0666594, 0.1230921, 0.1806101, 0.5337721, 1.6107700", \
-                        "0.0138034, 0.0145764, 0.0152867, 0.0174421, 0.0194770, 0.0254371, 0.0312037, 0.0487483, 0.0667104, 0.1231211, 0.1805996, 0.5338108, 1.6107710", \
-                        "0.0169256, 0.0176128, 0.0183185, 0.0202648, 0.0221490, 0.0276791, 0.0330935, 0.0499562, 0.0674765, 0.1233558, 0.1807179, 0.5336833, 1.6107570", \
-                        "0.0202361, 0.0209991, 0.0217313, 0.0237609, 0.0256250, 0.0309450, 0.0360907, 0.0522759, 0.0693132, 0.1242103, 0.1811295, 0.5337017, 1.6107620", \
-                        "0.0230723, 0.0239254, 0.0247094, 0.0268855, 0.0288360, 0.0341167, 0.0391056, 0.0546366, 0.0711268, 0.1252443, 0.1817317, 0.5338063, 1.6107540", \
-                        "0.0279956, 0.0289569, 0.0298871, 0.0323708, 0.0345146, 0.0401089, 0.0450084, 0.0595962, 0.0751006, 0.1272775, 0.1829893, 0.5342023, 1.6107820", \
-                        "0.0321012, 0.0332161, 0.0342194, 0.0370022, 0.0394004, 0.0454025, 0.0504463, 0.0646060, 0.0793208, 0.1295298, 0.1842818, 0.5345468, 1.6107780", \
-                        "0.0393020, 0.0405105, 0.0416844, 0.0449107, 0.0477226, 0.0546388, 0.0602183, 0.0744106, 0.0881037, 0.1348554, 0.1874521, 0.5351125, 1.6111290", \
-                        "0.0453851, 0.0467200, 0.0479364, 0.0515296, 0.0546628, 0.0624223, 0.0685762, 0.0834980, 0.0968000, 0.1408709, 0.1912808, 0.5356289, 1.6114430");
+                rise_transition ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0062885, 0.0076953, 0.0091267, 0.0128441, 0.0165532, 0.0262998, 0.0360456, 0.0615454, 0.0870376, 0.1537505, 0.2206189, 0.3954701, 0.5703459, 1.4867120", \
+                        "0.0075632, 0.0085698, 0.0096980, 0.0129154, 0.0165677, 0.0263103, 0.0360407, 0.0615379, 0.0870075, 0.1538168, 0.2205405, 0.3955098, 0.5703356, 1.4867240", \
+                        "0.0119564, 0.0132852, 0.0144637, 0.0166026, 0.0192310, 0.0273001, 0.0362588, 0.0615365, 0.0870409, 0.1537745, 0.2206311, 0.3955680, 0.5703892, 1.4867010", \
+                        "0.0152014, 0.0167392, 0.0181444, 0.0214206, 0.0240333, 0.0306599, 0.0385370, 0.0618229, 0.0870140, 0.1538125, 0.2205232, 0.3954899, 0.5703559, 1.4867090", \
+                        "0.0183386, 0.0200940, 0.0216745, 0.0253011, 0.0284926, 0.0351490, 0.0420823, 0.0635332, 0.0873879, 0.1537374, 0.2206202, 0.3955067, 0.5703292, 1.4867290", \
+                        "0.0241184, 0.0263257, 0.0283073, 0.0326808, 0.0364260, 0.0447272, 0.0516065, 0.0697918, 0.0911901, 0.1538744, 0.2206155, 0.3954624, 0.5702922, 1.4866920", \
+                        "0.0293015, 0.0318778, 0.0342590, 0.0394016, 0.0437311, 0.0531353, 0.0610018, 0.0783479, 0.0975774, 0.1561655, 0.2206591, 0.3955641, 0.5703811, 1.4867260", \
+                        "0.0385292, 0.0418557, 0.0449247, 0.0515731, 0.0571347, 0.0687839, 0.0782175, 0.0984008, 0.1153760, 0.1665376, 0.2254914, 0.3955696, 0.5703790, 1.4867230", \
+                        "0.0465741, 0.0505179, 0.0542671, 0.0622743, 0.0688987, 0.0827403, 0.0937953, 0.1167638, 0.1356566, 0.1817967, 0.2357146, 0.3967395, 0.5702747, 1.4867140", \
+                        "0.0610026, 0.0662586, 0.0708335, 0.0813208, 0.0898537, 0.1078766, 0.1219925, 0.1505582, 0.1732324, 0.2214193, 0.2672420, 0.4114779, 0.5736730, 1.4867250", \
+                        "0.0742076, 0.0802139, 0.0854766, 0.0978779, 0.1082536, 0.1299175, 0.1468065, 0.1807292, 0.2071120, 0.2617340, 0.3067358, 0.4367250, 0.5879658, 1.4867340", \
+                        "0.0988336, 0.1060422, 0.1126375, 0.1279972, 0.1410966, 0.1689768, 0.1910397, 0.2349684, 0.2685295, 0.3356738, 0.3892683, 0.5078442, 0.6395338, 1.4868600", \
+                        "0.1106313, 0.1181760, 0.1252639, 0.1416481, 0.1559684, 0.1866629, 0.2108873, 0.2593944, 0.2964623, 0.3696916, 0.4274619, 0.5494370, 0.6729835, 1.4908210", \
+                        "0.1218611, 0.1300109, 0.1372849, 0.1549276, 0.1701146, 0.2030114, 0.2296507, 0.2824649, 0.3227521, 0.4020305, 0.4637130, 0.5926042, 0.7100856, 1.5000180");
                 }
-                cell_fall ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0835925, 0.0847403, 0.0858110, 0.0887601, 0.0913495, 0.0979467, 0.1034552, 0.1172828, 0.1290440, 0.1605430, 0.1898827, 0.3635343, 0.8904060", \
-                        "0.0881513, 0.0893009, 0.0903685, 0.0933188, 0.0959042, 0.1025000, 0.1080081, 0.1218375, 0.1336018, 0.1651058, 0.1944473, 0.3680998, 0.8949768", \
-                        "0.0977112, 0.0988556, 0.0999309, 0.1028725, 0.1054588, 0.1120483, 0.1175496, 0.1313663, 0.1431275, 0.1746365, 0.2039831, 0.3776450, 0.9045341", \
-                        "0.1177496, 0.1188904, 0.1199637, 0.1229014, 0.1254879, 0.1320606, 0.1375447, 0.1513218, 0.1630689, 0.1945841, 0.2239459, 0.3976477, 0.9245752", \
-                        "0.1593489, 0.1604944, 0.1615575, 0.1644936, 0.1670569, 0.1735939, 0.1790485, 0.1927793, 0.2045163, 0.2360619, 0.2654615, 0.4392707, 0.9662903", \
-                        "0.1980605, 0.1993470, 0.2005231, 0.2037564, 0.2065709, 0.2135914, 0.2193206, 0.2334236, 0.2452891, 0.2769577, 0.3063890, 0.4802363, 1.0073140", \
-                        "0.2314560, 0.2328707, 0.2341616, 0.2377142, 0.2407982, 0.2484599, 0.2546338, 0.2694941, 0.2817909, 0.3140530, 0.3435961, 0.5174050, 1.0444840", \
-                        "0.2898955, 0.2914810, 0.2929844, 0.2970778, 0.3006224, 0.3094382, 0.3164879, 0.3329916, 0.3461347, 0.3795602, 0.4096250, 0.5837775, 1.1107280", \
-                        "0.3399787, 0.3417250, 0.3433870, 0.3478819, 0.3518078, 0.3615925, 0.3694054, 0.3875236, 0.4016007, 0.4362643, 0.4667680, 0.6414484, 1.1681820", \
-                        "0.4273558, 0.4293606, 0.4312292, 0.4363826, 0.4408994, 0.4522499, 0.4613393, 0.4823341, 0.4983349, 0.5358119, 0.5673636, 0.7424846, 1.2694120", \
-                        "0.5025262, 0.5046900, 0.5067385, 0.5123781, 0.5173427, 0.5298795, 0.5399781, 0.5633402, 0.5810572, 0.6215147, 0.6542719, 0.8301583, 1.3571490");
+                cell_fall ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0128982, 0.0142269, 0.0155199, 0.0187608, 0.0218466, 0.0295359, 0.0369528, 0.0559748, 0.0748038, 0.1239239, 0.1729558, 0.3013365, 0.4296830, 1.1021760", \
+                        "0.0161915, 0.0175597, 0.0187960, 0.0219740, 0.0250621, 0.0328516, 0.0403754, 0.0595757, 0.0784989, 0.1277292, 0.1768066, 0.3052365, 0.4335994, 1.1061240", \
+                        "0.0206378, 0.0226538, 0.0244969, 0.0287084, 0.0323232, 0.0402443, 0.0477892, 0.0671308, 0.0861670, 0.1355574, 0.1847109, 0.3132267, 0.4416272, 1.1142010", \
+                        "0.0236273, 0.0261267, 0.0284156, 0.0336369, 0.0381174, 0.0478194, 0.0557383, 0.0750574, 0.0941323, 0.1436161, 0.1928268, 0.3214119, 0.4498453, 1.1224620", \
+                        "0.0257806, 0.0287107, 0.0313778, 0.0374672, 0.0426909, 0.0539884, 0.0632420, 0.0831352, 0.1022006, 0.1517244, 0.2009710, 0.3296107, 0.4580702, 1.1307300", \
+                        "0.0286796, 0.0323703, 0.0357044, 0.0433143, 0.0498303, 0.0639068, 0.0754268, 0.0994620, 0.1189668, 0.1684504, 0.2177237, 0.3464297, 0.4749267, 1.1476530", \
+                        "0.0303242, 0.0346299, 0.0385672, 0.0474969, 0.0551312, 0.0715883, 0.0850429, 0.1130847, 0.1354793, 0.1853302, 0.2345776, 0.3632966, 0.4918114, 1.1645890", \
+                        "0.0315780, 0.0369993, 0.0419121, 0.0531066, 0.0626664, 0.0832815, 0.1001058, 0.1351079, 0.1630053, 0.2202225, 0.2693331, 0.3979439, 0.5264495, 1.1992580", \
+                        "0.0311780, 0.0374775, 0.0432347, 0.0563351, 0.0675228, 0.0916640, 0.1113706, 0.1523188, 0.1849095, 0.2516286, 0.3044107, 0.4327739, 0.5612101, 1.2339690", \
+                        "0.0276759, 0.0354394, 0.0425258, 0.0588552, 0.0727964, 0.1029467, 0.1276043, 0.1788633, 0.2196226, 0.3028577, 0.3684640, 0.5045306, 0.6326720, 1.3051130", \
+                        "0.0219941, 0.0310955, 0.0392431, 0.0582052, 0.0744010, 0.1095235, 0.1383262, 0.1983022, 0.2460104, 0.3433539, 0.4199432, 0.5757538, 0.7045652, 1.3764170", \
+                        "0.0071150, 0.0182438, 0.0283747, 0.0515147, 0.0714567, 0.1148756, 0.1506466, 0.2254306, 0.2851009, 0.4068812, 0.5025790, 0.6966398, 0.8491228, 1.5227890", \
+                        "-0.0012542, 0.0105649, 0.0214574, 0.0464556, 0.0680451, 0.1149882, 0.1537195, 0.2348835, 0.2997032, 0.4322291, 0.5363381, 0.7472843, 0.9128270, 1.5962080", \
+                        "-0.0101841, 0.0024092, 0.0140928, 0.0406328, 0.0637010, 0.1138782, 0.1553504, 0.2423871, 0.3120512, 0.4545200, 0.5664942, 0.7932619, 0.9710388, 1.6697860");
                 }
-                fall_transition ("amtis_sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
-                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0856270, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.5000000");
-                    index_2 ("0.0005000, 0.0010121, 0.0015241, 0.0030850, 0.0046458, 0.0094037, 0.0141615, 0.0286644, 0.0431673, 0.0873754, 0.1315835, 0.4010956, 1.2226276");
-                    values ("0.0145837, 0.0152811, 0.0159384, 0.0177507, 0.0193682, 0.0237088, 0.0276798, 0.0391667, 0.0504256, 0.0851156, 0.1207578, 0.3461071, 1.0407120", \
-                        "0.0145809, 0.0152776, 0.0159386, 0.0177493, 0.0193689, 0.0237129, 0.0276775, 0.0391640, 0.0504266, 0.0851129, 0.1207542, 0.3461220, 1.0407220", \
-                        "0.0145615, 0.0152776, 0.0159365, 0.0177523, 0.0193667, 0.0237193, 0.0276887, 0.0391763, 0.0504347, 0.0851163, 0.1207557, 0.3461214, 1.0407150", \
-                        "0.0145798, 0.0152741, 0.0159358, 0.0177526, 0.0193677, 0.0237153, 0.0277174, 0.0392166, 0.0504691, 0.0851382, 0.1207691, 0.3461080, 1.0407760", \
-                        "0.0148130, 0.0155079, 0.0161664, 0.0179879, 0.0196042, 0.0239692, 0.0279458, 0.0394236, 0.0506369, 0.0852239, 0.1208138, 0.3461262, 1.0407470", \
-                        "0.0175607, 0.0182833, 0.0189364, 0.0207555, 0.0223212, 0.0264541, 0.0301969, 0.0410075, 0.0518199, 0.0857762, 0.1211174, 0.3461344, 1.0407740", \
-                        "0.0201671, 0.0209589, 0.0216740, 0.0236339, 0.0253134, 0.0295798, 0.0332590, 0.0437868, 0.0543128, 0.0874034, 0.1221344, 0.3461834, 1.0407330", \
-                        "0.0249205, 0.0257904, 0.0266123, 0.0288479, 0.0307422, 0.0354223, 0.0392604, 0.0494260, 0.0593689, 0.0911946, 0.1251118, 0.3467891, 1.0407670", \
-                        "0.0290915, 0.0300277, 0.0309172, 0.0333607, 0.0354450, 0.0406010, 0.0447081, 0.0549528, 0.0645042, 0.0950059, 0.1279129, 0.3477204, 1.0407320", \
-                        "0.0364879, 0.0375064, 0.0385224, 0.0412712, 0.0436568, 0.0496181, 0.0542997, 0.0653615, 0.0747000, 0.1031897, 0.1341531, 0.3496687, 1.0414000", \
-                        "0.0428960, 0.0439896, 0.0450015, 0.0479639, 0.0506332, 0.0572185, 0.0623985, 0.0743834, 0.0840592, 0.1114643, 0.1408183, 0.3513850, 1.0421370");
+                fall_transition ("amtis_sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
+                    index_1 ("0.0100000, 0.0204583, 0.0418543, 0.0637407, 0.0856270, 0.1304027, 0.1751785, 0.2667822, 0.3583859, 0.5457918, 0.7331977, 1.1165989, 1.3082995, 1.5000000");
+                    index_2 ("0.0005000, 0.0009051, 0.0013101, 0.0023714, 0.0034327, 0.0062135, 0.0089942, 0.0162804, 0.0235665, 0.0426576, 0.0617486, 0.1117705, 0.1617924, 0.4239255");
+                    values ("0.0055971, 0.0069735, 0.0083346, 0.0119320, 0.0155027, 0.0249218, 0.0343310, 0.0589783, 0.0836165, 0.1482121, 0.2127900, 0.3820171, 0.5511980, 1.4379310", \
+                        "0.0065713, 0.0076446, 0.0087750, 0.0120216, 0.0155062, 0.0249231, 0.0343303, 0.0589799, 0.0836093, 0.1482184, 0.2127703, 0.3819798, 0.5512193, 1.4379380", \
+                        "0.0101975, 0.0115896, 0.0128511, 0.0156743, 0.0182472, 0.0260377, 0.0346548, 0.0589790, 0.0836196, 0.1482169, 0.2127865, 0.3819981, 0.5512228, 1.4378900", \
+                        "0.0132783, 0.0149870, 0.0165253, 0.0200291, 0.0230428, 0.0298281, 0.0372956, 0.0594923, 0.0836291, 0.1482028, 0.2127935, 0.3820183, 0.5512195, 1.4379250", \
+                        "0.0160609, 0.0180459, 0.0198273, 0.0238740, 0.0273213, 0.0348864, 0.0414890, 0.0617267, 0.0843617, 0.1482115, 0.2127955, 0.3820175, 0.5512211, 1.4378890", \
+                        "0.0211399, 0.0236461, 0.0258863, 0.0308774, 0.0351393, 0.0442532, 0.0518589, 0.0694703, 0.0894813, 0.1487939, 0.2127899, 0.3820077, 0.5512130, 1.4379310", \
+                        "0.0256498, 0.0286296, 0.0312366, 0.0371128, 0.0420119, 0.0525772, 0.0612601, 0.0798048, 0.0975398, 0.1523974, 0.2133044, 0.3819781, 0.5512236, 1.4379350", \
+                        "0.0338044, 0.0375475, 0.0408872, 0.0483273, 0.0545398, 0.0675940, 0.0782258, 0.1006289, 0.1189779, 0.1662389, 0.2211907, 0.3820409, 0.5512056, 1.4378960", \
+                        "0.0411625, 0.0455487, 0.0494134, 0.0582101, 0.0654868, 0.0808263, 0.0931831, 0.1189872, 0.1398708, 0.1855079, 0.2352169, 0.3859340, 0.5512197, 1.4379380", \
+                        "0.0547139, 0.0600960, 0.0650880, 0.0759688, 0.0851771, 0.1045298, 0.1199358, 0.1518971, 0.1774059, 0.2306691, 0.2750576, 0.4077875, 0.5595679, 1.4379070", \
+                        "0.0671844, 0.0734012, 0.0790716, 0.0917924, 0.1025600, 0.1253194, 0.1434059, 0.1807849, 0.2103894, 0.2715271, 0.3209607, 0.4412903, 0.5812625, 1.4379100", \
+                        "0.0907396, 0.0982897, 0.1051856, 0.1208319, 0.1342046, 0.1623638, 0.1853702, 0.2323274, 0.2692884, 0.3446448, 0.4046340, 0.5302931, 0.6500410, 1.4414330", \
+                        "0.1020589, 0.1099269, 0.1174675, 0.1343779, 0.1486764, 0.1794161, 0.2043347, 0.2555022, 0.2959416, 0.3777042, 0.4424151, 0.5771620, 0.6926084, 1.4520930", \
+                        "0.1130079, 0.1214988, 0.1293173, 0.1472648, 0.1623906, 0.1956709, 0.2223670, 0.2774692, 0.3208582, 0.4087734, 0.4781006, 0.6215808, 0.7388501, 1.4685670");
                 }
             }
         }

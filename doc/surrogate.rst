@@ -1,0 +1,131 @@
+Surrogate
+=========
+
+The surrogate predicts every table entry, pin capacitance and max_capacitance of a cell at any corner of a process from a training grid of direct runs. Each entry is fitted as a low-order surface in VDD and temperature, the surfaces are checked at validation points that the fit never saw, and the Liberty of a corner is evaluated from them. Entries that no surface of the family meets are marked direct and simulated at the corner itself. This release builds the tt process. The ss and ff grids are described the same way and wait for the second part.
+
+Stages
+------
+
+=============================  =================================================  =====================================================
+command                        reads                                              writes
+=============================  =================================================  =====================================================
+``amtis characterise CELL``    the description's training grid                    ``build/runs/CELL/HASH/results.csv``
+``amtis fit CELL``             training results, ``build/screening/CELL.csv``     ``build/models/CELL.json``
+``amtis validate CELL``        the model, the description's validation points     ``build/validation/CELL.csv``,
+                                                                                  ``reports/validation/CELL.PROCESS.md``
+``amtis liberty CORNER CELL``  models, validation, ``signoff/pending``            ``build/lib/CORNER/amtis_lpflow__CORNER.lib``
+=============================  =================================================  =====================================================
+
+The Makefile holds one stamp per cell and stage, so ``make -j`` runs the cells side by side. ``amtis characterise CELL --corners A,B`` and ``amtis liberty --direct CORNER`` remain as the reference mode (``make reference``), which simulates every entry at the corner.
+
+Training grid
+-------------
+
+Each process has its own grid, validation points and voltage domain in ``cells/lpflow.toml``. The grid reaches 150 C, the end of the automotive mission profile.
+
+=======  =============================  ========================  ==================================================  ============
+process  training VDD (V)               training T (C)            validation points (V, C)                            domain (V)
+=======  =============================  ========================  ==================================================  ============
+tt       1.35, 1.47, 1.65, 1.87, 2.00   -45, 0, 45, 100, 150      (1.44, -20), (1.62, 30), (1.78, 105), (1.93, 65),   1.40 to 1.95
+                                                                  (1.55, 140), (1.95, 135), (1.58, -40), (1.70, 150)
+=======  =============================  ========================  ==================================================  ============
+
+The description is refused when a validation point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``).
+
+The training session of a cell holds all 25 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature: clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C, and a search at the four corners of the grid alone left the load index short of that point's limit. The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
+
+At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. A point whose transitions stay further below the limit fails with IndexTop. At the ten searched points the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
+
+Surfaces
+--------
+
+Every entry is fitted as
+
+    f(y) = b0 + b1 v + b2 t + b3 v t + b4 v^2 + b5 t^2 (+ extra terms)
+
+with v a voltage coordinate and t the temperature, both scaled to [-1, 1] over the training grid. Each entry takes its form from a fixed family:
+
+=================================================  ==================================================
+part                                               choices
+=================================================  ==================================================
+f for cell_rise and cell_fall                      y, or ln(y + 0.5 s / 0.6), s the entry's slew
+f for transitions, pin capacitance, max_capacitance  ln y
+voltage coordinate v                               VDD, 1/(VDD - 0.6 V), ln(VDD - 0.6 V), 1/VDD
+extra terms                                        any subset of v^3, v^2 t, v t^2, t^3
+=================================================  ==================================================
+
+The offset 0.5 s / 0.6 is the time from the start of the input ramp to its 50% point, taken from the kit's thresholds and slew derate, so a delay that is negative at a large slew and a small load (clkinvkapwr_2 cell_fall at 1.5 ns and 0.5 fF) stays positive under the logarithm. A delay at or below minus that offset rules out the logarithm for that entry and leaves the linear form. A transition, capacitance or max_capacitance at or below zero is an error (NonPositive) that names the cell, table and entry.
+
+The form is chosen by leave-one-out error on the entry's own grid. Each fold leaves out one inner temperature row or one inner voltage column (six folds on the 5 by 5 grid), fits the 20 remaining points, and predicts the left-out ones. The score of a form is its worst held-out error divided by the surface's share of the bound, 3% of the value or 1 ps, whichever is larger (3% alone for capacitances). A form whose fold would have fewer than twice as many points as coefficients is ruled out. Among the forms within 0.05 of the best score the one with the fewest terms is taken, then the lower score, then the earlier form of the family, so an exact quadratic never gains a term by rounding. The surface is then fitted on all 25 points by Eigen's column-pivoting QR. A fit with fewer than twice as many points as coefficients (TooFewPoints), a grid point without a value (MissingPoint), a point off the grid (TrainingPoint) or an index that differs between points (Index) is refused.
+
+An entry whose best score is above 1 has no surface that meets its share. It is marked direct in the model, simulated at every corner that is written in one transient for its table row, and listed in the Liberty file's comment. Its surface is still stored, and validation reports its error without judging it.
+
+``amtis fit`` reads the cell's screening verdict and refuses to run without it, or when a one-at-a-time check in it failed. The kept factors (over both variants) are carried into the model: a kept model corner gives a surrogate per process, a kept strike pulse a Qcrit surface per pulse shape, and a kept load a Qcrit surface per load of the Qcrit axis. The Qcrit surfaces themselves are not built in this release (``amtis:bench:qcrit``). The model file holds, per process, the training grid, the index, the hold slope of the training searches, the training run folder and, for every entry, its form, scaling, coefficients, score and mark.
+
+Validation
+----------
+
+``amtis validate CELL`` runs the eight validation points of each process in one session, on the model's own index, with max_capacitance read from each point's table as in training. Every entry is compared with its surface. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
+
+``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model.
+
+Corners
+-------
+
+``amtis liberty CORNER CELL...`` refuses a corner outside the voltage domain of its process or outside -40 C to 150 C (error Domain). A corner above 125 C is written with a comment that it is extrapolated and that the surfaces are trained to 150 C.
+
+A cell whose validation missed (any predicted entry past its share, or the median past 1%) is left out of every corner of that process, and so is a cell that stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` at that corner (NAME ``*`` or the configuration's name given with ``--name``), which is how a miss that signoff finds at one corner leaves the cell out. A corner's library is written only while it still holds an inverter and a two-input cell, because the mapping check and the timed paths need both. Otherwise the whole corner stays out, and its row ``*:liberty:CORNER/present`` carries the measured error of the cell that missed. At a kit-shipped corner whose configuration takes the reference mode's direct library meanwhile, the row is ``amtis:surrogate:CORNER`` instead, because the corner does have a library. A corner that is not written has no rows for its cells. ``amtis liberty`` fails when a cell or corner that it leaves out has no such row, or when a corner it writes still has one, and prints the row to add or remove. The decision does not depend on the order in which the cells are given.
+
+The entries marked direct of a written cell are simulated in a session of the corner stage, one row transient for each (arc, slew) that holds a marked entry, on the model's load index. A marked max_capacitance is read from the corner's own 1.5 ns rows, and a marked pin capacitance is measured at the corner. Every other entry is the surface evaluated at the corner's VDD and temperature.
+
+Mapping
+-------
+
+``make check-mapping`` runs ``scripts/check_mapping`` on every sample library that was written and on the two libraries of the reference mode. Yosys synthesises ``tests/cases/iso_domain.v`` (four data outputs clamped by SLEEP, an inverted always-on clock, an AND and an XOR of clamped signals) and maps it with ``dfflibmap`` and ``abc -liberty``. The check fails when a cell that is not a cell of the library remains, when Yosys reports an error or exits non-zero, or when the library cannot be read, and it reads the cell counts from Yosys's JSON netlist and ``stat -json``, so an unparsed report is a failure. ABC refuses a library of fewer than three cell classes ("Library with only 2 cell classes cannot be used"), and the inverter and the isolation cell make two. ABC is therefore given a copy of the library with one spare buffer cell of area 1e6 and 10 ns delay, while ``dfflibmap`` reads the library itself. The spare cell is not a cell of the library, so a netlist that uses it fails.
+
+Results at tt
+-------------
+
+The figures below come from the training, fit and validation runs of the CI sample made by ``make check`` on this machine on 2026-12-22 (inverter training run 6e983296, validation run 109d6d79; inputiso1p_1 training run 0447d1f4, validation run 9567a6d9). CI makes the same runs from fresh sessions and gives the same values.
+
+=================  ====================  ================================  ===================  =================
+cell               index                 searched max_capacitance (pF)     refined at           direct entries
+=================  ====================  ================================  ===================  =================
+clkinvkapwr_2      14 slews x 14 loads   0.1451 (-45 C, 1.35 V) to         tt_n45C_1v35,        104 of 787
+                   to 0.4775 pF          0.4775 (0 C, 2.00 V)              tt_000C_2v00
+inputiso1p_1       12 slews x 14 loads   0.0481 (-45 C, 1.35 V) to         tt_n45C_1v35,        90 of 1349
+                   to 0.1772 pF          0.1772 (150 C, 2.00 V)            tt_150C_2v00
+=================  ====================  ================================  ===================  =================
+
+The entries marked direct, by arc and table:
+
+=============  ============  =========  =========  ===============  ===============  ============
+cell           arc           cell_rise  cell_fall  rise_transition  fall_transition  pin figures
+=============  ============  =========  =========  ===============  ===============  ============
+clkinvkapwr_2  A to Y        25         24         47               7                1 of 3
+inputiso1p_1   A to X        7          0          8                38               0 of 5
+inputiso1p_1   SLEEP to X    5          0          5                27
+=============  ============  =========  =========  ===============  ===============  ============
+
+The marked max_capacitance of clkinvkapwr_2 scored 1.24. The marked entries are not confined to the 1.5 ns slew, as the architecture's probe of nine entries found, but spread over the slews from 64 ps up and lie mostly at the lightest loads. Most of the inverter's are rise transitions whose value at -45 C and 1.35 V stands apart from the rest of the grid (at 130 ps and 2.4 fF, 38.2 ps there against 31.6 ps at 1.47 V, while the other temperatures change by 1 ps to 3 ps over the same step). A written corner simulates every row that holds a marked entry, which is 11 of the 14 slews of clkinvkapwr_2 and 11 of the 24 rows of inputiso1p_1.
+
+Worst error at the eight validation points, as a fraction of the surface's share (3% or 1 ps):
+
+=================  ============================================  =============================================
+table              clkinvkapwr_2                                 inputiso1p_1
+=================  ============================================  =============================================
+cell_rise          0.83 (0.925 ns, 6.5 fF, tt_150C_1v70)         0.61 (SLEEP, 1.5 ns, 3.6 fF, tt_150C_1v70)
+cell_fall          0.55 (0.358 ns, 1.3 fF, tt_150C_1v70)         0.67 (SLEEP, 0.546 ns, 0.8 fF, tt_150C_1v70)
+rise_transition    0.92 (0.546 ns, 2.4 fF, tt_030C_1v62)         0.78 (SLEEP, 1.117 ns, 0.8 fF, tt_150C_1v70)
+fall_transition    0.60 (0.733 ns, 3.6 fF, tt_030C_1v62)         1.18 (SLEEP, 0.546 ns, 0.5 fF, tt_n40C_1v58)
+pin capacitance    0.10                                          0.05
+max_capacitance    marked direct                                 0.22
+median signed      0.054%                                        0.185%
+verdict            pass                                          miss
+=================  ============================================  =============================================
+
+inputiso1p_1 misses at tt_n40C_1v58 in three entries of SLEEP to X fall_transition at 0.546 ns (0.5 fF, 0.83 fF and 1.16 fF, 1.18, 1.15 and 1.07 of the share). The surface gives 33.15 ps at 0.5 fF where the direct run gives 31.97 ps. A scan at -40 C shows a bend between the training voltages 1.47 V and 1.65 V (39.73, 37.04, 34.76, 32.84, 31.97, 31.38, 30.92 and 30.19 ps at 1.47, 1.50, 1.53, 1.56, 1.58, 1.60, 1.62 and 1.65 V, against 39.62, 37.38, 35.55, 34.03, 33.15, 32.37, 31.67 and 30.74 ps on the surface). The leave-one-out score of the entry was 0.85: the bend lies between two training voltages, and the folds judge a form only at the training voltages. Every form of the family, refitted on the 25 points, puts 33.06 ps to 33.15 ps at that point, so the miss belongs to the grid and the family, not to the choice among them.
+
+By the rules above, inputiso1p_1 is left out of every tt corner, no tt corner keeps a two-input cell, and ``amtis liberty`` writes none of the six tt libraries. Each stands in ``signoff/pending`` with this measured error. The Liberty files of the reference mode at tt_025C_1v80 and tt_100C_1v80 are still built and signed off in CI, and ``make check-mapping`` maps them.
+
+A probe in a copy of the project, with the three missed validation rows set to pass and nothing else changed, wrote all six tt libraries from the surfaces and ran ``signoff run signoff/sample.toml`` on them. logic passed (12 items), arcs passed 162 of 162 items, and reference passed with kit medians of 12.7% at tt_025C_1v80 and 13.1% at tt_100C_1v80 against the 25% bound for plain netlists. The worst arcs item of each corner, as a fraction of signoff's 5% or 2 ps, was 0.39 at tt_025C_1v80 (clkinvkapwr_2 rise slew between points, 171.1 ps against 174.5 ps), 0.32 at tt_100C_1v80, 0.19 at tt_n40C_1v60, 0.38 at tt_060C_1v50, 0.29 at tt_150C_1v80 and 0.38 at tt_150C_1v40. These libraries are not a release and are not committed.

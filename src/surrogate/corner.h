@@ -1,0 +1,39 @@
+#pragma once
+
+#include "common/model.h"
+#include "spice/runfolder.h"
+#include "surrogate/model.h"
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace amtis {
+
+// a cell with one input whose output is its negation, and a cell with two inputs
+bool is_inverter(const Cell &cell);
+bool is_two_input(const Cell &cell);
+
+struct CornerDecision {
+    bool written = false;
+    std::vector<std::string> cells;                          // in the library, by name
+    std::vector<std::pair<std::string, std::string>> left_out;  // cell and its measured error, by name
+    std::string reason;                                      // why the whole corner stays out
+};
+
+// cells whose model missed (cell name to its measured error) are left out; the corner is written only
+// while it still holds an inverter and a two-input cell; the result does not depend on the order given
+CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, std::string> &misses);
+
+// rows (arc's from pin, slew) that hold an entry marked direct, and whether a capacitance is marked
+std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &model, double top_slew, bool &capacitance);
+
+// tables, pin capacitance and max_capacitance at the corner: surfaces, and the direct rows for marked entries
+CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Corner &corner, const std::vector<ResultRow> &direct,
+                          double max_transition, double transition_tolerance);
+
+// text of the marked entries of a cell, for the Liberty comment
+std::vector<std::string> direct_entries(const ProcessModel &model);
+
+}  // namespace amtis

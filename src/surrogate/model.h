@@ -1,0 +1,74 @@
+#pragma once
+
+#include "common/config.h"
+#include "spice/runfolder.h"
+#include "surrogate/fit.h"
+
+#include <nlohmann/json.hpp>
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace amtis {
+
+// what the screening kept, read from build/screening/CELL.csv
+struct Verdict {
+    std::set<std::string> kept;         // over both variants
+};
+
+Verdict read_verdict(const std::string &path, const std::string &cell);
+
+struct EntryModel {
+    std::string figure;                 // cell_rise ... fall_transition, rise_capacitance, fall_capacitance, max_capacitance
+    std::string pin;
+    std::string related_pin;
+    double slew = 0;                    // ns, 0 for a capacitance
+    double load = 0;                    // pF
+    Surface surface;
+
+    std::string text() const;
+};
+
+struct ProcessModel {
+    std::string process;
+    TrainingGrid grid;
+    std::vector<double> slews;          // the index of every point of the process
+    std::vector<double> loads;
+    double ns_per_pf = 0;               // hold after an edge, from the training searches
+    std::string training_run;           // run folder of the training session
+    std::vector<EntryModel> entries;
+
+    const EntryModel *find(const std::string &figure, const std::string &pin, const std::string &related_pin, double slew,
+                           double load) const;
+    int direct_count() const;
+};
+
+struct CellModel {
+    std::string cell;
+    std::vector<std::string> kept;
+    bool per_process = true;            // model corner kept
+    std::vector<std::string> qcrit_pulses;
+    std::vector<double> qcrit_loads;    // fF
+    std::vector<ProcessModel> processes;
+
+    const ProcessModel &process(const std::string &name) const;
+};
+
+bool is_delay(const std::string &figure);
+bool is_table(const std::string &figure);
+Share share_of(const std::string &figure);
+
+// the surfaces of every entry of one process from its training rows; a delay's shifted log adds
+// offset_per_slew times the entry's slew (the time from the ramp's start to its input threshold)
+ProcessModel fit_process(const Cell &cell, const Process &process, const std::vector<ResultRow> &rows, double offset_per_slew);
+
+// the kept factors carried into the model
+void carry_verdict(CellModel &model, const Verdict &verdict);
+
+nlohmann::json model_json(const CellModel &model);
+CellModel model_from_json(const nlohmann::json &json);
+CellModel read_model(const std::string &path);
+
+}  // namespace amtis

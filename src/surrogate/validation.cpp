@@ -1,0 +1,256 @@
+#include "surrogate/validation.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace amtis {
+
+namespace {
+
+double number(const std::string &text, const std::string &path)
+{
+    try {
+        size_t used = 0;
+        const double value = std::stod(text, &used);
+        if (used != text.size())
+            throw std::invalid_argument(text);
+        return value;
+    } catch (const std::exception &) {
+        throw Error("Validation", path + " has a garbled number: " + text);
+    }
+}
+
+const char *const header = "cell,process,point,vdd,temp,figure,pin,related_pin,slew,load,simulated,predicted,share,ratio,signed_pct,status";
+
+}  // namespace
+
+std::vector<ValidationRow> compare_validation(const ProcessModel &model, const std::vector<Corner> &points,
+                                              const std::vector<ResultRow> &rows)
+{
+    std::map<std::string, Corner> by_name;
+    for (const auto &point : points)
+        by_name[point.name] = point;
+    std::vector<ValidationRow> compared;
+    std::map<std::string, int> seen;
+    for (const auto &row : rows) {
+        const bool table = is_table(row.figure);
+        if (!table && row.figure != "rise_capacitance" && row.figure != "fall_capacitance" && row.figure != "max_capacitance")
+            continue;
+        auto point = by_name.find(row.point);
+        if (point == by_name.end())
+            throw Error("Validation", row.point + " is not a validation point of " + model.process);
+        const EntryModel *entry = model.find(row.figure, row.pin, table ? row.related_pin : "", table ? row.slew : 0,
+                                             table ? row.load : 0);
+        if (!entry)
+            throw Error("Validation", "no surface for " + row.figure + " " + row.related_pin + " " + row.pin + " at slew " +
+                                          std::to_string(row.slew) + " load " + std::to_string(row.load));
+        ValidationRow compared_row;
+        compared_row.process = model.process;
+        compared_row.point = row.point;
+        compared_row.vdd = point->second.vdd;
+        compared_row.temp = point->second.temp;
+        compared_row.figure = entry->figure;
+        compared_row.pin = entry->pin;
+        compared_row.related_pin = entry->related_pin;
+        compared_row.slew = entry->slew;
+        compared_row.load = entry->load;
+        compared_row.simulated = row.value;
+        compared_row.predicted = entry->surface.predict(point->second.vdd, point->second.temp);
+        compared_row.direct = entry->surface.direct;
+        const Share share = share_of(entry->figure);
+        compared_row.share = std::max(share.relative * std::fabs(row.value), share.absolute);
+        if (!(compared_row.share > 0))
+            throw Error("Validation", entry->text() + " at " + row.point + " has no share to judge it against");
+        compared_row.ratio = std::fabs(compared_row.predicted - row.value) / compared_row.share;
+        compared_row.signed_pct = row.value != 0 ? 100 * (compared_row.predicted - row.value) / std::fabs(row.value) : 0;
+        compared.push_back(compared_row);
+        ++seen[row.point];
+    }
+    for (const auto &point : points)
+        if (seen[point.name] != static_cast<int>(model.entries.size()))
+            throw Error("MissingPoint", "validation point " + point.name + " has " + std::to_string(seen[point.name]) + " of " +
+                                            std::to_string(model.entries.size()) + " entries");
+    return compared;
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        throw Error("Validation", "no values to take a median of");
+    std::sort(values.begin(), values.end());
+    const size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, double median_pct)
+{
+    ValidationVerdict verdict;
+    std::vector<double> signed_errors;
+    bool first = true;
+    for (const auto &row : rows) {
+        if (row.direct) {
+            ++verdict.direct;
+            continue;
+        }
+        ++verdict.predicted;
+        // the greater ratio wins; an equal one keeps the first row
+        if (first || row.ratio > verdict.worst_ratio) {
+            verdict.worst_ratio = row.ratio;
+            verdict.worst = row;
+            first = false;
+        }
+        if (is_table(row.figure) && row.simulated != 0)
+            signed_errors.push_back(row.signed_pct);
+    }
+    if (verdict.predicted == 0 || signed_errors.empty())
+        throw Error("Validation", "no predicted entry to validate");
+    verdict.median_signed_pct = median(signed_errors);
+
+    std::ostringstream reason;
+    if (verdict.worst_ratio > 1) {
+        const ValidationRow &w = verdict.worst;
+        reason << "worst " << std::fixed;
+        reason.precision(2);
+        reason << w.ratio << " times the share (" << w.figure;
+        reason << std::defaultfloat;
+        reason.precision(4);
+        if (!w.related_pin.empty())
+            reason << " " << w.related_pin << " to " << w.pin << " at " << w.slew << " ns, " << w.load << " pF";
+        else
+            reason << " of " << w.pin;
+        reason.precision(5);
+        const char *unit = is_table(w.figure) ? " ns" : " pF";
+        reason << ", predicted " << w.predicted << unit << " against " << w.simulated << unit << " simulated at " << w.point << ")";
+    }
+    if (std::fabs(verdict.median_signed_pct) > median_pct) {
+        if (!reason.str().empty())
+            reason << "; ";
+        reason << std::fixed;
+        reason.precision(2);
+        reason << "median signed error " << verdict.median_signed_pct << "% of the predicted tables, more than " << median_pct << "%";
+    }
+    verdict.reason = reason.str();
+    verdict.pass = verdict.reason.empty();
+    return verdict;
+}
+
+std::string validation_report(const std::string &cell, const ProcessModel &model, const std::vector<ValidationRow> &rows,
+                              const std::vector<ReportCorner> &corners, double trained_to, const std::string &run)
+{
+    const ValidationVerdict verdict = judge_validation(rows);
+    std::ostringstream out;
+    out << std::fixed;
+    out << "# Validation of " << cell << ", process " << model.process << "\n\n";
+    out << "Written by `amtis validate` from " << run << ". Training run " << model.training_run.substr(0, 16) << ", index "
+        << model.slews.size() << " slews x " << model.loads.size() << " loads. Each predicted entry is held to 3% or 1 ps "
+        << "(3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.\n\n";
+    out.precision(3);
+    out << "Verdict: " << (verdict.pass ? "pass" : "miss, " + verdict.reason) << ". " << verdict.predicted
+        << " predicted comparisons, worst " << verdict.worst_ratio << " of the share; median signed error "
+        << verdict.median_signed_pct << "%.\n\n";
+
+    out << "| table | worst of the share | entry | point | predicted | simulated |\n|---|---|---|---|---|---|\n";
+    std::map<std::string, ValidationRow> worst;
+    for (const auto &row : rows)
+        if (!row.direct && (!worst.count(row.figure) || row.ratio > worst[row.figure].ratio))
+            worst[row.figure] = row;
+    for (const auto &[figure, row] : worst) {
+        out.precision(3);
+        out << "| " << figure << " | " << row.ratio << " | ";
+        out.precision(4);
+        if (!row.related_pin.empty())
+            out << row.related_pin << " to " << row.pin << ", " << row.slew << " ns, " << row.load << " pF";
+        else
+            out << row.pin;
+        out.precision(5);
+        out << " | " << row.point << " | " << row.predicted << " | " << row.simulated << " |\n";
+    }
+
+    // direct entries by arc and table
+    std::map<std::pair<std::string, std::string>, std::pair<int, int>> counts;
+    for (const auto &entry : model.entries) {
+        auto &count = counts[{entry.related_pin.empty() ? "pins" : entry.related_pin + " to " + entry.pin, entry.figure}];
+        ++count.second;
+        count.first += entry.surface.direct ? 1 : 0;
+    }
+    out << "\nEntries marked direct, simulated at every written corner: " << model.direct_count() << " of " << model.entries.size()
+        << ".\n\n| arc | table | direct | entries |\n|---|---|---|---|\n";
+    for (const auto &[key, count] : counts)
+        out << "| " << key.first << " | " << key.second << " | " << count.first << " | " << count.second << " |\n";
+    out << "\n| corner | note |\n|---|---|\n";
+    out.precision(0);
+    for (const auto &corner : corners)
+        out << "| " << corner.name << " | "
+            << (corner.extrapolated ? "extrapolated above 125 C; the surfaces are trained to " : "inside the trained range, which reaches ")
+            << trained_to << " C |\n";
+    return out.str();
+}
+
+std::string validation_csv(const std::string &cell, const std::vector<ValidationRow> &rows, const std::string &model_digest)
+{
+    std::ostringstream out;
+    out.precision(9);
+    out << header << "\n";
+    for (const auto &row : rows)
+        out << cell << "," << row.process << "," << row.point << "," << row.vdd << "," << row.temp << "," << row.figure << ","
+            << row.pin << "," << row.related_pin << "," << row.slew << "," << row.load << "," << row.simulated << ","
+            << row.predicted << "," << row.share << "," << row.ratio << "," << row.signed_pct << ","
+            << (row.direct ? "direct" : "predicted") << "\n";
+    out << "end," << rows.size() << "," << model_digest << "\n";
+    return out.str();
+}
+
+std::vector<ValidationRow> read_validation(const std::string &path, const std::string &cell, std::string &model_digest)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error("Validation", "no validation " + path);
+    std::string line;
+    if (!std::getline(in, line) || line != header)
+        throw Error("Validation", path + " does not start with the validation header");
+    std::vector<ValidationRow> rows;
+    bool closed = false;
+    while (std::getline(in, line)) {
+        const auto fields = split_csv(line);
+        if (!fields.empty() && fields[0] == "end") {
+            if (fields.size() != 3 || fields[1] != std::to_string(rows.size()) || fields[2].empty())
+                throw Error("Validation", path + " closes with a row count or model digest that does not match");
+            model_digest = fields[2];
+            closed = true;
+            continue;
+        }
+        if (closed)
+            throw Error("Validation", path + " has lines after its closing row");
+        if (fields.size() != 16)
+            throw Error("Validation", path + " has a garbled line: " + line);
+        ValidationRow row;
+        if (fields[0] != cell)
+            throw Error("Validation", path + " holds cell " + fields[0] + ", not " + cell);
+        row.process = fields[1];
+        row.point = fields[2];
+        row.vdd = number(fields[3], path);
+        row.temp = number(fields[4], path);
+        row.figure = fields[5];
+        row.pin = fields[6];
+        row.related_pin = fields[7];
+        row.slew = number(fields[8], path);
+        row.load = number(fields[9], path);
+        row.simulated = number(fields[10], path);
+        row.predicted = number(fields[11], path);
+        row.share = number(fields[12], path);
+        row.ratio = number(fields[13], path);
+        row.signed_pct = number(fields[14], path);
+        if (fields[15] != "direct" && fields[15] != "predicted")
+            throw Error("Validation", path + " has a garbled status: " + line);
+        row.direct = fields[15] == "direct";
+        rows.push_back(row);
+    }
+    if (!closed)
+        throw Error("Validation", path + " has no closing row");
+    return rows;
+}
+
+}  // namespace amtis

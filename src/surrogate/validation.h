@@ -1,0 +1,58 @@
+#pragma once
+
+#include "common/model.h"
+#include "spice/runfolder.h"
+#include "surrogate/model.h"
+
+#include <string>
+#include <vector>
+
+namespace amtis {
+
+// one entry at one validation point, the model against its direct run
+struct ValidationRow {
+    std::string process;
+    std::string point;
+    double vdd = 0, temp = 0;
+    std::string figure, pin, related_pin;
+    double slew = 0, load = 0;
+    double simulated = 0, predicted = 0;
+    bool direct = false;        // marked direct, so not predicted at a corner
+    double share = 0;           // the surface's share of the bound, in the figure's unit
+    double ratio = 0;           // |predicted - simulated| over share
+    double signed_pct = 0;      // (predicted - simulated) / |simulated|, percent
+};
+
+std::vector<ValidationRow> compare_validation(const ProcessModel &model, const std::vector<Corner> &points,
+                                              const std::vector<ResultRow> &rows);
+
+struct ValidationVerdict {
+    bool pass = false;
+    int predicted = 0;
+    int direct = 0;
+    double worst_ratio = 0;
+    ValidationRow worst;
+    double median_signed_pct = 0;   // predicted table entries
+    std::string reason;             // empty on a pass
+};
+
+// every predicted entry within its share, and the median signed error of the predicted tables within median_pct
+ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, double median_pct = 1.0);
+
+// median of the values, the mean of the middle two for an even count
+double median(std::vector<double> values);
+
+struct ReportCorner {
+    std::string name;
+    bool extrapolated = false;
+};
+
+// the short report of one process: verdict, worst entry of each table kind, direct entries per arc
+std::string validation_report(const std::string &cell, const ProcessModel &model, const std::vector<ValidationRow> &rows,
+                              const std::vector<ReportCorner> &corners, double trained_to, const std::string &run);
+
+std::string validation_csv(const std::string &cell, const std::vector<ValidationRow> &rows, const std::string &model_digest);
+// rows of a validation CSV of the cell and the model digest of its closing row; garbled or unclosed files fail
+std::vector<ValidationRow> read_validation(const std::string &path, const std::string &cell, std::string &model_digest);
+
+}  // namespace amtis

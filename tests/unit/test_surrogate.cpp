@@ -1,0 +1,488 @@
+#include "common/config.h"
+#include "measure/characterise.h"
+#include "spice/runfolder.h"
+#include "surrogate/corner.h"
+#include "surrogate/model.h"
+#include "surrogate/validation.h"
+
+#include "expect_error.h"
+#include "scratch.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <string>
+#include <vector>
+
+using namespace amtis;
+
+namespace {
+
+const std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+const std::string isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+const Project &project()
+{
+    static const Project loaded = load_project(AMTIS_SOURCE_DIR);
+    return loaded;
+}
+
+Corner at(const std::string &name, double vdd, double temp) { return {name, "tt", vdd, temp}; }
+
+// training rows of the inverter on a 2 by 2 index, every entry a smooth function of VDD and T
+std::vector<ResultRow> training_rows(const std::function<double(double, double, double)> &delay)
+{
+    const Process &process = project().process("tt");
+    std::vector<ResultRow> rows{{"session", "ns_per_pf", "", "", 0, 0, 3.2}};
+    for (const auto &point : process.training()) {
+        const double v = point.vdd, t = point.temp;
+        for (double slew : {0.01, 1.5})
+            rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
+        for (double load : {0.0005, 0.4})
+            rows.push_back({point.name, "index_load", "", "", 0, load, load});
+        for (double slew : {0.01, 1.5})
+            for (double load : {0.0005, 0.4}) {
+                const double scale = 1 + 8 * load + slew;
+                rows.push_back({point.name, "cell_rise", "Y", "A", slew, load, delay(v, t, scale)});
+                rows.push_back({point.name, "cell_fall", "Y", "A", slew, load, 0.8 * delay(v, t, scale)});
+                rows.push_back({point.name, "rise_transition", "Y", "A", slew, load, std::exp(-2 + 0.3 * t / 100 - v) * scale});
+                rows.push_back({point.name, "fall_transition", "Y", "A", slew, load, std::exp(-2.2 + 0.2 * t / 100 - v) * scale});
+            }
+        rows.push_back({point.name, "max_capacitance", "Y", "", 1.5, 0, std::exp(-1 + 0.4 * v - 0.1 * t / 100)});
+        rows.push_back({point.name, "rise_capacitance", "A", "", 0.1, 0.005, 0.004 * (1 + 0.05 * v)});
+        rows.push_back({point.name, "fall_capacitance", "A", "", 0.1, 0.005, 0.0038 * (1 + 0.05 * v)});
+    }
+    return rows;
+}
+
+double smooth_delay(double v, double t, double scale) { return (0.05 + 0.04 / (v - 0.6) + 0.0002 * t - 0.00005 * v * t) * scale; }
+
+ProcessModel fitted(const std::vector<ResultRow> &rows)
+{
+    return fit_process(project().cell(inverter), project().process("tt"), rows, 0.5 / 0.6);
+}
+
+ValidationRow row_with(double simulated, double predicted, const std::string &figure = "cell_rise")
+{
+    ValidationRow row;
+    row.process = "tt";
+    row.point = "tt_n20C_1v44";
+    row.figure = figure;
+    row.pin = "Y";
+    row.related_pin = "A";
+    row.slew = 0.2;
+    row.load = 0.01;
+    row.simulated = simulated;
+    row.predicted = predicted;
+    const Share share = share_of(figure);
+    row.share = std::max(share.relative * std::fabs(simulated), share.absolute);
+    row.ratio = std::fabs(predicted - simulated) / row.share;
+    row.signed_pct = 100 * (predicted - simulated) / std::fabs(simulated);
+    return row;
+}
+
+// rows whose median signed error is about the given percent, every entry well inside its share
+std::vector<ValidationRow> shifted_rows(double percent)
+{
+    std::vector<ValidationRow> rows;
+    for (int i = 0; i < 9; ++i)
+        rows.push_back(row_with(0.5, 0.5 * (1 + (percent + 0.1 * (i - 4)) / 100)));
+    return rows;
+}
+
+}  // namespace
+
+// training and validation grids of the description
+
+TEST(Surrogate, ProcessGridsFromDescription)
+{
+    const Process &process = project().process("tt");
+    EXPECT_EQ(process.training().size(), 25u);
+    EXPECT_EQ(process.validation.size(), 8u);
+    EXPECT_EQ(process.training().front().name, "tt_n45C_1v35");
+    EXPECT_EQ(process.validation.front().name, "tt_n20C_1v44");
+    EXPECT_EQ(process.validation.back().name, "tt_150C_1v70");
+    EXPECT_DOUBLE_EQ(process.vdd_low, 1.40);
+    EXPECT_DOUBLE_EQ(process.vdd_high, 1.95);
+    expect_error([] { project().process("nokit"); }, "Process", "nokit");
+}
+
+TEST(Surrogate, PointNames)
+{
+    EXPECT_EQ(point_name("tt", 1.35, -45), "tt_n45C_1v35");
+    EXPECT_EQ(point_name("tt", 2.0, 0), "tt_000C_2v00");
+    EXPECT_EQ(point_name("tt", 1.8, 25), "tt_025C_1v80");
+    EXPECT_EQ(point_name("tt", 1.47, 150), "tt_150C_1v47");
+}
+
+TEST(Surrogate, CornerOutsideDomainRefused)
+{
+    expect_error([] { predicted_corner_extrapolated(project(), at("low", 1.39, 25)); }, "Domain", "voltage domain");
+    expect_error([] { predicted_corner_extrapolated(project(), at("high", 1.96, 25)); }, "Domain", "voltage domain");
+    expect_error([] { predicted_corner_extrapolated(project(), at("hot", 1.80, 151)); }, "Domain", "temperature");
+    expect_error([] { predicted_corner_extrapolated(project(), at("cold", 1.80, -41)); }, "Domain", "temperature");
+}
+
+TEST(Surrogate, ExtrapolatedAbove125)
+{
+    EXPECT_TRUE(predicted_corner_extrapolated(project(), at("tt_150C_1v80", 1.80, 150)));
+    EXPECT_TRUE(predicted_corner_extrapolated(project(), at("tt_150C_1v40", 1.40, 150)));
+    EXPECT_FALSE(predicted_corner_extrapolated(project(), at("tt_125C_1v80", 1.80, 125)));
+    EXPECT_FALSE(predicted_corner_extrapolated(project(), at("tt_n40C_1v60", 1.60, -40)));
+    EXPECT_FALSE(predicted_corner_extrapolated(project(), at("tt_100C_1v95", 1.95, 100)));
+}
+
+TEST(Surrogate, ValidationPointOnTrainingGridRefused)
+{
+    namespace fs = std::filesystem;
+    const fs::path source = AMTIS_SOURCE_DIR, root = scratch_folder("grid");
+    fs::create_directories(root / "cells");
+    fs::create_directories(root / "signoff");
+    fs::copy(source / "signoff/lpflow.limits.toml", root / "signoff/lpflow.limits.toml");
+    std::string description = read_text((source / "cells/lpflow.toml").string());
+    const std::string point = "[1.44, -20.0]";
+    ASSERT_NE(description.find(point), std::string::npos);
+    description.replace(description.find(point), point.size(), "[1.47, 0.0]");
+    write_text((root / "cells/lpflow.toml").string(), description);
+    expect_error([&] { load_project(root.string()); }, "CellDescription", "training grid");
+}
+
+// max_capacitance from the top row of a table
+
+TEST(Surrogate, LoadAtTransitionBetweenIndexPoints)
+{
+    const std::vector<double> loads{0.01, 0.1, 0.2};
+    EXPECT_NEAR(load_at_transition(loads, {0.2, 1.0, 2.0}, 1.5, 0.001), 0.15, 1e-12);
+    EXPECT_NEAR(load_at_transition(loads, {0.2, 1.0, 2.0}, 0.6, 0.001), 0.055, 1e-12);
+}
+
+TEST(Surrogate, LoadAtTransitionAtTopWithinTolerance)
+{
+    const std::vector<double> loads{0.01, 0.1, 0.2};
+    EXPECT_DOUBLE_EQ(load_at_transition(loads, {0.2, 1.0, 1.4995}, 1.5, 0.001), 0.2);
+    expect_error([&] { load_at_transition(loads, {0.2, 1.0, 1.4985}, 1.5, 0.001); }, "IndexTop", "last load");
+}
+
+TEST(Surrogate, LoadAtTransitionRefusesBadRows)
+{
+    const std::vector<double> loads{0.01, 0.1, 0.2};
+    expect_error([&] { load_at_transition(loads, {1.6, 1.7, 1.8}, 1.5, 0.001); }, "MaxCapacitance", "first load");
+    expect_error([&] { load_at_transition(loads, {0.2, std::nan(""), 1.8}, 1.5, 0.001); }, "MaxCapacitance");
+    expect_error([&] { load_at_transition(loads, {0.2, 1.8}, 1.5, 0.001); }, "MaxCapacitance");
+    expect_error([&] { load_at_transition(loads, {0.2, -0.1, 1.8}, 1.5, 0.001); }, "MaxCapacitance");
+}
+
+TEST(Surrogate, TableMaxCapacitanceAgainstSearch)
+{
+    check_table_max_capacitance("inside", 0.1019, 0.1, 0.02);
+    check_table_max_capacitance("inside", 0.0981, 0.1, 0.02);
+    expect_error([] { check_table_max_capacitance("above", 0.10201, 0.1, 0.02); }, "MaxCapacitance", "above");
+    expect_error([] { check_table_max_capacitance("below", 0.09799, 0.1, 0.02); }, "MaxCapacitance", "below");
+    expect_error([] { check_table_max_capacitance("none", 0.1, 0, 0.02); }, "MaxCapacitance");
+}
+
+// screening verdict
+
+TEST(Surrogate, VerdictKeptFactorsOverBothVariants)
+{
+    const std::string folder = scratch_folder("verdict");
+    const std::string header = "cell,variant,response,factor,column,effect,standard_error,rank,kept,one_at_a_time,check\n";
+    write_text(folder + "/v.csv", header + "c,wide,A-Y cell_rise,vdd,1,-3,1,1,yes,-2,pass\n"
+                                           "c,narrow,qcrit,load,4,3,1,1,yes,2,pass\n"
+                                           "c,narrow,qcrit,pulse,6,0.1,1,2,no,0.1,pass\nend,3,,,,,,,,,\n");
+    const Verdict verdict = read_verdict(folder + "/v.csv", "c");
+    EXPECT_EQ(verdict.kept, (std::set<std::string>{"vdd", "load"}));
+
+    CellModel model;
+    carry_verdict(model, verdict);
+    EXPECT_FALSE(model.per_process);
+    EXPECT_EQ(model.qcrit_pulses, (std::vector<std::string>{"I2"}));
+    EXPECT_EQ(model.qcrit_loads.size(), 5u);
+}
+
+TEST(Surrogate, VerdictMissingOrGarbledFails)
+{
+    const std::string folder = scratch_folder("verdict");
+    const std::string header = "cell,variant,response,factor,column,effect,standard_error,rank,kept,one_at_a_time,check\n";
+    expect_error([&] { read_verdict(folder + "/none.csv", "c"); }, "Verdict", "amtis screen");
+    write_text(folder + "/open.csv", header + "c,wide,A-Y cell_rise,vdd,1,-3,1,1,yes,-2,pass\n");
+    expect_error([&] { read_verdict(folder + "/open.csv", "c"); }, "Verdict", "closing");
+    write_text(folder + "/failed.csv", header + "c,wide,A-Y cell_rise,vdd,1,-3,1,1,yes,2,fail\nend,1,,,,,,,,,\n");
+    expect_error([&] { read_verdict(folder + "/failed.csv", "c"); }, "Verdict", "did not pass");
+    write_text(folder + "/short.csv", header + "c,wide,A-Y cell_rise,vdd\nend,1,,,,,,,,,\n");
+    expect_error([&] { read_verdict(folder + "/short.csv", "c"); }, "Verdict", "garbled");
+    write_text(folder + "/other.csv", header + "d,wide,A-Y cell_rise,vdd,1,-3,1,1,yes,-2,pass\nend,1,,,,,,,,,\n");
+    expect_error([&] { read_verdict(folder + "/other.csv", "c"); }, "Verdict", "not c");
+}
+
+// fitting a cell
+
+TEST(Surrogate, FitProcessPredictsOffGrid)
+{
+    const ProcessModel model = fitted(training_rows(smooth_delay));
+    EXPECT_EQ(model.slews.size(), 2u);
+    EXPECT_EQ(model.entries.size(), 2u * 2 * 4 + 3);
+    EXPECT_DOUBLE_EQ(model.ns_per_pf, 3.2);
+    const EntryModel *entry = model.find("cell_rise", "Y", "A", 1.5, 0.4);
+    ASSERT_NE(entry, nullptr);
+    const double scale = 1 + 8 * 0.4 + 1.5;
+    for (const auto &point : project().process("tt").validation)
+        EXPECT_NEAR(entry->surface.predict(point.vdd, point.temp), smooth_delay(point.vdd, point.temp, scale),
+                    0.001 * smooth_delay(point.vdd, point.temp, scale))
+            << point.name;
+    EXPECT_EQ(model.direct_count(), 0);
+}
+
+TEST(Surrogate, FitProcessMissingPointFails)
+{
+    auto rows = training_rows(smooth_delay);
+    rows.erase(std::remove_if(rows.begin(), rows.end(), [](const ResultRow &row) { return row.point == "tt_045C_1v65"; }),
+               rows.end());
+    expect_error([&] { fitted(rows); }, "MissingPoint", "tt_045C_1v65");
+}
+
+TEST(Surrogate, FitProcessMissingEntryFails)
+{
+    auto rows = training_rows(smooth_delay);
+    rows.erase(std::find_if(rows.begin(), rows.end(),
+                            [](const ResultRow &row) { return row.point == "tt_045C_1v65" && row.figure == "cell_fall"; }));
+    expect_error([&] { fitted(rows); }, "MissingPoint");
+}
+
+TEST(Surrogate, FitProcessPointOffGridFails)
+{
+    auto rows = training_rows(smooth_delay);
+    for (auto &row : rows)
+        if (row.point == "tt_045C_1v65")
+            row.point = "tt_045C_2v30";
+    expect_error([&] { fitted(rows); }, "TrainingPoint", "tt_045C_2v30");
+}
+
+TEST(Surrogate, FitProcessIndexMustAgree)
+{
+    auto rows = training_rows(smooth_delay);
+    for (auto &row : rows)
+        if (row.point == "tt_045C_1v65" && row.figure == "index_load" && row.value == 0.4)
+            row.value = 0.41;
+    expect_error([&] { fitted(rows); }, "Index", "tt_045C_1v65");
+}
+
+TEST(Surrogate, FitProcessNonPositiveTransitionNamesEntry)
+{
+    auto rows = training_rows(smooth_delay);
+    for (auto &row : rows)
+        if (row.point == "tt_045C_1v65" && row.figure == "fall_transition" && row.slew == 1.5 && row.load == 0.4)
+            row.value = 0;
+    expect_error([&] { fitted(rows); }, "NonPositive", inverter + " fall_transition A to Y at 1.5 ns, 0.4 pF");
+}
+
+TEST(Surrogate, DelayChangingSignFitted)
+{
+    // from about +0.35 ns to -0.07 ns over the grid
+    auto crossing = [](double v, double t, double scale) {
+        return scale > 2 ? 0.35 - 0.6 * (v - 1.35) - 0.0004 * (t + 45) * (v - 1.2) : smooth_delay(v, t, scale);
+    };
+    const ProcessModel model = fitted(training_rows(crossing));
+    const EntryModel *entry = model.find("cell_rise", "Y", "A", 1.5, 0.4);
+    ASSERT_NE(entry, nullptr);
+    EXPECT_FALSE(entry->surface.direct);
+    for (const auto &point : project().process("tt").validation)
+        EXPECT_NEAR(entry->surface.predict(point.vdd, point.temp), crossing(point.vdd, point.temp, 5.7), 0.001) << point.name;
+}
+
+TEST(Surrogate, ModelJsonRoundTrip)
+{
+    CellModel model;
+    model.cell = inverter;
+    model.kept = {"corner", "vdd"};
+    model.processes.push_back(fitted(training_rows(smooth_delay)));
+    model.processes.back().training_run = "abc";
+    const CellModel read = model_from_json(nlohmann::json::parse(model_json(model).dump()));
+    ASSERT_EQ(read.processes.size(), 1u);
+    const auto &a = model.processes.front().entries, &b = read.processes.front().entries;
+    ASSERT_EQ(a.size(), b.size());
+    for (size_t i = 0; i < a.size(); ++i)
+        EXPECT_EQ(a[i].surface.predict(1.6, -40), b[i].surface.predict(1.6, -40)) << a[i].text();
+    expect_error([] { model_from_json(nlohmann::json::parse("{\"cell\": \"x\"}")); }, "Model");
+    expect_error([] { read_model("/nonexistent/model.json"); }, "Model");
+}
+
+// validation verdict: the surface's share, 3% or 1 ps
+
+TEST(Surrogate, ValidationJustPast3PercentMisses)
+{
+    EXPECT_FALSE(judge_validation({row_with(0.5, 0.5151)}, 100).pass);
+    EXPECT_TRUE(judge_validation({row_with(0.5, 0.5149)}, 100).pass);
+    EXPECT_FALSE(judge_validation({row_with(0.5, 0.4849)}, 100).pass);
+}
+
+TEST(Surrogate, ValidationJustPastOnePicosecondMisses)
+{
+    // 3% of 20 ps is 0.6 ps, below the 1 ps floor
+    EXPECT_FALSE(judge_validation({row_with(0.020, 0.02101)}, 100).pass);
+    EXPECT_TRUE(judge_validation({row_with(0.020, 0.02099)}, 100).pass);
+    EXPECT_FALSE(judge_validation({row_with(-0.020, -0.02101)}, 100).pass);
+}
+
+TEST(Surrogate, ValidationDirectEntriesAreNotJudged)
+{
+    auto missed = row_with(0.5, 0.6);
+    missed.direct = true;
+    const ValidationVerdict verdict = judge_validation({missed, row_with(0.5, 0.501)}, 100);
+    EXPECT_TRUE(verdict.pass);
+    EXPECT_EQ(verdict.direct, 1);
+    EXPECT_EQ(verdict.predicted, 1);
+}
+
+TEST(Surrogate, ValidationWorstEntryInBothOrders)
+{
+    const auto small = row_with(0.5, 0.52), large = row_with(0.5, 0.53, "fall_transition");
+    EXPECT_EQ(judge_validation({small, large}, 100).worst.figure, "fall_transition");
+    EXPECT_EQ(judge_validation({large, small}, 100).worst.figure, "fall_transition");
+}
+
+TEST(Surrogate, MedianSignedErrorJustPastOnePercentMisses)
+{
+    const ValidationVerdict past = judge_validation(shifted_rows(1.01));
+    EXPECT_FALSE(past.pass);
+    EXPECT_NEAR(past.median_signed_pct, 1.01, 1e-9);
+    EXPECT_NE(past.reason.find("median signed error 1.01%"), std::string::npos) << past.reason;
+    EXPECT_TRUE(judge_validation(shifted_rows(0.99)).pass);
+    EXPECT_FALSE(judge_validation(shifted_rows(-1.01)).pass);
+    EXPECT_TRUE(judge_validation(shifted_rows(-0.99)).pass);
+}
+
+TEST(Surrogate, MedianOfEvenCount)
+{
+    EXPECT_DOUBLE_EQ(median({4, 1, 3, 2}), 2.5);
+    EXPECT_DOUBLE_EQ(median({3, 1, 2}), 2);
+    expect_error([] { median({}); }, "Validation");
+}
+
+TEST(Surrogate, ValidationCsvRoundTrip)
+{
+    const std::string folder = scratch_folder("validation");
+    const std::vector<ValidationRow> rows{row_with(0.5, 0.51), row_with(0.02, 0.0205, "rise_transition")};
+    write_text(folder + "/v.csv", validation_csv("c", rows, "digest"));
+    std::string digest;
+    const auto read = read_validation(folder + "/v.csv", "c", digest);
+    EXPECT_EQ(digest, "digest");
+    ASSERT_EQ(read.size(), 2u);
+    EXPECT_NEAR(read[1].predicted, 0.0205, 1e-12);
+    EXPECT_EQ(read[1].figure, "rise_transition");
+    expect_error([&] { read_validation(folder + "/v.csv", "d", digest); }, "Validation", "not d");
+}
+
+TEST(Surrogate, ValidationCsvGarbledFails)
+{
+    const std::string folder = scratch_folder("validation");
+    const std::string text = validation_csv("c", {row_with(0.5, 0.51)}, "digest");
+    std::string digest;
+    write_text(folder + "/open.csv", text.substr(0, text.find("end,")));
+    expect_error([&] { read_validation(folder + "/open.csv", "c", digest); }, "Validation", "closing");
+    write_text(folder + "/count.csv", text.substr(0, text.find("end,")) + "end,2,digest\n");
+    expect_error([&] { read_validation(folder + "/count.csv", "c", digest); }, "Validation", "row count");
+    std::string garbled = text;
+    garbled.replace(garbled.find("0.51"), 4, "x.51");
+    write_text(folder + "/number.csv", garbled);
+    expect_error([&] { read_validation(folder + "/number.csv", "c", digest); }, "Validation", "garbled number");
+    expect_error([&] { read_validation(folder + "/none.csv", "c", digest); }, "Validation", "no validation");
+}
+
+// leaving out cells and corners
+
+TEST(Surrogate, InverterAndTwoInputCell)
+{
+    EXPECT_TRUE(is_inverter(project().cell(inverter)));
+    EXPECT_FALSE(is_inverter(project().cell(isolation)));
+    EXPECT_FALSE(is_inverter(project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")));
+    EXPECT_TRUE(is_two_input(project().cell(isolation)));
+    EXPECT_FALSE(is_two_input(project().cell(inverter)));
+    EXPECT_FALSE(is_two_input(project().cell("sky130_fd_sc_hd__lpflow_inputisolatch_1")));
+}
+
+TEST(Surrogate, CornerWrittenWithInverterAndTwoInputCell)
+{
+    const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation)};
+    const CornerDecision decision = decide_corner(cells, {});
+    EXPECT_TRUE(decision.written);
+    EXPECT_EQ(decision.cells, (std::vector<std::string>{inverter, isolation}));
+}
+
+TEST(Surrogate, InverterMissDropsCorner)
+{
+    const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation),
+                                  project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")};
+    const CornerDecision decision = decide_corner(cells, {{inverter, "worst 1.42 times the share"}});
+    EXPECT_FALSE(decision.written);
+    EXPECT_NE(decision.reason.find("no inverter"), std::string::npos) << decision.reason;
+    EXPECT_NE(decision.reason.find("1.42 times"), std::string::npos) << decision.reason;
+}
+
+TEST(Surrogate, TwoInputMissDropsCorner)
+{
+    const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation)};
+    const CornerDecision decision = decide_corner(cells, {{isolation, "median signed error 1.20%"}});
+    EXPECT_FALSE(decision.written);
+    EXPECT_NE(decision.reason.find("no two-input cell"), std::string::npos) << decision.reason;
+}
+
+TEST(Surrogate, BufferMissLeavesCellOutOnly)
+{
+    const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation),
+                                  project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")};
+    const CornerDecision decision = decide_corner(cells, {{"sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "worst 3.10 times the share"}});
+    EXPECT_TRUE(decision.written);
+    EXPECT_EQ(decision.cells.size(), 2u);
+    ASSERT_EQ(decision.left_out.size(), 1u);
+    EXPECT_EQ(decision.left_out.front().second, "worst 3.10 times the share");
+}
+
+TEST(Surrogate, TwoMissesReportedAlikeInBothOrders)
+{
+    const std::map<std::string, std::string> misses{{inverter, "worst 1.10 times the share"}, {isolation, "worst 2.70 times the share"}};
+    const CornerDecision forward = decide_corner({project().cell(inverter), project().cell(isolation)}, misses);
+    const CornerDecision backward = decide_corner({project().cell(isolation), project().cell(inverter)}, misses);
+    EXPECT_FALSE(forward.written);
+    EXPECT_EQ(forward.reason, backward.reason);
+    EXPECT_EQ(forward.left_out, backward.left_out);
+}
+
+// entries marked direct
+
+TEST(Surrogate, DirectRequestsCoverMarkedEntries)
+{
+    ProcessModel model = fitted(training_rows(smooth_delay));
+    bool capacitance = true;
+    EXPECT_TRUE(direct_requests(model, 1.5, capacitance).empty());
+    EXPECT_FALSE(capacitance);
+
+    for (auto &entry : model.entries)
+        if ((entry.figure == "cell_fall" && entry.slew == 1.5 && entry.load == 0.0005) || entry.figure == "rise_capacitance")
+            entry.surface.direct = true;
+    const auto requests = direct_requests(model, 1.5, capacitance);
+    EXPECT_EQ(requests, (std::vector<std::pair<std::string, double>>{{"A", 1.5}}));
+    EXPECT_TRUE(capacitance);
+    EXPECT_EQ(direct_entries(model).size(), 2u);
+}
+
+TEST(Surrogate, PredictCornerTakesDirectRows)
+{
+    ProcessModel model = fitted(training_rows(smooth_delay));
+    for (auto &entry : model.entries)
+        if (entry.figure == "cell_fall" && entry.slew == 1.5 && entry.load == 0.0005)
+            entry.surface.direct = true;
+    const Corner corner = at("tt_060C_1v50", 1.50, 60);
+    const Cell &cell = project().cell(inverter);
+    expect_error([&] { predict_corner(cell, model, corner, {}, 1.5, 0.001); }, "Direct", "marked direct");
+
+    const std::vector<ResultRow> direct{{corner.name, "cell_fall", "Y", "A", 1.5, 0.0005, -0.0123}};
+    const CellResult result = predict_corner(cell, model, corner, direct, 1.5, 0.001);
+    ASSERT_EQ(result.arcs.size(), 1u);
+    EXPECT_DOUBLE_EQ(result.arcs[0].cell_fall.values[1][0], -0.0123);
+    const double scale = 1 + 8 * 0.4 + 1.5;
+    EXPECT_NEAR(result.arcs[0].cell_rise.values[1][1], smooth_delay(1.5, 60, scale), 0.001 * smooth_delay(1.5, 60, scale));
+    EXPECT_GT(result.max_capacitance.at("Y"), 0);
+}

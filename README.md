@@ -2,7 +2,7 @@
 
 Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
-The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks, and the measured budget), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search) and `design_review.rst` (the review findings and the tests that cover them). In this release the Liberty of the two kit-shipped typical corners, tt_025C_1v80 and tt_100C_1v80, is written from direct runs at the corner itself (`amtis liberty --direct CORNER`). The surrogate that predicts the other corners from a training grid comes later.
+The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the six tt corners of the locked limits are predicted from surfaces fitted to a 5 by 5 training grid of VDD and temperature, with the entries that no surface meets simulated at the corner itself. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. In the CI sample inputiso1p_1 misses at one validation point, so no tt corner is written from the surfaces yet; `signoff/pending` gives the measured error. Direct runs at the kit-shipped corners tt_025C_1v80 and tt_100C_1v80 remain as the reference mode (`make reference`), and their libraries are what `signoff/sample.toml` judges at those corners meanwhile. The ss and ff corners wait for the second part of the surrogate.
 
 ## Commands
 
@@ -14,16 +14,21 @@ Run every test and the sample sign-off:
 
     make check
 
-Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` and runs one ngspice session per cell, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens the CI sample (lpflow_clkbufkapwr_8 and lpflow_inputiso1p_1), characterises it into `build/sample/`, runs `signoff run signoff/sample.toml` and prints `signoff/pending`. `.ci/run` calls `make check`.
+Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow, and the reference libraries of the kit-shipped corners into `build/lib-direct/`. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its tt libraries from the surfaces into `build/sample/` where they meet the rules, builds the reference libraries into `build/direct/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml` and prints `signoff/pending`. `.ci/run` calls `make check`.
 
 The stages can also be run alone:
 
 | command | writes |
 |---|---|
-| `amtis characterise CELL` | `build/runs/CELL/HASH/` (generated deck, circuits, session script and log, `results.csv`) |
+| `amtis characterise CELL` | the training grid of every process in one session each, `build/runs/CELL/HASH/` (generated deck, circuits, session script and log, `results.csv`) |
+| `amtis characterise CELL --corners A,B` | direct runs at the corners, the reference mode |
 | `amtis rail CELL` | the DC rail check alone, in its own run folder |
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
-| `amtis liberty --direct CORNER [--out DIR] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` (default DIR `build/lib`) |
+| `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark; refuses to run without the screening verdict |
+| `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation points against the model, and `reports/validation/CELL.md` |
+| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`); fails when a cell or corner it leaves out has no row in `signoff/pending` |
+| `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
+| `scripts/check_mapping LIB...` | nothing; fails when Yosys cannot map `tests/cases/iso_domain.v` with the library's own cells |
 | `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, or when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason that names the own check standing in |
 
 ## Tools the project needs
