@@ -128,7 +128,7 @@ Review of the changes after the engine landed
      - With no wider figure, a miss of clkinvkapwr_2 at a corner leaves that corner's library without an inverter, which ABC cannot map.
      - high
      - A corner's library is written only while it holds the inverter and a two-input cell, otherwise the whole corner stays out as ``*:liberty:CORNER/present`` with the measured error.
-     - ``Surrogate.InverterMissDropsCorner``, ``Surrogate.TwoInputMissDropsCorner`` and ``Surrogate.TwoMissesReportedAlikeInBothOrders`` (two cells missing by unequal amounts, given in both orders, give the same decision and report). ``make check-mapping`` maps ``tests/cases/iso_domain.v`` with every sample library that was written and with the two libraries of the reference mode, and ``Mapping.WithoutInverterFails`` shows the check failing on a library with the inverter cut out. In this release the rule drops every tt corner of the sample, because inputiso1p_1 misses at one validation point (the surrogate chapter gives the figures).
+     - ``Surrogate.InverterMissDropsCorner``, ``Surrogate.TwoInputMissDropsCorner`` and ``Surrogate.TwoMissesReportedAlikeInBothOrders`` (two cells missing by unequal amounts, given in both orders, give the same decision and report). ``Surrogate.DroppedCornerNeedsItsRow``, ``Surrogate.DroppedCornerTakesEitherRow``, ``Surrogate.DroppedCornerHasNoCellRows`` and ``Surrogate.WrittenCornerNeedsCellRowsAndNoCornerRow`` hold the pending list to what ``amtis liberty`` leaves out. ``make check-mapping`` maps ``tests/cases/iso_domain.v`` with every sample library that was written and with the two libraries of the reference mode, and ``Mapping.WithoutInverterFails`` shows the check failing on a library with the inverter cut out. In this release the rule drops every tt corner of the sample, because inputiso1p_1 misses at one validation point (the surrogate chapter gives the figures).
    * - R14
      - The CI budget left out the refinement points and the longer ss rows.
      - high

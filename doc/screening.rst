@@ -100,9 +100,13 @@ lpflow_inputiso1p_1         all six factors                wide 5.95 to 83.79,  
                                                            narrow 18.99 to 36.74
 lpflow_clkbufkapwr_8        all six factors                wide 35.52 to 236.67,         at most 7        269 s
                                                            narrow 86.69 to 172.92
+lpflow_clkinvkapwr_2        all six factors                wide 13.12 to 130.93,         at most 8        256 s
+                                                           narrow 36.90 to 74.71
 ==========================  =============================  ============================  ===============  =======
 
-Every factor is kept in both variants. The pulse is kept through Qcrit alone (wide effect 2.3 fC for inputiso1p_1 and 7.7 fC for clkbufkapwr_8), and the input slew through the delays alone, because Qcrit does not depend on it. VDD ranks first or second for every response here, against the paper's average ranks for Vdd of 2.73 (Table II) and 1.00 (Table IV).
+The surrogate release moved the CI sample to clkinvkapwr_2 and inputiso1p_1, so CI no longer screens clkbufkapwr_8, whose row and report stay from the run above. The clkinvkapwr_2 row and both committed reports of the CI sample come from the ``.ci/run`` of commit 10963bc (2026-12-22, two cores), in which inputiso1p_1 gave the same effects and Qcrit values as above to the printed digits but for two one-at-a-time differences that moved by 0.001 ps, and its session took 229 s.
+
+Every factor is kept in both variants. The pulse is kept through Qcrit alone (wide effect 2.3 fC for inputiso1p_1, 7.7 fC for clkbufkapwr_8 and 4.0 fC for clkinvkapwr_2), and the input slew through the delays alone, because Qcrit does not depend on it. VDD ranks first or second for every response of inputiso1p_1 and clkbufkapwr_8, and second or third for the wide variant of clkinvkapwr_2 (first in its narrow variant), against the paper's average ranks for Vdd of 2.73 (Table II) and 1.00 (Table IV).
 
 The ngspice tests of the Strike suite gave, on the same day, C_out = 0.886 fF for X of inputiso1p_1 and a 1 ps pulse Qcrit of 10.29 fC (I1) and 10.11 fC (I2) on 10 fF against the hand figure of 9.80 fC, injected charges of 50.002 fC (I1) and 50.029 fC (I2) for 50 fC, and Qcrit at the 2 ps step of 18.2873 fC and 69.0436 fC against 18.2875 fC and 69.0678 fC at 1 ps.
 

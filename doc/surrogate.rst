@@ -86,7 +86,7 @@ Mapping
 Results at tt
 -------------
 
-The figures below come from the training, fit and validation runs of the CI sample made by ``make check`` on this machine on 2026-12-22 (inverter training run 6e983296, validation run 109d6d79; inputiso1p_1 training run 0447d1f4, validation run 9567a6d9). CI makes the same runs from fresh sessions and gives the same values.
+The figures below come from the ``.ci/run`` of commit 10963bc on 2026-12-22 (clkinvkapwr_2 training run 46638927, validation run 498db949; inputiso1p_1 training run 9cafced5, validation run 34b2e3a7). An earlier run of the same sessions on this machine, before the run folder key changed, gave the same values.
 
 =================  ====================  ================================  ===================  =================
 cell               index                 searched max_capacitance (pF)     refined at           direct entries
@@ -125,6 +125,8 @@ verdict            pass                                          miss
 =================  ============================================  =============================================
 
 inputiso1p_1 misses at tt_n40C_1v58 in three entries of SLEEP to X fall_transition at 0.546 ns (0.5 fF, 0.83 fF and 1.16 fF, 1.18, 1.15 and 1.07 of the share). The surface gives 33.15 ps at 0.5 fF where the direct run gives 31.97 ps. A scan at -40 C shows a bend between the training voltages 1.47 V and 1.65 V (39.73, 37.04, 34.76, 32.84, 31.97, 31.38, 30.92 and 30.19 ps at 1.47, 1.50, 1.53, 1.56, 1.58, 1.60, 1.62 and 1.65 V, against 39.62, 37.38, 35.55, 34.03, 33.15, 32.37, 31.67 and 30.74 ps on the surface). The leave-one-out score of the entry was 0.85: the bend lies between two training voltages, and the folds judge a form only at the training voltages. Every form of the family, refitted on the 25 points, puts 33.06 ps to 33.15 ps at that point, so the miss belongs to the grid and the family, not to the choice among them.
+
+A second probe, in a copy of the project whose tt grid had a sixth training voltage at 1.56 V and nothing else changed, trained 30 points (training session with 268 refinement transients, tables 701 s), marked 88 of 1349 entries direct and passed validation with a worst of 0.92 of the share and a median signed error of 0.19%. The 1.56 V column was placed after the miss at 1.58 V was seen, so the eight validation points no longer judge that grid independently, and the grid of this release stays as the architecture gives it.
 
 By the rules above, inputiso1p_1 is left out of every tt corner, no tt corner keeps a two-input cell, and ``amtis liberty`` writes none of the six tt libraries. Each stands in ``signoff/pending`` with this measured error. The Liberty files of the reference mode at tt_025C_1v80 and tt_100C_1v80 are still built and signed off in CI, and ``make check-mapping`` maps them.
 

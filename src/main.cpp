@@ -296,15 +296,6 @@ int command_screen(const Project &project, const std::vector<std::string> &args)
     return 0;
 }
 
-// the pending row of a left-out cell or corner: NAME:liberty:ITEM/present with NAME the configuration's or *
-const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item)
-{
-    for (const auto &row : rows)
-        if (row.key == "*:liberty:" + item + "/present" || (!config.empty() && row.key == config + ":liberty:" + item + "/present"))
-            return &row;
-    return nullptr;
-}
-
 int liberty_from_models(const Project &project, const std::string &corner_name, const std::string &out, const std::string &config,
                         const std::string &pending, const std::vector<std::string> &names)
 {
@@ -343,28 +334,11 @@ int liberty_from_models(const Project &project, const std::string &corner_name, 
     }
     const CornerDecision decision = decide_corner(cells, misses);
 
-    // a corner that is not written stands by its own row, with no rows for its cells
-    std::vector<std::string> unlisted;
-    for (const auto &[cell, error] : decision.left_out) {
+    for (const auto &[cell, error] : decision.left_out)
         std::printf("%s: %s left out: %s\n", corner.name.c_str(), cell.c_str(), error.c_str());
-        const PendingRow *row = present_row(rows, config, cell + "/" + corner.name);
-        if (decision.written && !row)
-            unlisted.push_back((config.empty() ? "*" : config) + ":liberty:" + cell + "/" + corner.name + "/present  left out: " + error);
-        else if (!decision.written && row)
-            unlisted.push_back("no row " + row->key + ": the corner is not written, so its row stands for the cell");
-    }
-    // a corner whose library comes from the reference mode meanwhile stands as amtis:surrogate:CORNER
-    const PendingRow *corner_row = present_row(rows, config, corner.name);
-    for (const auto &row : rows)
-        if (!corner_row && row.key == "amtis:surrogate:" + corner.name)
-            corner_row = &row;
-    if (!decision.written) {
+    if (!decision.written)
         std::printf("%s: not written, %s\n", corner.name.c_str(), decision.reason.c_str());
-        if (!corner_row)
-            unlisted.push_back((config.empty() ? "*" : config) + ":liberty:" + corner.name + "/present  not written: " + decision.reason);
-    } else if (corner_row) {
-        unlisted.push_back("no row " + corner_row->key + ": the corner is written, so its row must go");
-    }
+    const auto unlisted = pending_mismatches(decision, rows, config, corner.name);
     if (!unlisted.empty()) {
         for (const auto &line : unlisted)
             std::printf("  %s: %s\n", pending.c_str(), line.c_str());

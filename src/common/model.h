@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -82,6 +83,8 @@ struct ArcTables {
     Table cell_fall;
     Table rise_transition;
     Table fall_transition;
+
+    std::array<Table *, 4> all() { return {&cell_rise, &cell_fall, &rise_transition, &fall_transition}; }
 };
 
 struct PinCapacitance {

@@ -993,7 +993,7 @@ CellResult collect(const Cell &cell, const Corner &corner, const std::vector<Res
             continue;
         ArcTables tables;
         tables.arc = arc;
-        Table *all[4] = {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition};
+        const auto all = tables.all();
         for (Table *table : all) {
             table->slews = result.slews;
             table->loads = result.loads;

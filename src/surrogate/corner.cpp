@@ -61,6 +61,38 @@ CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std:
     return decision;
 }
 
+const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item)
+{
+    for (const auto &row : rows)
+        if (row.key == "*:liberty:" + item + "/present" || (!config.empty() && row.key == config + ":liberty:" + item + "/present"))
+            return &row;
+    return nullptr;
+}
+
+std::vector<std::string> pending_mismatches(const CornerDecision &decision, const std::vector<PendingRow> &rows,
+                                            const std::string &config, const std::string &corner)
+{
+    const std::string name = config.empty() ? "*" : config;
+    std::vector<std::string> mismatches;
+    for (const auto &[cell, error] : decision.left_out) {
+        const PendingRow *row = present_row(rows, config, cell + "/" + corner);
+        if (decision.written && !row)
+            mismatches.push_back("add " + name + ":liberty:" + cell + "/" + corner + "/present  left out: " + error);
+        else if (!decision.written && row)
+            mismatches.push_back("remove " + row->key + ": the corner is not written, so its own row stands for the cell");
+    }
+
+    const PendingRow *corner_row = present_row(rows, config, corner);
+    for (const auto &row : rows)
+        if (!corner_row && row.key == "amtis:surrogate:" + corner)
+            corner_row = &row;
+    if (!decision.written && !corner_row)
+        mismatches.push_back("add " + name + ":liberty:" + corner + "/present  not written: " + decision.reason);
+    else if (decision.written && corner_row)
+        mismatches.push_back("remove " + corner_row->key + ": the corner is written");
+    return mismatches;
+}
+
 std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &model, double top_slew, bool &capacitance)
 {
     capacitance = false;
@@ -130,7 +162,7 @@ CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Cor
             continue;
         ArcTables tables;
         tables.arc = arc;
-        Table *all[4] = {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition};
+        const auto all = tables.all();
         const char *const figures[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
         for (int kind = 0; kind < 4; ++kind) {
             all[kind]->slews = model.slews;

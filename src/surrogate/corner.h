@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/model.h"
+#include "signoff/pending.h"
 #include "spice/runfolder.h"
 #include "surrogate/model.h"
 
@@ -25,6 +26,15 @@ struct CornerDecision {
 // cells whose model missed (cell name to its measured error) are left out; the corner is written only
 // while it still holds an inverter and a two-input cell; the result does not depend on the order given
 CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, std::string> &misses);
+
+// the row NAME:liberty:ITEM/present of the pending list, NAME the configuration's (when given) or *
+const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item);
+
+// what the pending list must change to match the decision: a row for every cell left out of a written
+// corner, a row for a corner not written (or amtis:surrogate:CORNER where the configuration takes another
+// library there) and none for its cells, and no row for a corner that is written
+std::vector<std::string> pending_mismatches(const CornerDecision &decision, const std::vector<PendingRow> &rows,
+                                            const std::string &config, const std::string &corner);
 
 // rows (arc's from pin, slew) that hold an entry marked direct, and whether a capacitance is marked
 std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &model, double top_slew, bool &capacitance);

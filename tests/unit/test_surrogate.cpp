@@ -486,3 +486,70 @@ TEST(Surrogate, PredictCornerTakesDirectRows)
     EXPECT_NEAR(result.arcs[0].cell_rise.values[1][1], smooth_delay(1.5, 60, scale), 0.001 * smooth_delay(1.5, 60, scale));
     EXPECT_GT(result.max_capacitance.at("Y"), 0);
 }
+
+// the pending list against what a corner leaves out
+
+namespace {
+
+std::vector<PendingRow> pending_rows(const std::vector<std::string> &keys)
+{
+    std::vector<PendingRow> rows;
+    for (const auto &key : keys)
+        rows.push_back({key, "left out: worst 1.18 times the share", static_cast<int>(rows.size()) + 1});
+    return rows;
+}
+
+CornerDecision dropped()
+{
+    return decide_corner({project().cell(inverter), project().cell(isolation)}, {{isolation, "worst 1.18 times the share"}});
+}
+
+}  // namespace
+
+TEST(Surrogate, DroppedCornerNeedsItsRow)
+{
+    const auto mismatches = pending_mismatches(dropped(), {}, "sample", "tt_060C_1v50");
+    ASSERT_EQ(mismatches.size(), 1u);
+    EXPECT_NE(mismatches[0].find("add sample:liberty:tt_060C_1v50/present"), std::string::npos) << mismatches[0];
+    EXPECT_NE(mismatches[0].find("1.18 times"), std::string::npos) << mismatches[0];
+}
+
+TEST(Surrogate, DroppedCornerTakesEitherRow)
+{
+    EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"*:liberty:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").empty());
+    EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"sample:liberty:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").empty());
+    EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"amtis:surrogate:tt_060C_1v50"}), "sample", "tt_060C_1v50").empty());
+    EXPECT_EQ(pending_mismatches(dropped(), pending_rows({"lpflow:liberty:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").size(), 1u);
+    EXPECT_EQ(pending_mismatches(dropped(), pending_rows({"*:liberty:tt_025C_1v80/present"}), "sample", "tt_060C_1v50").size(), 1u);
+}
+
+TEST(Surrogate, DroppedCornerHasNoCellRows)
+{
+    const auto rows = pending_rows({"*:liberty:tt_060C_1v50/present", "*:liberty:" + isolation + "/tt_060C_1v50/present"});
+    const auto mismatches = pending_mismatches(dropped(), rows, "sample", "tt_060C_1v50");
+    ASSERT_EQ(mismatches.size(), 1u);
+    EXPECT_NE(mismatches[0].find("remove *:liberty:" + isolation), std::string::npos) << mismatches[0];
+}
+
+TEST(Surrogate, WrittenCornerNeedsCellRowsAndNoCornerRow)
+{
+    const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation),
+                                  project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")};
+    const CornerDecision decision = decide_corner(cells, {{"sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "worst 3.10 times the share"}});
+    ASSERT_TRUE(decision.written);
+
+    const auto missing = pending_mismatches(decision, {}, "", "tt_060C_1v50");
+    ASSERT_EQ(missing.size(), 1u);
+    EXPECT_NE(missing[0].find("add *:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present"), std::string::npos)
+        << missing[0];
+    EXPECT_TRUE(pending_mismatches(decision, pending_rows({"*:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present"}),
+                                   "", "tt_060C_1v50")
+                    .empty());
+
+    const auto stale = pending_mismatches(decision,
+                                          pending_rows({"*:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present",
+                                                        "amtis:surrogate:tt_060C_1v50"}),
+                                          "", "tt_060C_1v50");
+    ASSERT_EQ(stale.size(), 1u);
+    EXPECT_NE(stale[0].find("remove amtis:surrogate:tt_060C_1v50"), std::string::npos) << stale[0];
+}

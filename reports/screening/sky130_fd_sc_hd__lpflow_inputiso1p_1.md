@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_inputiso1p_1
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_inputiso1p_1` from the session in `build/runs/sky130_fd_sc_hd__lpflow_inputiso1p_1/c3e940b9b5c875f8`, 65 simulated points, reused from an earlier run. Qcrit is struck on X held high (A = 1, SLEEP = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_inputiso1p_1` from the session in `build/runs/sky130_fd_sc_hd__lpflow_inputiso1p_1/f5357cf9a65a07f1`, 65 simulated points, session 228.6 s. Qcrit is struck on X held high (A = 1, SLEEP = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 
@@ -11,8 +11,8 @@ Kept factors: vdd, temperature, slew, load, corner, pulse. Qcrit over the 24 run
 | vdd | 1.4 | 1.95 | -352.186 (2, kept; pair -321.850) | -331.011 (2, kept; pair -282.471) | -351.328 (2, kept; pair -320.736) | -351.883 (2, kept; pair -320.430) | 20.914 (2, kept; pair 24.133) | Vdd 2.73 |
 | temperature | -40 | 125 | -113.759 (4; pair -88.283) | -95.063 (5, kept; pair -64.441) | -108.361 (5; pair -83.645) | -102.876 (5, kept; pair -80.170) | 2.779 (4, kept; pair 3.871) | T 6.67 |
 | slew | 0.02 | 1 | 112.622 (5; pair 118.527) | 385.538 (1, kept; pair 373.168) | 128.347 (4; pair 134.577) | 352.671 (1, kept; pair 335.044) | 0.318 (6; pair 0.000) | none |
-| load | 0.002 | 0.05 | 529.665 (1, kept; pair 397.970) | 231.407 (4, kept; pair 215.177) | 529.891 (1, kept; pair 398.022) | 232.508 (4, kept; pair 216.540) | 48.773 (1, kept; pair 51.189) | C_l 6.87 |
-| corner | ss | ff | -180.548 (3, kept; pair -165.006) | -247.912 (3, kept; pair -201.652) | -180.977 (3, kept; pair -165.387) | -253.349 (3, kept; pair -216.314) | 3.037 (3, kept; pair 4.064) | V_th 8.40 |
+| load | 0.002 | 0.05 | 529.665 (1, kept; pair 397.970) | 231.407 (4, kept; pair 215.176) | 529.891 (1, kept; pair 398.022) | 232.508 (4, kept; pair 216.540) | 48.773 (1, kept; pair 51.189) | C_l 6.87 |
+| corner | ss | ff | -180.548 (3, kept; pair -165.005) | -247.912 (3, kept; pair -201.651) | -180.977 (3, kept; pair -165.387) | -253.349 (3, kept; pair -216.314) | 3.037 (3, kept; pair 4.064) | V_th 8.40 |
 | pulse | I2 | I1 | 54.507 (6; pair 0.000) | -13.120 (6; pair 0.000) | 54.955 (6; pair 0.000) | -15.434 (6; pair 0.000) | 2.321 (5, kept; pair 3.462) | M 9.87 |
 | standard error | | | 51.2538 | 11.3750 | 51.1162 | 13.1610 | 0.2186 | |
 
