@@ -45,18 +45,18 @@ Every entry is fitted as
 
 with v a voltage coordinate and t the temperature, both scaled to [-1, 1] over the training grid. Each entry takes its form from a fixed family:
 
-=================================================  ==================================================
-part                                               choices
-=================================================  ==================================================
-f for cell_rise and cell_fall                      y, or ln(y + 0.5 s / 0.6), s the entry's slew
-f for transitions, pin capacitance, max_capacitance  ln y
-voltage coordinate v                               VDD, 1/(VDD - 0.6 V), ln(VDD - 0.6 V), 1/VDD
-extra terms                                        any subset of v^3, v^2 t, v t^2, t^3
-=================================================  ==================================================
+=====================================================  ==============================================
+part                                                   choices
+=====================================================  ==============================================
+f for cell_rise and cell_fall                          y, or ln(y + 0.5 s / 0.6), s the entry's slew
+f for transitions, pin capacitance, max_capacitance    ln y
+voltage coordinate v                                   VDD, 1/(VDD - 0.6 V), ln(VDD - 0.6 V), 1/VDD
+extra terms                                            any subset of v^3, v^2 t, v t^2, t^3
+=====================================================  ==============================================
 
 The offset 0.5 s / 0.6 is the time from the start of the input ramp to its 50% point, taken from the kit's thresholds and slew derate, so a delay that is negative at a large slew and a small load (clkinvkapwr_2 cell_fall at 1.5 ns and 0.5 fF) stays positive under the logarithm. A delay at or below minus that offset rules out the logarithm for that entry and leaves the linear form. A transition, capacitance or max_capacitance at or below zero is an error (NonPositive) that names the cell, table and entry.
 
-The form is chosen by leave-one-out error on the entry's own grid. Each fold leaves out one inner temperature row or one inner voltage column (six folds on the 5 by 5 grid), fits the 20 remaining points, and predicts the left-out ones. The score of a form is its worst held-out error divided by the surface's share of the bound, 3% of the value or 1 ps, whichever is larger (3% alone for capacitances). A form whose fold would have fewer than twice as many points as coefficients is ruled out. Among the forms within 0.05 of the best score the one with the fewest terms is taken, then the lower score, then the earlier form of the family, so an exact quadratic never gains a term by rounding. The surface is then fitted on all 25 points by Eigen's column-pivoting QR. A fit with fewer than twice as many points as coefficients (TooFewPoints), a grid point without a value (MissingPoint), a point off the grid (TrainingPoint) or an index that differs between points (Index) is refused.
+The form is chosen by leave-one-out error on the entry's own grid. Each fold leaves out one inner temperature row or one inner voltage column (six folds on the 5 by 5 grid), fits the 20 remaining points, and predicts the left-out ones. The score of a form is its worst error on the left-out points divided by the surface's share of the bound, 3% of the value or 1 ps, whichever is larger (3% alone for capacitances). A form whose fold would have fewer than twice as many points as coefficients is ruled out. Among the forms within 0.05 of the best score the one with the fewest terms is taken, then the lower score, then the earlier form of the family, so an exact quadratic never gains a term by rounding. The surface is then fitted on all 25 points by Eigen's column-pivoting QR. A fit with fewer than twice as many points as coefficients (TooFewPoints), a grid point without a value (MissingPoint), a point off the grid (TrainingPoint) or an index that differs between points (Index) is refused.
 
 An entry whose best score is above 1 has no surface that meets its share. It is marked direct in the model, simulated at every corner that is written in one transient for its table row, and listed in the Liberty file's comment. Its surface is still stored, and validation reports its error without judging it.
 
@@ -126,7 +126,7 @@ verdict            pass                                          miss
 
 inputiso1p_1 misses at tt_n40C_1v58 in three entries of SLEEP to X fall_transition at 0.546 ns (0.5 fF, 0.83 fF and 1.16 fF, 1.18, 1.15 and 1.07 of the share). The surface gives 33.15 ps at 0.5 fF where the direct run gives 31.97 ps. A scan at -40 C shows a bend between the training voltages 1.47 V and 1.65 V (39.73, 37.04, 34.76, 32.84, 31.97, 31.38, 30.92 and 30.19 ps at 1.47, 1.50, 1.53, 1.56, 1.58, 1.60, 1.62 and 1.65 V, against 39.62, 37.38, 35.55, 34.03, 33.15, 32.37, 31.67 and 30.74 ps on the surface). The leave-one-out score of the entry was 0.85: the bend lies between two training voltages, and the folds judge a form only at the training voltages. Every form of the family, refitted on the 25 points, puts 33.06 ps to 33.15 ps at that point, so the miss belongs to the grid and the family, not to the choice among them.
 
-A second probe, in a copy of the project whose tt grid had a sixth training voltage at 1.56 V and nothing else changed, trained 30 points (training session with 268 refinement transients, tables 701 s), marked 88 of 1349 entries direct and passed validation with a worst of 0.92 of the share and a median signed error of 0.19%. The 1.56 V column was placed after the miss at 1.58 V was seen, so the eight validation points no longer judge that grid independently, and the grid of this release stays as the architecture gives it.
+A second probe, in a copy of the project whose tt grid had a sixth training voltage at 1.56 V and nothing else changed, trained 30 points in a 910 s session, marked 88 of 1349 entries direct and passed validation with a worst of 0.92 of the share and a median signed error of 0.19%. The 1.56 V column was placed after the miss at 1.58 V was seen, so the eight validation points no longer judge that grid independently, and the grid of this release stays as the architecture gives it.
 
 By the rules above, inputiso1p_1 is left out of every tt corner, no tt corner keeps a two-input cell, and ``amtis liberty`` writes none of the six tt libraries. Each stands in ``signoff/pending`` with this measured error. The Liberty files of the reference mode at tt_025C_1v80 and tt_100C_1v80 are still built and signed off in CI, and ``make check-mapping`` maps them.
 

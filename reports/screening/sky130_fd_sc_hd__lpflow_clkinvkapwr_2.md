@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/9bb1ec4026f0f79d`, 65 simulated points, session 255.7 s. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/df59fe64b4311e11`, 65 simulated points, session 217.3 s. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 

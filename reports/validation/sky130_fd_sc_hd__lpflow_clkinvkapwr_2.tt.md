@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process tt
 
-Written by `amtis validate` from validation run 498db949f05808e0 (141 s). Training run 466389276a1ae017, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run ee740b009854dca7 (128 s). Training run 2f94a8479dad5cb2, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 5464 predicted comparisons, worst 0.918 of the share; median signed error 0.054%.
 

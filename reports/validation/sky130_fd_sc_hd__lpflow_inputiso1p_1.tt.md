@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_inputiso1p_1, process tt
 
-Written by `amtis validate` from validation run 34b2e3a7887e43ee (286 s). Training run 9cafced561466350, index 12 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run d9e74a4cb18d1562 (282 s). Training run f5f149d555450bf0, index 12 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: miss, worst 1.18 times the share (fall_transition SLEEP to X at 0.5458 ns, 0.0005 pF, predicted 0.033151 ns against 0.031968 ns simulated at tt_n40C_1v58). 10072 predicted comparisons, worst 1.183 of the share; median signed error 0.185%.
 
