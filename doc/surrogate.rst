@@ -74,7 +74,7 @@ Corners
 
 ``amtis liberty CORNER CELL...`` refuses a corner outside the voltage domain of its process or outside -40 C to 150 C (error Domain). A corner above 125 C is written with a comment that it is extrapolated and that the surfaces are trained to 150 C.
 
-A cell whose validation missed (any predicted entry past its share, or the median past 1%) is left out of every corner of that process, and so is a cell that stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` at that corner (NAME ``*`` or the configuration's name given with ``--name``), which is how a miss that signoff finds at one corner leaves the cell out. A corner's library is written only while it still holds an inverter and a two-input cell, because the mapping check and the timed paths need both. Otherwise the whole corner stays out, and its row ``*:liberty:CORNER/present`` carries the measured error of the cell that missed. At a kit-shipped corner whose configuration takes the reference mode's direct library meanwhile, the row is ``amtis:surrogate:CORNER`` instead, because the corner does have a library. A corner that is not written has no rows for its cells. ``amtis liberty`` fails when a cell or corner that it leaves out has no such row, or when a corner it writes still has one, and prints the row to add or remove. The decision does not depend on the order in which the cells are given.
+A cell whose validation missed (any predicted entry past its share, or the median past 1%) is left out of every corner of that process, and so is a cell that stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` at that corner (NAME ``*`` or the configuration's name given with ``--name``), which is how a miss that signoff finds at one corner leaves the cell out. A corner's library is written only while it still holds an inverter and a two-input cell, because the mapping check and the timed paths need both. Otherwise the whole corner stays out, and its row ``*:liberty:CORNER/present`` carries the measured error of the cell that missed. At a kit-shipped corner whose configuration takes the reference mode's direct library meanwhile, the row is ``amtis:surrogate:CORNER/present`` instead, because the corner does have a library. A corner that is not written has no rows for its cells. ``amtis liberty`` fails when a cell or corner that it leaves out has no such row, or when a corner it writes still has one, and prints the row to add or remove. The decision does not depend on the order in which the cells are given.
 
 The entries marked direct of a written cell are simulated in a session of the corner stage, one row transient for each (arc, slew) that holds a marked entry, on the model's load index. A marked max_capacitance is read from the corner's own 1.5 ns rows, and a marked pin capacitance is measured at the corner. Every other entry is the surface evaluated at the corner's VDD and temperature.
 

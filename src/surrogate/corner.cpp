@@ -84,7 +84,7 @@ std::vector<std::string> pending_mismatches(const CornerDecision &decision, cons
 
     const PendingRow *corner_row = present_row(rows, config, corner);
     for (const auto &row : rows)
-        if (!corner_row && row.key == "amtis:surrogate:" + corner)
+        if (!corner_row && row.key == "amtis:surrogate:" + corner + "/present")
             corner_row = &row;
     if (!decision.written && !corner_row)
         mismatches.push_back("add " + name + ":liberty:" + corner + "/present  not written: " + decision.reason);
@@ -96,6 +96,7 @@ std::vector<std::string> pending_mismatches(const CornerDecision &decision, cons
 std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &model, double top_slew, bool &capacitance)
 {
     capacitance = false;
+    bool max_capacitance = false;
     std::set<std::pair<std::string, double>> rows;
     for (const auto &entry : model.entries) {
         if (!entry.surface.direct)
@@ -103,25 +104,17 @@ std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &
         if (is_table(entry.figure))
             rows.insert({entry.related_pin, entry.slew});
         else if (entry.figure == "max_capacitance")
-            rows.insert({"*", top_slew});
+            max_capacitance = true;
         else
             capacitance = true;
     }
-    std::vector<std::pair<std::string, double>> requests;
-    for (const auto &[from, slew] : rows)
-        if (from != "*")
-            requests.emplace_back(from, slew);
+
     // max_capacitance reads the top row of every arc into its output
-    if (rows.count({"*", top_slew})) {
-        std::set<std::string> froms;
+    if (max_capacitance)
         for (const auto &entry : model.entries)
             if (is_table(entry.figure))
-                froms.insert(entry.related_pin);
-        for (const auto &from : froms)
-            if (!rows.count({from, top_slew}))
-                requests.emplace_back(from, top_slew);
-    }
-    return requests;
+                rows.insert({entry.related_pin, top_slew});
+    return {rows.begin(), rows.end()};
 }
 
 std::vector<std::string> direct_entries(const ProcessModel &model)
@@ -190,8 +183,7 @@ CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Cor
             result.max_capacitance[output] = entry->surface.predict(corner.vdd, corner.temp);
             continue;
         }
-        double least = 0;
-        bool first = true;
+        std::vector<std::pair<std::string, double>> arc_loads;
         for (const auto &tables : result.arcs) {
             if (tables.arc.to != output)
                 continue;
@@ -199,11 +191,11 @@ CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Cor
             for (double load : model.loads)
                 worse.push_back(std::max(simulated("rise_transition", output, tables.arc.from, max_transition, load),
                                          simulated("fall_transition", output, tables.arc.from, max_transition, load)));
-            const double load = load_at_transition(model.loads, worse, max_transition, transition_tolerance);
-            least = first ? load : std::min(least, load);
-            first = false;
+            arc_loads.emplace_back(output, load_at_transition(model.loads, worse, max_transition, transition_tolerance));
         }
-        result.max_capacitance[output] = least;
+        if (arc_loads.empty())
+            throw Error("Model", cell.name + " has no arc into " + output + " to read its max_capacitance from");
+        result.max_capacitance[output] = least_per_output(arc_loads).at(output);
     }
     return result;
 }

@@ -31,7 +31,7 @@ CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std:
 const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item);
 
 // what the pending list must change to match the decision: a row for every cell left out of a written
-// corner, a row for a corner not written (or amtis:surrogate:CORNER where the configuration takes another
+// corner, a row for a corner not written (or amtis:surrogate:CORNER/present where the configuration takes another
 // library there) and none for its cells, and no row for a corner that is written
 std::vector<std::string> pending_mismatches(const CornerDecision &decision, const std::vector<PendingRow> &rows,
                                             const std::string &config, const std::string &corner);

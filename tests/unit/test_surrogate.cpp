@@ -14,6 +14,7 @@
 #include <cmath>
 #include <functional>
 #include <string>
+#include <tuple>
 #include <vector>
 
 using namespace amtis;
@@ -518,7 +519,7 @@ TEST(Surrogate, DroppedCornerTakesEitherRow)
 {
     EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"*:liberty:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").empty());
     EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"sample:liberty:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").empty());
-    EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"amtis:surrogate:tt_060C_1v50"}), "sample", "tt_060C_1v50").empty());
+    EXPECT_TRUE(pending_mismatches(dropped(), pending_rows({"amtis:surrogate:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").empty());
     EXPECT_EQ(pending_mismatches(dropped(), pending_rows({"lpflow:liberty:tt_060C_1v50/present"}), "sample", "tt_060C_1v50").size(), 1u);
     EXPECT_EQ(pending_mismatches(dropped(), pending_rows({"*:liberty:tt_025C_1v80/present"}), "sample", "tt_060C_1v50").size(), 1u);
 }
@@ -548,8 +549,32 @@ TEST(Surrogate, WrittenCornerNeedsCellRowsAndNoCornerRow)
 
     const auto stale = pending_mismatches(decision,
                                           pending_rows({"*:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present",
-                                                        "amtis:surrogate:tt_060C_1v50"}),
+                                                        "amtis:surrogate:tt_060C_1v50/present"}),
                                           "", "tt_060C_1v50");
     ASSERT_EQ(stale.size(), 1u);
-    EXPECT_NE(stale[0].find("remove amtis:surrogate:tt_060C_1v50"), std::string::npos) << stale[0];
+    EXPECT_NE(stale[0].find("remove amtis:surrogate:tt_060C_1v50/present"), std::string::npos) << stale[0];
+}
+
+TEST(Surrogate, DirectMaxCapacitanceFromCornerRows)
+{
+    ProcessModel model = fitted(training_rows(smooth_delay));
+    for (auto &entry : model.entries)
+        if (entry.figure == "max_capacitance")
+            entry.surface.direct = true;
+    bool capacitance = true;
+    EXPECT_EQ(direct_requests(model, 1.5, capacitance), (std::vector<std::pair<std::string, double>>{{"A", 1.5}}));
+    EXPECT_FALSE(capacitance);
+
+    const Corner corner = at("tt_060C_1v50", 1.50, 60);
+    const Cell &cell = project().cell(inverter);
+    std::vector<ResultRow> direct;
+    for (const auto &[load, rise, fall] : std::vector<std::tuple<double, double, double>>{{0.0005, 0.2, 0.1}, {0.4, 1.2, 2.0}}) {
+        direct.push_back({corner.name, "rise_transition", "Y", "A", 1.5, load, rise});
+        direct.push_back({corner.name, "fall_transition", "Y", "A", 1.5, load, fall});
+    }
+    // the worse transition runs from 0.2 ns to 2.0 ns, and reaches 1.5 ns at 13/18 of the interval
+    EXPECT_NEAR(predict_corner(cell, model, corner, direct, 1.5, 0.001).max_capacitance.at("Y"), 0.0005 + 0.3995 * 13 / 18, 1e-12);
+
+    direct.pop_back();
+    expect_error([&] { predict_corner(cell, model, corner, direct, 1.5, 0.001); }, "Direct", "marked direct");
 }
