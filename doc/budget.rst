@@ -41,4 +41,4 @@ simulations of the cell in CI                   1313 transients, 4 DC       1944
 index                                           14 slews x 14 loads         12 slews x 14 loads
 ==============================================  ==========================  ==========================
 
-A training point costs 10.5 s and 24.5 s against the architecture's 15 s budget for inputiso1p_1. The hold after each edge follows the slowest search of the point's own temperature, and the load index runs to the fastest point's max_capacitance (0.4775 pF and 0.1772 pF), so a row at a slow point holds for several nanoseconds at its largest loads. No tt corner was written from the surfaces, so CI ran no corner session. In a probe in a copy of the project the corner sessions of the six tt corners took 17 s to 21 s for each cell, one per cell and corner, with 11 rows each.
+A training point costs 10.5 s and 24.5 s against the architecture's 15 s budget for inputiso1p_1. The hold after each edge follows the slowest search of the point's own temperature, and the load index runs to the fastest point's max_capacitance (0.4775 pF and 0.1772 pF), so a row at a slow point holds for several nanoseconds at its largest loads. No tt corner was written from the surfaces, so CI ran no corner session.

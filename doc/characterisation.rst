@@ -32,7 +32,7 @@ Every analysis output must contain a "Doing analysis at TEMP" line with the inte
 Run folders
 -----------
 
-A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice``, ``src/measure`` and ``src/strike`` and of the screening design and session, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The digest replaces the ``revision`` number of the hashed settings, which had to be raised with every change to how a session measures. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
+A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice``, ``src/measure`` and ``src/strike`` and of the screening design and session, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
 
 ``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. A folder whose file reads back with a matching count is reused. A session that fails is renamed ``HASH.failed`` and its error names the folder. No value is filled in for a failed run, and ``amtis liberty`` refuses a missing, truncated or unclosed ``results.csv`` and then writes no Liberty (it removes an earlier file of the same corner first).
 
@@ -70,7 +70,7 @@ Slews run from 10 ps to default_max_transition and loads from 0.5 fF to the grea
 Time step
 ---------
 
-Row transients run with a 20 ps maximum step and ``.option trtol=0.005`` in the bench. The choice was made in a probe of the inputiso1p_1 bench at tt, 1.80 V, 25 C, with fifteen loads from 0.5 fF to 140 fF and slews of 10 ps, 153 ps and 1.12 ns, against the same runs with a 1 ps step. With ngspice's default trtol a 20 ps step put the 20% to 80% edge of a light load inside one or two time points, and rise_transition at 0.5 fF and 153 ps read 24.7 ps against 15.6 ps. With trtol = 0.005 the largest difference was 0.2 ps (0.54%), for about 1.4 times the run time, where a 5 ps step with the default trtol left 0.6 ps for 3.3 times. ``Ngspice.MaximumStepAgainstOnePicosecond`` holds the choice to 0.2% or 0.2 ps on clkbufkapwr_8 (loads 0.5 fF, 50 fF and 500 fF, slews 10 ps and 1.5 ns).
+Row transients run with a 20 ps maximum step and ``.option trtol=0.005`` in the bench. With ngspice's default trtol a 20 ps step can put the 20% to 80% edge of a light load inside one or two time points, so the tighter trtol is needed. ``Ngspice.MaximumStepAgainstOnePicosecond`` holds the choice against a 1 ps step to 0.2% or 0.2 ps on clkbufkapwr_8 (loads 0.5 fF, 50 fF and 500 fF, slews 10 ps and 1.5 ns).
 
 Liberty
 -------

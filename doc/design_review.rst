@@ -23,7 +23,7 @@ First review
    * - R2
      - ``reset`` puts the temperature back to 27 C, so a 125 C row came out at the 27 C delay.
      - high
-     - ``set temp`` follows every selection of a circuit, and every analysis output is checked for its "Doing analysis at TEMP" line. VDD is no longer changed with ``alterparam`` and ``reset`` but by altering the DC value of every source at VDD: the screening session showed that ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only, so an ``alterparam`` on an earlier circuit fails with "No internal deck available" and its ``reset`` reloads the other circuit.
+     - ``set temp`` follows every selection of a circuit, and every analysis output is checked for its "Doing analysis at TEMP" line. VDD is changed by altering the DC value of every source at VDD, not with ``alterparam`` and ``reset``, because ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only (an ``alterparam`` on an earlier circuit fails with "No internal deck available" and its ``reset`` reloads the other circuit).
      - ``Ngspice.TemperatureSurvivesReset`` (27 C then 125 C in one session, with a VDD change between, against a fresh 125 C session within 0.5%, and a ``reset`` without ``set temp`` refused by the log check); ``Ngspice.SupplyChangesAcrossCircuits`` (VDD moved back and forth on the tt and ss circuits of one session, against a fresh session within 0.5%); ``Ngspice.ResetOfEarlierCircuitIsRefused`` (the ngspice behaviour itself, on two resistor circuits); ``Ngspice.TemperatureCheckRefusesWrongLine``; the check runs on every analysis of every session.
    * - R3
      - The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 has no path from the output pull-down to VGND, so X never reaches a rail.

@@ -32,7 +32,7 @@ tt       1.35, 1.47, 1.65, 1.87, 2.00   -45, 0, 45, 100, 150      (1.44, -20), (
 
 The description is refused when a validation point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``).
 
-The training session of a cell holds all 25 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature: clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C, and a search at the four corners of the grid alone left the load index short of that point's limit. The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
+The training session of a cell holds all 25 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
 
 At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. A point whose transitions stay further below the limit fails with IndexTop. At the ten searched points the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
 
@@ -86,7 +86,7 @@ Mapping
 Results at tt
 -------------
 
-The figures below come from the ``.ci/run`` of commit 10963bc on 2026-12-22 (clkinvkapwr_2 training run 46638927, validation run 498db949; inputiso1p_1 training run 9cafced5, validation run 34b2e3a7). An earlier run of the same sessions on this machine, before the run folder key changed, gave the same values.
+The figures below come from the ``.ci/run`` of commit 10963bc on 2026-12-22 (clkinvkapwr_2 training run 46638927, validation run 498db949; inputiso1p_1 training run 9cafced5, validation run 34b2e3a7).
 
 =================  ====================  ================================  ===================  =================
 cell               index                 searched max_capacitance (pF)     refined at           direct entries
@@ -107,7 +107,7 @@ inputiso1p_1   A to X        7          0          8                38          
 inputiso1p_1   SLEEP to X    5          0          5                27
 =============  ============  =========  =========  ===============  ===============  ============
 
-The marked max_capacitance of clkinvkapwr_2 scored 1.24. The marked entries are not confined to the 1.5 ns slew, as the architecture's probe of nine entries found, but spread over the slews from 64 ps up and lie mostly at the lightest loads. Most of the inverter's are rise transitions whose value at -45 C and 1.35 V stands apart from the rest of the grid (at 130 ps and 2.4 fF, 38.2 ps there against 31.6 ps at 1.47 V, while the other temperatures change by 1 ps to 3 ps over the same step). A written corner simulates every row that holds a marked entry, which is 11 of the 14 slews of clkinvkapwr_2 and 11 of the 24 rows of inputiso1p_1.
+The marked max_capacitance of clkinvkapwr_2 scored 1.24. The marked entries spread over the slews from 64 ps up and lie mostly at the lightest loads. Most of the inverter's are rise transitions whose value at -45 C and 1.35 V stands apart from the rest of the grid (at 130 ps and 2.4 fF, 38.2 ps there against 31.6 ps at 1.47 V, while the other temperatures change by 1 ps to 3 ps over the same step). A written corner simulates every row that holds a marked entry, which is 11 of the 14 slews of clkinvkapwr_2 and 11 of the 24 rows of inputiso1p_1.
 
 Worst error at the eight validation points, as a fraction of the surface's share (3% or 1 ps):
 
@@ -126,8 +126,4 @@ verdict            pass                                          miss
 
 inputiso1p_1 misses at tt_n40C_1v58 in three entries of SLEEP to X fall_transition at 0.546 ns (0.5 fF, 0.83 fF and 1.16 fF, 1.18, 1.15 and 1.07 of the share). The surface gives 33.15 ps at 0.5 fF where the direct run gives 31.97 ps. A scan at -40 C shows a bend between the training voltages 1.47 V and 1.65 V (39.73, 37.04, 34.76, 32.84, 31.97, 31.38, 30.92 and 30.19 ps at 1.47, 1.50, 1.53, 1.56, 1.58, 1.60, 1.62 and 1.65 V, against 39.62, 37.38, 35.55, 34.03, 33.15, 32.37, 31.67 and 30.74 ps on the surface). The leave-one-out score of the entry was 0.85: the bend lies between two training voltages, and the folds judge a form only at the training voltages. Every form of the family, refitted on the 25 points, puts 33.06 ps to 33.15 ps at that point, so the miss belongs to the grid and the family, not to the choice among them.
 
-A second probe, in a copy of the project whose tt grid had a sixth training voltage at 1.56 V and nothing else changed, trained 30 points in a 910 s session, marked 88 of 1349 entries direct and passed validation with a worst of 0.92 of the share and a median signed error of 0.19%. The 1.56 V column was placed after the miss at 1.58 V was seen, so the eight validation points no longer judge that grid independently, and the grid of this release stays as the architecture gives it.
-
 By the rules above, inputiso1p_1 is left out of every tt corner, no tt corner keeps a two-input cell, and ``amtis liberty`` writes none of the six tt libraries. Each stands in ``signoff/pending`` with this measured error. The Liberty files of the reference mode at tt_025C_1v80 and tt_100C_1v80 are still built and signed off in CI, and ``make check-mapping`` maps them.
-
-A probe in a copy of the project, with the three missed validation rows set to pass and nothing else changed, wrote all six tt libraries from the surfaces and ran ``signoff run signoff/sample.toml`` on them. logic passed (12 items), arcs passed 162 of 162 items, and reference passed with kit medians of 12.7% at tt_025C_1v80 and 13.1% at tt_100C_1v80 against the 25% bound for plain netlists. The worst arcs item of each corner, as a fraction of signoff's 5% or 2 ps, was 0.39 at tt_025C_1v80 (clkinvkapwr_2 rise slew between points, 171.1 ps against 174.5 ps), 0.32 at tt_100C_1v80, 0.19 at tt_n40C_1v60, 0.38 at tt_060C_1v50, 0.29 at tt_150C_1v80 and 0.38 at tt_150C_1v40. These libraries are not a release and are not committed.
