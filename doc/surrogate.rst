@@ -30,7 +30,7 @@ tt       1.35, 1.47, 1.65, 1.87, 2.00   -45, 0, 45, 100, 150      (1.44, -20), (
                                                                   (1.55, 140), (1.95, 135), (1.58, -40), (1.70, 150)
 =======  =============================  ========================  ==================================================  ============
 
-The description is refused when a validation point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``).
+The description is refused when a validation point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process, training or validation, may share a name. A validation point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once.
 
 The training session of a cell holds all 25 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature: clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C, and a search at the four corners of the grid alone left the load index short of that point's limit. The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
 

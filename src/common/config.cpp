@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <iomanip>
 #include <set>
 #include <sstream>
 #include <sys/stat.h>
@@ -434,6 +435,32 @@ void check_off_grid(const Process &process, const std::vector<Corner> &corners)
                 throw Error("CellDescription", point.name + " lies on the training grid of " + process.name);
 }
 
+// validation points lie in the voltage and temperature domains; a point's name is its own
+void check_points(const Process &process, double temp_low, double temp_high)
+{
+    std::set<std::string> names;
+    for (const auto &point : process.training())
+        if (!names.insert(point.name).second)
+            throw Error("CellDescription", "two training points of " + process.name + " take the name " + point.name);
+    for (const auto &point : process.validation) {
+        std::ostringstream where;
+        where << std::setprecision(10) << "validation point " << point.name << " (" << point.vdd << " V, " << point.temp << " C)";
+        if (point.vdd < process.vdd_low - 1e-9 || point.vdd > process.vdd_high + 1e-9) {
+            where << " lies outside the voltage domain of " << process.name << ", " << process.vdd_low << " to "
+                  << process.vdd_high << " V";
+            throw Error("CellDescription", where.str());
+        }
+        if (point.temp < temp_low - 1e-9 || point.temp > temp_high + 1e-9) {
+            where << " lies outside the temperature domain, " << temp_low << " to " << temp_high << " C";
+            throw Error("CellDescription", where.str());
+        }
+        if (!names.insert(point.name).second) {
+            where << " takes a name that another point of " << process.name << " has";
+            throw Error("CellDescription", where.str());
+        }
+    }
+}
+
 }  // namespace
 
 Project load_project(const std::string &root, const std::string &description)
@@ -465,6 +492,7 @@ Project load_project(const std::string &root, const std::string &description)
         for (const auto &[name, node] : *processes) {
             Process process = read_process(std::string(name.str()), toml::node_view<const toml::node>(node));
             check_off_grid(process, project.corners);
+            check_points(process, project.temp_low, project.temp_high);
             project.processes[process.name] = process;
         }
 
@@ -501,6 +529,9 @@ Project load_project(const std::string &root, const std::string &description)
         if (!entry)
             throw Error("CellDescription", "a [[cell]] entry is not a table");
         Cell cell = read_cell(*entry, project.supplies);
+        for (const auto &other : project.cells)
+            if (other.name == cell.name)
+                throw Error("CellDescription", "cell " + cell.name + " is described twice");
         cell.ports = read_ports(project.kit.netlist(), cell.name);
         cell.area = read_area(project.kit.lef(), cell.name);
         for (const auto &pin : cell.pins)

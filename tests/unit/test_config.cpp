@@ -303,3 +303,147 @@ TEST(Config, ProjectWithUnknownKit)
     expect_error([&] { load_project(root); }, "Kit", "nokit");
     std::filesystem::remove_all(root);
 }
+
+// validation points and cells of the description
+
+namespace {
+
+// the copied description with every (from, to) edit made in turn
+std::string edited_project(const std::vector<std::pair<std::string, std::string>> &edits)
+{
+    const std::string root = copy_project("sky130A");
+    std::string description = read_text(root + "/cells/lpflow.toml");
+    for (const auto &[from, to] : edits) {
+        const size_t at = description.find(from);
+        if (at == std::string::npos)
+            throw std::runtime_error("cells/lpflow.toml holds no " + from);
+        description.replace(at, from.size(), to);
+    }
+    write_text(root + "/cells/lpflow.toml", description);
+    return root;
+}
+
+// the tt validation points replaced by the list
+std::string with_validation(const std::string &points)
+{
+    const std::string description = read_text(std::string(AMTIS_SOURCE_DIR) + "/cells/lpflow.toml");
+    const size_t start = description.find("validation = [");
+    const size_t end = description.find("]]\n", start);
+    if (start == std::string::npos || end == std::string::npos)
+        throw std::runtime_error("cells/lpflow.toml holds no tt validation points");
+    return edited_project({{description.substr(start, end + 2 - start), "validation = [" + points + "]"}});
+}
+
+void expect_validation_error(const std::string &points, const std::string &part)
+{
+    const std::string root = with_validation(points);
+    expect_error([&] { load_project(root); }, "CellDescription", part);
+    std::filesystem::remove_all(root);
+}
+
+std::vector<Corner> loaded_validation(const std::string &points)
+{
+    const std::string root = with_validation(points);
+    const auto validation = load_project(root).process("tt").validation;
+    std::filesystem::remove_all(root);
+    return validation;
+}
+
+// the inputiso1p_1 description once more at the end, under the name
+std::string with_second_inputiso(const std::string &name)
+{
+    const std::string description = read_text(std::string(AMTIS_SOURCE_DIR) + "/cells/lpflow.toml");
+    const size_t start = description.find("[[cell]]\nname = \"" + std::string(inputiso) + "\"");
+    const size_t end = description.find("[[cell]]", start + 1);
+    if (start == std::string::npos || end == std::string::npos)
+        throw std::runtime_error("cells/lpflow.toml holds no inputiso1p_1 followed by another cell");
+    std::string copy = description.substr(start, end - start);
+    copy.replace(copy.find(inputiso), std::string(inputiso).size(), name);
+    const std::string last = "# lpflow_lsbuf_lh_isowell_4";
+    return edited_project({{last, copy + "\n" + last}});
+}
+
+}  // namespace
+
+TEST(Config, ValidationAtDomainEdgesLoads)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+
+    const auto validation = loaded_validation("[1.40, 30.0], [1.95, 65.0], [1.58, -40.0], [1.70, 150.0]");
+
+    ASSERT_EQ(validation.size(), 4u);
+    EXPECT_EQ(validation[0].name, "tt_030C_1v40");
+    EXPECT_EQ(validation[3].name, "tt_150C_1v70");
+}
+
+TEST(Config, ValidationBelowVoltageDomainFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.39999, 30.0], [1.95, 65.0]", "voltage domain");
+}
+
+TEST(Config, ValidationAboveVoltageDomainFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.40, 30.0], [1.95001, 65.0]", "voltage domain");
+}
+
+TEST(Config, ValidationBelowTemperatureDomainFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.58, -40.01], [1.70, 150.0]", "temperature domain");
+}
+
+TEST(Config, ValidationAboveTemperatureDomainFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.58, -40.0], [1.70, 150.01]", "temperature domain");
+}
+
+TEST(Config, ValidationFarOutsideBothDomainsFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.62, 30.0], [-1.0, 300.0]", "outside");
+}
+
+// 1.650001 V lies off the grid by more than its 1e-9 V tolerance but takes the name tt_045C_1v65
+TEST(Config, ValidationTakingTrainingNameFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.62, 30.0], [1.650001, 45.0]", "tt_045C_1v65");
+    expect_validation_error("[1.62, 30.0], [1.654, 45.0]", "name");
+    expect_validation_error("[1.62, 30.0], [1.65, 45.4]", "name");
+}
+
+TEST(Config, ValidationNameJustPastTrainingNameLoads)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+
+    EXPECT_EQ(loaded_validation("[1.62, 30.0], [1.656, 45.0]")[1].name, "tt_045C_1v66");
+    EXPECT_EQ(loaded_validation("[1.62, 30.0], [1.65, 45.6]")[1].name, "tt_046C_1v65");
+}
+
+TEST(Config, ValidationPointsSharingNameFail)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.44, -20.0], [1.441, -20.2]", "tt_n20C_1v44");
+    EXPECT_EQ(loaded_validation("[1.44, -20.0], [1.446, -20.2]").size(), 2u);
+}
+
+TEST(Config, CellDescribedTwiceFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const std::string root = with_second_inputiso(inputiso);
+
+    expect_error([&] { load_project(root); }, "CellDescription", "described twice");
+    std::filesystem::remove_all(root);
+}
+
+TEST(Config, CellNamedOneCharacterOffLoads)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const std::string root = with_second_inputiso("sky130_fd_sc_hd__lpflow_inputiso0p_1");
+
+    EXPECT_EQ(load_project(root).cells.size(), 7u);
+    std::filesystem::remove_all(root);
+}
