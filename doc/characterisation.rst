@@ -102,8 +102,9 @@ interpolation                          every midpoint and cell centre of the ind
 run folder key                         a changed deck template or measurement source changes the code            exact
                                        digest and the key; a comment in the Liberty writer does not
 pending list                           ``make check-pending``: every locked corner has a lib or a present        none
-                                       row, and no row stands under an accuracy check but a 'tool:' row
-                                       that names its own check
+                                       row, every key is known, no row stands under an accuracy check but
+                                       a 'tool:' row that names its own check, and every expected failure
+                                       of ctest has a miss row
 =====================================  ========================================================================  ==============
 
 The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, PendingRows, PendingKeys, CodeDigest, Config, Deck, Picks, Fit, Surface, Surrogate and Mapping hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.

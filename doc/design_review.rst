@@ -122,8 +122,8 @@ Review of the changes after the engine landed
    * - R12
      - A spec row in the locked limits before its bench exists can only wait on the pending list, where an accuracy row must never stand, and a 'tool:' reason would hide it.
      - medium
-     - The three spec rows (qcrit_error, path_error, inversion_misses) left the locked limits. Each comes back with the issue that builds its bench, and until then the bench stands as ``amtis:bench:qcrit``, ``amtis:bench:paths`` or ``amtis:bench:inversion`` with what it will judge and its bound. ``amtis check-pending`` fails on a row under ``NAME:spec:ROW``, ``NAME:reference[:ITEM]`` or ``NAME:arcs[:ITEM]`` unless its reason starts with 'tool:' and names the own check that stands in, a GoogleTest case ``Suite.Case`` of ``tests/unit`` or a target ``make TARGET`` of the Makefile. A ``NAME:liberty:CELL/CORNER/present`` row stays allowed, and one that tells of a miss must carry its measured error (a figure in %, ps, ns, fC, fF, pF or times). A corner without a lib fails signoff's liberty item ``CORNER/present`` (signoff 1.6c), so a corner left out stands as ``*:liberty:CORNER/present``, which takes the place of the project's earlier ``amtis:corner:CORNER`` row.
-     - ``Pending`` and ``PendingRows`` tests: a spec row, a reference row and an arcs item each fail, a 'tool:' row naming a test or a target passes, one naming none or an unknown one fails, a ``/present`` row passes, a clean list passes. ``make check-pending`` runs the check on both configurations, and every signoff run compares the lock.
+     - The three spec rows (qcrit_error, path_error, inversion_misses) left the locked limits. Each comes back with the issue that builds its bench, and until then the bench stands as ``amtis:bench:qcrit``, ``amtis:bench:paths`` or ``amtis:bench:inversion`` with what it will judge and its bound. ``amtis check-pending`` fails on a row under ``NAME:spec:ROW``, ``NAME:reference[:ITEM]`` or ``NAME:arcs[:ITEM]`` unless its reason starts with 'tool:' and names the own check that stands in, a test that ``ctest -N`` lists in ``build/cmake`` or a Makefile target whose name starts with ``check``. Any 'tool:' row is held to this, whatever its check. A key is ``NAME:CHECK`` or ``NAME:CHECK:ITEM``, compared exactly. NAME is a configuration under ``signoff/``, ``*`` or ``amtis``, and CHECK is one of signoff's model checks or one of the project's own (surrogate, bench, fault, latch, qcrit and miss). A line with a carriage return is refused. When ctest cannot list the tests, the check fails. A ``NAME:liberty:CELL/CORNER/present`` row stays allowed, and one that tells of a miss must carry its measured error (a figure in %, ps, ns, fC, fF, pF or times). A corner without a lib fails signoff's liberty item ``CORNER/present`` (signoff 1.6c), so a corner left out stands as ``*:liberty:CORNER/present``, which takes the place of the project's earlier ``amtis:corner:CORNER`` row.
+     - ``Pending`` and ``PendingRows`` tests: a spec row, a reference row and an arcs item each fail, a 'tool:' row naming a test or a target passes, one naming none or an unknown one fails, a ``/present`` row passes, a clean list passes. ``PendingRows.ToolRowTargetStartsWithCheck`` (``check`` passes, ``xcheck`` and ``checkx`` fail), ``PendingRows.ToolRowNamingCleanFails``, ``PendingRows.ToolRowTestOneCharacterOffFails``, ``PendingRows.ToolRowTestThatCtestDoesNotListFails``, ``PendingRows.MissingBuildFolderFails``, ``PendingRows.UnreadableTestListFails``, ``PendingRows.UpperCaseInKeyFails``, ``PendingRows.UnknownCheckFails``, ``PendingRows.NameIsConfigurationStarOrProject``, ``PendingRows.GarbledKeyFails`` and ``PendingRows.CarriageReturnFails`` hold the keys and the 'tool:' rows. ``make check-pending`` runs the check on both configurations, and every signoff run compares the lock.
    * - R13
      - With no wider figure, a miss of clkinvkapwr_2 at a corner leaves that corner's library without an inverter, which ABC cannot map.
      - high
@@ -156,7 +156,7 @@ Review of the surrogate's redesign
      - clkinvkapwr_2 cell_fall at 1.5 ns and 0.5 fF misses every form of the family by 1.5 to 3.6 times at tt.
      - high
      - An entry whose best leave-one-out score exceeds the surface's share is marked direct and simulated at every written corner.
-     - ``Fit.SpikeOnFlatDelayJustAboveShareIsDirect`` (score 1.02) and ``Fit.SpikeOnFlatDelayJustBelowShareIsNotDirect`` (0.98); ``Ngspice.DirectRowMatchesFreshSession`` (the corner stage's rows against the same row alone in a fresh session, within 0.5%). ``FitMiss.SpikeJustAboveShareIsDirect`` and ``FitMiss.SpikeJustBelowShareIsNotDirect`` are kept as known misses: their spike on a curved delay gives a best score of 0.83 and 0.81, not 1.02 and 0.98, because another form absorbs part of the spike. The direct count per cell and arc is in every validation report.
+     - ``Fit.SpikeOnFlatDelayJustAboveShareIsDirect`` (score 1.02) and ``Fit.SpikeOnFlatDelayJustBelowShareIsNotDirect`` (0.98); ``Ngspice.DirectRowMatchesFreshSession`` (the corner stage's rows against the same row alone in a fresh session, within 0.5%). ``FitMiss.SpikeJustAboveShareIsDirect`` and ``FitMiss.SpikeJustBelowShareIsNotDirect`` are kept as known misses: their spike on a curved delay gives a best score of 0.828 and 0.811, not 1.02 and 0.98, because another form absorbs part of the spike. ctest runs both as expected failures, and each stands in ``signoff/pending`` as ``amtis:miss:TEST`` with its score. ``amtis check-pending`` fails when an expected failure has no such row, or when a miss row names a test that ctest does not list or does not expect to fail (``PendingRows.ExpectedFailureWithoutMissRowFails``, ``PendingRows.MissRowForUnlistedTestFails``, ``PendingRows.MissRowForTestExpectedToPassFails``, ``PendingRows.MissRowCarriesFigure``). The direct count per cell and arc is in every validation report.
    * - R17
      - Validation points that stop at -20 C and 140 C pass an entry that misses at ss_n40C_1v44.
      - high

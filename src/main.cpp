@@ -38,8 +38,9 @@ const char *const usage =
     "  liberty --direct CORNER [--out DIR] CELL...\n"
     "                                      Liberty of the cells at a corner from their characterise runs\n"
     "  check-pending CONFIG [PENDING]      every locked corner has a lib or a row\n"
-    "                                      NAME:liberty:CORNER/present, and no row stands under an\n"
-    "                                      accuracy check\n";
+    "                                      NAME:liberty:CORNER/present, every key is known, no row\n"
+    "                                      stands under an accuracy check, and every expected failure\n"
+    "                                      of ctest has a row amtis:miss:TEST\n";
 
 std::vector<std::string> split_list(const std::string &text)
 {
@@ -463,7 +464,8 @@ int command_check_pending(const std::string &root, const std::vector<std::string
         std::printf("%s\n", problem.c_str());
     if (!problems.empty())
         throw Error("Pending", std::to_string(problems.size()) + " problem(s) with " + pending + " against " + args[0]);
-    std::printf("%s: every locked corner has a lib or a present row, and no row stands under an accuracy check\n",
+    std::printf("%s: every locked corner has a lib or a present row, every key is known, no row stands under an "
+                "accuracy check, and every expected failure has its row\n",
                 args[0].c_str());
     return 0;
 }

@@ -2,6 +2,7 @@
 
 #include "common/config.h"
 #include "common/model.h"
+#include "signoff/test_list.h"
 
 #include <toml++/toml.hpp>
 
@@ -9,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -51,46 +53,79 @@ std::string lower(std::string text)
     return text;
 }
 
-// GoogleTest cases as Suite.Case and Makefile targets as "make TARGET"
-std::set<std::string> read_own_checks(const std::string &root)
-{
-    std::set<std::string> checks;
-    const std::regex test(R"(\bTEST(?:_F|_P)?\s*\(\s*(\w+)\s*,\s*(\w+)\s*\))");
-    const std::filesystem::path unit = std::filesystem::path(root) / "tests" / "unit";
-    std::error_code missing;
-    for (const auto &entry : std::filesystem::directory_iterator(unit, missing)) {
-        if (entry.path().extension() != ".cpp")
-            continue;
-        std::ifstream in(entry.path());
-        std::ostringstream text;
-        text << in.rdbuf();
-        const std::string source = text.str();
-        for (std::sregex_iterator match(source.begin(), source.end(), test), end; match != end; ++match)
-            checks.insert((*match)[1].str() + "." + (*match)[2].str());
-    }
+// checks that a row may stand under: signoff's of the models kind, then the project's own
+const std::set<std::string> known_checks = {
+    "lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults",
+    "surrogate", "bench", "fault", "latch", "qcrit", "miss",
+};
 
-    const std::regex rule(R"(^([A-Za-z][\w.-]*)\s*:([^=]|$))");
-    std::ifstream makefile(root + "/Makefile");
-    std::string line;
-    while (std::getline(makefile, line)) {
-        std::smatch match;
-        if (std::regex_search(line, match, rule))
-            checks.insert("make " + match[1].str());
-    }
-    return checks;
+const std::string project_name = "amtis";
+
+bool ends_with(const std::string &text, const std::string &end)
+{
+    return text.size() >= end.size() && text.compare(text.size() - end.size(), end.size(), end) == 0;
 }
 
-bool names_own_check(const std::string &reason, const std::set<std::string> &checks)
+// configurations under signoff/ by their file's name; a locked limits file is none
+std::set<std::string> configurations(const std::string &root)
 {
-    const std::regex word(R"((make\s+[\w.-]+|\w+\.\w+))");
-    for (std::sregex_iterator match(reason.begin(), reason.end(), word), end; match != end; ++match) {
-        std::string name = (*match)[1].str();
-        if (name.rfind("make", 0) == 0)
-            name = "make " + name.substr(name.find_first_not_of(" \t", 4));
-        if (checks.count(name))
-            return true;
+    std::set<std::string> names;
+    std::error_code missing;
+    for (const auto &entry : std::filesystem::directory_iterator(std::filesystem::path(root) / "signoff", missing)) {
+        const std::string file = entry.path().filename().string();
+        if (entry.is_regular_file() && ends_with(file, ".toml") && !ends_with(file, ".limits.toml"))
+            names.insert(entry.path().stem().string());
     }
-    return false;
+    return names;
+}
+
+// targets of the Makefile's rules; an assignment with := or ::= is no rule, nor a pattern or variable target
+std::set<std::string> make_targets(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error("Pending", "missing Makefile " + path + " to find the targets that 'tool:' rows name");
+    std::set<std::string> targets;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '\t' || line[0] == '#')
+            continue;
+        const size_t colon = line.find(':');
+        if (colon == std::string::npos || line.compare(colon, 2, ":=") == 0 || line.compare(colon, 3, "::=") == 0)
+            continue;
+        const std::string head = line.substr(0, colon);
+        if (head.find('=') != std::string::npos)
+            continue;
+        std::istringstream words(head);
+        std::string word;
+        while (words >> word)
+            if (word.find_first_of("%$") == std::string::npos)
+                targets.insert(word);
+    }
+    return targets;
+}
+
+std::string key_problem(const std::vector<std::string> &parts, const std::string &key, const std::set<std::string> &names)
+{
+    if (parts.size() < 2 || parts[0].empty() || parts[1].empty() || key.back() == ':')
+        return "a key is NAME:CHECK or NAME:CHECK:ITEM";
+    if (parts[0] != "*" && parts[0] != project_name && !names.count(parts[0]))
+        return parts[0] + " is no configuration under signoff/, nor * or " + project_name;
+    if (!known_checks.count(parts[1])) {
+        std::string list;
+        for (const auto &check : known_checks)
+            list += (list.empty() ? "" : ", ") + check;
+        return "no check " + parts[1] + " in signoff or the project (" + list + ")";
+    }
+    return "";
+}
+
+// the item of NAME:CHECK:ITEM, colons and all
+std::string item_of(const std::string &key)
+{
+    const size_t first = key.find(':');
+    const size_t second = key.find(':', first + 1);
+    return second == std::string::npos ? "" : key.substr(second + 1);
 }
 
 bool tells_of_miss(const std::string &reason)
@@ -118,32 +153,72 @@ bool accuracy_key(const std::string &key)
 
 std::vector<std::string> check_rows(const std::string &root, const std::vector<PendingRow> &rows)
 {
+    const TestList tests = list_tests(root + "/build/cmake");
+    const std::set<std::string> names = configurations(root);
+    std::optional<std::set<std::string>> targets;
+    const std::regex test_word(R"([A-Za-z_][\w/]*(\.[\w/]+)+)"), make_word(R"(\bmake\s+([\w./-]*[\w/-]))");
+
     std::vector<std::string> problems;
-    std::set<std::string> checks;
-    bool checks_read = false;
+    std::set<std::string> listed_misses;
     for (const auto &row : rows) {
         const std::string where = "line " + std::to_string(row.line) + " " + row.key;
-        if (accuracy_key(row.key)) {
-            if (row.reason.rfind("tool:", 0) != 0) {
-                problems.push_back(where + ": an accuracy check never waits on the pending list; leave the part out of the "
-                                           "library and list it as NAME:liberty:CELL/CORNER/present");
-                continue;
-            }
-            if (!checks_read) {
-                checks = read_own_checks(root);
-                checks_read = true;
-            }
-            if (!names_own_check(row.reason, checks))
-                problems.push_back(where + ": a 'tool:' row must name the own check that stands in (a test Suite.Case "
-                                           "of tests/unit or make TARGET)");
+        const auto parts = split_key(row.key);
+        const std::string key_fault = key_problem(parts, row.key, names);
+        if (!key_fault.empty()) {
+            problems.push_back(where + ": " + key_fault);
             continue;
         }
-        const auto parts = split_key(row.key);
-        const bool present = parts.size() >= 3 && parts[1] == "liberty" && row.key.size() > 8 &&
-                             row.key.compare(row.key.size() - 8, 8, "/present") == 0;
+
+        // a 'tool:' row names the own check that stands in
+        const bool tool = row.reason.rfind("tool:", 0) == 0;
+        if (tool) {
+            bool stand_in = false;
+            for (std::sregex_iterator match(row.reason.begin(), row.reason.end(), test_word), end; match != end; ++match)
+                stand_in = stand_in || (tests.tests.count(match->str()) && !tests.expected_failures.count(match->str()));
+            for (std::sregex_iterator match(row.reason.begin(), row.reason.end(), make_word), end; match != end; ++match) {
+                const std::string target = (*match)[1].str();
+                if (target.rfind("check", 0) != 0)
+                    continue;
+                if (!targets)
+                    targets = make_targets(root + "/Makefile");
+                stand_in = stand_in || targets->count(target) > 0;
+            }
+            if (!stand_in)
+                problems.push_back(where + ": a 'tool:' row must name the own check that stands in, a test that ctest "
+                                           "lists in build/cmake or make checkTARGET of the Makefile");
+        }
+
+        if (accuracy_key(row.key)) {
+            if (!tool)
+                problems.push_back(where + ": an accuracy check never waits on the pending list; leave the part out of the "
+                                           "library and list it as NAME:liberty:CELL/CORNER/present");
+            continue;
+        }
+
+        // an expected failure of ctest stands as NAME:miss:TEST with its measured score
+        if (parts[1] == "miss") {
+            const std::string test = item_of(row.key);
+            listed_misses.insert(test);
+            if (test.empty())
+                problems.push_back(where + ": a miss row names its test, NAME:miss:TEST");
+            else if (!tests.tests.count(test))
+                problems.push_back(where + ": ctest lists no test " + test);
+            else if (!tests.expected_failures.count(test))
+                problems.push_back(where + ": " + test + " is not run as an expected failure (WILL_FAIL), so the row must go");
+            else if (!carries_figure(row.reason))
+                problems.push_back(where + ": a miss row carries the test's measured figure");
+            continue;
+        }
+
+        const bool present = parts.size() >= 3 && parts[1] == "liberty" && ends_with(row.key, "/present");
         if (present && tells_of_miss(row.reason) && !carries_figure(row.reason))
             problems.push_back(where + ": a cell left out for a miss carries its measured error");
     }
+
+    for (const auto &test : tests.expected_failures)
+        if (!listed_misses.count(test))
+            problems.push_back(test + ": ctest runs it as an expected failure, but no row " + project_name + ":miss:" + test +
+                               " lists it");
     return problems;
 }
 
@@ -157,6 +232,9 @@ std::vector<PendingRow> read_pending(const std::string &path)
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
+        if (line.find('\r') != std::string::npos)
+            throw Error("Pending", path + ": line " + std::to_string(number) +
+                                       " holds a carriage return; the list takes Unix line ends");
         const size_t start = line.find_first_not_of(" \t");
         if (start == std::string::npos || line[start] == '#')
             continue;

@@ -11,15 +11,17 @@ struct PendingRow {
     int line = 0;
 };
 
-// rows of a pending list; a row without a reason is an error
+// rows of a pending list; a row without a reason or a line with a carriage return is an error
 std::vector<PendingRow> read_pending(const std::string &path);
 
 // NAME:spec:ROW, NAME:reference[:ITEM] or NAME:arcs[:ITEM], a row under one of signoff's accuracy checks
 bool accuracy_key(const std::string &key);
 
-// no row under an accuracy check but a 'tool:' row that names the own check standing in, a test
-// Suite.Case of root/tests/unit or a make target of root/Makefile; a NAME:liberty:CELL/CORNER/present
-// row that tells of a miss carries its measured error
+// every key is NAME:CHECK[:ITEM], NAME a configuration under root/signoff, * or amtis, and CHECK one of
+// signoff's or the project's; no row under an accuracy check but a 'tool:' row; a 'tool:' row names the
+// own check standing in, a test that ctest lists in root/build/cmake or a target check* of root/Makefile;
+// every expected failure of ctest has a row NAME:miss:TEST with its measured figure, and every miss row
+// names such a test; a NAME:liberty:CELL/CORNER/present row that tells of a miss carries its measured error
 std::vector<std::string> check_rows(const std::string &root, const std::vector<PendingRow> &rows);
 
 // every corner of the configuration's locked limits has a lib in the configuration or a row

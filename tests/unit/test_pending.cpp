@@ -62,15 +62,24 @@ protected:
     {
         root = scratch_folder("pending");
         write_text(root + "/limits.toml", limits);
+        std::filesystem::create_directories(root + "/signoff");
+        for (const std::string name : {"sample", "lpflow"})
+            write_text(root + "/signoff/" + name + ".toml", "include = \"limits.toml\"\n");
+        write_text(root + "/signoff/lpflow.limits.toml", limits);
+        std::filesystem::create_directories(root + "/build/cmake");
+        write_tests("add_test([=[Own.Stand]=] \"true\")\nadd_test([=[Fixture.Other]=] \"true\")\n");
     }
+
+    // the tests that ctest lists in the build folder
+    void write_tests(const std::string &text) { write_text(root + "/build/cmake/CTestTestfile.cmake", text); }
 
     void TearDown() override { std::filesystem::remove_all(root); }
 
     std::vector<std::string> check(const std::string &corners, const std::string &rows)
     {
-        write_text(root + "/config.toml", "include = \"limits.toml\"\n" + corners);
+        write_text(root + "/signoff/config.toml", "include = \"limits.toml\"\n" + corners);
         write_text(root + "/pending.txt", rows);
-        return check_pending(root, "config.toml", "pending.txt");
+        return check_pending(root, "signoff/config.toml", "pending.txt");
     }
 
     std::string root;
@@ -234,8 +243,10 @@ protected:
     std::vector<std::string> rows(const std::string &text)
     {
         std::filesystem::create_directories(root + "/tests/unit");
-        write_text(root + "/tests/unit/test_own.cpp", "TEST(Own, Stand)\n{\n}\nTEST_F(Fixture, Other) {}\n");
-        write_text(root + "/Makefile", "AMTIS := build/amtis\ncheck-own: $(AMTIS)\n\ttrue\n");
+        write_text(root + "/tests/unit/test_own.cpp", "TEST(Own, Stand)\n{\n}\nTEST_F(Fixture, Other) {}\nTEST(Own, Unbuilt) {}\n"
+                                                       "TEST(Known, Miss) {}\n");
+        write_text(root + "/Makefile", "AMTIS := build/amtis\n.PHONY: check check-own xcheck clean\ncheck-own: $(AMTIS)\n\ttrue\n"
+                                       "check: check-own\nxcheck:\n\ttrue\nclean:\n\trm -rf build\n");
         return check(std::string(tt_lib) + ss_lib + ff_lib, text);
     }
 };
@@ -297,6 +308,189 @@ TEST_F(PendingRows, PresentRowForMissCarriesError)
     EXPECT_EQ(rows(key + "left out: cell_fall missed the surface share at 1.70 V 150 C\n").size(), 1u);
     EXPECT_TRUE(rows(key + "left out: cell_fall missed the surface share by 4.2% at 1.70 V 150 C\n").empty());
     EXPECT_TRUE(rows(key + "left out: cell_fall misses by 2.9 times the share\n").empty());
+}
+
+// 'tool:' rows name a test that ctest lists or a check target of the Makefile
+
+TEST_F(PendingRows, ToolRowNamingCleanFails)
+{
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: make clean stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolRowTargetStartsWithCheck)
+{
+    EXPECT_TRUE(rows("sample:arcs:x/tt/delay tool: make check stands in\n").empty());
+    EXPECT_TRUE(rows("sample:arcs:x/tt/delay tool: make check-own stands in.\n").empty());
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: make xcheck stands in\n").size(), 1u);
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: make checkx stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolRowTestOneCharacterOffFails)
+{
+    EXPECT_TRUE(rows("sample:arcs:x/tt/delay tool: Own.Stand stands in.\n").empty());
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: Own.Stan stands in\n").size(), 1u);
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: Own.Standx stands in\n").size(), 1u);
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: own.Stand stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolRowTestThatCtestDoesNotListFails)
+{
+    EXPECT_EQ(rows("sample:arcs:x/tt/delay tool: Own.Unbuilt stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolRowNamingExpectedFailureFails)
+{
+    write_tests("add_test([=[Own.Stand]=] \"true\")\nadd_test([=[Known.Miss]=] \"false\")\n"
+                "set_tests_properties([=[Known.Miss]=] PROPERTIES WILL_FAIL TRUE)\n");
+    const std::string miss = "amtis:miss:Known.Miss scores 0.83 times the share\n";
+
+    EXPECT_TRUE(rows(miss + "sample:arcs:x/tt/delay tool: Own.Stand stands in\n").empty());
+    EXPECT_EQ(rows(miss + "sample:arcs:x/tt/delay tool: Known.Miss stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, ToolRowUnderOwnCheckNamesStandIn)
+{
+    EXPECT_TRUE(rows("amtis:bench:paths tool: OpenSTA reads no SPEF here; Own.Stand stands in\n").empty());
+    EXPECT_EQ(rows("amtis:bench:paths tool: make clean stands in\n").size(), 1u);
+}
+
+TEST_F(PendingRows, MissingBuildFolderFails)
+{
+    std::filesystem::remove_all(root + "/build");
+
+    expect_error([&] { rows("amtis:bench:paths not built\n"); }, "Pending", "build");
+}
+
+TEST_F(PendingRows, UnreadableTestListFails)
+{
+    write_tests("add_test(Own.Stand \"true\"\n");
+    expect_error([&] { rows("amtis:bench:paths not built\n"); }, "Pending", "ctest");
+
+    write_tests("");
+    expect_error([&] { rows("amtis:bench:paths not built\n"); }, "Pending", "no tests");
+}
+
+TEST_F(PendingRows, MissingMakefileFailsMakeRow)
+{
+    rows("");
+    std::filesystem::remove(root + "/Makefile");
+
+    expect_error([&] { check(std::string(tt_lib) + ss_lib + ff_lib, "sample:arcs:x tool: make check-own stands in\n"); },
+                 "Pending", "Makefile");
+}
+
+// keys
+
+TEST_F(PendingRows, EveryKnownCheckPasses)
+{
+    for (const std::string check : {"lock", "logic", "liberty", "spec", "rebuilt", "goals", "faults", "surrogate", "bench",
+                                    "fault", "latch", "qcrit"})
+        EXPECT_TRUE(rows("amtis:" + check + " not built\n").empty()) << check;
+    for (const std::string check : {"arcs", "reference"})
+        EXPECT_TRUE(rows("sample:" + check + " tool: Own.Stand stands in\n").empty()) << check;
+}
+
+TEST_F(PendingRows, UnknownCheckFails)
+{
+    EXPECT_EQ(rows("amtis:benches:paths not built\n").size(), 1u);
+    EXPECT_EQ(rows("amtis:corner:tt_n40C_1v60 no session\n").size(), 1u);
+    EXPECT_EQ(rows("amtis:mapping not built\n").size(), 1u);
+}
+
+TEST_F(PendingRows, UpperCaseInKeyFails)
+{
+    EXPECT_TRUE(rows("amtis:bench:paths not built\n").empty());
+    EXPECT_EQ(rows("Amtis:bench:paths not built\n").size(), 1u);
+    EXPECT_EQ(rows("amtis:Bench:paths not built\n").size(), 1u);
+    EXPECT_EQ(rows("AMTIS:LIBERTY:sky130_fd_sc_hd__lpflow_isobufsrc_4/*/present not built\n").size(), 1u);
+    EXPECT_EQ(rows("amtis:Liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/*/present not built\n").size(), 1u);
+    EXPECT_EQ(rows("Sample:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/*/present not built\n").size(), 1u);
+}
+
+TEST_F(PendingRows, NameIsConfigurationStarOrProject)
+{
+    EXPECT_TRUE(rows("sample:liberty:X/*/present not built\nlpflow:liberty:X/*/present not built\n"
+                     "*:liberty:X/*/present not built\namtis:bench:paths not built\n")
+                    .empty());
+    EXPECT_EQ(rows("samples:liberty:X/*/present not built\n").size(), 1u);
+    EXPECT_EQ(rows("lpflow.limits:liberty:X/*/present not built\n").size(), 1u);
+    EXPECT_EQ(rows("amtiss:bench:paths not built\n").size(), 1u);
+    EXPECT_EQ(rows("nokit:bench:paths not built\n").size(), 1u);
+}
+
+TEST_F(PendingRows, GarbledKeyFails)
+{
+    EXPECT_EQ(rows("amtis not built\n").size(), 1u);
+    EXPECT_EQ(rows("amtis::paths not built\n").size(), 1u);
+    EXPECT_EQ(rows("amtis:bench: not built\n").size(), 1u);
+    EXPECT_EQ(rows(":bench:paths not built\n").size(), 1u);
+}
+
+TEST_F(PendingRows, CarriageReturnFails)
+{
+    EXPECT_TRUE(rows("# benches\namtis:bench:paths not built\n").empty());
+    expect_error([&] { rows("# benches\namtis:bench:paths not built\r\n"); }, "Pending", "line 2 holds a carriage return");
+}
+
+// expected failures of ctest stand as NAME:miss:TEST
+
+namespace {
+
+const char *const known_misses = "add_test([=[Own.Stand]=] \"true\")\n"
+                                 "add_test([=[Known.Miss]=] \"false\")\n"
+                                 "add_test([=[Known.Other]=] \"false\")\n"
+                                 "add_test([=[Known.Cleared]=] \"true\")\n"
+                                 "set_tests_properties([=[Known.Miss]=] [=[Known.Other]=] PROPERTIES WILL_FAIL TRUE)\n"
+                                 "set_tests_properties([=[Known.Cleared]=] PROPERTIES WILL_FAIL FALSE)\n";
+
+const char *const other_row = "amtis:miss:Known.Other scores 0.81 times the share\n";
+
+}  // namespace
+
+TEST_F(PendingRows, ExpectedFailureWithMissRowPasses)
+{
+    write_tests(known_misses);
+
+    EXPECT_TRUE(rows(std::string("amtis:miss:Known.Miss scores 0.83 times the share\n") + other_row).empty());
+}
+
+TEST_F(PendingRows, ExpectedFailureWithoutMissRowFails)
+{
+    write_tests(known_misses);
+
+    const auto problems = rows(other_row);
+
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_TRUE(names(problems[0], "Known.Miss")) << problems[0];
+    ASSERT_EQ(rows("amtis:miss:Known.Miss scores 0.83 times the share\n").size(), 1u);
+}
+
+TEST_F(PendingRows, MissRowForUnlistedTestFails)
+{
+    write_tests(known_misses);
+
+    const auto problems = rows(std::string("amtis:miss:Known.Mis scores 0.83 times the share\n") + other_row);
+
+    ASSERT_EQ(problems.size(), 2u);
+    EXPECT_TRUE(names(problems[0], "amtis:miss:Known.Mis:")) << problems[0];
+    EXPECT_TRUE(names(problems[1], "Known.Miss")) << problems[1];
+}
+
+TEST_F(PendingRows, MissRowForTestExpectedToPassFails)
+{
+    write_tests(known_misses);
+    const std::string both = std::string("amtis:miss:Known.Miss scores 0.83 times the share\n") + other_row;
+
+    EXPECT_EQ(rows(both + "amtis:miss:Known.Cleared scores 1.02 times the share\n").size(), 1u);
+    EXPECT_EQ(rows(both + "amtis:miss:Own.Stand scores 1.02 times the share\n").size(), 1u);
+}
+
+TEST_F(PendingRows, MissRowCarriesFigure)
+{
+    write_tests(known_misses);
+
+    EXPECT_EQ(rows(std::string("amtis:miss:Known.Miss another form absorbs the spike\n") + other_row).size(), 1u);
+    EXPECT_EQ(rows(std::string("amtis:miss the spike test\n") + other_row).size(), 2u);
 }
 
 TEST(PendingKeys, AccuracyKeys)

@@ -29,7 +29,7 @@ The stages can also be run alone:
 | `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`); fails when a cell or corner it leaves out has no row in `signoff/pending` |
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
 | `scripts/check_mapping LIB...` | nothing; fails when Yosys cannot map `tests/cases/iso_domain.v` with the library's own cells |
-| `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, or when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason that names the own check standing in |
+| `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, when a key names an unknown configuration or check, when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason, when a 'tool:' reason names neither a test that ctest lists nor a `make check...` target, or when an expected failure of ctest has no row `amtis:miss:TEST` |
 
 ## Tools the project needs
 
