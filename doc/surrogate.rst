@@ -62,19 +62,25 @@ An entry whose best score is above 1 has no surface that meets its share. It is 
 
 ``amtis fit`` reads the cell's screening verdict and refuses to run without it, or when a one-at-a-time check in it failed. The kept factors (over both variants) are carried into the model: a kept model corner gives a surrogate per process, a kept strike pulse a Qcrit surface per pulse shape, and a kept load a Qcrit surface per load of the Qcrit axis. The Qcrit surfaces themselves are not built in this release (``amtis:bench:qcrit``). The model file holds, per process, the training grid, the index, the hold slope of the training searches, the training run folder and, for every entry, its form, scaling, coefficients, score and mark.
 
+The model also records what it was fitted to. For each process it keeps the training run folder (relative to the project root) with the SHA-256 of that path and of the folder's ``results.csv``, and the SHA-256 of the process's description. The description is hashed as a canonical text of one item a line: ``process``, ``training_vdd`` and ``training_temp`` sorted, ``vdd_domain``, and one ``validation VDD T`` line per point sorted by VDD and then T, every number printed to six decimals. The current training run is the folder that ``amtis characterise CELL`` would use now, found with the same key. ``amtis validate`` and ``amtis liberty`` refuse a model whose processes, description digest, training folder or results digest differ from the current ones (error Stale), and name the commands to rerun (``amtis characterise CELL`` and ``amtis fit CELL``). ``amtis fit`` removes the model it would replace before it starts, so a fit that fails leaves no model behind.
+
 Validation
 ----------
 
 ``amtis validate CELL`` runs the eight validation points of each process in one session, on the model's own index, with max_capacitance read from each point's table as in training. Every entry is compared with its surface. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
 
-``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model.
+``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model. It also refuses a file that does not hold every entry of the model exactly once at every validation point of the description, and names the point and the entry that is missing or doubled, because a file cut at a line boundary with a rewritten closing row would otherwise pass.
 
 Corners
 -------
 
 ``amtis liberty CORNER CELL...`` refuses a corner outside the voltage domain of its process or outside -40 C to 150 C (error Domain). A corner above 125 C is written with a comment that it is extrapolated and that the surfaces are trained to 150 C.
 
-A cell whose validation missed (any predicted entry past its share, or the median past 1%) is left out of every corner of that process, and so is a cell that stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` at that corner (NAME ``*`` or the configuration's name given with ``--name``), which is how a miss that signoff finds at one corner leaves the cell out. A corner's library is written only while it still holds an inverter and a two-input cell, because the mapping check and the timed paths need both. Otherwise the whole corner stays out, and its row ``*:liberty:CORNER/present`` carries the measured error of the cell that missed. At a kit-shipped corner whose configuration takes the reference mode's direct library meanwhile, the row is ``amtis:surrogate:CORNER/present`` instead, because the corner does have a library. A corner that is not written has no rows for its cells. ``amtis liberty`` fails when a cell or corner that it leaves out has no such row, or when a corner it writes still has one, and prints the row to add or remove. The decision does not depend on the order in which the cells are given.
+A cell whose validation missed (any predicted entry past its share, or the median past 1%) is left out of every corner of that process, and so is a cell that stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` at that corner (NAME ``*`` or the configuration's name given with ``--name``), which is how a miss that signoff finds at one corner leaves the cell out. A corner's library is written only while it still holds an inverter and a two-input cell, because the mapping check and the timed paths need both. Otherwise the whole corner stays out, and its row ``*:liberty:CORNER/present`` carries the measured error of every cell that missed. At a kit-shipped corner whose configuration takes the reference mode's direct library meanwhile, the row is ``amtis:surrogate:CORNER/present`` instead, because the corner does have a library. A corner that is not written has no rows for its cells. ``amtis liberty`` fails when a cell or corner that it leaves out has no such row, or when a corner it writes still has one, and prints the row to add or remove.
+
+Each cell that a validation miss leaves out is printed as one fragment with its detail, for example ``sky130_fd_sc_hd__lpflow_inputiso1p_1 misses at 1.18 of the share (fall_transition SLEEP to X at 0.546 ns and 0.5 fF, ...)``. The ratio is the cell's worst ratio at the process's validation points, printed to two decimals, and a cell that misses only by its median is named with its median signed error instead. The reason of the row that leaves the cell or the corner out must hold the fragment of every such cell as printed. A second cell that starts to miss, or a worst ratio that moves by a hundredth, therefore makes ``amtis liberty`` fail and print the whole row to write, with every fragment. A cell that is left out only by its own row needs no fragment. The decision does not depend on the order in which the cells are given.
+
+``amtis liberty`` checks every cell name before it removes the corner's earlier library, so a mistyped name fails with the name and leaves that library in place. This holds for ``--direct`` as well.
 
 The entries marked direct of a written cell are simulated in a session of the corner stage, one row transient for each (arc, slew) that holds a marked entry, on the model's load index. A marked max_capacitance is read from the corner's own 1.5 ns rows, and a marked pin capacitance is measured at the corner. Every other entry is the surface evaluated at the corner's VDD and temperature.
 

@@ -850,6 +850,11 @@ Generated generate(const Project &project, const Cell &cell, const std::string &
     return generated;
 }
 
+// the one key of every session's run folder
+RunFolder session_folder(const Project &project, const Cell &cell, const Generated &generated, const std::string &runs)
+{
+    return run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
+}
 
 template <typename Body>
 CharacteriseOutcome run_session(const Project &project, const Cell &cell, const std::string &stage,
@@ -857,7 +862,7 @@ CharacteriseOutcome run_session(const Project &project, const Cell &cell, const 
                                 const Settings &settings, const std::string &runs, Body body, const std::string &plan = "")
 {
     const Generated generated = generate(project, cell, stage, points, thresholds, settings, plan);
-    const RunFolder folder = run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
+    const RunFolder folder = session_folder(project, cell, generated, runs);
     CharacteriseOutcome outcome;
     outcome.folder = folder.path;
     if (folder.complete()) {
@@ -882,8 +887,7 @@ RunFolder characterise_folder(const Project &project, const Cell &cell, const st
                               const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
                               const std::string &runs)
 {
-    const Generated generated = generate(project, cell, "characterise", points, thresholds, settings);
-    return run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
+    return session_folder(project, cell, generate(project, cell, "characterise", points, thresholds, settings), runs);
 }
 
 CharacteriseOutcome characterise(const Project &project, const Cell &cell, const std::vector<Corner> &points,
@@ -897,8 +901,7 @@ CharacteriseOutcome characterise(const Project &project, const Cell &cell, const
 RunFolder train_folder(const Project &project, const Cell &cell, const Process &process,
                        const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
 {
-    const Generated generated = generate(project, cell, "train", process.training(), thresholds, settings);
-    return run_folder(runs, cell.name, generated.deck, ngspice_version(), kit_stamps(project, cell), code_digest());
+    return session_folder(project, cell, generate(project, cell, "train", process.training(), thresholds, settings), runs);
 }
 
 CharacteriseOutcome train(const Project &project, const Cell &cell, const Process &process,

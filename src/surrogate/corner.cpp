@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <set>
 #include <sstream>
 
@@ -30,7 +31,56 @@ bool is_inverter(const Cell &cell)
 
 bool is_two_input(const Cell &cell) { return combinational(cell) && cell.inputs().size() == 2; }
 
-CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, std::string> &misses)
+std::string CellMiss::text() const { return detail.empty() ? fragment : fragment + " (" + detail + ")"; }
+
+bool CellMiss::operator==(const CellMiss &other) const
+{
+    return fragment == other.fragment && detail == other.detail && listed == other.listed;
+}
+
+CellMiss validation_miss(const std::string &cell, const ValidationVerdict &verdict)
+{
+    const ValidationRow &worst = verdict.worst;
+    char ratio[32], median[32];
+    std::snprintf(ratio, sizeof ratio, "%.2f", verdict.worst_ratio);
+    std::snprintf(median, sizeof median, "%.2f%%", verdict.median_signed_pct);
+
+    if (!verdict.worst_missed && !verdict.median_missed)
+        throw Error("Validation", cell + " passed its validation, so it has no miss to name");
+
+    CellMiss miss;
+    if (verdict.worst_missed) {
+        miss.fragment = cell + " misses at " + ratio + " of the share";
+        std::ostringstream detail;
+        detail.precision(3);
+        detail << worst.figure;
+        if (!worst.related_pin.empty())
+            detail << " " << worst.related_pin << " to " << worst.pin << " at " << worst.slew << " ns and " << worst.load * 1000 << " fF";
+        else
+            detail << " of " << worst.pin;
+        detail.precision(5);
+        const char *unit = is_table(worst.figure) ? " ns" : " pF";
+        detail << ", predicted " << worst.predicted << unit << " against " << worst.simulated << unit << " simulated at " << worst.point;
+        miss.detail = detail.str();
+        if (verdict.median_missed)
+            miss.detail += std::string(", with a median signed error of ") + median;
+    } else {
+        miss.fragment = cell + " misses by a median signed error of " + median;
+        miss.detail = "predicted tables at the " + worst.process + " validation points, worst entry at " + ratio + " of the share";
+    }
+    return miss;
+}
+
+CellMiss listed_miss(const std::string &cell, const PendingRow &row, const std::string &pending)
+{
+    CellMiss miss;
+    miss.fragment = cell + " is listed in " + pending + " line " + std::to_string(row.line);
+    miss.detail = row.reason;
+    miss.listed = true;
+    return miss;
+}
+
+CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, CellMiss> &misses)
 {
     std::vector<const Cell *> sorted;
     for (const auto &cell : cells)
@@ -50,14 +100,22 @@ CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std:
         two_input = two_input || is_two_input(*cell);
     }
     decision.written = inverter && two_input;
-    if (!decision.written) {
-        std::ostringstream reason;
-        reason << "no " << (!inverter ? "inverter" : "") << (!inverter && !two_input ? " and no " : "")
-               << (!two_input ? "two-input cell" : "") << " left";
-        for (const auto &[cell, error] : decision.left_out)
-            reason << "; " << cell << " left out: " << error;
-        decision.reason = reason.str();
+    if (decision.written)
+        return decision;
+
+    const std::string lacking = std::string(!inverter ? "no inverter" : "") + (!inverter && !two_input ? " and " : "") +
+                                (!two_input ? "no two-input cell" : "");
+    if (decision.left_out.empty()) {
+        decision.reason = "not written, because the cells given hold " + lacking;
+        return decision;
     }
+    std::string causes;
+    for (size_t i = 0; i < decision.left_out.size(); ++i) {
+        if (i > 0)
+            causes += i + 1 == decision.left_out.size() ? " and " : ", ";
+        causes += decision.left_out[i].second.text();
+    }
+    decision.reason = "not written, because " + causes + ", which leaves " + lacking;
     return decision;
 }
 
@@ -73,23 +131,39 @@ std::vector<std::string> pending_mismatches(const CornerDecision &decision, cons
                                             const std::string &config, const std::string &corner)
 {
     const std::string name = config.empty() ? "*" : config;
+    auto holds = [](const PendingRow &row, const CellMiss &miss) {
+        return miss.listed || row.reason.find(miss.fragment) != std::string::npos;
+    };
+    auto rewrite = [](const PendingRow &row, const std::string &reason) {
+        return "rewrite line " + std::to_string(row.line) + " as " + row.key + "  " + reason;
+    };
+
     std::vector<std::string> mismatches;
-    for (const auto &[cell, error] : decision.left_out) {
+    for (const auto &[cell, miss] : decision.left_out) {
         const PendingRow *row = present_row(rows, config, cell + "/" + corner);
+        const std::string reason = "left out, because " + miss.text();
         if (decision.written && !row)
-            mismatches.push_back("add " + name + ":liberty:" + cell + "/" + corner + "/present  left out: " + error);
+            mismatches.push_back("add " + name + ":liberty:" + cell + "/" + corner + "/present  " + reason);
+        else if (decision.written && !holds(*row, miss))
+            mismatches.push_back(rewrite(*row, reason));
         else if (!decision.written && row)
-            mismatches.push_back("remove " + row->key + ": the corner is not written, so its own row stands for the cell");
+            mismatches.push_back("remove " + row->key + ", because the corner is not written and its own row stands for the cell");
     }
 
     const PendingRow *corner_row = present_row(rows, config, corner);
     for (const auto &row : rows)
         if (!corner_row && row.key == "amtis:surrogate:" + corner + "/present")
             corner_row = &row;
-    if (!decision.written && !corner_row)
-        mismatches.push_back("add " + name + ":liberty:" + corner + "/present  not written: " + decision.reason);
-    else if (decision.written && corner_row)
-        mismatches.push_back("remove " + corner_row->key + ": the corner is written");
+    if (!decision.written && !corner_row) {
+        mismatches.push_back("add " + name + ":liberty:" + corner + "/present  " + decision.reason);
+    } else if (!decision.written) {
+        const bool complete = std::all_of(decision.left_out.begin(), decision.left_out.end(),
+                                          [&](const auto &left) { return holds(*corner_row, left.second); });
+        if (!complete)
+            mismatches.push_back(rewrite(*corner_row, decision.reason));
+    } else if (corner_row) {
+        mismatches.push_back("remove " + corner_row->key + ", because the corner is written");
+    }
     return mismatches;
 }
 

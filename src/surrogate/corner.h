@@ -4,6 +4,7 @@
 #include "signoff/pending.h"
 #include "spice/runfolder.h"
 #include "surrogate/model.h"
+#include "surrogate/validation.h"
 
 #include <map>
 #include <string>
@@ -16,23 +17,39 @@ namespace amtis {
 bool is_inverter(const Cell &cell);
 bool is_two_input(const Cell &cell);
 
-struct CornerDecision {
-    bool written = false;
-    std::vector<std::string> cells;                          // in the library, by name
-    std::vector<std::pair<std::string, std::string>> left_out;  // cell and its measured error, by name
-    std::string reason;                                      // why the whole corner stays out
+// why a cell is left out of a corner
+struct CellMiss {
+    std::string fragment;       // what amtis liberty prints and the pending row must hold
+    std::string detail;         // the measured error behind it
+    bool listed = false;        // left out by its own pending row, not by a measurement
+
+    std::string text() const;   // fragment (detail)
+    bool operator==(const CellMiss &other) const;
 };
 
-// cells whose model missed (cell name to its measured error) are left out; the corner is written only
-// while it still holds an inverter and a two-input cell; the result does not depend on the order given
-CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, std::string> &misses);
+// "CELL misses at 1.18 of the share", the worst ratio to two decimals, or a miss of the median signed error
+CellMiss validation_miss(const std::string &cell, const ValidationVerdict &verdict);
+CellMiss listed_miss(const std::string &cell, const PendingRow &row, const std::string &pending);
+
+struct CornerDecision {
+    bool written = false;
+    std::vector<std::string> cells;                             // in the library, by name
+    std::vector<std::pair<std::string, CellMiss>> left_out;     // by name
+    std::string reason;                                         // why the whole corner stays out
+};
+
+// cells that missed are left out; the corner is written only while it still holds an inverter and a
+// two-input cell; the result does not depend on the order given
+CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, CellMiss> &misses);
 
 // the row NAME:liberty:ITEM/present of the pending list, NAME the configuration's (when given) or *
 const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item);
 
 // what the pending list must change to match the decision: a row for every cell left out of a written
 // corner, a row for a corner not written (or amtis:surrogate:CORNER/present where the configuration takes another
-// library there) and none for its cells, and no row for a corner that is written
+// library there) and none for its cells, and no row for a corner that is written. The row that leaves a cell or
+// the corner out must hold the fragment of every cell that a measurement left out there; each change is printed
+// with the row to write
 std::vector<std::string> pending_mismatches(const CornerDecision &decision, const std::vector<PendingRow> &rows,
                                             const std::string &config, const std::string &corner);
 

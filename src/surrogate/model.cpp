@@ -204,6 +204,9 @@ nlohmann::json model_json(const CellModel &model)
                                      {"index_load", process.loads},
                                      {"ns_per_pf", process.ns_per_pf},
                                      {"training_run", process.training_run},
+                                     {"training_folder", process.training_folder},
+                                     {"training_digest", process.training_digest},
+                                     {"description_digest", process.description_digest},
                                      {"entries", entry_list}});
     }
     return json;
@@ -227,6 +230,13 @@ CellModel model_from_json(const nlohmann::json &json)
             process.loads = item.at("index_load").get<std::vector<double>>();
             process.ns_per_pf = item.at("ns_per_pf").get<double>();
             process.training_run = item.at("training_run").get<std::string>();
+            for (const char *key : {"training_folder", "training_digest", "description_digest"})
+                if (!item.contains(key) || !item.at(key).is_string() || item.at(key).get<std::string>().empty())
+                    throw Error("Model", model.cell + " has no " + key + " for process " + process.process + "; run `amtis fit " +
+                                             model.cell + "`");
+            process.training_folder = item.at("training_folder").get<std::string>();
+            process.training_digest = item.at("training_digest").get<std::string>();
+            process.description_digest = item.at("description_digest").get<std::string>();
             for (const auto &node : item.at("entries")) {
                 EntryModel entry;
                 entry.figure = node.at("figure").get<std::string>();

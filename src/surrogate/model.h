@@ -37,7 +37,10 @@ struct ProcessModel {
     std::vector<double> slews;          // the index of every point of the process
     std::vector<double> loads;
     double ns_per_pf = 0;               // hold after an edge, from the training searches
-    std::string training_run;           // run folder of the training session
+    std::string training_run;           // hash of the training run's folder
+    std::string training_folder;        // that folder, relative to the project root
+    std::string training_digest;        // of the folder path and its results.csv
+    std::string description_digest;     // of the process's training grid, domain and validation points
     std::vector<EntryModel> entries;
 
     const EntryModel *find(const std::string &figure, const std::string &pin, const std::string &related_pin, double slew,

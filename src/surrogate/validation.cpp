@@ -23,9 +23,61 @@ double number(const std::string &text, const std::string &path)
     }
 }
 
+bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
+
+std::string entry_text(const ValidationRow &row)
+{
+    EntryModel entry;
+    entry.figure = row.figure;
+    entry.pin = row.pin;
+    entry.related_pin = row.related_pin;
+    entry.slew = row.slew;
+    entry.load = row.load;
+    return entry.text();
+}
+
 const char *const header = "cell,process,point,vdd,temp,figure,pin,related_pin,slew,load,simulated,predicted,share,ratio,signed_pct,status";
 
 }  // namespace
+
+void check_coverage(const ProcessModel &model, const std::vector<Corner> &points, const std::vector<ValidationRow> &rows,
+                    const std::string &where)
+{
+    std::map<std::string, const Corner *> by_name;
+    for (const auto &point : points)
+        by_name[point.name] = &point;
+
+    std::map<std::pair<std::string, const EntryModel *>, int> counts;
+    for (const auto &row : rows) {
+        auto point = by_name.find(row.point);
+        if (row.process != model.process || point == by_name.end())
+            throw Error("Validation", where + " has a row at " + row.point + ", which is not a validation point of " + model.process);
+        if (!same(row.vdd, point->second->vdd) || !same(row.temp, point->second->temp)) {
+            std::ostringstream text;
+            text << where << " has " << row.point << " at " << row.vdd << " V and " << row.temp << " C, where the description has "
+                 << point->second->vdd << " V and " << point->second->temp << " C";
+            throw Error("Validation", text.str());
+        }
+        const EntryModel *entry = model.find(row.figure, row.pin, row.related_pin, row.slew, row.load);
+        if (!entry)
+            throw Error("Validation", where + " has a row at " + row.point + " for " + entry_text(row) + ", which has no " +
+                                          model.process + " surface");
+        if (row.direct != entry->surface.direct)
+            throw Error("Validation", where + " marks " + entry->text() + " at " + row.point + (row.direct ? " direct" : " predicted") +
+                                          ", and the model does not");
+        ++counts[{row.point, entry}];
+    }
+
+    for (const auto &point : points)
+        for (const auto &entry : model.entries) {
+            const int count = counts[{point.name, &entry}];
+            if (count == 0)
+                throw Error("Validation", where + " has no row at " + point.name + " for " + entry.text());
+            if (count > 1)
+                throw Error("Validation", where + " holds " + entry.text() + " at " + point.name + " " + std::to_string(count) +
+                                              " times");
+        }
+}
 
 std::vector<ValidationRow> compare_validation(const ProcessModel &model, const std::vector<Corner> &points,
                                               const std::vector<ResultRow> &rows)
@@ -34,7 +86,6 @@ std::vector<ValidationRow> compare_validation(const ProcessModel &model, const s
     for (const auto &point : points)
         by_name[point.name] = point;
     std::vector<ValidationRow> compared;
-    std::map<std::string, int> seen;
     for (const auto &row : rows) {
         const bool table = is_table(row.figure);
         if (!table && row.figure != "rise_capacitance" && row.figure != "fall_capacitance" && row.figure != "max_capacitance")
@@ -67,12 +118,8 @@ std::vector<ValidationRow> compare_validation(const ProcessModel &model, const s
         compared_row.ratio = std::fabs(compared_row.predicted - row.value) / compared_row.share;
         compared_row.signed_pct = row.value != 0 ? 100 * (compared_row.predicted - row.value) / std::fabs(row.value) : 0;
         compared.push_back(compared_row);
-        ++seen[row.point];
     }
-    for (const auto &point : points)
-        if (seen[point.name] != static_cast<int>(model.entries.size()))
-            throw Error("MissingPoint", "validation point " + point.name + " has " + std::to_string(seen[point.name]) + " of " +
-                                            std::to_string(model.entries.size()) + " entries");
+    check_coverage(model, points, compared, "the validation run of " + model.process);
     return compared;
 }
 
@@ -109,8 +156,11 @@ ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, doubl
         throw Error("Validation", "no predicted entry to validate");
     verdict.median_signed_pct = median(signed_errors);
 
+    verdict.worst_missed = verdict.worst_ratio > 1;
+    verdict.median_missed = std::fabs(verdict.median_signed_pct) > median_pct;
+
     std::ostringstream reason;
-    if (verdict.worst_ratio > 1) {
+    if (verdict.worst_missed) {
         const ValidationRow &w = verdict.worst;
         reason << "worst " << std::fixed;
         reason.precision(2);
@@ -125,7 +175,7 @@ ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, doubl
         const char *unit = is_table(w.figure) ? " ns" : " pF";
         reason << ", predicted " << w.predicted << unit << " against " << w.simulated << unit << " simulated at " << w.point << ")";
     }
-    if (std::fabs(verdict.median_signed_pct) > median_pct) {
+    if (verdict.median_missed) {
         if (!reason.str().empty())
             reason << "; ";
         reason << std::fixed;
@@ -203,8 +253,10 @@ std::string validation_csv(const std::string &cell, const std::vector<Validation
     return out.str();
 }
 
-std::vector<ValidationRow> read_validation(const std::string &path, const std::string &cell, std::string &model_digest)
+std::vector<ValidationRow> read_validation(const std::string &path, const CellModel &model, const std::string &model_digest,
+                                           const Project &project)
 {
+    const std::string &cell = model.cell;
     std::ifstream in(path);
     if (!in)
         throw Error("Validation", "no validation " + path);
@@ -218,7 +270,8 @@ std::vector<ValidationRow> read_validation(const std::string &path, const std::s
         if (!fields.empty() && fields[0] == "end") {
             if (fields.size() != 3 || fields[1] != std::to_string(rows.size()) || fields[2].empty())
                 throw Error("Validation", path + " closes with a row count or model digest that does not match");
-            model_digest = fields[2];
+            if (fields[2] != model_digest)
+                throw Error("Validation", path + " was made from another model; run `amtis validate " + cell + "`");
             closed = true;
             continue;
         }
@@ -250,6 +303,19 @@ std::vector<ValidationRow> read_validation(const std::string &path, const std::s
     }
     if (!closed)
         throw Error("Validation", path + " has no closing row");
+
+    // a file cut at a line boundary still closes, so every entry is counted
+    for (const auto &fitted : model.processes) {
+        std::vector<ValidationRow> of_process;
+        for (const auto &row : rows)
+            if (row.process == fitted.process)
+                of_process.push_back(row);
+        check_coverage(fitted, project.process(fitted.process).validation, of_process, path);
+    }
+    for (const auto &row : rows)
+        if (std::none_of(model.processes.begin(), model.processes.end(),
+                         [&](const ProcessModel &fitted) { return fitted.process == row.process; }))
+            throw Error("Validation", path + " has a row of process " + row.process + ", which the model has no surfaces of");
     return rows;
 }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "common/config.h"
 #include "common/model.h"
 #include "spice/runfolder.h"
 #include "surrogate/model.h"
@@ -23,6 +24,10 @@ struct ValidationRow {
     double signed_pct = 0;      // (predicted - simulated) / |simulated|, percent
 };
 
+// every entry of the model exactly once at every point, and no row at another point or for another entry
+void check_coverage(const ProcessModel &model, const std::vector<Corner> &points, const std::vector<ValidationRow> &rows,
+                    const std::string &where);
+
 std::vector<ValidationRow> compare_validation(const ProcessModel &model, const std::vector<Corner> &points,
                                               const std::vector<ResultRow> &rows);
 
@@ -33,6 +38,8 @@ struct ValidationVerdict {
     double worst_ratio = 0;
     ValidationRow worst;
     double median_signed_pct = 0;   // predicted table entries
+    bool worst_missed = false;      // an entry beyond its share
+    bool median_missed = false;
     std::string reason;             // empty on a pass
 };
 
@@ -52,7 +59,10 @@ std::string validation_report(const std::string &cell, const ProcessModel &model
                               const std::vector<ReportCorner> &corners, double trained_to, const std::string &run);
 
 std::string validation_csv(const std::string &cell, const std::vector<ValidationRow> &rows, const std::string &model_digest);
-// rows of a validation CSV of the cell and the model digest of its closing row; garbled or unclosed files fail
-std::vector<ValidationRow> read_validation(const std::string &path, const std::string &cell, std::string &model_digest);
+
+// rows of the validation CSV of a model; the file must close with its row count and the digest of that
+// model's file, and cover every process of the model at the description's validation points
+std::vector<ValidationRow> read_validation(const std::string &path, const CellModel &model, const std::string &model_digest,
+                                           const Project &project);
 
 }  // namespace amtis

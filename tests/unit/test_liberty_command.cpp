@@ -1,11 +1,17 @@
 #include "common/config.h"
+#include "common/sha256.h"
 #include "measure/characterise.h"
 #include "spice/runfolder.h"
+#include "surrogate/model.h"
+#include "surrogate/provenance.h"
+#include "surrogate/stages.h"
+#include "surrogate/validation.h"
 
 #include "scratch.h"
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -99,6 +105,15 @@ protected:
         return rows;
     }
 
+    int amtis(const std::string &args, std::string *message = nullptr)
+    {
+        const std::string log = root_ + "/amtis.log";
+        const int status = shell("PDK_ROOT=" + pdk_ + " " AMTIS_BINARY " --root " + root_ + "/project " + args + " >" + log + " 2>&1");
+        if (message)
+            *message = read_text(log);
+        return status;
+    }
+
     int liberty(std::string *message = nullptr)
     {
         const std::string log = root_ + "/liberty.log";
@@ -185,5 +200,239 @@ TEST_F(LibertyCommand, UnknownKitWritesNoLiberty)
     std::string message;
     EXPECT_NE(liberty(&message), 0);
     EXPECT_NE(message.find("kit nokit is not installed"), std::string::npos) << message;
+    EXPECT_FALSE(exists(output_));
+}
+
+// a mistyped cell name fails before any library is removed
+
+TEST_F(LibertyCommand, MistypedCellKeepsDirectLibrary)
+{
+    ASSERT_EQ(liberty(), 0);
+    const std::string before = read_text(output_);
+    std::string message;
+    EXPECT_NE(amtis(std::string("liberty --direct tt_025C_1v80 ") + cell_name + " sky130_fd_sc_hd__lpflow_nocell", &message), 0);
+    EXPECT_NE(message.find("no cell sky130_fd_sc_hd__lpflow_nocell"), std::string::npos) << message;
+    ASSERT_TRUE(exists(output_));
+    EXPECT_EQ(read_text(output_), before);
+}
+
+TEST_F(LibertyCommand, MistypedCellKeepsPredictedLibrary)
+{
+    ASSERT_EQ(liberty(), 0);
+    const std::string before = read_text(output_);
+    std::string message;
+    EXPECT_NE(amtis(std::string("liberty tt_025C_1v80 ") + cell_name + " lpflow_nocell", &message), 0);
+    EXPECT_NE(message.find("no cell lpflow_nocell"), std::string::npos) << message;
+    ASSERT_TRUE(exists(output_));
+    EXPECT_EQ(read_text(output_), before);
+}
+
+// a model and a validation file made for an older description or training run
+
+namespace {
+
+// training rows of every arc of the cell at every training point on a 2 by 2 index, smooth in VDD and T
+std::vector<ResultRow> training_rows(const Cell &cell, const Process &process)
+{
+    std::vector<ResultRow> rows{{"session", "ns_per_pf", "", "", 0, 0, 3.2}};
+    for (const auto &point : process.training()) {
+        const double v = point.vdd, t = point.temp / 100;
+        for (double slew : {0.01, 1.5})
+            rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
+        for (double load : {0.0005, 0.15})
+            rows.push_back({point.name, "index_load", "", "", 0, load, load});
+        for (const auto &arc : cell.arcs)
+            for (double slew : {0.01, 1.5})
+                for (double load : {0.0005, 0.15}) {
+                    const double scale = 1 + 8 * load + slew;
+                    const double delay = (0.05 + 0.04 / (v - 0.6) + 0.02 * t) * scale;
+                    rows.push_back({point.name, "cell_rise", arc.to, arc.from, slew, load, delay});
+                    rows.push_back({point.name, "cell_fall", arc.to, arc.from, slew, load, 0.8 * delay});
+                    rows.push_back({point.name, "rise_transition", arc.to, arc.from, slew, load, std::exp(-2 + 0.3 * t - v) * scale});
+                    rows.push_back({point.name, "fall_transition", arc.to, arc.from, slew, load, std::exp(-2.2 + 0.2 * t - v) * scale});
+                }
+        for (const auto &output : cell.outputs())
+            rows.push_back({point.name, "max_capacitance", output, "", 1.5, 0, std::exp(-1 + 0.4 * v - 0.1 * t)});
+        for (const auto &input : cell.inputs()) {
+            rows.push_back({point.name, "rise_capacitance", input, "", 0.1, 0.005, 0.004 * (1 + 0.05 * v)});
+            rows.push_back({point.name, "fall_capacitance", input, "", 0.1, 0.005, 0.0038 * (1 + 0.05 * v)});
+        }
+    }
+    return rows;
+}
+
+// cells fitted by amtis fit to training runs written here, each with a validation file written here, and a
+// pending list that stands for the corner that the one cell of the set-up cannot fill
+class StaleModel : public LibertyCommand {
+protected:
+    void SetUp() override
+    {
+        LibertyCommand::SetUp();
+        prepare(cell_name, 0);
+        write_text(root_ + "/project/signoff/pending",
+                   "*:liberty:tt_025C_1v80/present  not written, because the cells given hold no inverter\n");
+    }
+
+    // the model of the cell from amtis fit, and its validation file; a ratio above zero plants a miss of that
+    // ratio of the share in the cell's first fall_transition entry of the largest slew and the smallest load
+    // at the coldest validation point
+    void prepare(const std::string &name, double ratio)
+    {
+        const Project project = load_project(root_ + "/project");
+        const Cell &cell = project.cell(name);
+        const Process &tt = project.process("tt");
+
+        make_dirs(root_ + "/project/build/screening");
+        write_text(root_ + "/project/build/screening/" + cell.name + ".csv",
+                   "cell,variant,response,factor,column,effect,standard_error,rank,kept,one_at_a_time,check\n" + cell.name +
+                       ",wide,A-X cell_rise,vdd,1,-3,1,1,yes,-2,pass\nend,1,,,,,,,,,\n");
+        const RunFolder run = training_folder(project, cell, tt);
+        training_ = run.path + "/results.csv";
+        make_dirs(run.path);
+        write_results(training_, training_rows(cell, tt));
+        std::string message;
+        ASSERT_EQ(amtis("fit " + cell.name, &message), 0) << message;
+
+        model_ = model_path(project, cell);
+        validation_ = validation_path(project, cell);
+        const CellModel model = read_model(model_);
+        const ProcessModel &fitted = model.process("tt");
+        Corner coldest = tt.validation.front();
+        for (const auto &point : tt.validation)
+            if (point.temp < coldest.temp)
+                coldest = point;
+        bool planted = ratio <= 0;
+        std::vector<ResultRow> direct;
+        for (const auto &point : tt.validation)
+            for (const auto &entry : fitted.entries) {
+                double value = entry.surface.predict(point.vdd, point.temp);
+                if (!planted && point.name == coldest.name && entry.figure == "fall_transition" && entry.slew == 1.5 &&
+                    entry.load == 0.0005) {
+                    value /= 1 + 0.03 * ratio;
+                    ASSERT_GT(0.03 * value, 0.001) << "the planted miss needs the relative share";
+                    planted = true;
+                }
+                direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load, value});
+            }
+        ASSERT_TRUE(planted);
+        make_dirs(root_ + "/project/build/validation");
+        write_text(validation_, validation_csv(cell.name, compare_validation(fitted, tt.validation, direct), sha256_hex(read_text(model_))));
+    }
+
+    int predicted(std::string *message) { return amtis(std::string("liberty tt_025C_1v80 ") + cell_name, message); }
+
+    void edit_description(const std::string &from, const std::string &to)
+    {
+        const std::string path = root_ + "/project/cells/lpflow.toml";
+        std::string text = read_text(path);
+        ASSERT_NE(text.find(from), std::string::npos) << from;
+        text.replace(text.find(from), from.size(), to);
+        write_text(path, text);
+    }
+
+    std::string training_, model_, validation_;
+};
+
+const std::string rerun = std::string("run `amtis characterise ") + cell_name + "` and `amtis fit " + cell_name + "`";
+const std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+
+}  // namespace
+
+TEST_F(StaleModel, CurrentModelPasses)
+{
+    std::string message;
+    EXPECT_EQ(predicted(&message), 0) << message;
+    EXPECT_NE(message.find("not written, because the cells given hold no inverter"), std::string::npos) << message;
+}
+
+TEST_F(StaleModel, MovedValidationPointRefusesModel)
+{
+    edit_description("[1.62, 30.0]", "[1.62, 31.0]");
+    std::string message;
+    EXPECT_NE(predicted(&message), 0);
+    EXPECT_NE(message.find("Stale"), std::string::npos) << message;
+    EXPECT_NE(message.find("another description of the process"), std::string::npos) << message;
+    EXPECT_NE(message.find(rerun), std::string::npos) << message;
+
+    // validate refuses before it starts a session
+    EXPECT_NE(amtis(std::string("validate ") + cell_name, &message), 0);
+    EXPECT_NE(message.find(rerun), std::string::npos) << message;
+}
+
+TEST_F(StaleModel, ChangedTrainingVoltagesRefuseModel)
+{
+    edit_description("training_vdd = [1.35, 1.47,", "training_vdd = [1.35, 1.48,");
+    std::string message;
+    EXPECT_NE(predicted(&message), 0);
+    EXPECT_NE(message.find("Stale"), std::string::npos) << message;
+    EXPECT_NE(message.find(rerun), std::string::npos) << message;
+}
+
+TEST_F(StaleModel, ChangedTrainingResultsRefuseModel)
+{
+    auto rows = read_results(training_);
+    for (auto &row : rows)
+        if (row.figure == "cell_rise") {
+            row.value *= 1.001;
+            break;
+        }
+    write_results(training_, rows);
+    std::string message;
+    EXPECT_NE(predicted(&message), 0);
+    EXPECT_NE(message.find("have changed since"), std::string::npos) << message;
+    EXPECT_NE(message.find(rerun), std::string::npos) << message;
+}
+
+TEST_F(StaleModel, FailedFitRemovesModel)
+{
+    ASSERT_TRUE(exists(model_));
+    edit_description("training_vdd = [1.35, 1.47,", "training_vdd = [1.35, 1.48,");
+    std::string message;
+    EXPECT_NE(amtis(std::string("fit ") + cell_name, &message), 0);
+    EXPECT_NE(message.find("no complete tt training run"), std::string::npos) << message;
+    EXPECT_FALSE(exists(model_));
+    EXPECT_NE(predicted(&message), 0);
+    EXPECT_NE(message.find("no model"), std::string::npos) << message;
+    EXPECT_NE(message.find(rerun), std::string::npos) << message;
+}
+
+TEST_F(StaleModel, CutValidationRefused)
+{
+    const std::string text = read_text(validation_);
+    size_t end = 0;
+    for (int line = 0; line <= 40; ++line)
+        end = text.find('\n', end) + 1;
+    const std::string digest = text.substr(text.rfind(',') + 1);
+    write_text(validation_, text.substr(0, end) + "end,40," + digest);
+    std::string message;
+    EXPECT_NE(predicted(&message), 0);
+    EXPECT_NE(message.find("has no row at"), std::string::npos) << message;
+}
+
+// the pending row of a corner names every cell that misses there
+
+TEST_F(StaleModel, SecondMissingCellNeedsItsRowRewritten)
+{
+    prepare(cell_name, 1.18);
+    prepare(inverter, 2.7);
+    const std::string first = std::string(cell_name) + " misses at 1.18 of the share";
+    const std::string second = inverter + " misses at 2.70 of the share";
+    const std::string pending = root_ + "/project/signoff/pending";
+    write_text(pending, "*:liberty:tt_025C_1v80/present  not written, because " + first + " and a corner needs the inverter\n");
+
+    std::string message;
+    EXPECT_NE(amtis(std::string("liberty tt_025C_1v80 ") + cell_name + " " + inverter, &message), 0);
+    const size_t row = message.find("rewrite line 1 as ");
+    ASSERT_NE(row, std::string::npos) << message;
+    const std::string written = message.substr(row + 18, message.find('\n', row) - row - 18);
+    EXPECT_EQ(written.rfind("*:liberty:tt_025C_1v80/present  not written, because ", 0), 0u) << written;
+    EXPECT_NE(written.find(first), std::string::npos) << written;
+    EXPECT_NE(written.find(second), std::string::npos) << written;
+    EXPECT_NE(message.find("tt_025C_1v80: " + first + " ("), std::string::npos) << message;
+    EXPECT_NE(message.find("tt_025C_1v80: " + second + " ("), std::string::npos) << message;
+
+    // the row as printed satisfies it
+    write_text(pending, written + "\n");
+    EXPECT_EQ(amtis(std::string("liberty tt_025C_1v80 ") + cell_name + " " + inverter, &message), 0) << message;
     EXPECT_FALSE(exists(output_));
 }

@@ -12,6 +12,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <string>
 #include <tuple>
@@ -91,6 +92,33 @@ std::vector<ValidationRow> shifted_rows(double percent)
     for (int i = 0; i < 9; ++i)
         rows.push_back(row_with(0.5, 0.5 * (1 + (percent + 0.1 * (i - 4)) / 100)));
     return rows;
+}
+
+CellModel inverter_model()
+{
+    CellModel model;
+    model.cell = inverter;
+    model.processes.push_back(fitted(training_rows(smooth_delay)));
+    return model;
+}
+
+// every entry of the model at every tt validation point, simulated 1% below its prediction
+std::vector<ValidationRow> full_validation(const ProcessModel &model)
+{
+    std::vector<ResultRow> direct;
+    for (const auto &point : project().process("tt").validation)
+        for (const auto &entry : model.entries)
+            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
+                              0.99 * entry.surface.predict(point.vdd, point.temp)});
+    return compare_validation(model, project().process("tt").validation, direct);
+}
+
+// a validation miss of the cell whose worst entry lies at the ratio of its share
+CellMiss miss_at(const std::string &cell, double ratio)
+{
+    ValidationRow row = row_with(0.5, 0.5);
+    row.ratio = ratio;
+    return validation_miss(cell, judge_validation({row}, 100));
 }
 
 }  // namespace
@@ -300,8 +328,14 @@ TEST(Surrogate, ModelJsonRoundTrip)
     model.kept = {"corner", "vdd"};
     model.processes.push_back(fitted(training_rows(smooth_delay)));
     model.processes.back().training_run = "abc";
+    model.processes.back().training_folder = "build/runs/" + inverter + "/abc";
+    model.processes.back().training_digest = "def";
+    model.processes.back().description_digest = "123";
     const CellModel read = model_from_json(nlohmann::json::parse(model_json(model).dump()));
     ASSERT_EQ(read.processes.size(), 1u);
+    EXPECT_EQ(read.processes.front().training_folder, "build/runs/" + inverter + "/abc");
+    EXPECT_EQ(read.processes.front().training_digest, "def");
+    EXPECT_EQ(read.processes.front().description_digest, "123");
     const auto &a = model.processes.front().entries, &b = read.processes.front().entries;
     ASSERT_EQ(a.size(), b.size());
     for (size_t i = 0; i < a.size(); ++i)
@@ -365,31 +399,135 @@ TEST(Surrogate, MedianOfEvenCount)
 TEST(Surrogate, ValidationCsvRoundTrip)
 {
     const std::string folder = scratch_folder("validation");
-    const std::vector<ValidationRow> rows{row_with(0.5, 0.51), row_with(0.02, 0.0205, "rise_transition")};
-    write_text(folder + "/v.csv", validation_csv("c", rows, "digest"));
-    std::string digest;
-    const auto read = read_validation(folder + "/v.csv", "c", digest);
-    EXPECT_EQ(digest, "digest");
-    ASSERT_EQ(read.size(), 2u);
-    EXPECT_NEAR(read[1].predicted, 0.0205, 1e-12);
-    EXPECT_EQ(read[1].figure, "rise_transition");
-    expect_error([&] { read_validation(folder + "/v.csv", "d", digest); }, "Validation", "not d");
+    const CellModel model = inverter_model();
+    const auto rows = full_validation(model.processes.front());
+    write_text(folder + "/v.csv", validation_csv(inverter, rows, "digest"));
+    const auto read = read_validation(folder + "/v.csv", model, "digest", project());
+    ASSERT_EQ(read.size(), rows.size());
+    EXPECT_NEAR(read[1].predicted, rows[1].predicted, 1e-9);
+    EXPECT_EQ(read[1].figure, rows[1].figure);
+    write_text(folder + "/d.csv", validation_csv("d", rows, "digest"));
+    expect_error([&] { read_validation(folder + "/d.csv", model, "digest", project()); }, "Validation", "not " + inverter);
 }
 
 TEST(Surrogate, ValidationCsvGarbledFails)
 {
     const std::string folder = scratch_folder("validation");
-    const std::string text = validation_csv("c", {row_with(0.5, 0.51)}, "digest");
-    std::string digest;
-    write_text(folder + "/open.csv", text.substr(0, text.find("end,")));
-    expect_error([&] { read_validation(folder + "/open.csv", "c", digest); }, "Validation", "closing");
-    write_text(folder + "/count.csv", text.substr(0, text.find("end,")) + "end,2,digest\n");
-    expect_error([&] { read_validation(folder + "/count.csv", "c", digest); }, "Validation", "row count");
+    const CellModel model = inverter_model();
+    const std::string text = validation_csv(inverter, full_validation(model.processes.front()), "digest");
+    const std::string body = text.substr(0, text.find("end,"));
+    const size_t rows = std::count(body.begin(), body.end(), '\n') - 1;
+    write_text(folder + "/open.csv", body);
+    expect_error([&] { read_validation(folder + "/open.csv", model, "digest", project()); }, "Validation", "closing");
+    write_text(folder + "/count.csv", body + "end," + std::to_string(rows + 1) + ",digest\n");
+    expect_error([&] { read_validation(folder + "/count.csv", model, "digest", project()); }, "Validation", "row count");
     std::string garbled = text;
-    garbled.replace(garbled.find("0.51"), 4, "x.51");
+    garbled.replace(garbled.find(",1.44,"), 6, ",x.44,");
     write_text(folder + "/number.csv", garbled);
-    expect_error([&] { read_validation(folder + "/number.csv", "c", digest); }, "Validation", "garbled number");
-    expect_error([&] { read_validation(folder + "/none.csv", "c", digest); }, "Validation", "no validation");
+    expect_error([&] { read_validation(folder + "/number.csv", model, "digest", project()); }, "Validation", "garbled number");
+    expect_error([&] { read_validation(folder + "/none.csv", model, "digest", project()); }, "Validation", "no validation");
+}
+
+// a validation file covers its model
+
+namespace {
+
+std::string entry_at(const ProcessModel &model, const ValidationRow &row)
+{
+    return model.find(row.figure, row.pin, row.related_pin, row.slew, row.load)->text();
+}
+
+// the header and the first rows of a validation file, closed with their count and the given digest
+std::string cut_after(const std::string &text, size_t rows, const std::string &digest)
+{
+    size_t end = 0;
+    for (size_t line = 0; line <= rows; ++line)
+        end = text.find('\n', end) + 1;
+    return text.substr(0, end) + "end," + std::to_string(rows) + "," + digest + "\n";
+}
+
+}  // namespace
+
+TEST(Surrogate, ValidationCutAtLineBoundaryFails)
+{
+    const std::string folder = scratch_folder("validation");
+    const CellModel model = inverter_model();
+    const ProcessModel &tt = model.processes.front();
+    const auto rows = full_validation(tt);
+    ASSERT_EQ(rows.size(), 8 * tt.entries.size());
+    const std::string text = validation_csv(inverter, rows, "digest");
+
+    write_text(folder + "/cut.csv", cut_after(text, 24, "digest"));
+    expect_error([&] { read_validation(folder + "/cut.csv", model, "digest", project()); }, "Validation",
+                 "no row at " + rows[24].point + " for " + entry_at(tt, rows[24]));
+    write_text(folder + "/whole.csv", cut_after(text, rows.size(), "digest"));
+    EXPECT_EQ(read_validation(folder + "/whole.csv", model, "digest", project()).size(), rows.size());
+}
+
+TEST(Surrogate, ValidationMissingEntryFails)
+{
+    const std::string folder = scratch_folder("validation");
+    const CellModel model = inverter_model();
+    auto rows = full_validation(model.processes.front());
+    const ValidationRow gone = rows[30];
+    rows.erase(rows.begin() + 30);
+    write_text(folder + "/v.csv", validation_csv(inverter, rows, "digest"));
+    expect_error([&] { read_validation(folder + "/v.csv", model, "digest", project()); }, "Validation",
+                 "no row at " + gone.point + " for " + entry_at(model.processes.front(), gone));
+}
+
+TEST(Surrogate, ValidationDoubledEntryFails)
+{
+    const std::string folder = scratch_folder("validation");
+    const CellModel model = inverter_model();
+    auto rows = full_validation(model.processes.front());
+    ASSERT_EQ(rows[29].point, rows[30].point);
+    rows[30] = rows[29];
+    write_text(folder + "/v.csv", validation_csv(inverter, rows, "digest"));
+    expect_error([&] { read_validation(folder + "/v.csv", model, "digest", project()); }, "Validation",
+                 entry_at(model.processes.front(), rows[29]) + " at " + rows[29].point + " 2 times");
+}
+
+TEST(Surrogate, ValidationRowOffThePointsFails)
+{
+    const std::string folder = scratch_folder("validation");
+    const CellModel model = inverter_model();
+    auto rows = full_validation(model.processes.front());
+    rows[3].point = "tt_030C_1v63";
+    write_text(folder + "/point.csv", validation_csv(inverter, rows, "digest"));
+    expect_error([&] { read_validation(folder + "/point.csv", model, "digest", project()); }, "Validation",
+                 "tt_030C_1v63, which is not a validation point of tt");
+
+    rows = full_validation(model.processes.front());
+    rows[3].vdd += 0.01;
+    write_text(folder + "/vdd.csv", validation_csv(inverter, rows, "digest"));
+    expect_error([&] { read_validation(folder + "/vdd.csv", model, "digest", project()); }, "Validation", rows[3].point);
+
+    rows = full_validation(model.processes.front());
+    rows[3].process = "ss";
+    write_text(folder + "/process.csv", validation_csv(inverter, rows, "digest"));
+    expect_error([&] { read_validation(folder + "/process.csv", model, "digest", project()); }, "Validation", rows[3].point);
+}
+
+TEST(Surrogate, ValidationOfAnotherModelFails)
+{
+    const std::string folder = scratch_folder("validation");
+    const CellModel model = inverter_model();
+    write_text(folder + "/v.csv", validation_csv(inverter, full_validation(model.processes.front()), "digest"));
+    expect_error([&] { read_validation(folder + "/v.csv", model, "other", project()); }, "Validation",
+                 "run `amtis validate " + inverter + "`");
+}
+
+TEST(Surrogate, CompareValidationDoubledEntryFails)
+{
+    const ProcessModel model = inverter_model().processes.front();
+    std::vector<ResultRow> direct;
+    for (const auto &point : project().process("tt").validation)
+        for (const auto &entry : model.entries)
+            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
+                              entry.surface.predict(point.vdd, point.temp)});
+    direct[5] = direct[4];
+    expect_error([&] { compare_validation(model, project().process("tt").validation, direct); }, "Validation", "2 times");
 }
 
 // leaving out cells and corners
@@ -416,34 +554,36 @@ TEST(Surrogate, InverterMissDropsCorner)
 {
     const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation),
                                   project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")};
-    const CornerDecision decision = decide_corner(cells, {{inverter, "worst 1.42 times the share"}});
+    const CornerDecision decision = decide_corner(cells, {{inverter, miss_at(inverter, 1.42)}});
     EXPECT_FALSE(decision.written);
     EXPECT_NE(decision.reason.find("no inverter"), std::string::npos) << decision.reason;
-    EXPECT_NE(decision.reason.find("1.42 times"), std::string::npos) << decision.reason;
+    EXPECT_NE(decision.reason.find(inverter + " misses at 1.42 of the share"), std::string::npos) << decision.reason;
 }
 
 TEST(Surrogate, TwoInputMissDropsCorner)
 {
     const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation)};
-    const CornerDecision decision = decide_corner(cells, {{isolation, "median signed error 1.20%"}});
+    const CornerDecision decision = decide_corner(cells, {{isolation, validation_miss(isolation, judge_validation(shifted_rows(1.2)))}});
     EXPECT_FALSE(decision.written);
     EXPECT_NE(decision.reason.find("no two-input cell"), std::string::npos) << decision.reason;
+    EXPECT_NE(decision.reason.find(isolation + " misses by a median signed error of 1.20%"), std::string::npos) << decision.reason;
 }
 
 TEST(Surrogate, BufferMissLeavesCellOutOnly)
 {
     const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation),
                                   project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")};
-    const CornerDecision decision = decide_corner(cells, {{"sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "worst 3.10 times the share"}});
+    const std::string buffer = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+    const CornerDecision decision = decide_corner(cells, {{buffer, miss_at(buffer, 3.1)}});
     EXPECT_TRUE(decision.written);
     EXPECT_EQ(decision.cells.size(), 2u);
     ASSERT_EQ(decision.left_out.size(), 1u);
-    EXPECT_EQ(decision.left_out.front().second, "worst 3.10 times the share");
+    EXPECT_EQ(decision.left_out.front().second.fragment, buffer + " misses at 3.10 of the share");
 }
 
 TEST(Surrogate, TwoMissesReportedAlikeInBothOrders)
 {
-    const std::map<std::string, std::string> misses{{inverter, "worst 1.10 times the share"}, {isolation, "worst 2.70 times the share"}};
+    const std::map<std::string, CellMiss> misses{{inverter, miss_at(inverter, 1.1)}, {isolation, miss_at(isolation, 2.7)}};
     const CornerDecision forward = decide_corner({project().cell(inverter), project().cell(isolation)}, misses);
     const CornerDecision backward = decide_corner({project().cell(isolation), project().cell(inverter)}, misses);
     EXPECT_FALSE(forward.written);
@@ -492,17 +632,17 @@ TEST(Surrogate, PredictCornerTakesDirectRows)
 
 namespace {
 
-std::vector<PendingRow> pending_rows(const std::vector<std::string> &keys)
+CornerDecision dropped()
+{
+    return decide_corner({project().cell(inverter), project().cell(isolation)}, {{isolation, miss_at(isolation, 1.18)}});
+}
+
+std::vector<PendingRow> pending_rows(const std::vector<std::string> &keys, const std::string &reason = dropped().reason)
 {
     std::vector<PendingRow> rows;
     for (const auto &key : keys)
-        rows.push_back({key, "left out: worst 1.18 times the share", static_cast<int>(rows.size()) + 1});
+        rows.push_back({key, reason, static_cast<int>(rows.size()) + 1});
     return rows;
-}
-
-CornerDecision dropped()
-{
-    return decide_corner({project().cell(inverter), project().cell(isolation)}, {{isolation, "worst 1.18 times the share"}});
 }
 
 }  // namespace
@@ -512,7 +652,7 @@ TEST(Surrogate, DroppedCornerNeedsItsRow)
     const auto mismatches = pending_mismatches(dropped(), {}, "sample", "tt_060C_1v50");
     ASSERT_EQ(mismatches.size(), 1u);
     EXPECT_NE(mismatches[0].find("add sample:liberty:tt_060C_1v50/present"), std::string::npos) << mismatches[0];
-    EXPECT_NE(mismatches[0].find("1.18 times"), std::string::npos) << mismatches[0];
+    EXPECT_NE(mismatches[0].find(isolation + " misses at 1.18 of the share"), std::string::npos) << mismatches[0];
 }
 
 TEST(Surrogate, DroppedCornerTakesEitherRow)
@@ -536,23 +676,150 @@ TEST(Surrogate, WrittenCornerNeedsCellRowsAndNoCornerRow)
 {
     const std::vector<Cell> cells{project().cell(inverter), project().cell(isolation),
                                   project().cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8")};
-    const CornerDecision decision = decide_corner(cells, {{"sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "worst 3.10 times the share"}});
+    const CellMiss buffer = miss_at("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", 3.1);
+    const CornerDecision decision = decide_corner(cells, {{"sky130_fd_sc_hd__lpflow_clkbufkapwr_8", buffer}});
     ASSERT_TRUE(decision.written);
 
     const auto missing = pending_mismatches(decision, {}, "", "tt_060C_1v50");
     ASSERT_EQ(missing.size(), 1u);
     EXPECT_NE(missing[0].find("add *:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present"), std::string::npos)
         << missing[0];
-    EXPECT_TRUE(pending_mismatches(decision, pending_rows({"*:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present"}),
+    EXPECT_TRUE(pending_mismatches(decision, pending_rows({"*:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present"},
+                                                          "left out, because " + buffer.text()),
                                    "", "tt_060C_1v50")
                     .empty());
 
     const auto stale = pending_mismatches(decision,
                                           pending_rows({"*:liberty:sky130_fd_sc_hd__lpflow_clkbufkapwr_8/tt_060C_1v50/present",
-                                                        "amtis:surrogate:tt_060C_1v50/present"}),
+                                                        "amtis:surrogate:tt_060C_1v50/present"},
+                                                       "left out, because " + buffer.text()),
                                           "", "tt_060C_1v50");
     ASSERT_EQ(stale.size(), 1u);
     EXPECT_NE(stale[0].find("remove amtis:surrogate:tt_060C_1v50/present"), std::string::npos) << stale[0];
+}
+
+// a row that leaves a cell or a corner out names every miss as amtis liberty prints it
+
+namespace {
+
+const std::string corner_key = "*:liberty:tt_060C_1v50/present";
+
+std::vector<PendingRow> corner_row(const std::string &reason, int line = 5) { return {{corner_key, reason, line}}; }
+
+CornerDecision sample_decision(const std::map<std::string, CellMiss> &misses)
+{
+    return decide_corner({project().cell(inverter), project().cell(isolation)}, misses);
+}
+
+}  // namespace
+
+TEST(Surrogate, MissFragmentAsPrinted)
+{
+    auto row = row_with(0.031968, 0.033151, "fall_transition");
+    row.related_pin = "SLEEP";
+    row.pin = "X";
+    row.slew = 0.5458;
+    row.load = 0.0005;
+    row.point = "tt_n40C_1v58";
+    const CellMiss miss = validation_miss(isolation, judge_validation({row}, 100));
+    EXPECT_EQ(miss.fragment, isolation + " misses at 1.18 of the share");
+    EXPECT_EQ(miss.text(), isolation + " misses at 1.18 of the share (fall_transition SLEEP to X at 0.546 ns and 0.5 fF, predicted "
+                                       "0.033151 ns against 0.031968 ns simulated at tt_n40C_1v58)");
+    EXPECT_FALSE(miss.listed);
+    expect_error([] { validation_miss(isolation, judge_validation({row_with(0.5, 0.501)}, 100)); }, "Validation", "no miss");
+}
+
+TEST(Surrogate, CornerRowNamingTheMissPasses)
+{
+    const CornerDecision decision = sample_decision({{isolation, miss_at(isolation, 1.18)}});
+    ASSERT_FALSE(decision.written);
+    EXPECT_EQ(decision.reason.rfind("not written, because " + isolation + " misses at 1.18 of the share (", 0), 0u) << decision.reason;
+    EXPECT_TRUE(pending_mismatches(decision, corner_row(decision.reason), "sample", "tt_060C_1v50").empty());
+    EXPECT_TRUE(pending_mismatches(decision, corner_row("not written, because " + isolation + " misses at 1.18 of the share"), "sample",
+                                   "tt_060C_1v50")
+                    .empty());
+}
+
+TEST(Surrogate, CornerRowByKeyOnlyFails)
+{
+    const CornerDecision decision = sample_decision({{isolation, miss_at(isolation, 1.18)}});
+    const auto mismatches = pending_mismatches(
+        decision, corner_row("not written: no two-input cell left; " + isolation + " left out: worst 1.18 times the share"), "sample",
+        "tt_060C_1v50");
+    ASSERT_EQ(mismatches.size(), 1u);
+    EXPECT_EQ(mismatches[0], "rewrite line 5 as " + corner_key + "  " + decision.reason);
+}
+
+TEST(Surrogate, SecondMissNeedsTheRowRewritten)
+{
+    const CornerDecision first = sample_decision({{isolation, miss_at(isolation, 1.18)}});
+    ASSERT_TRUE(pending_mismatches(first, corner_row(first.reason), "sample", "tt_060C_1v50").empty());
+
+    const CornerDecision both = sample_decision({{isolation, miss_at(isolation, 1.18)}, {inverter, miss_at(inverter, 2.7)}});
+    ASSERT_FALSE(both.written);
+    const auto mismatches = pending_mismatches(both, corner_row(first.reason), "sample", "tt_060C_1v50");
+    ASSERT_EQ(mismatches.size(), 1u);
+    EXPECT_EQ(mismatches[0], "rewrite line 5 as " + corner_key + "  " + both.reason);
+    EXPECT_NE(mismatches[0].find(isolation + " misses at 1.18 of the share"), std::string::npos) << mismatches[0];
+    EXPECT_NE(mismatches[0].find(inverter + " misses at 2.70 of the share"), std::string::npos) << mismatches[0];
+    EXPECT_TRUE(pending_mismatches(both, corner_row(both.reason), "sample", "tt_060C_1v50").empty());
+
+    // the same two cells with their ratios swapped
+    const CornerDecision swapped = sample_decision({{isolation, miss_at(isolation, 2.7)}, {inverter, miss_at(inverter, 1.18)}});
+    const auto again = pending_mismatches(swapped, corner_row(both.reason), "sample", "tt_060C_1v50");
+    ASSERT_EQ(again.size(), 1u);
+    EXPECT_NE(again[0].find(isolation + " misses at 2.70 of the share"), std::string::npos) << again[0];
+    EXPECT_NE(again[0].find(inverter + " misses at 1.18 of the share"), std::string::npos) << again[0];
+}
+
+TEST(Surrogate, RowRatioMustMatchThePrintedRounding)
+{
+    const CornerDecision below = sample_decision({{isolation, miss_at(isolation, 1.184)}});
+    const CornerDecision above = sample_decision({{isolation, miss_at(isolation, 1.186)}});
+    EXPECT_TRUE(pending_mismatches(below, corner_row(below.reason), "sample", "tt_060C_1v50").empty());
+    const auto mismatches = pending_mismatches(above, corner_row(below.reason), "sample", "tt_060C_1v50");
+    ASSERT_EQ(mismatches.size(), 1u);
+    EXPECT_NE(mismatches[0].find(isolation + " misses at 1.19 of the share"), std::string::npos) << mismatches[0];
+
+    // on the edge the row must hold what printf prints, not a rounding done by hand
+    char printed[16];
+    std::snprintf(printed, sizeof printed, "%.2f", 1.185);
+    const std::string other = std::string(printed) == "1.18" ? "1.19" : "1.18";
+    const CornerDecision edge = sample_decision({{isolation, miss_at(isolation, 1.185)}});
+    EXPECT_EQ(edge.left_out.front().second.fragment, isolation + " misses at " + printed + " of the share");
+    EXPECT_TRUE(pending_mismatches(edge, corner_row("not written, because " + isolation + " misses at " + printed + " of the share"),
+                                   "sample", "tt_060C_1v50")
+                    .empty());
+    EXPECT_EQ(pending_mismatches(edge, corner_row("not written, because " + isolation + " misses at " + other + " of the share"),
+                                 "sample", "tt_060C_1v50")
+                  .size(),
+              1u);
+}
+
+TEST(Surrogate, CellRowMustNameItsMiss)
+{
+    const std::string buffer = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+    const std::string key = "*:liberty:" + buffer + "/tt_060C_1v50/present";
+    const CornerDecision decision = decide_corner({project().cell(inverter), project().cell(isolation), project().cell(buffer)},
+                                                  {{buffer, miss_at(buffer, 3.1)}});
+    ASSERT_TRUE(decision.written);
+    const auto mismatches =
+        pending_mismatches(decision, {{key, "left out, because " + buffer + " misses at 2.90 of the share", 4}}, "", "tt_060C_1v50");
+    ASSERT_EQ(mismatches.size(), 1u);
+    EXPECT_EQ(mismatches[0], "rewrite line 4 as " + key + "  left out, because " + miss_at(buffer, 3.1).text());
+    EXPECT_TRUE(pending_mismatches(decision, {{key, "left out, because " + buffer + " misses at 3.10 of the share", 4}}, "",
+                                   "tt_060C_1v50")
+                    .empty());
+}
+
+TEST(Surrogate, ListedCellStandsOnItsOwnRow)
+{
+    const std::string buffer = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+    const PendingRow row{"*:liberty:" + buffer + "/tt_060C_1v50/present", "not characterised yet", 9};
+    const CornerDecision decision = decide_corner({project().cell(inverter), project().cell(isolation), project().cell(buffer)},
+                                                  {{buffer, listed_miss(buffer, row, "signoff/pending")}});
+    ASSERT_TRUE(decision.written);
+    EXPECT_TRUE(pending_mismatches(decision, {row}, "", "tt_060C_1v50").empty());
 }
 
 TEST(Surrogate, DirectMaxCapacitanceFromCornerRows)

@@ -24,9 +24,9 @@ The stages can also be run alone:
 | `amtis characterise CELL --corners A,B` | direct runs at the corners, the reference mode |
 | `amtis rail CELL` | the DC rail check alone, in its own run folder |
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
-| `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark; refuses to run without the screening verdict |
-| `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation points against the model, and `reports/validation/CELL.md` |
-| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`); fails when a cell or corner it leaves out has no row in `signoff/pending` |
+| `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark, and the digests of the training run and the description it was fitted to; refuses to run without the screening verdict, and a fit that fails leaves no model |
+| `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation points against the model, and `reports/validation/CELL.md`; refuses a model made for another description or training run |
+| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`); refuses a stale model or validation file, and fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
 | `scripts/check_mapping LIB...` | nothing; fails when Yosys cannot map `tests/cases/iso_domain.v` with the library's own cells |
 | `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, or when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason that names the own check standing in |
