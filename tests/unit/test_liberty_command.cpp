@@ -227,6 +227,15 @@ TEST_F(LibertyCommand, MistypedCellKeepsPredictedLibrary)
     EXPECT_EQ(read_text(output_), before);
 }
 
+TEST_F(LibertyCommand, CellNamedTwiceKeepsLibrary)
+{
+    ASSERT_EQ(liberty(), 0);
+    std::string message;
+    EXPECT_NE(amtis(std::string("liberty --direct tt_025C_1v80 ") + cell_name + " lpflow_inputiso1p_1", &message), 0);
+    EXPECT_NE(message.find(std::string(cell_name) + " is named twice"), std::string::npos) << message;
+    EXPECT_TRUE(exists(output_));
+}
+
 // a model and a validation file made for an older description or training run
 
 namespace {
