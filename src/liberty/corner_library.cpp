@@ -41,9 +41,6 @@ std::string direct_liberty(const Project &project, const std::string &corner_nam
 {
     const Corner &corner = project.corner(corner_name);
     const std::vector<Cell> cells = named_cells(project, names);
-    const std::string output = library_file(project, out, corner);
-    std::remove(output.c_str());
-
     std::vector<Corner> points;
     for (const auto &name : project.direct_corners)
         points.push_back(project.corner(name));
@@ -52,6 +49,8 @@ std::string direct_liberty(const Project &project, const std::string &corner_nam
         listed = listed || point.name == corner.name;
     if (!listed)
         throw Error("Corner", corner.name + " is not a direct corner of the description");
+    const std::string output = library_file(project, out, corner);
+    std::remove(output.c_str());
     const auto thresholds = kit_thresholds(project, points);
 
     const KitHeader header = process_header(project, corner.process);

@@ -216,6 +216,19 @@ TEST_F(LibertyCommand, MistypedCellKeepsDirectLibrary)
     EXPECT_EQ(read_text(output_), before);
 }
 
+// a corner of the locked limits that the reference mode does not run
+TEST_F(LibertyCommand, CornerNotDirectKeepsLibrary)
+{
+    const std::string other = root_ + "/project/build/lib/tt_n40C_1v60/amtis_lpflow__tt_n40C_1v60.lib";
+    make_dirs(root_ + "/project/build/lib/tt_n40C_1v60");
+    write_text(other, "library (kept) { }\n");
+    std::string message;
+    EXPECT_NE(amtis(std::string("liberty --direct tt_n40C_1v60 ") + cell_name, &message), 0);
+    EXPECT_NE(message.find("not a direct corner"), std::string::npos) << message;
+    ASSERT_TRUE(exists(other));
+    EXPECT_EQ(read_text(other), "library (kept) { }\n");
+}
+
 TEST_F(LibertyCommand, MistypedCellKeepsPredictedLibrary)
 {
     ASSERT_EQ(liberty(), 0);
