@@ -65,7 +65,7 @@ The max_capacitance search simulates 0.5 fF and 100 fF first, doubles the upper 
 Index grids
 -----------
 
-Slews run from 10 ps to default_max_transition and loads from 0.5 fF to the greatest max_capacitance of the session's points, each on a geometric grid of eight points rounded to 0.1 fs and 0.1 aF. Every interval midpoint of both axes, and every centre of a grid cell, is simulated at every point and compared with bilinear interpolation of the grid entries around it, for all four tables of every arc. A midpoint that misses by more than 2% or 1 ps becomes an index point, worst first, while its axis holds fewer than 14 points, and the check repeats. A midpoint still missing with a full index is written to ``results.csv`` as an interpolation_miss row and printed by ``amtis characterise``. The grid is the same at every point of the session.
+Slews run from 10 ps to default_max_transition and loads from 0.5 fF to the greatest max_capacitance of the session's points, each on a geometric grid of eight points rounded to 0.1 fs and 0.1 aF. Every interval midpoint of both axes, and every centre of a grid cell, is simulated at every point and compared with bilinear interpolation of the grid entries around it, for all four tables of every arc. A midpoint that misses by more than 2% or 1 ps becomes an index point, worst first, while its axis holds fewer than 14 points, and the check repeats. Every entry that still misses with a full index is written to ``results.csv`` as an interpolation_miss row and counted by ``amtis characterise``. The row holds the point the entry was simulated at, the output of the arc as its pin, the input and the table as its related pin (``A cell_fall``), the entry's slew and load, and the error in ns. A cell centre misses on both axes and is one row. The grid is the same at every point of the session.
 
 Time step
 ---------

@@ -137,7 +137,7 @@ int command_characterise(const Project &project, const std::vector<std::string> 
             entry.second = std::max(entry.second, std::fabs(row.value));
         }
     for (const auto &[point, entry] : misses)
-        std::printf("  %s: %d midpoints still miss the interpolation bound with the index full, worst by %.4f ns\n",
+        std::printf("  %s: %d entries at midpoints still miss the interpolation bound with the index full, worst by %.4f ns\n",
                     point.c_str(), entry.first, entry.second);
     return 0;
 }

@@ -523,14 +523,15 @@ double Characteriser::slope_at(const Corner &point) const
     return slope > 0 ? slope : slope_;
 }
 
-std::vector<Miss> Characteriser::refine_index(const std::vector<Corner> &points, std::vector<double> &slews,
-                                              std::vector<double> &loads)
+std::vector<ResultRow> Characteriser::refine_index(const std::vector<Corner> &points, std::vector<double> &slews,
+                                                   std::vector<double> &loads)
 {
     const auto arcs = timing_arcs();
     for (int round = 0;; ++round) {
         const auto dense_slews = with_midpoints(slews);
         const auto dense_loads = with_midpoints(loads);
         std::vector<Miss> misses;
+        std::vector<std::tuple<std::string, size_t, int>> tables;
         for (const auto &point : points)
             for (size_t a = 0; a < arcs.size(); ++a) {
                 fill(point, a, dense_slews, dense_loads);
@@ -539,8 +540,11 @@ std::vector<Miss> Characteriser::refine_index(const std::vector<Corner> &points,
                     for (size_t i = 0; i < dense_slews.size(); ++i)
                         for (size_t j = 0; j < dense_loads.size(); ++j)
                             values[i][j] = edge_value(cache_.at({point.name, a, dense_slews[i], dense_loads[j]}), kind);
-                    const auto found = interpolation_misses(dense_slews, dense_loads, values, settings_.interpolation_relative,
-                                                            settings_.interpolation_absolute);
+                    auto found = interpolation_misses(dense_slews, dense_loads, values, settings_.interpolation_relative,
+                                                      settings_.interpolation_absolute);
+                    for (auto &miss : found)
+                        miss.source = static_cast<int>(tables.size());
+                    tables.emplace_back(point.name, a, kind);
                     misses.insert(misses.end(), found.begin(), found.end());
                     if (!found.empty()) {
                         const auto worst = *std::max_element(found.begin(), found.end(),
@@ -554,8 +558,19 @@ std::vector<Miss> Characteriser::refine_index(const std::vector<Corner> &points,
         const Refinement refined = refine(slews, loads, misses, settings_.max_points);
         std::cerr << cell_.name << ": grid round " << round << ", " << slews.size() << " slews x " << loads.size()
                   << " loads, " << misses.size() << " midpoint misses\n";
-        if (!refined.changed)
-            return refined.unresolved;
+        if (!refined.changed) {
+            // a cell centre misses on both axes and is written once
+            std::vector<ResultRow> rows;
+            std::set<std::tuple<int, double, double>> written;
+            for (const auto &miss : refined.unresolved) {
+                if (!written.insert({miss.source, miss.slew, miss.load}).second)
+                    continue;
+                const auto &[point, a, kind] = tables[miss.source];
+                rows.push_back({point, "interpolation_miss", arcs[a].to, arcs[a].from + " " + table_kinds[kind], miss.slew,
+                                miss.load, miss.error});
+            }
+            return rows;
+        }
         slews = refined.slews;
         loads = refined.loads;
     }
@@ -630,14 +645,11 @@ std::vector<ResultRow> Characteriser::run()
 
     std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
     std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
-    const auto unresolved = refine_index(points_, slews, loads);
+    const auto misses = refine_index(points_, slews, loads);
+    rows.insert(rows.end(), misses.begin(), misses.end());
 
-    for (const auto &point : points_) {
+    for (const auto &point : points_)
         table_rows(point, slews, loads, rows);
-        for (const auto &miss : unresolved)
-            rows.push_back({point.name, "interpolation_miss", "", miss.axis == 0 ? "slew" : "load", miss.axis == 0 ? miss.value : 0,
-                            miss.axis == 1 ? miss.value : 0, miss.error});
-    }
     for (const auto &point : points_)
         capacitance_rows(point, rows);
     return rows;
@@ -685,8 +697,9 @@ std::vector<ResultRow> Characteriser::train()
     if (fastest.name != slowest.name)
         refined.push_back(fastest);
     const Clock refinement_clock(transients_);
-    const auto unresolved = refine_index(refined, slews, loads);
+    const auto misses = refine_index(refined, slews, loads);
     refinement_clock.row("session", "time_refinement", rows);
+    rows.insert(rows.end(), misses.begin(), misses.end());
     for (const auto &point : refined)
         rows.push_back({point.name, "refinement_point", "", "", 0, 0, point.name == slowest.name ? 0.0 : 1.0});
 
@@ -694,9 +707,6 @@ std::vector<ResultRow> Characteriser::train()
         const Clock clock(transients_);
         table_rows(point, slews, loads, rows);
         clock.row(point.name, "time_tables", rows);
-        for (const auto &miss : unresolved)
-            rows.push_back({point.name, "interpolation_miss", "", miss.axis == 0 ? "slew" : "load", miss.axis == 0 ? miss.value : 0,
-                            miss.axis == 1 ? miss.value : 0, miss.error});
         for (const auto &[output, load] : table_max_capacitance(point, loads))
             rows.push_back({point.name, "max_capacitance", output, "", top_slew, 0, load});
     }

@@ -115,7 +115,9 @@ private:
     double search_point(const Corner &point, std::vector<ResultRow> &rows, const std::string &figure);
     void fill(const Corner &point, size_t arc_index, const std::vector<double> &row_slews, const std::vector<double> &row_loads);
     double slope_at(const Corner &point) const;
-    std::vector<Miss> refine_index(const std::vector<Corner> &points, std::vector<double> &slews, std::vector<double> &loads);
+    // refines the index and returns an interpolation_miss row for every entry still missing with a full axis
+    std::vector<ResultRow> refine_index(const std::vector<Corner> &points, std::vector<double> &slews,
+                                        std::vector<double> &loads);
     void table_rows(const Corner &point, const std::vector<double> &slews, const std::vector<double> &loads,
                     std::vector<ResultRow> &rows);
     std::map<std::string, double> table_max_capacitance(const Corner &point, const std::vector<double> &loads);

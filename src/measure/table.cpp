@@ -97,10 +97,11 @@ std::vector<Miss> interpolation_misses(const std::vector<double> &dense_slews, c
             const double bound = std::max(relative * std::fabs(simulated), absolute);
             if (std::fabs(error) <= bound)
                 continue;
+            const double excess = std::fabs(error) / bound;
             if (i % 2 == 1)
-                misses.push_back({0, dense_slews[i], error, simulated, std::fabs(error) / bound});
+                misses.push_back({0, dense_slews[i], error, simulated, excess, dense_slews[i], dense_loads[j]});
             if (j % 2 == 1)
-                misses.push_back({1, dense_loads[j], error, simulated, std::fabs(error) / bound});
+                misses.push_back({1, dense_loads[j], error, simulated, excess, dense_slews[i], dense_loads[j]});
         }
     return misses;
 }

@@ -22,6 +22,9 @@ struct Miss {
     double error = 0;           // interpolated minus simulated, ns
     double simulated = 0;
     double excess = 0;          // |error| over its bound
+    double slew = 0;            // the entry that missed
+    double load = 0;
+    int source = 0;             // the caller's label of the table
 };
 
 // values[i][j] on with_midpoints(slews) x with_midpoints(loads); every entry with a midpoint

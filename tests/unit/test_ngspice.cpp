@@ -312,3 +312,27 @@ TEST(Ngspice, DirectRowMatchesFreshSession)
     }
     EXPECT_EQ(compared, 8);
 }
+
+// a direct session whose index may not grow: every missed entry is a row of its own that reads back
+TEST(Ngspice, InterpolationMissRowsReadBack)
+{
+    const Project p = project();
+    const Cell &cell = p.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+    const Corner &corner = p.corner("tt_025C_1v80");
+    Settings settings;
+    settings.start_points = 3;
+    settings.max_points = 3;
+    const auto outcome = characterise(p, cell, {corner}, kit_thresholds(p, {corner}), settings, scratch_folder("misses"));
+
+    const auto rows = read_results(outcome.folder + "/results.csv");
+    int misses = 0;
+    for (const auto &row : rows)
+        if (row.figure == "interpolation_miss") {
+            ++misses;
+            EXPECT_EQ(row.point, corner.name);
+            EXPECT_EQ(row.pin, "Y");
+            EXPECT_EQ(row.related_pin.substr(0, 2), "A ");
+            EXPECT_GT(std::fabs(row.value), 0.001);
+        }
+    EXPECT_GT(misses, 4);
+}

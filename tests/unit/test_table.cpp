@@ -232,6 +232,27 @@ TEST(Table, MissJustPastRelativeBound)
     EXPECT_NEAR(misses[0].excess, 0.02 / 0.0196, 1e-9);
 }
 
+// a cell centre misses on both axes, each miss naming the same entry
+TEST(Table, MissNamesItsEntry)
+{
+    std::vector<std::vector<double>> values(3, std::vector<double>(3, 1.0));
+    values[1][1] = 0.9;
+    values[2][1] = 0.9;
+
+    const auto misses = interpolation_misses(small_slews, small_loads, values, 0.02, 0.001);
+
+    ASSERT_EQ(misses.size(), 3u);
+    EXPECT_EQ(misses[0].axis, 0);
+    EXPECT_EQ(misses[1].axis, 1);
+    for (size_t k = 0; k < 2; ++k) {
+        EXPECT_DOUBLE_EQ(misses[k].slew, 0.2);
+        EXPECT_DOUBLE_EQ(misses[k].load, 0.02);
+    }
+    EXPECT_EQ(misses[2].axis, 1);
+    EXPECT_DOUBLE_EQ(misses[2].slew, 0.3);
+    EXPECT_DOUBLE_EQ(misses[2].load, 0.02);
+}
+
 TEST(Table, MissJustInsideRelativeBound)
 {
     // error 0.019 ns against a bound of 0.01962 ns
