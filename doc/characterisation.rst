@@ -27,14 +27,18 @@ The session deck is generated from ``decks/session.sp`` and one bench per proces
 
 The session loads each bench with ``source`` and selects it with ``setcirc``. A ``source`` or a ``reset`` renumbers the circuits in ``setcirc``'s listing, so the number is read from the listing by the bench title before every selection, and the title that ``setcirc N`` prints is checked. VDD is changed by altering the DC value of every source that sits at VDD (the supplies, and in a strike circuit the inputs held high and the capacitance source), only when VDD changes. ``alterparam`` and ``reset`` are not used, because ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only: an ``alterparam`` on an earlier circuit fails with "No internal deck available", and its ``reset`` reloads the other circuit. ``set temp`` follows every selection. Sources and loads are changed with ``alter`` before every run, and ``destroy all`` follows every measurement.
 
-Every analysis output must contain a "Doing analysis at TEMP" line with the intended temperature (error Temperature). A batch whose output holds an ngspice error, a failed measurement, a missing vector or "timestep too small" fails the session with that line. No search in this release expects a measurement to fail.
+Every analysis output must contain a "Doing analysis at TEMP" line with the intended temperature (error Temperature). A batch whose output holds an ngspice error, a failed measurement, a missing vector or "timestep too small" fails the session with that line. No search in this release expects a measurement to fail. An ngspice that exits or is killed during a session fails it with its exit status or the signal that killed it.
+
+The engine relies on the behaviour of ngspice 45 described above, so the version that ``ngspice -v`` prints must have the major number 45. Another major version fails with error NgspiceVersion naming the version found, and so does a version that cannot be read.
 
 Run folders
 -----------
 
 A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice``, ``src/measure`` and ``src/strike`` and of the screening design and session, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The digest replaces the ``revision`` number of the hashed settings, which had to be raised with every change to how a session measures. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
 
-``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. A folder whose file reads back with a matching count is reused. A session that fails is renamed ``HASH.failed`` and its error names the folder. No value is filled in for a failed run, and ``amtis liberty`` refuses a missing, truncated or unclosed ``results.csv`` and then writes no Liberty (it removes an earlier file of the same corner first).
+``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. The first six fields are the key of a row, with slew and load compared as printed, and a second row with the same key is refused on writing and on reading, naming the key and the folder. A folder whose file reads back with a matching count is reused.
+
+A session holds an exclusive lock on ``HASH.lock`` beside its folder from the moment it empties the folder until its results are written or it has failed. A second run of the same stage and cell at the same time fails at once with error RunFolderLocked, which names the folder, and leaves the folder alone. The lock file stays beside the folder and is not a run folder. Folders are removed without a shell, so a project root whose path holds spaces or quotes is safe. A session that fails is renamed ``HASH.failed`` and its error names the folder. No value is filled in for a failed run, and ``amtis liberty`` refuses a missing, truncated or unclosed ``results.csv`` and then writes no Liberty (it removes an earlier file of the same corner first).
 
 DC rail check
 -------------
@@ -101,12 +105,16 @@ time step                              20 ps step against 1 ps, three loads, 10 
 interpolation                          every midpoint and cell centre of the index at every point                 2% or 1 ps
 run folder key                         a changed deck template or measurement source changes the code            exact
                                        digest and the key; a comment in the Liberty writer does not
+results key                            a second row with the same key in ``results.csv``, slew and load as        none
+                                       printed
+ngspice version                        the major number that ``ngspice -v`` prints                                45
+run folder lock                        a second run of a folder that another run holds                           none
 pending list                           ``make check-pending``: every locked corner has a lib or a present        none
                                        row, and no row stands under an accuracy check but a 'tool:' row
                                        that names its own check
 =====================================  ========================================================================  ==============
 
-The GoogleTest suites Ngspice, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, PendingRows, PendingKeys, CodeDigest, Config, Deck, Picks, Fit, Surface, Surrogate and Mapping hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
+The GoogleTest suites Ngspice, NgspiceStandIn, LibertyCommand, LibertyHeader, LibertyWriter, Search, Table, Results, Pending, PendingRows, PendingKeys, CodeDigest, Config, Deck, Picks, Fit, Surface, Surrogate and Mapping hold these checks and the cases just past each limit. ``signoff run`` judges the written Liberty (liberty, logic, arcs and reference); the project writes no check of its own for what signoff judges.
 
 Budgets
 -------

@@ -7,6 +7,7 @@
 #include "spice/code_digest.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
+#include "spice/runlock.h"
 
 #include <algorithm>
 #include <chrono>
@@ -772,6 +773,7 @@ std::vector<ResultRow> run_in_folder(const RunFolder &folder, const std::string 
                                      const std::vector<std::pair<std::string, std::string>> &files,
                                      const std::function<std::vector<ResultRow>(Session &)> &body, double &seconds)
 {
+    const RunLock lock(folder);
     folder.prepare();
     write_text(folder.path + "/deck.sp", deck);
     for (const auto &[name, text] : files)

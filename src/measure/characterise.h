@@ -144,7 +144,7 @@ std::map<std::string, Thresholds> kit_thresholds(const Project &project, const s
 
 // body in a fresh session in folder, after deck.sp and the circuit files (name, text) are written;
 // its rows go to results.csv, and a failed session is renamed HASH.failed and its error rethrown
-// naming that folder
+// naming that folder; a folder that another run holds fails at once as RunFolderLocked
 std::vector<ResultRow> run_in_folder(const RunFolder &folder, const std::string &header, const std::string &deck,
                                      const std::vector<std::pair<std::string, std::string>> &files,
                                      const std::function<std::vector<ResultRow>(Session &)> &body, double &seconds);

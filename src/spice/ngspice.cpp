@@ -31,6 +31,16 @@ std::string lower(std::string text)
     return text;
 }
 
+std::string how_it_ended(int status)
+{
+    if (WIFSIGNALED(status)) {
+        const int number = WTERMSIG(status);
+        const char *name = sigabbrev_np(number);
+        return "was killed by signal " + std::to_string(number) + (name ? " (SIG" + std::string(name) + ")" : "");
+    }
+    return "exited with status " + std::to_string(WEXITSTATUS(status));
+}
+
 }  // namespace
 
 std::string spice_number(double value)
@@ -51,10 +61,20 @@ std::string ngspice_version()
         text += buffer.data();
     const int status = pclose(pipe);
     std::smatch match;
-    static const std::regex pattern(R"((ngspice-\d+\S*))");
+    static const std::regex pattern(R"(ngspice-(\S*))");
     if (status != 0 || !std::regex_search(text, match, pattern))
         throw Error("Ngspice", "ngspice is missing or printed no version: " + text.substr(0, 200));
-    return match[1];
+
+    // the engine relies on ngspice 45: alter on the supply sources, and reset reloading only the last deck
+    const std::string version = match[0];
+    static const std::regex release(R"((\d+)(?:\.\d+)*)");
+    const std::string number = match[1];
+    std::smatch parts;
+    if (!std::regex_match(number, parts, release))
+        throw Error("NgspiceVersion", "ngspice printed the garbled version '" + version + "'; the engine needs ngspice 45");
+    if (parts[1] != "45")
+        throw Error("NgspiceVersion", "found " + version + ", but the engine needs ngspice 45");
+    return version;
 }
 
 std::string first_error_line(const std::string &output, const std::set<std::string> &may_fail)
@@ -191,8 +211,7 @@ std::string Session::run(const std::string &commands, const std::set<std::string
                 waitpid(child_, &status, 0);
                 child_ = -1;
                 std::string line = first_error_line(output, may_fail);
-                throw Error("Ngspice", "ngspice exited with status " + std::to_string(WEXITSTATUS(status)) + " in " + folder_ +
-                                           (line.empty() ? "" : ": " + line));
+                throw Error("Ngspice", "ngspice " + how_it_ended(status) + " in " + folder_ + (line.empty() ? "" : ": " + line));
             }
             output.append(buffer, static_cast<size_t>(n));
             if (output.size() >= end_line.size() - 1 &&
@@ -278,7 +297,7 @@ void Session::close()
     std::fclose(log_);
     log_ = nullptr;
     if (!sent || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw Error("Ngspice", "ngspice ended with status " + std::to_string(status) + " in " + folder_);
+        throw Error("Ngspice", "ngspice " + how_it_ended(status) + " in " + folder_ + (sent ? " after quit" : " before quit"));
 }
 
 }  // namespace amtis

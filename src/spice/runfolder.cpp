@@ -7,7 +7,9 @@
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <sys/stat.h>
 
@@ -29,9 +31,33 @@ double number(const std::string &text, const std::string &where)
 
 void remove_tree(const std::string &path)
 {
-    const std::string command = "rm -rf '" + path + "'";
-    if (std::system(command.c_str()) != 0)
-        throw Error("RunFolder", "cannot remove " + path);
+    std::error_code error;
+    std::filesystem::remove_all(path, error);
+    if (error)
+        throw Error("RunFolder", "cannot remove " + path + ": " + error.message());
+}
+
+std::string format_row(const ResultRow &row)
+{
+    char line[512];
+    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.7f,%.7f,%.9e\n", row.point.c_str(), row.figure.c_str(), row.pin.c_str(),
+                  row.related_pin.c_str(), row.slew, row.load, row.value);
+    return line;
+}
+
+// the first six fields as printed, so a slew or a load is compared by its text and not by a tolerance
+std::string row_key(const std::string &line) { return line.substr(0, line.rfind(',')); }
+
+std::string key_text(const std::vector<std::string> &fields)
+{
+    return "point " + fields[0] + ", figure " + fields[1] + ", pin " + (fields[2].empty() ? "(none)" : fields[2]) +
+           ", related pin " + (fields[3].empty() ? "(none)" : fields[3]) + ", slew " + fields[4] + ", load " + fields[5];
+}
+
+std::string folder_of(const std::string &path)
+{
+    const size_t slash = path.find_last_of('/');
+    return slash == std::string::npos ? "." : path.substr(0, slash);
 }
 
 }  // namespace
@@ -39,12 +65,8 @@ void remove_tree(const std::string &path)
 std::string format_rows(const std::vector<ResultRow> &rows)
 {
     std::string text = std::string(header) + "\n";
-    char line[512];
-    for (const auto &row : rows) {
-        std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.7f,%.7f,%.9e\n", row.point.c_str(), row.figure.c_str(),
-                      row.pin.c_str(), row.related_pin.c_str(), row.slew, row.load, row.value);
-        text += line;
-    }
+    for (const auto &row : rows)
+        text += format_row(row);
     text += "end," + std::to_string(rows.size()) + ",,,,,\n";
     return text;
 }
@@ -58,6 +80,7 @@ std::vector<ResultRow> read_results(const std::string &path)
     if (!std::getline(in, line) || line != header)
         throw Error("Results", path + ": no header line");
     std::vector<ResultRow> rows;
+    std::map<std::string, long> first_line;
     long line_number = 1;
     bool closed = false;
     while (std::getline(in, line)) {
@@ -85,6 +108,10 @@ std::vector<ResultRow> read_results(const std::string &path)
         row.value = number(fields[6], where);
         if (row.point.empty() || row.figure.empty())
             throw Error("Results", where + ": empty point or figure");
+        const auto [first, added] = first_line.emplace(row_key(line), line_number);
+        if (!added)
+            throw Error("Results", where + ": a second value for " + key_text(fields) + " (first on line " +
+                                       std::to_string(first->second) + ") in " + folder_of(path));
         rows.push_back(row);
     }
     if (!closed)
@@ -94,6 +121,14 @@ std::vector<ResultRow> read_results(const std::string &path)
 
 void write_results(const std::string &path, const std::vector<ResultRow> &rows)
 {
+    std::map<std::string, size_t> first_row;
+    for (size_t i = 0; i < rows.size(); ++i) {
+        const std::string key = row_key(format_row(rows[i]));
+        const auto [first, added] = first_row.emplace(key, i + 1);
+        if (!added)
+            throw Error("Results", "row " + std::to_string(i + 1) + " gives a second value for " + key_text(split_csv(key)) +
+                                       " (first in row " + std::to_string(first->second) + ") in " + folder_of(path));
+    }
     write_text(path, format_rows(rows));
 }
 

@@ -3,6 +3,7 @@
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
 
+#include "expect_error.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -10,8 +11,13 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fcntl.h>
+#include <filesystem>
 #include <memory>
 #include <string>
+#include <sys/file.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 using namespace amtis;
 
@@ -335,4 +341,227 @@ TEST(Ngspice, InterpolationMissRowsReadBack)
             EXPECT_GT(std::fabs(row.value), 0.001);
         }
     EXPECT_GT(misses, 4);
+}
+
+// the rail stage under a project root whose path closes the quotes of a shell command around it
+TEST(Ngspice, RailStageUnderQuotedRoot)
+{
+    namespace fs = std::filesystem;
+    const std::string base = scratch_folder("quoted");
+    const std::string victim = base + "/victim";
+    make_dirs(victim);
+    write_text(victim + "/keep", "kept\n");
+    const std::string root = base + "/a b' '" + base + "/victim' 'c";
+    make_dirs(root + "/signoff");
+    fs::copy(AMTIS_SOURCE_DIR "/cells", root + "/cells", fs::copy_options::recursive);
+    fs::copy(AMTIS_SOURCE_DIR "/decks", root + "/decks", fs::copy_options::recursive);
+    fs::copy(AMTIS_SOURCE_DIR "/signoff/lpflow.limits.toml", root + "/signoff/lpflow.limits.toml");
+
+    const Project p = load_project(root);
+    const Cell &cell = p.cell(clkbuf);
+    rail_stage(p, cell, kit_thresholds(p, {}), Settings(), p.path("build/runs"));
+
+    int complete = 0;
+    for (const auto &entry : fs::directory_iterator(root + "/build/runs/" + cell.name))
+        complete += entry.is_directory() && read_results(entry.path().string() + "/results.csv").size() > 0 ? 1 : 0;
+    EXPECT_EQ(complete, 1);
+    EXPECT_EQ(read_text(victim + "/keep"), "kept\n");
+    fs::remove_all(base);
+}
+
+namespace {
+
+// ngspice on PATH replaced by a script in a scratch folder
+class NgspiceStandIn : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        folder = scratch_folder("standin");
+        path_ = std::getenv("PATH");
+        setenv("PATH", (folder + "/bin:" + path_).c_str(), 1);
+        make_dirs(folder + "/bin");
+    }
+
+    void TearDown() override
+    {
+        setenv("PATH", path_.c_str(), 1);
+        std::filesystem::remove_all(folder);
+    }
+
+    void stand_in(const std::string &script)
+    {
+        const std::string file = folder + "/bin/ngspice";
+        write_text(file, "#!/bin/sh\n" + script);
+        std::filesystem::permissions(file, std::filesystem::perms::owner_all);
+    }
+
+    void prints_version(const std::string &line) { stand_in("echo '******'\necho '" + line + "'\n"); }
+
+    // a session through the run folder driver, with a body that runs one command batch
+    void session(const RunFolder &run)
+    {
+        double seconds = 0;
+        run_in_folder(run, "* stand-in\necho start", "deck", {}, [](Session &session) {
+            session.run("echo body");
+            return std::vector<ResultRow>{};
+        }, seconds);
+    }
+
+    std::string folder;
+
+private:
+    std::string path_;
+};
+
+// answers every echo, as ngspice -p does
+const char *const echoing = "while read -r line; do\n"
+                            "  case \"$line\" in\n"
+                            "    quit) exit 0 ;;\n"
+                            "    'echo '*) printf '%s\\n' \"${line#echo }\" ;;\n"
+                            "  esac\n"
+                            "done\n";
+
+}  // namespace
+
+TEST_F(NgspiceStandIn, Version45)
+{
+    prints_version("** ngspice-45 : Circuit level simulation program");
+    EXPECT_EQ(ngspice_version(), "ngspice-45");
+
+    prints_version("** ngspice-45.2 : Circuit level simulation program");
+    EXPECT_EQ(ngspice_version(), "ngspice-45.2");
+}
+
+TEST_F(NgspiceStandIn, Version44Refused)
+{
+    prints_version("** ngspice-44 : Circuit level simulation program");
+
+    expect_error([] { ngspice_version(); }, "NgspiceVersion", "found ngspice-44, but the engine needs ngspice 45");
+}
+
+TEST_F(NgspiceStandIn, Version46Refused)
+{
+    prints_version("** ngspice-46 : Circuit level simulation program");
+
+    expect_error([] { ngspice_version(); }, "NgspiceVersion", "found ngspice-46, but the engine needs ngspice 45");
+}
+
+TEST_F(NgspiceStandIn, Version450Refused)
+{
+    prints_version("** ngspice-450 : Circuit level simulation program");
+
+    expect_error([] { ngspice_version(); }, "NgspiceVersion", "found ngspice-450");
+}
+
+TEST_F(NgspiceStandIn, GarbledVersionRefused)
+{
+    for (const char *line : {"** ngspice-4x5 : Circuit level simulation program", "** ngspice-45abc", "** ngspice-.45",
+                             "** ngspice- : Circuit level simulation program"}) {
+        prints_version(line);
+        expect_error([] { ngspice_version(); }, "NgspiceVersion", "garbled");
+    }
+
+    prints_version("** spice : Circuit level simulation program");
+    expect_error([] { ngspice_version(); }, "Ngspice", "printed no version");
+    stand_in("echo '** ngspice-45 : Circuit level simulation program'\nexit 1\n");
+    expect_error([] { ngspice_version(); }, "Ngspice", "printed no version");
+}
+
+TEST_F(NgspiceStandIn, KilledWhileRunning)
+{
+    stand_in("read -r line\nkill -KILL $$\n");
+    const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
+
+    expect_error([&] { session(run); }, "Ngspice", "ngspice was killed by signal 9 (SIGKILL) in " + run.path);
+
+    EXPECT_FALSE(std::filesystem::exists(run.path));
+    EXPECT_TRUE(std::filesystem::exists(run.path + ".failed/session.log"));
+}
+
+TEST_F(NgspiceStandIn, KilledAtQuit)
+{
+    std::string script = echoing;
+    script.replace(script.find("exit 0"), 6, "kill -TERM $$");
+    stand_in(script);
+    const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
+
+    expect_error([&] { session(run); }, "Ngspice", "ngspice was killed by signal 15 (SIGTERM) in " + run.path);
+
+    EXPECT_FALSE(std::filesystem::exists(run.path));
+    EXPECT_TRUE(std::filesystem::exists(run.path + ".failed/session.log"));
+}
+
+TEST_F(NgspiceStandIn, ExitStatusReported)
+{
+    stand_in("read -r line\nexit 3\n");
+    const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
+
+    expect_error([&] { session(run); }, "Ngspice", "ngspice exited with status 3 in " + run.path);
+}
+
+// two runs of one folder at once: the second fails at once and leaves the first alone
+TEST_F(NgspiceStandIn, SecondRunOfHeldFolderFails)
+{
+    stand_in(echoing);
+    const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
+    double seconds = 0;
+    bool refused = false;
+
+    const auto rows = run_in_folder(run, "* first\necho start", "deck", {}, [&](Session &session) {
+        session.run("echo body");
+        try {
+            double other = 0;
+            run_in_folder(run, "* second\necho start", "deck", {}, [](Session &) { return std::vector<ResultRow>{}; }, other);
+        } catch (const Error &error) {
+            refused = error.name() == "RunFolderLocked" &&
+                      std::string(error.what()).find(run.path + " is held by another run") != std::string::npos;
+        }
+        EXPECT_EQ(read_text(run.path + "/deck.sp"), "deck");
+        return std::vector<ResultRow>{{"tt_025C_1v80", "rail", "X", "A=0", 0, 0, 0}};
+    }, seconds);
+
+    EXPECT_TRUE(refused);
+    EXPECT_TRUE(run.complete());
+    EXPECT_FALSE(std::filesystem::exists(run.path + ".failed"));
+    const int descriptor = open((run.path + ".lock").c_str(), O_RDWR);
+    ASSERT_GE(descriptor, 0);
+    EXPECT_EQ(flock(descriptor, LOCK_EX | LOCK_NB), 0);
+    close(descriptor);
+}
+
+// a lock held by another process refuses the run, and a failed run frees the lock
+TEST_F(NgspiceStandIn, LockHeldByOtherProcess)
+{
+    stand_in(echoing);
+    const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
+    make_dirs(folder + "/runs/cell");
+    int ready[2], release[2];
+    ASSERT_EQ(pipe(ready), 0);
+    ASSERT_EQ(pipe(release), 0);
+    const pid_t holder = fork();
+    ASSERT_GE(holder, 0);
+    if (holder == 0) {
+        const int descriptor = open((run.path + ".lock").c_str(), O_RDWR | O_CREAT, 0644);
+        const char taken = flock(descriptor, LOCK_EX) == 0 ? 'y' : 'n';
+        if (write(ready[1], &taken, 1) != 1)
+            _exit(1);
+        char done;
+        _exit(read(release[0], &done, 1) == 1 ? 0 : 1);
+    }
+    char taken = 0;
+    ASSERT_EQ(read(ready[0], &taken, 1), 1);
+    ASSERT_EQ(taken, 'y');
+
+    expect_error([&] { session(run); }, "RunFolderLocked", run.path);
+    EXPECT_FALSE(std::filesystem::exists(run.path));
+    EXPECT_FALSE(std::filesystem::exists(run.path + ".failed"));
+
+    ASSERT_EQ(write(release[1], "x", 1), 1);
+    int status = 0;
+    waitpid(holder, &status, 0);
+    stand_in("read -r line\nexit 3\n");
+    expect_error([&] { session(run); }, "Ngspice", "status 3");
+    stand_in(echoing);
+    EXPECT_NO_THROW(session(run));
+    EXPECT_TRUE(run.complete());
 }

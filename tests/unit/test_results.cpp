@@ -1,5 +1,6 @@
 #include "common/model.h"
 #include "spice/runfolder.h"
+#include "spice/runlock.h"
 
 #include "expect_error.h"
 #include "scratch.h"
@@ -119,6 +120,77 @@ TEST_F(Results, MissingHeader)
     expect_results_error(good.substr(good.find('\n') + 1));
 }
 
+TEST_F(Results, SecondValueForKey)
+{
+    auto rows = sample_rows();
+    rows.push_back(rows[0]);
+    rows.back().value = 2.5e-10;
+    write_text(file, format_rows(rows));
+
+    expect_error([&] { read_results(file); }, "Results",
+                 "point tt_025C_1v80, figure cell_rise, pin X, related pin A, slew 0.0123457, load 0.0015000");
+    expect_error([&] { read_results(file); }, "Results", "first on line 2) in " + folder);
+}
+
+TEST_F(Results, SecondEqualValueForKey)
+{
+    auto rows = sample_rows();
+    rows.push_back(rows[1]);
+    write_text(file, format_rows(rows));
+
+    expect_error([&] { read_results(file); }, "Results", "figure rise_capacitance, pin A, related pin (none)");
+}
+
+// a slew or load one unit apart in the last printed digit is another key; one that prints alike is the same
+TEST_F(Results, KeysCompareAsPrinted)
+{
+    auto rows = sample_rows();
+    rows.push_back(rows[0]);
+    rows.back().slew = 0.0123458;
+    rows.push_back(rows[0]);
+    rows.back().load = 0.0015001;
+    write_results(file, rows);
+    EXPECT_EQ(read_results(file).size(), 4u);
+
+    rows.push_back(rows[0]);
+    rows.back().slew = 0.01234571;
+    expect_error([&] { write_results(file, rows); }, "Results", "slew 0.0123457, load 0.0015000");
+}
+
+TEST_F(Results, KeysDifferingInOneField)
+{
+    const ResultRow base{"tt_025C_1v80", "cell_rise", "X", "A", 0.01, 0.0015, 1e-10};
+    std::vector<ResultRow> rows{base};
+    for (int field = 0; field < 6; ++field) {
+        ResultRow row = base;
+        if (field == 0)
+            row.point = "tt_100C_1v80";
+        else if (field == 1)
+            row.figure = "cell_fall";
+        else if (field == 2)
+            row.pin = "Y";
+        else if (field == 3)
+            row.related_pin = "";
+        else if (field == 4)
+            row.slew = 0.02;
+        else
+            row.load = 0.003;
+        rows.push_back(row);
+    }
+    write_results(file, rows);
+
+    EXPECT_EQ(read_results(file).size(), 7u);
+}
+
+TEST_F(Results, WriteRefusesSecondValueForKey)
+{
+    auto rows = sample_rows();
+    rows.push_back(rows[1]);
+
+    expect_error([&] { write_results(file, rows); }, "Results", "row 3 gives a second value for point tt_025C_1v80");
+    EXPECT_FALSE(std::filesystem::exists(file));
+}
+
 // run folders
 
 TEST_F(Results, SameInputsSameHash)
@@ -205,6 +277,60 @@ TEST_F(Results, PrepareEmptiesStaleFolder)
     EXPECT_TRUE(std::filesystem::is_directory(run.path));
     EXPECT_TRUE(std::filesystem::is_empty(run.path));
     EXPECT_FALSE(std::filesystem::exists(run.path + ".failed"));
+}
+
+// the path closes the quotes of a shell command around it, which once removed the folder beside it
+TEST_F(Results, PrepareAndFailUnderQuotedPath)
+{
+    const std::string victim = folder + "/victim";
+    make_dirs(victim);
+    write_text(victim + "/keep", "kept\n");
+    const RunFolder run = run_folder(folder + "/a b' '" + folder + "/victim' 'c", "cell", "deck", "ngspice-45", "", "code");
+    make_dirs(run.path);
+    write_text(run.path + "/session.log", "stale\n");
+    make_dirs(run.path + ".failed");
+
+    run.prepare();
+    EXPECT_TRUE(std::filesystem::is_empty(run.path));
+    EXPECT_FALSE(std::filesystem::exists(run.path + ".failed"));
+    write_text(run.path + "/session.log", "aborted\n");
+    EXPECT_EQ(read_text(run.fail() + "/session.log"), "aborted\n");
+    run.prepare();
+
+    EXPECT_TRUE(std::filesystem::is_directory(run.path));
+    EXPECT_FALSE(std::filesystem::exists(run.path + ".failed"));
+    EXPECT_EQ(read_text(victim + "/keep"), "kept\n");
+}
+
+// run folder locks
+
+TEST_F(Results, LockRefusesSecondHolder)
+{
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-45", "", "code");
+    {
+        const RunLock first(run);
+
+        expect_error([&] { RunLock second(run); }, "RunFolderLocked", run.path + " is held by another run");
+    }
+    EXPECT_NO_THROW(RunLock again(run));
+}
+
+TEST_F(Results, LockFileBesideFolder)
+{
+    const RunFolder run = run_folder(folder, "cell", "deck", "ngspice-45", "", "code");
+    {
+        const RunLock lock(run);
+        run.prepare();
+        write_text(run.path + "/session.log", "aborted\n");
+        run.fail();
+        run.prepare();
+    }
+
+    EXPECT_TRUE(std::filesystem::is_regular_file(run.path + ".lock"));
+    int folders = 0;
+    for (const auto &entry : std::filesystem::directory_iterator(folder + "/cell"))
+        folders += entry.is_directory() ? 1 : 0;
+    EXPECT_EQ(folders, 1);
 }
 
 TEST_F(Results, StampsOfMissingFile)
