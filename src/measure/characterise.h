@@ -115,7 +115,9 @@ private:
     double search_point(const Corner &point, std::vector<ResultRow> &rows, const std::string &figure);
     void fill(const Corner &point, size_t arc_index, const std::vector<double> &row_slews, const std::vector<double> &row_loads);
     double slope_at(const Corner &point) const;
-    std::vector<Miss> refine_index(const std::vector<Corner> &points, std::vector<double> &slews, std::vector<double> &loads);
+    // refines the index and returns an interpolation_miss row for every entry still missing with a full axis
+    std::vector<ResultRow> refine_index(const std::vector<Corner> &points, std::vector<double> &slews,
+                                        std::vector<double> &loads);
     void table_rows(const Corner &point, const std::vector<double> &slews, const std::vector<double> &loads,
                     std::vector<ResultRow> &rows);
     std::map<std::string, double> table_max_capacitance(const Corner &point, const std::vector<double> &loads);
@@ -142,7 +144,7 @@ std::map<std::string, Thresholds> kit_thresholds(const Project &project, const s
 
 // body in a fresh session in folder, after deck.sp and the circuit files (name, text) are written;
 // its rows go to results.csv, and a failed session is renamed HASH.failed and its error rethrown
-// naming that folder
+// naming that folder; a folder that another run holds fails at once as RunFolderLocked
 std::vector<ResultRow> run_in_folder(const RunFolder &folder, const std::string &header, const std::string &deck,
                                      const std::vector<std::pair<std::string, std::string>> &files,
                                      const std::function<std::vector<ResultRow>(Session &)> &body, double &seconds);
