@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "common/logic.h"
+#include "common/halton.h"
 
 #include <toml++/toml.hpp>
 
@@ -419,13 +420,54 @@ Process read_process(const std::string &name, const toml::node_view<const toml::
             throw Error("CellDescription", where + ".validation entries are [VDD, T]");
         process.validation.push_back({point_name(name, pair[0], pair[1]), name, pair[0], pair[1]});
     }
+    const auto from = need_numbers(node["validation_from"], where + ".validation_from");
+    if (from.size() != 2 || from[0] < 1 || from[1] < 1 || from[0] != std::floor(from[0]) || from[1] != std::floor(from[1]))
+        throw Error("CellDescription", where + ".validation_from must be [first index, first edge index], whole numbers from 1");
+    process.validation_from = static_cast<int>(from[0]);
+    process.validation_edge_from = static_cast<int>(from[1]);
+    if (node["regression"]) {
+        const toml::array *regression = node["regression"].as_array();
+        if (!regression)
+            throw Error("CellDescription", where + ".regression must be a list of [VDD, T]");
+        for (const auto &item : *regression) {
+            const auto pair = need_numbers(toml::node_view<const toml::node>(item), where + ".regression");
+            if (pair.size() != 2)
+                throw Error("CellDescription", where + ".regression entries are [VDD, T]");
+            process.regression.push_back({point_name(name, pair[0], pair[1]), name, pair[0], pair[1]});
+        }
+    }
     return process;
+}
+
+// the validation points are the Halton draw over the training columns and rows, in its order
+void check_drawn(const Process &process, double temp_low, double temp_high)
+{
+    DrawRule rule;
+    rule.columns = process.training_vdd;
+    rule.rows = process.training_temp;
+    rule.vdd_low = process.vdd_low;
+    rule.vdd_high = process.vdd_high;
+    rule.temp_low = temp_low;
+    rule.temp_high = temp_high;
+    rule.first_index = process.validation_from;
+    rule.first_edge_index = process.validation_edge_from;
+    const auto drawn = draw_validation_points(rule);
+    std::ostringstream expected;
+    for (size_t k = 0; k < drawn.size(); ++k)
+        expected << (k ? ", " : "") << "[" << drawn[k].vdd << ", " << drawn[k].temp << "]";
+    bool same = drawn.size() == process.validation.size();
+    for (size_t k = 0; same && k < drawn.size(); ++k)
+        same = near(drawn[k].vdd, process.validation[k].vdd) && near(drawn[k].temp, process.validation[k].temp);
+    if (!same)
+        throw Error("CellDescription", "process." + process.name + ".validation differs from the drawing rule, which gives " +
+                                           expected.str());
 }
 
 // validation points and specification corners stay off the training grid
 void check_off_grid(const Process &process, const std::vector<Corner> &corners)
 {
     std::vector<Corner> points = process.validation;
+    points.insert(points.end(), process.regression.begin(), process.regression.end());
     for (const auto &corner : corners)
         if (corner.process == process.name)
             points.push_back(corner);
@@ -442,7 +484,9 @@ void check_points(const Process &process, double temp_low, double temp_high)
     for (const auto &point : process.training())
         if (!names.insert(point.name).second)
             throw Error("CellDescription", "two training points of " + process.name + " take the name " + point.name);
-    for (const auto &point : process.validation) {
+    std::vector<Corner> points = process.validation;
+    points.insert(points.end(), process.regression.begin(), process.regression.end());
+    for (const auto &point : points) {
         std::ostringstream where;
         where << std::setprecision(10) << "validation point " << point.name << " (" << point.vdd << " V, " << point.temp << " C)";
         if (point.vdd < process.vdd_low - 1e-9 || point.vdd > process.vdd_high + 1e-9) {
@@ -493,6 +537,7 @@ Project load_project(const std::string &root, const std::string &description)
             Process process = read_process(std::string(name.str()), toml::node_view<const toml::node>(node));
             check_off_grid(process, project.corners);
             check_points(process, project.temp_low, project.temp_high);
+            check_drawn(process, project.temp_low, project.temp_high);
             project.processes[process.name] = process;
         }
 

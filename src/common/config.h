@@ -24,7 +24,9 @@ struct Process {
     std::string name;
     std::vector<double> training_vdd;
     std::vector<double> training_temp;
-    std::vector<Corner> validation;
+    std::vector<Corner> validation;     // drawn by the Halton rule from validation_from
+    int validation_from = 1, validation_edge_from = 7;
+    std::vector<Corner> regression;     // spent points where a miss was measured, reported apart
     double vdd_low = 0, vdd_high = 0;
 
     std::vector<Corner> training() const;

@@ -128,11 +128,13 @@ CellMiss miss_at(const std::string &cell, double ratio)
 TEST(Surrogate, ProcessGridsFromDescription)
 {
     const Process &process = project().process("tt");
-    EXPECT_EQ(process.training().size(), 25u);
+    EXPECT_EQ(process.training().size(), 35u);
     EXPECT_EQ(process.validation.size(), 8u);
     EXPECT_EQ(process.training().front().name, "tt_n45C_1v35");
-    EXPECT_EQ(process.validation.front().name, "tt_n20C_1v44");
-    EXPECT_EQ(process.validation.back().name, "tt_150C_1v70");
+    EXPECT_EQ(process.validation.front().name, "tt_023C_1v67");
+    EXPECT_EQ(process.validation.back().name, "tt_150C_1v69");
+    ASSERT_EQ(process.regression.size(), 1u);
+    EXPECT_EQ(process.regression.front().name, "tt_n40C_1v58");
     EXPECT_DOUBLE_EQ(process.vdd_low, 1.40);
     EXPECT_DOUBLE_EQ(process.vdd_high, 1.95);
     expect_error([] { project().process("nokit"); }, "Process", "nokit");
@@ -163,19 +165,50 @@ TEST(Surrogate, ExtrapolatedAbove125)
     EXPECT_FALSE(predicted_corner_extrapolated(project(), at("tt_100C_1v95", 1.95, 100)));
 }
 
-TEST(Surrogate, ValidationPointOnTrainingGridRefused)
+namespace {
+
+// the description with one piece of text replaced, in a scratch root of its own
+std::string description_with(const std::string &name, const std::string &from, const std::string &to)
 {
     namespace fs = std::filesystem;
-    const fs::path source = AMTIS_SOURCE_DIR, root = scratch_folder("grid");
+    const fs::path source = AMTIS_SOURCE_DIR, root = scratch_folder(name);
     fs::create_directories(root / "cells");
     fs::create_directories(root / "signoff");
     fs::copy(source / "signoff/lpflow.limits.toml", root / "signoff/lpflow.limits.toml");
     std::string description = read_text((source / "cells/lpflow.toml").string());
-    const std::string point = "[1.44, -20.0]";
-    ASSERT_NE(description.find(point), std::string::npos);
-    description.replace(description.find(point), point.size(), "[1.47, 0.0]");
+    const size_t at = description.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos)
+        description.replace(at, from.size(), to);
     write_text((root / "cells/lpflow.toml").string(), description);
-    expect_error([&] { load_project(root.string()); }, "CellDescription", "training grid");
+    return root.string();
+}
+
+}  // namespace
+
+TEST(Surrogate, ValidationPointOnTrainingGridRefused)
+{
+    const std::string root = description_with("grid", "[1.67, 23.0]", "[1.47, 0.0]");
+    expect_error([&] { load_project(root); }, "CellDescription", "training grid");
+}
+
+TEST(Surrogate, RegressionPointOnTrainingGridRefused)
+{
+    const std::string root = description_with("regression", "regression = [[1.58, -40.0]]", "regression = [[1.56, 0.0]]");
+    expect_error([&] { load_project(root); }, "CellDescription", "training grid");
+}
+
+// the description's points must be the draw, to the last hundredth and in its order
+TEST(Surrogate, ValidationPointsOffTheRuleRefused)
+{
+    expect_error([] { load_project(description_with("rule", "[1.67, 23.0]", "[1.68, 23.0]")); }, "CellDescription",
+                 "drawing rule, which gives [1.67, 23]");
+    expect_error([] { load_project(description_with("order", "[[1.67, 23.0], [1.54, 87.0]", "[[1.54, 87.0], [1.67, 23.0]")); },
+                 "CellDescription", "drawing rule");
+    expect_error([] { load_project(description_with("spent", "validation_from = [1, 7]", "validation_from = [2, 7]")); },
+                 "CellDescription", "drawing rule");
+    expect_error([] { load_project(description_with("from", "validation_from = [1, 7]", "validation_from = [0, 7]")); },
+                 "CellDescription", "validation_from");
 }
 
 // max_capacitance from the top row of a table

@@ -1,0 +1,324 @@
+#include "report/library_report.h"
+
+#include "common/model.h"
+
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <tuple>
+
+namespace amtis {
+
+namespace {
+
+const char *const class_order[] = {"positive-unate combinational", "negative-unate combinational", "isolation enable"};
+
+int class_rank(const std::string &name)
+{
+    for (int k = 0; k < 3; ++k)
+        if (name == class_order[k])
+            return k;
+    return 3;
+}
+
+bool has_attribute(const Pin &pin, const std::string &attribute)
+{
+    for (const auto &[key, value] : pin.attributes)
+        if (key == attribute && value == "true")
+            return true;
+    return false;
+}
+
+std::string fixed(double value, int digits)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+std::string entry_text(const ValidationRow &row)
+{
+    return row.figure + " " + row.related_pin + " to " + row.pin + " at " + fixed(row.slew, 4) + " ns, " +
+           fixed(row.load * 1000, 2) + " fF";
+}
+
+std::string slug(std::string text)
+{
+    for (char &c : text)
+        if (!std::isalnum(static_cast<unsigned char>(c)))
+            c = '_';
+    return text;
+}
+
+}  // namespace
+
+std::string arc_class(const Cell &cell, const std::string &related_pin, const std::string &pin)
+{
+    for (const auto &arc : cell.arcs) {
+        if (arc.from != related_pin || arc.to != pin)
+            continue;
+        const Pin *from = cell.pin(related_pin);
+        if (from && has_attribute(*from, "isolation_cell_enable_pin"))
+            return "isolation enable";
+        if (arc.sense == "positive_unate")
+            return "positive-unate combinational";
+        if (arc.sense == "negative_unate")
+            return "negative-unate combinational";
+        throw Error("Report", cell.name + " " + related_pin + " to " + pin + " has sense '" + arc.sense + "', which no class takes");
+    }
+    throw Error("Report", cell.name + " has no arc " + related_pin + " to " + pin);
+}
+
+std::string table_group(const std::string &figure)
+{
+    if (figure == "cell_rise" || figure == "cell_fall")
+        return "delays";
+    if (figure == "rise_transition" || figure == "fall_transition")
+        return "transitions";
+    return "";
+}
+
+std::vector<ClassSummary> summarise_validation(const std::vector<CellValidation> &cells, const std::set<std::string> &points,
+                                               bool only_points)
+{
+    using Key = std::tuple<int, std::string, std::string, std::string>;
+    std::map<Key, ClassSummary> summaries;
+    std::map<Key, std::vector<double>> signed_errors;
+    std::map<Key, std::set<std::string>> predicted_entries, direct_entries;
+
+    // every class of every cell's arcs, so a class without a predicted entry still has its row
+    for (const auto &cell : cells) {
+        std::set<std::string> processes;
+        for (const auto &row : cell.rows)
+            processes.insert(row.process);
+        for (const auto &arc : cell.cell->arcs) {
+            if (arc.type != "combinational")
+                continue;
+            const std::string name = arc_class(*cell.cell, arc.from, arc.to);
+            for (const auto &process : processes)
+                for (const char *group : {"delays", "transitions"}) {
+                    ClassSummary &summary = summaries[{class_rank(name), name, group, process}];
+                    summary.arc_class = name;
+                    summary.group = group;
+                    summary.process = process;
+                }
+        }
+    }
+
+    for (const auto &cell : cells)
+        for (const auto &row : cell.rows) {
+            const std::string group = table_group(row.figure);
+            if (group.empty() || points.count(row.point) != (only_points ? 1u : 0u))
+                continue;
+            const std::string name = arc_class(*cell.cell, row.related_pin, row.pin);
+            const Key key{class_rank(name), name, group, row.process};
+            ClassSummary &summary = summaries[key];
+            const std::string entry = cell.cell->name + " " + entry_text(row);
+            if (row.direct) {
+                direct_entries[key].insert(entry);
+                continue;
+            }
+            predicted_entries[key].insert(entry);
+            ++summary.compared;
+            summary.histogram.add(row.signed_pct);
+            signed_errors[key].push_back(row.signed_pct);
+            if (!summary.has_worst || row.ratio > summary.worst.ratio) {
+                summary.worst = row;
+                summary.worst_cell = cell.cell->name;
+                summary.has_worst = true;
+            }
+        }
+
+    std::vector<ClassSummary> result;
+    for (auto &[key, summary] : summaries) {
+        summary.predicted = static_cast<int>(predicted_entries[key].size());
+        summary.direct = static_cast<int>(direct_entries[key].size());
+        if (!signed_errors[key].empty())
+            summary.median_pct = median(signed_errors[key]);
+        result.push_back(summary);
+    }
+    return result;
+}
+
+std::vector<ArcsItem> read_arcs_items(const std::string &report_json)
+{
+    std::ifstream in(report_json);
+    if (!in)
+        throw Error("Report", "no signoff report " + report_json);
+    nlohmann::json report;
+    try {
+        in >> report;
+    } catch (const nlohmann::json::exception &error) {
+        throw Error("Report", report_json + " is not JSON: " + error.what());
+    }
+    if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
+        !report["checks"].contains("arcs"))
+        throw Error("Report", report_json + " has no arcs check");
+    const auto &arcs = report["checks"]["arcs"];
+    if (!arcs.contains("items") || !arcs["items"].is_array() || arcs["items"].empty())
+        throw Error("Report", report_json + ": the arcs check has no items");
+
+    std::vector<ArcsItem> items;
+    for (const auto &item : arcs["items"]) {
+        if (!item.is_object() || !item.contains("name") || !item["name"].is_string())
+            throw Error("Report", report_json + ": an arcs item without a name");
+        const std::string name = item["name"];
+        std::vector<std::string> parts;
+        std::stringstream stream(name);
+        for (std::string part; std::getline(stream, part, '/');)
+            parts.push_back(part);
+        if (parts.size() < 3 || (parts[2] != "delay" && parts[2] != "slew"))
+            continue;
+        ArcsItem arc;
+        arc.name = name;
+        const size_t dash = parts.size() >= 4 ? parts[3].find('-') : std::string::npos;
+        if (parts.size() < 5 || parts.size() > 6 || dash == std::string::npos || (parts[4] != "rise" && parts[4] != "fall") ||
+            (parts.size() == 6 && parts[5] != "between"))
+            throw Error("Report", report_json + ": arcs item '" + name + "' is not CELL/CORNER/KIND/FROM-TO/EDGE[/between]");
+        arc.cell = parts[0];
+        arc.corner = parts[1];
+        arc.kind = parts[2];
+        arc.from = parts[3].substr(0, dash);
+        arc.to = parts[3].substr(dash + 1);
+        arc.edge = parts[4];
+        arc.between = parts.size() == 6;
+        if (!item.contains("table_ps") || !item["table_ps"].is_number() || !item.contains("ngspice_ps") ||
+            !item["ngspice_ps"].is_array() || item["ngspice_ps"].empty())
+            throw Error("Report", report_json + ": arcs item '" + name + "' has no table_ps and ngspice_ps");
+        arc.table_ps = item["table_ps"];
+        double low = 0, high = 0;
+        bool first = true;
+        for (const auto &value : item["ngspice_ps"]) {
+            if (!value.is_number())
+                throw Error("Report", report_json + ": arcs item '" + name + "' has a garbled ngspice_ps");
+            const double v = value;
+            low = first ? v : std::min(low, v);
+            high = first ? v : std::max(high, v);
+            first = false;
+        }
+        // a table value inside the simulated range counts as no error
+        arc.ngspice_ps = std::clamp(arc.table_ps, low, high);
+        if (!(arc.ngspice_ps > 0))
+            throw Error("Report", report_json + ": arcs item '" + name + "' has a simulated value of " + fixed(arc.ngspice_ps, 3) + " ps");
+        arc.signed_pct = 100 * (arc.table_ps - arc.ngspice_ps) / arc.ngspice_ps;
+        arc.fraction = std::fabs(arc.table_ps - arc.ngspice_ps) / std::max(0.05 * arc.ngspice_ps, 2.0);
+        items.push_back(arc);
+    }
+    if (items.empty())
+        throw Error("Report", report_json + ": the arcs check has no delay or slew item");
+    return items;
+}
+
+std::vector<CornerSummary> summarise_arcs(const Project &project, const std::vector<ArcsItem> &items)
+{
+    using Key = std::tuple<std::string, int, std::string, std::string>;
+    std::map<Key, CornerSummary> summaries;
+    std::map<Key, std::vector<double>> signed_errors;
+    for (const auto &item : items) {
+        const std::string name = arc_class(project.cell(item.cell), item.from, item.to);
+        const std::string group = item.kind == "delay" ? "delays" : "transitions";
+        const Key key{item.corner, class_rank(name), name, group};
+        CornerSummary &summary = summaries[key];
+        if (summary.items == 0) {
+            summary.corner = item.corner;
+            summary.arc_class = name;
+            summary.group = group;
+            summary.extrapolated = project.corner(item.corner).temp > project.extrapolated_above;
+        }
+        if (summary.items == 0 || item.fraction > summary.worst.fraction)
+            summary.worst = item;
+        ++summary.items;
+        summary.histogram.add(item.signed_pct);
+        signed_errors[key].push_back(item.signed_pct);
+    }
+    std::vector<CornerSummary> result;
+    for (auto &[key, summary] : summaries) {
+        summary.median_pct = median(signed_errors[key]);
+        result.push_back(summary);
+    }
+    return result;
+}
+
+std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
+                           std::vector<std::pair<std::string, std::string>> &svg_files)
+{
+    std::set<std::string> regression;
+    for (const auto &[name, process] : project.processes)
+        for (const auto &point : process.regression)
+            regression.insert(point.name);
+
+    std::ostringstream out;
+    out << "# Library report\n\n";
+    out << "Written by `amtis report` from the validation files of ";
+    for (size_t k = 0; k < inputs.cells.size(); ++k)
+        out << (k ? ", " : "") << inputs.cells[k].cell->name;
+    out << " (" << inputs.validation_run << ") and from the arcs items of " << inputs.report_json << ". "
+        << "A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median "
+        << "signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items "
+        << "are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a "
+        << "bin edge is counted in the bin above it.\n";
+
+    const auto validation_section = [&](const std::string &title, bool only_regression) {
+        const auto summaries = summarise_validation(inputs.cells, regression, only_regression);
+        out << "\n## " << title << "\n\n";
+        out << "| class | tables | process | predicted | direct | worst of the share | entry | point | median signed error |\n"
+            << "|---|---|---|---|---|---|---|---|---|\n";
+        for (const auto &s : summaries) {
+            out << "| " << s.arc_class << " | " << s.group << " | " << s.process << " | " << s.predicted << " | " << s.direct
+                << " | ";
+            if (s.has_worst)
+                out << fixed(s.worst.ratio, 2) << " | " << s.worst_cell << " " << entry_text(s.worst) << " | " << s.worst.point
+                    << " | " << fixed(s.median_pct, 3) << "% |\n";
+            else
+                out << "none predicted | | | |\n";
+        }
+        out << "\n" << histogram_header({"class", "tables", "process"});
+        for (const auto &s : summaries) {
+            out << "| " << s.arc_class << " | " << s.group << " | " << s.process << " " << histogram_row(s.histogram);
+        }
+        out << "\n";
+        for (const auto &s : summaries) {
+            const std::string file = (only_regression ? "regression_" : "validation_") + slug(s.process + "_" + s.arc_class + "_" + s.group) + ".svg";
+            svg_files.emplace_back(file, histogram_svg((only_regression ? "Regression points, " : "Validation, ") + s.process +
+                                                           ", " + s.arc_class + ", " + s.group,
+                                                       "signed error, % (predicted minus simulated)", s.histogram));
+            out << "![" << s.process << " " << s.arc_class << " " << s.group << "](" << figures << "/" << file << ")\n";
+        }
+    };
+
+    validation_section("Validation points", false);
+    if (!regression.empty())
+        validation_section("Regression points, reported apart", true);
+
+    const auto corners = summarise_arcs(project, inputs.arcs);
+    out << "\n## Signoff's arcs items\n\n";
+    out << "| corner | class | tables | items | worst of 5% or 2 ps | item | table | ngspice | median signed error |\n"
+        << "|---|---|---|---|---|---|---|---|---|\n";
+    std::map<std::tuple<int, std::string, std::string>, Histogram> by_class;
+    for (const auto &c : corners) {
+        out << "| " << c.corner << (c.extrapolated ? " (extrapolated)" : "") << " | " << c.arc_class << " | " << c.group << " | "
+            << c.items << " | " << fixed(c.worst.fraction, 2) << " | " << c.worst.name << " | " << fixed(c.worst.table_ps, 1)
+            << " ps | " << fixed(c.worst.ngspice_ps, 1) << " ps | " << fixed(c.median_pct, 3) << "% |\n";
+        Histogram &histogram = by_class[{class_rank(c.arc_class), c.arc_class, c.group}];
+        for (size_t b = 0; b < histogram.counts.size(); ++b)
+            histogram.counts[b] += c.histogram.counts[b];
+    }
+    out << "\nOver every corner:\n\n" << histogram_header({"class", "tables"});
+    for (const auto &[key, histogram] : by_class)
+        out << "| " << std::get<1>(key) << " | " << std::get<2>(key) << " " << histogram_row(histogram);
+    out << "\n";
+    for (const auto &[key, histogram] : by_class) {
+        const std::string file = "arcs_" + slug(std::get<1>(key) + "_" + std::get<2>(key)) + ".svg";
+        svg_files.emplace_back(file, histogram_svg("Signoff arcs, " + std::get<1>(key) + ", " + std::get<2>(key),
+                                                   "signed error, % (table minus ngspice)", histogram));
+        out << "![arcs " << std::get<1>(key) << " " << std::get<2>(key) << "](" << figures << "/" << file << ")\n";
+    }
+    return out.str();
+}
+
+}  // namespace amtis

@@ -1,0 +1,75 @@
+#pragma once
+
+#include "common/config.h"
+#include "report/histogram.h"
+#include "surrogate/validation.h"
+
+#include <set>
+#include <string>
+#include <vector>
+
+namespace amtis {
+
+// positive-unate combinational, negative-unate combinational or isolation enable, by the arc's
+// related pin and sense
+std::string arc_class(const Cell &cell, const std::string &related_pin, const std::string &pin);
+// delays (cell_rise, cell_fall) or transitions; empty for a figure outside the timing tables
+std::string table_group(const std::string &figure);
+
+struct CellValidation {
+    const Cell *cell = nullptr;
+    std::vector<ValidationRow> rows;
+};
+
+struct ClassSummary {
+    std::string arc_class, group, process;
+    int predicted = 0, direct = 0;          // entries, not comparisons
+    int compared = 0;                       // predicted comparisons over the points
+    bool has_worst = false;
+    std::string worst_cell;
+    ValidationRow worst;
+    double median_pct = 0;
+    Histogram histogram;
+};
+
+// every (class, group, process) of the cells' arcs, at the points given (or every point but them,
+// when apart is false); a class without a predicted entry has no worst and no median
+std::vector<ClassSummary> summarise_validation(const std::vector<CellValidation> &cells, const std::set<std::string> &points,
+                                               bool only_points);
+
+// an arcs item of signoff's report: CELL/CORNER/delay|slew/FROM-TO/rise|fall[/between]
+struct ArcsItem {
+    std::string name, cell, corner, kind, from, to, edge;
+    bool between = false;
+    double table_ps = 0, ngspice_ps = 0;
+    double signed_pct = 0;
+    double fraction = 0;                    // of 5% or 2 ps
+};
+
+// the delay and slew items of the arcs check; a missing or garbled report, or an arcs check
+// without items, fails
+std::vector<ArcsItem> read_arcs_items(const std::string &report_json);
+
+struct CornerSummary {
+    std::string corner, arc_class, group;
+    bool extrapolated = false;
+    int items = 0;
+    ArcsItem worst;
+    double median_pct = 0;
+    Histogram histogram;
+};
+
+std::vector<CornerSummary> summarise_arcs(const Project &project, const std::vector<ArcsItem> &items);
+
+struct ReportInputs {
+    std::vector<CellValidation> cells;
+    std::vector<ArcsItem> arcs;
+    std::string report_json;                // as named in the report
+    std::string validation_run;             // what made the validation files, as named in the report
+};
+
+// reports/library.md and its figures; figures names the folder as the report links it
+std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
+                           std::vector<std::pair<std::string, std::string>> &svg_files);
+
+}  // namespace amtis
