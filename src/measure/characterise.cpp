@@ -85,8 +85,9 @@ std::string Settings::text() const
     std::ostringstream out;
     out << "* settings instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
         << " slew_low=" << slew_low << " load_low=" << load_low << " interpolation=" << interpolation_relative << "/"
-        << interpolation_absolute << " max_step=" << max_step << " start_delay=" << start_delay
-        << " settle_base=" << settle_base << " capacitance=" << capacitance_slew << "/" << capacitance_load
+        << interpolation_absolute << " max_step=" << max_step << "/" << capacitance_max_step << " start_delay=" << start_delay
+        << " settle_base=" << settle_base << " hold=" << hold_transitions << (hold_from_reached ? "/reached" : "/slope") << "/"
+        << settle_retries << " capacitance=" << capacitance_slew << "/" << capacitance_load
         << " search=" << search_start << "/" << max_expansions << "/" << max_steps << "/" << load_tolerance << "/"
         << transition_tolerance << " rail=" << rail_fraction << " settle=" << settle_fraction << "\n";
     return out.str();
@@ -239,10 +240,38 @@ double Characteriser::hold_for(double load) const
 {
     const Thresholds &t = thresholds_.at(current().process);
     const double per_pf = ns_per_pf_ > 0 ? ns_per_pf_ : 20.0;
-    return settings_.settle_base + 4 * std::max(per_pf * load, 0.1 * t.max_transition);
+    return settings_.settle_base + settings_.hold_transitions * std::max(per_pf * load, 0.1 * t.max_transition);
+}
+
+double Characteriser::hold_for_row(size_t arc_index, const std::vector<double> &loads) const
+{
+    const auto found = reached_.find({current().name, arc_index, loads.back()});
+    if (!settings_.hold_from_reached || found == reached_.end())
+        return hold_for(loads.back());
+    double largest = found->second;
+    for (double load : loads) {
+        const auto other = reached_.find({current().name, arc_index, load});
+        if (other != reached_.end())
+            largest = std::max(largest, other->second);
+    }
+    const Thresholds &t = thresholds_.at(current().process);
+    return settings_.settle_base + settings_.hold_transitions * std::max(largest, 0.1 * t.max_transition);
 }
 
 std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const std::vector<double> &loads, double hold)
+{
+    for (int attempt = 0;; ++attempt) {
+        try {
+            return row_once(arc, slew, loads, hold);
+        } catch (const Error &error) {
+            if (error.name() != "Settle" || attempt >= settings_.settle_retries)
+                throw;
+            hold *= 2;
+        }
+    }
+}
+
+std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, const std::vector<double> &loads, double hold)
 {
     const Corner &point = current();
     const Thresholds &t = thresholds_.at(point.process);
@@ -365,7 +394,7 @@ PinCapacitance Characteriser::capacitance(const std::string &pin)
     for (const auto &output : cell_.outputs())
         commands += "alter " + capacitance_load_name(output) + " = " + pf(settings_.capacitance_load) + "\n";
     session_.run(commands);
-    session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.max_step), point.temp);
+    session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.capacitance_max_step), point.temp);
 
     const std::string current_vector = "i(" + capacitance_source(pin) + ")";
     const double middle = start + ramp + hold;
@@ -503,9 +532,12 @@ void Characteriser::fill(const Corner &point, size_t arc_index, const std::vecto
             }
             const std::vector<double> chunk(missing.begin() + begin,
                                             missing.begin() + std::min(missing.size(), begin + settings_.instances));
-            const auto edges = row(arcs[arc_index], slew, chunk, hold_for(chunk.back()));
-            for (size_t k = 0; k < chunk.size(); ++k)
+            const auto edges = row(arcs[arc_index], slew, chunk, hold_for_row(arc_index, chunk));
+            for (size_t k = 0; k < chunk.size(); ++k) {
                 cache_[{point.name, arc_index, slew, chunk[k]}] = edges[k];
+                double &reached = reached_[{point.name, arc_index, chunk[k]}];
+                reached = std::max(reached, worse_transition(edges[k]));
+            }
         }
     }
 }

@@ -37,9 +37,13 @@ struct Settings {
     double load_low = 0.0005;       // pF
     double interpolation_relative = 0.02;
     double interpolation_absolute = 0.001;   // ns
-    double max_step = 0.02;         // ns, chosen against a 1 ps run
+    double max_step = 0.1;          // ns, row transients, chosen against a 1 ps run
+    double capacitance_max_step = 0.02;       // ns, pin capacitance transients
     double start_delay = 0.05;      // ns before the first edge
-    double settle_base = 0.5;       // ns of hold after a ramp, plus four transitions
+    double settle_base = 0.5;       // ns of hold after a ramp, plus hold_transitions transitions
+    int hold_transitions = 4;
+    bool hold_from_reached = true;  // transitions reached at the point, else the slope of the searches
+    int settle_retries = 3;         // reruns of a row that did not settle, each with the hold doubled
     double capacitance_slew = 0.1;  // ns
     double capacitance_load = 0.005;          // pF
     double search_start = 0.1;      // pF, first upper end of the max_capacitance search
@@ -98,7 +102,8 @@ public:
     std::vector<ResultRow> rows_at(const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
                                    double slope, bool capacitance);
 
-    // one transient of an arc at one slew, one instance per load
+    // one transient of an arc at one slew, one instance per load; a row that does not settle is run
+    // again with the hold doubled, up to settle_retries times
     std::vector<EdgeValues> row(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
     // charge over swing of an input pin, rise and fall, pF
     PinCapacitance capacitance(const std::string &pin);
@@ -106,10 +111,14 @@ public:
     double max_capacitance(const Arc &arc, double &ns_per_pf);
 
     void select(const Corner &point);
-    // hold after each edge of a row whose largest load is load
+    // hold after each edge of a row whose largest load is load, from the slope of the searches
     double hold_for(double load) const;
+    // hold of a row of the arc at the current point: the largest transition reached there at the
+    // row's largest load, or hold_for before any row reached it
+    double hold_for_row(size_t arc_index, const std::vector<double> &loads) const;
 
 private:
+    std::vector<EdgeValues> row_once(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
     const Corner &current() const { return current_; }
     std::vector<Arc> timing_arcs() const;
     double search_point(const Corner &point, std::vector<ResultRow> &rows, const std::string &figure);
@@ -137,6 +146,7 @@ private:
     double slope_ = 0;                              // ns per pF at a point that was not searched
     std::map<std::string, double> slopes_;          // by searched point
     std::map<std::tuple<std::string, size_t, double, double>, EdgeValues> cache_;
+    std::map<std::tuple<std::string, size_t, double>, double> reached_;     // worse transition by (point, arc, load)
 };
 
 // thresholds of every process of the points and of tt, from the kit Liberty the description names

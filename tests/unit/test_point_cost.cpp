@@ -1,0 +1,119 @@
+#include "common/config.h"
+#include "measure/characterise.h"
+#include "measure/table.h"
+#include "spice/ngspice.h"
+
+#include "scratch.h"
+
+#include <gtest/gtest.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+using namespace amtis;
+
+namespace {
+
+using Key = std::tuple<std::string, std::string, std::string, double, double>;
+
+std::map<Key, double> by_entry(const std::vector<ResultRow> &rows)
+{
+    std::map<Key, double> entries;
+    for (const auto &row : rows)
+        entries[{row.figure, row.pin, row.related_pin, row.slew, row.load}] = row.value;
+    return entries;
+}
+
+std::vector<double> geometric(double low, double high, int count)
+{
+    std::vector<double> values;
+    for (int k = 0; k < count; ++k)
+        values.push_back(low * std::pow(high / low, static_cast<double>(k) / (count - 1)));
+    return values;
+}
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+// every entry of one training point (1.76 V, 45 C, between the searched columns) on a 14 by 14 index
+// up to the cell's tt index top, with the release 1 settings (20 ps maximum step, hold from the slope
+// of the 1.35 V search) and with the defaults; tables within 0.2% or 0.1 ps, capacitances within 0.2%
+void hold_point(const std::string &cell_name, double index_top)
+{
+    const Project project = load_project(AMTIS_SOURCE_DIR);
+    const Cell &cell = project.cell(cell_name);
+    const Corner searched{"tt_045C_1v35", "tt", 1.35, 45};
+    const Corner point{"tt_045C_1v76", "tt", 1.76, 45};
+    const auto thresholds = kit_thresholds(project, {point});
+    const auto slews = geometric(0.01, 1.5, 14);
+    const auto loads = geometric(0.0005, index_top, 14);
+
+    Settings before;
+    before.max_step = 0.02;
+    before.hold_from_reached = false;
+    const Settings after;
+
+    const std::string folder = scratch_folder("point-cost");
+    auto session = open_session(project, cell, "test", {"tt"}, after, folder);
+    double slope = 0;
+    {
+        Characteriser search(project, cell, {searched}, thresholds, before, *session);
+        search.select(searched);
+        for (const auto &arc : cell.arcs) {
+            double arc_slope = 0;
+            search.max_capacitance(arc, arc_slope);
+            slope = std::max(slope, arc_slope);
+        }
+    }
+
+    auto start = std::chrono::steady_clock::now();
+    Characteriser old_settings(project, cell, {point}, thresholds, before, *session);
+    const auto old_entries = by_entry(old_settings.on_index(slews, loads, slope));
+    const double old_seconds = seconds_since(start);
+
+    start = std::chrono::steady_clock::now();
+    Characteriser new_settings(project, cell, {point}, thresholds, after, *session);
+    const auto new_entries = by_entry(new_settings.on_index(slews, loads, slope));
+    const double new_seconds = seconds_since(start);
+    session->close();
+
+    ASSERT_EQ(old_entries.size(), new_entries.size());
+    int compared = 0, outside = 0;
+    double worst = 0;
+    for (const auto &[key, old_value] : old_entries) {
+        const auto found = new_entries.find(key);
+        ASSERT_NE(found, new_entries.end()) << std::get<0>(key);
+        const std::string &figure = std::get<0>(key);
+        const bool table = figure == "cell_rise" || figure == "cell_fall" || figure == "rise_transition" || figure == "fall_transition";
+        const double bound = table ? std::max(0.002 * std::fabs(old_value), 0.0001) : 0.002 * std::fabs(old_value);
+        const double ratio = std::fabs(found->second - old_value) / bound;
+        worst = std::max(worst, ratio);
+        ++compared;
+        if (ratio > 1) {
+            ++outside;
+            ADD_FAILURE() << figure << " " << std::get<2>(key) << " to " << std::get<1>(key) << " at " << std::get<3>(key) << " ns, "
+                          << std::get<4>(key) << " pF: " << found->second << " against " << old_value;
+        }
+    }
+    std::printf("%s at %s: %d entries, worst %.2f of 0.2%% or 0.1 ps, %d outside; point %.1f s before, %.1f s after\n",
+                cell_name.c_str(), point.name.c_str(), compared, worst, outside, old_seconds, new_seconds);
+}
+
+}  // namespace
+
+TEST(PointCost, InverterTablesHoldAcrossSettings)
+{
+    hold_point("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 0.4775);
+}
+
+TEST(PointCost, IsolationTablesHoldAcrossSettings)
+{
+    hold_point("sky130_fd_sc_hd__lpflow_inputiso1p_1", 0.1772);
+}
