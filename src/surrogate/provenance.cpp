@@ -48,10 +48,13 @@ std::string rerun(const Cell &cell)
 
 std::string process_description(const Process &process)
 {
-    std::vector<std::pair<double, double>> points;
+    std::vector<std::pair<double, double>> points, regression;
     for (const auto &point : process.validation)
         points.emplace_back(point.vdd + 0.0, point.temp + 0.0);
+    for (const auto &point : process.regression)
+        regression.emplace_back(point.vdd + 0.0, point.temp + 0.0);
     std::sort(points.begin(), points.end());
+    std::sort(regression.begin(), regression.end());
 
     std::string text = "process " + process.name + "\n";
     text += axis_line("training_vdd", process.training_vdd);
@@ -59,6 +62,8 @@ std::string process_description(const Process &process)
     text += "vdd_domain " + fixed(process.vdd_low) + " " + fixed(process.vdd_high) + "\n";
     for (const auto &[vdd, temp] : points)
         text += "validation " + fixed(vdd) + " " + fixed(temp) + "\n";
+    for (const auto &[vdd, temp] : regression)
+        text += "regression " + fixed(vdd) + " " + fixed(temp) + "\n";
     return text;
 }
 

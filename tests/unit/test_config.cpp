@@ -323,15 +323,16 @@ std::string edited_project(const std::vector<std::pair<std::string, std::string>
     return root;
 }
 
-// the tt validation points replaced by the list
+// the tt regression points replaced by the list; the validation points must be the draw, so the
+// domain and name rules of a point are tried on the regression points
 std::string with_validation(const std::string &points)
 {
     const std::string description = read_text(std::string(AMTIS_SOURCE_DIR) + "/cells/lpflow.toml");
-    const size_t start = description.find("validation = [");
+    const size_t start = description.find("regression = [");
     const size_t end = description.find("]]\n", start);
     if (start == std::string::npos || end == std::string::npos)
-        throw std::runtime_error("cells/lpflow.toml holds no tt validation points");
-    return edited_project({{description.substr(start, end + 2 - start), "validation = [" + points + "]"}});
+        throw std::runtime_error("cells/lpflow.toml holds no tt regression points");
+    return edited_project({{description.substr(start, end + 2 - start), "regression = [" + points + "]"}});
 }
 
 void expect_validation_error(const std::string &points, const std::string &part)
@@ -344,9 +345,9 @@ void expect_validation_error(const std::string &points, const std::string &part)
 std::vector<Corner> loaded_validation(const std::string &points)
 {
     const std::string root = with_validation(points);
-    const auto validation = load_project(root).process("tt").validation;
+    const auto regression = load_project(root).process("tt").regression;
     std::filesystem::remove_all(root);
-    return validation;
+    return regression;
 }
 
 // the inputiso1p_1 description once more at the end, under the name
@@ -428,6 +429,7 @@ TEST(Config, ValidationPointsSharingNameFail)
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
     expect_validation_error("[1.44, -20.0], [1.441, -20.2]", "tt_n20C_1v44");
     EXPECT_EQ(loaded_validation("[1.44, -20.0], [1.446, -20.2]").size(), 2u);
+    expect_validation_error("[1.671, 23.2]", "tt_023C_1v67");
 }
 
 TEST(Config, CellDescribedTwiceFails)

@@ -369,7 +369,7 @@ TEST_F(StaleModel, CurrentModelPasses)
 
 TEST_F(StaleModel, MovedValidationPointRefusesModel)
 {
-    edit_description("[1.62, 30.0]", "[1.62, 31.0]");
+    edit_description("regression = [[1.58, -40.0]]", "regression = [[1.58, -39.0]]");
     std::string message;
     EXPECT_NE(predicted(&message), 0);
     EXPECT_NE(message.find("Stale"), std::string::npos) << message;

@@ -79,6 +79,7 @@ TEST(Provenance, DescriptionDigestFollowsEveryItem)
     EXPECT_TRUE(changed([](Process &p) { p.validation[1].temp = -21; }));
     EXPECT_TRUE(changed([](Process &p) { p.validation.push_back({"tt_150C_1v70", "tt", 1.70, 150}); }));
     EXPECT_TRUE(changed([](Process &p) { p.validation.pop_back(); }));
+    EXPECT_TRUE(changed([](Process &p) { p.regression.push_back({"tt_n40C_1v58", "tt", 1.58, -40}); }));
 
     // the text carries 1e-6, so half of that is the step it resolves
     EXPECT_FALSE(changed([](Process &p) { p.training_vdd[0] = 1.3500004; }));
