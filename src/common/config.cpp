@@ -351,6 +351,13 @@ std::vector<Corner> Process::training() const
     return points;
 }
 
+std::vector<Corner> Process::validated() const
+{
+    std::vector<Corner> points = validation;
+    points.insert(points.end(), regression.begin(), regression.end());
+    return points;
+}
+
 const Process &Project::process(const std::string &name) const
 {
     auto found = processes.find(name);

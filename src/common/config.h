@@ -30,6 +30,8 @@ struct Process {
     double vdd_low = 0, vdd_high = 0;
 
     std::vector<Corner> training() const;
+    // every point that validation simulates: the drawn points, then the regression points
+    std::vector<Corner> validated() const;
 };
 
 struct Project {

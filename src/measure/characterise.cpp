@@ -775,19 +775,20 @@ std::vector<ResultRow> Characteriser::on_index(const std::vector<double> &slews,
     return rows;
 }
 
-std::vector<ResultRow> Characteriser::rows_at(const std::vector<std::pair<std::string, double>> &requests,
-                                              const std::vector<double> &loads, double slope, bool capacitance)
+std::vector<ResultRow> Characteriser::rows_at(const std::vector<DirectRow> &requests, double slope, bool capacitance)
 {
     std::vector<ResultRow> rows;
     slope_ = slope;
     const auto arcs = timing_arcs();
     for (const auto &point : points_) {
-        for (const auto &[from, slew] : requests) {
+        for (const auto &[from, slew, loads] : requests) {
             size_t a = 0;
             while (a < arcs.size() && arcs[a].from != from)
                 ++a;
             if (a == arcs.size())
                 throw Error("Characterise", cell_.name + " has no arc from " + from);
+            if (loads.empty())
+                throw Error("Characterise", cell_.name + " row from " + from + " at " + spice_number(slew) + " ns has no load");
             fill(point, a, {slew}, loads);
             for (double load : loads) {
                 const EdgeValues &e = cache_.at({point.name, a, slew, load});
@@ -983,17 +984,20 @@ CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, cons
 }
 
 CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,
-                                const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
-                                double slope, bool capacitance, const std::map<std::string, Thresholds> &thresholds,
-                                const Settings &settings, const std::string &runs)
+                                const std::vector<DirectRow> &requests, double slope, bool capacitance,
+                                const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
+                                const std::string &runs)
 {
-    std::string plan = index_plan({}, loads, slope);
-    for (const auto &[from, slew] : requests)
-        plan += "* row " + from + " " + spice_number(slew) + "\n";
+    std::string plan = index_plan({}, {}, slope);
+    for (const auto &[from, slew, loads] : requests) {
+        plan += "* row " + from + " " + spice_number(slew);
+        for (double load : loads)
+            plan += " " + spice_number(load);
+        plan += "\n";
+    }
     plan += capacitance ? "* capacitance\n" : "";
     return run_session(project, cell, "corner", {corner}, thresholds, settings, runs,
-                       [&](Characteriser &characteriser) { return characteriser.rows_at(requests, loads, slope, capacitance); },
-                       plan);
+                       [&](Characteriser &characteriser) { return characteriser.rows_at(requests, slope, capacitance); }, plan);
 }
 
 void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,

@@ -58,6 +58,15 @@ struct Settings {
     std::string text() const;
 };
 
+// one table row of an arc (its from pin and slew) on the loads given, for entries simulated at a corner
+struct DirectRow {
+    std::string from;
+    double slew = 0;
+    std::vector<double> loads;
+
+    bool operator==(const DirectRow &other) const { return from == other.from && slew == other.slew && loads == other.loads; }
+};
+
 struct EdgeValues {
     double cell_rise = 0, cell_fall = 0;
     double rise_transition = 0, fall_transition = 0;   // ns, Liberty values (measured over derate)
@@ -99,8 +108,7 @@ public:
     // every point on a given index, hold after each edge from slope (ns per pF)
     std::vector<ResultRow> on_index(const std::vector<double> &slews, const std::vector<double> &loads, double slope);
     // single rows (arc's from pin, slew) on the given loads at every point, and the pin capacitance if asked
-    std::vector<ResultRow> rows_at(const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
-                                   double slope, bool capacitance);
+    std::vector<ResultRow> rows_at(const std::vector<DirectRow> &requests, double slope, bool capacitance);
 
     // one transient of an arc at one slew, one instance per load; a row that does not settle is run
     // again with the hold doubled, up to settle_retries times
@@ -204,10 +212,9 @@ CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, cons
                                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
                                   const std::string &runs);
 
-// single table rows (arc's from pin, slew) at a corner, for entries marked direct
+// table rows at a corner on the loads of their entries marked direct
 CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,
-                                const std::vector<std::pair<std::string, double>> &requests, const std::vector<double> &loads,
-                                double slope, bool capacitance, const std::map<std::string, Thresholds> &thresholds,
+                                const std::vector<DirectRow> &requests, double slope, bool capacitance, const std::map<std::string, Thresholds> &thresholds,
                                 const Settings &settings, const std::string &runs);
 
 // the rail check alone, in a session of its own

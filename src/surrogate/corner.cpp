@@ -167,28 +167,22 @@ std::vector<std::string> pending_mismatches(const CornerDecision &decision, cons
     return mismatches;
 }
 
-std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &model, double top_slew, bool &capacitance)
+std::vector<DirectRow> direct_requests(const ProcessModel &model, bool &capacitance)
 {
     capacitance = false;
-    bool max_capacitance = false;
-    std::set<std::pair<std::string, double>> rows;
+    std::map<std::pair<std::string, double>, std::set<double>> rows;
     for (const auto &entry : model.entries) {
         if (!entry.surface.direct)
             continue;
         if (is_table(entry.figure))
-            rows.insert({entry.related_pin, entry.slew});
-        else if (entry.figure == "max_capacitance")
-            max_capacitance = true;
+            rows[{entry.related_pin, entry.slew}].insert(entry.load);
         else
             capacitance = true;
     }
-
-    // max_capacitance reads the top row of every arc into its output
-    if (max_capacitance)
-        for (const auto &entry : model.entries)
-            if (is_table(entry.figure))
-                rows.insert({entry.related_pin, top_slew});
-    return {rows.begin(), rows.end()};
+    std::vector<DirectRow> requests;
+    for (const auto &[row, loads] : rows)
+        requests.push_back({row.first, row.second, {loads.begin(), loads.end()}});
+    return requests;
 }
 
 std::vector<std::string> direct_entries(const ProcessModel &model)
@@ -248,29 +242,11 @@ CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Cor
         result.capacitance[input].fall = value("fall_capacitance", input, "", 0, 0);
     }
 
-    // a max_capacitance marked direct is read from the corner's own top row, as at a training point
-    for (const auto &output : cell.outputs()) {
-        const EntryModel *entry = model.find("max_capacitance", output, "", 0, 0);
-        if (!entry)
-            throw Error("Model", cell.name + " has no surface for max_capacitance of " + output);
-        if (!entry->surface.direct) {
-            result.max_capacitance[output] = entry->surface.predict(corner.vdd, corner.temp);
-            continue;
-        }
-        std::vector<std::pair<std::string, double>> arc_loads;
-        for (const auto &tables : result.arcs) {
-            if (tables.arc.to != output)
-                continue;
-            std::vector<double> worse;
-            for (double load : model.loads)
-                worse.push_back(std::max(simulated("rise_transition", output, tables.arc.from, max_transition, load),
-                                         simulated("fall_transition", output, tables.arc.from, max_transition, load)));
-            arc_loads.emplace_back(output, load_at_transition(model.loads, worse, max_transition, transition_tolerance));
-        }
-        if (arc_loads.empty())
-            throw Error("Model", cell.name + " has no arc into " + output + " to read its max_capacitance from");
-        result.max_capacitance[output] = least_per_output(arc_loads).at(output);
-    }
+    // max_capacitance from the corner's own rows as written, as at a training point
+    for (const auto &output : cell.outputs())
+        result.max_capacitance[output] = table_max_capacitance(model, output, max_transition, transition_tolerance, [&](const EntryModel &entry) {
+            return value(entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load);
+        });
     return result;
 }
 

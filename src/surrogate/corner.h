@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/model.h"
+#include "measure/characterise.h"
 #include "signoff/pending.h"
 #include "spice/runfolder.h"
 #include "surrogate/model.h"
@@ -53,10 +54,12 @@ const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::st
 std::vector<std::string> pending_mismatches(const CornerDecision &decision, const std::vector<PendingRow> &rows,
                                             const std::string &config, const std::string &corner);
 
-// rows (arc's from pin, slew) that hold an entry marked direct, and whether a capacitance is marked
-std::vector<std::pair<std::string, double>> direct_requests(const ProcessModel &model, double top_slew, bool &capacitance);
+// rows (arc's from pin, slew) that hold an entry marked direct, each with the loads of its marked entries
+// only, and whether a capacitance is marked
+std::vector<DirectRow> direct_requests(const ProcessModel &model, bool &capacitance);
 
-// tables, pin capacitance and max_capacitance at the corner: surfaces, and the direct rows for marked entries
+// tables and pin capacitance at the corner from the surfaces, and the direct rows for marked entries;
+// max_capacitance read from the corner's max_transition rows as they are written
 CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Corner &corner, const std::vector<ResultRow> &direct,
                           double max_transition, double transition_tolerance);
 

@@ -1,8 +1,10 @@
 #include "surrogate/model.h"
 
 #include "common/sha256.h"
+#include "measure/characterise.h"
 
 #include <cmath>
+#include <functional>
 #include <fstream>
 #include <sstream>
 
@@ -12,8 +14,9 @@ namespace {
 
 bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
 
+// max_capacitance is read from each point's own transition rows, so it has no surface
 const std::set<std::string> fitted_figures = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                              "rise_capacitance", "fall_capacitance", "max_capacitance"};
+                                              "rise_capacitance", "fall_capacitance"};
 
 }  // namespace
 
@@ -265,6 +268,41 @@ CellModel read_model(const std::string &path)
     } catch (const nlohmann::json::parse_error &error) {
         throw Error("Model", path + " is not JSON: " + error.what());
     }
+}
+
+std::vector<std::string> ProcessModel::outputs() const
+{
+    std::set<std::string> pins;
+    for (const auto &entry : entries)
+        if (is_table(entry.figure))
+            pins.insert(entry.pin);
+    return {pins.begin(), pins.end()};
+}
+
+double table_max_capacitance(const ProcessModel &model, const std::string &output, double max_transition, double tolerance,
+                             const std::function<double(const EntryModel &)> &value)
+{
+    std::set<std::string> related;
+    for (const auto &entry : model.entries)
+        if (entry.pin == output && is_table(entry.figure))
+            related.insert(entry.related_pin);
+    if (related.empty())
+        throw Error("Model", "no arc into " + output + " to read its max_capacitance from");
+
+    std::vector<std::pair<std::string, double>> arc_loads;
+    for (const auto &from : related) {
+        std::vector<double> worse;
+        for (double load : model.loads) {
+            const EntryModel *rise = model.find("rise_transition", output, from, max_transition, load);
+            const EntryModel *fall = model.find("fall_transition", output, from, max_transition, load);
+            if (!rise || !fall)
+                throw Error("Model", "no transition entry of " + from + " to " + output + " at the " + std::to_string(max_transition) +
+                                         " ns slew and " + std::to_string(load) + " pF");
+            worse.push_back(std::max(value(*rise), value(*fall)));
+        }
+        arc_loads.emplace_back(output, load_at_transition(model.loads, worse, max_transition, tolerance));
+    }
+    return least_per_output(arc_loads).at(output);
 }
 
 }  // namespace amtis

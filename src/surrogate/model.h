@@ -6,6 +6,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <functional>
 #include <map>
 #include <set>
 #include <string>
@@ -21,7 +22,7 @@ struct Verdict {
 Verdict read_verdict(const std::string &path, const std::string &cell);
 
 struct EntryModel {
-    std::string figure;                 // cell_rise ... fall_transition, rise_capacitance, fall_capacitance, max_capacitance
+    std::string figure;                 // cell_rise ... fall_transition, rise_capacitance, fall_capacitance
     std::string pin;
     std::string related_pin;
     double slew = 0;                    // ns, 0 for a capacitance
@@ -46,6 +47,7 @@ struct ProcessModel {
     const EntryModel *find(const std::string &figure, const std::string &pin, const std::string &related_pin, double slew,
                            double load) const;
     int direct_count() const;
+    std::vector<std::string> outputs() const;
 };
 
 struct CellModel {
@@ -69,6 +71,11 @@ ProcessModel fit_process(const Cell &cell, const Process &process, const std::ve
 
 // the kept factors carried into the model
 void carry_verdict(CellModel &model, const Verdict &verdict);
+
+// max_capacitance of an output read from the max_transition rows of its arcs as value gives each entry
+// (the surface, or the direct run where the entry is marked), the least over the arcs
+double table_max_capacitance(const ProcessModel &model, const std::string &output, double max_transition, double tolerance,
+                             const std::function<double(const EntryModel &)> &value);
 
 nlohmann::json model_json(const CellModel &model);
 CellModel model_from_json(const nlohmann::json &json);

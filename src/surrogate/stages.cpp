@@ -89,22 +89,27 @@ void validate_cell(const Project &project, const Cell &cell)
     std::vector<ValidationRow> all;
     for (const auto &fitted : model.processes) {
         const Process &process = project.process(fitted.process);
-        const auto thresholds = kit_thresholds(project, process.validation);
-        const auto outcome = validate_runs(project, cell, process.validation, fitted.slews, fitted.loads, fitted.ns_per_pf, thresholds,
+        const auto points = process.validated();
+        const auto thresholds = kit_thresholds(project, points);
+        const auto outcome = validate_runs(project, cell, points, fitted.slews, fitted.loads, fitted.ns_per_pf, thresholds,
                                            Settings(), project.path("build/runs"));
-        const auto rows = compare_validation(fitted, process.validation, outcome.rows);
+        const auto rows = compare_validation(fitted, points, outcome.rows, thresholds.at(fitted.process).max_transition,
+                                             Settings().transition_tolerance);
         const ValidationVerdict verdict = judge_validation(rows);
         std::vector<ReportCorner> corners;
         for (const auto &corner : project.corners)
             if (corner.process == fitted.process)
                 corners.push_back({corner.name, predicted_corner_extrapolated(project, corner)});
+        std::set<std::string> regression;
+        for (const auto &point : process.regression)
+            regression.insert(point.name);
         std::ostringstream run;
         run << "validation run " << outcome.folder.substr(outcome.folder.rfind('/') + 1, 16);
         if (!outcome.reused)
             run << " (" << static_cast<int>(std::lround(outcome.seconds)) << " s)";
         make_dirs(project.path("reports/validation"));
         write_text(project.path("reports/validation/" + cell.name + "." + fitted.process + ".md"),
-                   validation_report(cell.name, fitted, rows, corners, process.training_temp.back(), run.str()));
+                   validation_report(cell.name, fitted, rows, regression, corners, process.training_temp.back(), run.str()));
         std::printf("%s: %s validation %s %s", cell.name.c_str(), fitted.process.c_str(), outcome.reused ? "reused" : "ran",
                     outcome.folder.c_str());
         if (!outcome.reused)
@@ -174,10 +179,10 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
         const Cell &cell = project.cell(name);
         const ProcessModel &fitted = models.at(name).process(corner.process);
         bool capacitance = false;
-        const auto requests = direct_requests(fitted, t.max_transition, capacitance);
+        const auto requests = direct_requests(fitted, capacitance);
         std::vector<ResultRow> direct;
         if (!requests.empty() || capacitance) {
-            const auto outcome = corner_rows(project, cell, corner, requests, fitted.loads, fitted.ns_per_pf, capacitance, thresholds,
+            const auto outcome = corner_rows(project, cell, corner, requests, fitted.ns_per_pf, capacitance, thresholds,
                                              Settings(), project.path("build/runs"));
             direct = outcome.rows;
             std::printf("%s: %s, %zu direct rows %s %s", corner.name.c_str(), name.c_str(), requests.size(),

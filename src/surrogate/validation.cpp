@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace amtis {
@@ -38,6 +39,31 @@ std::string entry_text(const ValidationRow &row)
 
 const char *const header = "cell,process,point,vdd,temp,figure,pin,related_pin,slew,load,simulated,predicted,share,ratio,signed_pct,status";
 
+ValidationRow compared_row(const ProcessModel &model, const EntryModel &entry, const Corner &point, double simulated,
+                           double predicted)
+{
+    ValidationRow row;
+    row.process = model.process;
+    row.point = point.name;
+    row.vdd = point.vdd;
+    row.temp = point.temp;
+    row.figure = entry.figure;
+    row.pin = entry.pin;
+    row.related_pin = entry.related_pin;
+    row.slew = entry.slew;
+    row.load = entry.load;
+    row.simulated = simulated;
+    row.predicted = predicted;
+    row.direct = entry.surface.direct;
+    const Share share = share_of(entry.figure);
+    row.share = std::max(share.relative * std::fabs(simulated), share.absolute);
+    if (!(row.share > 0))
+        throw Error("Validation", entry.text() + " at " + point.name + " has no share to judge it against");
+    row.ratio = std::fabs(predicted - simulated) / row.share;
+    row.signed_pct = simulated != 0 ? 100 * (predicted - simulated) / std::fabs(simulated) : 0;
+    return row;
+}
+
 }  // namespace
 
 void check_coverage(const ProcessModel &model, const std::vector<Corner> &points, const std::vector<ValidationRow> &rows,
@@ -48,6 +74,7 @@ void check_coverage(const ProcessModel &model, const std::vector<Corner> &points
         by_name[point.name] = &point;
 
     std::map<std::pair<std::string, const EntryModel *>, int> counts;
+    std::map<std::pair<std::string, std::string>, int> max_capacitance;
     for (const auto &row : rows) {
         auto point = by_name.find(row.point);
         if (row.process != model.process || point == by_name.end())
@@ -57,6 +84,10 @@ void check_coverage(const ProcessModel &model, const std::vector<Corner> &points
             text << where << " has " << row.point << " at " << row.vdd << " V and " << row.temp << " C, where the description has "
                  << point->second->vdd << " V and " << point->second->temp << " C";
             throw Error("Validation", text.str());
+        }
+        if (row.figure == "max_capacitance") {
+            ++max_capacitance[{row.point, row.pin}];
+            continue;
         }
         const EntryModel *entry = model.find(row.figure, row.pin, row.related_pin, row.slew, row.load);
         if (!entry)
@@ -77,18 +108,28 @@ void check_coverage(const ProcessModel &model, const std::vector<Corner> &points
                 throw Error("Validation", where + " holds " + entry.text() + " at " + point.name + " " + std::to_string(count) +
                                               " times");
         }
+    for (const auto &point : points)
+        for (const auto &output : model.outputs())
+            if (max_capacitance[{point.name, output}] != 1)
+                throw Error("Validation", where + " holds max_capacitance of " + output + " at " + point.name + " " +
+                                              std::to_string(max_capacitance[{point.name, output}]) + " times, not once");
+    const auto outputs = model.outputs();
+    for (const auto &[key, count] : max_capacitance)
+        if (std::find(outputs.begin(), outputs.end(), key.second) == outputs.end())
+            throw Error("Validation", where + " holds max_capacitance of " + key.second + ", which is not an output of the model");
 }
 
 std::vector<ValidationRow> compare_validation(const ProcessModel &model, const std::vector<Corner> &points,
-                                              const std::vector<ResultRow> &rows)
+                                              const std::vector<ResultRow> &rows, double max_transition, double tolerance)
 {
     std::map<std::string, Corner> by_name;
     for (const auto &point : points)
         by_name[point.name] = point;
     std::vector<ValidationRow> compared;
+    std::map<std::string, std::map<const EntryModel *, double>> simulated_at;
     for (const auto &row : rows) {
         const bool table = is_table(row.figure);
-        if (!table && row.figure != "rise_capacitance" && row.figure != "fall_capacitance" && row.figure != "max_capacitance")
+        if (!table && row.figure != "rise_capacitance" && row.figure != "fall_capacitance")
             continue;
         auto point = by_name.find(row.point);
         if (point == by_name.end())
@@ -98,26 +139,31 @@ std::vector<ValidationRow> compare_validation(const ProcessModel &model, const s
         if (!entry)
             throw Error("Validation", "no surface for " + row.figure + " " + row.related_pin + " " + row.pin + " at slew " +
                                           std::to_string(row.slew) + " load " + std::to_string(row.load));
-        ValidationRow compared_row;
-        compared_row.process = model.process;
-        compared_row.point = row.point;
-        compared_row.vdd = point->second.vdd;
-        compared_row.temp = point->second.temp;
-        compared_row.figure = entry->figure;
-        compared_row.pin = entry->pin;
-        compared_row.related_pin = entry->related_pin;
-        compared_row.slew = entry->slew;
-        compared_row.load = entry->load;
-        compared_row.simulated = row.value;
-        compared_row.predicted = entry->surface.predict(point->second.vdd, point->second.temp);
-        compared_row.direct = entry->surface.direct;
-        const Share share = share_of(entry->figure);
-        compared_row.share = std::max(share.relative * std::fabs(row.value), share.absolute);
-        if (!(compared_row.share > 0))
-            throw Error("Validation", entry->text() + " at " + row.point + " has no share to judge it against");
-        compared_row.ratio = std::fabs(compared_row.predicted - row.value) / compared_row.share;
-        compared_row.signed_pct = row.value != 0 ? 100 * (compared_row.predicted - row.value) / std::fabs(row.value) : 0;
-        compared.push_back(compared_row);
+        simulated_at[row.point][entry] = row.value;
+        compared.push_back(compared_row(model, *entry, point->second, row.value, entry->surface.predict(point->second.vdd, point->second.temp)));
+    }
+
+    // max_capacitance as the corner writes it, from the rows at the top slew: the surfaces, and the
+    // simulated entry where an entry is marked direct
+    for (const auto &row : rows) {
+        if (row.figure != "max_capacitance")
+            continue;
+        auto point = by_name.find(row.point);
+        if (point == by_name.end())
+            throw Error("Validation", row.point + " is not a validation point of " + model.process);
+        const auto &simulated = simulated_at[row.point];
+        const double predicted = table_max_capacitance(model, row.pin, max_transition, tolerance, [&](const EntryModel &entry) {
+            if (!entry.surface.direct)
+                return entry.surface.predict(point->second.vdd, point->second.temp);
+            const auto found = simulated.find(&entry);
+            if (found == simulated.end())
+                throw Error("Validation", entry.text() + " is marked direct and has no run at " + row.point);
+            return found->second;
+        });
+        EntryModel derived;
+        derived.figure = "max_capacitance";
+        derived.pin = row.pin;
+        compared.push_back(compared_row(model, derived, point->second, row.value, predicted));
     }
     check_coverage(model, points, compared, "the validation run of " + model.process);
     return compared;
@@ -188,7 +234,8 @@ ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, doubl
 }
 
 std::string validation_report(const std::string &cell, const ProcessModel &model, const std::vector<ValidationRow> &rows,
-                              const std::vector<ReportCorner> &corners, double trained_to, const std::string &run)
+                              const std::set<std::string> &regression, const std::vector<ReportCorner> &corners,
+                              double trained_to, const std::string &run)
 {
     const ValidationVerdict verdict = judge_validation(rows);
     std::ostringstream out;
@@ -202,21 +249,29 @@ std::string validation_report(const std::string &cell, const ProcessModel &model
         << " predicted comparisons, worst " << verdict.worst_ratio << " of the share; median signed error "
         << verdict.median_signed_pct << "%.\n\n";
 
-    out << "| table | worst of the share | entry | point | predicted | simulated |\n|---|---|---|---|---|---|\n";
-    std::map<std::string, ValidationRow> worst;
-    for (const auto &row : rows)
-        if (!row.direct && (!worst.count(row.figure) || row.ratio > worst[row.figure].ratio))
-            worst[row.figure] = row;
-    for (const auto &[figure, row] : worst) {
-        out.precision(3);
-        out << "| " << figure << " | " << row.ratio << " | ";
-        out.precision(4);
-        if (!row.related_pin.empty())
-            out << row.related_pin << " to " << row.pin << ", " << row.slew << " ns, " << row.load << " pF";
-        else
-            out << row.pin;
-        out.precision(5);
-        out << " | " << row.point << " | " << row.predicted << " | " << row.simulated << " |\n";
+    const auto worst_table = [&](bool at_regression) {
+        out << "| table | worst of the share | entry | point | predicted | simulated |\n|---|---|---|---|---|---|\n";
+        std::map<std::string, ValidationRow> worst;
+        for (const auto &row : rows)
+            if (!row.direct && regression.count(row.point) == (at_regression ? 1u : 0u) &&
+                (!worst.count(row.figure) || row.ratio > worst[row.figure].ratio))
+                worst[row.figure] = row;
+        for (const auto &[figure, row] : worst) {
+            out.precision(3);
+            out << "| " << figure << " | " << row.ratio << " | ";
+            out.precision(4);
+            if (!row.related_pin.empty())
+                out << row.related_pin << " to " << row.pin << ", " << row.slew << " ns, " << row.load << " pF";
+            else
+                out << row.pin;
+            out.precision(5);
+            out << " | " << row.point << " | " << row.predicted << " | " << row.simulated << " |\n";
+        }
+    };
+    worst_table(false);
+    if (!regression.empty()) {
+        out << "\nRegression points, spent points where a miss was measured, held to the same share:\n\n";
+        worst_table(true);
     }
 
     // direct entries by arc and table
@@ -310,7 +365,7 @@ std::vector<ValidationRow> read_validation(const std::string &path, const CellMo
         for (const auto &row : rows)
             if (row.process == fitted.process)
                 of_process.push_back(row);
-        check_coverage(fitted, project.process(fitted.process).validation, of_process, path);
+        check_coverage(fitted, project.process(fitted.process).validated(), of_process, path);
     }
     for (const auto &row : rows)
         if (std::none_of(model.processes.begin(), model.processes.end(),

@@ -5,6 +5,7 @@
 #include "spice/runfolder.h"
 #include "surrogate/model.h"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -28,8 +29,10 @@ struct ValidationRow {
 void check_coverage(const ProcessModel &model, const std::vector<Corner> &points, const std::vector<ValidationRow> &rows,
                     const std::string &where);
 
+// every entry at every point against its surface, and max_capacitance read from the top slew's rows as a
+// corner reads it (max_transition, with tolerance at the last load)
 std::vector<ValidationRow> compare_validation(const ProcessModel &model, const std::vector<Corner> &points,
-                                              const std::vector<ResultRow> &rows);
+                                              const std::vector<ResultRow> &rows, double max_transition, double tolerance);
 
 struct ValidationVerdict {
     bool pass = false;
@@ -55,8 +58,10 @@ struct ReportCorner {
 };
 
 // the short report of one process: verdict, worst entry of each table kind, direct entries per arc
+// (regression names the spent points, whose worst entries are reported apart)
 std::string validation_report(const std::string &cell, const ProcessModel &model, const std::vector<ValidationRow> &rows,
-                              const std::vector<ReportCorner> &corners, double trained_to, const std::string &run);
+                              const std::set<std::string> &regression, const std::vector<ReportCorner> &corners,
+                              double trained_to, const std::string &run);
 
 std::string validation_csv(const std::string &cell, const std::vector<ValidationRow> &rows, const std::string &model_digest);
 

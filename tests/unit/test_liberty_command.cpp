@@ -7,6 +7,7 @@
 #include "surrogate/stages.h"
 #include "surrogate/validation.h"
 
+#include "max_capacitance_rows.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -270,8 +271,10 @@ std::vector<ResultRow> training_rows(const Cell &cell, const Process &process)
                     const double delay = (0.05 + 0.04 / (v - 0.6) + 0.02 * t) * scale;
                     rows.push_back({point.name, "cell_rise", arc.to, arc.from, slew, load, delay});
                     rows.push_back({point.name, "cell_fall", arc.to, arc.from, slew, load, 0.8 * delay});
-                    rows.push_back({point.name, "rise_transition", arc.to, arc.from, slew, load, std::exp(-2 + 0.3 * t - v) * scale});
-                    rows.push_back({point.name, "fall_transition", arc.to, arc.from, slew, load, std::exp(-2.2 + 0.2 * t - v) * scale});
+                    // past 1.5 ns at the last load and the top slew everywhere, so max_capacitance reads from the table
+                    const double reach = (0.04 + 20 * load) * (1 + 0.3 * slew);
+                    rows.push_back({point.name, "rise_transition", arc.to, arc.from, slew, load, 0.9 * std::exp(0.3 * t - 0.5 * (v - 1.35)) * reach});
+                    rows.push_back({point.name, "fall_transition", arc.to, arc.from, slew, load, 0.8 * std::exp(0.2 * t - 0.4 * (v - 1.35)) * reach});
                 }
         for (const auto &output : cell.outputs())
             rows.push_back({point.name, "max_capacitance", output, "", 1.5, 0, std::exp(-1 + 0.4 * v - 0.1 * t)});
@@ -324,8 +327,9 @@ protected:
             if (point.temp < coldest.temp)
                 coldest = point;
         bool planted = ratio <= 0;
+        const auto points = tt.validated();
         std::vector<ResultRow> direct;
-        for (const auto &point : tt.validation)
+        for (const auto &point : points)
             for (const auto &entry : fitted.entries) {
                 double value = entry.surface.predict(point.vdd, point.temp);
                 if (!planted && point.name == coldest.name && entry.figure == "fall_transition" && entry.slew == 1.5 &&
@@ -337,8 +341,10 @@ protected:
                 direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load, value});
             }
         ASSERT_TRUE(planted);
+        add_max_capacitance(fitted, points, direct);
         make_dirs(root_ + "/project/build/validation");
-        write_text(validation_, validation_csv(cell.name, compare_validation(fitted, tt.validation, direct), sha256_hex(read_text(model_))));
+        write_text(validation_, validation_csv(cell.name, compare_validation(fitted, points, direct, 1.5, 0.001),
+                                               sha256_hex(read_text(model_))));
     }
 
     int predicted(std::string *message) { return amtis(std::string("liberty tt_025C_1v80 ") + cell_name, message); }

@@ -297,7 +297,7 @@ TEST(Ngspice, DirectRowMatchesFreshSession)
     const Corner &corner = p.corner("tt_060C_1v50");
     const std::vector<double> loads{0.0005, 0.02};
     const std::string folder = scratch_folder("direct");
-    const auto outcome = corner_rows(p, cell, corner, {{"A", 0.01}, {"A", 1.5}}, loads, 3.0, true,
+    const auto outcome = corner_rows(p, cell, corner, {{"A", 0.01, loads}, {"A", 1.5, loads}}, 3.0, true,
                                      kit_thresholds(p, {corner}), Settings(), folder + "/runs");
 
     Opened opened = open_at(p, cell, {"tt"}, corner, folder + "/fresh");

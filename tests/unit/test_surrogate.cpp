@@ -6,6 +6,7 @@
 #include "surrogate/validation.h"
 
 #include "expect_error.h"
+#include "max_capacitance_rows.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -49,8 +50,10 @@ std::vector<ResultRow> training_rows(const std::function<double(double, double, 
                 const double scale = 1 + 8 * load + slew;
                 rows.push_back({point.name, "cell_rise", "Y", "A", slew, load, delay(v, t, scale)});
                 rows.push_back({point.name, "cell_fall", "Y", "A", slew, load, 0.8 * delay(v, t, scale)});
-                rows.push_back({point.name, "rise_transition", "Y", "A", slew, load, std::exp(-2 + 0.3 * t / 100 - v) * scale});
-                rows.push_back({point.name, "fall_transition", "Y", "A", slew, load, std::exp(-2.2 + 0.2 * t / 100 - v) * scale});
+                // past 1.5 ns at the last load and the top slew everywhere, so max_capacitance reads from the table
+                const double reach = (0.02 + 8 * load) * (1 + 0.3 * slew);
+                rows.push_back({point.name, "rise_transition", "Y", "A", slew, load, 0.9 * std::exp(0.3 * t / 100 - 0.5 * (v - 1.35)) * reach});
+                rows.push_back({point.name, "fall_transition", "Y", "A", slew, load, 0.8 * std::exp(0.2 * t / 100 - 0.4 * (v - 1.35)) * reach});
             }
         rows.push_back({point.name, "max_capacitance", "Y", "", 1.5, 0, std::exp(-1 + 0.4 * v - 0.1 * t / 100)});
         rows.push_back({point.name, "rise_capacitance", "A", "", 0.1, 0.005, 0.004 * (1 + 0.05 * v)});
@@ -105,12 +108,14 @@ CellModel inverter_model()
 // every entry of the model at every tt validation point, simulated 1% below its prediction
 std::vector<ValidationRow> full_validation(const ProcessModel &model)
 {
+    const auto points = project().process("tt").validated();
     std::vector<ResultRow> direct;
-    for (const auto &point : project().process("tt").validation)
+    for (const auto &point : points)
         for (const auto &entry : model.entries)
             direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
                               0.99 * entry.surface.predict(point.vdd, point.temp)});
-    return compare_validation(model, project().process("tt").validation, direct);
+    add_max_capacitance(model, points, direct);
+    return compare_validation(model, points, direct, 1.5, 0.001);
 }
 
 // a validation miss of the cell whose worst entry lies at the ratio of its share
@@ -285,7 +290,7 @@ TEST(Surrogate, FitProcessPredictsOffGrid)
 {
     const ProcessModel model = fitted(training_rows(smooth_delay));
     EXPECT_EQ(model.slews.size(), 2u);
-    EXPECT_EQ(model.entries.size(), 2u * 2 * 4 + 3);
+    EXPECT_EQ(model.entries.size(), 2u * 2 * 4 + 2);
     EXPECT_DOUBLE_EQ(model.ns_per_pf, 3.2);
     const EntryModel *entry = model.find("cell_rise", "Y", "A", 1.5, 0.4);
     ASSERT_NE(entry, nullptr);
@@ -487,7 +492,7 @@ TEST(Surrogate, ValidationCutAtLineBoundaryFails)
     const CellModel model = inverter_model();
     const ProcessModel &tt = model.processes.front();
     const auto rows = full_validation(tt);
-    ASSERT_EQ(rows.size(), 8 * tt.entries.size());
+    ASSERT_EQ(rows.size(), 9 * (tt.entries.size() + 1));
     const std::string text = validation_csv(inverter, rows, "digest");
 
     write_text(folder + "/cut.csv", cut_after(text, 24, "digest"));
@@ -554,13 +559,53 @@ TEST(Surrogate, ValidationOfAnotherModelFails)
 TEST(Surrogate, CompareValidationDoubledEntryFails)
 {
     const ProcessModel model = inverter_model().processes.front();
+    const auto points = project().process("tt").validated();
     std::vector<ResultRow> direct;
-    for (const auto &point : project().process("tt").validation)
+    for (const auto &point : points)
         for (const auto &entry : model.entries)
             direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
                               entry.surface.predict(point.vdd, point.temp)});
+    add_max_capacitance(model, points, direct);
+    EXPECT_EQ(compare_validation(model, points, direct, 1.5, 0.001).size(), direct.size());
+
     direct[5] = direct[4];
-    expect_error([&] { compare_validation(model, project().process("tt").validation, direct); }, "Validation", "2 times");
+    expect_error([&] { compare_validation(model, points, direct, 1.5, 0.001); }, "Validation", "2 times");
+}
+
+TEST(Surrogate, CompareValidationWantsMaxCapacitanceOnce)
+{
+    const ProcessModel model = inverter_model().processes.front();
+    const auto points = project().process("tt").validated();
+    std::vector<ResultRow> direct;
+    for (const auto &point : points)
+        for (const auto &entry : model.entries)
+            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
+                              entry.surface.predict(point.vdd, point.temp)});
+    expect_error([&] { compare_validation(model, points, direct, 1.5, 0.001); }, "Validation", "max_capacitance of Y");
+    add_max_capacitance(model, points, direct);
+    direct.push_back(direct.back());
+    expect_error([&] { compare_validation(model, points, direct, 1.5, 0.001); }, "Validation", "2 times, not once");
+}
+
+// max_capacitance at a validation point as a corner reads it, against the run's own reading
+TEST(Surrogate, ValidationJudgesMaxCapacitanceFromPredictedRows)
+{
+    const ProcessModel model = inverter_model().processes.front();
+    const auto points = project().process("tt").validated();
+    std::vector<ResultRow> direct;
+    for (const auto &point : points)
+        for (const auto &entry : model.entries)
+            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
+                              entry.surface.predict(point.vdd, point.temp)});
+    add_max_capacitance(model, points, direct);
+    direct.back().value *= 1.05;
+    const auto rows = compare_validation(model, points, direct, 1.5, 0.001);
+    const auto &last = rows.back();
+    EXPECT_EQ(last.figure, "max_capacitance");
+    EXPECT_EQ(last.point, points.back().name);
+    EXPECT_NEAR(last.signed_pct, 100 * (1 / 1.05 - 1), 1e-6);
+    EXPECT_NEAR(last.ratio, (1 - 1 / 1.05) / 0.03, 1e-6);
+    EXPECT_GT(last.ratio, 1);
 }
 
 // leaving out cells and corners
@@ -630,16 +675,29 @@ TEST(Surrogate, DirectRequestsCoverMarkedEntries)
 {
     ProcessModel model = fitted(training_rows(smooth_delay));
     bool capacitance = true;
-    EXPECT_TRUE(direct_requests(model, 1.5, capacitance).empty());
+    EXPECT_TRUE(direct_requests(model, capacitance).empty());
     EXPECT_FALSE(capacitance);
 
     for (auto &entry : model.entries)
         if ((entry.figure == "cell_fall" && entry.slew == 1.5 && entry.load == 0.0005) || entry.figure == "rise_capacitance")
             entry.surface.direct = true;
-    const auto requests = direct_requests(model, 1.5, capacitance);
-    EXPECT_EQ(requests, (std::vector<std::pair<std::string, double>>{{"A", 1.5}}));
+    const auto requests = direct_requests(model, capacitance);
+    EXPECT_EQ(requests, (std::vector<DirectRow>{{"A", 1.5, {0.0005}}}));
     EXPECT_TRUE(capacitance);
     EXPECT_EQ(direct_entries(model).size(), 2u);
+}
+
+// a row runs the loads of its marked entries only, each load once over the four tables
+TEST(Surrogate, DirectRequestsTakeOnlyMarkedLoads)
+{
+    ProcessModel model = fitted(training_rows(smooth_delay));
+    for (auto &entry : model.entries)
+        if ((entry.slew == 1.5 && entry.load == 0.4 && (entry.figure == "cell_rise" || entry.figure == "fall_transition")) ||
+            (entry.slew == 0.01 && entry.load == 0.0005 && entry.figure == "rise_transition"))
+            entry.surface.direct = true;
+    bool capacitance = true;
+    EXPECT_EQ(direct_requests(model, capacitance), (std::vector<DirectRow>{{"A", 0.01, {0.0005}}, {"A", 1.5, {0.4}}}));
+    EXPECT_FALSE(capacitance);
 }
 
 TEST(Surrogate, PredictCornerTakesDirectRows)
@@ -855,25 +913,32 @@ TEST(Surrogate, ListedCellStandsOnItsOwnRow)
     EXPECT_TRUE(pending_mismatches(decision, {row}, "", "tt_060C_1v50").empty());
 }
 
-TEST(Surrogate, DirectMaxCapacitanceFromCornerRows)
+// max_capacitance at a corner is read from its 1.5 ns rows as written: the surfaces, and the direct
+// rows where an entry is marked
+TEST(Surrogate, MaxCapacitanceFromCornerRowsAsWritten)
 {
     ProcessModel model = fitted(training_rows(smooth_delay));
-    for (auto &entry : model.entries)
-        if (entry.figure == "max_capacitance")
-            entry.surface.direct = true;
-    bool capacitance = true;
-    EXPECT_EQ(direct_requests(model, 1.5, capacitance), (std::vector<std::pair<std::string, double>>{{"A", 1.5}}));
-    EXPECT_FALSE(capacitance);
-
+    EXPECT_EQ(model.find("max_capacitance", "Y", "", 0, 0), nullptr);
     const Corner corner = at("tt_060C_1v50", 1.50, 60);
     const Cell &cell = project().cell(inverter);
-    std::vector<ResultRow> direct;
-    for (const auto &[load, rise, fall] : std::vector<std::tuple<double, double, double>>{{0.0005, 0.2, 0.1}, {0.4, 1.2, 2.0}}) {
-        direct.push_back({corner.name, "rise_transition", "Y", "A", 1.5, load, rise});
-        direct.push_back({corner.name, "fall_transition", "Y", "A", 1.5, load, fall});
-    }
-    // the worse transition runs from 0.2 ns to 2.0 ns, and reaches 1.5 ns at 13/18 of the interval
-    EXPECT_NEAR(predict_corner(cell, model, corner, direct, 1.5, 0.001).max_capacitance.at("Y"), 0.0005 + 0.3995 * 13 / 18, 1e-12);
+    const auto predicted = [&](const char *figure, double load) {
+        return model.find(figure, "Y", "A", 1.5, load)->surface.predict(corner.vdd, corner.temp);
+    };
+
+    const double light = std::max(predicted("rise_transition", 0.0005), predicted("fall_transition", 0.0005));
+    const double heavy = std::max(predicted("rise_transition", 0.4), predicted("fall_transition", 0.4));
+    ASSERT_LT(light, 1.5);
+    ASSERT_GT(heavy, 1.5);
+    EXPECT_NEAR(predict_corner(cell, model, corner, {}, 1.5, 0.001).max_capacitance.at("Y"),
+                0.0005 + 0.3995 * (1.5 - light) / (heavy - light), 1e-12);
+
+    for (auto &entry : model.entries)
+        if ((entry.figure == "rise_transition" || entry.figure == "fall_transition") && entry.slew == 1.5 && entry.load == 0.4)
+            entry.surface.direct = true;
+    std::vector<ResultRow> direct{{corner.name, "rise_transition", "Y", "A", 1.5, 0.4, 1.2},
+                                  {corner.name, "fall_transition", "Y", "A", 1.5, 0.4, 2.0}};
+    EXPECT_NEAR(predict_corner(cell, model, corner, direct, 1.5, 0.001).max_capacitance.at("Y"),
+                0.0005 + 0.3995 * (1.5 - light) / (2.0 - light), 1e-12);
 
     direct.pop_back();
     expect_error([&] { predict_corner(cell, model, corner, direct, 1.5, 0.001); }, "Direct", "marked direct");
