@@ -304,6 +304,10 @@ std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, con
             commands += "alter " + load_name(k, output) + " = " + pf(load) + "\n";
     }
     session_.run(commands);
+    std::ostringstream note;
+    note << "row " << point.name << " " << arc.from << " slew " << slew << " loads " << loads.size() << " top " << loads.back()
+         << " hold " << hold << " stop " << stop;
+    session_.note(note.str());
     session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.max_step), point.temp);
     ++transients_;
 
@@ -394,6 +398,7 @@ PinCapacitance Characteriser::capacitance(const std::string &pin)
     for (const auto &output : cell_.outputs())
         commands += "alter " + capacitance_load_name(output) + " = " + pf(settings_.capacitance_load) + "\n";
     session_.run(commands);
+    session_.note("capacitance " + point.name + " " + pin + " stop " + std::to_string(stop));
     session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.capacitance_max_step), point.temp);
 
     const std::string current_vector = "i(" + capacitance_source(pin) + ")";

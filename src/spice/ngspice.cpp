@@ -230,9 +230,19 @@ std::string Session::run(const std::string &commands, const std::set<std::string
 
 std::string Session::analyse(const std::string &command, double temperature)
 {
+    const double start = now();
     const std::string output = run(command);
+    note("analysis took " + std::to_string(now() - start) + " s");
     check_temperature(output, temperature);
     return output;
+}
+
+void Session::note(const std::string &text)
+{
+    if (!log_)
+        throw Error("Ngspice", "session in " + folder_ + " is closed");
+    std::fprintf(log_, "amtis: %s\n", text.c_str());
+    std::fflush(log_);
 }
 
 std::map<std::string, double> Session::values(const std::string &output)

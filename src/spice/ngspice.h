@@ -28,8 +28,11 @@ public:
     // (other than those named in may_fail) or an exit fails with the first offending line
     std::string run(const std::string &commands, const std::set<std::string> &may_fail = {});
 
-    // an analysis command, whose "Doing analysis at TEMP" line must give temperature
+    // an analysis command, whose "Doing analysis at TEMP" line must give temperature; its wall time
+    // goes to the log as "amtis: analysis took S s"
     std::string analyse(const std::string &command, double temperature);
+    // a line "amtis: TEXT" in the log, which ngspice never prints, to tell what the next analysis is
+    void note(const std::string &text);
 
     // "name = value" lines of an output
     static std::map<std::string, double> values(const std::string &output);
