@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "liberty/corner_library.h"
+#include "report/library_report.h"
 #include "measure/characterise.h"
 #include "screen/screening.h"
 #include "signoff/pending.h"
@@ -30,6 +31,8 @@ const char *const usage =
     "                                      Liberty of the cells at a corner from their models\n"
     "  liberty --direct CORNER [--out DIR] CELL...\n"
     "                                      Liberty of the cells at a corner from their characterise runs\n"
+    "  report [--signoff JSON] [--out MD] CELL...\n"
+    "                                      reports/library.md from the validation files and signoff's arcs items\n"
     "  check-pending CONFIG [PENDING]      every locked corner has a lib or a row\n"
     "                                      NAME:liberty:CORNER/present, every key is known, no row\n"
     "                                      stands under an accuracy check, and every expected failure\n"
@@ -149,6 +152,24 @@ int command_validate(const Project &project, const std::vector<std::string> &arg
     if (args.size() != 1)
         throw Error("Usage", "validate needs one cell");
     validate_cell(project, project.cell(args[0]));
+    return 0;
+}
+
+int command_report(const Project &project, const std::vector<std::string> &args)
+{
+    std::string report_json = "build/signoff/sample/report.json", out = "reports/library.md";
+    std::vector<std::string> cells;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--signoff" && i + 1 < args.size())
+            report_json = args[++i];
+        else if (args[i] == "--out" && i + 1 < args.size())
+            out = args[++i];
+        else
+            cells.push_back(args[i]);
+    }
+    const std::string folder = out.find('/') == std::string::npos ? "" : out.substr(0, out.rfind('/') + 1);
+    write_library_report(project, cells, report_json, out, folder + "figures");
+    std::printf("%s\n", out.c_str());
     return 0;
 }
 
@@ -280,6 +301,8 @@ int main(int argc, char **argv)
             return command_fit(project, args);
         if (command == "validate")
             return command_validate(project, args);
+        if (command == "report")
+            return command_report(project, args);
         std::fputs(usage, stderr);
         return 2;
     } catch (const Error &error) {

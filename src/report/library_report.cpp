@@ -1,6 +1,10 @@
 #include "report/library_report.h"
 
 #include "common/model.h"
+#include "common/sha256.h"
+#include "spice/runfolder.h"
+#include "surrogate/provenance.h"
+#include "surrogate/stages.h"
 
 #include <nlohmann/json.hpp>
 
@@ -319,6 +323,41 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
         out << "![arcs " << std::get<1>(key) << " " << std::get<2>(key) << "](" << figures << "/" << file << ")\n";
     }
     return out.str();
+}
+
+void write_library_report(const Project &project, const std::vector<std::string> &cells, const std::string &report_json,
+                          const std::string &out, const std::string &figures)
+{
+    if (cells.empty())
+        throw Error("Usage", "report needs the cells of the library");
+    ReportInputs inputs;
+    inputs.report_json = report_json;
+    std::vector<CellModel> models;
+    models.reserve(cells.size());
+    for (const auto &name : cells) {
+        const Cell &cell = project.cell(name);
+        const std::string path = model_path(project, cell);
+        models.push_back(read_current_model(project, cell, path));
+        CellValidation validation;
+        validation.cell = &cell;
+        validation.rows = read_validation(validation_path(project, cell), models.back(), sha256_hex(read_text(path)), project);
+        inputs.cells.push_back(validation);
+        for (const auto &fitted : models.back().processes)
+            inputs.validation_run += std::string(inputs.validation_run.empty() ? "" : ", ") + name + " " + fitted.process +
+                                     " training run " + fitted.training_run.substr(fitted.training_run.rfind('/') + 1, 16);
+    }
+    inputs.arcs = read_arcs_items(project.path(report_json));
+
+    const std::string folder = out.substr(0, out.rfind('/') + 1);
+    std::string relative = figures;
+    if (!folder.empty() && relative.rfind(folder, 0) == 0)
+        relative = relative.substr(folder.size());
+    std::vector<std::pair<std::string, std::string>> svg_files;
+    const std::string text = library_report(project, inputs, relative, svg_files);
+    make_dirs(project.path(figures));
+    for (const auto &[file, svg] : svg_files)
+        write_text(project.path(figures + "/" + file), svg);
+    write_text(project.path(out), text);
 }
 
 }  // namespace amtis

@@ -72,4 +72,9 @@ struct ReportInputs {
 std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
                            std::vector<std::pair<std::string, std::string>> &svg_files);
 
+// reports/library.md: the validation file of every cell against its current model, and the arcs items of
+// signoff's report; the figures go to figures, which the report links relative to the report's folder
+void write_library_report(const Project &project, const std::vector<std::string> &cells, const std::string &report_json,
+                          const std::string &out, const std::string &figures);
+
 }  // namespace amtis

@@ -1,11 +1,19 @@
+#include "common/config.h"
 #include "report/histogram.h"
+#include "report/library_report.h"
+#include "spice/runfolder.h"
 
 #include "expect_error.h"
+#include "scratch.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <limits>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
 
 using namespace amtis;
 
@@ -45,4 +53,186 @@ TEST(Histogram, ChartHasOneBarPerBinAndEscapesLabels)
     EXPECT_NE(svg.find("A &lt; B (3 entries)"), std::string::npos);
     EXPECT_NE(svg.find("&gt;= 3.0"), std::string::npos);
     EXPECT_EQ(histogram_row(histogram), "| 1 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |\n");
+}
+
+// the library report: classes, worst entries and signoff's arcs items
+
+
+namespace {
+
+const Project &report_project()
+{
+    static const Project loaded = load_project(AMTIS_SOURCE_DIR);
+    return loaded;
+}
+
+const char *const report_inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+const char *const report_isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+ValidationRow entry(const std::string &figure, const std::string &from, const std::string &to, double ratio, double signed_pct,
+                    bool direct = false, const std::string &point = "tt_023C_1v67")
+{
+    ValidationRow row;
+    row.process = "tt";
+    row.point = point;
+    row.figure = figure;
+    row.related_pin = from;
+    row.pin = to;
+    row.slew = 0.1 * (1 + ratio);
+    row.load = 0.001;
+    row.ratio = ratio;
+    row.signed_pct = signed_pct;
+    row.direct = direct;
+    return row;
+}
+
+const ClassSummary &find(const std::vector<ClassSummary> &summaries, const std::string &name, const std::string &group)
+{
+    for (const auto &summary : summaries)
+        if (summary.arc_class == name && summary.group == group)
+            return summary;
+    throw std::runtime_error("no class " + name + " " + group);
+}
+
+std::string json_with(const std::string &items)
+{
+    const std::string path = scratch_folder("report") + "/report.json";
+    write_text(path, R"({"version": "1.6c", "checks": {"arcs": {"status": "pass", "items": [)" + items + "]}}}");
+    return path;
+}
+
+const std::string delay_item =
+    R"({"name": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80/delay/A-Y/fall", "status": "pass", "table_ps": 105.0, "ngspice_ps": [100.0, 100.0]})";
+
+}  // namespace
+
+TEST(LibraryReport, ClassesOfTheSampleArcs)
+{
+    const Project &p = report_project();
+    EXPECT_EQ(arc_class(p.cell(report_inverter), "A", "Y"), "negative-unate combinational");
+    EXPECT_EQ(arc_class(p.cell(report_isolation), "A", "X"), "positive-unate combinational");
+    EXPECT_EQ(arc_class(p.cell(report_isolation), "SLEEP", "X"), "isolation enable");
+    expect_error([&] { arc_class(p.cell(report_isolation), "B", "X"); }, "Report", "no arc B to X");
+    EXPECT_EQ(table_group("cell_fall"), "delays");
+    EXPECT_EQ(table_group("rise_transition"), "transitions");
+    EXPECT_EQ(table_group("rise_capacitance"), "");
+}
+
+TEST(LibraryReport, WorstEntryInBothOrders)
+{
+    const Project &p = report_project();
+    const ValidationRow small = entry("cell_rise", "A", "Y", 0.5, 1.0), large = entry("cell_fall", "A", "Y", 0.7, -2.0);
+    for (const auto &rows : {std::vector<ValidationRow>{small, large}, std::vector<ValidationRow>{large, small}}) {
+        const auto summaries = summarise_validation({{&p.cell(report_inverter), rows}}, {}, false);
+        const ClassSummary &delays = find(summaries, "negative-unate combinational", "delays");
+        EXPECT_DOUBLE_EQ(delays.worst.ratio, 0.7);
+        EXPECT_EQ(delays.worst.figure, "cell_fall");
+        EXPECT_EQ(delays.predicted, 2);
+        EXPECT_DOUBLE_EQ(delays.median_pct, -0.5);
+        EXPECT_EQ(delays.histogram.counts[Histogram::bin(1.0)], 1);
+        EXPECT_EQ(delays.histogram.counts[Histogram::bin(-2.0)], 1);
+    }
+}
+
+// a class whose entries are all direct, and a class with no rows, keep their rows without a worst
+TEST(LibraryReport, EmptyClassHasNoWorst)
+{
+    const Project &p = report_project();
+    const auto summaries = summarise_validation(
+        {{&p.cell(report_isolation), {entry("cell_rise", "A", "X", 2.0, 9.0, true), entry("cell_rise", "SLEEP", "X", 0.1, 0.1)}}}, {},
+        false);
+    const ClassSummary &direct_only = find(summaries, "positive-unate combinational", "delays");
+    EXPECT_FALSE(direct_only.has_worst);
+    EXPECT_EQ(direct_only.predicted, 0);
+    EXPECT_EQ(direct_only.direct, 1);
+    EXPECT_EQ(direct_only.histogram.total(), 0);
+    const ClassSummary &no_rows = find(summaries, "isolation enable", "transitions");
+    EXPECT_FALSE(no_rows.has_worst);
+    EXPECT_EQ(no_rows.predicted + no_rows.direct, 0);
+
+    ReportInputs inputs;
+    inputs.cells = {{&p.cell(report_isolation), {entry("cell_rise", "A", "X", 2.0, 9.0, true)}}};
+    inputs.arcs = read_arcs_items(json_with(
+        R"({"name": "sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/slew/A-X/rise", "table_ps": 50.0, "ngspice_ps": [50.0, 50.0]})"));
+    std::vector<std::pair<std::string, std::string>> svg;
+    const std::string text = library_report(p, inputs, "figures", svg);
+    EXPECT_NE(text.find("| positive-unate combinational | delays | tt | 0 | 1 | none predicted |"), std::string::npos) << text;
+}
+
+// the regression point is reported apart from the drawn points
+TEST(LibraryReport, RegressionPointsApart)
+{
+    const Project &p = report_project();
+    const std::vector<ValidationRow> rows{entry("cell_rise", "A", "Y", 0.9, 2.0, false, "tt_n40C_1v58"),
+                                          entry("cell_rise", "A", "Y", 0.2, 0.5)};
+    const std::set<std::string> regression{"tt_n40C_1v58"};
+    EXPECT_DOUBLE_EQ(find(summarise_validation({{&p.cell(report_inverter), rows}}, regression, false),
+                          "negative-unate combinational", "delays").worst.ratio, 0.2);
+    EXPECT_DOUBLE_EQ(find(summarise_validation({{&p.cell(report_inverter), rows}}, regression, true),
+                          "negative-unate combinational", "delays").worst.ratio, 0.9);
+}
+
+// 105 ps in the table against 100 ps simulated: 5%, a whole budget of 5% or 2 ps
+TEST(LibraryReport, ArcsItemAgainstHandCalculation)
+{
+    const auto items = read_arcs_items(json_with(delay_item));
+    ASSERT_EQ(items.size(), 1u);
+    EXPECT_EQ(items[0].cell, report_inverter);
+    EXPECT_EQ(items[0].corner, "tt_025C_1v80");
+    EXPECT_EQ(items[0].from, "A");
+    EXPECT_EQ(items[0].to, "Y");
+    EXPECT_EQ(items[0].edge, "fall");
+    EXPECT_DOUBLE_EQ(items[0].signed_pct, 5.0);
+    EXPECT_DOUBLE_EQ(items[0].fraction, 1.0);
+
+    // 30 ps against 31 ps: the 2 ps floor sets the budget
+    const auto small = read_arcs_items(json_with(
+        R"({"name": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80/slew/A-Y/rise/between", "table_ps": 30.0, "ngspice_ps": [31.0, 31.0]})"));
+    EXPECT_TRUE(small[0].between);
+    EXPECT_NEAR(small[0].fraction, 0.5, 1e-12);
+    EXPECT_NEAR(small[0].signed_pct, -100.0 / 31, 1e-12);
+}
+
+TEST(LibraryReport, WorstArcsItemInBothOrders)
+{
+    const std::string other =
+        R"({"name": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80/delay/A-Y/rise", "table_ps": 97.0, "ngspice_ps": [100.0, 100.0]})";
+    for (const auto &items : {delay_item + ", " + other, other + ", " + delay_item}) {
+        const auto summaries = summarise_arcs(report_project(), read_arcs_items(json_with(items)));
+        ASSERT_EQ(summaries.size(), 1u);
+        EXPECT_EQ(summaries[0].items, 2);
+        EXPECT_DOUBLE_EQ(summaries[0].worst.fraction, 1.0);
+        EXPECT_EQ(summaries[0].worst.edge, "fall");
+        EXPECT_DOUBLE_EQ(summaries[0].median_pct, 1.0);
+        EXPECT_FALSE(summaries[0].extrapolated);
+    }
+}
+
+TEST(LibraryReport, ExtrapolatedCornerMarked)
+{
+    const auto summaries = summarise_arcs(report_project(), read_arcs_items(json_with(
+        R"({"name": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_150C_1v80/delay/A-Y/rise", "table_ps": 97.0, "ngspice_ps": [100.0, 100.0]})")));
+    ASSERT_EQ(summaries.size(), 1u);
+    EXPECT_TRUE(summaries[0].extrapolated);
+}
+
+TEST(LibraryReport, MissingOrGarbledSignoffReportFails)
+{
+    expect_error([] { read_arcs_items("/nonexistent/report.json"); }, "Report", "no signoff report");
+    const std::string folder = scratch_folder("garbled");
+    write_text(folder + "/cut.json", R"({"checks": {"arcs": {"items": [)");
+    expect_error([&] { read_arcs_items(folder + "/cut.json"); }, "Report", "not JSON");
+    write_text(folder + "/noarcs.json", R"({"checks": {"logic": {}}})");
+    expect_error([&] { read_arcs_items(folder + "/noarcs.json"); }, "Report", "no arcs check");
+    expect_error([] { read_arcs_items(json_with("")); }, "Report", "no items");
+    expect_error([] { read_arcs_items(json_with(R"({"name": "x/tt_025C_1v80/capacitance/A", "status": "pass"})")); }, "Report",
+                 "no delay or slew item");
+    expect_error([] { read_arcs_items(json_with(R"({"name": "c/tt_025C_1v80/delay/AY/fall", "table_ps": 1, "ngspice_ps": [1]})")); },
+                 "Report", "is not CELL/CORNER");
+    expect_error([] { read_arcs_items(json_with(R"({"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 1})")); }, "Report",
+                 "no table_ps and ngspice_ps");
+    expect_error([] { read_arcs_items(json_with(R"({"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 1, "ngspice_ps": ["x"]})")); },
+                 "Report", "garbled ngspice_ps");
+    expect_error([] { read_arcs_items(json_with(R"({"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 1, "ngspice_ps": [0, 0]})")); },
+                 "Report", "simulated value");
 }
