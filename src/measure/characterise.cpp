@@ -85,7 +85,8 @@ std::string Settings::text() const
     std::ostringstream out;
     out << "* settings instances=" << instances << " start_points=" << start_points << " max_points=" << max_points
         << " slew_low=" << slew_low << " load_low=" << load_low << " interpolation=" << interpolation_relative << "/"
-        << interpolation_absolute << " max_step=" << max_step << "/" << capacitance_max_step << " start_delay=" << start_delay
+        << interpolation_absolute << " max_step=" << max_step << "/" << top_slew_max_step << "/" << capacitance_max_step
+        << " start_delay=" << start_delay
         << " settle_base=" << settle_base << " hold=" << hold_transitions << (hold_from_reached ? "/reached" : "/slope") << "/"
         << settle_retries << " capacitance=" << capacitance_slew << "/" << capacitance_load
         << " search=" << search_start << "/" << max_expansions << "/" << max_steps << "/" << load_tolerance << "/"
@@ -260,9 +261,12 @@ double Characteriser::hold_for_row(size_t arc_index, const std::vector<double> &
 
 std::vector<EdgeValues> Characteriser::row(const Arc &arc, double slew, const std::vector<double> &loads, double hold)
 {
+    // a hold that only just passes the 2% check still moves the second edge's delay by about 1%, so a
+    // row that needed a longer hold is taken from one more run with the hold doubled again
     for (int attempt = 0;; ++attempt) {
         try {
-            return row_once(arc, slew, loads, hold);
+            const auto edges = row_once(arc, slew, loads, hold);
+            return attempt == 0 ? edges : row_once(arc, slew, loads, 2 * hold);
         } catch (const Error &error) {
             if (error.name() != "Settle" || attempt >= settings_.settle_retries)
                 throw;
@@ -308,7 +312,10 @@ std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, con
     note << "row " << point.name << " " << arc.from << " slew " << slew << " loads " << loads.size() << " top " << loads.back()
          << " hold " << hold << " stop " << stop;
     session_.note(note.str());
-    session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(settings_.max_step), point.temp);
+    // the search and the table rows at the top slew must agree within the search tolerance (1 ps), which
+    // the coarser step of the other rows does not hold on a 1.5 ns edge
+    const double max_step = slew >= t.max_transition ? settings_.top_slew_max_step : settings_.max_step;
+    session_.analyse("tran 1e-12 " + ns(stop) + " 0 " + ns(max_step), point.temp);
     ++transients_;
 
     const bool rises_first = output_rises_first(arc);
@@ -320,9 +327,12 @@ std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, con
     const double in_level_for_out_fall = (rises_first ? t.input_fall : t.input_rise) * vdd;
 
     commands.clear();
+    std::set<std::string> edges;
     for (size_t k = 0; k < loads.size(); ++k) {
         const std::string out = "v(" + output_node(static_cast<int>(k), out_pin) + ")";
         const std::string id = std::to_string(k);
+        for (const char *name : {"dr", "df", "tr", "tf"})
+            edges.insert(name + id);
         commands += "meas tran dr" + id + " trig " + in + " val=" + spice_number(in_level_for_out_rise) + " " + in_for_out_rise +
                     " targ " + out + " val=" + spice_number(t.output_rise * vdd) + " rise=1\n";
         commands += "meas tran df" + id + " trig " + in + " val=" + spice_number(in_level_for_out_fall) + " " + in_for_out_fall +
@@ -336,7 +346,18 @@ std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, con
         commands += "meas tran sc" + id + " find " + out + " at=" + ns(stop - 0.001) + "\n";
     }
     commands += "destroy all";
-    const auto values = Session::values(session_.run(commands));
+
+    // an edge that does not complete within the run is a row that did not settle, which row() runs
+    // again with a longer hold
+    const std::string output = session_.run(commands, edges);
+    const auto failed = Session::failed_measurements(output);
+    if (!failed.empty()) {
+        std::ostringstream message;
+        message << cell_.name << " " << arc.from << " to " << arc.to << " at " << point.name << ", slew " << slew << " ns, hold "
+                << hold << " ns: the edge measurement " << *failed.begin() << " found no crossing within the run";
+        throw Error("Settle", message.str());
+    }
+    const auto values = Session::values(output);
 
     std::vector<EdgeValues> result;
     const double low_level = 0, high_level = vdd;

@@ -38,6 +38,7 @@ struct Settings {
     double interpolation_relative = 0.02;
     double interpolation_absolute = 0.001;   // ns
     double max_step = 0.1;          // ns, row transients, chosen against a 1 ps run
+    double top_slew_max_step = 0.02;          // ns, rows at max_transition, which max_capacitance is read from
     double capacitance_max_step = 0.02;       // ns, pin capacitance transients
     double start_delay = 0.05;      // ns before the first edge
     double settle_base = 0.5;       // ns of hold after a ramp, plus hold_transitions transitions
@@ -111,7 +112,8 @@ public:
     std::vector<ResultRow> rows_at(const std::vector<DirectRow> &requests, double slope, bool capacitance);
 
     // one transient of an arc at one slew, one instance per load; a row that does not settle is run
-    // again with the hold doubled, up to settle_retries times
+    // again with the hold doubled, up to settle_retries times, and taken from one more run with the
+    // hold that settled doubled
     std::vector<EdgeValues> row(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
     // charge over swing of an input pin, rise and fall, pF
     PinCapacitance capacitance(const std::string &pin);

@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <fcntl.h>
 #include <filesystem>
+#include <functional>
 #include <memory>
 #include <string>
 #include <sys/file.h>
@@ -31,6 +32,16 @@ Project project() { return load_project(AMTIS_SOURCE_DIR); }
 const Arc &first_arc(const Cell &cell)
 {
     return cell.arcs.front();
+}
+
+void expect_settle_error(const std::function<void()> &action)
+{
+    try {
+        action();
+        ADD_FAILURE() << "no Settle error";
+    } catch (const Error &error) {
+        EXPECT_EQ(error.name(), "Settle") << error.what();
+    }
 }
 
 // a session of the processes given, with a characteriser selected at one point
@@ -271,6 +282,39 @@ TEST(Ngspice, MaximumStepAgainstOnePicosecond)
 }
 
 // max_capacitance by search against a second transient of three instances around it
+// a row whose hold is too short to settle is run again with the hold doubled, up to settle_retries
+// times, and is taken from a run with the hold that settled doubled once more; a 0.2 pF load at 1.80 V
+// settles within 2% after 1.6 ns of hold, while its second edge moves by 1.3% until about 3.2 ns
+TEST(Ngspice, UnsettledRowRerunsWithDoubledHold)
+{
+    const Project p = project();
+    const Cell &cell = p.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+    const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    const std::vector<double> loads{0.2};
+
+    Settings one_retry;
+    one_retry.settle_retries = 1;
+    Opened short_of = open_at(p, cell, {"tt"}, point, scratch_folder("settle-one"), one_retry);
+    expect_settle_error([&] { short_of.characteriser->row(first_arc(cell), 0.1, loads, 0.4); });
+    short_of.session->close();
+
+    Settings three_retries;
+    three_retries.settle_retries = 3;
+    const std::string folder = scratch_folder("settle-three");
+    Opened opened = open_at(p, cell, {"tt"}, point, folder, three_retries);
+    const auto rerun = opened.characteriser->row(first_arc(cell), 0.1, loads, 0.4);
+    const auto settled = opened.characteriser->row(first_arc(cell), 0.1, loads, 6.4);
+    opened.session->close();
+    EXPECT_NEAR(rerun[0].cell_rise, settled[0].cell_rise, 0.002 * settled[0].cell_rise);
+    EXPECT_NEAR(rerun[0].fall_transition, settled[0].fall_transition, 0.002 * settled[0].fall_transition);
+
+    // the log holds the tries of the first row (0.4, 0.8 and 1.6 ns) and the run it is taken from (3.2 ns)
+    const std::string log = read_text(folder + "/session.log");
+    for (const char *hold : {"hold 0.4 ", "hold 0.8 ", "hold 1.6 ", "hold 3.2 "})
+        EXPECT_NE(log.find(hold), std::string::npos) << hold;
+    EXPECT_EQ(log.find("hold 12.8 "), std::string::npos);
+}
+
 TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)
 {
     const Project p = project();
