@@ -23,7 +23,7 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: setup amtis unit test-case check-pending screening sample library reference check-mapping signoff-sample \
-        signoff-library check clean FORCE
+        signoff-library report check clean FORCE
 
 setup:
 	scripts/setup
@@ -91,22 +91,26 @@ screening: $(foreach c,$(SAMPLE),build/stamps/$(c).screened)
 
 sample: $(SAMPLE_LIBS)
 
-library: $(LIBRARY_LIBS) $(LIBRARY_DIRECT)
+library: $(LIBRARY_LIBS)
 
-reference: $(REFERENCE_LIBS)
+reference: $(REFERENCE_LIBS) $(LIBRARY_DIRECT)
 
 # every library written maps the isolation domain with its own cells; a sample corner that is not
 # written stands in signoff/pending, which amtis liberty has checked
-check-mapping: sample reference
-	scripts/check_mapping $(wildcard $(SAMPLE_LIBS)) $(REFERENCE_LIBS)
+check-mapping: sample
+	scripts/check_mapping $(wildcard $(SAMPLE_LIBS))
 
-signoff-sample: sample reference
+signoff-sample: sample
 	signoff run signoff/sample.toml
+
+# reports/library.md from the validation files and the sample's signoff report
+report: signoff-sample
+	$(AMTIS) report --signoff build/signoff/sample/report.json $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
 signoff-library: library
 	signoff run signoff/lpflow.toml
 
-check: unit check-pending screening check-mapping signoff-sample
+check: unit check-pending screening check-mapping signoff-sample report
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -50,7 +50,9 @@ Measurements
 
 Thresholds, slew derate and default_max_transition are read from the kit Liberty named for the process in the description (tt: ``sky130_fd_sc_hd__tt_025C_1v80.lib``). Delays are taken at 50% of the swing and transitions between 20% and 80%. The input is a straight ramp whose full swing lasts slew x derate / (0.8 - 0.2). A row transient ramps the related pin up and back down, with the other inputs at their side state, so one transient gives cell_rise, cell_fall, rise_transition and fall_transition for every load instance. A negative-unate arc takes cell_rise from the falling input.
 
-The hold after each edge is 0.5 ns plus four times the larger of 10% of default_max_transition and the transition expected at the row's largest load (default_max_transition / max_capacitance per pF). Every output must be within 2% of VDD of its rail before the first edge, before the second edge and at the end of the run (error Settle).
+The hold after each edge is 0.5 ns plus four times the larger of 10% of default_max_transition and the largest transition of the row. That transition is the worse output transition already measured at the row's largest load, at the same point and on the same arc, by a row of another slew. The first row of a point and arc has no such measurement and takes the transition expected from the searches instead (default_max_transition / max_capacitance per pF, of the slowest search of the point's temperature). A row therefore stops at a time set by its own slew (the two ramps) and by the transitions it reaches at its own point, not at the slowest point of the grid.
+
+Every output must be within 2% of VDD of its rail before the first edge, before the second edge and at the end of the run, and every edge measurement must find its crossing. A row that fails either is run again with the hold doubled, up to three times, and then fails with the error Settle. A hold that only just passes the 2% check still moves the delay of the second edge by about 1% (1.3% for clkinvkapwr_2 at 0.2 pF and 1.80 V), so a row that needed a longer hold is taken from one more run with the hold that settled doubled again (``Ngspice.UnsettledRowRerunsWithDoubledHold``).
 
 =======================  ==================================================================================
 figure                   method
@@ -74,7 +76,23 @@ Slews run from 10 ps to default_max_transition and loads from 0.5 fF to the grea
 Time step
 ---------
 
-Row transients run with a 20 ps maximum step and ``.option trtol=0.005`` in the bench. With ngspice's default trtol a 20 ps step can put the 20% to 80% edge of a light load inside one or two time points, so the tighter trtol is needed. ``Ngspice.MaximumStepAgainstOnePicosecond`` holds the choice against a 1 ps step to 0.2% or 0.2 ps on clkbufkapwr_8 (loads 0.5 fF, 50 fF and 500 fF, slews 10 ps and 1.5 ns).
+Each kind of run has its own maximum step, held against a run with a 1 ps step. ``.option trtol=0.005`` in the bench keeps the step short on every edge, because with ngspice's default trtol the 20% to 80% edge of a light load can fall inside one or two time points.
+
+========================================  =============  ==============================================================
+run                                       maximum step   held against 1 ps by
+========================================  =============  ==============================================================
+row transient                             100 ps         ``Ngspice.MaximumStepAgainstOnePicosecond``, clkbufkapwr_8 at
+                                                         0.5 fF, 50 fF and 500 fF and a 10 ps slew, within 0.2% or
+                                                         0.2 ps
+row transient at default_max_transition   20 ps          the same test at a 1.5 ns slew
+pin capacitance                           20 ps          ``Ngspice.CapacitanceStepAgainstOnePicosecond``, both pins of
+                                                         inputiso1p_1, within 0.2%
+Qcrit transient                           2 ps           ``Strike.MaximumStepAgainstOnePicosecond``, within 0.1 fC
+========================================  =============  ==============================================================
+
+The rows at default_max_transition keep 20 ps because max_capacitance is read from them and must agree with the search, which runs at that slew, within the search tolerance of 1 ps. With 100 ps the 1.5 ns row of clkinvkapwr_2 at tt_000C_2v00 read 1.4987 ns at the load where the search had found 1.5 ns, and training stopped with IndexTop.
+
+``PointCost.InverterTablesHoldAcrossSettings`` and ``PointCost.IsolationTablesHoldAcrossSettings`` simulate every entry of the training point (1.76 V, 45 C) on a 14 by 14 index, once with the settings of the first release (20 ps maximum step for every row, hold from the searches' slope) and once with these, and hold every table entry to 0.2% or 0.1 ps and every capacitance to 0.2%. Each prints the time of the point under both settings.
 
 Liberty
 -------

@@ -282,6 +282,26 @@ TEST(Ngspice, MaximumStepAgainstOnePicosecond)
 }
 
 // max_capacitance by search against a second transient of three instances around it
+// pin capacitance with its 20 ps maximum step against a 1 ps step
+TEST(Ngspice, CapacitanceStepAgainstOnePicosecond)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(inputiso);
+    const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    Settings fine;
+    fine.capacitance_max_step = 0.001;
+    Opened coarse_run = open_at(p, cell, {"tt"}, point, scratch_folder("cap-coarse"));
+    Opened fine_run = open_at(p, cell, {"tt"}, point, scratch_folder("cap-fine"), fine);
+    for (const auto &pin : cell.inputs()) {
+        const PinCapacitance coarse = coarse_run.characteriser->capacitance(pin);
+        const PinCapacitance reference = fine_run.characteriser->capacitance(pin);
+        EXPECT_NEAR(coarse.rise, reference.rise, 0.002 * reference.rise) << pin;
+        EXPECT_NEAR(coarse.fall, reference.fall, 0.002 * reference.fall) << pin;
+    }
+    coarse_run.session->close();
+    fine_run.session->close();
+}
+
 // a row whose hold is too short to settle is run again with the hold doubled, up to settle_retries
 // times, and is taken from a run with the hold that settled doubled once more; a 0.2 pF load at 1.80 V
 // settles within 2% after 1.6 ns of hold, while its second edge moves by 1.3% until about 3.2 ns
