@@ -90,7 +90,7 @@ pin capacitance                           20 ps          ``Ngspice.CapacitanceSt
 Qcrit transient                           2 ps           ``Strike.MaximumStepAgainstOnePicosecond``, within 0.1 fC
 ========================================  =============  ==============================================================
 
-The rows at default_max_transition keep 20 ps because max_capacitance is read from them and must agree with the search, which runs at that slew, within the search tolerance of 1 ps. With 100 ps the 1.5 ns row of clkinvkapwr_2 at tt_000C_2v00 read 1.4987 ns at the load where the search had found 1.5 ns, and training stopped with IndexTop.
+The rows at default_max_transition keep 20 ps because max_capacitance is read from them and must agree with the search, which runs at that slew, within the search tolerance of 1 ps. With 100 ps the 1.5 ns row of clkinvkapwr_2 at tt_000C_2v00 read 1.4987 ns at the load where the search had found 1.5 ns.
 
 ``PointCost.InverterTablesHoldAcrossSettings`` and ``PointCost.IsolationTablesHoldAcrossSettings`` simulate every entry of the training point (1.76 V, 45 C) on a 14 by 14 index, once with the settings of the first release (20 ps maximum step for every row, hold from the searches' slope) and once with these, and hold every table entry to 0.2% or 0.1 ps and every capacitance to 0.2%. Each prints the time of the point under both settings.
 

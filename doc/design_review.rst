@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan and R16 to R20 on the redesigned surrogate. The tables below keep every finding (R1 to R20) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R31) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -177,3 +177,71 @@ Review of the surrogate's redesign
      - medium
      - Among the forms within 0.05 of the best score the one with the fewest terms is taken.
      - ``Fit.QuadraticInVddRecovered``, ``Fit.RoundedQuadraticGainsNoTerm`` (an exact quadratic rounded to 0.1 fs gains no term), ``Fit.CubicInVoltageTakesCube``, ``Fit.FewerTermsWinWithinWindow``.
+
+Review of the changes after the surrogate landed at tt
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R21
+     - inputiso1p_1 SLEEP to X fall_transition at 0.546 ns and 0.5 fF bends between the training voltages 1.47 V and 1.65 V at -40 C, so the cell and every tt corner were left out.
+     - high
+     - Seven training voltages at most 0.13 V apart.
+     - ``Surrogate.ProcessGridsFromDescription`` (35 training points); the validation at the drawn points and at the regression point, and signoff's arcs at the six tt corners, in the CI run (RESULTS).
+   * - R22
+     - The seventh column was placed after the miss was seen, so the old validation points no longer judge the grid independently.
+     - medium
+     - Validation points drawn by a fixed Halton rule over the description's columns, refused when they differ from it, and a fresh set from the next indices once a set is spent.
+     - ``Halton.ReproducesTheTableOfEveryProcess`` (tt, ss and ff), ``Halton.SkipLimitsAreInclusive``, ``Halton.EdgePointsSkipNearColumnsOnly``, ``Halton.NextIndicesGiveAFreshSet``, ``Surrogate.ValidationPointsOffTheRuleRefused``.
+   * - R23
+     - Spending the old tt points drops the one case that failed.
+     - high
+     - A spent point at which a miss was measured stays as a regression point, held to the same share and reported apart.
+     - ``Surrogate.RegressionPointOnTrainingGridRefused``, ``LibraryReport.RegressionPointsApart``; the regression table of each tt validation report.
+   * - R24
+     - One ngspice session per cell and process departs from one session per cell.
+     - high
+     - One session per cell and stage, every process circuit loaded once in it.
+     - The session scripts of the CI run: one training, one validation and one corner session per cell.
+   * - R25
+     - The CI budget assumed perfect packing and a validation point as cheap as a training point.
+     - medium
+     - The budget is built from the measured parts and the two cell chains.
+     - The budget chapter, with the CI run that made each figure.
+   * - R26
+     - A corner needed one instance for every load of a row that holds a marked entry, because a marked max_capacitance took the whole 1.5 ns row.
+     - medium
+     - max_capacitance is read from the corner's own written 1.5 ns rows and has no surface; a corner row runs only the loads of its marked entries.
+     - ``Surrogate.DirectRequestsTakeOnlyMarkedLoads``, ``Surrogate.MaxCapacitanceFromCornerRowsAsWritten``, ``Surrogate.ValidationJudgesMaxCapacitanceFromPredictedRows``; the corner against the reference mode in the budget chapter.
+   * - R27
+     - The validation table broke its own rule before rounding.
+     - medium
+     - Points are rounded to 0.01 V and 1 C first, and the skip limits are inclusive.
+     - ``Halton.SkipLimitsAreInclusive``, ``Halton.EdgePointsSkipNearColumnsOnly``.
+   * - R28
+     - After the grid or the validation points change, ``amtis liberty`` writes from the old model without a word.
+     - high
+     - The model records the SHA-256 of its training run and of its process's description, and validate and liberty refuse a mismatch.
+     - ``StaleModel.MovedValidationPointRefusesModel`` (the regression point moved), ``StaleModel.ChangedTrainingVoltagesRefuseModel``, ``StaleModel.ChangedTrainingResultsRefuseModel``, ``StaleModel.FailedFitRemovesModel``, ``Provenance.DescriptionDigestFollowsEveryItem``.
+   * - R29
+     - A pending row matched by key alone still stands after a second cell starts to miss.
+     - medium
+     - The row names every cell left out with its worst ratio, and ``amtis liberty`` fails otherwise.
+     - ``Surrogate.CornerRowNamingTheMissPasses``, ``Surrogate.SecondMissNeedsTheRowRewritten``, ``StaleModel.SecondMissingCellNeedsItsRowRewritten``.
+   * - R30
+     - At the slowest ss point a row does not settle after four transitions of hold.
+     - high
+     - A row that does not settle, or whose edge finds no crossing, is run again with the hold doubled, up to three times, and is taken from a run with the settled hold doubled once more.
+     - ``Ngspice.UnsettledRowRerunsWithDoubledHold`` (clkinvkapwr_2 at 0.2 pF, 1.80 V). The test at the ss point itself comes with the ss training.
+   * - R31
+     - The ss refinement of clkinvkapwr_2 stops at 14 by 14 with 10 midpoint misses left.
+     - medium
+     - Up to 18 points per axis.
+     - pending: comes with the ss training, which is the only grid that needs it.

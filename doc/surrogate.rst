@@ -1,7 +1,7 @@
 Surrogate
 =========
 
-The surrogate predicts every table entry, pin capacitance and max_capacitance of a cell at any corner of a process from a training grid of direct runs. Each entry is fitted as a low-order surface in VDD and temperature, the surfaces are checked at validation points that the fit never saw, and the Liberty of a corner is evaluated from them. Entries that no surface of the family meets are marked direct and simulated at the corner itself. This release builds the tt process. The ss and ff grids are described the same way and wait for the second part.
+The surrogate predicts every table entry and pin capacitance of a cell at any corner of a process from a training grid of direct runs. Each entry is fitted as a low-order surface in VDD and temperature, the surfaces are checked at validation points that the fit never saw, and the Liberty of a corner is evaluated from them. Entries that no surface of the family meets are marked direct and simulated at the corner itself. max_capacitance has no surface. It is read from the corner's own 1.5 ns transition rows as they are written, as at a training point. This release builds the tt process and writes its six corners. The ss and ff grids are described the same way and wait for the third part.
 
 Stages
 ------
@@ -23,16 +23,28 @@ Training grid
 
 Each process has its own grid, validation points and voltage domain in ``cells/lpflow.toml``. The grid reaches 150 C, the end of the automotive mission profile.
 
-=======  =============================  ========================  ==================================================  ============
-process  training VDD (V)               training T (C)            validation points (V, C)                            domain (V)
-=======  =============================  ========================  ==================================================  ============
-tt       1.35, 1.47, 1.65, 1.87, 2.00   -45, 0, 45, 100, 150      (1.44, -20), (1.62, 30), (1.78, 105), (1.93, 65),   1.40 to 1.95
-                                                                  (1.55, 140), (1.95, 135), (1.58, -40), (1.70, 150)
-=======  =============================  ========================  ==================================================  ============
+=======  =========================================  ========================  ============
+process  training VDD (V)                           training T (C)            domain (V)
+=======  =========================================  ========================  ============
+tt       1.35, 1.47, 1.56, 1.65, 1.76, 1.87, 2.00   -45, 0, 45, 100, 150      1.40 to 1.95
+=======  =========================================  ========================  ============
 
-The description is refused when a validation point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process, training or validation, may share a name. A validation point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once.
+The training voltages lie at most 0.13 V apart, because leave-one-out folds judge a form only at the training voltages and a bend between two columns is found only at an unseen point.
 
-The training session of a cell holds all 25 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
+The validation points are drawn by a fixed rule from the description's columns and rows, so that none is chosen after the surfaces are seen. Six come from the Halton sequence in bases 2 and 3, from the index ``validation_from[0]`` on, scaled to the voltage domain and to -40 C to 150 C and rounded to 0.01 V and 1 C. A point within 0.02 V of a training column and within 10 C of a training row, both inclusive and judged after rounding, is skipped. Two more take their voltage from the Halton sequence in base 5, from the index ``validation_from[1]`` on, rounded and skipped in the same way against the columns, at -40 C and at 150 C. The description is refused when its points differ from the draw, in value or order. ``Halton.ReproducesTheTableOfEveryProcess`` draws the tt, ss and ff points of the architecture's table from their columns. A set of points that has informed a change of the grid or the family is spent, and the next set is drawn from the indices after it.
+
+=======  ==================================================  ==================
+process  validation points (V, C)                            regression points
+=======  ==================================================  ==================
+tt       (1.67, 23), (1.54, 87), (1.81, -19), (1.61, 2),     (1.58, -40)
+         (1.88, 66), (1.43, 129), (1.44, -40), (1.69, 150)
+=======  ==================================================  ==================
+
+A spent point at which a miss was measured stays as a regression point. It is simulated with the validation points, held to the same share and reported apart. (1.58 V, -40 C) is the tt regression point, where inputiso1p_1 missed on the five-column grid.
+
+The description is refused when a validation point, a regression point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process may share a name. A point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation and regression point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once.
+
+The training session of a cell holds all 35 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
 
 At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. A point whose transitions stay further below the limit fails with IndexTop. At the ten searched points the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
 
@@ -56,7 +68,7 @@ extra terms                                            any subset of v^3, v^2 t,
 
 The offset 0.5 s / 0.6 is the time from the start of the input ramp to its 50% point, taken from the kit's thresholds and slew derate, so a delay that is negative at a large slew and a small load (clkinvkapwr_2 cell_fall at 1.5 ns and 0.5 fF) stays positive under the logarithm. A delay at or below minus that offset rules out the logarithm for that entry and leaves the linear form. A transition, capacitance or max_capacitance at or below zero is an error (NonPositive) that names the cell, table and entry.
 
-The form is chosen by leave-one-out error on the entry's own grid. Each fold leaves out one inner temperature row or one inner voltage column (six folds on the 5 by 5 grid), fits the 20 remaining points, and predicts the left-out ones. The score of a form is its worst error on the left-out points divided by the surface's share of the bound, 3% of the value or 1 ps, whichever is larger (3% alone for capacitances). A form whose fold would have fewer than twice as many points as coefficients is ruled out. Among the forms within 0.05 of the best score the one with the fewest terms is taken, then the lower score, then the earlier form of the family, so an exact quadratic never gains a term by rounding. The surface is then fitted on all 25 points by Eigen's column-pivoting QR. A fit with fewer than twice as many points as coefficients (TooFewPoints), a grid point without a value (MissingPoint), a point off the grid (TrainingPoint) or an index that differs between points (Index) is refused.
+The form is chosen by leave-one-out error on the entry's own grid. Each fold leaves out one inner temperature row or one inner voltage column (eight folds on the 7 by 5 grid), fits the remaining 28 or 30 points, and predicts the left-out ones. The score of a form is its worst error on the left-out points divided by the surface's share of the bound, 3% of the value or 1 ps, whichever is larger (3% alone for capacitances). A form whose fold would have fewer than twice as many points as coefficients is ruled out. Among the forms within 0.05 of the best score the one with the fewest terms is taken, then the lower score, then the earlier form of the family, so an exact quadratic never gains a term by rounding. The surface is then fitted on all 35 points by Eigen's column-pivoting QR. A fit with fewer than twice as many points as coefficients (TooFewPoints), a grid point without a value (MissingPoint), a point off the grid (TrainingPoint) or an index that differs between points (Index) is refused.
 
 An entry whose best score is above 1 has no surface that meets its share. It is marked direct in the model, simulated at every corner that is written in one transient for its table row, and listed in the Liberty file's comment. Its surface is still stored, and validation reports its error without judging it.
 
@@ -67,9 +79,9 @@ The model also records what it was fitted to. For each process it keeps the trai
 Validation
 ----------
 
-``amtis validate CELL`` runs the eight validation points of each process in one session, on the model's own index, with max_capacitance read from each point's table as in training. Every entry is compared with its surface. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
+``amtis validate CELL`` runs the eight validation points and the regression points of each process in one session, on the model's own index. Every entry is compared with its surface. max_capacitance is compared as a corner writes it: read from the point's predicted 1.5 ns transition rows (the direct run where an entry is marked) against the reading of the point's own simulated rows, and held to 3%. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
 
-``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model. It also refuses a file that does not hold every entry of the model exactly once at every validation point of the description, and names the point and the entry that is missing or doubled, because a file cut at a line boundary with a rewritten closing row would otherwise pass.
+``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model. It also refuses a file that does not hold every entry of the model and the max_capacitance of every output exactly once at every validation and regression point of the description, and names the point and the entry that is missing or doubled, because a file cut at a line boundary with a rewritten closing row would otherwise pass.
 
 Corners
 -------
@@ -82,12 +94,12 @@ Each cell that a validation miss leaves out is printed as one fragment with its 
 
 ``amtis liberty`` checks every cell name before it removes the corner's earlier library, so a mistyped name fails with the name and leaves that library in place. This holds for ``--direct`` as well.
 
-The entries marked direct of a written cell are simulated in a session of the corner stage, one row transient for each (arc, slew) that holds a marked entry, on the model's load index. A marked max_capacitance is read from the corner's own 1.5 ns rows, and a marked pin capacitance is measured at the corner. Every other entry is the surface evaluated at the corner's VDD and temperature.
+The entries marked direct of a written cell are simulated in a session of the corner stage, one row transient for each (arc, slew) that holds a marked entry, with a load instance for each load of a marked entry in that row and no other. A marked pin capacitance is measured at the corner. Every other entry is the surface evaluated at the corner's VDD and temperature. max_capacitance is then read from the corner's 1.5 ns transition rows as written, predicted and simulated entries alike, in the same way as at a training point (``Surrogate.MaxCapacitanceFromCornerRowsAsWritten``).
 
 Mapping
 -------
 
-``make check-mapping`` runs ``scripts/check_mapping`` on every sample library that was written and on the two libraries of the reference mode. Yosys synthesises ``tests/cases/iso_domain.v`` (four data outputs clamped by SLEEP, an inverted always-on clock, an AND and an XOR of clamped signals) and maps it with ``dfflibmap`` and ``abc -liberty``. The check fails when a cell that is not a cell of the library remains, when Yosys reports an error or exits non-zero, or when the library cannot be read, and it reads the cell counts from Yosys's JSON netlist and ``stat -json``, so an unparsed report is a failure. ABC refuses a library of fewer than three cell classes ("Library with only 2 cell classes cannot be used"), and the inverter and the isolation cell make two. ABC is therefore given a copy of the library with one spare buffer cell of area 1e6 and 10 ns delay, while ``dfflibmap`` reads the library itself. The spare cell is not a cell of the library, so a netlist that uses it fails.
+``make check-mapping`` runs ``scripts/check_mapping`` on every sample library that was written. Yosys synthesises ``tests/cases/iso_domain.v`` (four data outputs clamped by SLEEP, an inverted always-on clock, an AND and an XOR of clamped signals) and maps it with ``dfflibmap`` and ``abc -liberty``. The check fails when a cell that is not a cell of the library remains, when Yosys reports an error or exits non-zero, or when the library cannot be read, and it reads the cell counts from Yosys's JSON netlist and ``stat -json``, so an unparsed report is a failure. ABC refuses a library of fewer than three cell classes ("Library with only 2 cell classes cannot be used"), and the inverter and the isolation cell make two. ABC is therefore given a copy of the library with one spare buffer cell of area 1e6 and 10 ns delay, while ``dfflibmap`` reads the library itself. The spare cell is not a cell of the library, so a netlist that uses it fails.
 
 Results at tt
 -------------

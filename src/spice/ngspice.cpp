@@ -221,6 +221,8 @@ std::string Session::run(const std::string &commands, const std::set<std::string
     }
     std::fwrite(output.data(), 1, output.size(), log_);
     std::fflush(log_);
+    if (!output.empty())
+        log_line_open_ = output.back() != '\n';
 
     const std::string line = first_error_line(output, may_fail);
     if (!line.empty())
@@ -241,8 +243,10 @@ void Session::note(const std::string &text)
 {
     if (!log_)
         throw Error("Ngspice", "session in " + folder_ + " is closed");
-    std::fprintf(log_, "amtis: %s\n", text.c_str());
+    // a batch's output can end on ngspice's prompt, so the line is started afresh
+    std::fprintf(log_, "%samtis: %s\n", log_line_open_ ? "\n" : "", text.c_str());
     std::fflush(log_);
+    log_line_open_ = false;
 }
 
 std::map<std::string, double> Session::values(const std::string &output)

@@ -51,6 +51,7 @@ private:
     int to_child_ = -1;
     int from_child_ = -1;
     FILE *log_ = nullptr;
+    bool log_line_open_ = false;       // the log's last line has no newline yet
     FILE *script_ = nullptr;
     long sync_ = 0;
     double started_ = 0;

@@ -72,7 +72,8 @@ TEST(SessionTimes, RefusesGarbledOrUnfinishedLogs)
     EXPECT_EQ(session_times("").status, 2);
 }
 
-// the lines of a real session: one row, its announcement and its time
+// the lines of a real session: each row and capacitance run, its announcement and its time, whether or
+// not the batch before it ended on ngspice's prompt
 TEST(SessionTimes, ReadsARealSession)
 {
     const Project project = load_project(AMTIS_SOURCE_DIR);
@@ -83,10 +84,15 @@ TEST(SessionTimes, ReadsARealSession)
     Characteriser characteriser(project, cell, {point}, kit_thresholds(project, {point}), Settings(), *session);
     characteriser.select(point);
     characteriser.row(cell.arcs.front(), 0.1, {0.0005, 0.01}, 2.0);
+    for (double slew : {0.01, 0.03, 1.5})
+        characteriser.row(cell.arcs.front(), slew, {0.0005}, 2.0);
+    characteriser.capacitance("A");
     session->close();
 
     const Outcome outcome = session_times("--point tt_025C_1v80 '" + folder + "/session.log'");
     ASSERT_EQ(outcome.status, 0) << outcome.text;
     EXPECT_NE(outcome.text.find("| tt_025C_1v80 | table row | A | 0.1000 | 2 | 0.0100 | 2.00 |"), std::string::npos) << outcome.text;
     EXPECT_NE(outcome.text.find("| table row | 1 |"), std::string::npos) << outcome.text;
+    EXPECT_NE(outcome.text.find("| search row | 3 |"), std::string::npos) << outcome.text;
+    EXPECT_NE(outcome.text.find("| capacitance | 1 |"), std::string::npos) << outcome.text;
 }

@@ -1,28 +1,40 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process tt
 
-Written by `amtis validate` from validation run ee740b009854dca7 (128 s). Training run 2f94a8479dad5cb2, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run 0173ddedb6bcf2d4. Training run 66ad5c60d9b4afb6, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
-Verdict: pass. 5464 predicted comparisons, worst 0.918 of the share; median signed error 0.054%.
+Verdict: pass. 6255 predicted comparisons, worst 0.846 of the share; median signed error 0.005%.
 
 | table | worst of the share | entry | point | predicted | simulated |
 |---|---|---|---|---|---|
-| cell_fall | 0.545 | A to Y, 0.3584 ns, 0.0013 pF | tt_150C_1v70 | 0.05925 | 0.06023 |
-| cell_rise | 0.829 | A to Y, 0.9249 ns, 0.0065 pF | tt_150C_1v70 | 0.12609 | 0.12930 |
-| fall_capacitance | 0.102 | A | tt_n40C_1v58 | 0.00414 | 0.00415 |
-| fall_transition | 0.597 | A to Y, 0.7332 ns, 0.0036 pF | tt_030C_1v62 | 0.11211 | 0.11415 |
-| rise_capacitance | 0.045 | A | tt_065C_1v93 | 0.00467 | 0.00466 |
-| rise_transition | 0.918 | A to Y, 0.5458 ns, 0.0024 pF | tt_030C_1v62 | 0.09003 | 0.09258 |
+| cell_fall | 0.470 | A to Y, 0.9249 ns, 0.0065 pF | tt_087C_1v54 | 0.20901 | 0.20610 |
+| cell_rise | 0.807 | A to Y, 0.9249 ns, 0.0065 pF | tt_150C_1v69 | 0.12788 | 0.13105 |
+| fall_capacitance | 0.078 | A | tt_066C_1v88 | 0.00464 | 0.00463 |
+| fall_transition | 0.524 | A to Y, 0.9249 ns, 0.0013 pF | tt_002C_1v61 | 0.10571 | 0.10739 |
+| max_capacitance | 0.168 | Y | tt_n40C_1v44 | 0.20399 | 0.20297 |
+| rise_capacitance | 0.065 | A | tt_n19C_1v81 | 0.00440 | 0.00439 |
+| rise_transition | 0.846 | A to Y, 0.1752 ns, 0.0005 pF | tt_150C_1v69 | 0.03165 | 0.03080 |
 
-Entries marked direct, simulated at every written corner: 104 of 787.
+Regression points, spent points where a miss was measured, held to the same share:
+
+| table | worst of the share | entry | point | predicted | simulated |
+|---|---|---|---|---|---|
+| cell_fall | 0.268 | A to Y, 0.3584 ns, 0.0013 pF | tt_n40C_1v58 | 0.08751 | 0.08822 |
+| cell_rise | 0.331 | A to Y, 0.7332 ns, 0.0462 pF | tt_n40C_1v58 | 0.61282 | 0.60679 |
+| fall_capacitance | 0.084 | A | tt_n40C_1v58 | 0.00414 | 0.00415 |
+| fall_transition | 0.445 | A to Y, 0.9249 ns, 0.0036 pF | tt_n40C_1v58 | 0.12883 | 0.12713 |
+| max_capacitance | 0.053 | Y | tt_n40C_1v58 | 0.28240 | 0.28285 |
+| rise_capacitance | 0.006 | A | tt_n40C_1v58 | 0.00415 | 0.00415 |
+| rise_transition | 0.712 | A to Y, 0.1752 ns, 0.0024 pF | tt_n40C_1v58 | 0.03897 | 0.03816 |
+
+Entries marked direct, simulated at every written corner: 92 of 786.
 
 | arc | table | direct | entries |
 |---|---|---|---|
-| A to Y | cell_fall | 24 | 196 |
+| A to Y | cell_fall | 23 | 196 |
 | A to Y | cell_rise | 25 | 196 |
 | A to Y | fall_transition | 7 | 196 |
-| A to Y | rise_transition | 47 | 196 |
+| A to Y | rise_transition | 37 | 196 |
 | pins | fall_capacitance | 0 | 1 |
-| pins | max_capacitance | 1 | 1 |
 | pins | rise_capacitance | 0 | 1 |
 
 | corner | note |
