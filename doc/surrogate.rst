@@ -16,7 +16,7 @@ command                        reads                                            
 ``amtis liberty CORNER CELL``  models, validation, ``signoff/pending``            ``build/lib/CORNER/amtis_lpflow__CORNER.lib``
 =============================  =================================================  =====================================================
 
-The Makefile holds one stamp per cell and stage, so ``make -j`` runs the cells side by side. ``amtis characterise CELL --corners A,B`` and ``amtis liberty --direct CORNER`` remain as the reference mode (``make reference``), which simulates every entry at the corner.
+The Makefile holds one stamp per cell and stage, so ``make -j`` runs the cells side by side. ``amtis characterise CELL --corners A,B`` and ``amtis liberty --direct CORNER`` remain as the reference mode (``make reference``), which simulates every entry at the corner. It is not part of CI.
 
 Training grid
 -------------
@@ -104,44 +104,59 @@ Mapping
 Results at tt
 -------------
 
-The figures below come from the ``.ci/run`` of commit 10963bc on 2026-12-22 (clkinvkapwr_2 training run 46638927, validation run 498db949; inputiso1p_1 training run 9cafced5, validation run 34b2e3a7).
+The figures below come from a run of ``make -j 2 sample`` and ``signoff run signoff/sample.toml`` on this machine on 2026-12-23, on the sources of commit 744b49a less its change to the session log's note lines, which moves no value (clkinvkapwr_2 training run 66ad5c60, validation run 0173dded; inputiso1p_1 training run cd432ccd, validation run 527dd104). The committed sample libraries and reports come from the same run, and the CI run of the release rebuilds the libraries and compares them.
 
 =================  ====================  ================================  ===================  =================
 cell               index                 searched max_capacitance (pF)     refined at           direct entries
 =================  ====================  ================================  ===================  =================
-clkinvkapwr_2      14 slews x 14 loads   0.1451 (-45 C, 1.35 V) to         tt_n45C_1v35,        104 of 787
+clkinvkapwr_2      14 slews x 14 loads   0.1451 (-45 C, 1.35 V) to         tt_n45C_1v35,        92 of 786
                    to 0.4775 pF          0.4775 (0 C, 2.00 V)              tt_000C_2v00
-inputiso1p_1       12 slews x 14 loads   0.0481 (-45 C, 1.35 V) to         tt_n45C_1v35,        90 of 1349
+inputiso1p_1       12 slews x 14 loads   0.0481 (-45 C, 1.35 V) to         tt_n45C_1v35,        89 of 1348
                    to 0.1772 pF          0.1772 (150 C, 2.00 V)            tt_150C_2v00
 =================  ====================  ================================  ===================  =================
 
-The entries marked direct, by arc and table:
+The entries marked direct, by arc and table (pin capacitances are never marked):
 
-=============  ============  =========  =========  ===============  ===============  ============
-cell           arc           cell_rise  cell_fall  rise_transition  fall_transition  pin figures
-=============  ============  =========  =========  ===============  ===============  ============
-clkinvkapwr_2  A to Y        25         24         47               7                1 of 3
-inputiso1p_1   A to X        7          0          8                38               0 of 5
-inputiso1p_1   SLEEP to X    5          0          5                27
-=============  ============  =========  =========  ===============  ===============  ============
+=============  ============  =========  =========  ===============  ===============
+cell           arc           cell_rise  cell_fall  rise_transition  fall_transition
+=============  ============  =========  =========  ===============  ===============
+clkinvkapwr_2  A to Y        25         23         37               7
+inputiso1p_1   A to X        9          0          9                34
+inputiso1p_1   SLEEP to X    5          0          6                26
+=============  ============  =========  =========  ===============  ===============
 
-The marked max_capacitance of clkinvkapwr_2 scored 1.24. The marked entries spread over the slews from 64 ps up and lie mostly at the lightest loads. Most of the inverter's are rise transitions whose value at -45 C and 1.35 V stands apart from the rest of the grid (at 130 ps and 2.4 fF, 38.2 ps there against 31.6 ps at 1.47 V, while the other temperatures change by 1 ps to 3 ps over the same step). A written corner simulates every row that holds a marked entry, which is 11 of the 14 slews of clkinvkapwr_2 and 11 of the 24 rows of inputiso1p_1.
+They spread over the slews from 64 ps up and lie mostly at the lightest loads. A written corner simulates one row for each slew that holds a marked entry, with only the marked loads: 11 rows of clkinvkapwr_2 and 10 of inputiso1p_1.
 
 Worst error at the eight validation points, as a fraction of the surface's share (3% or 1 ps):
 
 =================  ============================================  =============================================
 table              clkinvkapwr_2                                 inputiso1p_1
 =================  ============================================  =============================================
-cell_rise          0.83 (0.925 ns, 6.5 fF, tt_150C_1v70)         0.61 (SLEEP, 1.5 ns, 3.6 fF, tt_150C_1v70)
-cell_fall          0.55 (0.358 ns, 1.3 fF, tt_150C_1v70)         0.67 (SLEEP, 0.546 ns, 0.8 fF, tt_150C_1v70)
-rise_transition    0.92 (0.546 ns, 2.4 fF, tt_030C_1v62)         0.78 (SLEEP, 1.117 ns, 0.8 fF, tt_150C_1v70)
-fall_transition    0.60 (0.733 ns, 3.6 fF, tt_030C_1v62)         1.18 (SLEEP, 0.546 ns, 0.5 fF, tt_n40C_1v58)
-pin capacitance    0.10                                          0.05
-max_capacitance    marked direct                                 0.22
-median signed      0.054%                                        0.185%
-verdict            pass                                          miss
+cell_rise          0.81 (0.925 ns, 6.5 fF, tt_150C_1v69)         0.52 (A, 1.117 ns, 1.9 fF, tt_066C_1v88)
+cell_fall          0.47 (0.925 ns, 6.5 fF, tt_087C_1v54)         0.51 (SLEEP, 0.546 ns, 0.5 fF, tt_150C_1v69)
+rise_transition    0.85 (0.175 ns, 0.5 fF, tt_150C_1v69)         0.63 (A, 0.925 ns, 1.2 fF, tt_150C_1v69)
+fall_transition    0.52 (0.925 ns, 1.3 fF, tt_002C_1v61)         0.71 (SLEEP, 0.546 ns, 0.8 fF, tt_n40C_1v44)
+pin capacitance    0.08                                          0.08
+max_capacitance    0.17 (tt_n40C_1v44)                           0.17 (tt_023C_1v67)
+median signed      0.005%                                        -0.051%
+verdict            pass                                          pass
 =================  ============================================  =============================================
 
-inputiso1p_1 misses at tt_n40C_1v58 in three entries of SLEEP to X fall_transition at 0.546 ns (0.5 fF, 0.83 fF and 1.16 fF, 1.18, 1.15 and 1.07 of the share). The surface gives 33.15 ps at 0.5 fF where the direct run gives 31.97 ps. A scan at -40 C shows a bend between the training voltages 1.47 V and 1.65 V (39.73, 37.04, 34.76, 32.84, 31.97, 31.38, 30.92 and 30.19 ps at 1.47, 1.50, 1.53, 1.56, 1.58, 1.60, 1.62 and 1.65 V, against 39.62, 37.38, 35.55, 34.03, 33.15, 32.37, 31.67 and 30.74 ps on the surface). The leave-one-out score of the entry was 0.85: the bend lies between two training voltages, and the folds judge a form only at the training voltages. Every form of the family, refitted on the 25 points, puts 33.06 ps to 33.15 ps at that point, so the miss belongs to the grid and the family, not to the choice among them.
+At the regression point tt_n40C_1v58 the worst entries are 0.71 of the share for clkinvkapwr_2 (rise_transition at 0.175 ns and 2.4 fF) and 0.91 for inputiso1p_1, in the SLEEP to X fall_transition at 0.546 ns and 0.8 fF that had missed on the five-column grid. The entry at 0.5 fF that missed there by 1.18 is now marked direct.
 
-By the rules above, inputiso1p_1 is left out of every tt corner, no tt corner keeps a two-input cell, and ``amtis liberty`` writes none of the six tt libraries. Each stands in ``signoff/pending`` with this measured error. The Liberty files of the reference mode at tt_025C_1v80 and tt_100C_1v80 are still built and signed off in CI, and ``make check-mapping`` maps them.
+Both cells pass, so ``amtis liberty`` writes all six tt corners from the surfaces. signoff's checks of those libraries passed: logic (12 items), arcs (162 of 162 items) and reference, with kit medians of 12.67% at tt_025C_1v80 and 13.04% at tt_100C_1v80 against the 25% bound for plain netlists, inputiso1p_1 furthest at 15.6% and 16.3%. The worst arcs item of each corner, as a fraction of signoff's 5% or 2 ps:
+
+=============  ========  ===========================================================================
+corner         worst     item
+=============  ========  ===========================================================================
+tt_025C_1v80   0.35      clkinvkapwr_2 A to Y rise slew between points, 171.5 ps against 174.5 ps
+tt_100C_1v80   0.35      clkinvkapwr_2 A to Y rise slew, 90.0 ps against 88.4 ps
+tt_n40C_1v60   0.19      inputiso1p_1 SLEEP to X rise delay between points, 105.3 ps against 106.3 ps
+tt_060C_1v50   0.38      clkinvkapwr_2 A to Y fall slew between points, 110.9 ps against 113.0 ps
+tt_150C_1v80   0.27      clkinvkapwr_2 A to Y fall delay between points, 81.9 ps against 83.0 ps
+               (extr.)
+tt_150C_1v40   0.39      clkinvkapwr_2 A to Y rise slew between points, 141.1 ps against 144.0 ps
+               (extr.)
+=============  ========  ===========================================================================
+
+``reports/library.md`` gives the same figures by class of arc, with the histograms of the signed error.

@@ -1,3 +1,4 @@
+#include "command_outcome.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -21,29 +22,9 @@ const std::string reference = AMTIS_SOURCE_DIR "/liberty/sample/amtis_lpflow__tt
 const std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
 const std::string isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 
-struct Outcome {
-    int status = -1;
-    std::string text;
-};
-
 std::string quoted(const std::string &path) { return "'" + path + "'"; }
 
-Outcome check_mapping(const std::string &arguments)
-{
-    const std::string command = quoted(script) + " " + arguments + " 2>&1";
-    Outcome outcome;
-    FILE *pipe = popen(command.c_str(), "r");
-    if (!pipe) {
-        outcome.text = "popen failed";
-        return outcome;
-    }
-    std::array<char, 512> buffer;
-    while (fgets(buffer.data(), buffer.size(), pipe))
-        outcome.text += buffer.data();
-    const int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
+Outcome check_mapping(const std::string &arguments) { return run_command(quoted(script) + " " + arguments); }
 
 std::string read_text(const std::string &path)
 {

@@ -3,6 +3,7 @@
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
 
+#include "command_outcome.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -18,24 +19,7 @@ namespace {
 
 const std::string script = AMTIS_SOURCE_DIR "/scripts/session_times";
 
-struct Outcome {
-    int status = -1;
-    std::string text;
-};
-
-Outcome session_times(const std::string &arguments)
-{
-    Outcome outcome;
-    FILE *pipe = popen(("'" + script + "' " + arguments + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return outcome;
-    std::array<char, 512> buffer;
-    while (fgets(buffer.data(), buffer.size(), pipe))
-        outcome.text += buffer.data();
-    const int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
+Outcome session_times(const std::string &arguments) { return run_command("'" + script + "' " + arguments); }
 
 Outcome on_log(const std::string &text, const std::string &options = "")
 {

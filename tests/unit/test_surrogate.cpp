@@ -105,6 +105,17 @@ CellModel inverter_model()
     return model;
 }
 
+// every entry of the model at every point, simulated as the surface predicts it
+std::vector<ResultRow> predicted_runs(const ProcessModel &model, const std::vector<Corner> &points)
+{
+    std::vector<ResultRow> direct;
+    for (const auto &point : points)
+        for (const auto &entry : model.entries)
+            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
+                              entry.surface.predict(point.vdd, point.temp)});
+    return direct;
+}
+
 // every entry of the model at every tt validation point, simulated 1% below its prediction
 std::vector<ValidationRow> full_validation(const ProcessModel &model)
 {
@@ -560,11 +571,7 @@ TEST(Surrogate, CompareValidationDoubledEntryFails)
 {
     const ProcessModel model = inverter_model().processes.front();
     const auto points = project().process("tt").validated();
-    std::vector<ResultRow> direct;
-    for (const auto &point : points)
-        for (const auto &entry : model.entries)
-            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
-                              entry.surface.predict(point.vdd, point.temp)});
+    std::vector<ResultRow> direct = predicted_runs(model, points);
     add_max_capacitance(model, points, direct);
     EXPECT_EQ(compare_validation(model, points, direct, 1.5, 0.001).size(), direct.size());
 
@@ -576,11 +583,7 @@ TEST(Surrogate, CompareValidationWantsMaxCapacitanceOnce)
 {
     const ProcessModel model = inverter_model().processes.front();
     const auto points = project().process("tt").validated();
-    std::vector<ResultRow> direct;
-    for (const auto &point : points)
-        for (const auto &entry : model.entries)
-            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
-                              entry.surface.predict(point.vdd, point.temp)});
+    std::vector<ResultRow> direct = predicted_runs(model, points);
     expect_error([&] { compare_validation(model, points, direct, 1.5, 0.001); }, "Validation", "max_capacitance of Y");
     add_max_capacitance(model, points, direct);
     direct.push_back(direct.back());
@@ -592,11 +595,7 @@ TEST(Surrogate, ValidationJudgesMaxCapacitanceFromPredictedRows)
 {
     const ProcessModel model = inverter_model().processes.front();
     const auto points = project().process("tt").validated();
-    std::vector<ResultRow> direct;
-    for (const auto &point : points)
-        for (const auto &entry : model.entries)
-            direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load,
-                              entry.surface.predict(point.vdd, point.temp)});
+    std::vector<ResultRow> direct = predicted_runs(model, points);
     add_max_capacitance(model, points, direct);
     direct.back().value *= 1.05;
     const auto rows = compare_validation(model, points, direct, 1.5, 0.001);

@@ -2,7 +2,7 @@
 
 Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
-The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the six tt corners of the locked limits are predicted from surfaces fitted to a 5 by 5 training grid of VDD and temperature, with the entries that no surface meets simulated at the corner itself. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. In the CI sample inputiso1p_1 misses at one validation point, so no tt corner is written from the surfaces yet; `signoff/pending` gives the measured error. Direct runs at the kit-shipped corners tt_025C_1v80 and tt_100C_1v80 remain as the reference mode (`make reference`), and their libraries are what `signoff/sample.toml` judges at those corners meanwhile. The ss and ff corners wait for the second part of the surrogate.
+The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the six tt corners of the locked limits are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass, so CI writes all six tt corners from the surfaces and `signoff/sample.toml` judges them; `reports/library.md` gives the errors by class of arc. Direct runs at the kit-shipped corners remain as the reference mode (`make reference`), outside CI. The ss and ff corners wait for the third part of the surrogate.
 
 ## Commands
 
@@ -14,7 +14,7 @@ Run every test and the sample sign-off:
 
     make check
 
-Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow, and the reference libraries of the kit-shipped corners into `build/lib-direct/`. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its tt libraries from the surfaces into `build/sample/` where they meet the rules, builds the reference libraries into `build/direct/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml` and prints `signoff/pending`. `.ci/run` calls `make check`.
+Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its tt libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check`.
 
 The stages can also be run alone:
 
@@ -25,9 +25,11 @@ The stages can also be run alone:
 | `amtis rail CELL` | the DC rail check alone, in its own run folder |
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
 | `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark, and the digests of the training run and the description it was fitted to; refuses to run without the screening verdict, and a fit that fails leaves no model |
-| `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation points against the model, and `reports/validation/CELL.md`; refuses a model made for another description or training run |
+| `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation and regression points against the model, and `reports/validation/CELL.PROCESS.md`; refuses a model made for another description or training run |
 | `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`); refuses a stale model or validation file, and fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
+| `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
+| `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
 | `scripts/check_mapping LIB...` | nothing; fails when Yosys cannot map `tests/cases/iso_domain.v` with the library's own cells |
 | `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, when a key names an unknown configuration or check, when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason, when a 'tool:' reason names neither a test that ctest lists nor a `make check...` target, or when an expected failure of ctest has no row `amtis:miss:TEST` |
 
