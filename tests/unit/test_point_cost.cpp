@@ -44,7 +44,8 @@ double seconds_since(std::chrono::steady_clock::time_point start)
 
 // every entry of one training point (1.76 V, 45 C, between the searched columns) on a 14 by 14 index
 // up to the cell's tt index top, with the release 1 settings (20 ps maximum step, hold from the slope
-// of the 1.35 V search) and with the defaults; tables within 0.2% or 0.1 ps, capacitances within 0.2%
+// of the 1.35 V search) and with the defaults; tables within 0.2% or 0.1 ps, capacitances within 0.2%.
+// The search at 1.35 V runs in the first session, before its point is timed.
 void hold_point(const std::string &cell_name, double index_top)
 {
     const Project project = load_project(AMTIS_SOURCE_DIR);
@@ -60,29 +61,31 @@ void hold_point(const std::string &cell_name, double index_top)
     before.hold_from_reached = false;
     const Settings after;
 
-    const std::string folder = scratch_folder("point-cost");
-    auto session = open_session(project, cell, "test", {"tt"}, after, folder);
+    // each setting in a session of its own, so each session.log times one setting's rows
     double slope = 0;
-    {
-        Characteriser search(project, cell, {searched}, thresholds, before, *session);
-        search.select(searched);
-        for (const auto &arc : cell.arcs) {
-            double arc_slope = 0;
-            search.max_capacitance(arc, arc_slope);
-            slope = std::max(slope, arc_slope);
+    const auto timed = [&](const Settings &settings, const std::string &name, double &seconds, std::string &folder) {
+        folder = scratch_folder(name);
+        auto session = open_session(project, cell, "test", {"tt"}, settings, folder);
+        if (slope == 0) {
+            Characteriser search(project, cell, {searched}, thresholds, before, *session);
+            search.select(searched);
+            for (const auto &arc : cell.arcs) {
+                double arc_slope = 0;
+                search.max_capacitance(arc, arc_slope);
+                slope = std::max(slope, arc_slope);
+            }
         }
-    }
-
-    auto start = std::chrono::steady_clock::now();
-    Characteriser old_settings(project, cell, {point}, thresholds, before, *session);
-    const auto old_entries = by_entry(old_settings.on_index(slews, loads, slope));
-    const double old_seconds = seconds_since(start);
-
-    start = std::chrono::steady_clock::now();
-    Characteriser new_settings(project, cell, {point}, thresholds, after, *session);
-    const auto new_entries = by_entry(new_settings.on_index(slews, loads, slope));
-    const double new_seconds = seconds_since(start);
-    session->close();
+        const auto start = std::chrono::steady_clock::now();
+        Characteriser characteriser(project, cell, {point}, thresholds, settings, *session);
+        const auto entries = by_entry(characteriser.on_index(slews, loads, slope));
+        seconds = seconds_since(start);
+        session->close();
+        return entries;
+    };
+    double old_seconds = 0, new_seconds = 0;
+    std::string old_folder, new_folder;
+    const auto old_entries = timed(before, "point-before", old_seconds, old_folder);
+    const auto new_entries = timed(after, "point-after", new_seconds, new_folder);
 
     ASSERT_EQ(old_entries.size(), new_entries.size());
     int compared = 0, outside = 0;
@@ -102,8 +105,9 @@ void hold_point(const std::string &cell_name, double index_top)
                           << std::get<4>(key) << " pF: " << found->second << " against " << old_value;
         }
     }
-    std::printf("%s at %s: %d entries, worst %.2f of 0.2%% or 0.1 ps, %d outside; point %.1f s before, %.1f s after\n",
-                cell_name.c_str(), point.name.c_str(), compared, worst, outside, old_seconds, new_seconds);
+    std::printf("%s at %s: %d entries, worst %.2f of 0.2%% or 0.1 ps, %d outside; point %.1f s before (%s), %.1f s after (%s)\n",
+                cell_name.c_str(), point.name.c_str(), compared, worst, outside, old_seconds, old_folder.c_str(), new_seconds,
+                new_folder.c_str());
 }
 
 }  // namespace
