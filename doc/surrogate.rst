@@ -104,7 +104,7 @@ Mapping
 Results at tt
 -------------
 
-The figures below come from a run of ``make -j 2 sample`` and ``signoff run signoff/sample.toml`` on this machine on 2026-12-23, on the sources of commit 744b49a less its change to the session log's note lines, which moves no value (clkinvkapwr_2 training run 66ad5c60, validation run 0173dded; inputiso1p_1 training run cd432ccd, validation run 527dd104). The committed sample libraries and reports come from the same run, and the CI run of the release rebuilds the libraries and compares them.
+The figures below come from ``make -j 2 sample`` and ``make check-mapping report`` (which runs ``signoff run signoff/sample.toml``) on this machine on 2026-12-23, on the sources of commit ee8bccc (clkinvkapwr_2 training run cb790672, validation run ebe511e0; inputiso1p_1 training run 9acb5d69, validation run 9efbdeab). An earlier run of the same grid gave the same values to the printed digits. The committed sample libraries and reports come from this run, and CI rebuilds the libraries and compares them.
 
 =================  ====================  ================================  ===================  =================
 cell               index                 searched max_capacitance (pF)     refined at           direct entries

@@ -1,5 +1,5 @@
 library ("amtis_lpflow__tt_100C_1v80") {
-    /* amtis liberty tt_100C_1v80 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run 66ad5c60d9b4afb6) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run cd432ccdcf93d4a5). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 92 of 786; rise_transition A to Y at 0.0637407 ns, 0.0005 pF; rise_transition A to Y at 0.085627 ns, 0.0013325 pF; rise_transition A to Y at 0.085627 ns, 0.0024419 pF; rise_transition A to Y at 0.130403 ns, 0.0024419 pF; rise_transition A to Y at 0.130403 ns, 0.0035513 pF; rise_transition A to Y at 0.175178 ns, 0.0035513 pF; rise_transition A to Y at 0.175178 ns, 0.0065079 pF; cell_rise A to Y at 0.266782 ns, 0.0005 pF; rise_transition A to Y at 0.266782 ns, 0.0005 pF; rise_transition A to Y at 0.266782 ns, 0.0065079 pF; rise_transition A to Y at 0.266782 ns, 0.0094645 pF; cell_rise A to Y at 0.358386 ns, 0.0005 pF; cell_fall A to Y at 0.358386 ns, 0.0005 pF; rise_transition A to Y at 0.358386 ns, 0.0005 pF; cell_rise A to Y at 0.358386 ns, 0.0013325 pF; rise_transition A to Y at 0.358386 ns, 0.0094645 pF; cell_rise A to Y at 0.545792 ns, 0.0005 pF; cell_fall A to Y at 0.545792 ns, 0.0005 pF; rise_transition A to Y at 0.545792 ns, 0.0005 pF; cell_rise A to Y at 0.545792 ns, 0.0013325 pF; cell_fall A to Y at 0.545792 ns, 0.0013325 pF; rise_transition A to Y at 0.545792 ns, 0.0013325 pF; cell_rise A to Y at 0.545792 ns, 0.0024419 pF; cell_fall A to Y at 0.545792 ns, 0.0024419 pF; rise_transition A to Y at 0.545792 ns, 0.017344 pF; rise_transition A to Y at 0.545792 ns, 0.0252235 pF; cell_rise A to Y at 0.733198 ns, 0.0005 pF; cell_fall A to Y at 0.733198 ns, 0.0005 pF; rise_transition A to Y at 0.733198 ns, 0.0005 pF; fall_transition A to Y at 0.733198 ns, 0.0005 pF; cell_rise A to Y at 0.733198 ns, 0.0013325 pF; cell_fall A to Y at 0.733198 ns, 0.0013325 pF; rise_transition A to Y at 0.733198 ns, 0.0013325 pF; cell_rise A to Y at 0.733198 ns, 0.0024419 pF; cell_fall A to Y at 0.733198 ns, 0.0024419 pF; cell_rise A to Y at 0.733198 ns, 0.0035513 pF; cell_fall A to Y at 0.733198 ns, 0.0035513 pF; rise_transition A to Y at 0.733198 ns, 0.017344 pF; rise_transition A to Y at 0.733198 ns, 0.0252235 pF; cell_rise A to Y at 0.924898 ns, 0.0005 pF; cell_fall A to Y at 0.924898 ns, 0.0005 pF; rise_transition A to Y at 0.924898 ns, 0.0005 pF; fall_transition A to Y at 0.924898 ns, 0.0005 pF; cell_rise A to Y at 0.924898 ns, 0.0013325 pF; cell_fall A to Y at 0.924898 ns, 0.0013325 pF; rise_transition A to Y at 0.924898 ns, 0.0013325 pF; cell_rise A to Y at 0.924898 ns, 0.0024419 pF; cell_fall A to Y at 0.924898 ns, 0.0024419 pF; rise_transition A to Y at 0.924898 ns, 0.0024419 pF; cell_rise A to Y at 0.924898 ns, 0.0035513 pF; cell_fall A to Y at 0.924898 ns, 0.0035513 pF; rise_transition A to Y at 0.924898 ns, 0.0252235 pF; rise_transition A to Y at 0.924898 ns, 0.046223 pF; cell_rise A to Y at 1.1166 ns, 0.0005 pF; cell_fall A to Y at 1.1166 ns, 0.0005 pF; rise_transition A to Y at 1.1166 ns, 0.0005 pF; fall_transition A to Y at 1.1166 ns, 0.0005 pF; cell_rise A to Y at 1.1166 ns, 0.0013325 pF; cell_fall A to Y at 1.1166 ns, 0.0013325 pF; rise_transition A to Y at 1.1166 ns, 0.0013325 pF; fall_transition A to Y at 1.1166 ns, 0.0013325 pF; cell_rise A to Y at 1.1166 ns, 0.0024419 pF; cell_fall A to Y at 1.1166 ns, 0.0024419 pF; rise_transition A to Y at 1.1166 ns, 0.0024419 pF; cell_rise A to Y at 1.1166 ns, 0.0035513 pF; cell_fall A to Y at 1.1166 ns, 0.0035513 pF; rise_transition A to Y at 1.1166 ns, 0.0035513 pF; cell_rise A to Y at 1.1166 ns, 0.0065079 pF; cell_fall A to Y at 1.1166 ns, 0.0065079 pF; rise_transition A to Y at 1.1166 ns, 0.0252235 pF; rise_transition A to Y at 1.1166 ns, 0.046223 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; fall_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0013325 pF; cell_fall A to Y at 1.5 ns, 0.0013325 pF; rise_transition A to Y at 1.5 ns, 0.0013325 pF; fall_transition A to Y at 1.5 ns, 0.0013325 pF; cell_rise A to Y at 1.5 ns, 0.0024419 pF; cell_fall A to Y at 1.5 ns, 0.0024419 pF; rise_transition A to Y at 1.5 ns, 0.0024419 pF; fall_transition A to Y at 1.5 ns, 0.0024419 pF; cell_rise A to Y at 1.5 ns, 0.0035513 pF; cell_fall A to Y at 1.5 ns, 0.0035513 pF; rise_transition A to Y at 1.5 ns, 0.0035513 pF; cell_rise A to Y at 1.5 ns, 0.0065079 pF; cell_fall A to Y at 1.5 ns, 0.0065079 pF; cell_rise A to Y at 1.5 ns, 0.0094645 pF; cell_fall A to Y at 1.5 ns, 0.0094645 pF; rise_transition A to Y at 1.5 ns, 0.046223 pF; rise_transition A to Y at 1.5 ns, 0.0672224 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 89 of 1348; fall_transition A to X at 0.545792 ns, 0.0005 pF; fall_transition A to X at 0.545792 ns, 0.0008283 pF; fall_transition A to X at 0.545792 ns, 0.0011566 pF; fall_transition A to X at 0.545792 ns, 0.0015362 pF; fall_transition A to X at 0.545792 ns, 0.0019159 pF; fall_transition A to X at 0.733198 ns, 0.0005 pF; fall_transition A to X at 0.733198 ns, 0.0008283 pF; fall_transition A to X at 0.733198 ns, 0.0011566 pF; fall_transition A to X at 0.733198 ns, 0.0015362 pF; fall_transition A to X at 0.733198 ns, 0.0019159 pF; fall_transition A to X at 0.733198 ns, 0.0026752 pF; rise_transition A to X at 0.924898 ns, 0.0005 pF; fall_transition A to X at 0.924898 ns, 0.0005 pF; fall_transition A to X at 0.924898 ns, 0.0008283 pF; fall_transition A to X at 0.924898 ns, 0.0011566 pF; fall_transition A to X at 0.924898 ns, 0.0015362 pF; fall_transition A to X at 0.924898 ns, 0.0019159 pF; fall_transition A to X at 0.924898 ns, 0.0026752 pF; fall_transition A to X at 0.924898 ns, 0.0035535 pF; fall_transition A to X at 0.924898 ns, 0.0044317 pF; rise_transition A to X at 1.1166 ns, 0.0005 pF; fall_transition A to X at 1.1166 ns, 0.0005 pF; rise_transition A to X at 1.1166 ns, 0.0008283 pF; fall_transition A to X at 1.1166 ns, 0.0008283 pF; cell_rise A to X at 1.1166 ns, 0.0011566 pF; rise_transition A to X at 1.1166 ns, 0.0011566 pF; fall_transition A to X at 1.1166 ns, 0.0011566 pF; fall_transition A to X at 1.1166 ns, 0.0015362 pF; fall_transition A to X at 1.1166 ns, 0.0019159 pF; fall_transition A to X at 1.1166 ns, 0.0026752 pF; fall_transition A to X at 1.1166 ns, 0.0035535 pF; fall_transition A to X at 1.1166 ns, 0.0044317 pF; fall_transition A to X at 1.1166 ns, 0.0061881 pF; cell_rise A to X at 1.5 ns, 0.0005 pF; rise_transition A to X at 1.5 ns, 0.0005 pF; fall_transition A to X at 1.5 ns, 0.0005 pF; cell_rise A to X at 1.5 ns, 0.0008283 pF; rise_transition A to X at 1.5 ns, 0.0008283 pF; fall_transition A to X at 1.5 ns, 0.0008283 pF; cell_rise A to X at 1.5 ns, 0.0011566 pF; rise_transition A to X at 1.5 ns, 0.0011566 pF; fall_transition A to X at 1.5 ns, 0.0011566 pF; cell_rise A to X at 1.5 ns, 0.0015362 pF; rise_transition A to X at 1.5 ns, 0.0015362 pF; fall_transition A to X at 1.5 ns, 0.0015362 pF; cell_rise A to X at 1.5 ns, 0.0019159 pF; rise_transition A to X at 1.5 ns, 0.0019159 pF; fall_transition A to X at 1.5 ns, 0.0019159 pF; cell_rise A to X at 1.5 ns, 0.0026752 pF; fall_transition A to X at 1.5 ns, 0.0026752 pF; cell_rise A to X at 1.5 ns, 0.0035535 pF; cell_rise A to X at 1.5 ns, 0.0044317 pF; fall_transition SLEEP to X at 0.545792 ns, 0.0005 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0005 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0008283 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0011566 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0015362 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0019159 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0005 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0008283 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0011566 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0015362 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0019159 pF; rise_transition SLEEP to X at 1.1166 ns, 0.0005 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0005 pF; rise_transition SLEEP to X at 1.1166 ns, 0.0008283 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0008283 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0011566 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0015362 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0019159 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0026752 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0035535 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0044317 pF; cell_rise SLEEP to X at 1.5 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.0005 pF; fall_transition SLEEP to X at 1.5 ns, 0.0005 pF; cell_rise SLEEP to X at 1.5 ns, 0.0008283 pF; rise_transition SLEEP to X at 1.5 ns, 0.0008283 pF; fall_transition SLEEP to X at 1.5 ns, 0.0008283 pF; cell_rise SLEEP to X at 1.5 ns, 0.0011566 pF; rise_transition SLEEP to X at 1.5 ns, 0.0011566 pF; fall_transition SLEEP to X at 1.5 ns, 0.0011566 pF; cell_rise SLEEP to X at 1.5 ns, 0.0015362 pF; rise_transition SLEEP to X at 1.5 ns, 0.0015362 pF; fall_transition SLEEP to X at 1.5 ns, 0.0015362 pF; cell_rise SLEEP to X at 1.5 ns, 0.0019159 pF; fall_transition SLEEP to X at 1.5 ns, 0.0019159 pF; fall_transition SLEEP to X at 1.5 ns, 0.0026752 pF; fall_transition SLEEP to X at 1.5 ns, 0.0035535 pF. */
+    /* amtis liberty tt_100C_1v80 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run cb790672ea450c06) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 9acb5d69574065f6). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 92 of 786; rise_transition A to Y at 0.0637407 ns, 0.0005 pF; rise_transition A to Y at 0.085627 ns, 0.0013325 pF; rise_transition A to Y at 0.085627 ns, 0.0024419 pF; rise_transition A to Y at 0.130403 ns, 0.0024419 pF; rise_transition A to Y at 0.130403 ns, 0.0035513 pF; rise_transition A to Y at 0.175178 ns, 0.0035513 pF; rise_transition A to Y at 0.175178 ns, 0.0065079 pF; cell_rise A to Y at 0.266782 ns, 0.0005 pF; rise_transition A to Y at 0.266782 ns, 0.0005 pF; rise_transition A to Y at 0.266782 ns, 0.0065079 pF; rise_transition A to Y at 0.266782 ns, 0.0094645 pF; cell_rise A to Y at 0.358386 ns, 0.0005 pF; cell_fall A to Y at 0.358386 ns, 0.0005 pF; rise_transition A to Y at 0.358386 ns, 0.0005 pF; cell_rise A to Y at 0.358386 ns, 0.0013325 pF; rise_transition A to Y at 0.358386 ns, 0.0094645 pF; cell_rise A to Y at 0.545792 ns, 0.0005 pF; cell_fall A to Y at 0.545792 ns, 0.0005 pF; rise_transition A to Y at 0.545792 ns, 0.0005 pF; cell_rise A to Y at 0.545792 ns, 0.0013325 pF; cell_fall A to Y at 0.545792 ns, 0.0013325 pF; rise_transition A to Y at 0.545792 ns, 0.0013325 pF; cell_rise A to Y at 0.545792 ns, 0.0024419 pF; cell_fall A to Y at 0.545792 ns, 0.0024419 pF; rise_transition A to Y at 0.545792 ns, 0.017344 pF; rise_transition A to Y at 0.545792 ns, 0.0252235 pF; cell_rise A to Y at 0.733198 ns, 0.0005 pF; cell_fall A to Y at 0.733198 ns, 0.0005 pF; rise_transition A to Y at 0.733198 ns, 0.0005 pF; fall_transition A to Y at 0.733198 ns, 0.0005 pF; cell_rise A to Y at 0.733198 ns, 0.0013325 pF; cell_fall A to Y at 0.733198 ns, 0.0013325 pF; rise_transition A to Y at 0.733198 ns, 0.0013325 pF; cell_rise A to Y at 0.733198 ns, 0.0024419 pF; cell_fall A to Y at 0.733198 ns, 0.0024419 pF; cell_rise A to Y at 0.733198 ns, 0.0035513 pF; cell_fall A to Y at 0.733198 ns, 0.0035513 pF; rise_transition A to Y at 0.733198 ns, 0.017344 pF; rise_transition A to Y at 0.733198 ns, 0.0252235 pF; cell_rise A to Y at 0.924898 ns, 0.0005 pF; cell_fall A to Y at 0.924898 ns, 0.0005 pF; rise_transition A to Y at 0.924898 ns, 0.0005 pF; fall_transition A to Y at 0.924898 ns, 0.0005 pF; cell_rise A to Y at 0.924898 ns, 0.0013325 pF; cell_fall A to Y at 0.924898 ns, 0.0013325 pF; rise_transition A to Y at 0.924898 ns, 0.0013325 pF; cell_rise A to Y at 0.924898 ns, 0.0024419 pF; cell_fall A to Y at 0.924898 ns, 0.0024419 pF; rise_transition A to Y at 0.924898 ns, 0.0024419 pF; cell_rise A to Y at 0.924898 ns, 0.0035513 pF; cell_fall A to Y at 0.924898 ns, 0.0035513 pF; rise_transition A to Y at 0.924898 ns, 0.0252235 pF; rise_transition A to Y at 0.924898 ns, 0.046223 pF; cell_rise A to Y at 1.1166 ns, 0.0005 pF; cell_fall A to Y at 1.1166 ns, 0.0005 pF; rise_transition A to Y at 1.1166 ns, 0.0005 pF; fall_transition A to Y at 1.1166 ns, 0.0005 pF; cell_rise A to Y at 1.1166 ns, 0.0013325 pF; cell_fall A to Y at 1.1166 ns, 0.0013325 pF; rise_transition A to Y at 1.1166 ns, 0.0013325 pF; fall_transition A to Y at 1.1166 ns, 0.0013325 pF; cell_rise A to Y at 1.1166 ns, 0.0024419 pF; cell_fall A to Y at 1.1166 ns, 0.0024419 pF; rise_transition A to Y at 1.1166 ns, 0.0024419 pF; cell_rise A to Y at 1.1166 ns, 0.0035513 pF; cell_fall A to Y at 1.1166 ns, 0.0035513 pF; rise_transition A to Y at 1.1166 ns, 0.0035513 pF; cell_rise A to Y at 1.1166 ns, 0.0065079 pF; cell_fall A to Y at 1.1166 ns, 0.0065079 pF; rise_transition A to Y at 1.1166 ns, 0.0252235 pF; rise_transition A to Y at 1.1166 ns, 0.046223 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; fall_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0013325 pF; cell_fall A to Y at 1.5 ns, 0.0013325 pF; rise_transition A to Y at 1.5 ns, 0.0013325 pF; fall_transition A to Y at 1.5 ns, 0.0013325 pF; cell_rise A to Y at 1.5 ns, 0.0024419 pF; cell_fall A to Y at 1.5 ns, 0.0024419 pF; rise_transition A to Y at 1.5 ns, 0.0024419 pF; fall_transition A to Y at 1.5 ns, 0.0024419 pF; cell_rise A to Y at 1.5 ns, 0.0035513 pF; cell_fall A to Y at 1.5 ns, 0.0035513 pF; rise_transition A to Y at 1.5 ns, 0.0035513 pF; cell_rise A to Y at 1.5 ns, 0.0065079 pF; cell_fall A to Y at 1.5 ns, 0.0065079 pF; cell_rise A to Y at 1.5 ns, 0.0094645 pF; cell_fall A to Y at 1.5 ns, 0.0094645 pF; rise_transition A to Y at 1.5 ns, 0.046223 pF; rise_transition A to Y at 1.5 ns, 0.0672224 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 89 of 1348; fall_transition A to X at 0.545792 ns, 0.0005 pF; fall_transition A to X at 0.545792 ns, 0.0008283 pF; fall_transition A to X at 0.545792 ns, 0.0011566 pF; fall_transition A to X at 0.545792 ns, 0.0015362 pF; fall_transition A to X at 0.545792 ns, 0.0019159 pF; fall_transition A to X at 0.733198 ns, 0.0005 pF; fall_transition A to X at 0.733198 ns, 0.0008283 pF; fall_transition A to X at 0.733198 ns, 0.0011566 pF; fall_transition A to X at 0.733198 ns, 0.0015362 pF; fall_transition A to X at 0.733198 ns, 0.0019159 pF; fall_transition A to X at 0.733198 ns, 0.0026752 pF; rise_transition A to X at 0.924898 ns, 0.0005 pF; fall_transition A to X at 0.924898 ns, 0.0005 pF; fall_transition A to X at 0.924898 ns, 0.0008283 pF; fall_transition A to X at 0.924898 ns, 0.0011566 pF; fall_transition A to X at 0.924898 ns, 0.0015362 pF; fall_transition A to X at 0.924898 ns, 0.0019159 pF; fall_transition A to X at 0.924898 ns, 0.0026752 pF; fall_transition A to X at 0.924898 ns, 0.0035535 pF; fall_transition A to X at 0.924898 ns, 0.0044317 pF; rise_transition A to X at 1.1166 ns, 0.0005 pF; fall_transition A to X at 1.1166 ns, 0.0005 pF; rise_transition A to X at 1.1166 ns, 0.0008283 pF; fall_transition A to X at 1.1166 ns, 0.0008283 pF; cell_rise A to X at 1.1166 ns, 0.0011566 pF; rise_transition A to X at 1.1166 ns, 0.0011566 pF; fall_transition A to X at 1.1166 ns, 0.0011566 pF; fall_transition A to X at 1.1166 ns, 0.0015362 pF; fall_transition A to X at 1.1166 ns, 0.0019159 pF; fall_transition A to X at 1.1166 ns, 0.0026752 pF; fall_transition A to X at 1.1166 ns, 0.0035535 pF; fall_transition A to X at 1.1166 ns, 0.0044317 pF; fall_transition A to X at 1.1166 ns, 0.0061881 pF; cell_rise A to X at 1.5 ns, 0.0005 pF; rise_transition A to X at 1.5 ns, 0.0005 pF; fall_transition A to X at 1.5 ns, 0.0005 pF; cell_rise A to X at 1.5 ns, 0.0008283 pF; rise_transition A to X at 1.5 ns, 0.0008283 pF; fall_transition A to X at 1.5 ns, 0.0008283 pF; cell_rise A to X at 1.5 ns, 0.0011566 pF; rise_transition A to X at 1.5 ns, 0.0011566 pF; fall_transition A to X at 1.5 ns, 0.0011566 pF; cell_rise A to X at 1.5 ns, 0.0015362 pF; rise_transition A to X at 1.5 ns, 0.0015362 pF; fall_transition A to X at 1.5 ns, 0.0015362 pF; cell_rise A to X at 1.5 ns, 0.0019159 pF; rise_transition A to X at 1.5 ns, 0.0019159 pF; fall_transition A to X at 1.5 ns, 0.0019159 pF; cell_rise A to X at 1.5 ns, 0.0026752 pF; fall_transition A to X at 1.5 ns, 0.0026752 pF; cell_rise A to X at 1.5 ns, 0.0035535 pF; cell_rise A to X at 1.5 ns, 0.0044317 pF; fall_transition SLEEP to X at 0.545792 ns, 0.0005 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0005 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0008283 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0011566 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0015362 pF; fall_transition SLEEP to X at 0.733198 ns, 0.0019159 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0005 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0008283 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0011566 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0015362 pF; fall_transition SLEEP to X at 0.924898 ns, 0.0019159 pF; rise_transition SLEEP to X at 1.1166 ns, 0.0005 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0005 pF; rise_transition SLEEP to X at 1.1166 ns, 0.0008283 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0008283 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0011566 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0015362 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0019159 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0026752 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0035535 pF; fall_transition SLEEP to X at 1.1166 ns, 0.0044317 pF; cell_rise SLEEP to X at 1.5 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.0005 pF; fall_transition SLEEP to X at 1.5 ns, 0.0005 pF; cell_rise SLEEP to X at 1.5 ns, 0.0008283 pF; rise_transition SLEEP to X at 1.5 ns, 0.0008283 pF; fall_transition SLEEP to X at 1.5 ns, 0.0008283 pF; cell_rise SLEEP to X at 1.5 ns, 0.0011566 pF; rise_transition SLEEP to X at 1.5 ns, 0.0011566 pF; fall_transition SLEEP to X at 1.5 ns, 0.0011566 pF; cell_rise SLEEP to X at 1.5 ns, 0.0015362 pF; rise_transition SLEEP to X at 1.5 ns, 0.0015362 pF; fall_transition SLEEP to X at 1.5 ns, 0.0015362 pF; cell_rise SLEEP to X at 1.5 ns, 0.0019159 pF; fall_transition SLEEP to X at 1.5 ns, 0.0019159 pF; fall_transition SLEEP to X at 1.5 ns, 0.0026752 pF; fall_transition SLEEP to X at 1.5 ns, 0.0035535 pF. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

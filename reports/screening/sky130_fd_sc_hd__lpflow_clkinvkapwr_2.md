@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/219a5f369db6af0e`, 65 simulated points, reused from an earlier run. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/b1530f8e442a86aa`, 65 simulated points, reused from an earlier run. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 

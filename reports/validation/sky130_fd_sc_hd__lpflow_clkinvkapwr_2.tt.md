@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process tt
 
-Written by `amtis validate` from validation run 0173ddedb6bcf2d4. Training run 66ad5c60d9b4afb6, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run ebe511e027310ff8. Training run cb790672ea450c06, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 6255 predicted comparisons, worst 0.846 of the share; median signed error 0.005%.
 

@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_inputiso1p_1, process tt
 
-Written by `amtis validate` from validation run 527dd1041d20e4bf. Training run cd432ccdcf93d4a5, index 12 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run 9efbdeab870a1979. Training run 9acb5d69574065f6, index 12 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 11340 predicted comparisons, worst 0.910 of the share; median signed error -0.051%.
 
