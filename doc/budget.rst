@@ -42,3 +42,22 @@ index                                           14 slews x 14 loads         12 s
 ==============================================  ==========================  ==========================
 
 A training point costs 10.5 s and 24.5 s against the architecture's 15 s budget for inputiso1p_1. The hold after each edge follows the slowest search of the point's own temperature, and the load index runs to the fastest point's max_capacitance (0.4775 pF and 0.1772 pF), so a row at a slow point holds for several nanoseconds at its largest loads. No tt corner was written from the surfaces, so CI ran no corner session.
+
+The tt release trains the CI sample on the 7 by 5 grid and writes its six tt corners from the surfaces. The figures below come from the ``.ci/run`` of commit ee8bccc (2026-12-23, fresh clone, empty HOME, ``taskset -c 0,1``), in which ``make -j 2 check`` took 2000 s (33 min, against the 40 min aimed at and the 60 min budget of CI in all), 390 s of it in ctest, and signoff's faults check took 439 s. The reference mode no longer runs in CI.
+
+==============================================  ==========================  ==========================
+item                                            clkinvkapwr_2               inputiso1p_1
+==============================================  ==========================  ==========================
+screening session, 65 points                    333 s                       289 s
+training session, 35 points                     312 s                       635 s
+one training point on the fixed grid            6.4 s (tables) and 0.16 s   13.1 s (tables) and 0.4 s
+                                                (pin capacitance)           (pin capacitance)
+refinement at the two refinement points         50 s, 108 transients        108 s, 268 transients
+validation session, 8 points and 1 regression   74 s                        142 s
+corner session, each of six corners             6.2 s to 8.0 s, 11 rows     6.8 s to 7.6 s, 10 rows
+index                                           14 slews x 14 loads         12 slews x 14 loads
+==============================================  ==========================  ==========================
+
+A training point now costs 6.4 s and 13.1 s on the two shared cores, against 10.5 s and 24.5 s in the CI run of commit 10963bc and the 5 s and 12 s aimed at. The same point timed both ways in one run, with the first release's settings and with this release's, took 11.8 s against 5.6 s (clkinvkapwr_2) and 31.4 s against 14.3 s (inputiso1p_1) at (1.76 V, 45 C) on a 14 by 14 index. ``reports/training_point_cost.md`` gives that run, row by row, from the session logs. Nearly all of a point is row transients, and a row's time follows its hold, which now comes from the transitions that the point itself reaches (8.1 ns instead of 14.9 ns for the rows of inputiso1p_1 at that point), and its maximum step of 100 ps.
+
+A written corner against the reference mode at tt_025C_1v80 was timed in one run on one core of this machine (``taskset -c 6``) on 2026-12-23, on the sources of commit 744b49a: ``amtis liberty tt_025C_1v80`` with the corner sessions removed first, then ``amtis characterise CELL --corners tt_025C_1v80`` for each cell. The corner sessions took 5.8 s (clkinvkapwr_2, 11 rows) and 6.8 s (inputiso1p_1, 10 rows), the direct runs 32.0 s and 43.0 s, so the written corner costs 0.17 of the direct one (12.6 s against 75.0 s) against the budget of a quarter. About 3.3 s of each corner session is the loading of the tt circuit.

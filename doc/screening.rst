@@ -104,7 +104,7 @@ lpflow_clkinvkapwr_2        all six factors                wide 13.12 to 130.93,
                                                            narrow 36.90 to 74.71
 ==========================  =============================  ============================  ===============  =======
 
-The surrogate release moved the CI sample to clkinvkapwr_2 and inputiso1p_1, so CI no longer screens clkbufkapwr_8, whose row and report stay from the run above. The clkinvkapwr_2 row and both committed reports of the CI sample come from the ``.ci/run`` of commit 10963bc (2026-12-22, two cores), in which inputiso1p_1 gave the same effects and Qcrit values as above to the printed digits but for two one-at-a-time differences that moved by 0.001 ps, and its session took 229 s.
+The surrogate release moved the CI sample to clkinvkapwr_2 and inputiso1p_1, so CI no longer screens clkbufkapwr_8, whose row and report stay from the run above. The clkinvkapwr_2 row and both committed reports of the CI sample come from the run of commit ee8bccc (2026-12-23) that made the sample libraries, whose rows have the 100 ps maximum step and the hold from the point's own transitions of the characterisation chapter. The ``.ci/run`` of the same commit made the same session folders. It gave the same ranks, kept factors and Qcrit values as above, the delay effects and one-at-a-time differences moved by at most 0.32 ps against the reports of commit 0706051, and the sessions took 333 s (clkinvkapwr_2) and 289 s (inputiso1p_1) in CI.
 
 Every factor is kept in both variants. The pulse is kept through Qcrit alone (wide effect 2.3 fC for inputiso1p_1, 7.7 fC for clkbufkapwr_8 and 4.0 fC for clkinvkapwr_2), and the input slew through the delays alone, because Qcrit does not depend on it. VDD ranks first or second for every response of inputiso1p_1 and clkbufkapwr_8, and second or third for the wide variant of clkinvkapwr_2 (first in its narrow variant), against the paper's average ranks for Vdd of 2.73 (Table II) and 1.00 (Table IV).
 
