@@ -13,8 +13,6 @@ namespace amtis {
 
 namespace {
 
-bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
-
 bool combinational(const Cell &cell) { return cell.latch_enable.empty() && !cell.outputs().empty(); }
 
 }  // namespace
@@ -201,7 +199,7 @@ CellResult predict_corner(const Cell &cell, const ProcessModel &model, const Cor
                          double load) {
         for (const auto &row : direct)
             if (row.point == corner.name && row.figure == figure && row.pin == pin && row.related_pin == related &&
-                (!is_table(figure) || (same(row.slew, slew) && same(row.load, load))))
+                (!is_table(figure) || (same_value(row.slew, slew) && same_value(row.load, load))))
                 return row.value;
         throw Error("Direct", cell.name + " " + figure + " " + related + " to " + pin + " at " + std::to_string(slew) + " ns, " +
                                   std::to_string(load) + " pF is marked direct but has no run at " + corner.name);

@@ -12,8 +12,6 @@ namespace amtis {
 
 namespace {
 
-bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
-
 // max_capacitance is read from each point's own transition rows, so it has no surface
 const std::set<std::string> fitted_figures = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                               "rise_capacitance", "fall_capacitance"};
@@ -57,6 +55,8 @@ Verdict read_verdict(const std::string &path, const std::string &cell)
     return verdict;
 }
 
+bool same_value(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
+
 std::string EntryModel::text() const
 {
     std::ostringstream out;
@@ -72,8 +72,8 @@ const EntryModel *ProcessModel::find(const std::string &figure, const std::strin
                                      double slew, double load) const
 {
     for (const auto &entry : entries)
-        if (entry.figure == figure && entry.pin == pin && entry.related_pin == related_pin && same(entry.slew, slew) &&
-            same(entry.load, load))
+        if (entry.figure == figure && entry.pin == pin && entry.related_pin == related_pin && same_value(entry.slew, slew) &&
+            same_value(entry.load, load))
             return &entry;
     return nullptr;
 }
@@ -139,10 +139,10 @@ ProcessModel fit_process(const Cell &cell, const Process &process, const std::ve
         if (found->second.first.size() != model.slews.size() || found->second.second.size() != model.loads.size())
             throw Error("Index", cell.name + ": the index at " + name + " differs from the other training points");
         for (size_t i = 0; i < model.slews.size(); ++i)
-            if (!same(found->second.first[i], model.slews[i]))
+            if (!same_value(found->second.first[i], model.slews[i]))
                 throw Error("Index", cell.name + ": the slew index at " + name + " differs from the other training points");
         for (size_t j = 0; j < model.loads.size(); ++j)
-            if (!same(found->second.second[j], model.loads[j]))
+            if (!same_value(found->second.second[j], model.loads[j]))
                 throw Error("Index", cell.name + ": the load index at " + name + " differs from the other training points");
     }
     if (!(model.ns_per_pf > 0))

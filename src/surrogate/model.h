@@ -61,6 +61,9 @@ struct CellModel {
     const ProcessModel &process(const std::string &name) const;
 };
 
+// index values and points equal within 1e-9 relative, as a model, a run and a description give them
+bool same_value(double a, double b);
+
 bool is_delay(const std::string &figure);
 bool is_table(const std::string &figure);
 Share share_of(const std::string &figure);

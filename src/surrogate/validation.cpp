@@ -24,8 +24,6 @@ double number(const std::string &text, const std::string &path)
     }
 }
 
-bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
-
 std::string entry_text(const ValidationRow &row)
 {
     EntryModel entry;
@@ -79,7 +77,7 @@ void check_coverage(const ProcessModel &model, const std::vector<Corner> &points
         auto point = by_name.find(row.point);
         if (row.process != model.process || point == by_name.end())
             throw Error("Validation", where + " has a row at " + row.point + ", which is not a validation point of " + model.process);
-        if (!same(row.vdd, point->second->vdd) || !same(row.temp, point->second->temp)) {
+        if (!same_value(row.vdd, point->second->vdd) || !same_value(row.temp, point->second->temp)) {
             std::ostringstream text;
             text << where << " has " << row.point << " at " << row.vdd << " V and " << row.temp << " C, where the description has "
                  << point->second->vdd << " V and " << point->second->temp << " C";
