@@ -60,4 +60,4 @@ index                                           14 slews x 14 loads         12 s
 
 A training point now costs 6.4 s and 13.1 s on the two shared cores, against 10.5 s and 24.5 s in the CI run of commit 10963bc and the 5 s and 12 s aimed at. The same point timed both ways in one run, with the first release's settings and with this release's, took 11.8 s against 5.6 s (clkinvkapwr_2) and 31.4 s against 14.3 s (inputiso1p_1) at (1.76 V, 45 C) on a 14 by 14 index. ``reports/training_point_cost.md`` gives that run, row by row, from the session logs. Nearly all of a point is row transients, and a row's time follows its hold, which now comes from the transitions that the point itself reaches (8.1 ns instead of 14.9 ns for the rows of inputiso1p_1 at that point), and its maximum step of 100 ps.
 
-A written corner against the reference mode at tt_025C_1v80 was timed in one run on one core of this machine (``taskset -c 6``) on 2026-12-23, on the sources of commit 744b49a: ``amtis liberty tt_025C_1v80`` with the corner sessions removed first, then ``amtis characterise CELL --corners tt_025C_1v80`` for each cell. The corner sessions took 5.8 s (clkinvkapwr_2, 11 rows) and 6.8 s (inputiso1p_1, 10 rows), the direct runs 32.0 s and 43.0 s, so the written corner costs 0.17 of the direct one (12.6 s against 75.0 s) against the budget of a quarter. Loading the tt circuit, 3.3 s by the timing in the Budgets section of the Amtis architecture, is a large part of each corner session.
+A written corner against the reference mode at tt_025C_1v80 was timed in one run on one core of this machine (``taskset -c 6``) on 2026-12-23, on the sources of commit 64111c9, whose sources differ from those of ee8bccc only in where a note line of the session log starts: ``amtis liberty tt_025C_1v80`` with the corner sessions removed first, then ``amtis characterise CELL --corners tt_025C_1v80`` for each cell. The corner sessions took 5.8 s (clkinvkapwr_2, 11 rows) and 6.8 s (inputiso1p_1, 10 rows), the direct runs 32.0 s and 43.0 s, so the written corner costs 0.17 of the direct one (12.6 s against 75.0 s) against the budget of a quarter. Loading the tt circuit, 3.3 s by the timing in the Budgets section of the Amtis architecture, is a large part of each corner session.
