@@ -23,25 +23,27 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: setup amtis unit test-case check-pending screening sample library reference check-mapping signoff-sample \
-        signoff-library report check clean FORCE
+        signoff-library report check stage-times clean FORCE
 
 setup:
 	scripts/setup
 
 $(AMTIS): setup FORCE
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(BUILD) -j $(JOBS)
+	scripts/stage build amtis cmake --build $(BUILD) -j $(JOBS)
 
 amtis: $(AMTIS)
 
 unit: $(AMTIS)
-	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+	scripts/stage ctest all bash -c 'cd $(BUILD) && ctest --output-on-failure -j $(JOBS)'
 
-# one GoogleTest case in a build folder of its own, as the fault copies of signoff run it
+# one GoogleTest case, as the fault copies of signoff run it; a copy keeps the build folder of its
+# project, so only what the fault's patch touches is compiled again
 test-case: setup
-	cmake -S . -B build/case -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build build/case -j $(JOBS) --target amtis_tests
-	build/case/amtis_tests --gtest_filter=$(CASE)
+	scripts/relocate_build $(BUILD)
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD) -j $(JOBS) --target amtis amtis_tests
+	$(BUILD)/amtis_tests --gtest_filter=$(CASE)
 
 check-pending: $(AMTIS)
 	$(AMTIS) check-pending signoff/sample.toml
@@ -50,42 +52,42 @@ check-pending: $(AMTIS)
 # one session per cell and stage; make -j runs cells side by side, one ngspice thread each
 build/stamps/%.trained: $(AMTIS) FORCE
 	@mkdir -p build/stamps
-	$(AMTIS) characterise $(KIT_LIBRARY)__$* | tee $@.part
+	scripts/stage training $* $(AMTIS) characterise $(KIT_LIBRARY)__$* | tee $@.part
 	mv $@.part $@
 
 build/stamps/%.fitted: build/stamps/%.trained build/stamps/%.screened
-	$(AMTIS) fit $(KIT_LIBRARY)__$* | tee $@.part
+	scripts/stage fit $* $(AMTIS) fit $(KIT_LIBRARY)__$* | tee $@.part
 	mv $@.part $@
 
 build/stamps/%.validated: build/stamps/%.fitted
-	$(AMTIS) validate $(KIT_LIBRARY)__$* | tee $@.part
+	scripts/stage validation $* $(AMTIS) validate $(KIT_LIBRARY)__$* | tee $@.part
 	mv $@.part $@
 
 # direct runs at the kit's own corners, the reference mode
 build/stamps/%.direct: $(AMTIS) FORCE
 	@mkdir -p build/stamps
-	$(AMTIS) characterise $(KIT_LIBRARY)__$* --corners $(subst $(space),$(comma),$(DIRECT)) | tee $@.part
+	scripts/stage direct $* $(AMTIS) characterise $(KIT_LIBRARY)__$* --corners $(subst $(space),$(comma),$(DIRECT)) | tee $@.part
 	mv $@.part $@
 
 # screening of a cell, both variants, writes build/screening/ and reports/screening/
 build/stamps/%.screened: $(AMTIS) FORCE
 	@mkdir -p build/stamps
-	$(AMTIS) screen $(KIT_LIBRARY)__$* | tee $@.part
+	scripts/stage screening $* $(AMTIS) screen $(KIT_LIBRARY)__$* | tee $@.part
 	mv $@.part $@
 
 # a corner that loses its inverter or its two-input cell is not written; amtis liberty then
 # insists on its pending row
 build/sample/%.lib: $(foreach c,$(SAMPLE),build/stamps/$(c).validated)
-	$(AMTIS) liberty $(notdir $(*D)) --out build/sample --name sample $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+	scripts/stage corner $(notdir $(*D)) $(AMTIS) liberty $(notdir $(*D)) --out build/sample --name sample $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
 build/lib/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).validated)
-	$(AMTIS) liberty $(notdir $(*D)) --out build/lib --name lpflow $(addprefix $(KIT_LIBRARY)__,$(CELLS))
+	scripts/stage corner $(notdir $(*D)) $(AMTIS) liberty $(notdir $(*D)) --out build/lib --name lpflow $(addprefix $(KIT_LIBRARY)__,$(CELLS))
 
 build/direct/%.lib: $(foreach c,$(SAMPLE),build/stamps/$(c).direct)
-	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/direct $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+	scripts/stage direct-corner $(notdir $(*D)) $(AMTIS) liberty --direct $(notdir $(*D)) --out build/direct $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
 build/lib-direct/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).direct)
-	$(AMTIS) liberty --direct $(notdir $(*D)) --out build/lib-direct $(addprefix $(KIT_LIBRARY)__,$(CELLS))
+	scripts/stage direct-corner $(notdir $(*D)) $(AMTIS) liberty --direct $(notdir $(*D)) --out build/lib-direct $(addprefix $(KIT_LIBRARY)__,$(CELLS))
 
 screening: $(foreach c,$(SAMPLE),build/stamps/$(c).screened)
 
@@ -98,21 +100,25 @@ reference: $(REFERENCE_LIBS) $(LIBRARY_DIRECT)
 # every library written maps the isolation domain with its own cells; a sample corner that is not
 # written stands in signoff/pending, which amtis liberty has checked
 check-mapping: sample
-	scripts/check_mapping $(wildcard $(SAMPLE_LIBS))
+	scripts/stage mapping sample scripts/check_mapping $(wildcard $(SAMPLE_LIBS))
 
 signoff-sample: sample
-	signoff run signoff/sample.toml
+	scripts/stage signoff sample signoff run signoff/sample.toml
 
 # reports/library.md from the validation files and the sample's signoff report
 report: signoff-sample
-	$(AMTIS) report --signoff build/signoff/sample/report.json $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+	scripts/stage report sample $(AMTIS) report --signoff build/signoff/sample/report.json $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
 signoff-library: library
-	signoff run signoff/lpflow.toml
+	scripts/stage signoff lpflow signoff run signoff/lpflow.toml
 
 check: unit check-pending screening check-mapping signoff-sample report
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# one line a stage of the last build, with signoff's own check times
+stage-times:
+	@scripts/stage_times --signoff build/signoff/sample/report.json build/stages
 
 clean:
 	rm -rf build

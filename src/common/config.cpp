@@ -51,6 +51,20 @@ std::string need_string(const toml::node_view<const toml::node> &node, const std
     return *value;
 }
 
+// every comparison with NaN is false, so a NaN or an infinity would pass each range check after it
+double need_finite(const toml::node_view<const toml::node> &node, const std::string &where, const std::string &error)
+{
+    auto value = node.value<double>();
+    if (!value)
+        throw Error(error, where + " holds a value that is not a number");
+    if (!std::isfinite(*value)) {
+        std::ostringstream text;
+        text << where << " holds " << *value << ", which is not a finite number";
+        throw Error(error, text.str());
+    }
+    return *value;
+}
+
 std::vector<std::pair<std::string, std::string>> read_attributes(const toml::node_view<const toml::node> &node,
                                                                  const std::string &where)
 {
@@ -318,12 +332,10 @@ std::vector<Corner> read_corners(const std::string &limits)
         Corner corner;
         corner.name = node["name"].value_or(std::string());
         corner.process = node["process"].value_or(std::string());
-        auto vdd = node["vdd"].value<double>();
-        auto temp = node["temp"].value<double>();
-        if (corner.name.empty() || corner.process.empty() || !vdd || !temp)
+        if (corner.name.empty() || corner.process.empty() || !node["vdd"] || !node["temp"])
             throw Error("Limits", limits + " has an incomplete corner " + corner.name);
-        corner.vdd = *vdd;
-        corner.temp = *temp;
+        corner.vdd = need_finite(node["vdd"], limits + " corner " + corner.name + " vdd", "Limits");
+        corner.temp = need_finite(node["temp"], limits + " corner " + corner.name + " temp", "Limits");
         corners.push_back(corner);
     }
     return corners;
@@ -391,12 +403,8 @@ std::vector<double> need_numbers(const toml::node_view<const toml::node> &node, 
     if (!array || array->empty())
         throw Error("CellDescription", where + " is missing");
     std::vector<double> numbers;
-    for (const auto &item : *array) {
-        auto value = item.value<double>();
-        if (!value)
-            throw Error("CellDescription", where + " holds a value that is not a number");
-        numbers.push_back(*value);
-    }
+    for (const auto &item : *array)
+        numbers.push_back(need_finite(toml::node_view<const toml::node>(item), where, "CellDescription"));
     return numbers;
 }
 
@@ -538,7 +546,8 @@ Project load_project(const std::string &root, const std::string &description)
         project.temp_low = range[0];
         project.temp_high = range[1];
     }
-    project.extrapolated_above = library["extrapolated_above"].value_or(project.extrapolated_above);
+    if (library["extrapolated_above"])
+        project.extrapolated_above = need_finite(library["extrapolated_above"], "library.extrapolated_above", "CellDescription");
     if (const toml::table *processes = table["process"].as_table())
         for (const auto &[name, node] : *processes) {
             Process process = read_process(std::string(name.str()), toml::node_view<const toml::node>(node));

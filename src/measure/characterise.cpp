@@ -846,8 +846,14 @@ std::vector<ResultRow> run_in_folder(const RunFolder &folder, const std::string 
         session.close();
         write_results(folder.path + "/results.csv", rows);
     } catch (const Error &error) {
-        const std::string failed = folder.fail();
-        throw Error(error.name(), std::string(error.what()).substr(error.name().size() + 2) + " (session folder " + failed + ")");
+        // the session's own error leads even when its folder was removed from under it
+        std::string kept;
+        try {
+            kept = "session folder " + folder.fail();
+        } catch (const Error &rename) {
+            kept = rename.what();
+        }
+        throw Error(error.name(), std::string(error.what()).substr(error.name().size() + 2) + " (" + kept + ")");
     }
     return rows;
 }

@@ -3,6 +3,7 @@
 #include "spice/runfolder.h"
 
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -23,7 +24,7 @@ struct Outcome {
 
 Outcome digest_of(const std::string &root)
 {
-    const std::string command = std::string("'") + AMTIS_CMAKE + "' -DROOT='" + root + "' -P '" + AMTIS_SOURCE_DIR +
+    const std::string command = "'" + cmake_command() + "' -DROOT='" + root + "' -P '" + source_folder() +
                                 "/cmake/code_digest.cmake' 2>&1";
     Outcome outcome;
     FILE *pipe = popen(command.c_str(), "r");
@@ -56,7 +57,7 @@ protected:
         root = scratch_folder("digest");
         namespace fs = std::filesystem;
         for (const auto *folder : {"decks", "src", "cmake"})
-            fs::copy(fs::path(AMTIS_SOURCE_DIR) / folder, fs::path(root) / folder, fs::copy_options::recursive);
+            fs::copy(fs::path(source_folder()) / folder, fs::path(root) / folder, fs::copy_options::recursive);
         const Outcome first = digest_of(root);
         ASSERT_EQ(first.status, 0) << first.text;
         base = first.text;
@@ -81,7 +82,7 @@ protected:
 
 TEST_F(CodeDigest, BuiltDigestIsOfTheSources)
 {
-    const Outcome sources = digest_of(AMTIS_SOURCE_DIR);
+    const Outcome sources = digest_of(source_folder());
 
     ASSERT_EQ(sources.status, 0) << sources.text;
     EXPECT_EQ(sources.text, code_digest()) << "the build is older than its sources";

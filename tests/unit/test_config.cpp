@@ -5,6 +5,7 @@
 
 #include "expect_error.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -60,7 +61,7 @@ private:
 std::string copy_project(const std::string &kit)
 {
     namespace fs = std::filesystem;
-    const fs::path source = AMTIS_SOURCE_DIR, root = scratch_folder("config");
+    const fs::path source = source_folder(), root = scratch_folder("config");
 
     fs::create_directories(root / "cells");
     fs::create_directories(root / "signoff");
@@ -208,7 +209,7 @@ TEST(Config, LoadProject)
 {
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
 
-    const Project project = load_project(AMTIS_SOURCE_DIR);
+    const Project project = load_project(source_folder());
 
     EXPECT_EQ(project.cells.size(), 6u);
     const Cell &clkbuf = project.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8");
@@ -223,7 +224,7 @@ TEST(Config, StrikeDescription)
 {
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
 
-    const Project project = load_project(AMTIS_SOURCE_DIR);
+    const Project project = load_project(source_folder());
 
     const Cell &iso = project.cell(inputiso);
     EXPECT_EQ(iso.strike_node, "X");
@@ -327,7 +328,7 @@ std::string edited_project(const std::vector<std::pair<std::string, std::string>
 // domain and name rules of a point are tried on the regression points
 std::string with_validation(const std::string &points)
 {
-    const std::string description = read_text(std::string(AMTIS_SOURCE_DIR) + "/cells/lpflow.toml");
+    const std::string description = read_text(source_folder() + "/cells/lpflow.toml");
     const size_t start = description.find("regression = [");
     const size_t end = description.find("]]\n", start);
     if (start == std::string::npos || end == std::string::npos)
@@ -353,7 +354,7 @@ std::vector<Corner> loaded_validation(const std::string &points)
 // the inputiso1p_1 description once more at the end, under the name
 std::string with_second_inputiso(const std::string &name)
 {
-    const std::string description = read_text(std::string(AMTIS_SOURCE_DIR) + "/cells/lpflow.toml");
+    const std::string description = read_text(source_folder() + "/cells/lpflow.toml");
     const size_t start = description.find("[[cell]]\nname = \"" + std::string(inputiso) + "\"");
     const size_t end = description.find("[[cell]]", start + 1);
     if (start == std::string::npos || end == std::string::npos)
@@ -430,6 +431,58 @@ TEST(Config, ValidationPointsSharingNameFail)
     expect_validation_error("[1.44, -20.0], [1.441, -20.2]", "tt_n20C_1v44");
     EXPECT_EQ(loaded_validation("[1.44, -20.0], [1.446, -20.2]").size(), 2u);
     expect_validation_error("[1.671, 23.2]", "tt_023C_1v67");
+}
+
+// NaN fails every comparison, so it must be refused where it is read, in either column
+TEST(Config, NotANumberInEitherColumnFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[1.58, nan]", "process.tt.regression holds nan, which is not a finite number");
+    expect_validation_error("[nan, -40.0]", "process.tt.regression holds nan, which is not a finite number");
+    expect_validation_error("[1.58, -nan]", "which is not a finite number");
+}
+
+TEST(Config, InfinityInEitherColumnFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    expect_validation_error("[inf, 20.0]", "process.tt.regression holds inf, which is not a finite number");
+    expect_validation_error("[1.58, inf]", "process.tt.regression holds inf, which is not a finite number");
+    expect_validation_error("[-inf, 20.0]", "holds -inf, which is not a finite number");
+    expect_validation_error("[1.58, -inf]", "holds -inf, which is not a finite number");
+}
+
+TEST(Config, NonFiniteGridDomainOrLimitFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"training_vdd = [1.35,", "training_vdd = [nan,"},
+        {"training_temp = [-45.0,", "training_temp = [-inf,"},
+        {"vdd_domain = [1.40, 1.95]", "vdd_domain = [1.40, inf]"},
+        {"temperature_domain = [-40.0, 150.0]", "temperature_domain = [nan, 150.0]"},
+        {"extrapolated_above = 125.0", "extrapolated_above = nan"},
+    };
+    for (const auto &edit : cases) {
+        const std::string root = edited_project({edit});
+        expect_error([&] { load_project(root); }, "CellDescription", "which is not a finite number");
+        std::filesystem::remove_all(root);
+    }
+}
+
+TEST(Config, NonFiniteCornerOfTheLimitsFails)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    for (const auto &edit : std::vector<std::pair<std::string, std::string>>{{"vdd = 1.80\ntemp = 25", "vdd = nan\ntemp = 25"},
+                                                                             {"vdd = 1.80\ntemp = 25", "vdd = 1.80\ntemp = inf"}}) {
+        const std::string root = edited_project({});
+        const std::string limits = root + "/signoff/lpflow.limits.toml";
+        std::string text = read_text(limits);
+        const size_t at = text.find(edit.first);
+        ASSERT_NE(at, std::string::npos);
+        text.replace(at, edit.first.size(), edit.second);
+        write_text(limits, text);
+        expect_error([&] { load_project(root); }, "Limits", "tt_025C_1v80");
+        std::filesystem::remove_all(root);
+    }
 }
 
 TEST(Config, CellDescribedTwiceFails)

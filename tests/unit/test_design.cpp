@@ -3,6 +3,7 @@
 
 #include "expect_error.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -124,7 +125,7 @@ TEST(Design, FoldOverNegatesFirstTwelve)
 TEST(Design, RunListMatchesCase)
 {
     const std::string expected =
-        read_run_list_case(std::string(AMTIS_SOURCE_DIR) + "/tests/cases/screening_runs.csv");
+        read_run_list_case(source_folder() + "/tests/cases/screening_runs.csv");
     const std::string actual =
         run_list_csv({{Variant::wide, run_list(Variant::wide)}, {Variant::narrow, run_list(Variant::narrow)}});
 

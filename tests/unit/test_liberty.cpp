@@ -2,6 +2,7 @@
 #include "liberty/writer.h"
 
 #include "expect_error.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -12,7 +13,7 @@
 namespace {
 
 std::string case_path(const std::string &name) {
-    return std::string(AMTIS_SOURCE_DIR) + "/tests/cases/liberty/" + name;
+    return source_folder() + "/tests/cases/liberty/" + name;
 }
 
 std::size_t count(const std::string &text, const std::string &part) {

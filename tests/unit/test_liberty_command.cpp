@@ -9,6 +9,7 @@
 
 #include "max_capacitance_rows.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -51,8 +52,8 @@ protected:
         const std::string kit = real_pdk_ + "/sky130A";
         const std::string lib = pdk_ + "/sky130A/libs.ref/sky130_fd_sc_hd";
         ASSERT_EQ(shell("mkdir -p " + root_ + "/project/signoff " + pdk_ + "/sky130A/libs.tech " + lib + "/lib && "
-                        "cp -r " AMTIS_SOURCE_DIR "/cells " AMTIS_SOURCE_DIR "/decks " + root_ + "/project/ && "
-                        "cp " AMTIS_SOURCE_DIR "/signoff/lpflow.limits.toml " + root_ + "/project/signoff/ && "
+                        "cp -r " + source_folder() + "/cells " + source_folder() + "/decks " + root_ + "/project/ && "
+                        "cp " + source_folder() + "/signoff/lpflow.limits.toml " + root_ + "/project/signoff/ && "
                         "ln -s " + kit + "/libs.tech/combined " + pdk_ + "/sky130A/libs.tech/combined && "
                         "ln -s " + kit + "/libs.ref/sky130_fd_sc_hd/spice " + lib + "/spice && "
                         "ln -s " + kit + "/libs.ref/sky130_fd_sc_hd/lef " + lib + "/lef && "
@@ -109,7 +110,7 @@ protected:
     int amtis(const std::string &args, std::string *message = nullptr)
     {
         const std::string log = root_ + "/amtis.log";
-        const int status = shell("PDK_ROOT=" + pdk_ + " " AMTIS_BINARY " --root " + root_ + "/project " + args + " >" + log + " 2>&1");
+        const int status = shell("PDK_ROOT=" + pdk_ + " " + amtis_binary() + " --root " + root_ + "/project " + args + " >" + log + " 2>&1");
         if (message)
             *message = read_text(log);
         return status;
@@ -118,7 +119,7 @@ protected:
     int liberty(std::string *message = nullptr)
     {
         const std::string log = root_ + "/liberty.log";
-        const int status = shell("PDK_ROOT=" + pdk_ + " " AMTIS_BINARY " --root " + root_ + "/project liberty --direct tt_025C_1v80 " +
+        const int status = shell("PDK_ROOT=" + pdk_ + " " + amtis_binary() + " --root " + root_ + "/project liberty --direct tt_025C_1v80 " +
                                  cell_name + " >" + log + " 2>&1");
         if (message)
             *message = read_text(log);

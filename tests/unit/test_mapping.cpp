@@ -1,5 +1,6 @@
 #include "command_outcome.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -17,8 +18,8 @@
 
 namespace {
 
-const std::string script = AMTIS_SOURCE_DIR "/scripts/check_mapping";
-const std::string reference = AMTIS_SOURCE_DIR "/liberty/sample/amtis_lpflow__tt_025C_1v80.lib";
+const std::string script = source_folder() + "/scripts/check_mapping";
+const std::string reference = source_folder() + "/liberty/sample/amtis_lpflow__tt_025C_1v80.lib";
 const std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
 const std::string isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 

@@ -5,6 +5,7 @@
 
 #include "expect_error.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -27,7 +28,7 @@ namespace {
 const char *const clkbuf = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
 const char *const inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 
-Project project() { return load_project(AMTIS_SOURCE_DIR); }
+Project project() { return load_project(source_folder()); }
 
 const Arc &first_arc(const Cell &cell)
 {
@@ -417,9 +418,9 @@ TEST(Ngspice, RailStageUnderQuotedRoot)
     write_text(victim + "/keep", "kept\n");
     const std::string root = base + "/a b' '" + base + "/victim' 'c";
     make_dirs(root + "/signoff");
-    fs::copy(AMTIS_SOURCE_DIR "/cells", root + "/cells", fs::copy_options::recursive);
-    fs::copy(AMTIS_SOURCE_DIR "/decks", root + "/decks", fs::copy_options::recursive);
-    fs::copy(AMTIS_SOURCE_DIR "/signoff/lpflow.limits.toml", root + "/signoff/lpflow.limits.toml");
+    fs::copy(source_folder() + "/cells", root + "/cells", fs::copy_options::recursive);
+    fs::copy(source_folder() + "/decks", root + "/decks", fs::copy_options::recursive);
+    fs::copy(source_folder() + "/signoff/lpflow.limits.toml", root + "/signoff/lpflow.limits.toml");
 
     const Project p = load_project(root);
     const Cell &cell = p.cell(clkbuf);
@@ -561,6 +562,29 @@ TEST_F(NgspiceStandIn, ExitStatusReported)
     const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
 
     expect_error([&] { session(run); }, "Ngspice", "ngspice exited with status 3 in " + run.path);
+}
+
+// the folder removed under a live session: the session's error comes first, the rename failure after it
+TEST_F(NgspiceStandIn, FolderRemovedUnderSessionKeepsSessionError)
+{
+    stand_in(echoing);
+    const RunFolder run = run_folder(folder + "/runs", "cell", "deck", "ngspice-45", "", "code");
+    double seconds = 0;
+
+    try {
+        run_in_folder(run, "* removed\necho start", "deck", {}, [&](Session &session) -> std::vector<ResultRow> {
+            session.run("echo body");
+            std::filesystem::remove_all(run.path);
+            throw Error("Settle", "output at 1.138 V of 1.30 V");
+        }, seconds);
+        FAIL() << "no amtis::Error thrown";
+    } catch (const Error &error) {
+        const std::string text = error.what();
+        EXPECT_EQ(error.name(), "Settle") << text;
+        EXPECT_EQ(text.rfind("Settle: output at 1.138 V of 1.30 V (RunFolder: cannot rename " + run.path + " to " + run.path + ".failed)", 0),
+                  0u) << text;
+    }
+    EXPECT_FALSE(std::filesystem::exists(run.path + ".failed"));
 }
 
 // two runs of one folder at once: the second fails at once and leaves the first alone

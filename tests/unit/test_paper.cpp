@@ -3,6 +3,7 @@
 #include "screen/paper.h"
 
 #include "expect_error.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -16,7 +17,7 @@ using namespace amtis;
 
 namespace {
 
-std::string fixture(const std::string &name) { return std::string(AMTIS_SOURCE_DIR) + "/tests/fixtures/" + name; }
+std::string fixture(const std::string &name) { return source_folder() + "/tests/fixtures/" + name; }
 
 std::vector<std::string> lines_of(const std::string &path)
 {

@@ -4,6 +4,7 @@
 #include "spice/ngspice.h"
 
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -48,7 +49,7 @@ double seconds_since(std::chrono::steady_clock::time_point start)
 // The search at 1.35 V runs in the first session, before its point is timed.
 void hold_point(const std::string &cell_name, double index_top)
 {
-    const Project project = load_project(AMTIS_SOURCE_DIR);
+    const Project project = load_project(source_folder());
     const Cell &cell = project.cell(cell_name);
     const Corner searched{"tt_045C_1v35", "tt", 1.35, 45};
     const Corner point{"tt_045C_1v76", "tt", 1.76, 45};

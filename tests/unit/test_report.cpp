@@ -5,6 +5,7 @@
 
 #include "expect_error.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -62,7 +63,7 @@ namespace {
 
 const Project &report_project()
 {
-    static const Project loaded = load_project(AMTIS_SOURCE_DIR);
+    static const Project loaded = load_project(source_folder());
     return loaded;
 }
 

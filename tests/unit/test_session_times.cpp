@@ -5,6 +5,7 @@
 
 #include "command_outcome.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -17,7 +18,7 @@ using namespace amtis;
 
 namespace {
 
-const std::string script = AMTIS_SOURCE_DIR "/scripts/session_times";
+const std::string script = source_folder() + "/scripts/session_times";
 
 Outcome session_times(const std::string &arguments) { return run_command("'" + script + "' " + arguments); }
 
@@ -60,7 +61,7 @@ TEST(SessionTimes, RefusesGarbledOrUnfinishedLogs)
 // not the batch before it ended on ngspice's prompt
 TEST(SessionTimes, ReadsARealSession)
 {
-    const Project project = load_project(AMTIS_SOURCE_DIR);
+    const Project project = load_project(source_folder());
     const Cell &cell = project.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
     const std::string folder = scratch_folder("times-session");

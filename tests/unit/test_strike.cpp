@@ -10,6 +10,7 @@
 
 #include "expect_error.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -159,7 +160,7 @@ const char *const inputiso = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 // the load and the output's own capacitance from VDD to VDD/2
 TEST(Strike, QcritScale)
 {
-    const Project p = load_project(AMTIS_SOURCE_DIR);
+    const Project p = load_project(source_folder());
     const Cell &cell = p.cell(inputiso);
     StrikeSession opened = open_strike(p, cell, scratch_folder("scale"), QcritLimits());
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
@@ -183,7 +184,7 @@ TEST(Strike, QcritScale)
 // charge of each pulse as ngspice integrates the injected current
 TEST(Strike, InjectedChargeMatchesPulse)
 {
-    const Project p = load_project(AMTIS_SOURCE_DIR);
+    const Project p = load_project(source_folder());
     const Cell &cell = p.cell(inputiso);
     StrikeSession opened = open_strike(p, cell, scratch_folder("charge"), QcritLimits());
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
@@ -201,7 +202,7 @@ TEST(Strike, InjectedChargeMatchesPulse)
 // the time step of a strike transient against a 1 ps maximum step, at the nominal pulses
 TEST(Strike, MaximumStepAgainstOnePicosecond)
 {
-    const Project p = load_project(AMTIS_SOURCE_DIR);
+    const Project p = load_project(source_folder());
     const Cell &cell = p.cell(inputiso);
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
     const double tau = tau_of(refit_tau().fit, 100, 5);

@@ -8,6 +8,7 @@
 #include "expect_error.h"
 #include "max_capacitance_rows.h"
 #include "scratch.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -28,7 +29,7 @@ const std::string isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 
 const Project &project()
 {
-    static const Project loaded = load_project(AMTIS_SOURCE_DIR);
+    static const Project loaded = load_project(source_folder());
     return loaded;
 }
 
@@ -187,7 +188,7 @@ namespace {
 std::string description_with(const std::string &name, const std::string &from, const std::string &to)
 {
     namespace fs = std::filesystem;
-    const fs::path source = AMTIS_SOURCE_DIR, root = scratch_folder(name);
+    const fs::path source = source_folder(), root = scratch_folder(name);
     fs::create_directories(root / "cells");
     fs::create_directories(root / "signoff");
     fs::copy(source / "signoff/lpflow.limits.toml", root / "signoff/lpflow.limits.toml");
