@@ -14,7 +14,7 @@ Run every test and the sample sign-off:
 
     make check
 
-Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its tt libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check`.
+Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its tt libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check` and ends with `make stage-times`, so every CI run prints the wall time of each stage.
 
 The stages can also be run alone:
 
@@ -30,6 +30,10 @@ The stages can also be run alone:
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
 | `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
+| `scripts/stage KIND SUBJECT COMMAND...` | `build/stages/KIND.SUBJECT`, the start, end and exit status of the command; every stage of the Makefile runs under it |
+| `make stage-times` | nothing; prints one line a stage of the last build with its wall time, in the order the stages started, then the time of each check of the sample's signoff run (`scripts/stage_times`) |
+| `make test-case CASE=TEST` | nothing; runs one GoogleTest case, as signoff's fault copies do, compiling only what changed since the build |
+| `scripts/relocate_build BUILD` | points a CMake build folder copied together with its checkout at the copy, keeping the time stamps of its own files |
 | `scripts/check_mapping LIB...` | nothing; fails when Yosys cannot map `tests/cases/iso_domain.v` with the library's own cells |
 | `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, when a key names an unknown configuration or check, when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason, when a 'tool:' reason names neither a test that ctest lists nor a `make check...` target, or when an expected failure of ctest has no row `amtis:miss:TEST` |
 
