@@ -61,3 +61,27 @@ index                                           14 slews x 14 loads         12 s
 A training point now costs 6.4 s and 13.1 s on the two shared cores, against 10.5 s and 24.5 s in the CI run of commit 10963bc and the 5 s and 12 s aimed at. The same point timed both ways in one run, with the first release's settings and with this release's, took 11.8 s against 5.6 s (clkinvkapwr_2) and 31.4 s against 14.3 s (inputiso1p_1) at (1.76 V, 45 C) on a 14 by 14 index. ``reports/training_point_cost.md`` gives that run, row by row, from the session logs. Nearly all of a point is row transients, and a row's time follows its hold, which now comes from the transitions that the point itself reaches (8.1 ns instead of 14.9 ns for the rows of inputiso1p_1 at that point), and its maximum step of 100 ps.
 
 A written corner against the reference mode at tt_025C_1v80 was timed in one run on one core of this machine (``taskset -c 6``) on 2026-12-23, on the sources of commit 64111c9, whose sources differ from those of ee8bccc only in where a note line of the session log starts: ``amtis liberty tt_025C_1v80`` with the corner sessions removed first, then ``amtis characterise CELL --corners tt_025C_1v80`` for each cell. The corner sessions took 5.8 s (clkinvkapwr_2, 11 rows) and 6.8 s (inputiso1p_1, 10 rows), the direct runs 32.0 s and 43.0 s, so the written corner costs 0.17 of the direct one (12.6 s against 75.0 s) against the budget of a quarter. Loading the tt circuit, 3.3 s by the timing in the Budgets section of the Amtis architecture, is a large part of each corner session.
+
+From commit 4ed2b2e on, every stage of the Makefile runs under ``scripts/stage``, and ``.ci/run`` ends with ``make stage-times``: one line a stage with its wall time and its start and end from the start of the build, then the time of each check of the sample's signoff run from its ``report.json``. A corner line covers the corner sessions of both sample cells, whose own times stand in the ``amtis liberty`` lines of the log. The lines below are those of the ``.ci/run`` of commit 4ed2b2e (2026-12-23, fresh clone, empty HOME, ``taskset -c 0,1``), in which ``make -j 2 check`` took 2795 s (47 min, against the 60 min budget of CI in all). For its first 15 minutes two other cores of the host ran a ctest of another branch and a validation session.
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           189 s                       0 to 189
+ctest                                           657 s                       189 to 846
+screening, clkinvkapwr_2                        482 s                       189 to 671
+screening, inputiso1p_1                         498 s                       671 to 1169
+training, clkinvkapwr_2                         629 s                       846 to 1475
+training, inputiso1p_1                          1260 s                      1169 to 2429
+fit, both cells                                 3 s and 6 s
+validation, clkinvkapwr_2                       118 s                       1478 to 1595
+validation, inputiso1p_1                        231 s                       2435 to 2665
+corner, each of six corners, both cells         21 s to 30 s                2665 to 2739
+mapping                                         6 s                         2739 to 2745
+signoff run, whole                              54 s                        2739 to 2793
+signoff faults check                            41 s
+==============================================  ==========================  ==========================
+
+signoff's faults check took 41 s, against 392 s in the CI run at review and 439 s in the CI run of ee8bccc. signoff copies the project with its build, and ``make test-case`` now builds in the copied ``build/cmake`` after ``scripts/relocate_build`` has pointed it at the copy, so each of the four copies (two clean, two with a fault) compiles only the patched source, the code digest and the generated file of test paths, and links ``amtis`` and ``amtis_tests`` again.
+
+Every other stage of this run took about twice as long as in the CI run of ee8bccc on the same kind of host (training 629 s and 1260 s against 312 s and 635 s), and ctest 657 s against 390 s. The deck templates and the sources under ``src/measure``, ``src/spice`` and ``src/screen`` differ between the two commits only in the session's error message after a failed folder rename, so the stage lines of the next run on a quieter host are needed before the times are compared. The two trainings still start only after both screenings have run on the second core, because ``make -j 2`` takes the prerequisites of ``check`` in order, so inputiso1p_1's chain, the longest, starts at 1169 s.

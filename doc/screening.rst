@@ -132,4 +132,4 @@ Qcrit time step                        the 2 ps step against 1 ps at 2 fF (I1) a
 screening signs                        every effect against its one-at-a-time pair                  sign, factor 2
 =====================================  ===========================================================  ===============
 
-The suites are Design, Effects, Pulse, Paper and Strike. The planted faults ``swap_vdd_temperature`` (the VDD and temperature rows of the wide factor table trade columns) and ``qcrit_threshold_at_vdd`` (the upset threshold at VDD) are ``[[fault]]`` entries of ``signoff/sample.toml``, and each must fail its test, ``Design.RunListMatchesCase`` and ``Strike.QcritScale``, in a copy of the project.
+The suites are Design, Effects, Pulse, Paper and Strike. The planted faults ``swap_vdd_temperature`` (the VDD and temperature rows of the wide factor table trade columns) and ``qcrit_threshold_at_vdd`` (the upset threshold at VDD) are ``[[fault]]`` entries of ``signoff/sample.toml``, and each must fail its test, ``Design.RunListMatchesCase`` and ``Strike.QcritScale``, in a copy of the project. signoff copies the project together with its build, and ``make test-case`` first points the copied ``build/cmake`` at the copy with ``scripts/relocate_build``, so a fault's copy compiles only the patched source, the code digest and the generated file of test paths, and links again (``RelocateBuild`` tests).

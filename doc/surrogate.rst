@@ -42,7 +42,7 @@ tt       (1.67, 23), (1.54, 87), (1.81, -19), (1.61, 2),     (1.58, -40)
 
 A spent point at which a miss was measured stays as a regression point. It is simulated with the validation points, held to the same share and reported apart. (1.58 V, -40 C) is the tt regression point, where inputiso1p_1 missed on the five-column grid.
 
-The description is refused when a validation point, a regression point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process may share a name. A point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation and regression point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once.
+The description is refused when a validation point, a regression point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process may share a name. A point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation and regression point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once. Every number of the description and of the locked corners must be finite, and a NaN or an infinity is refused where it is read, with the key that holds it, because every comparison with NaN is false and a NaN would pass each rule above (``Config.NotANumberInEitherColumnFails``, ``Config.InfinityInEitherColumnFails``).
 
 The training session of a cell holds all 35 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
 
