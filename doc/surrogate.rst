@@ -44,7 +44,7 @@ A spent point at which a miss was measured stays as a regression point. It is si
 
 The description is refused when a validation point, a regression point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process may share a name. A point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation and regression point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once.
 
-The training session of a cell holds all 35 points in one ngspice session. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
+The training session of a cell holds the 35 points of every process of the description in one ngspice session, in which every process circuit is loaded once. The processes are trained in turn, each with its own searches, index and hold slope, as described below for one process. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
 
 At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. A point whose transitions stay further below the limit fails with IndexTop. At the ten searched points the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
 
@@ -79,7 +79,7 @@ The model also records what it was fitted to. For each process it keeps the trai
 Validation
 ----------
 
-``amtis validate CELL`` runs the eight validation points and the regression points of each process in one session, on the model's own index. Every entry is compared with its surface. max_capacitance is compared as a corner writes it: read from the point's predicted 1.5 ns transition rows (the direct run where an entry is marked) against the reading of the point's own simulated rows, and held to 3%. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
+``amtis validate CELL`` runs the eight validation points and the regression points of every process in the cell's one validation session, each point on its process's index and with its process's hold slope. Every entry is compared with its surface. max_capacitance is compared as a corner writes it: read from the point's predicted 1.5 ns transition rows (the direct run where an entry is marked) against the reading of the point's own simulated rows, and held to 3%. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
 
 ``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model. It also refuses a file that does not hold every entry of the model and the max_capacitance of every output exactly once at every validation and regression point of the description, and names the point and the entry that is missing or doubled, because a file cut at a line boundary with a rewritten closing row would otherwise pass.
 

@@ -21,7 +21,7 @@ namespace {
 
 const char *const usage =
     "usage: amtis [--root DIR] COMMAND ...\n"
-    "  characterise CELL                   training grid of every process, in one session per process\n"
+    "  characterise CELL                   training grids of every process, in one session\n"
     "  characterise CELL --corners A,B     direct runs at the corners (the reference mode)\n"
     "  rail CELL                           DC rail check of every output, in a session of its own\n"
     "  screen CELL                         Plackett-Burman screening with fold-over, both variants, and Qcrit\n"
@@ -61,28 +61,35 @@ std::vector<Corner> direct_points(const Project &project, const std::string &lis
 
 int command_train(const Project &project, const Cell &cell)
 {
+    const auto outcome = train_cell(project, cell);
+    std::printf("%s: training grids of", cell.name.c_str());
+    for (const auto &[name, process] : project.processes)
+        std::printf(" %s", name.c_str());
+    std::printf(", %s %s", outcome.reused ? "reused" : "ran", outcome.folder.c_str());
+    if (!outcome.reused)
+        std::printf(" in %.1f s", outcome.seconds);
+    std::printf("\n");
     for (const auto &[name, process] : project.processes) {
-        const auto points = process.training();
-        const auto outcome = train_process(project, cell, process);
-        std::printf("%s: %s training grid, %s %s", cell.name.c_str(), name.c_str(), outcome.reused ? "reused" : "ran",
-                    outcome.folder.c_str());
-        if (!outcome.reused)
-            std::printf(" in %.1f s", outcome.seconds);
-        std::printf("\n");
-        const CellResult first = collect(cell, points.front(), outcome.rows);
-        std::printf("  index %zu slews x %zu loads, load index to %.4f pF\n", first.slews.size(), first.loads.size(),
+        const auto rows = process_rows(outcome.rows, process);
+        const CellResult first = collect(cell, process.training().front(), rows);
+        std::printf("  %s: index %zu slews x %zu loads, load index to %.4f pF\n", name.c_str(), first.slews.size(), first.loads.size(),
                     first.loads.back());
-        for (const auto &row : outcome.rows) {
+        int misses = 0;
+        for (const auto &row : rows) {
             if (row.figure == "refinement_point")
                 std::printf("  refined at %s (%s)\n", row.point.c_str(), row.value == 0 ? "slowest" : "fastest");
             else if (row.figure == "max_capacitance_search")
                 std::printf("  %s max_capacitance searched %.4f pF\n", row.point.c_str(), row.value);
             else if (row.figure == "time_search" || row.figure == "time_refinement")
                 std::printf("  %s %s: %.1f s, %.0f transients\n", row.figure.c_str(), row.point.c_str(), row.value, row.slew);
+            else if (row.figure == "interpolation_miss")
+                ++misses;
         }
+        if (misses > 0)
+            std::printf("  %s: %d entries at midpoints still miss the interpolation bound with the index full\n", name.c_str(), misses);
         double tables = 0, capacitance = 0;
         int count = 0;
-        for (const auto &row : outcome.rows) {
+        for (const auto &row : rows) {
             if (row.figure == "time_tables") {
                 tables += row.value;
                 ++count;
@@ -91,7 +98,7 @@ int command_train(const Project &project, const Cell &cell)
             }
         }
         if (count > 0)
-            std::printf("  tables %.1f s and pin capacitance %.1f s over %d points\n", tables, capacitance, count);
+            std::printf("  %s: tables %.1f s and pin capacitance %.1f s over %d points\n", name.c_str(), tables, capacitance, count);
     }
     return 0;
 }

@@ -574,10 +574,10 @@ double Characteriser::slope_at(const Corner &point) const
     if (found != slopes_.end())
         return found->second;
 
-    // a training point takes the slowest search of its own temperature
+    // a training point takes the slowest search of its own temperature and process
     double slope = 0;
     for (const auto &other : points_)
-        if (other.temp == point.temp && slopes_.count(other.name))
+        if (other.process == point.process && other.temp == point.temp && slopes_.count(other.name))
             slope = std::max(slope, slopes_.at(other.name));
     return slope > 0 ? slope : slope_;
 }
@@ -718,38 +718,56 @@ std::vector<ResultRow> Characteriser::train()
 {
     std::vector<ResultRow> rows;
     rail_check(rows);
+    std::vector<std::string> processes;
+    for (const auto &point : points_)
+        if (std::find(processes.begin(), processes.end(), point.process) == processes.end())
+            processes.push_back(point.process);
+    for (const auto &process : processes) {
+        std::vector<Corner> points;
+        for (const auto &point : points_)
+            if (point.process == process)
+                points.push_back(point);
+        train_process(process, points, rows);
+    }
+    return rows;
+}
 
+void Characteriser::train_process(const std::string &process, const std::vector<Corner> &points, std::vector<ResultRow> &rows)
+{
     // max_capacitance searched at the lowest and the highest VDD of every temperature, because the drive
     // need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C)
-    double vdd_low = points_.front().vdd, vdd_high = vdd_low;
-    for (const auto &point : points_) {
+    double vdd_low = points.front().vdd, vdd_high = vdd_low;
+    for (const auto &point : points) {
         vdd_low = std::min(vdd_low, point.vdd);
         vdd_high = std::max(vdd_high, point.vdd);
     }
     std::vector<std::pair<Corner, double>> searched;
-    for (const auto &point : points_)
+    for (const auto &point : points)
         if (point.vdd == vdd_low || point.vdd == vdd_high) {
             const Clock clock(transients_);
             searched.emplace_back(point, search_point(point, rows, "max_capacitance_search"));
             clock.row(point.name, "time_search", rows);
         }
     if (searched.size() < 2)
-        throw Error("Characterise", cell_.name + ": the training grid has no two voltages to search max_capacitance at");
+        throw Error("Characterise", cell_.name + ": the " + process + " training grid has no two voltages to search max_capacitance at");
     const auto slowest = extreme_point(searched, false);
     const auto fastest = extreme_point(searched, true);
+    std::set<std::string> names;
+    for (const auto &point : points)
+        names.insert(point.name);
     double top_load = 0;
     for (const auto &row : rows)
-        if (row.figure == "max_capacitance_search")
+        if (row.figure == "max_capacitance_search" && names.count(row.point))
             top_load = std::max(top_load, row.value);
-    if (top_load <= settings_.load_low)
-        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index");
     slope_ = 0;
-    for (const auto &[name, slope] : slopes_)
-        slope_ = std::max(slope_, slope);
-    rows.push_back({"session", "ns_per_pf", "", "", 0, 0, slope_});
+    for (const auto &[point, load] : searched)
+        slope_ = std::max(slope_, slopes_.at(point.name));
+    if (top_load <= settings_.load_low)
+        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index at " + process);
+    rows.push_back({process, "ns_per_pf", "", "", 0, 0, slope_});
 
     // the index is refined at the slowest and the fastest point only, then holds at every point
-    const double top_slew = thresholds_.at(points_.front().process).max_transition;
+    const double top_slew = thresholds_.at(process).max_transition;
     std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
     std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
     std::vector<Corner> refined{slowest};
@@ -757,12 +775,12 @@ std::vector<ResultRow> Characteriser::train()
         refined.push_back(fastest);
     const Clock refinement_clock(transients_);
     const auto misses = refine_index(refined, slews, loads);
-    refinement_clock.row("session", "time_refinement", rows);
+    refinement_clock.row(process, "time_refinement", rows);
     rows.insert(rows.end(), misses.begin(), misses.end());
     for (const auto &point : refined)
         rows.push_back({point.name, "refinement_point", "", "", 0, 0, point.name == slowest.name ? 0.0 : 1.0});
 
-    for (const auto &point : points_) {
+    for (const auto &point : points) {
         const Clock clock(transients_);
         table_rows(point, slews, loads, rows);
         clock.row(point.name, "time_tables", rows);
@@ -772,32 +790,48 @@ std::vector<ResultRow> Characteriser::train()
 
     // the table value against the search where both exist
     for (const auto &row : rows)
-        if (row.figure == "max_capacitance_search")
+        if (row.figure == "max_capacitance_search" && names.count(row.point))
             for (const auto &other : rows)
                 if (other.figure == "max_capacitance" && other.point == row.point && other.pin == row.pin)
                     check_table_max_capacitance(cell_.name + " " + row.pin + " at " + row.point, other.value, row.value,
                                                 settings_.max_capacitance_relative);
 
-    for (const auto &point : points_) {
+    for (const auto &point : points) {
         const Clock clock(transients_);
         capacitance_rows(point, rows);
         clock.row(point.name, "time_capacitance", rows);
     }
-    return rows;
 }
 
 std::vector<ResultRow> Characteriser::on_index(const std::vector<double> &slews, const std::vector<double> &loads, double slope)
 {
+    std::map<std::string, ProcessIndex> indexes;
+    for (const auto &point : points_)
+        indexes[point.process] = {slews, loads, slope};
+    return on_index(indexes);
+}
+
+std::vector<ResultRow> Characteriser::on_index(const std::map<std::string, ProcessIndex> &indexes)
+{
+    auto index_at = [&](const Corner &point) -> const ProcessIndex & {
+        const auto found = indexes.find(point.process);
+        if (found == indexes.end())
+            throw Error("Characterise", cell_.name + " has no index for process " + point.process);
+        slope_ = found->second.slope;
+        return found->second;
+    };
     std::vector<ResultRow> rows;
-    slope_ = slope;
-    const double top_slew = thresholds_.at(points_.front().process).max_transition;
     for (const auto &point : points_) {
-        table_rows(point, slews, loads, rows);
-        for (const auto &[output, load] : table_max_capacitance(point, loads))
+        const ProcessIndex &index = index_at(point);
+        table_rows(point, index.slews, index.loads, rows);
+        const double top_slew = thresholds_.at(point.process).max_transition;
+        for (const auto &[output, load] : table_max_capacitance(point, index.loads))
             rows.push_back({point.name, "max_capacitance", output, "", top_slew, 0, load});
     }
-    for (const auto &point : points_)
+    for (const auto &point : points_) {
+        index_at(point);
         capacitance_rows(point, rows);
+    }
     return rows;
 }
 
@@ -975,16 +1009,45 @@ CharacteriseOutcome characterise(const Project &project, const Cell &cell, const
                        [](Characteriser &characteriser) { return characteriser.run(); });
 }
 
-RunFolder train_folder(const Project &project, const Cell &cell, const Process &process,
-                       const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
+std::vector<Corner> training_points(const std::vector<Process> &processes)
 {
-    return session_folder(project, cell, generate(project, cell, "train", process.training(), thresholds, settings), runs);
+    std::vector<Corner> points;
+    for (const auto &process : processes) {
+        const auto grid = process.training();
+        points.insert(points.end(), grid.begin(), grid.end());
+    }
+    return points;
 }
 
-CharacteriseOutcome train(const Project &project, const Cell &cell, const Process &process,
+std::vector<ResultRow> rows_at(const std::vector<ResultRow> &rows, const std::vector<Corner> &points, const std::string &own)
+{
+    std::set<std::string> names;
+    for (const auto &point : points)
+        names.insert(point.name);
+    if (!own.empty())
+        names.insert(own);
+    std::vector<ResultRow> kept;
+    for (const auto &row : rows)
+        if (names.count(row.point))
+            kept.push_back(row);
+    return kept;
+}
+
+std::vector<ResultRow> process_rows(const std::vector<ResultRow> &rows, const Process &process)
+{
+    return rows_at(rows, process.training(), process.name);
+}
+
+RunFolder train_folder(const Project &project, const Cell &cell, const std::vector<Process> &processes,
+                       const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
+{
+    return session_folder(project, cell, generate(project, cell, "train", training_points(processes), thresholds, settings), runs);
+}
+
+CharacteriseOutcome train(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                           const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
 {
-    return run_session(project, cell, "train", process.training(), thresholds, settings, runs,
+    return run_session(project, cell, "train", training_points(processes), thresholds, settings, runs,
                        [](Characteriser &characteriser) { return characteriser.train(); });
 }
 
@@ -1006,13 +1069,15 @@ std::string index_plan(const std::vector<double> &slews, const std::vector<doubl
 }  // namespace
 
 CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, const std::vector<Corner> &points,
-                                  const std::vector<double> &slews, const std::vector<double> &loads, double slope,
+                                  const std::map<std::string, ProcessIndex> &indexes,
                                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
                                   const std::string &runs)
 {
+    std::string plan;
+    for (const auto &[process, index] : indexes)
+        plan += "* index of " + process + "\n" + index_plan(index.slews, index.loads, index.slope);
     return run_session(project, cell, "validate", points, thresholds, settings, runs,
-                       [&](Characteriser &characteriser) { return characteriser.on_index(slews, loads, slope); },
-                       index_plan(slews, loads, slope));
+                       [&](Characteriser &characteriser) { return characteriser.on_index(indexes); }, plan);
 }
 
 CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,

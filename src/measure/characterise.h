@@ -68,6 +68,12 @@ struct DirectRow {
     bool operator==(const DirectRow &other) const { return from == other.from && slew == other.slew && loads == other.loads; }
 };
 
+// the index of a process and the hold slope its training found (ns per pF)
+struct ProcessIndex {
+    std::vector<double> slews, loads;
+    double slope = 0;
+};
+
 struct EdgeValues {
     double cell_rise = 0, cell_fall = 0;
     double rise_transition = 0, fall_transition = 0;   // ns, Liberty values (measured over derate)
@@ -108,6 +114,8 @@ public:
     std::vector<ResultRow> train();
     // every point on a given index, hold after each edge from slope (ns per pF)
     std::vector<ResultRow> on_index(const std::vector<double> &slews, const std::vector<double> &loads, double slope);
+    // every point on the index of its process
+    std::vector<ResultRow> on_index(const std::map<std::string, ProcessIndex> &indexes);
     // single rows (arc's from pin, slew) on the given loads at every point, and the pin capacitance if asked
     std::vector<ResultRow> rows_at(const std::vector<DirectRow> &requests, double slope, bool capacitance);
 
@@ -128,6 +136,7 @@ public:
     double hold_for_row(size_t arc_index, const std::vector<double> &loads) const;
 
 private:
+    void train_process(const std::string &process, const std::vector<Corner> &points, std::vector<ResultRow> &rows);
     std::vector<EdgeValues> row_once(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
     const Corner &current() const { return current_; }
     std::vector<Arc> timing_arcs() const;
@@ -202,15 +211,23 @@ std::unique_ptr<Session> open_session(const Project &project, const Cell &cell, 
                                       const std::vector<std::string> &processes, const Settings &settings,
                                       const std::string &folder);
 
-// the training grid of a process in the cell's one session, and the folder it uses
-CharacteriseOutcome train(const Project &project, const Cell &cell, const Process &process,
+// the training points of the processes, process by process in the order given
+std::vector<Corner> training_points(const std::vector<Process> &processes);
+// the rows of the points, and those under the name own if one is given
+std::vector<ResultRow> rows_at(const std::vector<ResultRow> &rows, const std::vector<Corner> &points, const std::string &own = "");
+// the rows of a training session that belong to the process: its points' and its own (ns_per_pf)
+std::vector<ResultRow> process_rows(const std::vector<ResultRow> &rows, const Process &process);
+
+// the training grids of the processes in the cell's one session, every process circuit loaded once,
+// and the folder it uses
+CharacteriseOutcome train(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                           const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs);
-RunFolder train_folder(const Project &project, const Cell &cell, const Process &process,
+RunFolder train_folder(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                        const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs);
 
-// direct runs at points on a fixed index (validation)
+// direct runs at points on the fixed index of each point's process (validation), in one session
 CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, const std::vector<Corner> &points,
-                                  const std::vector<double> &slews, const std::vector<double> &loads, double slope,
+                                  const std::map<std::string, ProcessIndex> &indexes,
                                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
                                   const std::string &runs);
 

@@ -120,7 +120,7 @@ ProcessModel fit_process(const Cell &cell, const Process &process, const std::ve
     // the index must be the same at every point
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> index;
     for (const auto &row : rows) {
-        if (row.figure == "ns_per_pf")
+        if (row.figure == "ns_per_pf" && row.point == process.name)
             model.ns_per_pf = row.value;
         if (row.figure != "index_slew" && row.figure != "index_load")
             continue;

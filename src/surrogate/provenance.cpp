@@ -34,9 +34,12 @@ std::string relative_to(const Project &project, const std::string &path)
     return path.compare(0, root.size(), root) == 0 ? path.substr(root.size()) : path;
 }
 
-std::map<std::string, Thresholds> training_thresholds(const Project &project, const Process &process)
+std::vector<Process> described_processes(const Project &project)
 {
-    return kit_thresholds(project, process.training());
+    std::vector<Process> processes;
+    for (const auto &[name, process] : project.processes)
+        processes.push_back(process);
+    return processes;
 }
 
 std::string rerun(const Cell &cell)
@@ -71,19 +74,23 @@ std::string description_digest(const Process &process) { return sha256_hex(proce
 
 std::string training_digest(const std::string &folder, const std::string &results) { return sha256_hex(folder + "\n" + results); }
 
-CharacteriseOutcome train_process(const Project &project, const Cell &cell, const Process &process)
+CharacteriseOutcome train_cell(const Project &project, const Cell &cell)
 {
-    return train(project, cell, process, training_thresholds(project, process), Settings(), project.path("build/runs"));
+    const auto processes = described_processes(project);
+    return train(project, cell, processes, kit_thresholds(project, training_points(processes)), Settings(),
+                 project.path("build/runs"));
 }
 
-RunFolder training_folder(const Project &project, const Cell &cell, const Process &process)
+RunFolder training_folder(const Project &project, const Cell &cell)
 {
-    return train_folder(project, cell, process, training_thresholds(project, process), Settings(), project.path("build/runs"));
+    const auto processes = described_processes(project);
+    return train_folder(project, cell, processes, kit_thresholds(project, training_points(processes)), Settings(),
+                        project.path("build/runs"));
 }
 
-TrainingRun current_training_run(const Project &project, const Cell &cell, const Process &process)
+TrainingRun current_training_run(const Project &project, const Cell &cell)
 {
-    const RunFolder run = training_folder(project, cell, process);
+    const RunFolder run = training_folder(project, cell);
     TrainingRun current;
     current.folder = relative_to(project, run.path);
     current.hash = run.hash;
@@ -124,9 +131,10 @@ void check_model_current(const Project &project, const Cell &cell, const CellMod
         if (!fitted.count(name))
             throw Error("Stale", path + " has no surfaces of process " + name + "; " + rerun(cell));
 
+    const TrainingRun current = current_training_run(project, cell);
     for (const auto &process : model.processes) {
         const Process &described = project.process(process.process);
-        const std::string reason = stale_reason(process, description_digest(described), current_training_run(project, cell, described));
+        const std::string reason = stale_reason(process, description_digest(described), current);
         if (!reason.empty())
             throw Error("Stale", path + " is out of date, because " + reason + "; " + rerun(cell));
     }

@@ -23,10 +23,11 @@ struct TrainingRun {
 
 std::string training_digest(const std::string &folder, const std::string &results);
 
-// the training session of a process as `amtis characterise CELL` runs it, and the folder that it uses
-CharacteriseOutcome train_process(const Project &project, const Cell &cell, const Process &process);
-RunFolder training_folder(const Project &project, const Cell &cell, const Process &process);
-TrainingRun current_training_run(const Project &project, const Cell &cell, const Process &process);
+// the one training session of the cell, every process of the description in it, as `amtis characterise
+// CELL` runs it, and the folder that it uses
+CharacteriseOutcome train_cell(const Project &project, const Cell &cell);
+RunFolder training_folder(const Project &project, const Cell &cell);
+TrainingRun current_training_run(const Project &project, const Cell &cell);
 
 // why the surfaces of a process no longer stand for the description and the training run, empty if they do
 std::string stale_reason(const ProcessModel &fitted, const std::string &description, const TrainingRun &current);

@@ -41,21 +41,23 @@ void fit_cell(const Project &project, const Cell &cell)
     if (project.processes.empty())
         throw Error("Process", "the cell description has no training grid");
 
+    const TrainingRun run = current_training_run(project, cell);
+    if (run.digest.empty())
+        throw Error("Results", cell.name + " has no complete training run in " + run.folder + "; run `amtis characterise " + cell.name +
+                                   "`");
+    const std::string results = project.path(run.folder + "/results.csv");
+    const auto rows = read_results(results);
+    if (training_digest(run.folder, read_text(results)) != run.digest)
+        throw Error("Results", results + " changed while " + cell.name + " was fitted; run `amtis fit " + cell.name + "` again");
+
     for (const auto &[name, process] : project.processes) {
-        const TrainingRun run = current_training_run(project, cell, process);
-        if (run.digest.empty())
-            throw Error("Results", cell.name + " has no complete " + name + " training run in " + run.folder + "; run `amtis characterise " +
-                                       cell.name + "`");
-        const std::string results = project.path(run.folder + "/results.csv");
         const auto start = std::chrono::steady_clock::now();
-        ProcessModel fitted = fit_process(cell, process, read_results(results),
+        ProcessModel fitted = fit_process(cell, process, process_rows(rows, process),
                                           offset_per_slew(kit_thresholds(project, process.training()).at(name)));
         fitted.training_run = run.hash;
         fitted.training_folder = run.folder;
-        fitted.training_digest = training_digest(run.folder, read_text(results));
+        fitted.training_digest = run.digest;
         fitted.description_digest = description_digest(process);
-        if (fitted.training_digest != run.digest)
-            throw Error("Results", results + " changed while " + cell.name + " was fitted; run `amtis fit " + cell.name + "` again");
         const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
         std::map<std::string, std::pair<int, int>> per_figure;
@@ -86,15 +88,27 @@ void validate_cell(const Project &project, const Cell &cell)
     const CellModel model = read_current_model(project, cell, path);
     const std::string digest = sha256_hex(read_text(path));
 
+    // every validation and regression point of every process in the cell's one validation session
+    std::vector<Corner> points;
+    std::map<std::string, ProcessIndex> indexes;
+    for (const auto &fitted : model.processes) {
+        const auto validated = project.process(fitted.process).validated();
+        points.insert(points.end(), validated.begin(), validated.end());
+        indexes[fitted.process] = {fitted.slews, fitted.loads, fitted.ns_per_pf};
+    }
+    const auto thresholds = kit_thresholds(project, points);
+    const auto outcome = validate_runs(project, cell, points, indexes, thresholds, Settings(), project.path("build/runs"));
+    std::printf("%s: validation %s %s", cell.name.c_str(), outcome.reused ? "reused" : "ran", outcome.folder.c_str());
+    if (!outcome.reused)
+        std::printf(" in %.1f s", outcome.seconds);
+    std::printf("\n");
+
     std::vector<ValidationRow> all;
     for (const auto &fitted : model.processes) {
         const Process &process = project.process(fitted.process);
-        const auto points = process.validated();
-        const auto thresholds = kit_thresholds(project, points);
-        const auto outcome = validate_runs(project, cell, points, fitted.slews, fitted.loads, fitted.ns_per_pf, thresholds,
-                                           Settings(), project.path("build/runs"));
-        const auto rows = compare_validation(fitted, points, outcome.rows, thresholds.at(fitted.process).max_transition,
-                                             Settings().transition_tolerance);
+        const auto validated = process.validated();
+        const auto rows = compare_validation(fitted, validated, rows_at(outcome.rows, validated),
+                                             thresholds.at(fitted.process).max_transition, Settings().transition_tolerance);
         const ValidationVerdict verdict = judge_validation(rows);
         std::vector<ReportCorner> corners;
         for (const auto &corner : project.corners)
@@ -110,12 +124,8 @@ void validate_cell(const Project &project, const Cell &cell)
         make_dirs(project.path("reports/validation"));
         write_text(project.path("reports/validation/" + cell.name + "." + fitted.process + ".md"),
                    validation_report(cell.name, fitted, rows, regression, corners, process.training_temp.back(), run.str()));
-        std::printf("%s: %s validation %s %s", cell.name.c_str(), fitted.process.c_str(), outcome.reused ? "reused" : "ran",
-                    outcome.folder.c_str());
-        if (!outcome.reused)
-            std::printf(" in %.1f s", outcome.seconds);
-        std::printf("\n  %d predicted entries, %d marked direct, worst %.3f of the share, median signed error %.3f%%: %s\n",
-                    verdict.predicted, verdict.direct, verdict.worst_ratio, verdict.median_signed_pct,
+        std::printf("  %s: %d predicted entries, %d marked direct, worst %.3f of the share, median signed error %.3f%%: %s\n",
+                    fitted.process.c_str(), verdict.predicted, verdict.direct, verdict.worst_ratio, verdict.median_signed_pct,
                     verdict.pass ? "pass" : ("miss, " + verdict.reason).c_str());
         all.insert(all.end(), rows.begin(), rows.end());
     }

@@ -57,11 +57,10 @@ protected:
                         "ln -s " + kit + "/libs.tech/combined " + pdk_ + "/sky130A/libs.tech/combined && "
                         "ln -s " + kit + "/libs.ref/sky130_fd_sc_hd/spice " + lib + "/spice && "
                         "ln -s " + kit + "/libs.ref/sky130_fd_sc_hd/lef " + lib + "/lef && "
-                        "for f in " + kit + "/libs.ref/sky130_fd_sc_hd/lib/*tt_025C_1v80.lib; do ln -s $f " + lib + "/lib/; done"),
+                        "for f in " + kit + "/libs.ref/sky130_fd_sc_hd/lib/*tt_025C_1v80.lib " + kit +
+                        "/libs.ref/sky130_fd_sc_hd/lib/*ss_100C_1v60.lib " + kit + "/libs.ref/sky130_fd_sc_hd/lib/*ff_n40C_1v95.lib; do "
+                        "ln -s $f " + lib + "/lib/; done"),
                   0);
-        // the other processes' headers are not read for a tt corner
-        write_text(lib + "/lib/sky130_fd_sc_hd__ss_100C_1v60.lib", "");
-        write_text(lib + "/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib", "");
 
         setenv("PDK_ROOT", pdk_.c_str(), 1);
         const Project project = load_project(root_ + "/project");
@@ -255,11 +254,22 @@ TEST_F(LibertyCommand, CellNamedTwiceKeepsLibrary)
 
 namespace {
 
-// training rows of every arc of the cell at every training point on a 2 by 2 index, smooth in VDD and T
-std::vector<ResultRow> training_rows(const Cell &cell, const Process &process)
+std::vector<Process> described(const Project &project)
 {
-    std::vector<ResultRow> rows{{"session", "ns_per_pf", "", "", 0, 0, 3.2}};
-    for (const auto &point : process.training()) {
+    std::vector<Process> processes;
+    for (const auto &[name, process] : project.processes)
+        processes.push_back(process);
+    return processes;
+}
+
+// training rows of every arc of the cell at every training point of every process on a 2 by 2 index,
+// smooth in VDD and T
+std::vector<ResultRow> training_rows(const Cell &cell, const Project &project)
+{
+    std::vector<ResultRow> rows;
+    for (const auto &[name, process] : project.processes)
+        rows.push_back({name, "ns_per_pf", "", "", 0, 0, 3.2});
+    for (const auto &point : training_points(described(project))) {
         const double v = point.vdd, t = point.temp / 100;
         for (double slew : {0.01, 1.5})
             rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
@@ -312,40 +322,43 @@ protected:
         write_text(root_ + "/project/build/screening/" + cell.name + ".csv",
                    "cell,variant,response,factor,column,effect,standard_error,rank,kept,one_at_a_time,check\n" + cell.name +
                        ",wide,A-X cell_rise,vdd,1,-3,1,1,yes,-2,pass\nend,1,,,,,,,,,\n");
-        const RunFolder run = training_folder(project, cell, tt);
+        const RunFolder run = training_folder(project, cell);
         training_ = run.path + "/results.csv";
         make_dirs(run.path);
-        write_results(training_, training_rows(cell, tt));
+        write_results(training_, training_rows(cell, project));
         std::string message;
         ASSERT_EQ(amtis("fit " + cell.name, &message), 0) << message;
 
         model_ = model_path(project, cell);
         validation_ = validation_path(project, cell);
         const CellModel model = read_model(model_);
-        const ProcessModel &fitted = model.process("tt");
         Corner coldest = tt.validation.front();
         for (const auto &point : tt.validation)
             if (point.temp < coldest.temp)
                 coldest = point;
         bool planted = ratio <= 0;
-        const auto points = tt.validated();
-        std::vector<ResultRow> direct;
-        for (const auto &point : points)
-            for (const auto &entry : fitted.entries) {
-                double value = entry.surface.predict(point.vdd, point.temp);
-                if (!planted && point.name == coldest.name && entry.figure == "fall_transition" && entry.slew == 1.5 &&
-                    entry.load == 0.0005) {
-                    value /= 1 + 0.03 * ratio;
-                    ASSERT_GT(0.03 * value, 0.001) << "the planted miss needs the relative share";
-                    planted = true;
+        std::vector<ValidationRow> compared;
+        for (const auto &fitted : model.processes) {
+            const auto points = project.process(fitted.process).validated();
+            std::vector<ResultRow> direct;
+            for (const auto &point : points)
+                for (const auto &entry : fitted.entries) {
+                    double value = entry.surface.predict(point.vdd, point.temp);
+                    if (!planted && point.name == coldest.name && entry.figure == "fall_transition" && entry.slew == 1.5 &&
+                        entry.load == 0.0005) {
+                        value /= 1 + 0.03 * ratio;
+                        ASSERT_GT(0.03 * value, 0.001) << "the planted miss needs the relative share";
+                        planted = true;
+                    }
+                    direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load, value});
                 }
-                direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load, value});
-            }
+            add_max_capacitance(fitted, points, direct);
+            const auto rows = compare_validation(fitted, points, direct, 1.5, 0.001);
+            compared.insert(compared.end(), rows.begin(), rows.end());
+        }
         ASSERT_TRUE(planted);
-        add_max_capacitance(fitted, points, direct);
         make_dirs(root_ + "/project/build/validation");
-        write_text(validation_, validation_csv(cell.name, compare_validation(fitted, points, direct, 1.5, 0.001),
-                                               sha256_hex(read_text(model_))));
+        write_text(validation_, validation_csv(cell.name, compared, sha256_hex(read_text(model_))));
     }
 
     int predicted(std::string *message) { return amtis(std::string("liberty tt_025C_1v80 ") + cell_name, message); }
@@ -418,7 +431,7 @@ TEST_F(StaleModel, FailedFitRemovesModel)
     edit_description("training_vdd = [1.35, 1.47,", "training_vdd = [1.35, 1.48,");
     std::string message;
     EXPECT_NE(amtis(std::string("fit ") + cell_name, &message), 0);
-    EXPECT_NE(message.find("no complete tt training run"), std::string::npos) << message;
+    EXPECT_NE(message.find("has no complete training run"), std::string::npos) << message;
     EXPECT_FALSE(exists(model_));
     EXPECT_NE(predicted(&message), 0);
     EXPECT_NE(message.find("no model"), std::string::npos) << message;

@@ -39,7 +39,7 @@ Corner at(const std::string &name, double vdd, double temp) { return {name, "tt"
 std::vector<ResultRow> training_rows(const std::function<double(double, double, double)> &delay)
 {
     const Process &process = project().process("tt");
-    std::vector<ResultRow> rows{{"session", "ns_per_pf", "", "", 0, 0, 3.2}};
+    std::vector<ResultRow> rows{{"tt", "ns_per_pf", "", "", 0, 0, 3.2}};
     for (const auto &point : process.training()) {
         const double v = point.vdd, t = point.temp;
         for (double slew : {0.01, 1.5})
@@ -942,4 +942,64 @@ TEST(Surrogate, MaxCapacitanceFromCornerRowsAsWritten)
 
     direct.pop_back();
     expect_error([&] { predict_corner(cell, model, corner, direct, 1.5, 0.001); }, "Direct", "marked direct");
+}
+
+// one training session holds every process, so each process takes only its own rows
+
+namespace {
+
+Process process_named(const std::string &name)
+{
+    Process process = project().process("tt");
+    process.name = name;
+    return process;
+}
+
+}  // namespace
+
+TEST(OneSession, TrainingPointsProcessByProcess)
+{
+    for (const auto &[first, second] : {std::pair<std::string, std::string>{"ss", "tt"}, {"tt", "ss"}}) {
+        const auto points = training_points({process_named(first), process_named(second)});
+        ASSERT_EQ(points.size(), 70u);
+        EXPECT_EQ(points.front().process, first);
+        EXPECT_EQ(points[34].process, first);
+        EXPECT_EQ(points[35].process, second);
+        EXPECT_EQ(points.back().name, second + "_150C_2v00");
+    }
+}
+
+TEST(OneSession, ProcessRowsKeepTheProcessAlone)
+{
+    const std::vector<ResultRow> rows{{"ss", "ns_per_pf", "", "", 0, 0, 9.9},          {"tt", "ns_per_pf", "", "", 0, 0, 3.2},
+                                      {"ss_n45C_1v35", "cell_rise", "Y", "A", 0.01, 0.0005, 0.2},
+                                      {"tt_n45C_1v35", "cell_rise", "Y", "A", 0.01, 0.0005, 0.1},
+                                      {"ff_n45C_1v35", "cell_rise", "Y", "A", 0.01, 0.0005, 0.05}};
+    const auto kept = process_rows(rows, project().process("tt"));
+    ASSERT_EQ(kept.size(), 2u);
+    EXPECT_EQ(kept[0].point, "tt");
+    EXPECT_EQ(kept[1].point, "tt_n45C_1v35");
+    EXPECT_EQ(process_rows(rows, process_named("ss")).size(), 2u);
+    EXPECT_TRUE(process_rows(rows, process_named("nokit")).empty());
+}
+
+// the hold slope of the process itself, whichever process's row comes first
+TEST(OneSession, FitTakesTheSlopeOfItsOwnProcess)
+{
+    for (bool ss_first : {true, false}) {
+        auto rows = training_rows(smooth_delay);
+        const ResultRow other{"ss", "ns_per_pf", "", "", 0, 0, 9.9};
+        if (ss_first)
+            rows.insert(rows.begin(), other);
+        else
+            rows.insert(rows.begin() + 1, other);
+        EXPECT_DOUBLE_EQ(fitted(rows).ns_per_pf, 3.2);
+    }
+}
+
+TEST(OneSession, FitWithoutItsOwnSlopeFails)
+{
+    auto rows = training_rows(smooth_delay);
+    rows.front().point = "ss";
+    expect_error([&] { fitted(rows); }, "Model", "no ns_per_pf");
 }
