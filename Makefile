@@ -35,7 +35,7 @@ $(AMTIS): setup FORCE
 amtis: $(AMTIS)
 
 unit: $(AMTIS)
-	scripts/stage ctest all bash -c 'cd $(BUILD) && ctest --output-on-failure -j $(JOBS)'
+	scripts/stage ctest all ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
 # one GoogleTest case, as the fault copies of signoff run it; a copy keeps the build folder of its
 # project, so only what the fault's patch touches is compiled again

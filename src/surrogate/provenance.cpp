@@ -34,14 +34,6 @@ std::string relative_to(const Project &project, const std::string &path)
     return path.compare(0, root.size(), root) == 0 ? path.substr(root.size()) : path;
 }
 
-std::vector<Process> described_processes(const Project &project)
-{
-    std::vector<Process> processes;
-    for (const auto &[name, process] : project.processes)
-        processes.push_back(process);
-    return processes;
-}
-
 std::string rerun(const Cell &cell)
 {
     return "run `amtis characterise " + cell.name + "` and `amtis fit " + cell.name + "`";
@@ -73,6 +65,14 @@ std::string process_description(const Process &process)
 std::string description_digest(const Process &process) { return sha256_hex(process_description(process)); }
 
 std::string training_digest(const std::string &folder, const std::string &results) { return sha256_hex(folder + "\n" + results); }
+
+std::vector<Process> described_processes(const Project &project)
+{
+    std::vector<Process> processes;
+    for (const auto &[name, process] : project.processes)
+        processes.push_back(process);
+    return processes;
+}
 
 CharacteriseOutcome train_cell(const Project &project, const Cell &cell)
 {

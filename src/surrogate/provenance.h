@@ -23,6 +23,9 @@ struct TrainingRun {
 
 std::string training_digest(const std::string &folder, const std::string &results);
 
+// the processes of the description, in the order of their names
+std::vector<Process> described_processes(const Project &project);
+
 // the one training session of the cell, every process of the description in it, as `amtis characterise
 // CELL` runs it, and the folder that it uses
 CharacteriseOutcome train_cell(const Project &project, const Cell &cell);

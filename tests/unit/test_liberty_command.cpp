@@ -254,14 +254,6 @@ TEST_F(LibertyCommand, CellNamedTwiceKeepsLibrary)
 
 namespace {
 
-std::vector<Process> described(const Project &project)
-{
-    std::vector<Process> processes;
-    for (const auto &[name, process] : project.processes)
-        processes.push_back(process);
-    return processes;
-}
-
 // training rows of every arc of the cell at every training point of every process on a 2 by 2 index,
 // smooth in VDD and T
 std::vector<ResultRow> training_rows(const Cell &cell, const Project &project)
@@ -269,7 +261,7 @@ std::vector<ResultRow> training_rows(const Cell &cell, const Project &project)
     std::vector<ResultRow> rows;
     for (const auto &[name, process] : project.processes)
         rows.push_back({name, "ns_per_pf", "", "", 0, 0, 3.2});
-    for (const auto &point : training_points(described(project))) {
+    for (const auto &point : training_points(described_processes(project))) {
         const double v = point.vdd, t = point.temp / 100;
         for (double slew : {0.01, 1.5})
             rows.push_back({point.name, "index_slew", "", "", slew, 0, slew});
