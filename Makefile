@@ -10,7 +10,8 @@ AMTIS       := $(BUILD)/amtis
 KIT_LIBRARY := sky130_fd_sc_hd
 SAMPLE      := lpflow_clkinvkapwr_2 lpflow_inputiso1p_1
 CELLS       := $(SAMPLE) lpflow_clkbufkapwr_8
-CORNERS     := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v60 tt_060C_1v50 tt_150C_1v80 tt_150C_1v40
+CORNERS     := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v60 tt_060C_1v50 tt_150C_1v80 tt_150C_1v40 \
+               ss_100C_1v60 ss_n40C_1v44 ss_150C_1v60 ff_n40C_1v95 ff_150C_1v95
 DIRECT      := tt_025C_1v80 tt_100C_1v80
 JOBS        ?= $(shell nproc)
 
@@ -23,7 +24,7 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: setup amtis unit test-case check-pending screening sample library reference check-mapping signoff-sample \
-        signoff-library report check stage-times clean FORCE
+        signoff-library report report-library check stage-times clean FORCE
 
 setup:
 	scripts/setup
@@ -112,7 +113,16 @@ report: signoff-sample
 signoff-library: library
 	scripts/stage signoff lpflow signoff run signoff/lpflow.toml
 
-check: unit check-pending screening check-mapping signoff-sample report
+# reports/lpflow/library.md from the validation files of every built cell and the library's signoff report
+report-library: signoff-library
+	scripts/stage report lpflow $(AMTIS) report --signoff build/signoff/lpflow/report.json --out reports/lpflow/library.md \
+	    $(addprefix $(KIT_LIBRARY)__,$(CELLS))
+
+# the longest chain first: inputiso1p_1 trains three processes in one session while the other core
+# runs the unit tests, both screenings and the clkinvkapwr_2 chain
+LONGEST     := build/stamps/lpflow_inputiso1p_1.trained
+
+check: $(LONGEST) unit check-pending screening check-mapping signoff-sample report
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -26,7 +26,6 @@ std::string ns(double value) { return spice_number(value * 1e-9); }
 
 std::string pf(double value) { return spice_number(value * 1e-12); }
 
-std::string dc_pulse(double level) { return "[ " + spice_number(level) + " " + spice_number(level) + " 0 1e-12 1e-12 1e-9 2e-9 ]"; }
 
 std::string lower(std::string text)
 {
@@ -540,6 +539,20 @@ double Characteriser::search_point(const Corner &point, std::vector<ResultRow> &
     return least;
 }
 
+std::string dc_pulse(double level) { return "[ " + spice_number(level) + " " + spice_number(level) + " 0 1e-12 1e-12 1 2 ]"; }
+
+std::vector<std::vector<double>> load_chunks(std::vector<double> loads, int instances)
+{
+    if (instances < 1)
+        throw Error("Characterise", "a bench holds no row instance");
+    std::sort(loads.begin(), loads.end());
+    const size_t size = static_cast<size_t>(instances);
+    std::vector<std::vector<double>> chunks((loads.size() + size - 1) / size);
+    for (size_t k = 0; k < loads.size(); ++k)
+        chunks[k % chunks.size()].push_back(loads[k]);
+    return chunks;
+}
+
 void Characteriser::fill(const Corner &point, size_t arc_index, const std::vector<double> &row_slews,
                          const std::vector<double> &row_loads)
 {
@@ -550,15 +563,21 @@ void Characteriser::fill(const Corner &point, size_t arc_index, const std::vecto
         for (double load : row_loads)
             if (!cache_.count({point.name, arc_index, slew, load}))
                 missing.push_back(load);
-        for (size_t begin = 0; begin < missing.size(); begin += settings_.instances) {
-            if (!selected) {
-                select(point);
-                ns_per_pf_ = slope_at(point);
-                selected = true;
-            }
-            const std::vector<double> chunk(missing.begin() + begin,
-                                            missing.begin() + std::min(missing.size(), begin + settings_.instances));
-            const auto edges = row(arcs[arc_index], slew, chunk, hold_for_row(arc_index, chunk));
+        if (missing.empty())
+            continue;
+        if (!selected) {
+            select(point);
+            ns_per_pf_ = slope_at(point);
+            selected = true;
+        }
+        // every transient of a row, in whichever round it runs, holds as long as the row's heaviest load
+        // needs: the second edge's delay depends on how far slow internal nodes have settled (the PMOS
+        // stack node of inputiso1p_1 moves SLEEP to X cell_fall by 0.6 ps between a 1.1 ns and an 8 ns hold)
+        std::vector<double> row_sorted = row_loads;
+        std::sort(row_sorted.begin(), row_sorted.end());
+        const double hold = hold_for_row(arc_index, row_sorted);
+        for (const auto &chunk : load_chunks(missing, settings_.instances)) {
+            const auto edges = row(arcs[arc_index], slew, chunk, hold);
             for (size_t k = 0; k < chunk.size(); ++k) {
                 cache_[{point.name, arc_index, slew, chunk[k]}] = edges[k];
                 double &reached = reached_[{point.name, arc_index, chunk[k]}];

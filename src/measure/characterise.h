@@ -30,9 +30,9 @@ struct Thresholds {
 };
 
 struct Settings {
-    int instances = 15;             // load instances in one transient
+    int instances = 16;             // load instances in one transient
     int start_points = 8;
-    int max_points = 14;
+    int max_points = 18;
     double slew_low = 0.01;         // ns
     double load_low = 0.0005;       // pF
     double interpolation_relative = 0.02;
@@ -67,6 +67,16 @@ struct DirectRow {
 
     bool operator==(const DirectRow &other) const { return from == other.from && slew == other.slew && loads == other.loads; }
 };
+
+// the pulse vector of a source held at level for the whole run; its corners all lie a second or more
+// away, because every corner of a source is a breakpoint at which ngspice cuts the step (with a 2 ns
+// period a flat 31 ns run of inputiso1p_1 took 749 time points, against 329 with these)
+std::string dc_pulse(double level);
+
+// the loads of a row in ascending order, dealt in turn to the fewest transients of at most instances
+// loads, so that each transient spans the row from its lightest to its heaviest loads and its time
+// steps follow the same edges as a whole row would
+std::vector<std::vector<double>> load_chunks(std::vector<double> loads, int instances);
 
 // the index of a process and the hold slope its training found (ns per pF)
 struct ProcessIndex {

@@ -14,6 +14,7 @@
 #include <cstdio>
 #include <fstream>
 #include <map>
+#include <regex>
 #include <sstream>
 #include <tuple>
 
@@ -150,7 +151,9 @@ std::vector<ClassSummary> summarise_validation(const std::vector<CellValidation>
     return result;
 }
 
-std::vector<ArcsItem> read_arcs_items(const std::string &report_json)
+namespace {
+
+nlohmann::json read_report(const std::string &report_json)
 {
     std::ifstream in(report_json);
     if (!in)
@@ -161,6 +164,59 @@ std::vector<ArcsItem> read_arcs_items(const std::string &report_json)
     } catch (const nlohmann::json::exception &error) {
         throw Error("Report", report_json + " is not JSON: " + error.what());
     }
+    return report;
+}
+
+}  // namespace
+
+std::vector<ReferenceItem> read_reference_items(const std::string &report_json)
+{
+    const nlohmann::json report = read_report(report_json);
+    if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
+        !report["checks"].contains("reference"))
+        throw Error("Report", report_json + " has no reference check");
+    const auto &reference = report["checks"]["reference"];
+    if (!reference.is_object() || !reference.contains("items") || !reference["items"].is_array() || reference["items"].empty())
+        throw Error("Report", report_json + ": the reference check has no items");
+    // "19.125 % (at most 25), the median of 2036 entries; CELL is furthest, at 24.1%"
+    static const std::regex text_pattern(R"(^([0-9]+(?:\.[0-9]+)?) % \(at most ([0-9]+(?:\.[0-9]+)?)\), the median of ([0-9]+) entries)");
+    std::vector<ReferenceItem> items;
+    for (const auto &item : reference["items"]) {
+        if (!item.is_object() || !item.contains("name") || !item["name"].is_string() || !item.contains("text") ||
+            !item["text"].is_string() || !item.contains("status") || !item["status"].is_string())
+            throw Error("Report", report_json + ": a reference item without a name, a text or a status");
+        const std::string name = item["name"];
+        const std::string text = item["text"];
+        const size_t slash = name.find('/');
+        if (slash == std::string::npos || slash == 0 || name.find('/', slash + 1) != std::string::npos)
+            throw Error("Report", report_json + ": reference item '" + name + "' is not CORNER/NETLIST");
+        std::smatch match;
+        if (!std::regex_search(text, match, text_pattern))
+            throw Error("Report", report_json + ": reference item '" + name + "' has the text '" + text +
+                                      "', not 'MEDIAN % (at most BOUND), the median of N entries'");
+        ReferenceItem parsed;
+        parsed.corner = name.substr(0, slash);
+        parsed.netlist = name.substr(slash + 1);
+        parsed.status = item["status"];
+        parsed.median_pct = std::stod(match[1]);
+        parsed.bound_pct = std::stod(match[2]);
+        parsed.entries = std::stoi(match[3]);
+        items.push_back(parsed);
+    }
+    return items;
+}
+
+const ReferenceItem &least_margin(const std::vector<ReferenceItem> &items)
+{
+    if (items.empty())
+        throw Error("Report", "no reference item to pick the least margin from");
+    return *std::min_element(items.begin(), items.end(),
+                             [](const ReferenceItem &a, const ReferenceItem &b) { return a.margin() < b.margin(); });
+}
+
+std::vector<ArcsItem> read_arcs_items(const std::string &report_json)
+{
+    const nlohmann::json report = read_report(report_json);
     if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
         !report["checks"].contains("arcs"))
         throw Error("Report", report_json + " has no arcs check");
@@ -323,6 +379,18 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
                                                    "signed error, % (table minus ngspice)", histogram));
         out << "![arcs " << std::get<1>(key) << " " << std::get<2>(key) << "](" << figures << "/" << file << ")\n";
     }
+
+    out << "\n## Signoff's reference check\n\n"
+        << "The median error of delays and slews against the kit's own tables, at each corner whose Liberty the kit ships, "
+           "as signoff's reference check gives it, and its margin to the bound in percentage points.\n\n"
+        << "| corner | netlist | entries | kit median error | bound | margin | status |\n|---|---|---|---|---|---|---|\n";
+    for (const auto &item : inputs.reference)
+        out << "| " << item.corner << " | " << item.netlist << " | " << item.entries << " | " << fixed(item.median_pct, 2) << "% | "
+            << fixed(item.bound_pct, 0) << "% | " << fixed(item.margin(), 2) << " points | " << item.status << " |\n";
+    if (!inputs.reference.empty()) {
+        const ReferenceItem &least = least_margin(inputs.reference);
+        out << "\nLeast margin: " << fixed(least.margin(), 2) << " points, at " << least.corner << ".\n";
+    }
     return out.str();
 }
 
@@ -348,6 +416,7 @@ void write_library_report(const Project &project, const std::vector<std::string>
                                      " training run " + fitted.training_run.substr(fitted.training_run.rfind('/') + 1, 16);
     }
     inputs.arcs = read_arcs_items(project.path(report_json));
+    inputs.reference = read_reference_items(project.path(report_json));
 
     const std::string folder = out.substr(0, out.rfind('/') + 1);
     std::string relative = figures;

@@ -61,9 +61,27 @@ struct CornerSummary {
 
 std::vector<CornerSummary> summarise_arcs(const Project &project, const std::vector<ArcsItem> &items);
 
+// an item of signoff's reference check: the median error of the library against the kit's tables at a
+// corner that the kit ships, and its bound, both in percent as the item's text gives them
+struct ReferenceItem {
+    std::string corner, netlist;            // netlist: plain or extracted, from the item's name
+    std::string status;
+    double median_pct = 0, bound_pct = 0;
+    int entries = 0;
+
+    double margin() const { return bound_pct - median_pct; }
+};
+
+// the items of the reference check, in the report's order; a missing or garbled report, a missing
+// reference check, an item whose name or text does not parse, or a check without items fails
+std::vector<ReferenceItem> read_reference_items(const std::string &report_json);
+// the item with the least margin to its bound; none fails
+const ReferenceItem &least_margin(const std::vector<ReferenceItem> &items);
+
 struct ReportInputs {
     std::vector<CellValidation> cells;
     std::vector<ArcsItem> arcs;
+    std::vector<ReferenceItem> reference;
     std::string report_json;                // as named in the report
     std::string validation_run;             // what made the validation files, as named in the report
 };

@@ -97,8 +97,8 @@ Bench make_bench(const Project &project, const Cell &cell, const std::string &pr
     std::string inputs;
     std::string capacitance;
     for (const auto &pin : cell.inputs()) {
-        inputs += input_source(pin) + " " + input_node(pin) + " 0 pulse(0 0 0 1p 1p 1n 2n)\n";
-        capacitance += capacitance_source(pin) + " " + capacitance_input_node(pin) + " 0 pulse(0 0 0 1p 1p 1n 2n)\n";
+        inputs += input_source(pin) + " " + input_node(pin) + " 0 pulse(0 0 0 1p 1p 1 2)\n";
+        capacitance += capacitance_source(pin) + " " + capacitance_input_node(pin) + " 0 pulse(0 0 0 1p 1p 1 2)\n";
     }
 
 

@@ -7,6 +7,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <poll.h>
 #include <regex>
@@ -144,6 +145,10 @@ Session::Session(const std::string &folder, const std::string &title) : folder_(
         ::close(output[0]);
         if (chdir(folder.c_str()) != 0)
             _exit(127);
+        // the allocator changes no value of a run; with glibc's, every circuit that a session loads takes
+        // longer than the one before (5.9, 17, 32, 47, 55, 74 and 88 s for the seven circuits of a
+        // screening session, against 2.9 to 16.7 s with jemalloc)
+        setenv("LD_PRELOAD", ngspice_allocator, 1);
         execlp("ngspice", "ngspice", "-p", static_cast<char *>(nullptr));
         _exit(127);
     }
@@ -153,6 +158,7 @@ Session::Session(const std::string &folder, const std::string &title) : folder_(
     from_child_ = output[0];
     signal(SIGPIPE, SIG_IGN);
     started_ = now();
+    note(std::string("ngspice runs with LD_PRELOAD=") + ngspice_allocator);
 }
 
 Session::~Session()

@@ -16,6 +16,9 @@ std::string ngspice_version();
 std::string spice_number(double value);
 
 // ngspice in pipe mode, fed one command batch at a time
+// the allocator that every ngspice session preloads, found by CMake (libjemalloc.so.2)
+extern const char *const ngspice_allocator;
+
 class Session {
 public:
     // starts ngspice in folder; every command goes to folder/session.sp and all output to folder/session.log

@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "measure/characterise.h"
+#include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
 
@@ -336,6 +337,92 @@ TEST(Ngspice, UnsettledRowRerunsWithDoubledHold)
     EXPECT_EQ(log.find("hold 12.8 "), std::string::npos);
 }
 
+// every session runs ngspice with the allocator CMake found, and says so in its log
+TEST(Ngspice, SessionPreloadsTheAllocator)
+{
+    const std::string folder = scratch_folder("allocator");
+    Session session(folder, "* allocator");
+    const std::string output = session.run("shell echo preload=$LD_PRELOAD");
+    session.close();
+    EXPECT_NE(std::string(ngspice_allocator).find("libjemalloc.so.2"), std::string::npos) << ngspice_allocator;
+    EXPECT_NE(output.find(std::string("preload=") + ngspice_allocator), std::string::npos) << output;
+    EXPECT_NE(read_text(folder + "/session.log").find(std::string("amtis: ngspice runs with LD_PRELOAD=") + ngspice_allocator),
+              std::string::npos);
+}
+
+// a source held at a level has no corner within the run, so a flat 31 ns transient runs at the 100 ps
+// maximum step; with the 2 ns period of the first release it took 749 time points
+TEST(Ngspice, FlatRunIsNotCutByHeldSources)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(inputiso);
+    const Corner point{"tt_045C_1v76", "tt", 1.76, 45};
+    Opened opened = open_at(p, cell, {"tt"}, point, scratch_folder("flat"));
+    Session &session = *opened.session;
+    const auto points = [&](const std::string &alters) {
+        session.run(alters);
+        session.analyse("tran 1e-12 31e-9 0 1e-10", point.temp);
+        const auto values = Session::values(session.run("print length(time)\ndestroy all"));
+        return values.at("length(time)");
+    };
+    // as the bench is written, then with every source altered to a held level
+    const double as_written = points("");
+    std::string alters;
+    for (const auto &pin : cell.inputs())
+        alters += "alter @" + input_source(pin) + "[pulse] = " + dc_pulse(0) + "\nalter @" + capacitance_source(pin) +
+                  "[pulse] = " + dc_pulse(0) + "\n";
+    const double held = points(alters);
+    opened.session->close();
+    std::printf("flat 31 ns run of inputiso1p_1: %.0f time points as written, %.0f held\n", as_written, held);
+    EXPECT_LE(as_written, 400);
+    EXPECT_LE(held, 400);
+    EXPECT_GE(held, 310);
+}
+
+// a row of 17 loads runs as two transients of the 16-instance bench, each spanning the row, with the
+// hold of the heaviest load; the same row in one transient of a 17-instance bench gives the same values
+TEST(Ngspice, RowOverTwoTransientsMatchesOneTransient)
+{
+    const Project p = project();
+    const Cell &cell = p.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+    const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    std::vector<double> loads;
+    for (int k = 0; k < 17; ++k)
+        loads.push_back(0.0005 * std::pow(400.0, k / 16.0));
+    const DirectRow request{first_arc(cell).from, 0.1, loads};
+    const auto entries = [&](const Settings &settings, const std::string &folder) {
+        auto session = open_session(p, cell, "test", {"tt"}, settings, folder);
+        Characteriser characteriser(p, cell, {point}, kit_thresholds(p, {point}), settings, *session);
+        const auto rows = characteriser.rows_at({request}, 2.0, false);
+        session->close();
+        return rows;
+    };
+    const Settings split;
+    Settings whole;
+    whole.instances = 17;
+    const std::string split_folder = scratch_folder("split-row");
+    const auto a = entries(split, split_folder);
+    const auto b = entries(whole, scratch_folder("whole-row"));
+    ASSERT_EQ(a.size(), 4 * loads.size());
+    ASSERT_EQ(a.size(), b.size());
+    for (size_t k = 0; k < a.size(); ++k) {
+        ASSERT_EQ(a[k].figure, b[k].figure);
+        ASSERT_DOUBLE_EQ(a[k].load, b[k].load);
+        EXPECT_NEAR(a[k].value, b[k].value, std::max(0.002 * std::fabs(b[k].value), 0.0001)) << a[k].figure << " " << a[k].load;
+    }
+    // both transients hold as long as the 0.2 pF load needs
+    const std::string log = read_text(split_folder + "/session.log");
+    const auto hold_of = [&](const std::string &start) {
+        const size_t at = log.find(start);
+        if (at == std::string::npos)
+            return std::string("no line with '" + start + "'");
+        const size_t from = log.find(" hold ", at) + 6;
+        return log.substr(from, log.find(' ', from) - from);
+    };
+    EXPECT_EQ(hold_of("loads 9 top 0.2 "), hold_of("loads 8 top 0.13"));
+    EXPECT_EQ(hold_of("loads 8 top 0.13").find("no line"), std::string::npos);
+}
+
 TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)
 {
     const Project p = project();
@@ -351,6 +438,36 @@ TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)
     EXPECT_LT(worse_transition(edges[0]), limit);
     EXPECT_NEAR(worse_transition(edges[1]), limit, 0.002);
     EXPECT_GT(worse_transition(edges[2]), limit);
+}
+
+// the slowest point of the ss grid (1.30 V, -45 C): at review the search of inputiso1p_1 failed there with
+// Settle at its first upper end, 0.1 pF, with the output at 1.138 V of 1.30 V at the second edge. That
+// row does not settle with the 8.5 ns hold of the search, is run again with 17 ns and taken from a run
+// with 34 ns, and the load found meets the limit on both arcs
+TEST(Ngspice, SlowestSsPointSearchSettles)
+{
+    const Project p = project();
+    const Cell &cell = p.cell(inputiso);
+    const Corner point{"ss_n45C_1v30", "ss", 1.30, -45};
+    const std::string folder = scratch_folder("maxcap-ss");
+    Opened opened = open_at(p, cell, {"ss"}, point, folder);
+    const double limit = kit_thresholds(p, {point}).at("ss").max_transition;
+    for (const auto &arc : cell.arcs) {
+        double per_pf = 0;
+        const double load = opened.characteriser->max_capacitance(arc, per_pf);
+        const auto edges = opened.characteriser->row(arc, limit, {0.95 * load, load, 1.05 * load}, 0.5 + 4 * 1.1 * limit);
+        std::printf("inputiso1p_1 %s to %s at ss, 1.30 V, -45 C: max_capacitance %.4f pF, %.4f ns there\n", arc.from.c_str(),
+                    arc.to.c_str(), load, worse_transition(edges[1]));
+        EXPECT_LT(worse_transition(edges[0]), limit) << arc.from;
+        EXPECT_NEAR(worse_transition(edges[1]), limit, 0.002) << arc.from;
+        EXPECT_GT(worse_transition(edges[2]), limit) << arc.from;
+    }
+    opened.session->close();
+    const std::string log = read_text(folder + "/session.log");
+    for (const auto &arc : cell.arcs)
+        for (const char *hold : {" hold 8.5 ", " hold 17 ", " hold 34 "})
+            EXPECT_NE(log.find("row ss_n45C_1v30 " + arc.from + " slew 1.5 loads 1 top 0.1" + hold), std::string::npos)
+                << arc.from << hold;
 }
 
 // an entry marked direct is taken from the corner stage's session, which runs every marked row of the

@@ -41,3 +41,36 @@ TEST(Picks, RailLimitJustInsideAndJustPast)
     EXPECT_FALSE(near_rail(1.6199, 1.8, 1.8, 0.1));
     EXPECT_FALSE(near_rail(0.43, 0.0, 1.8, 0.1));
 }
+
+TEST(Picks, LoadChunksDealtInTurnFromEitherOrder)
+{
+    const std::vector<double> ascending{0.001, 0.002, 0.004, 0.008, 0.016};
+    const std::vector<double> descending{0.016, 0.008, 0.004, 0.002, 0.001};
+    const std::vector<std::vector<double>> dealt{{0.001, 0.004, 0.016}, {0.002, 0.008}};
+    EXPECT_EQ(load_chunks(ascending, 3), dealt);
+    EXPECT_EQ(load_chunks(descending, 3), dealt);
+}
+
+TEST(Picks, LoadChunksJustPastTheInstances)
+{
+    std::vector<double> loads;
+    for (int k = 1; k <= 17; ++k)
+        loads.push_back(0.001 * k);
+    const auto one = load_chunks(std::vector<double>(loads.begin(), loads.begin() + 16), 16);
+    ASSERT_EQ(one.size(), 1u);
+    EXPECT_EQ(one[0].size(), 16u);
+    const auto two = load_chunks(loads, 16);
+    ASSERT_EQ(two.size(), 2u);
+    EXPECT_EQ(two[0].size(), 9u);
+    EXPECT_EQ(two[1].size(), 8u);
+    EXPECT_DOUBLE_EQ(two[0].front(), 0.001);
+    EXPECT_DOUBLE_EQ(two[0].back(), 0.017);
+    EXPECT_DOUBLE_EQ(two[1].front(), 0.002);
+    EXPECT_DOUBLE_EQ(two[1].back(), 0.016);
+}
+
+TEST(Picks, LoadChunksOfNothingAndWithoutInstances)
+{
+    EXPECT_TRUE(load_chunks({}, 16).empty());
+    EXPECT_THROW(load_chunks({0.001}, 0), Error);
+}

@@ -60,6 +60,7 @@ void hold_point(const std::string &cell_name, double index_top)
     Settings before;
     before.max_step = 0.02;
     before.hold_from_reached = false;
+    before.instances = 15;
     const Settings after;
 
     // each setting in a session of its own, so each session.log times one setting's rows

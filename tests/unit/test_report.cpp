@@ -237,3 +237,71 @@ TEST(LibraryReport, MissingOrGarbledSignoffReportFails)
     expect_error([] { read_arcs_items(json_with(R"({"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 1, "ngspice_ps": [0, 0]})")); },
                  "Report", "simulated value");
 }
+
+namespace {
+
+std::string json_with_reference(const std::string &items)
+{
+    const std::string path = scratch_folder("report") + "/report.json";
+    write_text(path, R"({"version": "1.6c", "checks": {"reference": {"status": "pass", "items": [)" + items + "]}}}");
+    return path;
+}
+
+std::string reference_item(const std::string &corner, const std::string &median)
+{
+    return R"({"name": ")" + corner + R"(/plain", "status": "pass", "text": ")" + median +
+           R"( % (at most 25), the median of 2036 entries; sky130_fd_sc_hd__lpflow_inputiso1p_1 is furthest, at 24.1%", "gate": true})";
+}
+
+}  // namespace
+
+// 25 - 19.125 = 5.875 points
+TEST(LibraryReport, ReferenceMarginAgainstHandCalculation)
+{
+    const auto items = read_reference_items(json_with_reference(reference_item("ss_n40C_1v44", "19.125")));
+    ASSERT_EQ(items.size(), 1u);
+    EXPECT_EQ(items[0].corner, "ss_n40C_1v44");
+    EXPECT_EQ(items[0].netlist, "plain");
+    EXPECT_EQ(items[0].entries, 2036);
+    EXPECT_DOUBLE_EQ(items[0].median_pct, 19.125);
+    EXPECT_DOUBLE_EQ(items[0].bound_pct, 25);
+    EXPECT_DOUBLE_EQ(items[0].margin(), 5.875);
+}
+
+TEST(LibraryReport, LeastReferenceMarginInBothOrders)
+{
+    const std::string a = reference_item("ss_100C_1v60", "22.3");
+    const std::string b = reference_item("ss_n40C_1v44", "19.1");
+    for (const auto &items : {read_reference_items(json_with_reference(a + "," + b)), read_reference_items(json_with_reference(b + "," + a))}) {
+        EXPECT_EQ(least_margin(items).corner, "ss_100C_1v60");
+        EXPECT_NEAR(least_margin(items).margin(), 2.7, 1e-9);
+    }
+    EXPECT_THROW(least_margin({}), Error);
+}
+
+TEST(LibraryReport, ReferenceSectionPrintsEveryCornerAndTheLeastMargin)
+{
+    const Project &p = report_project();
+    ReportInputs inputs;
+    inputs.cells = {{&p.cell(report_isolation), {entry("cell_rise", "A", "X", 0.5, 0.2)}}};
+    inputs.arcs = read_arcs_items(json_with(delay_item));
+    inputs.reference = read_reference_items(
+        json_with_reference(reference_item("tt_025C_1v80", "12.668") + "," + reference_item("ss_100C_1v60", "22.3")));
+    std::vector<std::pair<std::string, std::string>> svg;
+    const std::string text = library_report(p, inputs, "figures", svg);
+    EXPECT_NE(text.find("| tt_025C_1v80 | plain | 2036 | 12.67% | 25% | 12.33 points | pass |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| ss_100C_1v60 | plain | 2036 | 22.30% | 25% | 2.70 points | pass |"), std::string::npos) << text;
+    EXPECT_NE(text.find("Least margin: 2.70 points, at ss_100C_1v60."), std::string::npos) << text;
+}
+
+TEST(LibraryReport, MissingOrGarbledReferenceFails)
+{
+    expect_error([] { read_reference_items(json_with(delay_item)); }, "Report", "no reference check");
+    expect_error([] { read_reference_items(json_with_reference("")); }, "Report", "no items");
+    expect_error([] { read_reference_items(json_with_reference(reference_item("ss_100C_1v60", "x22.3"))); }, "Report",
+                 "not 'MEDIAN % (at most BOUND)");
+    expect_error([] { read_reference_items(json_with_reference(R"({"name": "ss_100C_1v60", "status": "pass", "text": "1 % (at most 25), the median of 3 entries"})")); },
+                 "Report", "is not CORNER/NETLIST");
+    expect_error([] { read_reference_items(json_with_reference(R"({"name": "ss_100C_1v60/plain", "status": "pass"})")); }, "Report",
+                 "without a name, a text or a status");
+}

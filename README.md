@@ -2,7 +2,7 @@
 
 Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
-The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the six tt corners of the locked limits are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass, so CI writes all six tt corners from the surfaces and `signoff/sample.toml` judges them; `reports/library.md` gives the errors by class of arc. Direct runs at the kit-shipped corners remain as the reference mode (`make reference`), outside CI. The ss and ff corners wait for the third part of the surrogate.
+The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the eleven corners of the locked limits (six tt, three ss, two ff) are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature for each process, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass at every process, so CI writes all eleven corners from the surfaces and `signoff/sample.toml` judges them, the 150 C corners marked extrapolated; `reports/library.md` gives the errors by class of arc and process, and the margin of each kit-shipped corner to the bound of signoff's reference check. `make report-library` builds the full library (`make library`, every described cell that is built), runs `signoff run signoff/lpflow.toml` and writes `reports/lpflow/library.md`. Direct runs at the kit-shipped tt corners remain as the reference mode (`make reference`), outside CI.
 
 ## Commands
 
@@ -14,7 +14,7 @@ Run every test and the sample sign-off:
 
     make check
 
-Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its tt libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check` and ends with `make stage-times`, so every CI run prints the wall time of each stage.
+Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL, and jemalloc, which every ngspice session preloads) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), writes its eleven libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check` and ends with `make stage-times`, so every CI run prints the wall time of each stage.
 
 The stages can also be run alone:
 
