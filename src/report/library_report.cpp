@@ -167,21 +167,27 @@ nlohmann::json read_report(const std::string &report_json)
     return report;
 }
 
+// the items of one check of signoff's report; no such check, or one without items, fails
+nlohmann::json check_items(const std::string &report_json, const std::string &check)
+{
+    const nlohmann::json report = read_report(report_json);
+    if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() || !report["checks"].contains(check))
+        throw Error("Report", report_json + " has no " + check + " check");
+    const auto &found = report["checks"][check];
+    if (!found.is_object() || !found.contains("items") || !found["items"].is_array() || found["items"].empty())
+        throw Error("Report", report_json + ": the " + check + " check has no items");
+    return found["items"];
+}
+
 }  // namespace
 
 std::vector<ReferenceItem> read_reference_items(const std::string &report_json)
 {
-    const nlohmann::json report = read_report(report_json);
-    if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
-        !report["checks"].contains("reference"))
-        throw Error("Report", report_json + " has no reference check");
-    const auto &reference = report["checks"]["reference"];
-    if (!reference.is_object() || !reference.contains("items") || !reference["items"].is_array() || reference["items"].empty())
-        throw Error("Report", report_json + ": the reference check has no items");
+    const nlohmann::json reference = check_items(report_json, "reference");
     // "19.125 % (at most 25), the median of 2036 entries; CELL is furthest, at 24.1%"
     static const std::regex text_pattern(R"(^([0-9]+(?:\.[0-9]+)?) % \(at most ([0-9]+(?:\.[0-9]+)?)\), the median of ([0-9]+) entries)");
     std::vector<ReferenceItem> items;
-    for (const auto &item : reference["items"]) {
+    for (const auto &item : reference) {
         if (!item.is_object() || !item.contains("name") || !item["name"].is_string() || !item.contains("text") ||
             !item["text"].is_string() || !item.contains("status") || !item["status"].is_string())
             throw Error("Report", report_json + ": a reference item without a name, a text or a status");
@@ -216,16 +222,10 @@ const ReferenceItem &least_margin(const std::vector<ReferenceItem> &items)
 
 std::vector<ArcsItem> read_arcs_items(const std::string &report_json)
 {
-    const nlohmann::json report = read_report(report_json);
-    if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
-        !report["checks"].contains("arcs"))
-        throw Error("Report", report_json + " has no arcs check");
-    const auto &arcs = report["checks"]["arcs"];
-    if (!arcs.contains("items") || !arcs["items"].is_array() || arcs["items"].empty())
-        throw Error("Report", report_json + ": the arcs check has no items");
+    const nlohmann::json arcs = check_items(report_json, "arcs");
 
     std::vector<ArcsItem> items;
-    for (const auto &item : arcs["items"]) {
+    for (const auto &item : arcs) {
         if (!item.is_object() || !item.contains("name") || !item["name"].is_string())
             throw Error("Report", report_json + ": an arcs item without a name");
         const std::string name = item["name"];

@@ -114,7 +114,7 @@ void hold_point(const std::string &cell_name, double index_top)
 
 }  // namespace
 
-// a known miss: three light-load entries (32 ps to 95 ps) move by up to 1.17 times the bound
+// a known miss: three light-load entries (32 ps to 125 ps) move by up to 1.14 times the bound
 TEST(PointCostMiss, InverterTablesHoldAcrossSettings)
 {
     hold_point("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 0.4775);
