@@ -23,7 +23,7 @@ lpflow_lsbuf_lh_isowell_4         A to X                           kit SPICE net
 The ngspice session
 -------------------
 
-The session deck is generated from ``decks/session.sp`` and one bench per process corner from ``decks/bench.cir``. A bench takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, includes the kit netlist, and holds sixteen row instances on shared ideal input sources, each output with its own load capacitor, and one capacitance instance on sources of its own. A source that holds a level for a run is a pulse whose corners lie a second or more away, because ngspice cuts the step at every corner of a source: with the 2 ns period of the first release a flat 31 ns run of inputiso1p_1 took 749 time points, and with the held pulse 329 (``Ngspice.FlatRunIsNotCutByHeldSources``). ngspice runs in pipe mode with ``num_threads=1`` and with jemalloc preloaded (``LD_PRELOAD``, the library CMake finds; the session log says which). With glibc's allocator every circuit a session loads took longer than the one before: the seven circuits of a screening session of clkinvkapwr_2 took 5.9, 17, 32, 47, 55, 74 and 88 s, and 2.9 to 16.7 s each with jemalloc, and three rows of inputiso1p_1 gave the same printed values under both (a probe of this release). ``Ngspice.SessionPreloadsTheAllocator`` holds the preload. Commands are sent one batch at a time, and each batch ends with an echoed marker so that its output can be read and checked before the next.
+The session deck is generated from ``decks/session.sp`` and one bench per process corner from ``decks/bench.cir``. A bench takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, includes the kit netlist, and holds sixteen row instances on shared ideal input sources, each output with its own load capacitor, and one capacitance instance on sources of its own. A source that holds a level for a run is a pulse whose corners lie a second or more away, because ngspice cuts the step at every corner of a source: with the 2 ns period of the first release a flat 31 ns run of inputiso1p_1 took 749 time points, and with the held pulse 329 (``Ngspice.FlatRunIsNotCutByHeldSources``). ngspice runs in pipe mode with ``num_threads=1`` and with jemalloc preloaded (``LD_PRELOAD``, the library CMake finds; the session log says which). With glibc's allocator every circuit a session loads took longer than the one before: the seven circuits of a screening session of clkinvkapwr_2 took 5.9, 17, 32, 47, 55, 74 and 88 s, and 2.9 to 16.7 s each with jemalloc, and three rows of inputiso1p_1 gave the same printed values under both (a probe of this release). ``Ngspice.SessionPreloadsTheAllocator`` holds the preload. ngspice reads every command through readline, which walks its whole history for each new line, so a command cost more the later it came in a session: 10 000 commands took 1.4 s at the start and 10 s after 50 000 more, and late in the training sessions of the CI run of e083928, 40% of 20 seconds sampled with perf went there. Each session therefore writes ``inputrc`` into its folder with ``set history-size 0`` and starts ngspice with ``INPUTRC`` naming it (``Ngspice.CommandsDoNotSlowDownOverASession``: 5000 commands at the start and after 40 000 more within a factor of two). Commands are sent one batch at a time, and each batch ends with an echoed marker so that its output can be read and checked before the next.
 
 The session loads each bench with ``source`` and selects it with ``setcirc``. A ``source`` or a ``reset`` renumbers the circuits in ``setcirc``'s listing, so the number is read from the listing by the bench title before every selection, and the title that ``setcirc N`` prints is checked. VDD is changed by altering the DC value of every source that sits at VDD (the supplies, and in a strike circuit the inputs held high and the capacitance source), only when VDD changes. ``alterparam`` and ``reset`` are not used, because ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only: an ``alterparam`` on an earlier circuit fails with "No internal deck available", and its ``reset`` reloads the other circuit. ``set temp`` follows every selection. Sources and loads are changed with ``alter`` before every run, and ``destroy all`` follows every measurement.
 

@@ -26,7 +26,6 @@ std::string ns(double value) { return spice_number(value * 1e-9); }
 
 std::string pf(double value) { return spice_number(value * 1e-12); }
 
-
 std::string lower(std::string text)
 {
     for (auto &c : text)

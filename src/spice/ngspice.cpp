@@ -130,6 +130,13 @@ Session::Session(const std::string &folder, const std::string &title) : folder_(
     if (!log_ || !script_)
         throw Error("RunFolder", "cannot write the session files in " + folder);
     std::fprintf(script_, "%s\n.control\n", title.c_str());
+    // ngspice reads every command through readline, which walks its whole history for each new line; late
+    // in the training sessions of the CI run of e083928, 40% of 20 sampled seconds went there. This
+    // readline keeps no history
+    FILE *inputrc = std::fopen((folder + "/inputrc").c_str(), "w");
+    if (!inputrc || std::fputs("# written by amtis: no readline history in an ngspice session\nset history-size 0\n", inputrc) < 0 ||
+        std::fclose(inputrc) != 0)
+        throw Error("RunFolder", "cannot write the readline settings in " + folder);
 
     int input[2], output[2];
     if (pipe(input) != 0 || pipe(output) != 0)
@@ -149,6 +156,7 @@ Session::Session(const std::string &folder, const std::string &title) : folder_(
         // longer than the one before (5.9, 17, 32, 47, 55, 74 and 88 s for the seven circuits of a
         // screening session, against 2.9 to 16.7 s with jemalloc)
         setenv("LD_PRELOAD", ngspice_allocator, 1);
+        setenv("INPUTRC", "inputrc", 1);
         execlp("ngspice", "ngspice", "-p", static_cast<char *>(nullptr));
         _exit(127);
     }

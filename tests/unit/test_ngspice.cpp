@@ -10,6 +10,7 @@
 
 #include <gtest/gtest.h>
 
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -348,6 +349,31 @@ TEST(Ngspice, SessionPreloadsTheAllocator)
     EXPECT_NE(output.find(std::string("preload=") + ngspice_allocator), std::string::npos) << output;
     EXPECT_NE(read_text(folder + "/session.log").find(std::string("amtis: ngspice runs with LD_PRELOAD=") + ngspice_allocator),
               std::string::npos);
+}
+
+// the readline of a session keeps no history, so the ten-thousandth command costs what the first did;
+// with the history kept, a block of 10 000 commands took 1.4 s first and 10 s after 50 000 more
+TEST(Ngspice, CommandsDoNotSlowDownOverASession)
+{
+    const std::string folder = scratch_folder("history");
+    Session session(folder, "* history");
+    EXPECT_NE(session.run("shell echo inputrc=$INPUTRC").find("inputrc=inputrc"), std::string::npos);
+    EXPECT_NE(read_text(folder + "/inputrc").find("set history-size 0"), std::string::npos);
+    std::string block;
+    for (int k = 0; k < 5000; ++k)
+        block += "let x" + std::to_string(k % 100) + " = " + std::to_string(k) + "\n";
+    const auto timed = [&] {
+        const auto start = std::chrono::steady_clock::now();
+        session.run(block);
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    };
+    const double first = std::min(timed(), timed());
+    for (int k = 0; k < 6; ++k)
+        timed();
+    const double last = std::min(timed(), timed());
+    session.close();
+    std::printf("5000 commands: %.3f s at the start of a session, %.3f s after 40 000 more\n", first, last);
+    EXPECT_LT(last, 2 * first + 0.1);
 }
 
 // a source held at a level has no corner within the run, so a flat 31 ns transient runs at the 100 ps
