@@ -24,7 +24,7 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: setup amtis unit test-case check-pending screening sample library reference check-mapping signoff-sample \
-        signoff-library report report-library check stage-times clean FORCE
+        signoff-library report report-library check-requested check stage-times clean FORCE
 
 setup:
 	scripts/setup
@@ -103,6 +103,16 @@ reference: $(REFERENCE_LIBS) $(LIBRARY_DIRECT)
 check-mapping: sample
 	scripts/stage mapping sample scripts/check_mapping $(wildcard $(SAMPLE_LIBS))
 
+# a corner on request, written from the sample's surfaces like a locked one: tt at 85 C and 1.65 V
+REQUESTED   := tt_085C_1v65
+check-requested: $(foreach c,$(SAMPLE),build/stamps/$(c).validated)
+	scripts/stage requested $(REQUESTED) $(AMTIS) liberty $(REQUESTED) --out build/requested --name sample \
+	    $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+	grep -q 'nom_voltage : 1.6500;' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
+	grep -q 'nom_temperature : 85.0000;' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
+	grep -q 'cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1")' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
+	grep -q 'cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2")' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
+
 signoff-sample: sample
 	scripts/stage signoff sample signoff run signoff/sample.toml
 
@@ -122,7 +132,7 @@ report-library: signoff-library
 # runs the unit tests, both screenings and the clkinvkapwr_2 chain
 LONGEST     := build/stamps/lpflow_inputiso1p_1.trained
 
-check: $(LONGEST) unit check-pending screening check-mapping signoff-sample report
+check: $(LONGEST) unit check-pending screening check-mapping check-requested signoff-sample report
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

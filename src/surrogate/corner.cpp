@@ -6,10 +6,42 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <regex>
 #include <set>
 #include <sstream>
 
 namespace amtis {
+
+bool locked_corner(const Project &project, const std::string &name)
+{
+    return std::any_of(project.corners.begin(), project.corners.end(), [&](const Corner &c) { return c.name == name; });
+}
+
+Corner requested_corner(const Project &project, const std::string &name)
+{
+    if (locked_corner(project, name)) {
+        const Corner &corner = project.corner(name);
+        predicted_corner_extrapolated(project, corner);
+        return corner;
+    }
+    static const std::regex pattern(R"(^([a-z]+)_(n?)([0-9]{2,3})C_([0-9])v([0-9]{2})$)");
+    std::smatch match;
+    const std::string form = "PROCESS_TTTC_VvHH or PROCESS_nTTC_VvHH, as tt_085C_1v65 or ss_n20C_1v50";
+    if (!std::regex_match(name, match, pattern))
+        throw Error("CornerName", "'" + name + "' is not a corner name of the form " + form);
+    const std::string process = match[1];
+    if (!project.processes.count(process))
+        throw Error("CornerName", "'" + name + "' names the process " + process + ", which the description does not describe");
+    const double magnitude = std::stod(match[3]);
+    Corner corner{name, process, std::stoi(match[4]) + std::stoi(match[5]) / 100.0, match[2].length() ? -magnitude : magnitude};
+    // one name for each corner: 1v65 and 085C, never 1v650 or 85C or n00C
+    if (point_name(process, corner.vdd, corner.temp) != name)
+        throw Error("CornerName", "'" + name + "' is not a corner name of the form " + form + " (it would be " +
+                                      point_name(process, corner.vdd, corner.temp) + ")");
+    predicted_corner_extrapolated(project, corner);
+    return corner;
+}
+
 
 namespace {
 

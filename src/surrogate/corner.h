@@ -14,6 +14,15 @@
 
 namespace amtis {
 
+// a corner of the locked limits by its name, or any other corner named the same way (tt_085C_1v65,
+// ss_n20C_1v50): a described process, the temperature in whole degrees (n for below zero) and VDD in
+// hundredths of a volt. A name that does not take that form, or whose process is not described, fails
+// with CornerName; a corner outside the process's voltage domain or the temperature range fails with
+// Domain
+Corner requested_corner(const Project &project, const std::string &name);
+// true for a corner of the locked limits
+bool locked_corner(const Project &project, const std::string &name);
+
 // a cell with one input whose output is its negation, and a cell with two inputs
 bool is_inverter(const Cell &cell);
 bool is_two_input(const Cell &cell);

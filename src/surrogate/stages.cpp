@@ -137,7 +137,8 @@ void validate_cell(const Project &project, const Cell &cell)
 void liberty_from_models(const Project &project, const std::string &corner_name, const std::string &out, const std::string &config,
                          const std::string &pending, const std::vector<std::string> &names)
 {
-    const Corner &corner = project.corner(corner_name);
+    const Corner corner = requested_corner(project, corner_name);
+    const bool locked = locked_corner(project, corner.name);
     const std::vector<Cell> cells = named_cells(project, names);
     const bool extrapolated = predicted_corner_extrapolated(project, corner);
     const std::string output = library_file(project, out, corner);
@@ -170,7 +171,8 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
         std::printf("%s: %s\n", corner.name.c_str(), miss.text().c_str());
     if (!decision.written)
         std::printf("%s: %s\n", corner.name.c_str(), decision.reason.c_str());
-    const auto unlisted = pending_mismatches(decision, rows, config, corner.name);
+    // the pending list holds the corners of the locked limits; a corner on request prints what it leaves out
+    const auto unlisted = locked ? pending_mismatches(decision, rows, config, corner.name) : std::vector<std::string>{};
     if (!unlisted.empty()) {
         for (const auto &line : unlisted)
             std::printf("  %s: %s\n", pending.c_str(), line.c_str());

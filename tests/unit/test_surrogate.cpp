@@ -173,6 +173,45 @@ TEST(Surrogate, CornerOutsideDomainRefused)
     expect_error([] { predicted_corner_extrapolated(project(), at("cold", 1.80, -41)); }, "Domain", "temperature");
 }
 
+// a corner on request, named like the locked ones, of either sign of temperature
+TEST(RequestedCorner, NamedLikeTheLockedOnes)
+{
+    const Corner warm = requested_corner(project(), "tt_085C_1v65");
+    EXPECT_EQ(warm.process, "tt");
+    EXPECT_DOUBLE_EQ(warm.vdd, 1.65);
+    EXPECT_DOUBLE_EQ(warm.temp, 85);
+    const Corner cold = requested_corner(project(), "ss_n20C_1v50");
+    EXPECT_EQ(cold.process, "ss");
+    EXPECT_DOUBLE_EQ(cold.vdd, 1.50);
+    EXPECT_DOUBLE_EQ(cold.temp, -20);
+    EXPECT_FALSE(locked_corner(project(), "tt_085C_1v65"));
+    const Corner locked = requested_corner(project(), "ff_n40C_1v95");
+    EXPECT_TRUE(locked_corner(project(), "ff_n40C_1v95"));
+    EXPECT_DOUBLE_EQ(locked.vdd, 1.95);
+    EXPECT_DOUBLE_EQ(locked.temp, -40);
+}
+
+TEST(RequestedCorner, NameThatDoesNotParseIsRefused)
+{
+    for (const char *name : {"", "tt", "tt_85C_1v65", "tt_0085C_1v65", "tt_085C_1v650", "tt_085C_1v6", "tt_085_1v65",
+                             "tt_085C_1v65x", "TT_085C_1v65", "tt_n020C_1v50", "tt_n00C_1v65", "tt_085c_1v65"})
+        expect_error([&] { requested_corner(project(), name); }, "CornerName", "not a corner name") ;
+    expect_error([] { requested_corner(project(), "nokit_085C_1v65"); }, "CornerName", "does not describe");
+}
+
+// tt holds 1.40 V to 1.95 V and the surfaces -40 C to 150 C, both ends included
+TEST(RequestedCorner, JustOutsideTheDomainAtBothEnds)
+{
+    expect_error([] { requested_corner(project(), "tt_025C_1v39"); }, "Domain", "voltage domain");
+    expect_error([] { requested_corner(project(), "tt_025C_1v96"); }, "Domain", "voltage domain");
+    expect_error([] { requested_corner(project(), "tt_151C_1v80"); }, "Domain", "temperature");
+    expect_error([] { requested_corner(project(), "tt_n41C_1v80"); }, "Domain", "temperature");
+    EXPECT_NO_THROW(requested_corner(project(), "tt_025C_1v40"));
+    EXPECT_NO_THROW(requested_corner(project(), "tt_025C_1v95"));
+    EXPECT_NO_THROW(requested_corner(project(), "tt_n40C_1v70"));
+    EXPECT_NO_THROW(requested_corner(project(), "tt_150C_1v70"));
+}
+
 TEST(Surrogate, ExtrapolatedAbove125)
 {
     EXPECT_TRUE(predicted_corner_extrapolated(project(), at("tt_150C_1v80", 1.80, 150)));

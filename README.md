@@ -26,7 +26,7 @@ The stages can also be run alone:
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
 | `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark, and the digests of the training run and the description it was fitted to; refuses to run without the screening verdict, and a fit that fails leaves no model |
 | `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation and regression points against the model, and `reports/validation/CELL.PROCESS.md`; refuses a model made for another description or training run |
-| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`); refuses a stale model or validation file, and fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
+| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`), at a locked corner or any corner named like one inside its process's domain (`amtis liberty tt_085C_1v65 --out build/requested sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1`); refuses a stale model or validation file, and at a locked corner fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
 | `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
