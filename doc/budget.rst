@@ -85,3 +85,18 @@ signoff faults check                            41 s
 signoff's faults check took 41 s, against 392 s in the CI run at review and 439 s in the CI run of ee8bccc. signoff copies the project with its build, and ``make test-case`` now builds in the copied ``build/cmake`` after ``scripts/relocate_build`` has pointed it at the copy, so each of the four copies (two clean, two with a fault) compiles only the patched source, the code digest and the generated file of test paths, and links ``amtis`` and ``amtis_tests`` again.
 
 Every other stage of this run took about twice as long as in the CI run of ee8bccc on the same kind of host (training 629 s and 1260 s against 312 s and 635 s), and ctest 657 s against 390 s. The deck templates and the sources under ``src/measure``, ``src/spice`` and ``src/screen`` differ between the two commits only in the session's error message after a failed folder rename, so the stage lines of the next run on a quieter host are needed before the times are compared. The two trainings still start only after both screenings have run on the second core, because ``make -j 2`` takes the prerequisites of ``check`` in order, so inputiso1p_1's chain, the longest, starts at 1169 s.
+
+The ss and ff release trains all three processes of both sample cells in one session each and writes the eleven corners. Four cuts of the cost of a session came with it, each measured in a probe of this release on this machine and held by a test: a source held at a level is a pulse with no corner inside the run (a flat 31 ns run took 329 time points against 749, ``Ngspice.FlatRunIsNotCutByHeldSources``); the bench holds sixteen row instances, so a 16-load axis of ff is one transient and not a 15-load and a 1-load one; every ngspice session preloads jemalloc (the seven circuits of a screening session loaded in 68 s against 318 s); and readline keeps no history (``Ngspice.CommandsDoNotSlowDownOverASession``). The lines below are those of the ``.ci/run`` of commit 8f35fc5 (2026-12-23, fresh clone, empty HOME, ``taskset -c 2,3``), in which ``make -j 2 check`` took 3605 s. The host was not quiet: another ``.ci/run`` ran on two other cores for its first 20 minutes and ``make report-library`` on four more for nearly all of it. signoff failed only its rebuilt check there, because the committed libraries were still those of the tt release; the commit after it holds the libraries of that run.
+
+==============================================  ==========================  ==========================
+stage                                           clkinvkapwr_2               inputiso1p_1
+==============================================  ==========================  ==========================
+screening session, 65 points                    157 s                       178 s
+training session, three processes               1553 s                      2762 s
+one training point, tables (tt / ss / ff)       14.9 s / 7.3 s / 9.4 s      15.8 s / 16.7 s / 19.6 s
+refinement (tt / ss / ff)                       100 s / 63 s / 105 s        174 s / 161 s / 238 s
+validation session, three processes             298 s                       435 s
+corner sessions, both cells                     14 s to 31 s a corner, eleven corners
+==============================================  ==========================  ==========================
+
+ctest took 525 s beside the inputiso1p_1 training, the corner on request (``make check-requested``) 18 s, signoff's run 58 s. The training of inputiso1p_1 starts first, right after the build, and is the longest chain.

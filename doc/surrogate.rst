@@ -1,7 +1,7 @@
 Surrogate
 =========
 
-The surrogate predicts every table entry and pin capacitance of a cell at any corner of a process from a training grid of direct runs. Each entry is fitted as a low-order surface in VDD and temperature, the surfaces are checked at validation points that the fit never saw, and the Liberty of a corner is evaluated from them. Entries that no surface of the family meets are marked direct and simulated at the corner itself. max_capacitance has no surface. It is read from the corner's own 1.5 ns transition rows as they are written, as at a training point. This release builds the tt process and writes its six corners. The ss and ff grids are described the same way and wait for the third part.
+The surrogate predicts every table entry and pin capacitance of a cell at any corner of a process from a training grid of direct runs. Each entry is fitted as a low-order surface in VDD and temperature, the surfaces are checked at validation points that the fit never saw, and the Liberty of a corner is evaluated from them. Entries that no surface of the family meets are marked direct and simulated at the corner itself. max_capacitance has no surface. It is read from the corner's own 1.5 ns transition rows as they are written, as at a training point. This release builds the tt, ss and ff processes and writes the eleven corners of the locked limits.
 
 Stages
 ------
@@ -160,3 +160,23 @@ tt_150C_1v40   0.39      clkinvkapwr_2 A to Y rise slew between points, 141.1 ps
 =============  ========  ===========================================================================
 
 ``reports/library.md`` gives the same figures by class of arc, with the histograms of the signed error.
+
+The figures above are those of the tt release. The tables below come from the CI run of commit 8f35fc5 (2026-12-23, fresh clone, empty HOME, ``taskset -c 2,3``; clkinvkapwr_2 training run 9efd402f, inputiso1p_1 training run 96d9d145), from which the committed validation reports and sample libraries come. With 18 index points per axis the tt indexes grew (clkinvkapwr_2 16 slews x 18 loads, inputiso1p_1 12 x 15), so the tt figures differ from those above.
+
+Results at every process
+------------------------
+
+=============  =======  ====================  ================  ======================  ===============
+cell           process  index                 direct entries    worst of the share      median signed
+=============  =======  ====================  ================  ======================  ===============
+clkinvkapwr_2  tt       16 slews x 18 loads   169 of 1154       0.83 (cell_rise)        0.003%
+clkinvkapwr_2  ss       13 slews x 15 loads   73 of 782         0.71 (rise_transition)  -0.009%
+clkinvkapwr_2  ff       15 slews x 16 loads   92 of 962         0.78 (rise_transition)  0.013%
+inputiso1p_1   tt       12 slews x 15 loads   102 of 1444       0.91 (fall_transition)  -0.056%
+inputiso1p_1   ss       11 slews x 12 loads   23 of 1060        0.91 (fall_transition)  -0.121%
+inputiso1p_1   ff       13 slews x 16 loads   4 of 1668         0.61 (fall_transition)  0.014%
+=============  =======  ====================  ================  ======================  ===============
+
+Every cell passes at every process, so all eleven corners are written from the surfaces. ``reports/validation/CELL.PROCESS.md`` gives the worst entry of every table with its point. In the signoff run of the CI run of commit e083928, whose libraries hold the same tables, logic, liberty (110 items), arcs (297 of 297 items) and reference passed. The kit medians against the 25% bound for plain netlists were 12.30% (tt_025C_1v80), 12.84% (tt_100C_1v80), 22.21% (ss_100C_1v60, a margin of 2.79 points), 19.11% (ss_n40C_1v44) and 9.63% (ff_n40C_1v95); inputiso1p_1 is furthest at every corner, at 28.1% and 26.5% at the two ss corners. The worst arcs item of each new corner, as a fraction of 5% or 2 ps, was 0.44 at ss_100C_1v60 (clkinvkapwr_2 A to Y rise slew, 19.0 ps against 19.9 ps), 0.26 at ss_n40C_1v44, 0.29 at ss_150C_1v60 (extrapolated), 0.21 at ff_n40C_1v95 and 0.16 at ff_150C_1v95 (extrapolated).
+
+``make report-library`` ran on this machine on 2026-12-23 on the sources of commit e57840f, whose measurement sources are those of 8f35fc5, with clkbufkapwr_8 as the third cell; ``reports/lpflow/library.md`` names its runs and gives its figures.

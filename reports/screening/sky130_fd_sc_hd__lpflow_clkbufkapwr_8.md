@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_clkbufkapwr_8` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkbufkapwr_8/4591d7076d90fca1`, 65 simulated points, session 364.0 s. Qcrit is struck on X held high (A = 1), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_clkbufkapwr_8` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkbufkapwr_8/ba3bd59c27e1242f`, 65 simulated points, session 269.4 s. Qcrit is struck on X held high (A = 1), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 
@@ -8,13 +8,13 @@ Kept factors: vdd, temperature, slew, load, corner, pulse. Qcrit over the 24 run
 
 | factor | low | high | A-X cell_rise | A-X cell_fall | qcrit | paper's average rank |
 |---|---|---|---|---|---|---|
-| vdd | 1.4 | 1.95 | -192.210 (2, kept; pair -186.977) | -217.056 (2, kept; pair -197.797) | 94.908 (1, kept; pair 104.918) | Vdd 2.73 |
-| temperature | -40 | 125 | -24.850 (5; pair -25.179) | -114.238 (4, kept; pair -101.210) | 19.773 (3, kept; pair 26.442) | T 6.67 |
-| slew | 0.02 | 1 | 243.744 (1, kept; pair 217.699) | 378.372 (1, kept; pair 367.360) | 0.925 (6; pair 0.000) | none |
-| load | 0.002 | 0.05 | 83.256 (4, kept; pair 71.101) | 64.044 (5, kept; pair 60.010) | 60.919 (2, kept; pair 67.655) | C_l 6.87 |
-| corner | ss | ff | -119.772 (3, kept; pair -124.264) | -127.137 (3, kept; pair -123.337) | 17.498 (4, kept; pair 21.986) | V_th 8.40 |
-| pulse | I2 | I1 | -2.106 (6; pair 0.000) | -11.187 (6; pair 0.000) | 7.708 (5, kept; pair 11.055) | M 9.87 |
-| standard error | | | 9.6881 | 8.9850 | 0.5559 | |
+| vdd | 1.4 | 1.95 | -192.131 (2, kept; pair -186.879) | -216.940 (2, kept; pair -197.624) | 94.908 (1, kept; pair 104.918) | Vdd 2.73 |
+| temperature | -40 | 125 | -24.843 (5; pair -25.150) | -114.212 (4, kept; pair -101.113) | 19.773 (3, kept; pair 26.442) | T 6.67 |
+| slew | 0.02 | 1 | 243.599 (1, kept; pair 217.563) | 378.205 (1, kept; pair 367.231) | 0.925 (6; pair 0.000) | none |
+| load | 0.002 | 0.05 | 83.277 (4, kept; pair 71.102) | 64.036 (5, kept; pair 59.984) | 60.919 (2, kept; pair 67.655) | C_l 6.87 |
+| corner | ss | ff | -119.758 (3, kept; pair -124.229) | -127.067 (3, kept; pair -123.210) | 17.498 (4, kept; pair 21.986) | V_th 8.40 |
+| pulse | I2 | I1 | -2.087 (6; pair 0.000) | -11.182 (6; pair 0.000) | 7.708 (5, kept; pair 11.055) | M 9.87 |
+| standard error | | | 9.6878 | 8.9745 | 0.5559 | |
 
 ## Narrow (10%) variant
 
@@ -22,13 +22,13 @@ Kept factors: vdd, temperature, slew, load, corner, pulse. Qcrit over the 24 run
 
 | factor | low | high | A-X cell_rise | A-X cell_fall | qcrit | paper's average rank |
 |---|---|---|---|---|---|---|
-| vdd | 1.62 | 1.98 | -37.188 (1, kept; pair -31.423) | -49.982 (1, kept; pair -42.559) | 59.985 (1, kept; pair 61.770) | Vdd 1.00 |
-| temperature | 22.5 | 27.5 | 0.063 (6; pair 0.046) | -0.675 (5, kept; pair -0.576) | 0.711 (5, kept; pair 0.793) | T 7.78 |
-| slew | 0.09 | 0.11 | 7.780 (3, kept; pair 7.371) | 9.655 (3, kept; pair 9.281) | 0.084 (6; pair 0.000) | none |
-| load | 0.009 | 0.011 | 2.955 (4, kept; pair 2.587) | 2.745 (4, kept; pair 2.428) | 2.929 (4, kept; pair 3.426) | C_l 8.78 |
-| corner | ss | tt | -25.490 (2, kept; pair -23.899) | -27.397 (2, kept; pair -25.075) | 15.670 (2, kept; pair 15.731) | V_th 4.56 |
-| pulse | I2 | I1 | 0.064 (5; pair 0.000) | -0.003 (6; pair 0.000) | 6.930 (3, kept; pair 7.034) | M 5.78 |
-| standard error | | | 0.0430 | 0.0334 | 0.0629 | |
+| vdd | 1.62 | 1.98 | -37.190 (1, kept; pair -31.432) | -49.988 (1, kept; pair -42.553) | 59.985 (1, kept; pair 61.770) | Vdd 1.00 |
+| temperature | 22.5 | 27.5 | 0.061 (6; pair 0.047) | -0.676 (5, kept; pair -0.582) | 0.711 (5, kept; pair 0.793) | T 7.78 |
+| slew | 0.09 | 0.11 | 7.783 (3, kept; pair 7.397) | 9.652 (3, kept; pair 9.262) | 0.084 (6; pair 0.000) | none |
+| load | 0.009 | 0.011 | 2.957 (4, kept; pair 2.585) | 2.748 (4, kept; pair 2.440) | 2.929 (4, kept; pair 3.426) | C_l 8.78 |
+| corner | ss | tt | -25.494 (2, kept; pair -23.905) | -27.398 (2, kept; pair -25.051) | 15.670 (2, kept; pair 15.731) | V_th 4.56 |
+| pulse | I2 | I1 | 0.066 (5; pair 0.000) | -0.001 (6; pair 0.000) | 6.930 (3, kept; pair 7.034) | M 5.78 |
+| standard error | | | 0.0431 | 0.0337 | 0.0629 | |
 
 Each entry is the effect (delays in ps, Qcrit in fC), its rank among the six factors, whether it is kept (above 2.571 standard errors), and the difference of the one-at-a-time pair at the centre point. The paper's average ranks are those of Table II (wide) and Table IV (10%) of "Improving Nanoelectronic Designs Using a Statistical Approach to Identify Key Parameters in Circuit Level SEU Simulations" (Section VI). They come from generic cells in a 65 nm process and are printed for comparison, not as a pass mark.
 

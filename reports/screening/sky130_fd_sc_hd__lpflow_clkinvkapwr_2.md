@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/b1530f8e442a86aa`, 65 simulated points, reused from an earlier run. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/6a9685d05c9eb715`, 65 simulated points, session 156.8 s. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 
@@ -8,13 +8,13 @@ Kept factors: vdd, temperature, slew, load, corner, pulse. Qcrit over the 24 run
 
 | factor | low | high | A-Y cell_rise | A-Y cell_fall | qcrit | paper's average rank |
 |---|---|---|---|---|---|---|
-| vdd | 1.4 | 1.95 | -183.191 (3, kept; pair -174.683) | -145.012 (3, kept; pair -149.286) | 42.351 (2, kept; pair 48.231) | Vdd 2.73 |
-| temperature | -40 | 125 | -128.578 (4, kept; pair -117.250) | 14.639 (5; pair -2.457) | 7.004 (4, kept; pair 9.511) | T 6.67 |
-| slew | 0.02 | 1 | 310.431 (1, kept; pair 360.025) | 235.387 (2, kept; pair 252.301) | 0.602 (6; pair 0.000) | none |
-| load | 0.002 | 0.05 | 279.534 (2, kept; pair 264.330) | 265.309 (1, kept; pair 278.001) | 56.437 (1, kept; pair 61.535) | C_l 6.87 |
-| corner | ss | ff | -106.544 (5, kept; pair -106.801) | -103.491 (4, kept; pair -114.352) | 7.930 (3, kept; pair 9.980) | V_th 8.40 |
-| pulse | I2 | I1 | -1.338 (6; pair 0.000) | -13.395 (6; pair 0.000) | 3.965 (5, kept; pair 6.351) | M 9.87 |
-| standard error | | | 17.5192 | 6.6222 | 0.4394 | |
+| vdd | 1.4 | 1.95 | -183.255 (3, kept; pair -174.685) | -145.001 (3, kept; pair -149.286) | 42.351 (2, kept; pair 48.231) | Vdd 2.73 |
+| temperature | -40 | 125 | -128.635 (4, kept; pair -117.277) | 14.637 (5; pair -2.457) | 7.004 (4, kept; pair 9.511) | T 6.67 |
+| slew | 0.02 | 1 | 310.372 (1, kept; pair 360.012) | 235.380 (2, kept; pair 252.286) | 0.602 (6; pair 0.000) | none |
+| load | 0.002 | 0.05 | 279.588 (2, kept; pair 264.321) | 265.324 (1, kept; pair 278.001) | 56.437 (1, kept; pair 61.535) | C_l 6.87 |
+| corner | ss | ff | -106.565 (5, kept; pair -106.783) | -103.496 (4, kept; pair -114.352) | 7.930 (3, kept; pair 9.980) | V_th 8.40 |
+| pulse | I2 | I1 | -1.281 (6; pair 0.000) | -13.393 (6; pair 0.000) | 3.965 (5, kept; pair 6.351) | M 9.87 |
+| standard error | | | 17.5354 | 6.6275 | 0.4394 | |
 
 ## Narrow (10%) variant
 
@@ -22,13 +22,13 @@ Kept factors: vdd, temperature, slew, load, corner, pulse. Qcrit over the 24 run
 
 | factor | low | high | A-Y cell_rise | A-Y cell_fall | qcrit | paper's average rank |
 |---|---|---|---|---|---|---|
-| vdd | 1.62 | 1.98 | -24.155 (1, kept; pair -21.975) | -19.322 (1, kept; pair -17.954) | 24.414 (1, kept; pair 25.519) | Vdd 1.00 |
-| temperature | 22.5 | 27.5 | -0.642 (5, kept; pair -0.582) | 0.152 (5; pair 0.142) | 0.240 (5, kept; pair 0.252) | T 7.78 |
-| slew | 0.09 | 0.11 | 9.179 (3, kept; pair 8.447) | 7.017 (3, kept; pair 6.026) | 0.030 (6; pair 0.000) | none |
-| load | 0.009 | 0.011 | 6.202 (4, kept; pair 5.669) | 6.798 (4, kept; pair 6.360) | 2.885 (4, kept; pair 3.226) | C_l 8.78 |
-| corner | ss | tt | -12.148 (2, kept; pair -11.006) | -14.076 (2, kept; pair -13.656) | 6.268 (2, kept; pair 6.408) | V_th 4.56 |
-| pulse | I2 | I1 | 0.257 (6; pair 0.000) | 0.136 (6; pair 0.000) | 3.983 (3, kept; pair 4.116) | M 5.78 |
-| standard error | | | 0.1205 | 0.0935 | 0.0289 | |
+| vdd | 1.62 | 1.98 | -24.154 (1, kept; pair -21.981) | -19.322 (1, kept; pair -17.954) | 24.414 (1, kept; pair 25.519) | Vdd 1.00 |
+| temperature | 22.5 | 27.5 | -0.641 (5, kept; pair -0.588) | 0.152 (5; pair 0.142) | 0.240 (5, kept; pair 0.252) | T 7.78 |
+| slew | 0.09 | 0.11 | 9.181 (3, kept; pair 8.444) | 7.017 (3, kept; pair 6.026) | 0.030 (6; pair 0.000) | none |
+| load | 0.009 | 0.011 | 6.204 (4, kept; pair 5.671) | 6.798 (4, kept; pair 6.360) | 2.885 (4, kept; pair 3.226) | C_l 8.78 |
+| corner | ss | tt | -12.144 (2, kept; pair -11.002) | -14.076 (2, kept; pair -13.656) | 6.268 (2, kept; pair 6.408) | V_th 4.56 |
+| pulse | I2 | I1 | 0.254 (6; pair 0.000) | 0.136 (6; pair 0.000) | 3.983 (3, kept; pair 4.116) | M 5.78 |
+| standard error | | | 0.1185 | 0.0935 | 0.0289 | |
 
 Each entry is the effect (delays in ps, Qcrit in fC), its rank among the six factors, whether it is kept (above 2.571 standard errors), and the difference of the one-at-a-time pair at the centre point. The paper's average ranks are those of Table II (wide) and Table IV (10%) of "Improving Nanoelectronic Designs Using a Statistical Approach to Identify Key Parameters in Circuit Level SEU Simulations" (Section VI). They come from generic cells in a 65 nm process and are printed for comparison, not as a pass mark.
 

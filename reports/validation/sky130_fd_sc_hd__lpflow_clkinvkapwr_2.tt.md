@@ -1,39 +1,39 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process tt
 
-Written by `amtis validate` from validation run ebe511e027310ff8. Training run cb790672ea450c06, index 14 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run fff0d4c27b5713fb (297 s). Training run 9efd402f61764d8e, index 16 slews x 18 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
-Verdict: pass. 6255 predicted comparisons, worst 0.846 of the share; median signed error 0.005%.
+Verdict: pass. 8874 predicted comparisons, worst 0.829 of the share; median signed error 0.003%.
 
 | table | worst of the share | entry | point | predicted | simulated |
 |---|---|---|---|---|---|
-| cell_fall | 0.470 | A to Y, 0.9249 ns, 0.0065 pF | tt_087C_1v54 | 0.20901 | 0.20610 |
-| cell_rise | 0.807 | A to Y, 0.9249 ns, 0.0065 pF | tt_150C_1v69 | 0.12788 | 0.13105 |
-| fall_capacitance | 0.078 | A | tt_066C_1v88 | 0.00464 | 0.00463 |
-| fall_transition | 0.524 | A to Y, 0.9249 ns, 0.0013 pF | tt_002C_1v61 | 0.10571 | 0.10739 |
+| cell_fall | 0.469 | A to Y, 0.9249 ns, 0.0065 pF | tt_087C_1v54 | 0.20900 | 0.20609 |
+| cell_rise | 0.829 | A to Y, 1.3083 ns, 0.0095 pF | tt_150C_1v69 | 0.17673 | 0.18124 |
+| fall_capacitance | 0.039 | A | tt_023C_1v67 | 0.00440 | 0.00439 |
+| fall_transition | 0.520 | A to Y, 0.5458 ns, 0.0005 pF | tt_002C_1v61 | 0.06089 | 0.06185 |
 | max_capacitance | 0.168 | Y | tt_n40C_1v44 | 0.20399 | 0.20297 |
-| rise_capacitance | 0.065 | A | tt_n19C_1v81 | 0.00440 | 0.00439 |
-| rise_transition | 0.846 | A to Y, 0.1752 ns, 0.0005 pF | tt_150C_1v69 | 0.03165 | 0.03080 |
+| rise_capacitance | 0.083 | A | tt_002C_1v61 | 0.00429 | 0.00428 |
+| rise_transition | 0.827 | A to Y, 0.4521 ns, 0.0013 pF | tt_023C_1v67 | 0.06796 | 0.06969 |
 
 Regression points, spent points where a miss was measured, held to the same share:
 
 | table | worst of the share | entry | point | predicted | simulated |
 |---|---|---|---|---|---|
 | cell_fall | 0.268 | A to Y, 0.3584 ns, 0.0013 pF | tt_n40C_1v58 | 0.08751 | 0.08822 |
-| cell_rise | 0.331 | A to Y, 0.7332 ns, 0.0462 pF | tt_n40C_1v58 | 0.61282 | 0.60679 |
-| fall_capacitance | 0.084 | A | tt_n40C_1v58 | 0.00414 | 0.00415 |
-| fall_transition | 0.445 | A to Y, 0.9249 ns, 0.0036 pF | tt_n40C_1v58 | 0.12883 | 0.12713 |
-| max_capacitance | 0.053 | Y | tt_n40C_1v58 | 0.28240 | 0.28285 |
-| rise_capacitance | 0.006 | A | tt_n40C_1v58 | 0.00415 | 0.00415 |
-| rise_transition | 0.712 | A to Y, 0.1752 ns, 0.0024 pF | tt_n40C_1v58 | 0.03897 | 0.03816 |
+| cell_rise | 0.369 | A to Y, 0.0419 ns, 0.0009 pF | tt_n40C_1v58 | 0.03708 | 0.03668 |
+| fall_capacitance | 0.001 | A | tt_n40C_1v58 | 0.00414 | 0.00414 |
+| fall_transition | 0.463 | A to Y, 0.5458 ns, 0.0024 pF | tt_n40C_1v58 | 0.07935 | 0.07826 |
+| max_capacitance | 0.054 | Y | tt_n40C_1v58 | 0.28240 | 0.28285 |
+| rise_capacitance | 0.034 | A | tt_n40C_1v58 | 0.00415 | 0.00415 |
+| rise_transition | 0.717 | A to Y, 0.7332 ns, 0.0024 pF | tt_n40C_1v58 | 0.10877 | 0.10648 |
 
-Entries marked direct, simulated at every written corner: 92 of 786.
+Entries marked direct, simulated at every written corner: 169 of 1154.
 
 | arc | table | direct | entries |
 |---|---|---|---|
-| A to Y | cell_fall | 23 | 196 |
-| A to Y | cell_rise | 25 | 196 |
-| A to Y | fall_transition | 7 | 196 |
-| A to Y | rise_transition | 37 | 196 |
+| A to Y | cell_fall | 43 | 288 |
+| A to Y | cell_rise | 44 | 288 |
+| A to Y | fall_transition | 15 | 288 |
+| A to Y | rise_transition | 67 | 288 |
 | pins | fall_capacitance | 0 | 1 |
 | pins | rise_capacitance | 0 | 1 |
 
