@@ -100,3 +100,26 @@ corner sessions, both cells                     14 s to 31 s a corner, eleven co
 ==============================================  ==========================  ==========================
 
 ctest took 525 s beside the inputiso1p_1 training, the corner on request (``make check-requested``) 18 s, signoff's run 58 s. The training of inputiso1p_1 starts first, right after the build, and is the longest chain.
+
+The ``.ci/run`` of commit 0eef20c (2026-12-23, fresh clone, empty HOME, ``taskset -c 0,1``, nothing else running on the host) passed in 2814 s for ``make check`` (47 min, against the 45 min aimed at and the 60 min budget), with 473 tests and SIGNOFF PASS. Its stage lines:
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           149 s                       0 to 149
+ctest                                           345 s                       149 to 494
+training, inputiso1p_1 (tt, ss, ff)             2042 s                      149 to 2191
+screening, clkinvkapwr_2                        102 s                       494 to 597
+screening, inputiso1p_1                         106 s                       597 to 702
+training, clkinvkapwr_2 (tt, ss, ff)            1247 s                      702 to 1949
+fit, both cells                                 15 s and 15 s
+validation, clkinvkapwr_2                       303 s                       1965 to 2267
+validation, inputiso1p_1                        430 s                       2206 to 2636
+corner, each of eleven corners, both cells      14 s to 33 s                2636 to 2759
+corner on request, tt_085C_1v65                 17 s                        2742 to 2759
+mapping                                         10 s                        2759 to 2769
+signoff run                                     51 s                        2759 to 2811
+signoff checks                                  logic 16 s, liberty 3 s, arcs 17 s, reference 15 s, faults 32 s
+==============================================  ==========================  ==========================
+
+The inputiso1p_1 chain (training, fit, validation) is the critical path at 2487 s; the other core finished the unit tests, both screenings and the clkinvkapwr_2 chain by 2267 s. Of the 2042 s of the inputiso1p_1 training session, 2026 s went into the table rows, refinements, searches and pin capacitances of the three processes as its ``results.csv`` times them, and a training point took 15.0 s (tt), 11.6 s (ss) and 13.2 s (ff) for its tables; to come under 45 minutes a training point of inputiso1p_1 has to drop by about a tenth more.

@@ -177,6 +177,6 @@ inputiso1p_1   ss       11 slews x 12 loads   23 of 1060        0.91 (fall_trans
 inputiso1p_1   ff       13 slews x 16 loads   4 of 1668         0.61 (fall_transition)  0.014%
 =============  =======  ====================  ================  ======================  ===============
 
-Every cell passes at every process, so all eleven corners are written from the surfaces. ``reports/validation/CELL.PROCESS.md`` gives the worst entry of every table with its point. In the signoff run of the CI run of commit e083928, whose libraries hold the same tables, logic, liberty (110 items), arcs (297 of 297 items) and reference passed. The kit medians against the 25% bound for plain netlists were 12.30% (tt_025C_1v80), 12.84% (tt_100C_1v80), 22.21% (ss_100C_1v60, a margin of 2.79 points), 19.11% (ss_n40C_1v44) and 9.63% (ff_n40C_1v95); inputiso1p_1 is furthest at every corner, at 28.1% and 26.5% at the two ss corners. The worst arcs item of each new corner, as a fraction of 5% or 2 ps, was 0.44 at ss_100C_1v60 (clkinvkapwr_2 A to Y rise slew, 19.0 ps against 19.9 ps), 0.26 at ss_n40C_1v44, 0.29 at ss_150C_1v60 (extrapolated), 0.21 at ff_n40C_1v95 and 0.16 at ff_150C_1v95 (extrapolated).
+Every cell passes at every process, so all eleven corners are written from the surfaces. ``reports/validation/CELL.PROCESS.md`` gives the worst entry of every table with its point. In the CI run of commit 0eef20c (2026-12-23, fresh clone, empty HOME, ``taskset -c 0,1``), which wrote the same tables, ``signoff run signoff/sample.toml`` ended SIGNOFF PASS: logic (22 items), liberty (110), arcs (297 of 297), reference (5), rebuilt (4) and faults (2) passed. The kit medians against the 25% bound for plain netlists were 12.30% (tt_025C_1v80), 12.84% (tt_100C_1v80), 22.21% (ss_100C_1v60, a margin of 2.79 points), 19.11% (ss_n40C_1v44) and 9.63% (ff_n40C_1v95); inputiso1p_1 is furthest at every corner, at 28.1% and 26.5% at the two ss corners. The worst arcs item of each new corner, as a fraction of 5% or 2 ps, was 0.44 at ss_100C_1v60 (clkinvkapwr_2 A to Y rise slew, 19.0 ps against 19.9 ps), 0.26 at ss_n40C_1v44, 0.29 at ss_150C_1v60 (extrapolated), 0.21 at ff_n40C_1v95 and 0.16 at ff_150C_1v95 (extrapolated).
 
 ``make report-library`` ran on this machine on 2026-12-23 on the sources of commit e57840f, whose measurement sources are those of 8f35fc5, with clkbufkapwr_8 as the third cell; ``reports/lpflow/library.md`` names its runs and gives its figures.

@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_inputiso1p_1, process ff
 
-Written by `amtis validate` from validation run 025069de7b608e0e (433 s). Training run 96d9d145cc169830, index 13 slews x 16 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run 025069de7b608e0e (429 s). Training run 96d9d145cc169830, index 13 slews x 16 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 13320 predicted comparisons, worst 0.607 of the share; median signed error 0.014%.
 
