@@ -161,7 +161,7 @@ tt_150C_1v40   0.39      clkinvkapwr_2 A to Y rise slew between points, 141.1 ps
 
 ``reports/library.md`` gives the same figures by class of arc, with the histograms of the signed error.
 
-The figures above are those of the tt release. The tables below come from the CI run of commit 8f35fc5 (2026-12-23, fresh clone, empty HOME, ``taskset -c 2,3``; clkinvkapwr_2 training run 9efd402f, inputiso1p_1 training run 96d9d145), from which the committed validation reports and sample libraries come. With 18 index points per axis the tt indexes grew (clkinvkapwr_2 16 slews x 18 loads, inputiso1p_1 12 x 15), so the tt figures differ from those above.
+The figures above are those of the tt release. The tables below come from the CI run of commit 8f35fc5 (2026-12-23, fresh clone, empty HOME, ``taskset -c 2,3``; clkinvkapwr_2 training run 9efd402f, inputiso1p_1 training run 96d9d145), from which the committed sample libraries come; the committed validation reports come from the CI run of commit 0eef20c, which gave the same figures and the same libraries. With 18 index points per axis the tt indexes grew (clkinvkapwr_2 16 slews x 18 loads, inputiso1p_1 12 x 15), so the tt figures differ from those above.
 
 Results at every process
 ------------------------
