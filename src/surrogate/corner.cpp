@@ -42,7 +42,6 @@ Corner requested_corner(const Project &project, const std::string &name)
     return corner;
 }
 
-
 namespace {
 
 bool combinational(const Cell &cell) { return cell.latch_enable.empty() && !cell.outputs().empty(); }
