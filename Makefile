@@ -112,6 +112,9 @@ check-requested: $(foreach c,$(SAMPLE),build/stamps/$(c).validated)
 	grep -q 'nom_temperature : 85.0000;' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
 	grep -q 'cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1")' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
 	grep -q 'cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2")' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).lib
+	grep -q '^sky130_fd_sc_hd__lpflow_inputiso1p_1,X,I1,50,' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
+	grep -q '^sky130_fd_sc_hd__lpflow_clkinvkapwr_2,Y,I2,2,' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
+	grep -q '^end,20$$' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
 
 signoff-sample: sample
 	scripts/stage signoff sample signoff run signoff/sample.toml

@@ -3,7 +3,7 @@
 .option scale=1e-6
 * Qcrit near 50 fF loads needs a tighter relative tolerance than the default 1e-3
 .option reltol=1e-5
-.lib "{{models}}" {{process}}
+{{models}}
 .include "{{netlist}}"
 .param vsup={{vdd}}
 .param tstrike={{strike_start}}

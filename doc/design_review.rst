@@ -245,3 +245,41 @@ Review of the changes after the surrogate landed at tt
      - medium
      - Up to 18 points per axis.
      - pending: comes with the ss training, which is the only grid that needs it.
+
+Review of the plan for Qcrit and temperature inversion
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R32
+     - A Qcrit table written before the ss and ff corners would have had nothing to play it back.
+     - high
+     - The Qcrit table, the qcrit bench and its spec row qcrit_error landed in one change, after the ss and ff corners. A corner's Qcrit table is written even where its Liberty is left out.
+     - ``StaleModel.QcritTableWrittenWithoutTheLiberty``, ``StaleModel.QcritMissNeedsItsRow``; the qcrit bench at the eleven corners of ``signoff/sample.toml`` in CI. The inversion half is pending with the inversion bench.
+   * - R33
+     - A crossover near the top of the domain was sought only inside it and counted as a miss on a clean build.
+     - high
+     - Both crossovers are sought over the domain widened by the window.
+     - pending: comes with the inversion bench.
+   * - R34
+     - An inversion entry marked direct had no surface to check, so drop_vt_term could escape.
+     - high
+     - The inversion check uses the best surface of the entry whether or not it is marked.
+     - pending: comes with the inversion bench and the drop_vt_term fault.
+   * - R35
+     - With ss and ff, CI had little room left for the Qcrit and inversion benches.
+     - high
+     - The Qcrit searches start from the neighbouring point's value, and every change reports the time of each stage from its CI run.
+     - ``Strike.NeighbourBracketHoldsTheCrossing``, ``Strike.CornerQcritFromStartMatchesFullSearch``; the stage times of the budget chapter.
+   * - R36
+     - No direct crossover lay on the entry judged, so inversion_crossovers could read 0.
+     - medium
+     - Each cell names its inversion entry, added to the index of every process.
+     - pending: comes with the inversion entries.

@@ -72,7 +72,7 @@ The form is chosen by leave-one-out error on the entry's own grid. Each fold lea
 
 An entry whose best score is above 1 has no surface that meets its share. It is marked direct in the model, simulated at every corner that is written in one transient for its table row, and listed in the Liberty file's comment. Its surface is still stored, and validation reports its error without judging it.
 
-``amtis fit`` reads the cell's screening verdict and refuses to run without it, or when a one-at-a-time check in it failed. The kept factors (over both variants) are carried into the model: a kept model corner gives a surrogate per process, a kept strike pulse a Qcrit surface per pulse shape, and a kept load a Qcrit surface per load of the Qcrit axis. The Qcrit surfaces themselves are not built in this release (``amtis:bench:qcrit``). The model file holds, per process, the training grid, the index, the hold slope of the training searches, the training run folder and, for every entry, its form, scaling, coefficients, score and mark.
+``amtis fit`` reads the cell's screening verdict and refuses to run without it, or when a one-at-a-time check in it failed. The kept factors (over both variants) are carried into the model: a kept model corner gives a surrogate per process, a kept strike pulse a Qcrit surface per pulse shape, and a kept load a Qcrit surface per load of the Qcrit axis. The Qcrit chapter describes those surfaces. The model file holds, per process, the training grid, the index, the hold slope of the training searches, the training run folder and, for every entry, its form, scaling, coefficients, score and mark.
 
 The model also records what it was fitted to. For each process it keeps the training run folder (relative to the project root) with the SHA-256 of that path and of the folder's ``results.csv``, and the SHA-256 of the process's description. The description is hashed as a canonical text of one item a line: ``process``, ``training_vdd`` and ``training_temp`` sorted, ``vdd_domain``, and one ``validation VDD T`` line per point sorted by VDD and then T, every number printed to six decimals. The current training run is the folder that ``amtis characterise CELL`` would use now, found with the same key. ``amtis validate`` and ``amtis liberty`` refuse a model whose processes, description digest, training folder or results digest differ from the current ones (error Stale), and name the commands to rerun (``amtis characterise CELL`` and ``amtis fit CELL``). ``amtis fit`` removes the model it would replace before it starts, so a fit that fails leaves no model behind.
 

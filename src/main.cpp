@@ -4,6 +4,7 @@
 #include "measure/characterise.h"
 #include "screen/screening.h"
 #include "signoff/pending.h"
+#include "signoff/qcrit_bench.h"
 #include "spice/runfolder.h"
 #include "surrogate/provenance.h"
 #include "surrogate/stages.h"
@@ -34,6 +35,9 @@ const char *const usage =
     "                                      Liberty of the cells at a corner from their characterise runs\n"
     "  report [--signoff JSON] [--out MD] CELL...\n"
     "                                      reports/library.md from the validation files and signoff's arcs items\n"
+    "  qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...\n"
+    "                                      signoff's Qcrit bench at its corner: every row of the corner's\n"
+    "                                      Qcrit table under DIR against a search on signoff's models\n"
     "  check-pending CONFIG [PENDING]      every locked corner has a lib or a row\n"
     "                                      NAME:liberty:CORNER/present, every key is known, no row\n"
     "                                      stands under an accuracy check, and every expected failure\n"
@@ -261,6 +265,26 @@ int command_liberty(const Project &project, const std::vector<std::string> &args
     return 0;
 }
 
+int command_qcrit_bench(const Project &project, const std::vector<std::string> &args)
+{
+    std::vector<std::string> names;
+    std::string dir, config, pending = "signoff/pending";
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--name" && i + 1 < args.size())
+            config = args[++i];
+        else if (args[i] == "--pending" && i + 1 < args.size())
+            pending = args[++i];
+        else if (dir.empty())
+            dir = args[i];
+        else
+            names.push_back(args[i]);
+    }
+    if (dir.empty() || names.empty())
+        throw Error("Usage", "qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...");
+    qcrit_bench(project, dir, config, pending, names);
+    return 0;
+}
+
 int command_check_pending(const std::string &root, const std::vector<std::string> &args)
 {
     if (args.empty() || args.size() > 2)
@@ -311,6 +335,8 @@ int main(int argc, char **argv)
             return command_validate(project, args);
         if (command == "report")
             return command_report(project, args);
+        if (command == "qcrit-bench")
+            return command_qcrit_bench(project, args);
         std::fputs(usage, stderr);
         return 2;
     } catch (const Error &error) {

@@ -8,8 +8,10 @@
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "spice/runlock.h"
+#include "strike/qcrit.h"
 
 #include <algorithm>
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -191,11 +193,14 @@ std::unique_ptr<Session> open_session(const Project &project, const Cell &cell, 
 }
 
 std::string session_header(const Project &project, const Cell &cell, const std::string &stage,
-                           const std::vector<std::string> &processes)
+                           const std::vector<std::string> &processes, bool strike)
 {
     std::string sources;
-    for (const auto &process : processes)
+    for (const auto &process : processes) {
         sources += "source bench_" + process + ".cir\n";
+        if (strike)
+            sources += "source qcrit_" + process + ".cir\n";
+    }
     const std::string path = project.path("decks/session.sp");
     return render(read_text(path), {{"stage", stage}, {"cell", cell.name}, {"sources", sources}}, path);
 }
@@ -228,6 +233,76 @@ Characteriser::Characteriser(const Project &project, const Cell &cell, const std
 }
 
 Characteriser::~Characteriser() = default;
+
+Striker &Characteriser::striker()
+{
+    if (!striker_) {
+        if (cell_.strike_node.empty())
+            throw Error("CellDescription", cell_.name + " has no strike node to search Qcrit on");
+        striker_ = std::make_unique<Striker>(cell_, "qcrit", qcrit_instances().shapes, QcritLimits(), session_, *circuits_);
+    }
+    return *striker_;
+}
+
+void Characteriser::qcrit_point(const Corner &point, const std::vector<double> &starts, std::vector<ResultRow> &rows)
+{
+    const QcritInstances instances = qcrit_instances();
+    const auto start = std::chrono::steady_clock::now();
+    session_.note("Qcrit at " + point.name);
+    const auto found = striker().qcrit(point, instances.loads, instances.pulses, starts);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    for (std::size_t k = 0; k < found.size(); ++k)
+        rows.push_back({point.name, "qcrit", cell_.strike_node, instances.shapes[k], 0, instances.loads[k], found[k].qcrit});
+    rows.push_back({point.name, "time_qcrit", "", "", static_cast<double>(found.front().log.size()), 0, seconds});
+}
+
+std::vector<ResultRow> Characteriser::qcrit_rows()
+{
+    // spans of each process's points, for the neighbour distance
+    std::map<std::string, std::array<double, 4>> ranges;   // lowest and highest VDD, lowest and highest T
+    for (const auto &point : points_) {
+        auto found = ranges.find(point.process);
+        if (found == ranges.end()) {
+            ranges[point.process] = {point.vdd, point.vdd, point.temp, point.temp};
+            continue;
+        }
+        auto &r = found->second;
+        r = {std::min(r[0], point.vdd), std::max(r[1], point.vdd), std::min(r[2], point.temp), std::max(r[3], point.temp)};
+    }
+    std::map<std::string, std::pair<double, double>> spans;
+    for (const auto &[process, r] : ranges)
+        spans[process] = {r[1] > r[0] ? r[1] - r[0] : 1.0, r[3] > r[2] ? r[3] - r[2] : 1.0};
+
+    std::vector<ResultRow> rows;
+    std::vector<Corner> searched;
+    std::vector<std::vector<double>> values;
+    for (const auto &point : points_) {
+        const auto &[vdd_span, temp_span] = spans.at(point.process);
+        const std::size_t near = nearest_point(point, searched, vdd_span, temp_span);
+        const std::vector<double> starts = near < searched.size() ? values[near] : std::vector<double>{};
+        std::vector<ResultRow> point_rows;
+        qcrit_point(point, starts, point_rows);
+        std::vector<double> found;
+        for (const auto &row : point_rows)
+            if (row.figure == "qcrit")
+                found.push_back(row.value);
+        searched.push_back(point);
+        values.push_back(found);
+        rows.insert(rows.end(), point_rows.begin(), point_rows.end());
+    }
+    return rows;
+}
+
+std::vector<ResultRow> Characteriser::qcrit_rows_from(const std::vector<double> &starts)
+{
+    if (starts.size() != qcrit_instances().shapes.size())
+        throw Error("Characterise", cell_.name + ": " + std::to_string(starts.size()) + " Qcrit starts for " +
+                                        std::to_string(qcrit_instances().shapes.size()) + " instances");
+    std::vector<ResultRow> rows;
+    for (const auto &point : points_)
+        qcrit_point(point, starts, rows);
+    return rows;
+}
 
 void Characteriser::select(const Corner &point)
 {
@@ -538,7 +613,7 @@ double Characteriser::search_point(const Corner &point, std::vector<ResultRow> &
     return least;
 }
 
-std::string dc_pulse(double level) { return "[ " + spice_number(level) + " " + spice_number(level) + " 0 1e-12 1e-12 1 2 ]"; }
+std::string dc_pulse(double level) { return "[ " + held_pulse(level) + " ]"; }
 
 std::vector<std::vector<double>> load_chunks(std::vector<double> loads, int instances)
 {
@@ -961,20 +1036,45 @@ std::string plan_text(const Cell &cell, const std::vector<Corner> &points,
 struct Generated {
     std::string deck;           // header, plan and every circuit, hashed
     std::string header;
-    std::vector<Bench> benches;
+    std::vector<std::pair<std::string, std::string>> files;   // circuit files of the session, by name
 };
+
+// the Qcrit plan: every instance of the Qcrit circuit and the search limits
+bool has_strike(const Cell &cell) { return !cell.strike_node.empty(); }
+
+std::string qcrit_plan()
+{
+    const QcritInstances instances = qcrit_instances();
+    const QcritLimits limits;
+    std::ostringstream out;
+    for (std::size_t k = 0; k < instances.pulses.size(); ++k) {
+        const StrikePulse &pulse = instances.pulses[k];
+        out << "* qcrit_instance " << k << " " << pulse.shape << " " << spice_number(pulse.ta) << " " << spice_number(pulse.tb) << " "
+            << spice_number(pulse.tau) << " " << spice_number(instances.loads[k]) << "\n";
+    }
+    out << "* qcrit " << spice_number(limits.start) << " " << limits.expansions << " " << spice_number(limits.tolerance) << " "
+        << limits.steps << " " << spice_number(limits.max_step) << " " << spice_number(limits.strike_start) << "\n";
+    return out.str();
+}
 
 Generated generate(const Project &project, const Cell &cell, const std::string &stage, const std::vector<Corner> &points,
                    const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
-                   const std::string &plan = "")
+                   const std::string &plan = "", bool strike = false)
 {
     Generated generated;
     const auto processes = processes_of(points);
-    generated.header = session_header(project, cell, stage, processes);
-    generated.deck = generated.header + plan_text(cell, points, thresholds, settings) + plan;
+    generated.header = session_header(project, cell, stage, processes, strike);
+    generated.deck = generated.header + plan_text(cell, points, thresholds, settings) + plan + (strike ? qcrit_plan() : "");
     for (const auto &process : processes) {
-        generated.benches.push_back(make_bench(project, cell, process, bench_vdd, settings.instances));
-        generated.deck += generated.benches.back().text;
+        const Bench bench = make_bench(project, cell, process, bench_vdd, settings.instances);
+        generated.files.emplace_back("bench_" + process + ".cir", bench.text);
+        generated.deck += bench.text;
+        if (strike) {
+            const Bench qcrit = make_strike_bench(project, cell, "qcrit", process, bench_vdd, qcrit_instances().shapes,
+                                                  QcritLimits().strike_start);
+            generated.files.emplace_back("qcrit_" + process + ".cir", qcrit.text);
+            generated.deck += qcrit.text;
+        }
     }
     return generated;
 }
@@ -988,9 +1088,10 @@ RunFolder session_folder(const Project &project, const Cell &cell, const Generat
 template <typename Body>
 CharacteriseOutcome run_session(const Project &project, const Cell &cell, const std::string &stage,
                                 const std::vector<Corner> &points, const std::map<std::string, Thresholds> &thresholds,
-                                const Settings &settings, const std::string &runs, Body body, const std::string &plan = "")
+                                const Settings &settings, const std::string &runs, Body body, const std::string &plan = "",
+                                bool strike = false)
 {
-    const Generated generated = generate(project, cell, stage, points, thresholds, settings, plan);
+    const Generated generated = generate(project, cell, stage, points, thresholds, settings, plan, strike);
     const RunFolder folder = session_folder(project, cell, generated, runs);
     CharacteriseOutcome outcome;
     outcome.folder = folder.path;
@@ -1000,10 +1101,7 @@ CharacteriseOutcome run_session(const Project &project, const Cell &cell, const 
         return outcome;
     }
 
-    std::vector<std::pair<std::string, std::string>> files;
-    for (const auto &bench : generated.benches)
-        files.emplace_back("bench_" + bench.process + ".cir", bench.text);
-    outcome.rows = run_in_folder(folder, generated.header, generated.deck, files, [&](Session &session) {
+    outcome.rows = run_in_folder(folder, generated.header, generated.deck, generated.files, [&](Session &session) {
         Characteriser characteriser(project, cell, points, thresholds, settings, session);
         return body(characteriser);
     }, outcome.seconds);
@@ -1059,14 +1157,22 @@ std::vector<ResultRow> process_rows(const std::vector<ResultRow> &rows, const Pr
 RunFolder train_folder(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                        const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
 {
-    return session_folder(project, cell, generate(project, cell, "train", training_points(processes), thresholds, settings), runs);
+    return session_folder(project, cell,
+                          generate(project, cell, "train", training_points(processes), thresholds, settings, "", has_strike(cell)), runs);
 }
 
 CharacteriseOutcome train(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                           const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs)
 {
     return run_session(project, cell, "train", training_points(processes), thresholds, settings, runs,
-                       [](Characteriser &characteriser) { return characteriser.train(); });
+                       [&](Characteriser &characteriser) {
+                           auto rows = characteriser.train();
+                           if (has_strike(cell)) {
+                               const auto qcrit = characteriser.qcrit_rows();
+                               rows.insert(rows.end(), qcrit.begin(), qcrit.end());
+                           }
+                           return rows;
+                       }, "", has_strike(cell));
 }
 
 namespace {
@@ -1095,15 +1201,28 @@ CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, cons
     for (const auto &[process, index] : indexes)
         plan += "* index of " + process + "\n" + index_plan(index.slews, index.loads, index.slope);
     return run_session(project, cell, "validate", points, thresholds, settings, runs,
-                       [&](Characteriser &characteriser) { return characteriser.on_index(indexes); }, plan);
+                       [&](Characteriser &characteriser) {
+                           auto rows = characteriser.on_index(indexes);
+                           if (has_strike(cell)) {
+                               const auto qcrit = characteriser.qcrit_rows();
+                               rows.insert(rows.end(), qcrit.begin(), qcrit.end());
+                           }
+                           return rows;
+                       }, plan, has_strike(cell));
 }
 
 CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,
                                 const std::vector<DirectRow> &requests, double slope, bool capacitance,
                                 const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
-                                const std::string &runs)
+                                const std::string &runs, const std::vector<double> &qcrit_starts)
 {
     std::string plan = index_plan({}, {}, slope);
+    if (!qcrit_starts.empty()) {
+        plan += "* qcrit_start";
+        for (double start : qcrit_starts)
+            plan += " " + spice_number(start);
+        plan += "\n";
+    }
     for (const auto &[from, slew, loads] : requests) {
         plan += "* row " + from + " " + spice_number(slew);
         for (double load : loads)
@@ -1112,7 +1231,14 @@ CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const 
     }
     plan += capacitance ? "* capacitance\n" : "";
     return run_session(project, cell, "corner", {corner}, thresholds, settings, runs,
-                       [&](Characteriser &characteriser) { return characteriser.rows_at(requests, slope, capacitance); }, plan);
+                       [&](Characteriser &characteriser) {
+                           auto rows = characteriser.rows_at(requests, slope, capacitance);
+                           if (!qcrit_starts.empty()) {
+                               const auto qcrit = characteriser.qcrit_rows_from(qcrit_starts);
+                               rows.insert(rows.end(), qcrit.begin(), qcrit.end());
+                           }
+                           return rows;
+                       }, plan, !qcrit_starts.empty());
 }
 
 void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,

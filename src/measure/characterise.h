@@ -15,6 +15,7 @@ namespace amtis {
 
 class Session;
 class Circuits;
+class Striker;
 
 // VDD that a bench is written with, before its supply sources are altered
 constexpr double bench_vdd = 1.8;
@@ -68,9 +69,7 @@ struct DirectRow {
     bool operator==(const DirectRow &other) const { return from == other.from && slew == other.slew && loads == other.loads; }
 };
 
-// the pulse vector of a source held at level for the whole run; its corners all lie a second or more
-// away, because every corner of a source is a breakpoint at which ngspice cuts the step (with a 2 ns
-// period a flat 31 ns run of inputiso1p_1 took 749 time points, against 329 with these)
+// the pulse vector of a source held at level for the whole run (held_pulse), for alter
 std::string dc_pulse(double level);
 
 // the loads of a row in ascending order, dealt in turn to the fewest transients of at most instances
@@ -138,6 +137,15 @@ public:
     // load at which the worse output transition of the arc reaches max_transition at the largest slew
     double max_capacitance(const Arc &arc, double &ns_per_pf);
 
+    // Qcrit of the strike node at every point for every instance of qcrit_instances(), all in one
+    // transient a step, in the order of the points: the first point of a process is searched from
+    // [0, 100 fC], every other from the values of its nearest point already searched (nearest_point
+    // over the spans of the process's points). Rows: qcrit (pin, pulse shape as related_pin, load,
+    // fC), and time_qcrit of each point.
+    std::vector<ResultRow> qcrit_rows();
+    // the same at every point, each instance searched from its own start (fC)
+    std::vector<ResultRow> qcrit_rows_from(const std::vector<double> &starts);
+
     void select(const Corner &point);
     // hold after each edge of a row whose largest load is load, from the slope of the searches
     double hold_for(double load) const;
@@ -169,6 +177,9 @@ private:
     Session &session_;
     std::unique_ptr<Circuits> owned_;
     Circuits *circuits_ = nullptr;
+    std::unique_ptr<Striker> striker_;
+    Striker &striker();
+    void qcrit_point(const Corner &point, const std::vector<double> &starts, std::vector<ResultRow> &rows);
     Corner current_;
     double ns_per_pf_ = 0;
     int transients_ = 0;
@@ -194,9 +205,10 @@ std::string thresholds_and_arcs(const Cell &cell, const std::map<std::string, Th
 // size and modification time of the model, corner and netlist files a session of the cell reads
 std::string kit_stamps(const Project &project, const Cell &cell);
 
-// generated text of the session header, whose hash keys the run folder
+// generated text of the session header, whose hash keys the run folder; with strike, a Qcrit
+// circuit of each process follows its timing circuit
 std::string session_header(const Project &project, const Cell &cell, const std::string &stage,
-                           const std::vector<std::string> &processes);
+                           const std::vector<std::string> &processes, bool strike = false);
 
 struct CharacteriseOutcome {
     std::string folder;
@@ -229,22 +241,23 @@ std::vector<ResultRow> rows_at(const std::vector<ResultRow> &rows, const std::ve
 std::vector<ResultRow> process_rows(const std::vector<ResultRow> &rows, const Process &process);
 
 // the training grids of the processes in the cell's one session, every process circuit loaded once,
-// and the folder it uses
+// then Qcrit at every training point (qcrit_rows), and the folder it uses
 CharacteriseOutcome train(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                           const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs);
 RunFolder train_folder(const Project &project, const Cell &cell, const std::vector<Process> &processes,
                        const std::map<std::string, Thresholds> &thresholds, const Settings &settings, const std::string &runs);
 
-// direct runs at points on the fixed index of each point's process (validation), in one session
+// direct runs at points on the fixed index of each point's process (validation), and Qcrit at each, in one session
 CharacteriseOutcome validate_runs(const Project &project, const Cell &cell, const std::vector<Corner> &points,
                                   const std::map<std::string, ProcessIndex> &indexes,
                                   const std::map<std::string, Thresholds> &thresholds, const Settings &settings,
                                   const std::string &runs);
 
-// table rows at a corner on the loads of their entries marked direct
+// table rows at a corner on the loads of their entries marked direct; with qcrit_starts (fC, one for
+// each instance of qcrit_instances()), Qcrit searched at the corner from them as well
 CharacteriseOutcome corner_rows(const Project &project, const Cell &cell, const Corner &corner,
                                 const std::vector<DirectRow> &requests, double slope, bool capacitance, const std::map<std::string, Thresholds> &thresholds,
-                                const Settings &settings, const std::string &runs);
+                                const Settings &settings, const std::string &runs, const std::vector<double> &qcrit_starts = {});
 
 // the rail check alone, in a session of its own
 void rail_stage(const Project &project, const Cell &cell, const std::map<std::string, Thresholds> &thresholds,

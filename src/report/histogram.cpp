@@ -27,38 +27,58 @@ std::string escaped(const std::string &text)
 
 }  // namespace
 
-int Histogram::bins()
+Histogram::Histogram() : counts(bins(), 0) {}
+
+Histogram::Histogram(double low, double high, double width, int digits)
+    : low(low), high(high), width(width), digits(digits)
+{
+    if (!(width > 0) || !(high > low))
+        throw Error("Report", "histogram bins from " + std::to_string(low) + " to " + std::to_string(high) + " in steps of " +
+                                  std::to_string(width));
+    counts.assign(bins(), 0);
+}
+
+int Histogram::bins() const
 {
     return static_cast<int>(std::lround((high - low) / width)) + 2;
 }
 
-int Histogram::bin(double signed_pct)
+int Histogram::bin(double value) const
 {
-    if (!std::isfinite(signed_pct))
+    if (!std::isfinite(value))
         throw Error("Report", "a signed error that is not a number");
-    if (signed_pct < low)
+
+    // edges such as 0.02 fC are not exact in binary, so a value within a billionth of a bin of an
+    // edge counts as on it
+    double steps = (value - low) / width;
+    if (std::fabs(steps - std::round(steps)) < 1e-9)
+        steps = std::round(steps);
+    if (steps < 0)
         return 0;
-    if (signed_pct >= high)
+    if (steps >= bins() - 2)
         return bins() - 1;
-    // count whole bins in steps of 0.5%, which are exact in binary
-    return 1 + static_cast<int>(std::floor((signed_pct - low) / width));
+    return 1 + static_cast<int>(std::floor(steps));
 }
 
-std::string Histogram::label(int bin)
+std::string Histogram::label(int bin) const
 {
-    char text[48];
+    const auto edge = [&](int step) {
+        const double value = low + step * width;
+        return std::fabs(value) < 1e-9 * width ? 0.0 : value;
+    };
+    char text[64];
     if (bin <= 0)
-        std::snprintf(text, sizeof text, "< %.1f", low);
+        std::snprintf(text, sizeof text, "< %.*f", digits, low);
     else if (bin >= bins() - 1)
-        std::snprintf(text, sizeof text, ">= %.1f", high);
+        std::snprintf(text, sizeof text, ">= %.*f", digits, high);
     else
-        std::snprintf(text, sizeof text, "%.1f to %.1f", low + (bin - 1) * width, low + bin * width);
+        std::snprintf(text, sizeof text, "%.*f to %.*f", digits, edge(bin - 1), digits, edge(bin));
     return text;
 }
 
-void Histogram::add(double signed_pct)
+void Histogram::add(double value)
 {
-    ++counts[bin(signed_pct)];
+    ++counts[bin(value)];
 }
 
 int Histogram::total() const
@@ -69,15 +89,15 @@ int Histogram::total() const
     return sum;
 }
 
-std::string histogram_header(const std::vector<std::string> &leading)
+std::string histogram_header(const std::vector<std::string> &leading, const Histogram &like)
 {
     std::string text = "|";
     for (const auto &column : leading)
         text += " " + column + " |";
-    for (int b = 0; b < Histogram::bins(); ++b)
-        text += " " + Histogram::label(b) + " |";
+    for (int b = 0; b < like.bins(); ++b)
+        text += " " + like.label(b) + " |";
     text += "\n|";
-    for (size_t b = 0; b < leading.size() + Histogram::bins(); ++b)
+    for (size_t b = 0; b < leading.size() + like.bins(); ++b)
         text += "---|";
     return text + "\n";
 }
@@ -92,7 +112,7 @@ std::string histogram_row(const Histogram &histogram)
 
 std::string histogram_svg(const std::string &title, const std::string &axis, const Histogram &histogram)
 {
-    const int bins = Histogram::bins();
+    const int bins = histogram.bins();
     const int bar = 40, gap = 4, left = 50, top = 40, plot = 200, bottom = 70;
     const int width = left + bins * (bar + gap) + 20;
     const int height = top + plot + bottom;
@@ -114,7 +134,7 @@ std::string histogram_svg(const std::string &title, const std::string &axis, con
         out << "<text x=\"" << x + bar / 2 << "\" y=\"" << top + plot - h - 4 << "\" text-anchor=\"middle\">" << count
             << "</text>\n";
         out << "<text x=\"" << x + bar / 2 << "\" y=\"" << top + plot + 14 << "\" text-anchor=\"end\" transform=\"rotate(-45 "
-            << x + bar / 2 << " " << top + plot + 14 << ")\">" << escaped(Histogram::label(b)) << "</text>\n";
+            << x + bar / 2 << " " << top + plot + 14 << ")\">" << escaped(histogram.label(b)) << "</text>\n";
     }
     out << "<text x=\"" << left + bins * (bar + gap) / 2 << "\" y=\"" << height - 6
         << "\" text-anchor=\"middle\">" << escaped(axis) << "</text>\n";

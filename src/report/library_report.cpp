@@ -167,8 +167,9 @@ nlohmann::json read_report(const std::string &report_json)
     return report;
 }
 
-// the items of one check of signoff's report; no such check, or one without items, fails
-nlohmann::json check_items(const std::string &report_json, const std::string &check)
+}  // namespace
+
+nlohmann::json signoff_check_items(const std::string &report_json, const std::string &check)
 {
     const nlohmann::json report = read_report(report_json);
     if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() || !report["checks"].contains(check))
@@ -179,11 +180,9 @@ nlohmann::json check_items(const std::string &report_json, const std::string &ch
     return found["items"];
 }
 
-}  // namespace
-
 std::vector<ReferenceItem> read_reference_items(const std::string &report_json)
 {
-    const nlohmann::json reference = check_items(report_json, "reference");
+    const nlohmann::json reference = signoff_check_items(report_json, "reference");
     // "19.125 % (at most 25), the median of 2036 entries; CELL is furthest, at 24.1%"
     static const std::regex text_pattern(R"(^([0-9]+(?:\.[0-9]+)?) % \(at most ([0-9]+(?:\.[0-9]+)?)\), the median of ([0-9]+) entries)");
     std::vector<ReferenceItem> items;
@@ -222,7 +221,7 @@ const ReferenceItem &least_margin(const std::vector<ReferenceItem> &items)
 
 std::vector<ArcsItem> read_arcs_items(const std::string &report_json)
 {
-    const nlohmann::json arcs = check_items(report_json, "arcs");
+    const nlohmann::json arcs = signoff_check_items(report_json, "arcs");
 
     std::vector<ArcsItem> items;
     for (const auto &item : arcs) {
@@ -318,7 +317,8 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
     out << "Written by `amtis report` from the validation files of ";
     for (size_t k = 0; k < inputs.cells.size(); ++k)
         out << (k ? ", " : "") << inputs.cells[k].cell->name;
-    out << " (" << inputs.validation_run << ") and from the arcs items of " << inputs.report_json << ". "
+    out << " (" << inputs.validation_run << ") and from the arcs, reference and qcrit_error items of " << inputs.report_json
+        << ". "
         << "A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median "
         << "signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items "
         << "are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a "
@@ -355,6 +355,7 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
     validation_section("Validation points", false);
     if (!regression.empty())
         validation_section("Regression points, reported apart", true);
+    out << qcrit_validation_section(inputs.cells, figures, svg_files);
 
     const auto corners = summarise_arcs(project, inputs.arcs);
     out << "\n## Signoff's arcs items\n\n";
@@ -391,6 +392,8 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
         const ReferenceItem &least = least_margin(inputs.reference);
         out << "\nLeast margin: " << fixed(least.margin(), 2) << " points, at " << least.corner << ".\n";
     }
+
+    out << qcrit_bench_section(inputs.qcrit_bench, spec_values_path(inputs.report_json));
     return out.str();
 }
 
@@ -417,6 +420,7 @@ void write_library_report(const Project &project, const std::vector<std::string>
     }
     inputs.arcs = read_arcs_items(project.path(report_json));
     inputs.reference = read_reference_items(project.path(report_json));
+    inputs.qcrit_bench = read_qcrit_bench(project, project.path(report_json));
 
     const std::string folder = out.substr(0, out.rfind('/') + 1);
     std::string relative = figures;

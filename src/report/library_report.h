@@ -2,7 +2,10 @@
 
 #include "common/config.h"
 #include "report/histogram.h"
+#include "report/qcrit_report.h"
 #include "surrogate/validation.h"
+
+#include <nlohmann/json_fwd.hpp>
 
 #include <set>
 #include <string>
@@ -36,6 +39,10 @@ struct ClassSummary {
 // when apart is false); a class without a predicted entry has no worst and no median
 std::vector<ClassSummary> summarise_validation(const std::vector<CellValidation> &cells, const std::set<std::string> &points,
                                                bool only_points);
+
+// the items of one check of signoff's report; a missing or garbled report, no such check, or one without
+// items fails
+nlohmann::json signoff_check_items(const std::string &report_json, const std::string &check);
 
 // an arcs item of signoff's report: CELL/CORNER/delay|slew/FROM-TO/rise|fall[/between]
 struct ArcsItem {
@@ -82,6 +89,7 @@ struct ReportInputs {
     std::vector<CellValidation> cells;
     std::vector<ArcsItem> arcs;
     std::vector<ReferenceItem> reference;
+    QcritBench qcrit_bench;
     std::string report_json;                // as named in the report
     std::string validation_run;             // what made the validation files, as named in the report
 };
@@ -90,8 +98,9 @@ struct ReportInputs {
 std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
                            std::vector<std::pair<std::string, std::string>> &svg_files);
 
-// reports/library.md: the validation file of every cell against its current model, and the arcs items of
-// signoff's report; the figures go to figures, which the report links relative to the report's folder
+// reports/library.md: the validation file of every cell against its current model, and the arcs, reference
+// and qcrit_error items of signoff's report with the spec values beside it; the figures go to figures,
+// which the report links relative to the report's folder
 void write_library_report(const Project &project, const std::vector<std::string> &cells, const std::string &report_json,
                           const std::string &out, const std::string &figures);
 

@@ -71,11 +71,6 @@ std::vector<Arc> combinational(const Cell &cell)
 
 Corner nominal_point() { return {"tt_025C_1v80", "tt", 1.80, 25}; }
 
-std::vector<StrikePulse> nominal_pulses(const TauRefit &refit)
-{
-    return {{"I1", nominal_ta, nominal_tb, 0}, {"I2", 0, 0, tau_of(refit.fit, nominal_ta, nominal_tb)}};
-}
-
 std::string plan_text(const Cell &cell, const std::vector<Point> &points, const std::vector<StrikePulse> &pulses,
                       const QcritLimits &limits, const std::map<std::string, Thresholds> &thresholds,
                       const Settings &settings)
@@ -113,8 +108,7 @@ ScreenOutcome screen_session(const Project &project, const Cell &cell, const std
     if (cell.strike_node.empty())
         throw Error("CellDescription", cell.name + " has no strike node to screen Qcrit on");
     const std::vector<Point> points = points_of_design();
-    const TauRefit refit = refit_tau();
-    const std::vector<StrikePulse> pulses = nominal_pulses(refit);
+    const std::vector<StrikePulse> pulses = nominal_pulses();
     const QcritLimits limits;
     Settings settings;
     settings.instances = 1;

@@ -1,5 +1,6 @@
 #include "spice/deck.h"
 
+#include "spice/ngspice.h"
 #include "spice/runfolder.h"
 
 #include <algorithm>
@@ -61,6 +62,11 @@ std::string capacitance_input_node(const std::string &pin) { return "cin_" + low
 std::string output_node(int instance, const std::string &pin) { return "o" + std::to_string(instance) + "_" + lower(pin); }
 std::string capacitance_output_node(const std::string &pin) { return "co_" + lower(pin); }
 std::string input_source(const std::string &pin) { return "vin_" + lower(pin); }
+std::string held_pulse(double level)
+{
+    return spice_number(level) + " " + spice_number(level) + " 0 1e-12 1e-12 1 2";
+}
+
 std::string spice_name(std::string name) { return lower(std::move(name)); }
 
 std::string supply_source(const std::string &supply) { return "v_" + lower(supply); }
@@ -97,8 +103,8 @@ Bench make_bench(const Project &project, const Cell &cell, const std::string &pr
     std::string inputs;
     std::string capacitance;
     for (const auto &pin : cell.inputs()) {
-        inputs += input_source(pin) + " " + input_node(pin) + " 0 pulse(0 0 0 1p 1p 1 2)\n";
-        capacitance += capacitance_source(pin) + " " + capacitance_input_node(pin) + " 0 pulse(0 0 0 1p 1p 1 2)\n";
+        inputs += input_source(pin) + " " + input_node(pin) + " 0 pulse(" + held_pulse(0) + ")\n";
+        capacitance += capacitance_source(pin) + " " + capacitance_input_node(pin) + " 0 pulse(" + held_pulse(0) + ")\n";
     }
 
 

@@ -19,6 +19,12 @@ struct Bench {
     std::string text;
 };
 
+// the values of the pulse of a source held at level for the whole run, as the deck and the alter of
+// a pulse vector both take them; its corners all lie a second or more away, because every corner of
+// a source is a breakpoint at which ngspice cuts the step (with a 2 ns period a flat 31 ns run of
+// inputiso1p_1 took 749 time points, against 329 with these)
+std::string held_pulse(double level);
+
 // a name in lower case, as ngspice keeps it
 std::string spice_name(std::string name);
 

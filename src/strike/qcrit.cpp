@@ -5,6 +5,7 @@
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
 #include "measure/search.h"
+#include "strike/pulse.h"
 
 #include <algorithm>
 #include <cctype>
@@ -47,23 +48,73 @@ double need(const std::map<std::string, double> &values, const std::string &name
 
 double qcrit_threshold(double vdd) { return 0.5 * vdd; }
 
-std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t count, const QcritLimits &limits)
-{
-    std::vector<QcritResult> results(count);
-    auto evaluate = [&](const std::vector<double> &charges) {
-        const std::vector<double> values = margins(charges);
+namespace {
+
+// a transient of every instance at the charges given, each margin logged against its instance
+class Evaluator {
+public:
+    Evaluator(const StrikeMargins &margins, std::vector<QcritResult> &results) : margins_(margins), results_(results) {}
+
+    std::vector<double> operator()(const std::vector<double> &charges) const
+    {
+        const std::size_t count = results_.size();
+        const std::vector<double> values = margins_(charges);
         if (values.size() != count)
             throw Error("Measurement", "strike run gave " + std::to_string(values.size()) + " margins for " +
                                            std::to_string(count) + " instances");
         for (std::size_t k = 0; k < count; ++k) {
             if (!std::isfinite(values[k]))
                 throw Error("Measurement", "strike run gave no finite margin for instance " + id(k));
-            results[k].log.push_back({charges[k], values[k]});
+            results_[k].log.push_back({charges[k], values[k]});
             if (values[k] >= 0)
-                ++results[k].no_capture;
+                ++results_[k].no_capture;
         }
         return values;
-    };
+    }
+
+private:
+    const StrikeMargins &margins_;
+    std::vector<QcritResult> &results_;
+};
+
+double most_charge(const QcritLimits &limits) { return limits.start * std::pow(2.0, limits.expansions); }
+
+// Brent steps on every bracket, side by side
+void narrow(const Evaluator &evaluate, const std::vector<Bracket> &brackets, const QcritLimits &limits,
+            std::vector<QcritResult> &results)
+{
+    const std::size_t count = brackets.size();
+    std::vector<BrentSearch> searches;
+    for (std::size_t k = 0; k < count; ++k)
+        searches.emplace_back(brackets[k], limits.tolerance, 0.0, limits.steps);
+    for (;;) {
+        std::vector<double> charges(count, 0.0);
+        bool any = false;
+        for (std::size_t k = 0; k < count; ++k)
+            if (!searches[k].done()) {
+                charges[k] = searches[k].next();
+                any = true;
+            }
+        if (!any)
+            break;
+        const std::vector<double> values = evaluate(charges);
+        for (std::size_t k = 0; k < count; ++k)
+            if (!searches[k].done())
+                searches[k].feed(values[k]);
+    }
+    for (std::size_t k = 0; k < count; ++k) {
+        const SearchResult found = searches[k].result();
+        results[k].qcrit = found.x;
+        results[k].steps = found.steps;
+    }
+}
+
+}  // namespace
+
+std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t count, const QcritLimits &limits)
+{
+    std::vector<QcritResult> results(count);
+    const Evaluator evaluate(margins, results);
 
     // bracket ends
     std::vector<Bracket> brackets(count);
@@ -99,32 +150,128 @@ std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t 
         if (!any)
             break;
     }
+    narrow(evaluate, brackets, limits, results);
+    return results;
+}
 
-    // Brent steps, side by side
-    std::vector<BrentSearch> searches;
+std::vector<QcritResult> search_qcrit_from(const StrikeMargins &margins, const std::vector<double> &starts,
+                                           const QcritLimits &limits)
+{
+    const std::size_t count = starts.size();
+    if (std::none_of(starts.begin(), starts.end(), [](double start) { return start > 0; }))
+        return search_qcrit(margins, count, limits);
     for (std::size_t k = 0; k < count; ++k)
-        searches.emplace_back(brackets[k], limits.tolerance, 0.0, limits.steps);
+        if (!(starts[k] > 0))
+            throw Error("QcritBracket", "instance " + id(k) + " has no start, and the others have one");
+
+    std::vector<QcritResult> results(count);
+    const Evaluator evaluate(margins, results);
+    std::vector<Bracket> brackets(count);
+    std::vector<double> step(count);
+    for (std::size_t k = 0; k < count; ++k) {
+        step[k] = 0.05 * starts[k];
+        brackets[k].low = starts[k] - step[k];
+        brackets[k].high = starts[k] + step[k];
+    }
+
+    // both ends simulated, each in one transient for every instance
+    std::vector<double> lows(count), highs(count);
+    for (std::size_t k = 0; k < count; ++k) {
+        lows[k] = brackets[k].low;
+        highs[k] = brackets[k].high;
+    }
+    const std::vector<double> at_low = evaluate(lows);
+    const std::vector<double> at_high = evaluate(highs);
+    for (std::size_t k = 0; k < count; ++k) {
+        brackets[k].f_low = at_low[k];
+        brackets[k].f_high = at_high[k];
+    }
+
+    // an end that does not hold the crossing moves out, and the other end takes its place
     for (;;) {
         std::vector<double> charges(count, 0.0);
+        std::vector<int> side(count, 0);
         bool any = false;
-        for (std::size_t k = 0; k < count; ++k)
-            if (!searches[k].done()) {
-                charges[k] = searches[k].next();
-                any = true;
+        for (std::size_t k = 0; k < count; ++k) {
+            Bracket &b = brackets[k];
+            if (b.f_low >= 0 && b.f_high < 0)
+                continue;
+            if (b.f_low < 0 && b.f_high >= 0)
+                throw Error("QcritBracket", "instance " + id(k) + " is upset at " + spice_number(b.low) + " fC and not at " +
+                                               spice_number(b.high) + " fC");
+            step[k] *= 2;
+            if (b.f_low < 0) {
+                if (b.low <= 0)
+                    throw Error("QcritBracket", "instance " + id(k) + " is upset with no charge (margin " + spice_number(b.f_low) +
+                                                   " V)");
+                b.high = b.low;
+                b.f_high = b.f_low;
+                b.low = std::max(0.0, starts[k] - step[k]);
+                charges[k] = b.low;
+                side[k] = -1;
+            } else {
+                if (b.high >= most_charge(limits))
+                    throw Error("QcritBracket", "instance " + id(k) + " is not upset at " + spice_number(b.high) + " fC");
+                b.low = b.high;
+                b.f_low = b.f_high;
+                b.high = std::min(most_charge(limits), starts[k] + step[k]);
+                charges[k] = b.high;
+                side[k] = 1;
             }
+            any = true;
+        }
         if (!any)
             break;
         const std::vector<double> values = evaluate(charges);
-        for (std::size_t k = 0; k < count; ++k)
-            if (!searches[k].done())
-                searches[k].feed(values[k]);
+        for (std::size_t k = 0; k < count; ++k) {
+            if (side[k] < 0)
+                brackets[k].f_low = values[k];
+            else if (side[k] > 0)
+                brackets[k].f_high = values[k];
+        }
     }
-    for (std::size_t k = 0; k < count; ++k) {
-        const SearchResult found = searches[k].result();
-        results[k].qcrit = found.x;
-        results[k].steps = found.steps;
-    }
+    narrow(evaluate, brackets, limits, results);
     return results;
+}
+
+std::size_t nearest_point(const Corner &point, const std::vector<Corner> &searched, double vdd_span, double temp_span)
+{
+    if (!(vdd_span > 0) || !(temp_span > 0))
+        throw Error("QcritBracket", "the spans of the neighbour distance must be positive");
+    std::size_t pick = searched.size();
+    double least = 0;
+    for (std::size_t i = 0; i < searched.size(); ++i) {
+        if (searched[i].process != point.process)
+            continue;
+        const double dv = (searched[i].vdd - point.vdd) / vdd_span, dt = (searched[i].temp - point.temp) / temp_span;
+        const double distance = dv * dv + dt * dt;
+        if (pick == searched.size() || distance < least) {
+            pick = i;
+            least = distance;
+        }
+    }
+    return pick;
+}
+
+const std::vector<StrikePulse> &nominal_pulses()
+{
+    static const std::vector<StrikePulse> pulses = [] {
+        const double ta = 100, tb = 5;
+        return std::vector<StrikePulse>{{"I1", ta, tb, 0}, {"I2", 0, 0, tau_of(refit_tau().fit, ta, tb)}};
+    }();
+    return pulses;
+}
+
+QcritInstances qcrit_instances()
+{
+    QcritInstances instances;
+    for (double load : qcrit_loads())
+        for (const auto &pulse : nominal_pulses()) {
+            instances.shapes.push_back(pulse.shape);
+            instances.loads.push_back(load);
+            instances.pulses.push_back(pulse);
+        }
+    return instances;
 }
 
 const std::vector<double> &qcrit_loads()
@@ -134,8 +281,11 @@ const std::vector<double> &qcrit_loads()
 }
 
 Bench make_strike_bench(const Project &project, const Cell &cell, const std::string &kind, const std::string &process,
-                        double vdd, const std::vector<std::string> &shapes, double strike_start)
+                        double vdd, const std::vector<std::string> &shapes, double strike_start, const std::string &models,
+                        const std::string &netlist)
 {
+    if (models.empty() != netlist.empty())
+        throw Error("Deck", "a strike circuit on its own models needs both the models and the netlist");
     if (cell.strike_node.empty())
         throw Error("CellDescription", cell.name + " has no strike node");
     if (shapes.empty())
@@ -191,14 +341,17 @@ Bench make_strike_bench(const Project &project, const Cell &cell, const std::str
 
     Bench bench;
     bench.process = process;
-    const std::string netlist = cell.netlist.empty() ? project.kit.netlist() : project.path(cell.netlist);
+    const std::string cell_netlist =
+        !netlist.empty() ? netlist : cell.netlist.empty() ? project.kit.netlist() : project.path(cell.netlist);
+    const std::string models_line =
+        models.empty() ? ".lib \"" + project.kit.models() + "\" " + process : ".include \"" + models + "\"";
     const std::string template_path = project.path("decks/strike.cir");
     bench.text = render(read_text(template_path),
                         {{"kind", kind},
                          {"cell", cell.name},
                          {"process", process},
-                         {"models", project.kit.models()},
-                         {"netlist", netlist},
+                         {"models", models_line},
+                         {"netlist", cell_netlist},
                          {"vdd", spice_number(vdd)},
                          {"strike_start", spice_number(strike_start * 1e-9)},
                          {"supplies", supplies},
@@ -264,8 +417,11 @@ std::string Striker::transient(const std::vector<StrikePulse> &pulses) const
 }
 
 std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<double> &loads,
-                                        const std::vector<StrikePulse> &pulses)
+                                        const std::vector<StrikePulse> &pulses, const std::vector<double> &starts)
 {
+    if (!starts.empty() && starts.size() != shapes_.size())
+        throw Error("Pulse", "the strike circuit holds " + std::to_string(shapes_.size()) + " instances, and " +
+                                 std::to_string(starts.size()) + " starts were given");
     select(point);
     prepare(loads, pulses);
     const std::string analysis = transient(pulses);
@@ -295,7 +451,7 @@ std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<d
             result.push_back(need(values, "vmin" + id(k)) - threshold);
         return result;
     };
-    return search_qcrit(margins, shapes_.size(), limits_);
+    return starts.empty() ? search_qcrit(margins, shapes_.size(), limits_) : search_qcrit_from(margins, starts, limits_);
 }
 
 double Striker::injected_charge(const Corner &point, std::size_t instance, double load, const StrikePulse &pulse,

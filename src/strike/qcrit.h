@@ -50,10 +50,37 @@ using StrikeMargins = std::function<std::vector<double>(const std::vector<double
 // doubling), then Brent's method narrows every bracket to limits.tolerance
 std::vector<QcritResult> search_qcrit(const StrikeMargins &margins, std::size_t count, const QcritLimits &limits);
 
+// Qcrit of each instance searched from its start s, a value already found nearby: both ends of
+// [0.95 s, 1.05 s] are simulated, and an end that does not hold the crossing is widened by
+// doubling its distance from s, the other end moving to it, until it does. A low end that reaches
+// zero charge must not upset (QcritBracket), nor may a high end pass limits.start times
+// 2^limits.expansions without one (QcritBracket). A start of zero or less is searched as
+// search_qcrit does. Brent's method then narrows every bracket to limits.tolerance.
+std::vector<QcritResult> search_qcrit_from(const StrikeMargins &margins, const std::vector<double> &starts,
+                                           const QcritLimits &limits);
+
+// the point of searched nearest to point, each axis over its span (V, C), the earlier of equals;
+// searched.size() when none is of point's process
+std::size_t nearest_point(const Corner &point, const std::vector<Corner> &searched, double vdd_span, double temp_span);
+
+// the two pulses of every Qcrit run: I1 with ta = 100 ps and tb = 5 ps, and I2 with tau of the
+// project's refit of eq. 4 at the same ta and tb
+const std::vector<StrikePulse> &nominal_pulses();
+
+// the instances of a Qcrit circuit: every load of the Qcrit axis, and on each both nominal pulses
+struct QcritInstances {
+    std::vector<std::string> shapes;
+    std::vector<double> loads;          // pF
+    std::vector<StrikePulse> pulses;
+};
+QcritInstances qcrit_instances();
+
 // a strike circuit of one process, titled "* amtis KIND CELL PROCESS": one instance for each shape
-// given, in that order, each pulse starting at strike_start (ns)
+// given, in that order, each pulse starting at strike_start (ns); on the kit's .lib section of the
+// process and the cell's netlist, or with models, a header file of models to include, and netlist
 Bench make_strike_bench(const Project &project, const Cell &cell, const std::string &kind, const std::string &process,
-                        double vdd, const std::vector<std::string> &shapes, double strike_start);
+                        double vdd, const std::vector<std::string> &shapes, double strike_start,
+                        const std::string &models = "", const std::string &netlist = "");
 
 // the Qcrit load axis, pF
 const std::vector<double> &qcrit_loads();
@@ -64,9 +91,10 @@ public:
     Striker(const Cell &cell, const std::string &kind, const std::vector<std::string> &shapes, const QcritLimits &limits,
             Session &session, Circuits &circuits);
 
-    // instance k struck with pulses[k] on loads[k] (pF)
+    // instance k struck with pulses[k] on loads[k] (pF); with starts, each searched from its own
+    // start (search_qcrit_from)
     std::vector<QcritResult> qcrit(const Corner &point, const std::vector<double> &loads,
-                                   const std::vector<StrikePulse> &pulses);
+                                   const std::vector<StrikePulse> &pulses, const std::vector<double> &starts = {});
 
     // charge of one pulse as ngspice integrates the injected current, fC
     double injected_charge(const Corner &point, std::size_t instance, double load, const StrikePulse &pulse, double charge);

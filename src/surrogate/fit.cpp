@@ -103,8 +103,12 @@ double backward(Transform transform, double f, double offset)
     return std::exp(f);
 }
 
-double ratio(double prediction, double y, const Share &share)
+double ratio(double prediction, double y, const Share &share, double vdd)
 {
+    if (share.times_vdd) {
+        prediction *= vdd;
+        y *= vdd;
+    }
     const double bound = std::max(share.relative * std::fabs(y), share.absolute);
     const double error = std::fabs(prediction - y);
     if (!std::isfinite(error))
@@ -270,7 +274,7 @@ Eigen::MatrixXd transformed(const std::vector<double> &values, const std::vector
 // scores of one coordinate and set of extras under each transform; the transforms share one design matrix,
 // so each fold is factorised once
 std::vector<double> fold_scores(const Eigen::MatrixXd &full, const std::vector<Fold> &all_folds,
-                                const std::vector<double> &values, const Eigen::MatrixXd &targets, unsigned extras,
+                                const Points &points, const Eigen::MatrixXd &targets, unsigned extras,
                                 const std::vector<Transform> &transforms, double offset, const Share &share)
 {
     const std::vector<int> cols = columns(extras);
@@ -300,7 +304,7 @@ std::vector<double> fold_scores(const Eigen::MatrixXd &full, const std::vector<F
                 double f = 0;
                 for (size_t c = 0; c < terms; ++c)
                     f += full(k, cols[c]) * solution(c, m);
-                scores[m] = std::max(scores[m], ratio(backward(transforms[m], f, offset), values[k], share));
+                scores[m] = std::max(scores[m], ratio(backward(transforms[m], f, offset), points.values[k], share, points.vdd(k)));
             }
     }
     return scores;
@@ -452,7 +456,7 @@ double form_score(const TrainingGrid &grid, const std::vector<Sample> &samples, 
         return infinity;
     const Eigen::MatrixXd full = basis(points, form.coordinate, scaling(points, form.coordinate));
     const std::vector<Transform> transforms = {form.transform};
-    return fold_scores(full, folds(points), points.values, transformed(points.values, transforms, offset), form.extras,
+    return fold_scores(full, folds(points), points, transformed(points.values, transforms, offset), form.extras,
                        transforms, offset, share)[0];
 }
 
@@ -489,7 +493,7 @@ Surface fit_entry(const TrainingGrid &grid, const std::vector<Sample> &samples, 
         const Eigen::MatrixXd full = basis(points, chosen, scaling(points, chosen));
         for (unsigned extras = 0; extras < (1u << extra_count); ++extras) {
             const std::vector<double> scores =
-                fold_scores(full, entry_folds, points.values, targets, extras, transforms, offset, share);
+                fold_scores(full, entry_folds, points, targets, extras, transforms, offset, share);
             for (size_t m = 0; m < transforms.size(); ++m)
                 by_form[static_cast<int>(transforms[m])][coordinate][extras] = scores[m];
         }

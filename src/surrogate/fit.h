@@ -45,10 +45,12 @@ struct Sample {
     double value = 0;
 };
 
-// the surface's part of an entry's error bound: max(relative |y|, absolute)
+// the surface's part of an entry's error bound: max(relative |y|, absolute); with times_vdd the
+// bound holds y times VDD (a surface of Qcrit/VDD held to fC)
 struct Share {
     double relative = 0.03;
-    double absolute = 0.001;    // ns for delays and transitions, 0 for capacitances
+    double absolute = 0.001;    // ns for delays and transitions, 0 for capacitances, fC for Qcrit
+    bool times_vdd = false;
 };
 
 struct Surface {

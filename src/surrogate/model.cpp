@@ -61,7 +61,9 @@ std::string EntryModel::text() const
 {
     std::ostringstream out;
     out << figure;
-    if (!related_pin.empty())
+    if (figure == "qcrit")
+        out << " " << related_pin << " of " << pin << " at " << load * 1e3 << " fF";
+    else if (!related_pin.empty())
         out << " " << related_pin << " to " << pin << " at " << slew << " ns, " << load << " pF";
     else
         out << " of " << pin;
@@ -178,6 +180,60 @@ ProcessModel fit_process(const Cell &cell, const Process &process, const std::ve
     return model;
 }
 
+std::vector<EntryModel> fit_qcrit(const Cell &cell, const Process &process, const std::vector<ResultRow> &rows,
+                                  const std::vector<std::string> &pulses, const std::vector<double> &loads_ff)
+{
+    if (cell.strike_node.empty())
+        return {};
+    TrainingGrid grid{process.training_vdd, process.training_temp};
+    std::map<std::string, Corner> points;
+    for (const auto &point : process.training())
+        points[point.name] = point;
+
+    Share share;
+    share.relative = 0;
+    share.absolute = qcrit_share;
+    share.times_vdd = true;
+
+    std::vector<EntryModel> entries;
+    for (const auto &pulse : pulses)
+        for (double load_ff : loads_ff) {
+            EntryModel entry;
+            entry.figure = "qcrit";
+            entry.pin = cell.strike_node;
+            entry.related_pin = pulse;
+            entry.load = load_ff * 1e-3;
+            std::vector<Sample> samples;
+            std::set<std::string> seen;
+            for (const auto &row : rows) {
+                if (row.figure != "qcrit" || row.pin != entry.pin || row.related_pin != pulse || !same_value(row.load, entry.load))
+                    continue;
+                auto point = points.find(row.point);
+                if (point == points.end())
+                    throw Error("TrainingPoint", cell.name + ": " + row.point + " is not a point of the " + process.name + " training grid");
+                if (!seen.insert(row.point).second)
+                    throw Error("TrainingPoint", cell.name + ": " + entry.text() + " twice at " + row.point);
+                samples.push_back({point->second.vdd, point->second.temp, row.value / point->second.vdd});
+            }
+            for (const auto &[name, point] : points)
+                if (!seen.count(name))
+                    throw Error("MissingPoint", cell.name + ": training point " + name + " has no " + entry.text());
+            entry.surface = fit_entry(grid, samples, FigureKind::positive, 0.0, share, cell.name + " " + entry.text());
+            entries.push_back(entry);
+        }
+    return entries;
+}
+
+double predict_qcrit(const EntryModel &entry, double vdd, double temp) { return entry.surface.predict(vdd, temp) * vdd; }
+
+const EntryModel *find_qcrit(const ProcessModel &model, const std::string &pulse, double load)
+{
+    for (const auto &entry : model.qcrit)
+        if (entry.related_pin == pulse && same_value(entry.load, load))
+            return &entry;
+    return nullptr;
+}
+
 void carry_verdict(CellModel &model, const Verdict &verdict)
 {
     model.kept.assign(verdict.kept.begin(), verdict.kept.end());
@@ -200,6 +256,9 @@ nlohmann::json model_json(const CellModel &model)
         for (const auto &entry : process.entries)
             entry_list.push_back({{"figure", entry.figure}, {"pin", entry.pin}, {"related_pin", entry.related_pin},
                                   {"slew", entry.slew}, {"load", entry.load}, {"surface", to_json(entry.surface)}});
+        nlohmann::json qcrit_list = nlohmann::json::array();
+        for (const auto &entry : process.qcrit)
+            qcrit_list.push_back({{"pin", entry.pin}, {"pulse", entry.related_pin}, {"load", entry.load}, {"surface", to_json(entry.surface)}});
         json["processes"].push_back({{"process", process.process},
                                      {"training_vdd", process.grid.vdds},
                                      {"training_temp", process.grid.temps},
@@ -210,7 +269,8 @@ nlohmann::json model_json(const CellModel &model)
                                      {"training_folder", process.training_folder},
                                      {"training_digest", process.training_digest},
                                      {"description_digest", process.description_digest},
-                                     {"entries", entry_list}});
+                                     {"entries", entry_list},
+                                     {"qcrit", qcrit_list}});
     }
     return json;
 }
@@ -249,6 +309,15 @@ CellModel model_from_json(const nlohmann::json &json)
                 entry.load = node.at("load").get<double>();
                 entry.surface = surface_from_json(node.at("surface"));
                 process.entries.push_back(entry);
+            }
+            for (const auto &node : item.at("qcrit")) {
+                EntryModel entry;
+                entry.figure = "qcrit";
+                entry.pin = node.at("pin").get<std::string>();
+                entry.related_pin = node.at("pulse").get<std::string>();
+                entry.load = node.at("load").get<double>();
+                entry.surface = surface_from_json(node.at("surface"));
+                process.qcrit.push_back(entry);
             }
             model.processes.push_back(process);
         }

@@ -22,9 +22,9 @@ struct Verdict {
 Verdict read_verdict(const std::string &path, const std::string &cell);
 
 struct EntryModel {
-    std::string figure;                 // cell_rise ... fall_transition, rise_capacitance, fall_capacitance
+    std::string figure;                 // cell_rise ... fall_transition, rise_capacitance, fall_capacitance, qcrit
     std::string pin;
-    std::string related_pin;
+    std::string related_pin;            // the pulse shape of a qcrit entry
     double slew = 0;                    // ns, 0 for a capacitance
     double load = 0;                    // pF
     Surface surface;
@@ -43,6 +43,7 @@ struct ProcessModel {
     std::string training_digest;        // of the folder path and its results.csv
     std::string description_digest;     // of the process's training grid, domain and validation points
     std::vector<EntryModel> entries;
+    std::vector<EntryModel> qcrit;      // surfaces of Qcrit/VDD, fC per V
 
     const EntryModel *find(const std::string &figure, const std::string &pin, const std::string &related_pin, double slew,
                            double load) const;
@@ -74,6 +75,20 @@ ProcessModel fit_process(const Cell &cell, const Process &process, const std::ve
 
 // the kept factors carried into the model
 void carry_verdict(CellModel &model, const Verdict &verdict);
+
+// share of a predicted Qcrit, fC
+constexpr double qcrit_share = 0.4;
+
+// the Qcrit surfaces of one process, ln(Qcrit/VDD) for every pulse and load (fF) given, each held to
+// qcrit_share over its leave-one-out folds; every training point must hold each value once
+std::vector<EntryModel> fit_qcrit(const Cell &cell, const Process &process, const std::vector<ResultRow> &rows,
+                                  const std::vector<std::string> &pulses, const std::vector<double> &loads_ff);
+
+// Qcrit of a qcrit entry at (VDD, T), fC
+double predict_qcrit(const EntryModel &entry, double vdd, double temp);
+
+// the qcrit entry of a pulse and load (pF), or none
+const EntryModel *find_qcrit(const ProcessModel &model, const std::string &pulse, double load);
 
 // max_capacitance of an output read from the max_transition rows of its arcs as value gives each entry
 // (the surface, or the direct run where the entry is marked), the least over the arcs

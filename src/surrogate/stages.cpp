@@ -2,15 +2,18 @@
 
 #include "common/sha256.h"
 #include "liberty/corner_library.h"
+#include "liberty/qcrit_table.h"
 #include "liberty/writer.h"
 #include "measure/characterise.h"
 #include "signoff/pending.h"
 #include "spice/ngspice.h"
+#include "strike/qcrit.h"
 #include "surrogate/corner.h"
 #include "surrogate/model.h"
 #include "surrogate/provenance.h"
 #include "surrogate/validation.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -54,6 +57,7 @@ void fit_cell(const Project &project, const Cell &cell)
         const auto start = std::chrono::steady_clock::now();
         ProcessModel fitted = fit_process(cell, process, process_rows(rows, process),
                                           offset_per_slew(kit_thresholds(project, process.training()).at(name)));
+        fitted.qcrit = fit_qcrit(cell, process, process_rows(rows, process), model.qcrit_pulses, model.qcrit_loads);
         fitted.training_run = run.hash;
         fitted.training_folder = run.folder;
         fitted.training_digest = run.digest;
@@ -71,6 +75,9 @@ void fit_cell(const Project &project, const Cell &cell)
         for (const auto &[figure, count] : per_figure)
             if (count.second > 0)
                 std::printf("  %s: %d of %d direct\n", figure.c_str(), count.second, count.first);
+        for (const auto &entry : fitted.qcrit)
+            std::printf("  %s: %s, score %.3f%s\n", entry.text().c_str(), entry.surface.form.text().c_str(), entry.surface.score,
+                        entry.surface.direct ? ", direct" : "");
         model.processes.push_back(fitted);
     }
 
@@ -127,12 +134,67 @@ void validate_cell(const Project &project, const Cell &cell)
         std::printf("  %s: %d predicted entries, %d marked direct, worst %.3f of the share, median signed error %.3f%%: %s\n",
                     fitted.process.c_str(), verdict.predicted, verdict.direct, verdict.worst_ratio, verdict.median_signed_pct,
                     verdict.pass ? "pass" : ("miss, " + verdict.reason).c_str());
+        if (!fitted.qcrit.empty()) {
+            const QcritVerdict qcrit = judge_qcrit(rows);
+            std::printf("  %s: Qcrit %d predicted values, %d marked direct, worst %.4f fC: %s\n", fitted.process.c_str(), qcrit.predicted,
+                        qcrit.direct, qcrit.worst_fc, qcrit.pass ? "pass" : ("miss, " + qcrit.reason).c_str());
+        }
         all.insert(all.end(), rows.begin(), rows.end());
     }
     make_dirs(project.path("build/validation"));
     write_text(validation_path(project, cell), validation_csv(cell.name, all, digest));
     std::printf("  %s\n", validation_path(project, cell).c_str());
 }
+
+namespace {
+
+const PendingRow *qcrit_row(const std::vector<PendingRow> &rows, const std::string &cell, const std::string &process)
+{
+    for (const auto &row : rows)
+        if (row.key == "amtis:qcrit:" + cell + "/" + process)
+            return &row;
+    return nullptr;
+}
+
+// the surface's value of every instance of the Qcrit circuit, where each has a surface, for the
+// searches of a corner to start from
+std::vector<double> qcrit_starts(const ProcessModel &fitted, const Corner &corner)
+{
+    const QcritInstances instances = qcrit_instances();
+    std::vector<double> starts;
+    for (std::size_t k = 0; k < instances.shapes.size(); ++k) {
+        const EntryModel *entry = find_qcrit(fitted, instances.shapes[k], instances.loads[k]);
+        if (!entry)
+            return std::vector<double>(instances.shapes.size(), 0.0);
+        starts.push_back(predict_qcrit(*entry, corner.vdd, corner.temp));
+    }
+    return starts;
+}
+
+// rows of the corner's Qcrit table: the surface, or the corner's own search where a value is marked direct
+std::vector<QcritTableRow> qcrit_table_rows(const std::string &cell, const ProcessModel &fitted, const Corner &corner,
+                                            const std::vector<ResultRow> &direct, bool extrapolated)
+{
+    std::vector<QcritTableRow> rows;
+    for (const auto &entry : fitted.qcrit) {
+        QcritTableRow row{cell, entry.pin, entry.related_pin, entry.load, 0, "surface", extrapolated};
+        if (entry.surface.direct) {
+            const auto found = std::find_if(direct.begin(), direct.end(), [&](const ResultRow &run) {
+                return run.figure == "qcrit" && run.related_pin == entry.related_pin && same_value(run.load, entry.load);
+            });
+            if (found == direct.end())
+                throw Error("Corner", cell + ": " + entry.text() + " is marked direct and has no search at " + corner.name);
+            row.qcrit = found->value;
+            row.source = "direct";
+        } else {
+            row.qcrit = predict_qcrit(entry, corner.vdd, corner.temp);
+        }
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+}  // namespace
 
 void liberty_from_models(const Project &project, const std::string &corner_name, const std::string &out, const std::string &config,
                          const std::string &pending, const std::vector<std::string> &names)
@@ -142,18 +204,22 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
     const std::vector<Cell> cells = named_cells(project, names);
     const bool extrapolated = predicted_corner_extrapolated(project, corner);
     const std::string output = library_file(project, out, corner);
+    const std::string qcrit_output = qcrit_table_path(project, out, corner.name);
     std::remove(output.c_str());
+    std::remove(qcrit_output.c_str());
     const auto rows = read_pending(project.path(pending));
     const auto thresholds = kit_thresholds(project, {corner});
     const Thresholds &t = thresholds.at(corner.process);
 
-    // cells whose validation missed, or that stand in the pending list at this corner
+    // cells whose validation missed, or that stand in the pending list at this corner; Qcrit is judged apart
     std::map<std::string, CellModel> models;
     std::map<std::string, CellMiss> misses;
+    std::map<std::string, bool> qcrit_kept;
+    std::vector<std::string> unlisted;
     for (const auto &cell : cells) {
         const std::string path = model_path(project, cell);
         const CellModel &model = models[cell.name] = read_current_model(project, cell, path);
-        model.process(corner.process);
+        const ProcessModel &fitted = model.process(corner.process);
         const auto validation = read_validation(validation_path(project, cell), model, sha256_hex(read_text(path)), project);
         std::vector<ValidationRow> of_process;
         for (const auto &row : validation)
@@ -164,6 +230,21 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
             misses[cell.name] = validation_miss(cell.name, verdict);
         else if (const PendingRow *row = present_row(rows, config, cell.name + "/" + corner.name))
             misses[cell.name] = listed_miss(cell.name, *row, pending);
+
+        if (fitted.qcrit.empty())
+            continue;
+        const QcritVerdict qcrit = judge_qcrit(of_process);
+        qcrit_kept[cell.name] = qcrit.pass;
+        const PendingRow *row = qcrit_row(rows, cell.name, corner.process);
+        if (!qcrit.pass) {
+            std::printf("%s: %s left out of the Qcrit table, %s\n", corner.name.c_str(), cell.name.c_str(), qcrit.reason.c_str());
+            if (!row || row->reason.find(qcrit.reason) == std::string::npos)
+                unlisted.push_back((row ? "rewrite line " + std::to_string(row->line) + " as " : std::string("add ")) + "amtis:qcrit:" +
+                                   cell.name + "/" + corner.process + "  left out of the Qcrit tables of " + corner.process +
+                                   ", because " + qcrit.reason);
+        } else if (row) {
+            unlisted.push_back("remove " + row->key + ", because the Qcrit of " + cell.name + " passes at " + corner.process);
+        }
     }
     const CornerDecision decision = decide_corner(cells, misses);
 
@@ -172,13 +253,51 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
     if (!decision.written)
         std::printf("%s: %s\n", corner.name.c_str(), decision.reason.c_str());
     // the pending list holds the corners of the locked limits; a corner on request prints what it leaves out
-    const auto unlisted = locked ? pending_mismatches(decision, rows, config, corner.name) : std::vector<std::string>{};
+    if (locked) {
+        const auto timing = pending_mismatches(decision, rows, config, corner.name);
+        unlisted.insert(unlisted.end(), timing.begin(), timing.end());
+    } else {
+        unlisted.clear();
+    }
     if (!unlisted.empty()) {
         for (const auto &line : unlisted)
             std::printf("  %s: %s\n", pending.c_str(), line.c_str());
         throw Error("Pending", std::to_string(unlisted.size()) + " row(s) of " + pending + " do not match what " + corner.name +
                                    " leaves out");
     }
+
+    // direct rows and Qcrit searches of each cell in one corner session
+    std::map<std::string, std::vector<ResultRow>> direct;
+    for (const auto &cell : cells) {
+        const ProcessModel &fitted = models.at(cell.name).process(corner.process);
+        const bool timed = decision.written && std::count(decision.cells.begin(), decision.cells.end(), cell.name) > 0;
+        bool capacitance = false;
+        const auto requests = timed ? direct_requests(fitted, capacitance) : std::vector<DirectRow>{};
+        const bool searched = qcrit_kept.count(cell.name) && qcrit_kept.at(cell.name) &&
+                              std::any_of(fitted.qcrit.begin(), fitted.qcrit.end(), [](const EntryModel &entry) { return entry.surface.direct; });
+        if (requests.empty() && !capacitance && !searched)
+            continue;
+        const auto outcome = corner_rows(project, cell, corner, requests, fitted.ns_per_pf, capacitance, thresholds, Settings(),
+                                         project.path("build/runs"), searched ? qcrit_starts(fitted, corner) : std::vector<double>{});
+        direct[cell.name] = outcome.rows;
+        std::printf("%s: %s, %zu direct rows%s %s %s", corner.name.c_str(), cell.name.c_str(), requests.size(),
+                    searched ? " and Qcrit" : "", outcome.reused ? "reused" : "ran", outcome.folder.c_str());
+        if (!outcome.reused)
+            std::printf(" in %.1f s", outcome.seconds);
+        std::printf("\n");
+    }
+
+    // the Qcrit table stands apart from the Liberty, so it is written even where the Liberty is not
+    std::vector<QcritTableRow> qcrit;
+    for (const auto &cell : cells)
+        if (qcrit_kept.count(cell.name) && qcrit_kept.at(cell.name)) {
+            const auto table = qcrit_table_rows(cell.name, models.at(cell.name).process(corner.process), corner, direct[cell.name],
+                                                extrapolated);
+            qcrit.insert(qcrit.end(), table.begin(), table.end());
+        }
+    make_dirs(project.path(out + "/" + corner.name));
+    write_text(qcrit_output, qcrit_table_text(qcrit));
+    std::printf("%s (%zu rows)%s\n", qcrit_output.c_str(), qcrit.size(), extrapolated ? " (extrapolated)" : "");
     if (!decision.written)
         return;
 
@@ -190,20 +309,7 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
     for (const auto &name : decision.cells) {
         const Cell &cell = project.cell(name);
         const ProcessModel &fitted = models.at(name).process(corner.process);
-        bool capacitance = false;
-        const auto requests = direct_requests(fitted, capacitance);
-        std::vector<ResultRow> direct;
-        if (!requests.empty() || capacitance) {
-            const auto outcome = corner_rows(project, cell, corner, requests, fitted.ns_per_pf, capacitance, thresholds,
-                                             Settings(), project.path("build/runs"));
-            direct = outcome.rows;
-            std::printf("%s: %s, %zu direct rows %s %s", corner.name.c_str(), name.c_str(), requests.size(),
-                        outcome.reused ? "reused" : "ran", outcome.folder.c_str());
-            if (!outcome.reused)
-                std::printf(" in %.1f s", outcome.seconds);
-            std::printf("\n");
-        }
-        results.push_back(predict_corner(cell, fitted, corner, direct, t.max_transition, Settings().transition_tolerance));
+        results.push_back(predict_corner(cell, fitted, corner, direct[name], t.max_transition, Settings().transition_tolerance));
         comment += " " + name + " (training run " + fitted.training_run.substr(0, 16) + ")";
         const auto marked = direct_entries(fitted);
         direct_list += " " + name + ": " + std::to_string(marked.size()) + " of " + std::to_string(fitted.entries.size());
@@ -219,7 +325,6 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
         comment += " Left out: " + miss.text() + ".";
 
     const std::string text = write_liberty(project.library_name + "__" + corner.name, header, corner, project.supplies, results, comment);
-    make_dirs(project.path(out + "/" + corner.name));
     write_text(output, text);
     std::printf("%s%s\n", output.c_str(), extrapolated ? " (extrapolated)" : "");
 }

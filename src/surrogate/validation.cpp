@@ -53,7 +53,7 @@ ValidationRow compared_row(const ProcessModel &model, const EntryModel &entry, c
     row.simulated = simulated;
     row.predicted = predicted;
     row.direct = entry.surface.direct;
-    const Share share = share_of(entry.figure);
+    const Share share = entry.figure == "qcrit" ? Share{0, qcrit_share} : share_of(entry.figure);
     row.share = std::max(share.relative * std::fabs(simulated), share.absolute);
     if (!(row.share > 0))
         throw Error("Validation", entry.text() + " at " + point.name + " has no share to judge it against");
@@ -87,7 +87,8 @@ void check_coverage(const ProcessModel &model, const std::vector<Corner> &points
             ++max_capacitance[{row.point, row.pin}];
             continue;
         }
-        const EntryModel *entry = model.find(row.figure, row.pin, row.related_pin, row.slew, row.load);
+        const EntryModel *entry = row.figure == "qcrit" ? find_qcrit(model, row.related_pin, row.load)
+                                                        : model.find(row.figure, row.pin, row.related_pin, row.slew, row.load);
         if (!entry)
             throw Error("Validation", where + " has a row at " + row.point + " for " + entry_text(row) + ", which has no " +
                                           model.process + " surface");
@@ -97,8 +98,14 @@ void check_coverage(const ProcessModel &model, const std::vector<Corner> &points
         ++counts[{row.point, entry}];
     }
 
+    std::vector<const EntryModel *> all;
+    for (const auto &entry : model.entries)
+        all.push_back(&entry);
+    for (const auto &entry : model.qcrit)
+        all.push_back(&entry);
     for (const auto &point : points)
-        for (const auto &entry : model.entries) {
+        for (const EntryModel *entry_pointer : all) {
+            const EntryModel &entry = *entry_pointer;
             const int count = counts[{point.name, &entry}];
             if (count == 0)
                 throw Error("Validation", where + " has no row at " + point.name + " for " + entry.text());
@@ -139,6 +146,22 @@ std::vector<ValidationRow> compare_validation(const ProcessModel &model, const s
                                           std::to_string(row.slew) + " load " + std::to_string(row.load));
         simulated_at[row.point][entry] = row.value;
         compared.push_back(compared_row(model, *entry, point->second, row.value, entry->surface.predict(point->second.vdd, point->second.temp)));
+    }
+
+    // Qcrit of the kept pulses and loads; the run searches every pulse and load of the axis
+    for (const auto &row : rows) {
+        if (row.figure != "qcrit")
+            continue;
+        const EntryModel *entry = find_qcrit(model, row.related_pin, row.load);
+        if (!entry)
+            continue;
+        auto point = by_name.find(row.point);
+        if (point == by_name.end())
+            throw Error("Validation", row.point + " is not a validation point of " + model.process);
+        if (row.pin != entry->pin)
+            throw Error("Validation", "Qcrit of " + row.pin + " at " + row.point + ", where the model strikes " + entry->pin);
+        compared.push_back(compared_row(model, *entry, point->second, row.value,
+                                        predict_qcrit(*entry, point->second.vdd, point->second.temp)));
     }
 
     // max_capacitance as the corner writes it, from the rows at the top slew: the surfaces, and the
@@ -182,6 +205,8 @@ ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, doubl
     std::vector<double> signed_errors;
     bool first = true;
     for (const auto &row : rows) {
+        if (row.figure == "qcrit")
+            continue;
         if (row.direct) {
             ++verdict.direct;
             continue;
@@ -231,6 +256,76 @@ ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, doubl
     return verdict;
 }
 
+namespace {
+
+// Qcrit per pulse and load: the surface's form and score, and the worst error over the validation
+// and regression points
+void qcrit_section(std::ostringstream &out, const ProcessModel &model, const std::vector<ValidationRow> &rows,
+                   const std::set<std::string> &regression)
+{
+    const QcritVerdict verdict = judge_qcrit(rows);
+    out.precision(3);
+    out << "\n## Qcrit\n\nQcrit of " << model.qcrit.front().pin << " is fitted as ln(Qcrit/VDD), and every predicted value is held to "
+        << qcrit_share << " fC at every validation and regression point. Verdict: "
+        << (verdict.pass ? std::string("pass") : "miss, " + verdict.reason) << ". " << verdict.predicted << " predicted comparisons, "
+        << verdict.direct << " marked direct, worst " << verdict.worst_fc << " fC.\n\n";
+    out << "| pulse | load (fF) | form | leave-one-out score | worst error (fC) | point | predicted (fC) | simulated (fC) |\n"
+        << "|---|---|---|---|---|---|---|---|\n";
+    for (const auto &entry : model.qcrit) {
+        const ValidationRow *worst = nullptr;
+        for (const auto &row : rows)
+            if (row.figure == "qcrit" && row.related_pin == entry.related_pin && same_value(row.load, entry.load) &&
+                (!worst || std::fabs(row.predicted - row.simulated) > std::fabs(worst->predicted - worst->simulated)))
+                worst = &row;
+        out.precision(0);
+        out << "| " << entry.related_pin << " | " << entry.load * 1e3 << " | " << entry.surface.form.text()
+            << (entry.surface.direct ? ", direct" : "") << " | ";
+        out.precision(3);
+        out << entry.surface.score << " | ";
+        if (!worst) {
+            out << "none | | | |\n";
+            continue;
+        }
+        out.precision(4);
+        out << std::fabs(worst->predicted - worst->simulated) << " | " << worst->point << (regression.count(worst->point) ? " (regression)" : "")
+            << " | " << worst->predicted << " | " << worst->simulated << " |\n";
+    }
+}
+
+}  // namespace
+
+QcritVerdict judge_qcrit(const std::vector<ValidationRow> &rows)
+{
+    QcritVerdict verdict;
+    bool first = true;
+    for (const auto &row : rows) {
+        if (row.figure != "qcrit")
+            continue;
+        if (row.direct) {
+            ++verdict.direct;
+            continue;
+        }
+        ++verdict.predicted;
+        // the greater error wins; an equal one keeps the first row
+        const double error = std::fabs(row.predicted - row.simulated);
+        if (first || error > verdict.worst_fc) {
+            verdict.worst_fc = error;
+            verdict.worst = row;
+            first = false;
+        }
+    }
+    verdict.pass = verdict.worst_fc <= qcrit_share;
+    if (!verdict.pass) {
+        std::ostringstream reason;
+        reason.precision(3);
+        reason << std::fixed << "Qcrit " << verdict.worst.related_pin << " at " << verdict.worst.load * 1e3 << " fF off by "
+               << verdict.worst_fc << " fC (share " << qcrit_share << " fC), " << verdict.worst.predicted << " fC predicted against "
+               << verdict.worst.simulated << " fC at " << verdict.worst.point;
+        verdict.reason = reason.str();
+    }
+    return verdict;
+}
+
 std::string validation_report(const std::string &cell, const ProcessModel &model, const std::vector<ValidationRow> &rows,
                               const std::set<std::string> &regression, const std::vector<ReportCorner> &corners,
                               double trained_to, const std::string &run)
@@ -251,7 +346,7 @@ std::string validation_report(const std::string &cell, const ProcessModel &model
         out << "| table | worst of the share | entry | point | predicted | simulated |\n|---|---|---|---|---|---|\n";
         std::map<std::string, ValidationRow> worst;
         for (const auto &row : rows)
-            if (!row.direct && regression.count(row.point) == (at_regression ? 1u : 0u) &&
+            if (!row.direct && row.figure != "qcrit" && regression.count(row.point) == (at_regression ? 1u : 0u) &&
                 (!worst.count(row.figure) || row.ratio > worst[row.figure].ratio))
                 worst[row.figure] = row;
         for (const auto &[figure, row] : worst) {
@@ -271,6 +366,9 @@ std::string validation_report(const std::string &cell, const ProcessModel &model
         out << "\nRegression points, spent points where a miss was measured, held to the same share:\n\n";
         worst_table(true);
     }
+
+    if (!model.qcrit.empty())
+        qcrit_section(out, model, rows, regression);
 
     // direct entries by arc and table
     std::map<std::pair<std::string, std::string>, std::pair<int, int>> counts;

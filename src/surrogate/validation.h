@@ -46,8 +46,19 @@ struct ValidationVerdict {
     std::string reason;             // empty on a pass
 };
 
-// every predicted entry within its share, and the median signed error of the predicted tables within median_pct
+// every predicted table and capacitance entry within its share (Qcrit rows are judged apart), and the median signed error of the predicted tables within median_pct
 ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, double median_pct = 1.0);
+
+// the Qcrit rows: every predicted value within qcrit_share (fC)
+struct QcritVerdict {
+    bool pass = true;
+    int predicted = 0;
+    int direct = 0;
+    double worst_fc = 0;
+    ValidationRow worst;
+    std::string reason;         // empty on a pass
+};
+QcritVerdict judge_qcrit(const std::vector<ValidationRow> &rows);
 
 // median of the values, the mean of the middle two for an even count
 double median(std::vector<double> values);

@@ -6,6 +6,8 @@
 #include "surrogate/provenance.h"
 #include "surrogate/stages.h"
 #include "surrogate/validation.h"
+#include "liberty/qcrit_table.h"
+#include "strike/qcrit.h"
 
 #include "max_capacitance_rows.h"
 #include "scratch.h"
@@ -285,6 +287,10 @@ std::vector<ResultRow> training_rows(const Cell &cell, const Project &project)
             rows.push_back({point.name, "rise_capacitance", input, "", 0.1, 0.005, 0.004 * (1 + 0.05 * v)});
             rows.push_back({point.name, "fall_capacitance", input, "", 0.1, 0.005, 0.0038 * (1 + 0.05 * v)});
         }
+        for (double load : qcrit_loads())
+            for (const char *pulse : {"I1", "I2"})
+                rows.push_back({point.name, "qcrit", cell.strike_node, pulse, 0, load,
+                                (pulse[1] == '1' ? 6.0 : 5.5) * (1 + 900 * load) * v * std::exp(0.08 * t + 0.1 * v)});
     }
     return rows;
 }
@@ -345,6 +351,10 @@ protected:
                     direct.push_back({point.name, entry.figure, entry.pin, entry.related_pin, entry.slew, entry.load, value});
                 }
             add_max_capacitance(fitted, points, direct);
+            for (const auto &point : points)
+                for (const auto &entry : fitted.qcrit)
+                    direct.push_back({point.name, "qcrit", entry.pin, entry.related_pin, 0, entry.load,
+                                      predict_qcrit(entry, point.vdd, point.temp) + qcrit_offset_});
             const auto rows = compare_validation(fitted, points, direct, 1.5, 0.001);
             compared.insert(compared.end(), rows.begin(), rows.end());
         }
@@ -365,6 +375,7 @@ protected:
     }
 
     std::string training_, model_, validation_;
+    double qcrit_offset_ = 0;   // fC added to every simulated Qcrit of the validation file
 };
 
 const std::string rerun = std::string("run `amtis characterise ") + cell_name + "` and `amtis fit " + cell_name + "`";
@@ -469,4 +480,54 @@ TEST_F(StaleModel, SecondMissingCellNeedsItsRowRewritten)
     write_text(pending, written + "\n");
     EXPECT_EQ(amtis(std::string("liberty tt_025C_1v80 ") + cell_name + " " + inverter, &message), 0) << message;
     EXPECT_FALSE(exists(output_));
+}
+
+// the Qcrit table stands apart from the timing tables: it is written where the Liberty is not, with a row
+// for every pulse and load that the screening kept, from the surfaces
+TEST_F(StaleModel, QcritTableWrittenWithoutTheLiberty)
+{
+    std::string message;
+    ASSERT_EQ(predicted(&message), 0) << message;
+    EXPECT_FALSE(exists(output_));
+    const std::string table = root_ + "/project/build/lib/tt_025C_1v80/amtis_lpflow__tt_025C_1v80.qcrit.csv";
+    ASSERT_TRUE(exists(table)) << message;
+    const Project project = load_project(root_ + "/project");
+    const auto rows = read_qcrit_table(project, table, {cell_name});
+    const CellModel model = read_model(model_);
+    const ProcessModel &tt = model.process("tt");
+    ASSERT_EQ(rows.size(), tt.qcrit.size());
+    ASSERT_FALSE(rows.empty());
+    const Corner &corner = project.corner("tt_025C_1v80");
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        EXPECT_EQ(rows[k].pulse, tt.qcrit[k].related_pin);
+        EXPECT_EQ(rows[k].source, "surface");
+        EXPECT_FALSE(rows[k].extrapolated);
+        EXPECT_NEAR(rows[k].qcrit, predict_qcrit(tt.qcrit[k], corner.vdd, corner.temp), 5e-5);
+    }
+}
+
+// a Qcrit just past its share at a validation point leaves the cell out of the Qcrit table, and the pending
+// list must name it with the measured error; a row for a cell whose Qcrit passes must go
+TEST_F(StaleModel, QcritMissNeedsItsRow)
+{
+    qcrit_offset_ = 0.41;
+    prepare(cell_name, 0);
+    std::string message;
+    EXPECT_NE(predicted(&message), 0);
+    const size_t add = message.find("add amtis:qcrit:" + std::string(cell_name) + "/tt  ");
+    ASSERT_NE(add, std::string::npos) << message;
+    EXPECT_NE(message.find("off by 0.410 fC (share 0.400 fC)"), std::string::npos) << message;
+
+    const std::string row = message.substr(add + 4, message.find('\n', add) - add - 4);
+    const std::string pending = root_ + "/project/signoff/pending";
+    write_text(pending, read_text(pending) + row + "\n");
+    ASSERT_EQ(predicted(&message), 0) << message;
+    const Project project = load_project(root_ + "/project");
+    const std::string table = root_ + "/project/build/lib/tt_025C_1v80/amtis_lpflow__tt_025C_1v80.qcrit.csv";
+    EXPECT_TRUE(read_qcrit_table(project, table, {cell_name}).empty());
+
+    qcrit_offset_ = 0.39;
+    prepare(cell_name, 0);
+    EXPECT_NE(predicted(&message), 0);
+    EXPECT_NE(message.find("remove amtis:qcrit:" + std::string(cell_name) + "/tt, because the Qcrit of"), std::string::npos) << message;
 }

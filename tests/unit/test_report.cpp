@@ -1,6 +1,7 @@
 #include "common/config.h"
 #include "report/histogram.h"
 #include "report/library_report.h"
+#include "report/qcrit_report.h"
 #include "spice/runfolder.h"
 
 #include "expect_error.h"
@@ -10,34 +11,37 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace amtis;
 
 TEST(Histogram, ValuesOnBinEdgesGoToTheBinAbove)
 {
-    EXPECT_EQ(Histogram::bins(), 14);
-    EXPECT_EQ(Histogram::bin(-3.0001), 0);
-    EXPECT_EQ(Histogram::bin(-3.0), 1);
-    EXPECT_EQ(Histogram::bin(-2.5), 2);
-    EXPECT_EQ(Histogram::bin(-0.0001), 6);
-    EXPECT_EQ(Histogram::bin(0.0), 7);
-    EXPECT_EQ(Histogram::bin(0.5), 8);
-    EXPECT_EQ(Histogram::bin(2.9999), 12);
-    EXPECT_EQ(Histogram::bin(3.0), 13);
-    EXPECT_EQ(Histogram::label(0), "< -3.0");
-    EXPECT_EQ(Histogram::label(7), "0.0 to 0.5");
-    EXPECT_EQ(Histogram::label(13), ">= 3.0");
+    const Histogram percent;
+    EXPECT_EQ(percent.bins(), 14);
+    EXPECT_EQ(percent.bin(-3.0001), 0);
+    EXPECT_EQ(percent.bin(-3.0), 1);
+    EXPECT_EQ(percent.bin(-2.5), 2);
+    EXPECT_EQ(percent.bin(-0.0001), 6);
+    EXPECT_EQ(percent.bin(0.0), 7);
+    EXPECT_EQ(percent.bin(0.5), 8);
+    EXPECT_EQ(percent.bin(2.9999), 12);
+    EXPECT_EQ(percent.bin(3.0), 13);
+    EXPECT_EQ(percent.label(0), "< -3.0");
+    EXPECT_EQ(percent.label(7), "0.0 to 0.5");
+    EXPECT_EQ(percent.label(13), ">= 3.0");
 }
 
 TEST(Histogram, RefusesANumberThatIsNot)
 {
-    expect_error([] { Histogram::bin(std::numeric_limits<double>::quiet_NaN()); }, "Report");
-    expect_error([] { Histogram::bin(std::numeric_limits<double>::infinity()); }, "Report");
+    expect_error([] { Histogram().bin(std::numeric_limits<double>::quiet_NaN()); }, "Report");
+    expect_error([] { Histogram().bin(std::numeric_limits<double>::infinity()); }, "Report");
 }
 
 TEST(Histogram, ChartHasOneBarPerBinAndEscapesLabels)
@@ -130,8 +134,8 @@ TEST(LibraryReport, WorstEntryInBothOrders)
         EXPECT_EQ(delays.worst.figure, "cell_fall");
         EXPECT_EQ(delays.predicted, 2);
         EXPECT_DOUBLE_EQ(delays.median_pct, -0.5);
-        EXPECT_EQ(delays.histogram.counts[Histogram::bin(1.0)], 1);
-        EXPECT_EQ(delays.histogram.counts[Histogram::bin(-2.0)], 1);
+        EXPECT_EQ(delays.histogram.counts[delays.histogram.bin(1.0)], 1);
+        EXPECT_EQ(delays.histogram.counts[delays.histogram.bin(-2.0)], 1);
     }
 }
 
@@ -304,4 +308,161 @@ TEST(LibraryReport, MissingOrGarbledReferenceFails)
                  "Report", "is not CORNER/NETLIST");
     expect_error([] { read_reference_items(json_with_reference(R"({"name": "ss_100C_1v60/plain", "status": "pass"})")); }, "Report",
                  "without a name, a text or a status");
+}
+
+// Qcrit rows: the pulse shape stands where a related pin would, so they must stay out of the classes
+
+namespace {
+
+ValidationRow qcrit_row(const std::string &pulse, double load, double predicted, double simulated, bool direct = false,
+                        const std::string &point = "tt_023C_1v67")
+{
+    ValidationRow row;
+    row.process = "tt";
+    row.point = point;
+    row.figure = "qcrit";
+    row.pin = "Y";
+    row.related_pin = pulse;
+    row.load = load;
+    row.simulated = simulated;
+    row.predicted = predicted;
+    row.direct = direct;
+    row.share = 0.4;
+    row.ratio = std::fabs(predicted - simulated) / 0.4;
+    row.signed_pct = 100 * (predicted - simulated) / simulated;
+    return row;
+}
+
+}  // namespace
+
+TEST(LibraryReport, QcritRowEntersNoTimingClass)
+{
+    const Project &p = report_project();
+    const auto summaries = summarise_validation(
+        {{&p.cell(report_inverter), {entry("cell_rise", "A", "Y", 0.5, 1.0), qcrit_row("I1", 0.002, 3.0, 2.0)}}}, {}, false);
+    int compared = 0;
+    for (const auto &summary : summaries)
+        compared += summary.compared;
+    EXPECT_EQ(compared, 1);
+    EXPECT_EQ(find(summaries, "negative-unate combinational", "delays").histogram.total(), 1);
+}
+
+TEST(LibraryReport, QcritWorstInBothOrders)
+{
+    const Project &p = report_project();
+    const ValidationRow small = qcrit_row("I1", 0.002, 2.01, 2.0), large = qcrit_row("I1", 0.002, 2.03, 2.0, false, "tt_n40C_1v58");
+    const ValidationRow negative = qcrit_row("I1", 0.002, 1.95, 2.0, false, "tt_100C_1v50");
+    const ValidationRow positive = qcrit_row("I1", 0.002, 2.04, 2.0, false, "tt_060C_1v90");
+    const std::vector<std::pair<std::vector<ValidationRow>, std::string>> cases{
+        {{small, large}, "tt_n40C_1v58"}, {{large, small}, "tt_n40C_1v58"},
+        {{positive, negative}, "tt_100C_1v50"}, {{negative, positive}, "tt_100C_1v50"}};
+    for (const auto &[rows, point] : cases) {
+        const auto summaries = summarise_qcrit({{&p.cell(report_inverter), rows}});
+        ASSERT_EQ(summaries.size(), 1u);
+        EXPECT_TRUE(summaries[0].has_worst);
+        EXPECT_EQ(summaries[0].worst.point, point);
+        EXPECT_EQ(summaries[0].worst_cell, report_inverter);
+        EXPECT_EQ(summaries[0].predicted, 2);
+    }
+}
+
+// 2.24 fC predicted against 2.20 fC: 0.04 fC, on the edge of the bin 0.04 to 0.06 and so in it; the
+// direct row is counted apart
+TEST(LibraryReport, QcritBinAndWorstAgainstHandCalculation)
+{
+    const Histogram bins = qcrit_histogram();
+    EXPECT_EQ(bins.bins(), 12);
+    EXPECT_EQ(bins.bin(-0.1), 1);
+    EXPECT_EQ(bins.bin(0.0), 6);
+    EXPECT_EQ(bins.bin(0.1), 11);
+    EXPECT_EQ(bins.label(6), "0.00 to 0.02");
+    EXPECT_EQ(bins.label(8), "0.04 to 0.06");
+
+    const Project &p = report_project();
+    const std::vector<ValidationRow> rows{qcrit_row("I2", 0.010, 2.24, 2.20), qcrit_row("I2", 0.010, 2.0, 2.5, true)};
+    const auto summaries = summarise_qcrit({{&p.cell(report_inverter), rows}});
+    ASSERT_EQ(summaries.size(), 1u);
+    EXPECT_EQ(summaries[0].pulse, "I2");
+    EXPECT_EQ(summaries[0].predicted, 1);
+    EXPECT_EQ(summaries[0].direct, 1);
+    EXPECT_NEAR(summaries[0].worst.predicted - summaries[0].worst.simulated, 0.04, 1e-12);
+    EXPECT_EQ(summaries[0].histogram.total(), 1);
+    EXPECT_EQ(summaries[0].histogram.counts[8], 1);
+}
+
+namespace {
+
+// report.json with a spec check, and spec/values.csv beside it with a qcrit_error row at every corner of
+// the project but skip
+std::string bench_folder(const std::string &items, const std::string &skip = "", const std::string &extra = "")
+{
+    const std::string folder = scratch_folder("qcrit-bench");
+    write_text(folder + "/report.json", R"({"version": "1.6c", "checks": {"spec": {"status": "pass", "items": [)" + items + "]}}}");
+    std::string values = "row,where,value,unit,netlist\nqcrit_error_other,tt_025C_1v80,9,fC,configured\n";
+    double value = 0.0123;
+    for (const auto &corner : report_project().corners) {
+        if (corner.name != skip)
+            values += "qcrit_error," + corner.name + "," + std::to_string(value) + ",fC,configured\n";
+        value += 0.001;
+    }
+    make_dirs(folder + "/spec");
+    write_text(folder + "/spec/values.csv", values + extra);
+    return folder + "/report.json";
+}
+
+const std::string qcrit_item =
+    R"({"name": "qcrit_error", "status": "pass", "text": "0.0223 (at most 0.5) at ff_150C_1v95; 11 values from 0.0123 to 0.0223"})";
+
+}  // namespace
+
+TEST(LibraryReport, QcritBenchTableFromValuesAndReport)
+{
+    const Project &p = report_project();
+    const QcritBench bench = read_qcrit_bench(p, bench_folder(qcrit_item));
+    ASSERT_EQ(bench.rows.size(), p.corners.size());
+    EXPECT_EQ(bench.status, "pass");
+    EXPECT_EQ(bench.rows[0].corner, p.corners[0].name);
+    EXPECT_NEAR(bench.rows[0].worst_fc, 0.0123, 1e-12);
+    for (const auto &row : bench.rows)
+        EXPECT_EQ(row.extrapolated, p.corner(row.corner).temp > p.extrapolated_above) << row.corner;
+
+    ReportInputs inputs;
+    inputs.cells = {{&p.cell(report_inverter), {entry("cell_rise", "A", "Y", 0.5, 0.2), qcrit_row("I1", 0.002, 2.24, 2.20),
+                                                qcrit_row("I1", 0.002, 2.0, 2.5, true)}},
+                    {&p.cell(report_isolation), {entry("cell_rise", "A", "X", 0.5, 0.2)}}};
+    inputs.arcs = read_arcs_items(json_with(delay_item));
+    inputs.qcrit_bench = bench;
+    inputs.report_json = "build/signoff/sample/report.json";
+    std::vector<std::pair<std::string, std::string>> svg;
+    const std::string text = library_report(p, inputs, "figures", svg);
+    EXPECT_NE(text.find("| tt | I1 | 2 | 1 | 1 | 0.0400 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_023C_1v67 | 2.2400 | 2.2000 |"),
+              std::string::npos) << text;
+    EXPECT_NE(text.find("| tt | I1 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |"), std::string::npos) << text;
+    EXPECT_NE(text.find("Cells without Qcrit rows: sky130_fd_sc_hd__lpflow_inputiso1p_1."), std::string::npos) << text;
+    EXPECT_NE(text.find("![Qcrit tt](figures/qcrit_tt.svg)"), std::string::npos) << text;
+    EXPECT_NE(text.find("build/signoff/sample/spec/values.csv"), std::string::npos) << text;
+    EXPECT_NE(text.find("| tt_025C_1v80 | configured | 0.0123 | no |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| tt_150C_1v80 | configured | 0.0163 | yes |"), std::string::npos) << text;
+    bool chart = false;
+    for (const auto &[file, content] : svg)
+        chart = chart || (file == "qcrit_tt.svg" && content.find("0.04 to 0.06") != std::string::npos);
+    EXPECT_TRUE(chart);
+}
+
+TEST(LibraryReport, MissingOrGarbledQcritBenchFails)
+{
+    const Project &p = report_project();
+    const std::string missing = bench_folder(qcrit_item);
+    std::remove(spec_values_path(missing).c_str());
+    expect_error([&] { read_qcrit_bench(p, missing); }, "Report", "no spec values");
+    expect_error([&] { read_qcrit_bench(p, bench_folder(qcrit_item, "", "qcrit_error,tt_025C_1v80,0.01,fC\n")); }, "Report",
+                 "is not ROW,WHERE,VALUE,UNIT,NETLIST");
+    expect_error([&] { read_qcrit_bench(p, bench_folder(qcrit_item, "", "qcrit_error,tt_025C_1v80,0.01x,fC,configured\n")); },
+                 "Report", "not a magnitude in fC");
+    expect_error([&] { read_qcrit_bench(p, bench_folder(qcrit_item, "", "qcrit_error,nokit_025C_1v80,0.01,fC,configured\n")); },
+                 "Report", "not a corner of the project");
+    expect_error([&] { read_qcrit_bench(p, bench_folder(R"({"name": "area", "status": "pass", "text": "1"})")); }, "Report",
+                 "no qcrit_error item");
+    expect_error([&] { read_qcrit_bench(p, bench_folder(qcrit_item, "ss_n40C_1v44")); }, "Report",
+                 "no qcrit_error row at ss_n40C_1v44");
 }

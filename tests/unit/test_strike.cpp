@@ -125,6 +125,123 @@ TEST(Strike, TooFewStepsFail)
     expect_error([&] { search_qcrit(curved, 1, limits); }, "SearchSteps");
 }
 
+// search from a neighbour's value
+
+namespace {
+
+bool simulated(const QcritResult &result, double charge)
+{
+    for (const auto &step : result.log)
+        if (std::fabs(step.charge - charge) < 1e-9)
+            return true;
+    return false;
+}
+
+}  // namespace
+
+TEST(Strike, NeighbourBracketHoldsTheCrossing)
+{
+    int transients = 0;
+    // Qcrit 18 fC and 117 fC, started from 18.5 fC and 115 fC
+    const auto results = search_qcrit_from(linear({20, 130}, &transients), {18.5, 115}, QcritLimits());
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_NEAR(results[0].qcrit, 18, 0.05);
+    EXPECT_NEAR(results[1].qcrit, 117, 0.05);
+    // both ends first, each in one transient for both instances, and no widening
+    EXPECT_DOUBLE_EQ(results[0].log[0].charge, 0.95 * 18.5);
+    EXPECT_DOUBLE_EQ(results[0].log[1].charge, 1.05 * 18.5);
+    EXPECT_DOUBLE_EQ(results[1].log[0].charge, 0.95 * 115);
+    EXPECT_DOUBLE_EQ(results[1].log[1].charge, 1.05 * 115);
+    EXPECT_EQ(static_cast<std::size_t>(transients), results[0].log.size());
+    EXPECT_LT(transients, 10);
+}
+
+// the upper end 1.05 s is not upset: it becomes the lower end, and the upper end doubles its distance
+// from s until the output is upset, every end simulated
+TEST(Strike, NeighbourHighEndShortWidens)
+{
+    const double start = 10;
+    const auto results = search_qcrit_from(linear({14.4}), {start}, QcritLimits());   // Qcrit 12.96 fC
+    EXPECT_NEAR(results[0].qcrit, 12.96, 0.05);
+    for (double end : {9.5, 10.5, 11.0, 12.0, 14.0})
+        EXPECT_TRUE(simulated(results[0], end)) << end;
+    EXPECT_FALSE(simulated(results[0], 18.0));
+}
+
+// the lower end 0.95 s is already upset: it becomes the upper end, and the lower end widens downwards
+TEST(Strike, NeighbourLowEndUpsetWidens)
+{
+    const double start = 10;
+    const auto results = search_qcrit_from(linear({7.7}), {start}, QcritLimits());   // Qcrit 6.93 fC
+    EXPECT_NEAR(results[0].qcrit, 6.93, 0.05);
+    for (double end : {9.5, 10.5, 9.0, 8.0, 6.0})
+        EXPECT_TRUE(simulated(results[0], end)) << end;
+    EXPECT_FALSE(simulated(results[0], 2.0));
+}
+
+// one instance widens and the other does not; each keeps its own bracket
+TEST(Strike, NeighbourWidensOneInstanceOnly)
+{
+    const auto results = search_qcrit_from(linear({14.4, 20}), {10, 18}, QcritLimits());
+    EXPECT_NEAR(results[0].qcrit, 12.96, 0.05);
+    EXPECT_NEAR(results[1].qcrit, 18, 0.05);
+}
+
+// a lower end widened to zero charge that is still upset fails
+TEST(Strike, NeighbourUpsetAtZeroFails)
+{
+    const StrikeMargins always = [](const std::vector<double> &charges) { return std::vector<double>(charges.size(), -0.1); };
+    expect_error([&] { search_qcrit_from(always, {10}, QcritLimits()); }, "QcritBracket", "upset with no charge");
+}
+
+// an upper end that reaches the most charge with no upset fails
+TEST(Strike, NeighbourNoUpsetAtTheMostChargeFails)
+{
+    const StrikeMargins never = [](const std::vector<double> &charges) { return std::vector<double>(charges.size(), 0.1); };
+    expect_error([&] { search_qcrit_from(never, {1000}, QcritLimits()); }, "QcritBracket", "not upset at 6400 fC");
+}
+
+// ends that are upset below and not above are not a bracket
+TEST(Strike, NeighbourBackwardEndsFail)
+{
+    const StrikeMargins backward = [](const std::vector<double> &charges) {
+        std::vector<double> margins;
+        for (double charge : charges)
+            margins.push_back(charge - 10.0);
+        return margins;
+    };
+    expect_error([&] { search_qcrit_from(backward, {10}, QcritLimits()); }, "QcritBracket", "is upset at 9.5 fC and not at 10.5 fC");
+}
+
+TEST(Strike, NeighbourStartsAllOrNone)
+{
+    expect_error([&] { search_qcrit_from(linear({20, 20}), {18, 0}, QcritLimits()); }, "QcritBracket", "has no start");
+    const auto none = search_qcrit_from(linear({20, 130}), {0, 0}, QcritLimits());
+    const auto full = search_qcrit(linear({20, 130}), 2, QcritLimits());
+    ASSERT_EQ(none.size(), 2u);
+    EXPECT_EQ(none[0].log.size(), full[0].log.size());
+    EXPECT_DOUBLE_EQ(none[1].qcrit, full[1].qcrit);
+}
+
+// the nearest point over the spans, the earlier of equals, and none of another process
+TEST(Strike, NearestPointPicks)
+{
+    const Corner point{"p", "tt", 1.60, 50};
+    const std::vector<Corner> a{{"a", "tt", 1.70, 50}, {"b", "tt", 1.60, 80}};
+    // 0.1 V of a 0.5 V span is 0.2; 30 C of 190 C is 0.158
+    EXPECT_EQ(nearest_point(point, a, 0.5, 190), 1u);
+    const std::vector<Corner> b{a[1], a[0]};
+    EXPECT_EQ(nearest_point(point, b, 0.5, 190), 0u);
+    // equal distances: the earlier
+    const Corner middle{"m", "tt", 1.5, 50};
+    const std::vector<Corner> c{{"c", "tt", 1.75, 50}, {"d", "tt", 1.25, 50}};
+    EXPECT_EQ(nearest_point(middle, c, 0.5, 190), 0u);
+    const std::vector<Corner> d{{"e", "ss", 1.60, 50}};
+    EXPECT_EQ(nearest_point(point, d, 0.5, 190), 1u);
+    EXPECT_EQ(nearest_point(point, {}, 0.5, 190), 0u);
+    expect_error([&] { nearest_point(point, a, 0, 190); }, "QcritBracket", "spans");
+}
+
 // strike circuits in ngspice
 
 namespace {
@@ -221,4 +338,43 @@ TEST(Strike, MaximumStepAgainstOnePicosecond)
         std::cout << pulses[k].shape << ": " << at_chosen[k].qcrit << " fC against " << at_one[k].qcrit << " fC\n";
         EXPECT_NEAR(at_chosen[k].qcrit, at_one[k].qcrit, 0.1) << pulses[k].shape;
     }
+}
+
+// Qcrit searched in a corner session from a start 8% off the value of a full search from [0, 100 fC]
+// in a session of its own: both land on the same crossing, every load and pulse in one transient
+TEST(Strike, CornerQcritFromStartMatchesFullSearch)
+{
+    const Project p = load_project(source_folder());
+    const Cell &cell = p.cell(inputiso);
+    const Corner &corner = p.corner("tt_060C_1v50");
+    const std::string folder = scratch_folder("corner_qcrit");
+    const QcritInstances instances = qcrit_instances();
+
+    StrikeSession full = open_strike(p, cell, folder + "/full", QcritLimits());
+    std::vector<double> values;
+    for (std::size_t k = 0; k < instances.loads.size(); k += 2) {
+        const auto found = full.striker->qcrit(corner, {instances.loads[k], instances.loads[k + 1]},
+                                               {instances.pulses[k], instances.pulses[k + 1]});
+        values.push_back(found[0].qcrit);
+        values.push_back(found[1].qcrit);
+    }
+    full.session->close();
+
+    std::vector<double> starts;
+    for (std::size_t k = 0; k < values.size(); ++k)
+        starts.push_back(values[k] * (k % 2 ? 0.92 : 1.08));
+    const auto outcome =
+        corner_rows(p, cell, corner, {}, 3.0, false, kit_thresholds(p, {corner}), Settings(), folder + "/runs", starts);
+    std::size_t compared = 0;
+    for (const auto &row : outcome.rows) {
+        if (row.figure != "qcrit")
+            continue;
+        ASSERT_LT(compared, values.size());
+        EXPECT_EQ(row.related_pin, instances.shapes[compared]);
+        EXPECT_DOUBLE_EQ(row.load, instances.loads[compared]);
+        std::cout << row.related_pin << " " << row.load * 1e3 << " fF: " << row.value << " fC against " << values[compared] << " fC\n";
+        EXPECT_NEAR(row.value, values[compared], 0.05) << row.related_pin << " " << row.load;
+        ++compared;
+    }
+    EXPECT_EQ(compared, values.size());
 }

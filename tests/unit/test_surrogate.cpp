@@ -1042,3 +1042,116 @@ TEST(OneSession, FitWithoutItsOwnSlopeFails)
     rows.front().point = "ss";
     expect_error([&] { fitted(rows); }, "Model", "no ns_per_pf");
 }
+
+// Qcrit surfaces of ln(Qcrit/VDD), held to 0.4 fC
+
+namespace {
+
+std::vector<ResultRow> qcrit_rows(const std::function<double(double, double)> &qcrit)
+{
+    std::vector<ResultRow> rows;
+    for (const auto &point : project().process("tt").training())
+        for (const char *pulse : {"I1", "I2"})
+            rows.push_back({point.name, "qcrit", "Y", pulse, 0, 0.010, (pulse[1] == '1' ? 1.0 : 0.9) * qcrit(point.vdd, point.temp)});
+    return rows;
+}
+
+ValidationRow qcrit_with(double simulated, double predicted)
+{
+    ValidationRow row = row_with(simulated, predicted, "qcrit");
+    row.related_pin = "I1";
+    row.load = 0.010;
+    row.share = qcrit_share;
+    row.ratio = std::fabs(predicted - simulated) / qcrit_share;
+    return row;
+}
+
+}  // namespace
+
+// Qcrit = VDD exp(quadratic) is an exact surface of ln(Qcrit/VDD): it predicts off the grid and scores
+// nothing, and the surface holds Qcrit/VDD
+TEST(QcritSurface, ExactFormPredictsOffGrid)
+{
+    const auto qcrit = [](double v, double t) { return v * std::exp(2.5 + 0.4 * v + 0.002 * t - 0.05 * v * v); };
+    const auto entries = fit_qcrit(project().cell(inverter), project().process("tt"), qcrit_rows(qcrit), {"I1", "I2"}, {10});
+    ASSERT_EQ(entries.size(), 2u);
+    EXPECT_EQ(entries[0].related_pin, "I1");
+    EXPECT_EQ(entries[1].related_pin, "I2");
+    EXPECT_LT(entries[0].surface.score, 0.01);
+    EXPECT_FALSE(entries[0].surface.direct);
+    // off the grid in both axes and in the last interval of each
+    for (const auto &[v, t] : {std::pair{1.61, 23.0}, std::pair{1.93, 131.0}}) {
+        EXPECT_NEAR(predict_qcrit(entries[0], v, t), qcrit(v, t), 1e-6) << v << " V " << t << " C";
+        EXPECT_NEAR(entries[0].surface.predict(v, t), qcrit(v, t) / v, 1e-6);
+        EXPECT_NEAR(predict_qcrit(entries[1], v, t), 0.9 * qcrit(v, t), 1e-6);
+    }
+}
+
+// the share is 0.4 fC on Qcrit, not on Qcrit/VDD: a spike of 0.6 fC at one inner point scores above 1
+// wherever the surface cannot take it up, and a spike of 0.04 fC scores below 1
+TEST(QcritSurface, ShareHoldsQcritNotQcritOverVdd)
+{
+    const auto smooth = [](double v, double t) { return v * std::exp(2.5 + 0.4 * v + 0.002 * t); };
+    auto spiked = [&](double size) {
+        return [=](double v, double t) { return smooth(v, t) + (v == 1.65 && t == 45.0 ? size : 0.0); };
+    };
+    const Cell &cell = project().cell(inverter);
+    const auto big = fit_qcrit(cell, project().process("tt"), qcrit_rows(spiked(0.6)), {"I1"}, {10});
+    const auto small = fit_qcrit(cell, project().process("tt"), qcrit_rows(spiked(0.04)), {"I1"}, {10});
+    EXPECT_GT(big[0].surface.score, 1.0);
+    EXPECT_LT(small[0].surface.score, 1.0);
+}
+
+TEST(QcritSurface, MissingPointFails)
+{
+    auto rows = qcrit_rows([](double v, double) { return 20 * v; });
+    rows.erase(std::remove_if(rows.begin(), rows.end(), [](const ResultRow &row) { return row.related_pin == "I2" && row.point == "tt_045C_1v65"; }),
+               rows.end());
+    expect_error([&] { fit_qcrit(project().cell(inverter), project().process("tt"), rows, {"I1", "I2"}, {10}); }, "MissingPoint",
+                 "tt_045C_1v65 has no qcrit I2 of Y at 10 fF");
+}
+
+TEST(QcritSurface, JudgedJustPastTheShare)
+{
+    EXPECT_TRUE(judge_qcrit({qcrit_with(20.0, 20.39)}).pass);
+    const QcritVerdict past = judge_qcrit({qcrit_with(20.0, 20.41)});
+    EXPECT_FALSE(past.pass);
+    EXPECT_NE(past.reason.find("off by 0.410 fC"), std::string::npos) << past.reason;
+}
+
+// the worst is the greatest magnitude, a negative error as much as a positive one, in either order;
+// direct values are counted and not judged, and timing rows are left to judge_validation
+TEST(QcritSurface, WorstInBothOrders)
+{
+    const ValidationRow positive = qcrit_with(20.0, 20.2), negative = qcrit_with(30.0, 29.7);
+    EXPECT_DOUBLE_EQ(judge_qcrit({positive, negative}).worst.simulated, 30.0);
+    EXPECT_DOUBLE_EQ(judge_qcrit({negative, positive}).worst.simulated, 30.0);
+    EXPECT_NEAR(judge_qcrit({negative, positive}).worst_fc, 0.3, 1e-12);
+
+    ValidationRow direct = qcrit_with(20.0, 25.0);
+    direct.direct = true;
+    const QcritVerdict verdict = judge_qcrit({direct, positive, row_with(0.1, 0.2)});
+    EXPECT_TRUE(verdict.pass);
+    EXPECT_EQ(verdict.direct, 1);
+    EXPECT_EQ(verdict.predicted, 1);
+    const ValidationVerdict timing = judge_validation({qcrit_with(20.0, 25.0), row_with(0.1, 0.1)});
+    EXPECT_TRUE(timing.pass);
+    EXPECT_EQ(timing.predicted, 1);
+}
+
+TEST(QcritSurface, ModelJsonRoundTrip)
+{
+    CellModel model;
+    model.cell = inverter;
+    ProcessModel tt = fitted(training_rows(smooth_delay));
+    tt.training_folder = "build/runs/x";
+    tt.training_digest = "d";
+    tt.description_digest = "e";
+    tt.qcrit = fit_qcrit(project().cell(inverter), project().process("tt"), qcrit_rows([](double v, double t) { return 20 * v + 0.01 * t; }),
+                         {"I2"}, {10});
+    model.processes.push_back(tt);
+    const CellModel back = model_from_json(model_json(model));
+    ASSERT_EQ(back.processes[0].qcrit.size(), 1u);
+    EXPECT_EQ(back.processes[0].qcrit[0].related_pin, "I2");
+    EXPECT_DOUBLE_EQ(predict_qcrit(back.processes[0].qcrit[0], 1.7, 30), predict_qcrit(tt.qcrit[0], 1.7, 30));
+}

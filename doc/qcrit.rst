@@ -1,0 +1,54 @@
+Qcrit
+=====
+
+Qcrit is the charge that, injected into the struck output of a cell held high, pulls it down to VDD/2. The strike circuit, the two pulse shapes and the search are those of the screening chapter. The surrogate gives Qcrit at any (VDD, T) of a process from surfaces fitted to searches at the training points, and ``amtis liberty`` writes it beside every Liberty as a table that the qcrit bench plays back in ngspice.
+
+Searches at the points
+----------------------
+
+The training, validation and corner sessions of a cell load one Qcrit circuit for each process beside its timing circuit. The circuit holds ten instances of the cell, one for each load of the Qcrit axis (2, 5, 10, 20 and 50 fF) and pulse shape (I1 with ta = 100 ps and tb = 5 ps, I2 with tau = 60.98 ps from the refit of eq. 4), each with its own current source. Every search step is one transient of all ten, after the timing rows of the session.
+
+The first point of a process is searched from [0, 100 fC] with the upper end doubled until the output is upset. Every other point starts from the values of its nearest point already searched in the same process, the distance taken over the spans of the session's points in VDD and T. Both ends of [0.95 s, 1.05 s] are simulated first, s being that value. An end that does not hold the crossing becomes the other end, and the bracket widens by doubling its distance from s until it holds the crossing, down to zero charge, which must not upset the output, or up to 6.4 pC, past which the search fails. Brent's method then narrows each bracket to 0.05 fC. A corner starts each search from the surface's value there.
+
+======================================  ==================================================================
+test                                    what it holds
+======================================  ==================================================================
+``Strike.NeighbourBracketHoldsTheCrossing``   both ends first and no widening when the start is close
+``Strike.NeighbourHighEndShortWidens``  an upper end that is not upset widens upwards, every end simulated
+``Strike.NeighbourLowEndUpsetWidens``   a lower end that is upset widens downwards
+``Strike.NeighbourUpsetAtZeroFails``    a lower end at zero charge that is upset fails
+``Strike.CornerQcritFromStartMatchesFullSearch``  a corner session started 8% off against full searches in a session of its own, within 0.05 fC
+======================================  ==================================================================
+
+Surfaces
+--------
+
+Every Qcrit value of a kept pulse shape and load is fitted as ln(Qcrit/VDD) with the family and the leave-one-out choice of the table entries. The score of a form is its worst held-out error on Qcrit itself, in fC, divided by the share of 0.4 fC. The share leaves room for the two searches that the qcrit bench compares, each of which stops within 0.025 fC of a crossing, inside the bound of 0.5 fC. A value whose best score is above 1 is marked direct and searched at every corner that is written, in the corner's session.
+
+Validation holds every predicted Qcrit to 0.4 fC at every validation and regression point, apart from the timing tables. A cell whose Qcrit misses is left out of that process's Qcrit tables and must stand in ``signoff/pending`` as ``amtis:qcrit:CELL/PROCESS`` with its measured error, and its timing stays in the Liberty. ``amtis liberty`` prints the row to add when it is missing and the row to remove when the cell passes. Each ``reports/validation/CELL.PROCESS.md`` gives, for each pulse shape and load, the form, its leave-one-out score and the worst error with its point.
+
+The Qcrit table
+---------------
+
+``amtis liberty`` writes ``amtis_lpflow__CORNER.qcrit.csv`` beside every Liberty, at locked and requested corners alike, and also where the corner's Liberty is left out, because Qcrit stands apart from the timing tables.
+
+============  ===========================================================
+column        contents
+============  ===========================================================
+cell          full cell name
+pin           the struck output
+pulse         I1 or I2
+load_ff       load of the Qcrit axis, fF
+qcrit_fc      Qcrit, fC, four decimals
+source        surface, or direct where the value is searched at the corner
+extrapolated  yes above 125 C, else no
+============  ===========================================================
+
+The last line is ``end,N`` with the count of rows.
+
+The qcrit bench
+---------------
+
+``amtis qcrit-bench DIR --name CONFIG CELL...`` is the ``[[bench]]`` command of both signoff configurations, and the spec row qcrit_error holds its figure ``worst_fc`` to 0.5 fC at every corner. Signoff runs it once for each corner with the corner's models (``$SIGNOFF_HEADER``) and the cells' netlists (``$SIGNOFF_NETLIST``). It builds its own strike circuit on those files, searches every row of the corner's table from the row's own value, all ten instances of a cell in one transient a step, and prints one line for each cell, ``worst_fc`` (the largest difference in magnitude) and ``rows``. A missing table, a row that does not parse, a cell with no row and no pending row (``CONFIG:liberty:CELL/CORNER/present`` or ``amtis:qcrit:CELL/PROCESS``), or a search that fails ends it with an error.
+
+``QcritBench.PlaybackMatchesSearch`` compares the bench on a signoff-form header with a full search in the project's own session at tt, 1.80 V and 25 C for inputiso1p_1. The ten rows agreed within 0.008 fC.

@@ -2,7 +2,7 @@
 
 Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
-The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the eleven corners of the locked limits (six tt, three ss, two ff) are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature for each process, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass at every process, so CI writes all eleven corners from the surfaces and `signoff/sample.toml` judges them, the 150 C corners marked extrapolated; `reports/library.md` gives the errors by class of arc and process, and the margin of each kit-shipped corner to the bound of signoff's reference check. `make report-library` builds the full library (`make library`, every described cell that is built), runs `signoff run signoff/lpflow.toml` and writes `reports/lpflow/library.md`. Direct runs at the kit-shipped tt corners remain as the reference mode (`make reference`), outside CI.
+The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `qcrit.rst` (Qcrit surfaces, the Qcrit table beside each Liberty and the qcrit bench that plays it back), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the eleven corners of the locked limits (six tt, three ss, two ff) are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature for each process, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass at every process, so CI writes all eleven corners from the surfaces and `signoff/sample.toml` judges them, the 150 C corners marked extrapolated; `reports/library.md` gives the errors by class of arc and process, and the margin of each kit-shipped corner to the bound of signoff's reference check. `make report-library` builds the full library (`make library`, every described cell that is built), runs `signoff run signoff/lpflow.toml` and writes `reports/lpflow/library.md`. Direct runs at the kit-shipped tt corners remain as the reference mode (`make reference`), outside CI.
 
 ## Commands
 
@@ -26,8 +26,9 @@ The stages can also be run alone:
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
 | `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark, and the digests of the training run and the description it was fitted to; refuses to run without the screening verdict, and a fit that fails leaves no model |
 | `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation and regression points against the model, and `reports/validation/CELL.PROCESS.md`; refuses a model made for another description or training run |
-| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`), at a locked corner or any corner named like one inside its process's domain (`amtis liberty tt_085C_1v65 --out build/requested sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1`); refuses a stale model or validation file, and at a locked corner fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
-| `amtis liberty --direct CORNER [--out DIR] CELL...` | the same file from direct runs at the corner |
+| `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`) and beside it the Qcrit table `amtis_lpflow__CORNER.qcrit.csv`, also where the Liberty is left out, at a locked corner or any corner named like one inside its process's domain (`amtis liberty tt_085C_1v65 --out build/requested sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1`); refuses a stale model or validation file, and at a locked corner fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
+| `amtis liberty --direct CORNER [--out DIR] CELL...` | the same Liberty from direct runs at the corner, with no Qcrit table |
+| `amtis qcrit-bench DIR [--name CONFIG] CELL...` | nothing; signoff's qcrit bench at its corner, which searches every row of the corner's Qcrit table under DIR on signoff's models and netlists and prints `worst_fc` and `rows` |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
 | `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
 | `scripts/stage KIND SUBJECT COMMAND...` | `build/stages/KIND.SUBJECT`, the start, end and exit status of the command; every stage of the Makefile runs under it |
