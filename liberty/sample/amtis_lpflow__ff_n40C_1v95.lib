@@ -1,5 +1,5 @@
 library ("amtis_lpflow__ff_n40C_1v95") {
-    /* amtis liberty ff_n40C_1v95 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run 9efd402f61764d8e) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 96d9d145cc169830). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 92 of 962; rise_transition A to Y at 0.358386 ns, 0.0005 pF; cell_rise A to Y at 0.545792 ns, 0.0005 pF; cell_fall A to Y at 0.545792 ns, 0.0005 pF; rise_transition A to Y at 0.545792 ns, 0.0005 pF; cell_rise A to Y at 0.545792 ns, 0.0009213 pF; cell_fall A to Y at 0.545792 ns, 0.0009213 pF; rise_transition A to Y at 0.545792 ns, 0.0009213 pF; rise_transition A to Y at 0.545792 ns, 0.0013426 pF; cell_rise A to Y at 0.733198 ns, 0.0005 pF; cell_fall A to Y at 0.733198 ns, 0.0005 pF; rise_transition A to Y at 0.733198 ns, 0.0005 pF; fall_transition A to Y at 0.733198 ns, 0.0005 pF; cell_rise A to Y at 0.733198 ns, 0.0009213 pF; cell_fall A to Y at 0.733198 ns, 0.0009213 pF; rise_transition A to Y at 0.733198 ns, 0.0009213 pF; fall_transition A to Y at 0.733198 ns, 0.0009213 pF; cell_rise A to Y at 0.733198 ns, 0.0013426 pF; cell_fall A to Y at 0.733198 ns, 0.0013426 pF; rise_transition A to Y at 0.733198 ns, 0.0013426 pF; cell_fall A to Y at 0.733198 ns, 0.0024738 pF; rise_transition A to Y at 0.733198 ns, 0.0024738 pF; cell_rise A to Y at 0.924898 ns, 0.0005 pF; cell_fall A to Y at 0.924898 ns, 0.0005 pF; rise_transition A to Y at 0.924898 ns, 0.0005 pF; fall_transition A to Y at 0.924898 ns, 0.0005 pF; cell_rise A to Y at 0.924898 ns, 0.0009213 pF; cell_fall A to Y at 0.924898 ns, 0.0009213 pF; rise_transition A to Y at 0.924898 ns, 0.0009213 pF; fall_transition A to Y at 0.924898 ns, 0.0009213 pF; cell_rise A to Y at 0.924898 ns, 0.0013426 pF; cell_fall A to Y at 0.924898 ns, 0.0013426 pF; rise_transition A to Y at 0.924898 ns, 0.0013426 pF; fall_transition A to Y at 0.924898 ns, 0.0013426 pF; cell_fall A to Y at 0.924898 ns, 0.0024738 pF; rise_transition A to Y at 0.924898 ns, 0.0024738 pF; cell_fall A to Y at 0.924898 ns, 0.003605 pF; rise_transition A to Y at 0.924898 ns, 0.003605 pF; cell_rise A to Y at 1.1166 ns, 0.0005 pF; cell_fall A to Y at 1.1166 ns, 0.0005 pF; rise_transition A to Y at 1.1166 ns, 0.0005 pF; cell_rise A to Y at 1.1166 ns, 0.0009213 pF; cell_fall A to Y at 1.1166 ns, 0.0009213 pF; rise_transition A to Y at 1.1166 ns, 0.0009213 pF; cell_rise A to Y at 1.1166 ns, 0.0013426 pF; cell_fall A to Y at 1.1166 ns, 0.0013426 pF; rise_transition A to Y at 1.1166 ns, 0.0013426 pF; fall_transition A to Y at 1.1166 ns, 0.0013426 pF; cell_rise A to Y at 1.1166 ns, 0.0024738 pF; cell_fall A to Y at 1.1166 ns, 0.0024738 pF; rise_transition A to Y at 1.1166 ns, 0.0024738 pF; cell_fall A to Y at 1.1166 ns, 0.003605 pF; rise_transition A to Y at 1.1166 ns, 0.003605 pF; cell_fall A to Y at 1.1166 ns, 0.0066424 pF; cell_rise A to Y at 1.3083 ns, 0.0005 pF; cell_fall A to Y at 1.3083 ns, 0.0005 pF; rise_transition A to Y at 1.3083 ns, 0.0005 pF; cell_rise A to Y at 1.3083 ns, 0.0009213 pF; cell_fall A to Y at 1.3083 ns, 0.0009213 pF; rise_transition A to Y at 1.3083 ns, 0.0009213 pF; cell_rise A to Y at 1.3083 ns, 0.0013426 pF; cell_fall A to Y at 1.3083 ns, 0.0013426 pF; rise_transition A to Y at 1.3083 ns, 0.0013426 pF; fall_transition A to Y at 1.3083 ns, 0.0013426 pF; cell_rise A to Y at 1.3083 ns, 0.0024738 pF; cell_fall A to Y at 1.3083 ns, 0.0024738 pF; rise_transition A to Y at 1.3083 ns, 0.0024738 pF; fall_transition A to Y at 1.3083 ns, 0.0024738 pF; cell_fall A to Y at 1.3083 ns, 0.003605 pF; rise_transition A to Y at 1.3083 ns, 0.003605 pF; cell_fall A to Y at 1.3083 ns, 0.0066424 pF; rise_transition A to Y at 1.3083 ns, 0.0066424 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0009213 pF; cell_fall A to Y at 1.5 ns, 0.0009213 pF; rise_transition A to Y at 1.5 ns, 0.0009213 pF; fall_transition A to Y at 1.5 ns, 0.0009213 pF; cell_rise A to Y at 1.5 ns, 0.0013426 pF; cell_fall A to Y at 1.5 ns, 0.0013426 pF; rise_transition A to Y at 1.5 ns, 0.0013426 pF; fall_transition A to Y at 1.5 ns, 0.0013426 pF; cell_rise A to Y at 1.5 ns, 0.0024738 pF; cell_fall A to Y at 1.5 ns, 0.0024738 pF; rise_transition A to Y at 1.5 ns, 0.0024738 pF; fall_transition A to Y at 1.5 ns, 0.0024738 pF; cell_rise A to Y at 1.5 ns, 0.003605 pF; cell_fall A to Y at 1.5 ns, 0.003605 pF; rise_transition A to Y at 1.5 ns, 0.003605 pF; cell_fall A to Y at 1.5 ns, 0.0066424 pF; rise_transition A to Y at 1.5 ns, 0.0066424 pF; cell_fall A to Y at 1.5 ns, 0.0096798 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 4 of 1668; fall_transition A to X at 0.358386 ns, 0.0005 pF; fall_transition A to X at 0.358386 ns, 0.0008267 pF; fall_transition A to X at 0.358386 ns, 0.0011533 pF; fall_transition A to X at 0.358386 ns, 0.0019069 pF. */
+    /* amtis liberty ff_n40C_1v95 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run cab4a19bb68cc5a5) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 172d0af931a2cc9b). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 92 of 962; rise_transition A to Y at 0.358386 ns, 0.0005 pF; cell_rise A to Y at 0.545792 ns, 0.0005 pF; cell_fall A to Y at 0.545792 ns, 0.0005 pF; rise_transition A to Y at 0.545792 ns, 0.0005 pF; cell_rise A to Y at 0.545792 ns, 0.0009213 pF; cell_fall A to Y at 0.545792 ns, 0.0009213 pF; rise_transition A to Y at 0.545792 ns, 0.0009213 pF; rise_transition A to Y at 0.545792 ns, 0.0013426 pF; cell_rise A to Y at 0.733198 ns, 0.0005 pF; cell_fall A to Y at 0.733198 ns, 0.0005 pF; rise_transition A to Y at 0.733198 ns, 0.0005 pF; fall_transition A to Y at 0.733198 ns, 0.0005 pF; cell_rise A to Y at 0.733198 ns, 0.0009213 pF; cell_fall A to Y at 0.733198 ns, 0.0009213 pF; rise_transition A to Y at 0.733198 ns, 0.0009213 pF; fall_transition A to Y at 0.733198 ns, 0.0009213 pF; cell_rise A to Y at 0.733198 ns, 0.0013426 pF; cell_fall A to Y at 0.733198 ns, 0.0013426 pF; rise_transition A to Y at 0.733198 ns, 0.0013426 pF; cell_fall A to Y at 0.733198 ns, 0.0024738 pF; rise_transition A to Y at 0.733198 ns, 0.0024738 pF; cell_rise A to Y at 0.924898 ns, 0.0005 pF; cell_fall A to Y at 0.924898 ns, 0.0005 pF; rise_transition A to Y at 0.924898 ns, 0.0005 pF; fall_transition A to Y at 0.924898 ns, 0.0005 pF; cell_rise A to Y at 0.924898 ns, 0.0009213 pF; cell_fall A to Y at 0.924898 ns, 0.0009213 pF; rise_transition A to Y at 0.924898 ns, 0.0009213 pF; fall_transition A to Y at 0.924898 ns, 0.0009213 pF; cell_rise A to Y at 0.924898 ns, 0.0013426 pF; cell_fall A to Y at 0.924898 ns, 0.0013426 pF; rise_transition A to Y at 0.924898 ns, 0.0013426 pF; fall_transition A to Y at 0.924898 ns, 0.0013426 pF; cell_fall A to Y at 0.924898 ns, 0.0024738 pF; rise_transition A to Y at 0.924898 ns, 0.0024738 pF; cell_fall A to Y at 0.924898 ns, 0.003605 pF; rise_transition A to Y at 0.924898 ns, 0.003605 pF; cell_rise A to Y at 1.1166 ns, 0.0005 pF; cell_fall A to Y at 1.1166 ns, 0.0005 pF; rise_transition A to Y at 1.1166 ns, 0.0005 pF; cell_rise A to Y at 1.1166 ns, 0.0009213 pF; cell_fall A to Y at 1.1166 ns, 0.0009213 pF; rise_transition A to Y at 1.1166 ns, 0.0009213 pF; cell_rise A to Y at 1.1166 ns, 0.0013426 pF; cell_fall A to Y at 1.1166 ns, 0.0013426 pF; rise_transition A to Y at 1.1166 ns, 0.0013426 pF; fall_transition A to Y at 1.1166 ns, 0.0013426 pF; cell_rise A to Y at 1.1166 ns, 0.0024738 pF; cell_fall A to Y at 1.1166 ns, 0.0024738 pF; rise_transition A to Y at 1.1166 ns, 0.0024738 pF; cell_fall A to Y at 1.1166 ns, 0.003605 pF; rise_transition A to Y at 1.1166 ns, 0.003605 pF; cell_fall A to Y at 1.1166 ns, 0.0066424 pF; cell_rise A to Y at 1.3083 ns, 0.0005 pF; cell_fall A to Y at 1.3083 ns, 0.0005 pF; rise_transition A to Y at 1.3083 ns, 0.0005 pF; cell_rise A to Y at 1.3083 ns, 0.0009213 pF; cell_fall A to Y at 1.3083 ns, 0.0009213 pF; rise_transition A to Y at 1.3083 ns, 0.0009213 pF; cell_rise A to Y at 1.3083 ns, 0.0013426 pF; cell_fall A to Y at 1.3083 ns, 0.0013426 pF; rise_transition A to Y at 1.3083 ns, 0.0013426 pF; fall_transition A to Y at 1.3083 ns, 0.0013426 pF; cell_rise A to Y at 1.3083 ns, 0.0024738 pF; cell_fall A to Y at 1.3083 ns, 0.0024738 pF; rise_transition A to Y at 1.3083 ns, 0.0024738 pF; fall_transition A to Y at 1.3083 ns, 0.0024738 pF; cell_fall A to Y at 1.3083 ns, 0.003605 pF; rise_transition A to Y at 1.3083 ns, 0.003605 pF; cell_fall A to Y at 1.3083 ns, 0.0066424 pF; rise_transition A to Y at 1.3083 ns, 0.0066424 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0009213 pF; cell_fall A to Y at 1.5 ns, 0.0009213 pF; rise_transition A to Y at 1.5 ns, 0.0009213 pF; fall_transition A to Y at 1.5 ns, 0.0009213 pF; cell_rise A to Y at 1.5 ns, 0.0013426 pF; cell_fall A to Y at 1.5 ns, 0.0013426 pF; rise_transition A to Y at 1.5 ns, 0.0013426 pF; fall_transition A to Y at 1.5 ns, 0.0013426 pF; cell_rise A to Y at 1.5 ns, 0.0024738 pF; cell_fall A to Y at 1.5 ns, 0.0024738 pF; rise_transition A to Y at 1.5 ns, 0.0024738 pF; fall_transition A to Y at 1.5 ns, 0.0024738 pF; cell_rise A to Y at 1.5 ns, 0.003605 pF; cell_fall A to Y at 1.5 ns, 0.003605 pF; rise_transition A to Y at 1.5 ns, 0.003605 pF; cell_fall A to Y at 1.5 ns, 0.0066424 pF; rise_transition A to Y at 1.5 ns, 0.0066424 pF; cell_fall A to Y at 1.5 ns, 0.0096798 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 4 of 1668; fall_transition A to X at 0.358386 ns, 0.0005 pF; fall_transition A to X at 0.358386 ns, 0.0008267 pF; fall_transition A to X at 0.358386 ns, 0.0011533 pF; fall_transition A to X at 0.358386 ns, 0.0019069 pF. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

@@ -1,5 +1,5 @@
 library ("amtis_lpflow__ss_100C_1v60") {
-    /* amtis liberty ss_100C_1v60 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run 9efd402f61764d8e) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 96d9d145cc169830). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 73 of 782; rise_transition A to Y at 0.085627 ns, 0.0005 pF; rise_transition A to Y at 0.085627 ns, 0.0008924 pF; rise_transition A to Y at 0.085627 ns, 0.0012847 pF; rise_transition A to Y at 0.085627 ns, 0.0022929 pF; rise_transition A to Y at 0.130403 ns, 0.0005 pF; rise_transition A to Y at 0.130403 ns, 0.0008924 pF; rise_transition A to Y at 0.130403 ns, 0.0012847 pF; rise_transition A to Y at 0.130403 ns, 0.0022929 pF; rise_transition A to Y at 0.130403 ns, 0.0033011 pF; rise_transition A to Y at 0.175178 ns, 0.0005 pF; rise_transition A to Y at 0.175178 ns, 0.0008924 pF; rise_transition A to Y at 0.175178 ns, 0.0012847 pF; rise_transition A to Y at 0.175178 ns, 0.0022929 pF; rise_transition A to Y at 0.175178 ns, 0.0033011 pF; rise_transition A to Y at 0.266782 ns, 0.0005 pF; rise_transition A to Y at 0.266782 ns, 0.0008924 pF; rise_transition A to Y at 0.266782 ns, 0.0012847 pF; rise_transition A to Y at 0.266782 ns, 0.0022929 pF; rise_transition A to Y at 0.266782 ns, 0.0033011 pF; rise_transition A to Y at 0.266782 ns, 0.0058916 pF; rise_transition A to Y at 0.266782 ns, 0.0084821 pF; rise_transition A to Y at 0.358386 ns, 0.0012847 pF; rise_transition A to Y at 0.358386 ns, 0.0022929 pF; rise_transition A to Y at 0.358386 ns, 0.0033011 pF; rise_transition A to Y at 0.358386 ns, 0.0058916 pF; rise_transition A to Y at 0.358386 ns, 0.0084821 pF; rise_transition A to Y at 0.545792 ns, 0.0005 pF; rise_transition A to Y at 0.545792 ns, 0.0008924 pF; rise_transition A to Y at 0.545792 ns, 0.0033011 pF; rise_transition A to Y at 0.545792 ns, 0.0058916 pF; rise_transition A to Y at 0.545792 ns, 0.0084821 pF; rise_transition A to Y at 0.545792 ns, 0.0151384 pF; rise_transition A to Y at 0.733198 ns, 0.0005 pF; rise_transition A to Y at 0.733198 ns, 0.0008924 pF; rise_transition A to Y at 0.733198 ns, 0.0012847 pF; rise_transition A to Y at 0.733198 ns, 0.0058916 pF; rise_transition A to Y at 0.733198 ns, 0.0084821 pF; rise_transition A to Y at 0.733198 ns, 0.0151384 pF; rise_transition A to Y at 0.733198 ns, 0.0217946 pF; cell_rise A to Y at 1.1166 ns, 0.0005 pF; cell_fall A to Y at 1.1166 ns, 0.0005 pF; rise_transition A to Y at 1.1166 ns, 0.0005 pF; fall_transition A to Y at 1.1166 ns, 0.0005 pF; cell_rise A to Y at 1.1166 ns, 0.0008924 pF; cell_fall A to Y at 1.1166 ns, 0.0008924 pF; rise_transition A to Y at 1.1166 ns, 0.0008924 pF; cell_fall A to Y at 1.1166 ns, 0.0012847 pF; rise_transition A to Y at 1.1166 ns, 0.0012847 pF; rise_transition A to Y at 1.1166 ns, 0.0022929 pF; rise_transition A to Y at 1.1166 ns, 0.0033011 pF; rise_transition A to Y at 1.1166 ns, 0.0084821 pF; rise_transition A to Y at 1.1166 ns, 0.0151384 pF; rise_transition A to Y at 1.1166 ns, 0.0217946 pF; rise_transition A to Y at 1.1166 ns, 0.0388977 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; fall_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0008924 pF; cell_fall A to Y at 1.5 ns, 0.0008924 pF; rise_transition A to Y at 1.5 ns, 0.0008924 pF; fall_transition A to Y at 1.5 ns, 0.0008924 pF; cell_rise A to Y at 1.5 ns, 0.0012847 pF; cell_fall A to Y at 1.5 ns, 0.0012847 pF; rise_transition A to Y at 1.5 ns, 0.0012847 pF; fall_transition A to Y at 1.5 ns, 0.0012847 pF; cell_fall A to Y at 1.5 ns, 0.0022929 pF; rise_transition A to Y at 1.5 ns, 0.0022929 pF; rise_transition A to Y at 1.5 ns, 0.0033011 pF; rise_transition A to Y at 1.5 ns, 0.0151384 pF; rise_transition A to Y at 1.5 ns, 0.0217946 pF; rise_transition A to Y at 1.5 ns, 0.0388977 pF; rise_transition A to Y at 1.5 ns, 0.0560008 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 23 of 1060; fall_transition A to X at 0.733198 ns, 0.0005 pF; fall_transition A to X at 0.733198 ns, 0.000809 pF; rise_transition A to X at 1.1166 ns, 0.0005 pF; fall_transition A to X at 1.1166 ns, 0.0005 pF; fall_transition A to X at 1.1166 ns, 0.000809 pF; fall_transition A to X at 1.1166 ns, 0.0011179 pF; fall_transition A to X at 1.1166 ns, 0.0018087 pF; fall_transition A to X at 1.1166 ns, 0.0024994 pF; rise_transition A to X at 1.5 ns, 0.0005 pF; fall_transition A to X at 1.5 ns, 0.0005 pF; rise_transition A to X at 1.5 ns, 0.000809 pF; fall_transition A to X at 1.5 ns, 0.000809 pF; rise_transition A to X at 1.5 ns, 0.0011179 pF; fall_transition A to X at 1.5 ns, 0.0011179 pF; fall_transition A to X at 1.5 ns, 0.0018087 pF; fall_transition A to X at 1.5 ns, 0.0024994 pF; fall_transition A to X at 1.5 ns, 0.0040439 pF; fall_transition A to X at 1.5 ns, 0.0055883 pF; rise_transition SLEEP to X at 1.5 ns, 0.0005 pF; fall_transition SLEEP to X at 1.5 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.000809 pF; fall_transition SLEEP to X at 1.5 ns, 0.000809 pF; fall_transition SLEEP to X at 1.5 ns, 0.0011179 pF. */
+    /* amtis liberty ss_100C_1v60 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run cab4a19bb68cc5a5) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 172d0af931a2cc9b). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 73 of 782; rise_transition A to Y at 0.085627 ns, 0.0005 pF; rise_transition A to Y at 0.085627 ns, 0.0008924 pF; rise_transition A to Y at 0.085627 ns, 0.0012847 pF; rise_transition A to Y at 0.085627 ns, 0.0022929 pF; rise_transition A to Y at 0.130403 ns, 0.0005 pF; rise_transition A to Y at 0.130403 ns, 0.0008924 pF; rise_transition A to Y at 0.130403 ns, 0.0012847 pF; rise_transition A to Y at 0.130403 ns, 0.0022929 pF; rise_transition A to Y at 0.130403 ns, 0.0033011 pF; rise_transition A to Y at 0.175178 ns, 0.0005 pF; rise_transition A to Y at 0.175178 ns, 0.0008924 pF; rise_transition A to Y at 0.175178 ns, 0.0012847 pF; rise_transition A to Y at 0.175178 ns, 0.0022929 pF; rise_transition A to Y at 0.175178 ns, 0.0033011 pF; rise_transition A to Y at 0.266782 ns, 0.0005 pF; rise_transition A to Y at 0.266782 ns, 0.0008924 pF; rise_transition A to Y at 0.266782 ns, 0.0012847 pF; rise_transition A to Y at 0.266782 ns, 0.0022929 pF; rise_transition A to Y at 0.266782 ns, 0.0033011 pF; rise_transition A to Y at 0.266782 ns, 0.0058916 pF; rise_transition A to Y at 0.266782 ns, 0.0084821 pF; rise_transition A to Y at 0.358386 ns, 0.0012847 pF; rise_transition A to Y at 0.358386 ns, 0.0022929 pF; rise_transition A to Y at 0.358386 ns, 0.0033011 pF; rise_transition A to Y at 0.358386 ns, 0.0058916 pF; rise_transition A to Y at 0.358386 ns, 0.0084821 pF; rise_transition A to Y at 0.545792 ns, 0.0005 pF; rise_transition A to Y at 0.545792 ns, 0.0008924 pF; rise_transition A to Y at 0.545792 ns, 0.0033011 pF; rise_transition A to Y at 0.545792 ns, 0.0058916 pF; rise_transition A to Y at 0.545792 ns, 0.0084821 pF; rise_transition A to Y at 0.545792 ns, 0.0151384 pF; rise_transition A to Y at 0.733198 ns, 0.0005 pF; rise_transition A to Y at 0.733198 ns, 0.0008924 pF; rise_transition A to Y at 0.733198 ns, 0.0012847 pF; rise_transition A to Y at 0.733198 ns, 0.0058916 pF; rise_transition A to Y at 0.733198 ns, 0.0084821 pF; rise_transition A to Y at 0.733198 ns, 0.0151384 pF; rise_transition A to Y at 0.733198 ns, 0.0217946 pF; cell_rise A to Y at 1.1166 ns, 0.0005 pF; cell_fall A to Y at 1.1166 ns, 0.0005 pF; rise_transition A to Y at 1.1166 ns, 0.0005 pF; fall_transition A to Y at 1.1166 ns, 0.0005 pF; cell_rise A to Y at 1.1166 ns, 0.0008924 pF; cell_fall A to Y at 1.1166 ns, 0.0008924 pF; rise_transition A to Y at 1.1166 ns, 0.0008924 pF; cell_fall A to Y at 1.1166 ns, 0.0012847 pF; rise_transition A to Y at 1.1166 ns, 0.0012847 pF; rise_transition A to Y at 1.1166 ns, 0.0022929 pF; rise_transition A to Y at 1.1166 ns, 0.0033011 pF; rise_transition A to Y at 1.1166 ns, 0.0084821 pF; rise_transition A to Y at 1.1166 ns, 0.0151384 pF; rise_transition A to Y at 1.1166 ns, 0.0217946 pF; rise_transition A to Y at 1.1166 ns, 0.0388977 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; fall_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0008924 pF; cell_fall A to Y at 1.5 ns, 0.0008924 pF; rise_transition A to Y at 1.5 ns, 0.0008924 pF; fall_transition A to Y at 1.5 ns, 0.0008924 pF; cell_rise A to Y at 1.5 ns, 0.0012847 pF; cell_fall A to Y at 1.5 ns, 0.0012847 pF; rise_transition A to Y at 1.5 ns, 0.0012847 pF; fall_transition A to Y at 1.5 ns, 0.0012847 pF; cell_fall A to Y at 1.5 ns, 0.0022929 pF; rise_transition A to Y at 1.5 ns, 0.0022929 pF; rise_transition A to Y at 1.5 ns, 0.0033011 pF; rise_transition A to Y at 1.5 ns, 0.0151384 pF; rise_transition A to Y at 1.5 ns, 0.0217946 pF; rise_transition A to Y at 1.5 ns, 0.0388977 pF; rise_transition A to Y at 1.5 ns, 0.0560008 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 23 of 1060; fall_transition A to X at 0.733198 ns, 0.0005 pF; fall_transition A to X at 0.733198 ns, 0.000809 pF; rise_transition A to X at 1.1166 ns, 0.0005 pF; fall_transition A to X at 1.1166 ns, 0.0005 pF; fall_transition A to X at 1.1166 ns, 0.000809 pF; fall_transition A to X at 1.1166 ns, 0.0011179 pF; fall_transition A to X at 1.1166 ns, 0.0018087 pF; fall_transition A to X at 1.1166 ns, 0.0024994 pF; rise_transition A to X at 1.5 ns, 0.0005 pF; fall_transition A to X at 1.5 ns, 0.0005 pF; rise_transition A to X at 1.5 ns, 0.000809 pF; fall_transition A to X at 1.5 ns, 0.000809 pF; rise_transition A to X at 1.5 ns, 0.0011179 pF; fall_transition A to X at 1.5 ns, 0.0011179 pF; fall_transition A to X at 1.5 ns, 0.0018087 pF; fall_transition A to X at 1.5 ns, 0.0024994 pF; fall_transition A to X at 1.5 ns, 0.0040439 pF; fall_transition A to X at 1.5 ns, 0.0055883 pF; rise_transition SLEEP to X at 1.5 ns, 0.0005 pF; fall_transition SLEEP to X at 1.5 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.000809 pF; fall_transition SLEEP to X at 1.5 ns, 0.000809 pF; fall_transition SLEEP to X at 1.5 ns, 0.0011179 pF. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

@@ -1,6 +1,6 @@
 # Library report
 
-Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso1p_1 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ff training run 9efd402f61764d8e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ss training run 9efd402f61764d8e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 tt training run 9efd402f61764d8e, sky130_fd_sc_hd__lpflow_inputiso1p_1 ff training run 96d9d145cc169830, sky130_fd_sc_hd__lpflow_inputiso1p_1 ss training run 96d9d145cc169830, sky130_fd_sc_hd__lpflow_inputiso1p_1 tt training run 96d9d145cc169830) and from the arcs items of build/signoff/sample/report.json. A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a bin edge is counted in the bin above it.
+Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso1p_1 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ff training run cab4a19bb68cc5a5, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ss training run cab4a19bb68cc5a5, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 tt training run cab4a19bb68cc5a5, sky130_fd_sc_hd__lpflow_inputiso1p_1 ff training run 172d0af931a2cc9b, sky130_fd_sc_hd__lpflow_inputiso1p_1 ss training run 172d0af931a2cc9b, sky130_fd_sc_hd__lpflow_inputiso1p_1 tt training run 172d0af931a2cc9b) and from the arcs, reference and qcrit_error items of build/signoff/sample/report.json. A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a bin edge is counted in the bin above it.
 
 ## Validation points
 
@@ -128,6 +128,80 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 ![ss isolation enable transitions](figures/regression_ss_isolation_enable_transitions.svg)
 ![tt isolation enable transitions](figures/regression_tt_isolation_enable_transitions.svg)
 
+## Qcrit
+
+Qcrit of each cell's struck output, as its surfaces predict it, against the search at every validation and regression point; a comparison is one cell at one point. A predicted value is held to 0.4 fC, and a value marked direct has no surface, so it is recorded and not judged. The histograms count the signed error, predicted minus simulated, in bins of 0.02 fC from -0.1 fC to 0.1 fC, and a value on a bin edge is counted in the bin above it.
+
+| process | pulse | load (fF) | predicted | direct | worst error (fC) | cell | point | predicted (fC) | simulated (fC) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff | I1 | 2 | 16 | 0 | 0.0822 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_066C_1v94 | 56.0446 | 55.9624 |
+| ff | I1 | 5 | 16 | 0 | 0.0678 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_066C_1v94 | 62.7211 | 62.6533 |
+| ff | I1 | 10 | 16 | 0 | 0.0773 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_023C_1v77 | 60.6793 | 60.6020 |
+| ff | I1 | 20 | 16 | 0 | 0.0817 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_023C_1v77 | 75.4772 | 75.3955 |
+| ff | I1 | 50 | 16 | 0 | 0.0834 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_150C_1v84 | 119.4996 | 119.5830 |
+| ff | I2 | 2 | 16 | 0 | 0.0799 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n19C_1v89 | 50.6416 | 50.7215 |
+| ff | I2 | 5 | 16 | 0 | 0.0710 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_108C_1v83 | 53.9293 | 54.0003 |
+| ff | I2 | 10 | 16 | 0 | 0.0755 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_023C_1v77 | 56.6368 | 56.5613 |
+| ff | I2 | 20 | 16 | 0 | 0.0779 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_108C_1v83 | 74.1765 | 74.2544 |
+| ff | I2 | 50 | 16 | 0 | 0.0749 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_150C_1v84 | 109.2682 | 109.3431 |
+| ss | I1 | 2 | 16 | 0 | 0.0965 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 23.9110 | 23.8145 |
+| ss | I1 | 5 | 16 | 0 | 0.0823 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 28.1640 | 28.0817 |
+| ss | I1 | 10 | 16 | 0 | 0.0696 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 34.2832 | 34.2136 |
+| ss | I1 | 20 | 16 | 0 | 0.0624 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 45.0330 | 44.9706 |
+| ss | I1 | 50 | 16 | 0 | 0.0602 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_108C_1v63 | 91.7141 | 91.6539 |
+| ss | I2 | 2 | 16 | 0 | 0.0881 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 22.7932 | 22.7051 |
+| ss | I2 | 5 | 16 | 0 | 0.1091 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 26.2528 | 26.1437 |
+| ss | I2 | 10 | 16 | 0 | 0.0674 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_087C_1v46 | 31.4741 | 31.4067 |
+| ss | I2 | 20 | 16 | 0 | 0.0669 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_108C_1v63 | 53.7379 | 53.6710 |
+| ss | I2 | 50 | 16 | 0 | 0.0588 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_150C_1v64 | 86.6571 | 86.7159 |
+| tt | I1 | 2 | 18 | 0 | 0.0935 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 33.1690 | 33.0755 |
+| tt | I1 | 5 | 18 | 0 | 0.1519 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 38.0979 | 37.9460 |
+| tt | I1 | 10 | 18 | 0 | 0.0977 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 45.0379 | 44.9403 |
+| tt | I1 | 20 | 18 | 0 | 0.0866 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 57.1927 | 57.1061 |
+| tt | I1 | 50 | 18 | 0 | 0.0808 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 88.5421 | 88.4613 |
+| tt | I2 | 2 | 18 | 0 | 0.1539 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 32.3088 | 32.1549 |
+| tt | I2 | 5 | 18 | 0 | 0.1504 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 35.9677 | 35.8174 |
+| tt | I2 | 10 | 18 | 0 | 0.0792 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 41.6460 | 41.5667 |
+| tt | I2 | 20 | 18 | 0 | 0.0686 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 52.2575 | 52.1889 |
+| tt | I2 | 50 | 18 | 0 | 0.0577 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_087C_1v54 | 81.0446 | 80.9869 |
+
+| process | pulse | load (fF) | < -0.10 | -0.10 to -0.08 | -0.08 to -0.06 | -0.06 to -0.04 | -0.04 to -0.02 | -0.02 to 0.00 | 0.00 to 0.02 | 0.02 to 0.04 | 0.04 to 0.06 | 0.06 to 0.08 | 0.08 to 0.10 | >= 0.10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff | I1 | 2 | 0 | 0 | 1 | 1 | 3 | 3 | 4 | 2 | 1 | 0 | 1 | 0 |
+| ff | I1 | 5 | 0 | 0 | 2 | 1 | 3 | 3 | 3 | 2 | 0 | 2 | 0 | 0 |
+| ff | I1 | 10 | 0 | 0 | 2 | 0 | 5 | 4 | 2 | 1 | 1 | 1 | 0 | 0 |
+| ff | I1 | 20 | 0 | 0 | 2 | 0 | 5 | 2 | 2 | 2 | 1 | 1 | 1 | 0 |
+| ff | I1 | 50 | 0 | 1 | 1 | 0 | 1 | 3 | 5 | 2 | 3 | 0 | 0 | 0 |
+| ff | I2 | 2 | 0 | 0 | 3 | 2 | 1 | 3 | 3 | 3 | 0 | 1 | 0 | 0 |
+| ff | I2 | 5 | 0 | 0 | 1 | 1 | 4 | 4 | 2 | 2 | 0 | 2 | 0 | 0 |
+| ff | I2 | 10 | 0 | 0 | 2 | 0 | 4 | 5 | 2 | 1 | 1 | 1 | 0 | 0 |
+| ff | I2 | 20 | 0 | 0 | 1 | 1 | 4 | 4 | 1 | 3 | 1 | 1 | 0 | 0 |
+| ff | I2 | 50 | 0 | 0 | 1 | 1 | 2 | 4 | 3 | 4 | 1 | 0 | 0 | 0 |
+| ss | I1 | 2 | 0 | 0 | 0 | 1 | 5 | 4 | 2 | 1 | 2 | 0 | 1 | 0 |
+| ss | I1 | 5 | 0 | 0 | 0 | 0 | 5 | 4 | 3 | 1 | 2 | 0 | 1 | 0 |
+| ss | I1 | 10 | 0 | 0 | 0 | 1 | 3 | 5 | 4 | 1 | 0 | 2 | 0 | 0 |
+| ss | I1 | 20 | 0 | 0 | 0 | 0 | 3 | 5 | 5 | 1 | 1 | 1 | 0 | 0 |
+| ss | I1 | 50 | 0 | 0 | 0 | 1 | 1 | 5 | 7 | 0 | 1 | 1 | 0 | 0 |
+| ss | I2 | 2 | 0 | 0 | 0 | 0 | 6 | 6 | 0 | 0 | 3 | 0 | 1 | 0 |
+| ss | I2 | 5 | 1 | 0 | 2 | 1 | 4 | 5 | 1 | 1 | 0 | 0 | 0 | 1 |
+| ss | I2 | 10 | 0 | 0 | 0 | 0 | 2 | 7 | 3 | 2 | 1 | 1 | 0 | 0 |
+| ss | I2 | 20 | 0 | 0 | 0 | 1 | 2 | 5 | 5 | 2 | 0 | 1 | 0 | 0 |
+| ss | I2 | 50 | 0 | 0 | 0 | 2 | 1 | 4 | 6 | 2 | 1 | 0 | 0 | 0 |
+| tt | I1 | 2 | 0 | 0 | 1 | 2 | 2 | 4 | 5 | 2 | 0 | 1 | 1 | 0 |
+| tt | I1 | 5 | 1 | 2 | 0 | 0 | 2 | 3 | 4 | 3 | 1 | 0 | 1 | 1 |
+| tt | I1 | 10 | 0 | 1 | 0 | 1 | 2 | 5 | 5 | 2 | 1 | 0 | 1 | 0 |
+| tt | I1 | 20 | 0 | 0 | 1 | 0 | 2 | 8 | 5 | 0 | 1 | 0 | 1 | 0 |
+| tt | I1 | 50 | 0 | 0 | 0 | 2 | 0 | 7 | 5 | 2 | 1 | 0 | 1 | 0 |
+| tt | I2 | 2 | 1 | 1 | 1 | 1 | 3 | 1 | 4 | 3 | 1 | 0 | 1 | 1 |
+| tt | I2 | 5 | 3 | 0 | 0 | 0 | 1 | 4 | 5 | 2 | 1 | 0 | 1 | 1 |
+| tt | I2 | 10 | 0 | 0 | 1 | 0 | 4 | 6 | 5 | 0 | 1 | 1 | 0 | 0 |
+| tt | I2 | 20 | 0 | 0 | 0 | 1 | 2 | 7 | 6 | 0 | 1 | 1 | 0 | 0 |
+| tt | I2 | 50 | 0 | 0 | 0 | 1 | 1 | 8 | 4 | 3 | 1 | 0 | 0 | 0 |
+
+![Qcrit ff](figures/qcrit_ff.svg)
+![Qcrit ss](figures/qcrit_ss.svg)
+![Qcrit tt](figures/qcrit_tt.svg)
+
 ## Signoff's arcs items
 
 | corner | class | tables | items | worst of 5% or 2 ps | item | table | ngspice | median signed error |
@@ -230,3 +304,21 @@ The median error of delays and slews against the kit's own tables, at each corne
 | ff_n40C_1v95 | plain | 2624 | 9.63% | 25% | 15.37 points | pass |
 
 Least margin: 2.79 points, at ss_100C_1v60.
+
+## Signoff's qcrit bench
+
+Signoff's qcrit bench searches every row of each corner's Qcrit table again on the transistor netlist. The worst difference from the table at each corner is read from build/signoff/sample/spec/values.csv. Signoff's item qcrit_error: pass, 0.1498 fC (at most 0.5) at tt_150C_1v80; 11 values from 0.0374 to 0.1498.
+
+| corner | netlist | worst difference (fC) | extrapolated |
+|---|---|---|---|
+| tt_025C_1v80 | schematic | 0.0825 | no |
+| tt_100C_1v80 | schematic | 0.0721 | no |
+| tt_n40C_1v60 | schematic | 0.0484 | no |
+| tt_060C_1v50 | schematic | 0.1289 | no |
+| tt_150C_1v80 | schematic | 0.1498 | yes |
+| tt_150C_1v40 | schematic | 0.0719 | yes |
+| ss_100C_1v60 | schematic | 0.0766 | no |
+| ss_n40C_1v44 | schematic | 0.0374 | no |
+| ss_150C_1v60 | schematic | 0.0781 | yes |
+| ff_n40C_1v95 | schematic | 0.0826 | no |
+| ff_150C_1v95 | schematic | 0.0969 | yes |

@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process tt
 
-Written by `amtis validate` from validation run fff0d4c27b5713fb (301 s). Training run 9efd402f61764d8e, index 16 slews x 18 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run c3cfd38cace3aa9d. Training run cab4a19bb68cc5a5, index 16 slews x 18 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 8874 predicted comparisons, worst 0.829 of the share; median signed error 0.003%.
 
@@ -25,6 +25,23 @@ Regression points, spent points where a miss was measured, held to the same shar
 | max_capacitance | 0.054 | Y | tt_n40C_1v58 | 0.28240 | 0.28285 |
 | rise_capacitance | 0.034 | A | tt_n40C_1v58 | 0.00415 | 0.00415 |
 | rise_transition | 0.717 | A to Y, 0.7332 ns, 0.0024 pF | tt_n40C_1v58 | 0.10877 | 0.10648 |
+
+## Qcrit
+
+Qcrit of Y is fitted as ln(Qcrit/VDD), and every predicted value is held to 0.400 fC at every validation and regression point. Verdict: pass. 90 predicted comparisons, 0 marked direct, worst 0.154 fC.
+
+| pulse | load (fF) | form | leave-one-out score | worst error (fC) | point | predicted (fC) | simulated (fC) |
+|---|---|---|---|---|---|---|---|
+| I1 | 2 | log inverse_overdrive v^3 v^2t vt^2 | 0.459 | 0.0935 | tt_087C_1v54 | 33.1690 | 33.0755 |
+| I1 | 5 | log inverse_vdd v^2t vt^2 | 0.500 | 0.1519 | tt_087C_1v54 | 38.0979 | 37.9460 |
+| I1 | 10 | log inverse_vdd v^3 v^2t vt^2 | 0.458 | 0.0977 | tt_087C_1v54 | 45.0379 | 44.9403 |
+| I1 | 20 | log inverse_vdd v^3 v^2t vt^2 | 0.418 | 0.0866 | tt_087C_1v54 | 57.1927 | 57.1061 |
+| I1 | 50 | log inverse_vdd v^3 v^2t vt^2 | 0.379 | 0.0808 | tt_087C_1v54 | 88.5421 | 88.4613 |
+| I2 | 2 | log inverse_vdd v^2t vt^2 | 0.511 | 0.1539 | tt_087C_1v54 | 32.3088 | 32.1549 |
+| I2 | 5 | log inverse_vdd v^2t vt^2 | 0.503 | 0.1504 | tt_087C_1v54 | 35.9677 | 35.8174 |
+| I2 | 10 | log inverse_vdd v^3 v^2t vt^2 | 0.397 | 0.0792 | tt_087C_1v54 | 41.6460 | 41.5667 |
+| I2 | 20 | log inverse_vdd v^3 v^2t vt^2 | 0.331 | 0.0686 | tt_087C_1v54 | 52.2575 | 52.1889 |
+| I2 | 50 | log inverse_vdd v^3 v^2t vt^2 | 0.303 | 0.0577 | tt_087C_1v54 | 81.0446 | 80.9869 |
 
 Entries marked direct, simulated at every written corner: 169 of 1154.
 

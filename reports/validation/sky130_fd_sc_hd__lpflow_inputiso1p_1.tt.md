@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_inputiso1p_1, process tt
 
-Written by `amtis validate` from validation run 025069de7b608e0e (429 s). Training run 96d9d145cc169830, index 12 slews x 15 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run 19f4c759d57904c3. Training run 172d0af931a2cc9b, index 12 slews x 15 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 12087 predicted comparisons, worst 0.911 of the share; median signed error -0.056%.
 
@@ -25,6 +25,23 @@ Regression points, spent points where a miss was measured, held to the same shar
 | max_capacitance | 0.179 | X | tt_n40C_1v58 | 0.09379 | 0.09430 |
 | rise_capacitance | 0.034 | SLEEP | tt_n40C_1v58 | 0.00101 | 0.00101 |
 | rise_transition | 0.580 | A to X, 1.1166 ns, 0.0015 pF | tt_n40C_1v58 | 0.04642 | 0.04563 |
+
+## Qcrit
+
+Qcrit of X is fitted as ln(Qcrit/VDD), and every predicted value is held to 0.400 fC at every validation and regression point. Verdict: pass. 90 predicted comparisons, 0 marked direct, worst 0.068 fC.
+
+| pulse | load (fF) | form | leave-one-out score | worst error (fC) | point | predicted (fC) | simulated (fC) |
+|---|---|---|---|---|---|---|---|
+| I1 | 2 | log log_overdrive v^2t vt^2 | 0.171 | 0.0676 | tt_087C_1v54 | 13.6378 | 13.5702 |
+| I1 | 5 | log inverse_vdd v^3 v^2t vt^2 | 0.113 | 0.0434 | tt_087C_1v54 | 17.4462 | 17.4028 |
+| I1 | 10 | log inverse_vdd v^3 v^2t vt^2 | 0.127 | 0.0270 | tt_087C_1v54 | 23.0060 | 22.9790 |
+| I1 | 20 | log inverse_vdd v^3 v^2t vt^2 | 0.121 | 0.0181 | tt_087C_1v54 | 32.9782 | 32.9601 |
+| I1 | 50 | log log_overdrive v^3 v^2t vt^2 | 0.146 | 0.0209 | tt_n40C_1v44 | 49.4539 | 49.4330 |
+| I2 | 2 | log inverse_vdd v^2t vt^2 | 0.158 | 0.0444 | tt_n19C_1v81 | 16.6428 | 16.6872 |
+| I2 | 5 | log inverse_vdd v^3 v^2t vt^2 | 0.104 | 0.0382 | tt_087C_1v54 | 15.9817 | 15.9435 |
+| I2 | 10 | log inverse_vdd v^3 v^2t vt^2 | 0.109 | 0.0267 | tt_n19C_1v81 | 26.6651 | 26.6918 |
+| I2 | 20 | log inverse_vdd v^3 v^2t vt^2 | 0.093 | 0.0141 | tt_087C_1v54 | 30.2663 | 30.2522 |
+| I2 | 50 | log log_overdrive v^3 v^2t vt^2 | 0.094 | 0.0216 | tt_n40C_1v44 | 46.9185 | 46.8968 |
 
 Entries marked direct, simulated at every written corner: 102 of 1444.
 
