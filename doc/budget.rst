@@ -123,3 +123,26 @@ signoff checks                                  logic 16 s, liberty 3 s, arcs 17
 ==============================================  ==========================  ==========================
 
 The inputiso1p_1 chain (training, fit, validation) is the critical path at 2487 s; the other core finished the unit tests, both screenings and the clkinvkapwr_2 chain by 2267 s. Of the 2042 s of the inputiso1p_1 training session, 2026 s went into the table rows, refinements, searches and pin capacitances of the three processes as its ``results.csv`` times them, and a training point took 15.0 s (tt), 11.6 s (ss) and 13.2 s (ff) for its tables; to come under 45 minutes a training point of inputiso1p_1 has to drop by about a tenth more.
+
+With Qcrit at every training and validation point, the ``.ci/run`` of commit 698b468 (2026-12-23, fresh clone, empty HOME, ``taskset -c 0,1``, nothing else running on the host) passed in 3758 s for ``make check`` (62.6 min), with 505 tests and SIGNOFF PASS. That is over the 60 min budget. The host was slower than in the run of 0eef20c: the build, which runs no ngspice, took 186 s against 149 s, and a training point of clkinvkapwr_2 took 17.3 s for its tables at tt against 14.4 s. Its stage lines:
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           186 s                       0 to 186
+ctest                                           534 s                       186 to 720
+training, inputiso1p_1 (tt, ss, ff)             2812 s                      186 to 2998
+screening, clkinvkapwr_2                        115 s                       720 to 836
+screening, inputiso1p_1                         117 s                       836 to 953
+training, clkinvkapwr_2 (tt, ss, ff)            1793 s                      953 to 2746
+fit, both cells                                 11 s and 19 s
+validation, clkinvkapwr_2                       470 s                       2757 to 3226
+validation, inputiso1p_1                        542 s                       3017 to 3559
+corner, each of eleven corners, both cells      14 s to 15 s                3559 to about 3670
+corner on request, tt_085C_1v65                 22 s                        3666 to 3687
+mapping                                         7 s                         3671 to 3677
+signoff run                                     77 s                        3677 to 3754
+signoff checks                                  spec (the qcrit bench) 37 s, faults 34 s
+==============================================  ==========================  ==========================
+
+Qcrit took 290 s of the inputiso1p_1 training session and 232 s of the clkinvkapwr_2 one (105 points each), and 52 s and 57 s of the validation sessions (25 points each). Without it the inputiso1p_1 chain would have ended near 3210 s on this host. Bringing CI back under 60 minutes needs about 4 minutes off the inputiso1p_1 chain. The Qcrit transients run to 1.02 ns with a 2 ps maximum step whatever the load, and their stop time is the first candidate, checked against the 1 ps run as the timing rows were. That cut is not built.

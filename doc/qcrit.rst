@@ -52,3 +52,41 @@ The qcrit bench
 ``amtis qcrit-bench DIR --name CONFIG CELL...`` is the ``[[bench]]`` command of both signoff configurations, and the spec row qcrit_error holds its figure ``worst_fc`` to 0.5 fC at every corner. Signoff runs it once for each corner with the corner's models (``$SIGNOFF_HEADER``) and the cells' netlists (``$SIGNOFF_NETLIST``). It builds its own strike circuit on those files, searches every row of the corner's table from the row's own value, all ten instances of a cell in one transient a step, and prints one line for each cell, ``worst_fc`` (the largest difference in magnitude) and ``rows``. A missing table, a row that does not parse, a cell with no row and no pending row (``CONFIG:liberty:CELL/CORNER/present`` or ``amtis:qcrit:CELL/PROCESS``), or a search that fails ends it with an error.
 
 ``QcritBench.PlaybackMatchesSearch`` compares the bench on a signoff-form header with a full search in the project's own session at tt, 1.80 V and 25 C for inputiso1p_1. The ten rows agreed within 0.008 fC.
+
+Results of the CI sample
+------------------------
+
+The figures below come from a local run of the tree of commit 42c7de4 on this machine on 2026-12-23: ``amtis characterise`` of both cells side by side (one core each, with other runs on the host), ``make -j8 sample check-requested`` and ``signoff run signoff/sample.toml``, which ended SIGNOFF PASS. The committed sample libraries, their Qcrit tables under ``liberty/sample/`` and the reports come from this run (training runs cab4a19b of clkinvkapwr_2 and 172d0af9 of inputiso1p_1, validation runs c3cfd38c and 19f4c759). No Qcrit value of either cell was marked direct, so every table row has source surface.
+
+Worst error of the predicted Qcrit over the validation and regression points of each process (fC, share 0.4 fC), every pulse shape and load:
+
+==============  ======  ======  ======
+cell            tt      ss      ff
+==============  ======  ======  ======
+clkinvkapwr_2   0.154   0.109   0.083
+inputiso1p_1    0.068   0.051   0.039
+==============  ======  ======  ======
+
+The worst of clkinvkapwr_2 at tt is I2 at 2 fF, 32.31 fC predicted against 32.15 fC at (1.54 V, 87 C). The leave-one-out scores of clkinvkapwr_2 lie between 0.24 and 0.51 of the share and those of inputiso1p_1 at or below 0.19. ``reports/validation/CELL.PROCESS.md`` gives each pulse shape and load, and ``reports/library.md`` the histograms.
+
+The qcrit bench's worst difference at each corner of ``signoff/sample.toml`` (fC, table minus search):
+
+==============  ===============  ==============
+corner          clkinvkapwr_2    inputiso1p_1
+==============  ===============  ==============
+tt_025C_1v80    -0.083           -0.029
+tt_100C_1v80    -0.072           -0.024
+tt_n40C_1v60    -0.048           -0.031
+tt_060C_1v50    0.129            0.035
+tt_150C_1v80    -0.150           -0.047
+tt_150C_1v40    -0.072           -0.034
+ss_100C_1v60    0.077            0.014
+ss_n40C_1v44    0.037            0.027
+ss_150C_1v60    -0.078           -0.042
+ff_n40C_1v95    -0.083           -0.039
+ff_150C_1v95    -0.097           -0.032
+==============  ===============  ==============
+
+The 150 C corners lie above the 125 C of the trained range and are marked extrapolated in the table. The bench took 18 s for the eleven corners in that signoff run.
+
+A Qcrit search at a training point took 1.82 s and 7.0 transients on average for clkinvkapwr_2 (105 points, 191 s), and 2.00 s and 6.1 transients for inputiso1p_1 (105 points, 210 s), against the budget of 2 s a point a cell. No point took more than 9 transients, the first of each process (searched from [0, 100 fC]) included.

@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_inputiso1p_1
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_inputiso1p_1` from the session in `build/runs/sky130_fd_sc_hd__lpflow_inputiso1p_1/4c55936722d22868`, 65 simulated points, reused from an earlier run. Qcrit is struck on X held high (A = 1, SLEEP = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_inputiso1p_1` from the session in `build/runs/sky130_fd_sc_hd__lpflow_inputiso1p_1/4c55936722d22868`, 65 simulated points, session 116.9 s. Qcrit is struck on X held high (A = 1, SLEEP = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 
@@ -11,7 +11,7 @@ Kept factors: vdd, temperature, slew, load, corner, pulse. Qcrit over the 24 run
 | vdd | 1.4 | 1.95 | -352.176 (2, kept; pair -322.135) | -330.833 (2, kept; pair -282.194) | -351.306 (2, kept; pair -320.756) | -351.773 (2, kept; pair -320.336) | 20.914 (2, kept; pair 24.133) | Vdd 2.73 |
 | temperature | -40 | 125 | -113.833 (4; pair -88.445) | -94.989 (5, kept; pair -64.150) | -108.425 (5; pair -83.685) | -102.811 (5, kept; pair -80.174) | 2.779 (4, kept; pair 3.871) | T 6.67 |
 | slew | 0.02 | 1 | 112.528 (5; pair 118.449) | 385.302 (1, kept; pair 373.131) | 128.227 (4; pair 134.523) | 352.493 (1, kept; pair 334.875) | 0.318 (6; pair 0.000) | none |
-| load | 0.002 | 0.05 | 529.871 (1, kept; pair 398.078) | 231.418 (4, kept; pair 215.203) | 530.096 (1, kept; pair 398.238) | 232.543 (4, kept; pair 216.565) | 48.773 (1, kept; pair 51.189) | C_l 6.87 |
+| load | 0.002 | 0.05 | 529.871 (1, kept; pair 398.078) | 231.418 (4, kept; pair 215.203) | 530.096 (1, kept; pair 398.237) | 232.543 (4, kept; pair 216.565) | 48.773 (1, kept; pair 51.189) | C_l 6.87 |
 | corner | ss | ff | -180.404 (3, kept; pair -164.919) | -247.835 (3, kept; pair -201.449) | -180.872 (3, kept; pair -165.369) | -253.278 (3, kept; pair -216.283) | 3.037 (3, kept; pair 4.064) | V_th 8.40 |
 | pulse | I2 | I1 | 54.511 (6; pair 0.000) | -13.077 (6; pair 0.000) | 54.967 (6; pair 0.000) | -15.440 (6; pair 0.000) | 2.321 (5, kept; pair 3.462) | M 9.87 |
 | standard error | | | 51.2482 | 11.3617 | 51.0953 | 13.1531 | 0.2186 | |

@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process ss
 
-Written by `amtis validate` from validation run c3cfd38cace3aa9d. Training run cab4a19bb68cc5a5, index 13 slews x 15 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run c3cfd38cace3aa9d (469 s). Training run cab4a19bb68cc5a5, index 13 slews x 15 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 5680 predicted comparisons, worst 0.709 of the share; median signed error -0.009%.
 

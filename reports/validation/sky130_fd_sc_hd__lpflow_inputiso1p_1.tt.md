@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_inputiso1p_1, process tt
 
-Written by `amtis validate` from validation run 19f4c759d57904c3. Training run 172d0af931a2cc9b, index 12 slews x 15 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run 19f4c759d57904c3 (540 s). Training run 172d0af931a2cc9b, index 12 slews x 15 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 12087 predicted comparisons, worst 0.911 of the share; median signed error -0.056%.
 
