@@ -145,4 +145,4 @@ signoff run                                     77 s                        3677
 signoff checks                                  spec (the qcrit bench) 37 s, faults 34 s
 ==============================================  ==========================  ==========================
 
-Qcrit took 290 s of the inputiso1p_1 training session and 232 s of the clkinvkapwr_2 one (105 points each), and 52 s and 57 s of the validation sessions (25 points each). Without it the inputiso1p_1 chain would have ended near 3210 s on this host. Bringing CI back under 60 minutes needs about 4 minutes off the inputiso1p_1 chain. The Qcrit transients run to 1.02 ns with a 2 ps maximum step whatever the load, and their stop time is the first candidate, checked against the 1 ps run as the timing rows were. That cut is not built.
+Qcrit took 290 s of the inputiso1p_1 training session and 232 s of the clkinvkapwr_2 one (105 points each), and 52 s and 57 s of the validation sessions (25 points each). Without it the inputiso1p_1 chain would have ended near 3220 s on this host. Bringing CI back under 60 minutes needs about 4 minutes off the inputiso1p_1 chain. The Qcrit transients run to 1.02 ns with a 2 ps maximum step whatever the load, and their stop time is the first candidate, checked against the 1 ps run as the timing rows were. That cut is not built.
