@@ -29,8 +29,8 @@ struct Histogram {
 // a bar chart of the histogram, fixed size, with the bin labels under the bars and axis below them
 std::string histogram_svg(const std::string &title, const std::string &axis, const Histogram &histogram);
 
-// a markdown table of histograms with the bins of like, the leading columns first; a row ends with the
-// bin counts
+// a markdown table of histograms, the leading columns first and then one column for each bin of the
+// histogram given as like; a row ends with the bin counts
 std::string histogram_header(const std::vector<std::string> &leading, const Histogram &like = Histogram());
 std::string histogram_row(const Histogram &histogram);
 
