@@ -30,7 +30,7 @@ The stages can also be run alone:
 | `amtis liberty --direct CORNER [--out DIR] CELL...` | the same Liberty from direct runs at the corner, with no Qcrit table |
 | `amtis qcrit-bench DIR [--name CONFIG] CELL...` | nothing; signoff's qcrit bench at its corner, which searches every row of the corner's Qcrit table under DIR on signoff's models and netlists and prints `worst_fc` and `rows` |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
-| `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
+| `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, the Qcrit time of each point as a kind of its own (its search's transients and their time), and the totals by kind |
 | `scripts/stage KIND SUBJECT COMMAND...` | `build/stages/KIND.SUBJECT`, the start, end and exit status of the command; every stage of the Makefile runs under it |
 | `make stage-times` | nothing; prints one line a stage of the last build with its wall time, in the order the stages started, then the time of each check of the sample's signoff run (`scripts/stage_times`) |
 | `make test-case CASE=TEST` | nothing; runs one GoogleTest case, as signoff's fault copies do, compiling only what changed since the build |
