@@ -23,7 +23,8 @@ namespace {
 const char *const usage =
     "usage: amtis [--root DIR] COMMAND ...\n"
     "  characterise CELL                   training grids of every process, in one session\n"
-    "  characterise CELL --corners A,B     direct runs at the corners (the reference mode)\n"
+    "  characterise CELL --corners A,B     direct runs at the corners in one session (the reference mode);\n"
+    "                                      any corner that liberty takes\n"
     "  rail CELL                           DC rail check of every output, in a session of its own\n"
     "  screen CELL                         Plackett-Burman screening with fold-over, both variants, and Qcrit\n"
     "  fit CELL                            surfaces of every entry from the training runs, build/models/CELL.json\n"
@@ -31,8 +32,9 @@ const char *const usage =
     "  liberty CORNER [--out DIR] [--name CONFIG] [--pending FILE] CELL...\n"
     "                                      Liberty of the cells at a corner from their models; a locked\n"
     "                                      corner or any named like one (tt_085C_1v65, ss_n20C_1v50)\n"
-    "  liberty --direct CORNER [--out DIR] CELL...\n"
-    "                                      Liberty of the cells at a corner from their characterise runs\n"
+    "  liberty --direct CORNER [--corners A,B] [--out DIR] CELL...\n"
+    "                                      Liberty of the cells at a corner from the characterise session\n"
+    "                                      at A,B (default the direct corners that hold CORNER, else CORNER)\n"
     "  report [--signoff JSON] [--out MD] CELL...\n"
     "                                      reports/library.md from the validation files and signoff's arcs items\n"
     "  qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...\n"
@@ -52,16 +54,6 @@ std::vector<std::string> split_list(const std::string &text)
         if (!item.empty())
             items.push_back(item);
     return items;
-}
-
-std::vector<Corner> direct_points(const Project &project, const std::string &list)
-{
-    std::vector<Corner> points;
-    for (const auto &name : list.empty() ? project.direct_corners : split_list(list))
-        points.push_back(project.corner(name));
-    if (points.empty())
-        throw Error("Corner", "no corners to characterise at");
-    return points;
 }
 
 int command_train(const Project &project, const Cell &cell)
@@ -124,7 +116,7 @@ int command_characterise(const Project &project, const std::vector<std::string> 
     const Cell &cell = project.cell(cell_name);
     if (corners.empty())
         return command_train(project, cell);
-    const auto points = direct_points(project, corners);
+    const auto points = direct_session(project, split_list(corners));
     const auto outcome = characterise(project, cell, points, kit_thresholds(project, points), Settings(),
                                       project.path("build/runs"));
     std::printf("%s: %s %s", cell.name.c_str(), outcome.reused ? "reused" : "ran", outcome.folder.c_str());
@@ -238,12 +230,14 @@ int command_screen(const Project &project, const std::vector<std::string> &args)
 int command_liberty(const Project &project, const std::vector<std::string> &args)
 {
     std::vector<std::string> names;
-    std::string corner_name, out = "build/lib", config, pending = "signoff/pending";
+    std::string corner_name, session, out = "build/lib", config, pending = "signoff/pending";
     bool direct = false;
     for (size_t i = 0; i < args.size(); ++i) {
         if (args[i] == "--direct" && i + 1 < args.size()) {
             direct = true;
             corner_name = args[++i];
+        } else if (args[i] == "--corners" && i + 1 < args.size()) {
+            session = args[++i];
         } else if (args[i] == "--out" && i + 1 < args.size()) {
             out = args[++i];
         } else if (args[i] == "--name" && i + 1 < args.size()) {
@@ -256,10 +250,11 @@ int command_liberty(const Project &project, const std::vector<std::string> &args
             names.push_back(args[i]);
         }
     }
-    if (corner_name.empty() || names.empty())
-        throw Error("Usage", "liberty CORNER [--out DIR] [--name CONFIG] [--pending FILE] CELL... or liberty --direct CORNER [--out DIR] CELL...");
+    if (corner_name.empty() || names.empty() || (!direct && !session.empty()))
+        throw Error("Usage", "liberty CORNER [--out DIR] [--name CONFIG] [--pending FILE] CELL... or liberty --direct CORNER "
+                             "[--corners A,B] [--out DIR] CELL...");
     if (direct)
-        std::printf("%s\n", direct_liberty(project, corner_name, out, names).c_str());
+        std::printf("%s\n", direct_liberty(project, corner_name, split_list(session), out, names).c_str());
     else
         liberty_from_models(project, corner_name, out, config, pending, names);
     return 0;

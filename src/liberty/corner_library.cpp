@@ -3,7 +3,9 @@
 #include "liberty/writer.h"
 #include "measure/characterise.h"
 #include "spice/runfolder.h"
+#include "surrogate/corner.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -36,19 +38,37 @@ std::vector<Cell> named_cells(const Project &project, const std::vector<std::str
     return cells;
 }
 
-std::string direct_liberty(const Project &project, const std::string &corner_name, const std::string &out,
-                           const std::vector<std::string> &names)
+std::vector<Corner> direct_session(const Project &project, const std::vector<std::string> &names)
 {
-    const Corner &corner = project.corner(corner_name);
-    const std::vector<Cell> cells = named_cells(project, names);
     std::vector<Corner> points;
-    for (const auto &name : project.direct_corners)
-        points.push_back(project.corner(name));
-    bool listed = false;
-    for (const auto &point : points)
-        listed = listed || point.name == corner.name;
-    if (!listed)
-        throw Error("Corner", corner.name + " is not a direct corner of the description");
+    for (const auto &name : names.empty() ? project.direct_corners : names)
+        points.push_back(requested_corner(project, name));
+    if (points.empty())
+        throw Error("Corner", "no corners to characterise at");
+    return points;
+}
+
+std::string direct_liberty(const Project &project, const std::string &corner_name, const std::vector<std::string> &session,
+                           const std::string &out, const std::vector<std::string> &names)
+{
+    const Corner corner = requested_corner(project, corner_name);
+    const std::vector<Cell> cells = named_cells(project, names);
+
+    // the session that holds the corner
+    std::vector<std::string> listed = session;
+    const auto &direct = project.direct_corners;
+    if (listed.empty() && std::find(direct.begin(), direct.end(), corner.name) == direct.end())
+        listed = {corner.name};
+    const std::vector<Corner> points = direct_session(project, listed);
+    std::string joined;
+    bool held = false;
+    for (const auto &point : points) {
+        joined += (joined.empty() ? "" : ",") + point.name;
+        held = held || point.name == corner.name;
+    }
+    if (!held)
+        throw Error("Corner", corner.name + " is not a corner of the session " + joined);
+
     const std::string output = library_file(project, out, corner);
     std::remove(output.c_str());
     const auto thresholds = kit_thresholds(project, points);
@@ -61,8 +81,9 @@ std::string direct_liberty(const Project &project, const std::string &corner_nam
         const RunFolder run = characterise_folder(project, cell, points, thresholds, Settings(), project.path("build/runs"));
         const std::string path = run.path + "/results.csv";
         if (!std::ifstream(path))
-            throw Error("Results", "missing " + path + ": " + cell.name +
-                                       " has no characterise run for the current description and kit; run amtis characterise " + cell.name);
+            throw Error("Results", "missing " + path + ": " + cell.name + " has no characterise run at " + joined +
+                                       " for the current description and kit; run amtis characterise " + cell.name +
+                                       " --corners " + joined);
         results.push_back(collect(cell, corner, read_results(path)));
         provenance += " " + cell.name + " " + run.hash.substr(0, 16);
     }

@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "common/sha256.h"
+#include "liberty/corner_library.h"
 #include "measure/characterise.h"
 #include "spice/runfolder.h"
 #include "surrogate/model.h"
@@ -117,6 +118,18 @@ protected:
         return status;
     }
 
+    // the rows of a direct session at the corners, in the folder that characterise --corners keys for them
+    std::string direct_run(const std::vector<std::string> &corners)
+    {
+        const Project project = load_project(root_ + "/project");
+        const auto points = direct_session(project, corners);
+        const RunFolder folder = characterise_folder(project, project.cell(cell_name), points, kit_thresholds(project, points),
+                                                     Settings(), project.path("build/runs"));
+        make_dirs(folder.path);
+        write_results(folder.path + "/results.csv", rows(points));
+        return folder.path;
+    }
+
     int liberty(std::string *message = nullptr)
     {
         const std::string log = root_ + "/liberty.log";
@@ -219,17 +232,69 @@ TEST_F(LibertyCommand, MistypedCellKeepsDirectLibrary)
     EXPECT_EQ(read_text(output_), before);
 }
 
-// a corner of the locked limits that the reference mode does not run
-TEST_F(LibertyCommand, CornerNotDirectKeepsLibrary)
+// a corner on request: characterise --corners reuses the folder written here instead of running ngspice,
+// and liberty --direct reads the same folder
+TEST_F(LibertyCommand, RequestedCornerSharesItsRunFolder)
 {
-    const std::string other = root_ + "/project/build/lib/tt_n40C_1v60/amtis_lpflow__tt_n40C_1v60.lib";
-    make_dirs(root_ + "/project/build/lib/tt_n40C_1v60");
-    write_text(other, "library (kept) { }\n");
+    const std::string folder = direct_run({"tt_085C_1v65"});
     std::string message;
-    EXPECT_NE(amtis(std::string("liberty --direct tt_n40C_1v60 ") + cell_name, &message), 0);
-    EXPECT_NE(message.find("not a direct corner"), std::string::npos) << message;
-    ASSERT_TRUE(exists(other));
-    EXPECT_EQ(read_text(other), "library (kept) { }\n");
+    ASSERT_EQ(amtis(std::string("characterise ") + cell_name + " --corners tt_085C_1v65", &message), 0) << message;
+    EXPECT_NE(message.find(std::string(cell_name) + ": reused " + folder + "\n"), std::string::npos) << message;
+    EXPECT_NE(message.find("tt_085C_1v65: index 2 slews x 2 loads"), std::string::npos) << message;
+
+    ASSERT_EQ(amtis(std::string("liberty --direct tt_085C_1v65 ") + cell_name, &message), 0) << message;
+    const std::string output = root_ + "/project/build/lib/tt_085C_1v65/amtis_lpflow__tt_085C_1v65.lib";
+    ASSERT_TRUE(exists(output)) << message;
+    const std::string text = read_text(output);
+    EXPECT_NE(text.find("nom_voltage : 1.6500;"), std::string::npos);
+    EXPECT_NE(text.find("nom_temperature : 85.0000;"), std::string::npos);
+    EXPECT_NE(text.find(std::string(cell_name) + " " + folder.substr(folder.rfind('/') + 1, 16)), std::string::npos);
+}
+
+// a session of two corners is keyed by both, because their index is searched over both
+TEST_F(LibertyCommand, SessionOfTwoRequestedCorners)
+{
+    const std::string folder = direct_run({"tt_085C_1v65", "tt_n20C_1v50"});
+    std::string message;
+    ASSERT_EQ(amtis(std::string("characterise ") + cell_name + " --corners tt_085C_1v65,tt_n20C_1v50", &message), 0) << message;
+    EXPECT_NE(message.find("reused " + folder + "\n"), std::string::npos) << message;
+
+    ASSERT_EQ(amtis(std::string("liberty --direct tt_n20C_1v50 --corners tt_085C_1v65,tt_n20C_1v50 ") + cell_name, &message), 0)
+        << message;
+    EXPECT_NE(read_text(root_ + "/project/build/lib/tt_n20C_1v50/amtis_lpflow__tt_n20C_1v50.lib").find("nom_temperature : -20.0000;"),
+              std::string::npos);
+
+    EXPECT_NE(amtis(std::string("liberty --direct tt_n20C_1v50 ") + cell_name, &message), 0);
+    EXPECT_NE(message.find("run amtis characterise " + std::string(cell_name) + " --corners tt_n20C_1v50\n"), std::string::npos)
+        << message;
+    EXPECT_NE(amtis(std::string("liberty --direct tt_n20C_1v50 --corners tt_085C_1v65 ") + cell_name, &message), 0);
+    EXPECT_NE(message.find("Corner: tt_n20C_1v50 is not a corner of the session tt_085C_1v65"), std::string::npos) << message;
+}
+
+// characterise --corners and liberty --direct refuse a corner with the error of amtis liberty, before any run
+// or removal
+TEST_F(LibertyCommand, CornerRefusedAsLibertyRefusesIt)
+{
+    const std::vector<std::pair<std::string, std::string>> refused = {
+        {"tt_025C_1v96", "amtis: Domain: tt_025C_1v96 (1.96 V, 25 C) lies outside the voltage domain of tt"},
+        {"tt_151C_1v80", "amtis: Domain: tt_151C_1v80 (1.8 V, 151 C) lies outside the temperature range"},
+        {"tt_85C_1v65", "amtis: CornerName: 'tt_85C_1v65' is not a corner name"}};
+    for (const auto &[corner, error] : refused) {
+        const std::string earlier = root_ + "/project/build/lib/" + corner + "/amtis_lpflow__" + corner + ".lib";
+        make_dirs(root_ + "/project/build/lib/" + corner);
+        write_text(earlier, "library (kept) { }\n");
+        std::string predicted, direct, characterised;
+        EXPECT_NE(amtis("liberty " + corner + " " + cell_name, &predicted), 0);
+        EXPECT_NE(amtis("liberty --direct " + corner + " " + cell_name, &direct), 0);
+        EXPECT_NE(amtis(std::string("characterise ") + cell_name + " --corners tt_025C_1v80," + corner, &characterised), 0);
+        EXPECT_EQ(predicted.rfind(error, 0), 0u) << predicted;
+        EXPECT_EQ(direct, predicted);
+        EXPECT_EQ(characterised, predicted);
+        EXPECT_EQ(read_text(earlier), "library (kept) { }\n");
+    }
+
+    // only the fixture's own session stands under the cell's runs
+    EXPECT_EQ(shell("test $(ls " + root_ + "/project/build/runs/" + cell_name + " | wc -l) = 1"), 0);
 }
 
 TEST_F(LibertyCommand, MistypedCellKeepsPredictedLibrary)

@@ -21,13 +21,13 @@ The stages can also be run alone:
 | command | writes |
 |---|---|
 | `amtis characterise CELL` | the training grids of every process in the cell's one training session, `build/runs/CELL/HASH/` (generated deck, circuits, session script and log, `results.csv`) |
-| `amtis characterise CELL --corners A,B` | direct runs at the corners, the reference mode |
+| `amtis characterise CELL --corners A,B` | direct runs at the corners in one session, the reference mode, at any corner that `amtis liberty` takes; any other is refused with the error of `amtis liberty` before a session starts |
 | `amtis rail CELL` | the DC rail check alone, in its own run folder |
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
 | `amtis fit CELL` | `build/models/CELL.json`, the surface of every entry with its form, score and direct mark, and the digests of the training run and the description it was fitted to; refuses to run without the screening verdict, and a fit that fails leaves no model |
 | `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation and regression points against the model, and `reports/validation/CELL.PROCESS.md`; refuses a model made for another description or training run |
 | `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`) and beside it the Qcrit table `amtis_lpflow__CORNER.qcrit.csv`, also where the Liberty is left out, at a locked corner or any corner named like one inside its process's domain (`amtis liberty tt_085C_1v65 --out build/requested sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1`); refuses a stale model or validation file, and at a locked corner fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
-| `amtis liberty --direct CORNER [--out DIR] CELL...` | the same Liberty from direct runs at the corner, with no Qcrit table |
+| `amtis liberty --direct CORNER [--corners A,B] [--out DIR] CELL...` | the same Liberty from the direct runs of the session at A,B, with no Qcrit table, at any corner that `amtis liberty` takes; without `--corners` the session is the description's `direct_corners` where CORNER is one of them and CORNER alone otherwise (`amtis characterise CELL --corners tt_085C_1v65`, then `amtis liberty --direct tt_085C_1v65 --out build/requested-direct CELL`) |
 | `amtis qcrit-bench DIR [--name CONFIG] CELL...` | nothing; signoff's qcrit bench at its corner, which searches every row of the corner's Qcrit table under DIR on signoff's models and netlists and prints `worst_fc` and `rows` |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
 | `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
