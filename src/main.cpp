@@ -35,6 +35,9 @@ const char *const usage =
     "  liberty --direct CORNER [--corners A,B] [--out DIR] CELL...\n"
     "                                      Liberty of the cells at a corner from the characterise session\n"
     "                                      at A,B (default the direct corners that hold CORNER, else CORNER)\n"
+    "  compare-direct CORNER [--corners A,B] CELL...\n"
+    "                                      tables of the cells at a corner from their models against the\n"
+    "                                      characterise session at A,B, as a fraction of 5% or 2 ps\n"
     "  report [--signoff JSON] [--out MD] CELL...\n"
     "                                      reports/library.md from the validation files and signoff's arcs items\n"
     "  qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...\n"
@@ -260,6 +263,24 @@ int command_liberty(const Project &project, const std::vector<std::string> &args
     return 0;
 }
 
+int command_compare_direct(const Project &project, const std::vector<std::string> &args)
+{
+    std::vector<std::string> names;
+    std::string corner_name, session;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--corners" && i + 1 < args.size())
+            session = args[++i];
+        else if (corner_name.empty())
+            corner_name = args[i];
+        else
+            names.push_back(args[i]);
+    }
+    if (corner_name.empty() || names.empty())
+        throw Error("Usage", "compare-direct CORNER [--corners A,B] CELL...");
+    std::printf("%s", check_markdown(compare_direct(project, corner_name, split_list(session), names)).c_str());
+    return 0;
+}
+
 int command_qcrit_bench(const Project &project, const std::vector<std::string> &args)
 {
     std::vector<std::string> names;
@@ -324,6 +345,8 @@ int main(int argc, char **argv)
             return command_screen(project, args);
         if (command == "liberty")
             return command_liberty(project, args);
+        if (command == "compare-direct")
+            return command_compare_direct(project, args);
         if (command == "fit")
             return command_fit(project, args);
         if (command == "validate")

@@ -48,35 +48,32 @@ std::vector<Corner> direct_session(const Project &project, const std::vector<std
     return points;
 }
 
-std::string direct_liberty(const Project &project, const std::string &corner_name, const std::vector<std::string> &session,
-                           const std::string &out, const std::vector<std::string> &names)
+std::string session_name(const std::vector<Corner> &points)
 {
-    const Corner corner = requested_corner(project, corner_name);
-    const std::vector<Cell> cells = named_cells(project, names);
+    std::string joined;
+    for (const auto &point : points)
+        joined += (joined.empty() ? "" : ",") + point.name;
+    return joined;
+}
 
-    // the session that holds the corner
+std::vector<Corner> holding_session(const Project &project, const Corner &corner, const std::vector<std::string> &session)
+{
     std::vector<std::string> listed = session;
     const auto &direct = project.direct_corners;
     if (listed.empty() && std::find(direct.begin(), direct.end(), corner.name) == direct.end())
         listed = {corner.name};
     const std::vector<Corner> points = direct_session(project, listed);
-    std::string joined;
-    bool held = false;
-    for (const auto &point : points) {
-        joined += (joined.empty() ? "" : ",") + point.name;
-        held = held || point.name == corner.name;
-    }
-    if (!held)
-        throw Error("Corner", corner.name + " is not a corner of the session " + joined);
+    if (std::none_of(points.begin(), points.end(), [&](const Corner &point) { return point.name == corner.name; }))
+        throw Error("Corner", corner.name + " is not a corner of the session " + session_name(points));
+    return points;
+}
 
-    const std::string output = library_file(project, out, corner);
-    std::remove(output.c_str());
+std::vector<CellResult> direct_results(const Project &project, const Corner &corner, const std::vector<Corner> &points,
+                                       const std::vector<Cell> &cells, std::string &runs)
+{
     const auto thresholds = kit_thresholds(project, points);
-
-    const KitHeader header = process_header(project, corner.process);
-
+    const std::string joined = session_name(points);
     std::vector<CellResult> results;
-    std::string provenance = "amtis liberty --direct " + corner.name + ", direct ngspice runs:";
     for (const auto &cell : cells) {
         const RunFolder run = characterise_folder(project, cell, points, thresholds, Settings(), project.path("build/runs"));
         const std::string path = run.path + "/results.csv";
@@ -85,8 +82,25 @@ std::string direct_liberty(const Project &project, const std::string &corner_nam
                                        " for the current description and kit; run amtis characterise " + cell.name +
                                        " --corners " + joined);
         results.push_back(collect(cell, corner, read_results(path)));
-        provenance += " " + cell.name + " " + run.hash.substr(0, 16);
+        runs += " " + cell.name + " " + run.hash.substr(0, 16);
     }
+    return results;
+}
+
+std::string direct_liberty(const Project &project, const std::string &corner_name, const std::vector<std::string> &session,
+                           const std::string &out, const std::vector<std::string> &names)
+{
+    const Corner corner = requested_corner(project, corner_name);
+    const std::vector<Cell> cells = named_cells(project, names);
+    const std::vector<Corner> points = holding_session(project, corner, session);
+
+    const std::string output = library_file(project, out, corner);
+    std::remove(output.c_str());
+
+    const KitHeader header = process_header(project, corner.process);
+
+    std::string provenance = "amtis liberty --direct " + corner.name + ", direct ngspice runs:";
+    const std::vector<CellResult> results = direct_results(project, corner, points, cells, provenance);
 
     const std::string text = write_liberty(project.library_name + "__" + corner.name, header, corner, project.supplies, results,
                                            provenance);

@@ -9,6 +9,7 @@
 #include "spice/ngspice.h"
 #include "strike/qcrit.h"
 #include "surrogate/corner.h"
+#include "surrogate/corner_check.h"
 #include "surrogate/model.h"
 #include "surrogate/provenance.h"
 #include "surrogate/validation.h"
@@ -196,29 +197,23 @@ std::vector<QcritTableRow> qcrit_table_rows(const std::string &cell, const Proce
 
 }  // namespace
 
-void liberty_from_models(const Project &project, const std::string &corner_name, const std::string &out, const std::string &config,
-                         const std::string &pending, const std::vector<std::string> &names)
+ModelCorner model_corner(const Project &project, const Corner &corner, const std::vector<Cell> &cells, const std::string &config,
+                         const std::string &pending)
 {
-    const Corner corner = requested_corner(project, corner_name);
+    ModelCorner built;
+    built.corner = corner;
+    built.extrapolated = predicted_corner_extrapolated(project, corner);
     const bool locked = locked_corner(project, corner.name);
-    const std::vector<Cell> cells = named_cells(project, names);
-    const bool extrapolated = predicted_corner_extrapolated(project, corner);
-    const std::string output = library_file(project, out, corner);
-    const std::string qcrit_output = qcrit_table_path(project, out, corner.name);
-    std::remove(output.c_str());
-    std::remove(qcrit_output.c_str());
     const auto rows = read_pending(project.path(pending));
     const auto thresholds = kit_thresholds(project, {corner});
-    const Thresholds &t = thresholds.at(corner.process);
+    built.max_transition = thresholds.at(corner.process).max_transition;
 
     // cells whose validation missed, or that stand in the pending list at this corner; Qcrit is judged apart
-    std::map<std::string, CellModel> models;
     std::map<std::string, CellMiss> misses;
-    std::map<std::string, bool> qcrit_kept;
     std::vector<std::string> unlisted;
     for (const auto &cell : cells) {
         const std::string path = model_path(project, cell);
-        const CellModel &model = models[cell.name] = read_current_model(project, cell, path);
+        const CellModel &model = built.models[cell.name] = read_current_model(project, cell, path);
         const ProcessModel &fitted = model.process(corner.process);
         const auto validation = read_validation(validation_path(project, cell), model, sha256_hex(read_text(path)), project);
         std::vector<ValidationRow> of_process;
@@ -234,7 +229,7 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
         if (fitted.qcrit.empty())
             continue;
         const QcritVerdict qcrit = judge_qcrit(of_process);
-        qcrit_kept[cell.name] = qcrit.pass;
+        built.qcrit_kept[cell.name] = qcrit.pass;
         const PendingRow *row = qcrit_row(rows, cell.name, corner.process);
         if (!qcrit.pass) {
             std::printf("%s: %s left out of the Qcrit table, %s\n", corner.name.c_str(), cell.name.c_str(), qcrit.reason.c_str());
@@ -246,7 +241,8 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
             unlisted.push_back("remove " + row->key + ", because the Qcrit of " + cell.name + " passes at " + corner.process);
         }
     }
-    const CornerDecision decision = decide_corner(cells, misses);
+    built.decision = decide_corner(cells, misses);
+    const CornerDecision &decision = built.decision;
 
     for (const auto &[cell, miss] : decision.left_out)
         std::printf("%s: %s\n", corner.name.c_str(), miss.text().c_str());
@@ -267,32 +263,57 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
     }
 
     // direct rows and Qcrit searches of each cell in one corner session
-    std::map<std::string, std::vector<ResultRow>> direct;
     for (const auto &cell : cells) {
-        const ProcessModel &fitted = models.at(cell.name).process(corner.process);
+        std::vector<ResultRow> &session = built.direct[cell.name];
+        const ProcessModel &fitted = built.models.at(cell.name).process(corner.process);
         const bool timed = decision.written && std::count(decision.cells.begin(), decision.cells.end(), cell.name) > 0;
         bool capacitance = false;
         const auto requests = timed ? direct_requests(fitted, capacitance) : std::vector<DirectRow>{};
-        const bool searched = qcrit_kept.count(cell.name) && qcrit_kept.at(cell.name) &&
+        const bool searched = built.qcrit_kept.count(cell.name) && built.qcrit_kept.at(cell.name) &&
                               std::any_of(fitted.qcrit.begin(), fitted.qcrit.end(), [](const EntryModel &entry) { return entry.surface.direct; });
         if (requests.empty() && !capacitance && !searched)
             continue;
         const auto outcome = corner_rows(project, cell, corner, requests, fitted.ns_per_pf, capacitance, thresholds, Settings(),
                                          project.path("build/runs"), searched ? qcrit_starts(fitted, corner) : std::vector<double>{});
-        direct[cell.name] = outcome.rows;
+        session = outcome.rows;
         std::printf("%s: %s, %zu direct rows%s %s %s", corner.name.c_str(), cell.name.c_str(), requests.size(),
                     searched ? " and Qcrit" : "", outcome.reused ? "reused" : "ran", outcome.folder.c_str());
         if (!outcome.reused)
             std::printf(" in %.1f s", outcome.seconds);
         std::printf("\n");
     }
+    return built;
+}
+
+std::vector<CellResult> model_tables(const Project &project, const ModelCorner &built)
+{
+    std::vector<CellResult> results;
+    for (const auto &name : built.decision.cells)
+        results.push_back(predict_corner(project.cell(name), built.models.at(name).process(built.corner.process), built.corner,
+                                         built.direct.at(name), built.max_transition, Settings().transition_tolerance));
+    return results;
+}
+
+void liberty_from_models(const Project &project, const std::string &corner_name, const std::string &out, const std::string &config,
+                         const std::string &pending, const std::vector<std::string> &names)
+{
+    const Corner corner = requested_corner(project, corner_name);
+    const std::vector<Cell> cells = named_cells(project, names);
+    const std::string output = library_file(project, out, corner);
+    const std::string qcrit_output = qcrit_table_path(project, out, corner.name);
+    std::remove(output.c_str());
+    std::remove(qcrit_output.c_str());
+
+    const ModelCorner built = model_corner(project, corner, cells, config, pending);
+    const CornerDecision &decision = built.decision;
+    const bool extrapolated = built.extrapolated;
 
     // the Qcrit table stands apart from the Liberty, so it is written even where the Liberty is not
     std::vector<QcritTableRow> qcrit;
     for (const auto &cell : cells)
-        if (qcrit_kept.count(cell.name) && qcrit_kept.at(cell.name)) {
-            const auto table = qcrit_table_rows(cell.name, models.at(cell.name).process(corner.process), corner, direct[cell.name],
-                                                extrapolated);
+        if (built.qcrit_kept.count(cell.name) && built.qcrit_kept.at(cell.name)) {
+            const auto table = qcrit_table_rows(cell.name, built.models.at(cell.name).process(corner.process), corner,
+                                                built.direct.at(cell.name), extrapolated);
             qcrit.insert(qcrit.end(), table.begin(), table.end());
         }
     make_dirs(project.path(out + "/" + corner.name));
@@ -303,13 +324,11 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
 
     const KitHeader header = process_header(project, corner.process);
 
-    std::vector<CellResult> results;
+    const std::vector<CellResult> results = model_tables(project, built);
     std::string comment = "amtis liberty " + corner.name + " from the fitted surfaces of";
     std::string direct_list;
     for (const auto &name : decision.cells) {
-        const Cell &cell = project.cell(name);
-        const ProcessModel &fitted = models.at(name).process(corner.process);
-        results.push_back(predict_corner(cell, fitted, corner, direct[name], t.max_transition, Settings().transition_tolerance));
+        const ProcessModel &fitted = built.models.at(name).process(corner.process);
         comment += " " + name + " (training run " + fitted.training_run.substr(0, 16) + ")";
         const auto marked = direct_entries(fitted);
         direct_list += " " + name + ": " + std::to_string(marked.size()) + " of " + std::to_string(fitted.entries.size());
@@ -327,6 +346,28 @@ void liberty_from_models(const Project &project, const std::string &corner_name,
     const std::string text = write_liberty(project.library_name + "__" + corner.name, header, corner, project.supplies, results, comment);
     write_text(output, text);
     std::printf("%s%s\n", output.c_str(), extrapolated ? " (extrapolated)" : "");
+}
+
+CornerCheck compare_direct(const Project &project, const std::string &corner_name, const std::vector<std::string> &session,
+                           const std::vector<std::string> &names)
+{
+    const Corner corner = requested_corner(project, corner_name);
+    const std::vector<Cell> cells = named_cells(project, names);
+
+    // the direct side first, because the surface side may start a corner session
+    std::string runs;
+    const std::vector<CellResult> direct = direct_results(project, corner, holding_session(project, corner, session), cells, runs);
+
+    const ModelCorner built = model_corner(project, corner, cells, "", "signoff/pending");
+    if (!built.decision.written)
+        throw Error("Compare", corner.name + " is " + built.decision.reason + ", so it has no tables to compare");
+    if (!built.decision.left_out.empty()) {
+        std::string left;
+        for (const auto &[cell, miss] : built.decision.left_out)
+            left += (left.empty() ? "" : "; ") + miss.text();
+        throw Error("Compare", corner.name + " leaves cells out of its library, so they have no surface tables: " + left);
+    }
+    return check_corner(model_tables(project, built), direct);
 }
 
 }  // namespace amtis

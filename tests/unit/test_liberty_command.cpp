@@ -3,6 +3,7 @@
 #include "liberty/corner_library.h"
 #include "measure/characterise.h"
 #include "spice/runfolder.h"
+#include "surrogate/corner.h"
 #include "surrogate/model.h"
 #include "surrogate/provenance.h"
 #include "surrogate/stages.h"
@@ -595,4 +596,120 @@ TEST_F(StaleModel, QcritMissNeedsItsRow)
     prepare(cell_name, 0);
     EXPECT_NE(predicted(&message), 0);
     EXPECT_NE(message.find("remove amtis:qcrit:" + std::string(cell_name) + "/tt, because the Qcrit of"), std::string::npos) << message;
+}
+
+// compare-direct builds both sides as the liberty commands do
+
+namespace {
+
+// a direct session at the corner on the model's index and one load past it, every entry the surface's own;
+// where planted, cell_rise at the largest slew and load is 1/1.04 of it, 0.8 of 5%
+std::vector<ResultRow> surface_session(const Cell &cell, const ProcessModel &fitted, const Corner &corner, bool planted)
+{
+    std::vector<ResultRow> rows;
+    for (double slew : fitted.slews)
+        rows.push_back({corner.name, "index_slew", "", "", slew, 0, slew});
+    const double past = 0.2;
+    for (double load : fitted.loads)
+        rows.push_back({corner.name, "index_load", "", "", 0, load, load});
+    rows.push_back({corner.name, "index_load", "", "", 0, past, past});
+
+    auto surface = [&](const std::string &figure, const Arc &arc, double slew, double load) {
+        const EntryModel *entry = fitted.find(figure, arc.to, arc.from, slew, load);
+        EXPECT_NE(entry, nullptr) << figure;
+        return entry ? entry->surface.predict(corner.vdd, corner.temp) : 0.0;
+    };
+    const double first = fitted.loads.front(), last = fitted.loads.back();
+    for (const auto &arc : cell.arcs)
+        for (const char *figure : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+            for (double slew : fitted.slews) {
+                for (double load : fitted.loads) {
+                    double value = surface(figure, arc, slew, load);
+                    if (planted && std::string(figure) == "cell_rise" && slew == fitted.slews.back() && load == last)
+                        value /= 1.04;
+                    rows.push_back({corner.name, figure, arc.to, arc.from, slew, load, value});
+                }
+                const double near = surface(figure, arc, slew, first), far = surface(figure, arc, slew, last);
+                rows.push_back({corner.name, figure, arc.to, arc.from, slew, past, far + (far - near) * (past - last) / (last - first)});
+            }
+    for (const auto &output : cell.outputs())
+        rows.push_back({corner.name, "max_capacitance", output, "", 1.5, past, past});
+    for (const auto &input : cell.inputs()) {
+        rows.push_back({corner.name, "rise_capacitance", input, "", 0.1, 0.005, 0.0011});
+        rows.push_back({corner.name, "fall_capacitance", input, "", 0.1, 0.005, 0.0012});
+    }
+    return rows;
+}
+
+}  // namespace
+
+TEST_F(StaleModel, CompareDirectAtRequestedCorner)
+{
+    const std::string missing = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+    prepare(inverter, 0);
+    prepare(missing, 2);
+    const std::string cells = std::string(cell_name) + " " + inverter;
+    const std::string requested = "tt_085C_1v65";
+
+    // no direct session: the error of liberty --direct
+    std::string compared, written;
+    EXPECT_NE(amtis("compare-direct " + requested + " " + cells, &compared), 0);
+    EXPECT_NE(amtis("liberty --direct " + requested + " " + cells, &written), 0);
+    EXPECT_EQ(compared, written);
+    EXPECT_NE(compared.find("amtis: Results: missing "), std::string::npos) << compared;
+    EXPECT_NE(compared.find("run amtis characterise " + std::string(cell_name) + " --corners " + requested + "\n"), std::string::npos)
+        << compared;
+
+    // a session whose entries are the surfaces' own, but for one planted in the inverter; nothing marked
+    // direct, so no corner session is started
+    const Project project = load_project(root_ + "/project");
+    const Corner corner = requested_corner(project, requested);
+    const auto points = direct_session(project, {requested});
+    for (const std::string &name : {std::string(cell_name), inverter, missing}) {
+        const Cell &cell = project.cell(name);
+        const ProcessModel fitted = read_model(model_path(project, cell)).process("tt");
+        ASSERT_EQ(fitted.direct_count(), 0) << name;
+        for (const auto &entry : fitted.qcrit)
+            ASSERT_FALSE(entry.surface.direct) << name;
+        const RunFolder folder = characterise_folder(project, cell, points, kit_thresholds(project, points), Settings(),
+                                                     project.path("build/runs"));
+        make_dirs(folder.path);
+        write_results(folder.path + "/results.csv", surface_session(cell, fitted, corner, name == inverter));
+    }
+
+    // no model: the error of liberty
+    const std::string model = model_path(project, project.cell(inverter));
+    ASSERT_EQ(std::rename(model.c_str(), (model + ".aside").c_str()), 0);
+    EXPECT_NE(amtis("compare-direct " + requested + " " + cells, &compared), 0);
+    EXPECT_NE(amtis("liberty " + requested + " --out build/requested " + cells, &written), 0);
+    EXPECT_EQ(compared, written);
+    EXPECT_NE(compared.find("amtis: Model: no model " + model), std::string::npos) << compared;
+    ASSERT_EQ(std::rename((model + ".aside").c_str(), model.c_str()), 0);
+
+    ASSERT_EQ(amtis("compare-direct " + requested + " " + cells, &compared), 0) << compared;
+    EXPECT_NE(compared.find("| " + std::string(cell_name) + " | 0.000 | "), std::string::npos) << compared;
+    EXPECT_NE(compared.find("| 48, 16 outside the surface index |"), std::string::npos) << compared;
+    EXPECT_NE(compared.find("| " + inverter + " | 0.800 | cell_rise A to Y at 1.5 ns and 0.15 pF | "), std::string::npos) << compared;
+    EXPECT_NE(compared.find("| 24, 8 outside the surface index |"), std::string::npos) << compared;
+    EXPECT_NE(compared.find("Worst at " + requested + ": 0.800 of 5% or 2 ps, " + inverter + " cell_rise A to Y"), std::string::npos)
+        << compared;
+    EXPECT_NE(compared.find("; 72 entries compared, 24 of them outside the surface index"), std::string::npos) << compared;
+    EXPECT_FALSE(exists(root_ + "/project/build/lib/" + requested)) << compared;
+
+    // the corner is written from the same tables
+    ASSERT_EQ(amtis("liberty " + requested + " --out build/requested " + cells, &written), 0) << written;
+    EXPECT_NE(read_text(root_ + "/project/build/requested/" + requested + "/amtis_lpflow__" + requested + ".lib").find(
+                  "cell (\"" + inverter + "\")"),
+              std::string::npos);
+
+    // a corner without the inverter, or without a cell that missed, has no surface tables to compare
+    EXPECT_NE(amtis("compare-direct " + requested + " " + cell_name, &compared), 0);
+    EXPECT_NE(compared.find("amtis: Compare: " + requested + " is not written, because the cells given hold no inverter"),
+              std::string::npos)
+        << compared;
+    EXPECT_NE(amtis("compare-direct " + requested + " " + cells + " " + missing, &compared), 0);
+    EXPECT_NE(compared.find("amtis: Compare: " + requested + " leaves cells out of its library, so they have no surface tables: " +
+                            missing + " misses at 2.00 of the share ("),
+              std::string::npos)
+        << compared;
 }

@@ -28,6 +28,7 @@ The stages can also be run alone:
 | `amtis validate CELL` | `build/validation/CELL.csv`, every entry at the validation and regression points against the model, and `reports/validation/CELL.PROCESS.md`; refuses a model made for another description or training run |
 | `amtis liberty CORNER [--out DIR] [--name CONFIG] CELL...` | `DIR/CORNER/amtis_lpflow__CORNER.lib` from the models (default DIR `build/lib`) and beside it the Qcrit table `amtis_lpflow__CORNER.qcrit.csv`, also where the Liberty is left out, at a locked corner or any corner named like one inside its process's domain (`amtis liberty tt_085C_1v65 --out build/requested sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1`); refuses a stale model or validation file, and at a locked corner fails when a row of `signoff/pending` that leaves a cell or corner out does not name every cell that misses there |
 | `amtis liberty --direct CORNER [--corners A,B] [--out DIR] CELL...` | the same Liberty from the direct runs of the session at A,B, with no Qcrit table, at any corner that `amtis liberty` takes; without `--corners` the session is the description's `direct_corners` where CORNER is one of them and CORNER alone otherwise (`amtis characterise CELL --corners tt_085C_1v65`, then `amtis liberty --direct tt_085C_1v65 --out build/requested-direct CELL`) |
+| `amtis compare-direct CORNER [--corners A,B] CELL...` | nothing; builds the tables of the cells at CORNER from the models as `amtis liberty CORNER` does (reusing or running its corner session for entries marked direct) and from the direct session as `amtis liberty --direct CORNER --corners A,B` does, reads the surface table bilinearly at every entry of the direct tables and prints a Markdown table of each cell's worst error as a fraction of 5% or 2 ps, its entry and both values, and the entries compared, with those outside the surface index counted apart; fails with the errors of either command when a side is missing, and with Compare when the cells, arcs or tables differ, a value is not finite, or the corner is not written or leaves a cell out |
 | `amtis qcrit-bench DIR [--name CONFIG] CELL...` | nothing; signoff's qcrit bench at its corner, which searches every row of the corner's Qcrit table under DIR on signoff's models and netlists and prints `worst_fc` and `rows` |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
 | `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, and the totals by kind |
