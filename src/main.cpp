@@ -80,7 +80,11 @@ int command_train(const Project &project, const Cell &cell)
                 std::printf("  refined at %s (%s)\n", row.point.c_str(), row.value == 0 ? "slowest" : "fastest");
             else if (row.figure == "max_capacitance_search")
                 std::printf("  %s max_capacitance searched %.4f pF\n", row.point.c_str(), row.value);
-            else if (row.figure == "time_search" || row.figure == "time_refinement")
+            else if (row.figure == "index_extended")
+                std::printf("  %s: the named load axis ends at %.4f pF and is extended to %.4f pF\n", name.c_str(), row.value, row.load);
+            else if (row.figure == "split_rows" && row.value > 0)
+                std::printf("  %s: %.0f table rows of %.0f loads split over more than one transient\n", name.c_str(), row.value, row.load);
+            else if (row.figure == "time_search" || row.figure == "time_refinement" || row.figure == "time_rank")
                 std::printf("  %s %s: %.1f s, %.0f transients\n", row.figure.c_str(), row.point.c_str(), row.value, row.slew);
             else if (row.figure == "interpolation_miss")
                 ++misses;

@@ -410,6 +410,37 @@ std::vector<double> need_numbers(const toml::node_view<const toml::node> &node, 
 
 bool near(double a, double b) { return std::fabs(a - b) <= 1e-9; }
 
+std::string number_text(double value)
+{
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
+
+// a named starting grid: rising axes of two or more points that hold the inversion entry
+IndexGrid read_start_grid(const Cell &cell, const std::string &process, const toml::node_view<const toml::node> &node)
+{
+    const std::string where = "cell " + cell.name + " grid." + process;
+    if (!(cell.inversion_slew > 0))
+        throw Error("CellDescription", where + " is named, but the cell names no inversion entry to place it around");
+    IndexGrid grid;
+    grid.slews = need_numbers(node["slews"], where + ".slews");
+    grid.loads = need_numbers(node["loads"], where + ".loads");
+    const std::pair<const std::vector<double> *, double> axes[2] = {{&grid.slews, cell.inversion_slew},
+                                                                    {&grid.loads, cell.inversion_load}};
+    for (const auto &[axis, entry] : axes) {
+        const std::string name = axis == &grid.slews ? "slews" : "loads";
+        if (axis->size() < 2 || !(axis->front() > 0))
+            throw Error("CellDescription", where + "." + name + " needs two or more positive points");
+        for (std::size_t i = 1; i < axis->size(); ++i)
+            if (!((*axis)[i] > (*axis)[i - 1]))
+                throw Error("CellDescription", where + "." + name + " does not rise at point " + std::to_string(i + 1));
+        if (std::none_of(axis->begin(), axis->end(), [&](double value) { return std::fabs(value - entry) <= 1e-12; }))
+            throw Error("CellDescription", where + "." + name + " does not hold the inversion entry " + number_text(entry));
+    }
+    return grid;
+}
+
 Process read_process(const std::string &name, const toml::node_view<const toml::node> &node)
 {
     Process process;
@@ -590,6 +621,22 @@ Project load_project(const std::string &root, const std::string &description)
         if (!entry)
             throw Error("CellDescription", "a [[cell]] entry is not a table");
         Cell cell = read_cell(*entry, project.supplies);
+        const toml::node_view<const toml::node> cell_node(*entry);
+        if (const toml::table *inversion = cell_node["inversion"].as_table()) {
+            const toml::node_view<const toml::node> inversion_node(*inversion);
+            cell.inversion_slew = need_finite(inversion_node["slew"], "cell " + cell.name + " inversion.slew", "CellDescription");
+            cell.inversion_load = need_finite(inversion_node["load"], "cell " + cell.name + " inversion.load", "CellDescription");
+            if (!(cell.inversion_slew > 0) || !(cell.inversion_load > 0))
+                throw Error("CellDescription", "cell " + cell.name + " has an inversion entry that is not positive");
+        }
+        if (const toml::table *grids = cell_node["grid"].as_table())
+            for (const auto &[process, grid] : *grids) {
+                if (!project.processes.count(std::string(process.str())))
+                    throw Error("CellDescription", "cell " + cell.name + " names a grid of process " + std::string(process.str()) +
+                                                       ", which is not described");
+                cell.start_grids[std::string(process.str())] =
+                    read_start_grid(cell, std::string(process.str()), toml::node_view<const toml::node>(grid));
+            }
         for (const auto &other : project.cells)
             if (other.name == cell.name)
                 throw Error("CellDescription", "cell " + cell.name + " is described twice");

@@ -50,6 +50,12 @@ struct Arc {
     std::map<std::string, int> side;   // level of every other input
 };
 
+// an index of slews (ns) and loads (pF)
+struct IndexGrid {
+    std::vector<double> slews;
+    std::vector<double> loads;
+};
+
 struct Cell {
     std::string name;
     std::vector<std::string> ports;    // subcircuit order
@@ -63,6 +69,10 @@ struct Cell {
     std::string latch_data;
     std::string strike_node;           // empty for a cell without Qcrit
     std::map<std::string, int> strike_state;
+    // the inversion entry, added to the index of every process; zero where none is named
+    double inversion_slew = 0;         // ns
+    double inversion_load = 0;         // pF
+    std::map<std::string, IndexGrid> start_grids;   // by process, where the description names one
 
     const Pin *pin(const std::string &pin_name) const;
     const Supply *supply(const std::string &supply_name) const;

@@ -68,16 +68,6 @@ private:
     std::chrono::steady_clock::time_point start_;
 };
 
-// the searched point with the least (or greatest) max_capacitance
-Corner extreme_point(const std::vector<std::pair<Corner, double>> &searched, bool greatest)
-{
-    size_t pick = 0;
-    for (size_t i = 1; i < searched.size(); ++i)
-        if (greatest ? searched[i].second > searched[pick].second : searched[i].second < searched[pick].second)
-            pick = i;
-    return searched[pick].first;
-}
-
 }  // namespace
 
 std::string Settings::text() const
@@ -103,6 +93,83 @@ std::map<std::string, double> least_per_output(const std::vector<std::pair<std::
             least[output] = load;
     }
     return least;
+}
+
+std::size_t pick_extreme(const std::vector<double> &values, bool greatest)
+{
+    if (values.empty())
+        throw Error("Characterise", "no values to pick from");
+    std::size_t pick = 0;
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (greatest ? values[i] > values[pick] : values[i] < values[pick])
+            pick = i;
+    return pick;
+}
+
+std::vector<double> start_axis(double low, double entry, double high, int points)
+{
+    if (points < 3 || !(low > 0) || !(entry > low) || !(high > entry)) {
+        std::ostringstream message;
+        message << "a starting axis of " << points << " points needs 0 < low < entry < high, not " << low << ", " << entry << ", "
+                << high;
+        throw Error("IndexGrid", message.str());
+    }
+    const int intervals = points - 1;
+    const int below = std::clamp(static_cast<int>(std::lround(intervals * std::log(entry / low) / std::log(high / low))), 1,
+                                 intervals - 1);
+    const int above = intervals - below;
+    std::vector<double> axis;
+    for (int i = 0; i < below; ++i)
+        axis.push_back(round_index(low * std::pow(entry / low, static_cast<double>(i) / below)));
+    axis.push_back(entry);
+    for (int i = 1; i < above; ++i)
+        axis.push_back(round_index(entry * std::pow(high / entry, static_cast<double>(i) / above)));
+    axis.push_back(high);
+    return axis;
+}
+
+std::vector<double> reaching_top(std::vector<double> loads, double top)
+{
+    if (loads.empty() || !(top > 0))
+        throw Error("IndexGrid", "a load axis needs points and a positive top");
+    if (top > loads.back())
+        loads.push_back(top);
+    return loads;
+}
+
+ProcessIndex start_index(const Cell &cell, const std::string &process, const Settings &settings, double top_slew,
+                         double top_load)
+{
+    ProcessIndex index;
+    const auto named = cell.start_grids.find(process);
+    if (named != cell.start_grids.end()) {
+        if (std::fabs(named->second.slews.back() - top_slew) > 1e-12) {
+            std::ostringstream message;
+            message << cell.name << ": the named " << process << " grid ends at a slew of " << named->second.slews.back()
+                    << " ns, not at the max_transition of " << top_slew << " ns";
+            throw Error("IndexGrid", message.str());
+        }
+        if (static_cast<int>(named->second.slews.size()) > settings.max_points ||
+            static_cast<int>(named->second.loads.size()) > settings.max_points)
+            throw Error("IndexGrid", cell.name + ": the named " + process + " grid has more than " +
+                                         std::to_string(settings.max_points) + " points on an axis");
+        index.slews = named->second.slews;
+        index.loads = reaching_top(named->second.loads, top_load);
+        return index;
+    }
+    if (!(cell.inversion_slew > 0))
+        throw Error("CellDescription", cell.name + " names no inversion entry to start its index around");
+    index.slews = start_axis(settings.slew_low, cell.inversion_slew, top_slew, settings.start_points);
+    index.loads = start_axis(settings.load_low, cell.inversion_load, top_load, settings.start_points);
+    return index;
+}
+
+int row_instances(const Cell &cell, const std::string &process, const Settings &settings)
+{
+    if (settings.instances > 0)
+        return settings.instances;
+    const auto named = cell.start_grids.find(process);
+    return named != cell.start_grids.end() ? static_cast<int>(named->second.loads.size()) : settings.start_points;
 }
 
 double index_top(const std::vector<double> &loads)
@@ -184,7 +251,7 @@ std::unique_ptr<Session> open_session(const Project &project, const Cell &cell, 
     make_dirs(folder);
     const std::string header = session_header(project, cell, stage, processes);
     for (const auto &process : processes) {
-        const Bench bench = make_bench(project, cell, process, bench_vdd, settings.instances);
+        const Bench bench = make_bench(project, cell, process, bench_vdd, row_instances(cell, process, settings));
         write_text(folder + "/bench_" + process + ".cir", bench.text);
     }
     auto session = std::make_unique<Session>(folder, header.substr(0, header.find('\n')));
@@ -199,7 +266,8 @@ std::string session_header(const Project &project, const Cell &cell, const std::
     for (const auto &process : processes) {
         sources += "source bench_" + process + ".cir\n";
         if (strike)
-            sources += "source qcrit_" + process + ".cir\n";
+            for (const auto &group : qcrit_groups())
+                sources += "source " + group.kind + "_" + process + ".cir\n";
     }
     const std::string path = project.path("decks/session.sp");
     return render(read_text(path), {{"stage", stage}, {"cell", cell.name}, {"sources", sources}}, path);
@@ -234,14 +302,16 @@ Characteriser::Characteriser(const Project &project, const Cell &cell, const std
 
 Characteriser::~Characteriser() = default;
 
-Striker &Characteriser::striker()
+Striker &Characteriser::striker(std::size_t group)
 {
-    if (!striker_) {
+    if (strikers_.empty()) {
         if (cell_.strike_node.empty())
             throw Error("CellDescription", cell_.name + " has no strike node to search Qcrit on");
-        striker_ = std::make_unique<Striker>(cell_, "qcrit", qcrit_instances().shapes, QcritLimits(), session_, *circuits_);
+        for (const auto &each : qcrit_groups())
+            strikers_.push_back(std::make_unique<Striker>(cell_, each.kind, group_instances(each).shapes, each.limits, session_,
+                                                          *circuits_));
     }
-    return *striker_;
+    return *strikers_.at(group);
 }
 
 void Characteriser::qcrit_point(const Corner &point, const std::vector<double> &starts, std::vector<ResultRow> &rows)
@@ -249,11 +319,26 @@ void Characteriser::qcrit_point(const Corner &point, const std::vector<double> &
     const QcritInstances instances = qcrit_instances();
     const auto start = std::chrono::steady_clock::now();
     session_.note("Qcrit at " + point.name);
-    const auto found = striker().qcrit(point, instances.loads, instances.pulses, starts);
+    std::vector<QcritResult> found;
+    std::size_t transients = 0;
+    const auto &groups = qcrit_groups();
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+        const QcritInstances group = group_instances(groups[g]);
+        std::vector<double> group_starts;
+        if (!starts.empty())
+            group_starts.assign(starts.begin() + static_cast<std::ptrdiff_t>(found.size()),
+                                starts.begin() + static_cast<std::ptrdiff_t>(found.size() + group.loads.size()));
+        const auto searched = striker(g).qcrit(point, group.loads, group.pulses, group_starts);
+        transients += searched.front().log.size();
+        found.insert(found.end(), searched.begin(), searched.end());
+    }
+    if (found.size() != instances.shapes.size())
+        throw Error("Pulse", "the Qcrit groups hold " + std::to_string(found.size()) + " of " +
+                                 std::to_string(instances.shapes.size()) + " instances");
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     for (std::size_t k = 0; k < found.size(); ++k)
         rows.push_back({point.name, "qcrit", cell_.strike_node, instances.shapes[k], 0, instances.loads[k], found[k].qcrit});
-    rows.push_back({point.name, "time_qcrit", "", "", static_cast<double>(found.front().log.size()), 0, seconds});
+    rows.push_back({point.name, "time_qcrit", "", "", static_cast<double>(transients), 0, seconds});
 }
 
 std::vector<ResultRow> Characteriser::qcrit_rows()
@@ -310,6 +395,20 @@ void Characteriser::select(const Corner &point)
     current_ = point;
 }
 
+int Characteriser::instances() const { return row_instances(cell_, current().process, settings_); }
+
+double Characteriser::rank_transition(const Corner &point, double load)
+{
+    const double top_slew = thresholds_.at(point.process).max_transition;
+    const auto arcs = timing_arcs();
+    double worse = 0;
+    for (size_t a = 0; a < arcs.size(); ++a) {
+        fill(point, a, {top_slew}, {load});
+        worse = std::max(worse, worse_transition(cache_.at({point.name, a, top_slew, load})));
+    }
+    return worse;
+}
+
 double Characteriser::hold_for(double load) const
 {
     const Thresholds &t = thresholds_.at(current().process);
@@ -354,8 +453,9 @@ std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, con
     const Thresholds &t = thresholds_.at(point.process);
     const double vdd = point.vdd;
     const std::string out_pin = arc.to;
-    if (loads.empty() || static_cast<int>(loads.size()) > settings_.instances)
-        throw Error("Characterise", "a row holds 1 to " + std::to_string(settings_.instances) + " loads");
+    const int instances = this->instances();
+    if (loads.empty() || static_cast<int>(loads.size()) > instances)
+        throw Error("Characterise", "a row holds 1 to " + std::to_string(instances) + " loads");
 
     // input ramp: full swing over slew / (upper - lower), times the derate
     const double ramp = slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
@@ -375,7 +475,7 @@ std::vector<EdgeValues> Characteriser::row_once(const Arc &arc, double slew, con
         commands += "alter @" + input_source(pin) + "[pulse] = " + pulse + "\n";
         commands += "alter @" + capacitance_source(pin) + "[pulse] = " + dc_pulse(0) + "\n";
     }
-    for (int k = 0; k < settings_.instances; ++k) {
+    for (int k = 0; k < instances; ++k) {
         const double load = k < static_cast<int>(loads.size()) ? loads[k] : settings_.load_low;
         for (const auto &output : cell_.outputs())
             commands += "alter " + load_name(k, output) + " = " + pf(load) + "\n";
@@ -650,7 +750,10 @@ void Characteriser::fill(const Corner &point, size_t arc_index, const std::vecto
         std::vector<double> row_sorted = row_loads;
         std::sort(row_sorted.begin(), row_sorted.end());
         const double hold = hold_for_row(arc_index, row_sorted);
-        for (const auto &chunk : load_chunks(missing, settings_.instances)) {
+        const auto chunks = load_chunks(missing, instances());
+        if (chunks.size() > 1)
+            ++split_rows_;
+        for (const auto &chunk : chunks) {
             const auto edges = row(arcs[arc_index], slew, chunk, hold);
             for (size_t k = 0; k < chunk.size(); ++k) {
                 cache_[{point.name, arc_index, slew, chunk[k]}] = edges[k];
@@ -825,44 +928,93 @@ std::vector<ResultRow> Characteriser::train()
     return rows;
 }
 
-void Characteriser::train_process(const std::string &process, const std::vector<Corner> &points, std::vector<ResultRow> &rows)
+Characteriser::Extremes Characteriser::find_extremes(const std::string &process, const std::vector<Corner> &points,
+                                                     std::vector<ResultRow> &rows)
 {
-    // max_capacitance searched at the lowest and the highest VDD of every temperature, because the drive
-    // need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C)
+    // the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not
+    // at -45 C), so the lowest and the highest VDD of every temperature are ranked by one row at the top
+    // slew on the load that the named grid ends at
+    const Thresholds &t = thresholds_.at(process);
     double vdd_low = points.front().vdd, vdd_high = vdd_low;
     for (const auto &point : points) {
         vdd_low = std::min(vdd_low, point.vdd);
         vdd_high = std::max(vdd_high, point.vdd);
     }
-    std::vector<std::pair<Corner, double>> searched;
-    for (const auto &point : points)
-        if (point.vdd == vdd_low || point.vdd == vdd_high) {
-            const Clock clock(transients_);
-            searched.emplace_back(point, search_point(point, rows, "max_capacitance_search"));
-            clock.row(point.name, "time_search", rows);
+    if (!(vdd_high > vdd_low))
+        throw Error("Characterise", cell_.name + ": the " + process + " training grid has no two voltages to rank its points at");
+    const auto named = cell_.start_grids.find(process);
+    const double rank_load = named != cell_.start_grids.end() ? named->second.loads.back() : settings_.search_start;
+    std::vector<Corner> lowest, highest;
+    std::vector<double> lowest_transitions, highest_transitions;
+    for (const auto &point : points) {
+        if (point.vdd != vdd_low && point.vdd != vdd_high)
+            continue;
+        const Clock clock(transients_);
+        const double worse = rank_transition(point, rank_load);
+        clock.row(point.name, "time_rank", rows);
+        rows.push_back({point.name, "rank_transition", "", "", t.max_transition, rank_load, worse});
+        slopes_[point.name] = worse / rank_load;
+        (point.vdd == vdd_low ? lowest : highest).push_back(point);
+        (point.vdd == vdd_low ? lowest_transitions : highest_transitions).push_back(worse);
+    }
+    Extremes extremes;
+    extremes.slowest = lowest[pick_extreme(lowest_transitions, true)];
+    extremes.fastest = highest[pick_extreme(highest_transitions, false)];
+
+    // one search at the fastest point fixes the index top; a point of the highest VDD whose transition
+    // at that top is still short of the limit reaches further, so it is searched as well
+    std::set<std::string> searched;
+    Corner next = extremes.fastest;
+    for (;;) {
+        const Clock clock(transients_);
+        search_point(next, rows, "max_capacitance_search");
+        clock.row(next.name, "time_search", rows);
+        searched.insert(next.name);
+        double greatest = 0;
+        for (const auto &row : rows)
+            if (row.figure == "max_capacitance_search" && row.point == next.name)
+                greatest = std::max(greatest, row.value);
+        if (greatest > extremes.top_load) {
+            extremes.top_load = greatest;
+            extremes.fastest = next;
         }
-    if (searched.size() < 2)
-        throw Error("Characterise", cell_.name + ": the " + process + " training grid has no two voltages to search max_capacitance at");
-    const auto slowest = extreme_point(searched, false);
-    const auto fastest = extreme_point(searched, true);
+        const double top = start_index(cell_, process, settings_, t.max_transition, round_index(extremes.top_load)).loads.back();
+        bool again = false;
+        for (const auto &point : highest)
+            if (!searched.count(point.name) && rank_transition(point, top) < t.max_transition - settings_.transition_tolerance) {
+                next = point;
+                again = true;
+                break;
+            }
+        if (!again)
+            break;
+    }
+    if (extremes.top_load <= settings_.load_low)
+        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index at " + process);
+    return extremes;
+}
+
+void Characteriser::train_process(const std::string &process, const std::vector<Corner> &points, std::vector<ResultRow> &rows)
+{
+    const double top_slew = thresholds_.at(process).max_transition;
+    const auto named = cell_.start_grids.find(process);
+    slope_ = 0;
+    const Extremes extremes = find_extremes(process, points, rows);
+    const Corner &slowest = extremes.slowest, &fastest = extremes.fastest;
     std::set<std::string> names;
     for (const auto &point : points)
         names.insert(point.name);
-    double top_load = 0;
-    for (const auto &row : rows)
-        if (row.figure == "max_capacitance_search" && names.count(row.point))
-            top_load = std::max(top_load, row.value);
-    slope_ = 0;
-    for (const auto &[point, load] : searched)
-        slope_ = std::max(slope_, slopes_.at(point.name));
-    if (top_load <= settings_.load_low)
-        throw Error("Characterise", cell_.name + ": max_capacitance below the first load index at " + process);
-    rows.push_back({process, "ns_per_pf", "", "", 0, 0, slope_});
+    const double top_load = extremes.top_load;
 
     // the index is refined at the slowest and the fastest point only, then holds at every point
-    const double top_slew = thresholds_.at(process).max_transition;
-    std::vector<double> slews = geometric_grid(settings_.slew_low, top_slew, settings_.start_points);
-    std::vector<double> loads = geometric_grid(settings_.load_low, round_index(top_load), settings_.start_points);
+    const ProcessIndex start = start_index(cell_, process, settings_, top_slew, round_index(top_load));
+    std::vector<double> slews = start.slews;
+    std::vector<double> loads = start.loads;
+    if (named != cell_.start_grids.end() && loads.size() > named->second.loads.size()) {
+        std::cerr << cell_.name << ": the named " << process << " load axis ends at " << named->second.loads.back()
+                  << " pF, below the searched " << loads.back() << " pF, and is extended to it\n";
+        rows.push_back({process, "index_extended", "", "", 0, loads.back(), named->second.loads.back()});
+    }
     std::vector<Corner> refined{slowest};
     if (fastest.name != slowest.name)
         refined.push_back(fastest);
@@ -873,6 +1025,13 @@ void Characteriser::train_process(const std::string &process, const std::vector<
     for (const auto &point : refined)
         rows.push_back({point.name, "refinement_point", "", "", 0, 0, point.name == slowest.name ? 0.0 : 1.0});
 
+    // the hold slope of every later row and of validation: the greatest per pF seen in the process
+    for (const auto &point : points)
+        if (slopes_.count(point.name))
+            slope_ = std::max(slope_, slopes_.at(point.name));
+    rows.push_back({process, "ns_per_pf", "", "", 0, 0, slope_});
+
+    split_rows_ = 0;
     for (const auto &point : points) {
         const Clock clock(transients_);
         table_rows(point, slews, loads, rows);
@@ -880,6 +1039,7 @@ void Characteriser::train_process(const std::string &process, const std::vector<
         for (const auto &[output, load] : table_max_capacitance(point, loads))
             rows.push_back({point.name, "max_capacitance", output, "", top_slew, 0, load});
     }
+    rows.push_back({process, "split_rows", "", "", 0, static_cast<double>(loads.size()), static_cast<double>(split_rows_)});
 
     // the table value against the search where both exist
     for (const auto &row : rows)
@@ -914,9 +1074,12 @@ std::vector<ResultRow> Characteriser::on_index(const std::map<std::string, Proce
         return found->second;
     };
     std::vector<ResultRow> rows;
+    std::map<std::string, int> split;
     for (const auto &point : points_) {
         const ProcessIndex &index = index_at(point);
+        split_rows_ = 0;
         table_rows(point, index.slews, index.loads, rows);
+        split[point.process] += split_rows_;
         const double top_slew = thresholds_.at(point.process).max_transition;
         for (const auto &[output, load] : table_max_capacitance(point, index.loads))
             rows.push_back({point.name, "max_capacitance", output, "", top_slew, 0, load});
@@ -925,6 +1088,9 @@ std::vector<ResultRow> Characteriser::on_index(const std::map<std::string, Proce
         index_at(point);
         capacitance_rows(point, rows);
     }
+    for (const auto &[process, count] : split)
+        rows.push_back({process, "split_rows", "", "", 0, static_cast<double>(indexes.at(process).loads.size()),
+                        static_cast<double>(count)});
     return rows;
 }
 
@@ -1045,15 +1211,21 @@ bool has_strike(const Cell &cell) { return !cell.strike_node.empty(); }
 std::string qcrit_plan()
 {
     const QcritInstances instances = qcrit_instances();
-    const QcritLimits limits;
     std::ostringstream out;
     for (std::size_t k = 0; k < instances.pulses.size(); ++k) {
         const StrikePulse &pulse = instances.pulses[k];
         out << "* qcrit_instance " << k << " " << pulse.shape << " " << spice_number(pulse.ta) << " " << spice_number(pulse.tb) << " "
             << spice_number(pulse.tau) << " " << spice_number(instances.loads[k]) << "\n";
     }
-    out << "* qcrit " << spice_number(limits.start) << " " << limits.expansions << " " << spice_number(limits.tolerance) << " "
-        << limits.steps << " " << spice_number(limits.max_step) << " " << spice_number(limits.strike_start) << "\n";
+    for (const auto &group : qcrit_groups()) {
+        const QcritLimits &limits = group.limits;
+        out << "* qcrit " << group.kind;
+        for (double load : group.loads)
+            out << " " << spice_number(load);
+        out << " limits " << spice_number(limits.start) << " " << limits.expansions << " " << spice_number(limits.tolerance) << " "
+            << limits.steps << " " << spice_number(limits.max_step) << " " << spice_number(limits.strike_start) << " "
+            << spice_number(limits.stop) << "\n";
+    }
     return out.str();
 }
 
@@ -1066,15 +1238,16 @@ Generated generate(const Project &project, const Cell &cell, const std::string &
     generated.header = session_header(project, cell, stage, processes, strike);
     generated.deck = generated.header + plan_text(cell, points, thresholds, settings) + plan + (strike ? qcrit_plan() : "");
     for (const auto &process : processes) {
-        const Bench bench = make_bench(project, cell, process, bench_vdd, settings.instances);
+        const Bench bench = make_bench(project, cell, process, bench_vdd, row_instances(cell, process, settings));
         generated.files.emplace_back("bench_" + process + ".cir", bench.text);
         generated.deck += bench.text;
-        if (strike) {
-            const Bench qcrit = make_strike_bench(project, cell, "qcrit", process, bench_vdd, qcrit_instances().shapes,
-                                                  QcritLimits().strike_start);
-            generated.files.emplace_back("qcrit_" + process + ".cir", qcrit.text);
-            generated.deck += qcrit.text;
-        }
+        if (strike)
+            for (const auto &group : qcrit_groups()) {
+                const Bench qcrit = make_strike_bench(project, cell, group.kind, process, bench_vdd, group_instances(group).shapes,
+                                                      group.limits.strike_start);
+                generated.files.emplace_back(group.kind + "_" + process + ".cir", qcrit.text);
+                generated.deck += qcrit.text;
+            }
     }
     return generated;
 }

@@ -31,7 +31,7 @@ struct Thresholds {
 };
 
 struct Settings {
-    int instances = 16;             // load instances in one transient
+    int instances = 0;              // load instances in one transient; 0 takes the process's starting load axis
     int start_points = 8;
     int max_points = 18;
     double slew_low = 0.01;         // ns
@@ -82,6 +82,21 @@ struct ProcessIndex {
     std::vector<double> slews, loads;
     double slope = 0;
 };
+
+// points geometric from low to entry and from entry to high, so the entry is one of them and each
+// side takes its share of the intervals by its span in log
+std::vector<double> start_axis(double low, double entry, double high, int points);
+// a load axis that reaches top: where its last load lies below top, top is added as a point
+std::vector<double> reaching_top(std::vector<double> loads, double top);
+// the index that a process's refinement starts from: the grid the description names for the process,
+// its load axis reaching top_load, or else start_axis on both axes around the inversion entry
+ProcessIndex start_index(const Cell &cell, const std::string &process, const Settings &settings, double top_slew,
+                         double top_load);
+// load instances of a process circuit: settings.instances where set, else one for each load of the
+// process's named grid, or start_points where none is named
+int row_instances(const Cell &cell, const std::string &process, const Settings &settings);
+// the points of searched with the greatest value, the earlier of equals; least picks the least
+std::size_t pick_extreme(const std::vector<double> &values, bool greatest);
 
 struct EdgeValues {
     double cell_rise = 0, cell_fall = 0;
@@ -147,16 +162,29 @@ public:
     std::vector<ResultRow> qcrit_rows_from(const std::vector<double> &starts);
 
     void select(const Corner &point);
+    // rows run as more than one transient, because they held more loads than the circuit's instances
+    int split_rows() const { return split_rows_; }
     // hold after each edge of a row whose largest load is load, from the slope of the searches
     double hold_for(double load) const;
     // hold of a row of the arc at the current point: the largest transition reached there at the
     // row's largest load, or hold_for before any row reached it
     double hold_for_row(size_t arc_index, const std::vector<double> &loads) const;
 
+    // the slowest and the fastest training point of a process and the index top: one row at the top
+    // slew ranks the lowest and the highest VDD of every temperature, and max_capacitance is searched at
+    // the fastest, and at any other point of the highest VDD that reaches past the top found
+    struct Extremes {
+        Corner slowest, fastest;
+        double top_load = 0;
+    };
+    Extremes find_extremes(const std::string &process, const std::vector<Corner> &points, std::vector<ResultRow> &rows);
+
 private:
     void train_process(const std::string &process, const std::vector<Corner> &points, std::vector<ResultRow> &rows);
     std::vector<EdgeValues> row_once(const Arc &arc, double slew, const std::vector<double> &loads, double hold);
     const Corner &current() const { return current_; }
+    int instances() const;
+    double rank_transition(const Corner &point, double load);
     std::vector<Arc> timing_arcs() const;
     double search_point(const Corner &point, std::vector<ResultRow> &rows, const std::string &figure);
     void fill(const Corner &point, size_t arc_index, const std::vector<double> &row_slews, const std::vector<double> &row_loads);
@@ -177,8 +205,8 @@ private:
     Session &session_;
     std::unique_ptr<Circuits> owned_;
     Circuits *circuits_ = nullptr;
-    std::unique_ptr<Striker> striker_;
-    Striker &striker();
+    std::vector<std::unique_ptr<Striker>> strikers_;     // one for each Qcrit group
+    Striker &striker(std::size_t group);
     void qcrit_point(const Corner &point, const std::vector<double> &starts, std::vector<ResultRow> &rows);
     Corner current_;
     double ns_per_pf_ = 0;
@@ -187,6 +215,7 @@ private:
     std::map<std::string, double> slopes_;          // by searched point
     std::map<std::tuple<std::string, size_t, double, double>, EdgeValues> cache_;
     std::map<std::tuple<std::string, size_t, double>, double> reached_;     // worse transition by (point, arc, load)
+    int split_rows_ = 0;                            // rows run as more than one transient
 };
 
 // thresholds of every process of the points and of tt, from the kit Liberty the description names

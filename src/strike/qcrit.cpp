@@ -274,6 +274,34 @@ QcritInstances qcrit_instances()
     return instances;
 }
 
+const std::vector<QcritGroup> &qcrit_groups()
+{
+    static const std::vector<QcritGroup> groups = [] {
+        QcritLimits light, heavy;
+        light.max_step = 0.002;
+        light.stop = 0.35;
+        heavy.max_step = 0.001;
+        heavy.stop = 0.45;
+        return std::vector<QcritGroup>{{"qcrit", {0.002, 0.005, 0.010, 0.020}, light}, {"qcrit_heavy", {0.050}, heavy}};
+    }();
+    return groups;
+}
+
+QcritInstances group_instances(const QcritGroup &group)
+{
+    const QcritInstances all = qcrit_instances();
+    QcritInstances instances;
+    for (std::size_t k = 0; k < all.loads.size(); ++k)
+        if (std::find(group.loads.begin(), group.loads.end(), all.loads[k]) != group.loads.end()) {
+            instances.shapes.push_back(all.shapes[k]);
+            instances.loads.push_back(all.loads[k]);
+            instances.pulses.push_back(all.pulses[k]);
+        }
+    if (instances.loads.empty())
+        throw Error("Pulse", "Qcrit group " + group.kind + " holds no load of the Qcrit axis");
+    return instances;
+}
+
 const std::vector<double> &qcrit_loads()
 {
     static const std::vector<double> loads = {0.002, 0.005, 0.010, 0.020, 0.050};
@@ -412,8 +440,46 @@ std::string Striker::transient(const std::vector<StrikePulse> &pulses) const
             step = std::min(step, pulse.tau / 10 * 1e-3);
         }
     }
-    const double stop = limits_.strike_start + std::max(0.5, 10 * longest * 1e-3);
+    const double stop = limits_.strike_start + (limits_.stop > 0 ? limits_.stop : std::max(0.5, 10 * longest * 1e-3));
     return "tran " + spice_number(step * 1e-9) + " " + spice_number(stop * 1e-9) + " 0 " + spice_number(step * 1e-9);
+}
+
+std::vector<double> Striker::run_margins(const Corner &point, const std::string &analysis, const std::vector<double> &charges)
+{
+    std::string commands;
+    for (std::size_t k = 0; k < charges.size(); ++k)
+        commands += "alter vq" + id(k) + " dc = " + spice_number(charges[k]) + "\n";
+    session_.run(commands);
+    session_.analyse(analysis, point.temp);
+
+    // an output that is not upset never crosses the threshold, so tup may fail: a no-capture step
+    const double threshold = qcrit_threshold(point.vdd);
+    const std::string start = spice_number(limits_.strike_start * 1e-9);
+    commands.clear();
+    std::set<std::string> may_fail;
+    for (std::size_t k = 0; k < charges.size(); ++k) {
+        const std::string out = "v(" + struck_node(k, cell_.strike_node) + ")";
+        commands += "meas tran vmin" + id(k) + " min " + out + " from=" + start + "\n";
+        commands += "meas tran tup" + id(k) + " when " + out + "=" + spice_number(threshold) + " fall=1\n";
+        may_fail.insert("tup" + id(k));
+    }
+    commands += "destroy all";
+    const auto values = Session::values(session_.run(commands, may_fail));
+    std::vector<double> result;
+    for (std::size_t k = 0; k < charges.size(); ++k)
+        result.push_back(need(values, "vmin" + id(k)) - threshold);
+    return result;
+}
+
+std::vector<double> Striker::margins(const Corner &point, const std::vector<double> &loads, const std::vector<StrikePulse> &pulses,
+                                     const std::vector<double> &charges)
+{
+    if (charges.size() != shapes_.size())
+        throw Error("Pulse", "the strike circuit holds " + std::to_string(shapes_.size()) + " instances, and " +
+                                 std::to_string(charges.size()) + " charges were given");
+    select(point);
+    prepare(loads, pulses);
+    return run_margins(point, transient(pulses), charges);
 }
 
 std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<double> &loads,
@@ -425,32 +491,7 @@ std::vector<QcritResult> Striker::qcrit(const Corner &point, const std::vector<d
     select(point);
     prepare(loads, pulses);
     const std::string analysis = transient(pulses);
-    const double threshold = qcrit_threshold(point.vdd);
-    const std::string start = spice_number(limits_.strike_start * 1e-9);
-
-    auto margins = [&](const std::vector<double> &charges) {
-        std::string commands;
-        for (std::size_t k = 0; k < charges.size(); ++k)
-            commands += "alter vq" + id(k) + " dc = " + spice_number(charges[k]) + "\n";
-        session_.run(commands);
-        session_.analyse(analysis, point.temp);
-
-        // an output that is not upset never crosses the threshold, so tup may fail: a no-capture step
-        commands.clear();
-        std::set<std::string> may_fail;
-        for (std::size_t k = 0; k < charges.size(); ++k) {
-            const std::string out = "v(" + struck_node(k, cell_.strike_node) + ")";
-            commands += "meas tran vmin" + id(k) + " min " + out + " from=" + start + "\n";
-            commands += "meas tran tup" + id(k) + " when " + out + "=" + spice_number(threshold) + " fall=1\n";
-            may_fail.insert("tup" + id(k));
-        }
-        commands += "destroy all";
-        const auto values = Session::values(session_.run(commands, may_fail));
-        std::vector<double> result;
-        for (std::size_t k = 0; k < charges.size(); ++k)
-            result.push_back(need(values, "vmin" + id(k)) - threshold);
-        return result;
-    };
+    auto margins = [&](const std::vector<double> &charges) { return run_margins(point, analysis, charges); };
     return starts.empty() ? search_qcrit(margins, shapes_.size(), limits_) : search_qcrit_from(margins, starts, limits_);
 }
 

@@ -25,6 +25,7 @@ struct QcritLimits {
     int steps = 12;             // Brent steps after the bracket
     double max_step = 0.002;    // ns, never more than tb / 2 or tau / 10
     double strike_start = 0.02; // ns
+    double stop = 0;            // ns after strike_start; 0 takes ten times the longest time constant, 0.5 ns at least
 };
 
 struct QcritStep {
@@ -75,6 +76,19 @@ struct QcritInstances {
 };
 QcritInstances qcrit_instances();
 
+// loads of the Qcrit axis searched in a circuit of their own, with their own step and stop
+struct QcritGroup {
+    std::string kind;           // the circuit's kind in its title
+    std::vector<double> loads;  // pF
+    QcritLimits limits;
+};
+// the groups that training, validation and corner sessions search, in the order of the load axis:
+// 2 to 20 fF at a 2 ps step to 0.35 ns after the strike, and 50 fF, whose Qcrit moves by 0.034 fC
+// from a 1 ps run at a 2 ps step, at 1 ps to 0.45 ns
+const std::vector<QcritGroup> &qcrit_groups();
+// the instances of qcrit_instances() on the loads of a group, in the same order
+QcritInstances group_instances(const QcritGroup &group);
+
 // a strike circuit of one process, titled "* amtis KIND CELL PROCESS": one instance for each shape
 // given, in that order, each pulse starting at strike_start (ns); on the kit's .lib section of the
 // process and the cell's netlist, or with models, a header file of models to include, and netlist
@@ -96,6 +110,10 @@ public:
     std::vector<QcritResult> qcrit(const Corner &point, const std::vector<double> &loads,
                                    const std::vector<StrikePulse> &pulses, const std::vector<double> &starts = {});
 
+    // least output voltage less the threshold of every instance at the charges given (fC), one transient
+    std::vector<double> margins(const Corner &point, const std::vector<double> &loads, const std::vector<StrikePulse> &pulses,
+                                const std::vector<double> &charges);
+
     // charge of one pulse as ngspice integrates the injected current, fC
     double injected_charge(const Corner &point, std::size_t instance, double load, const StrikePulse &pulse, double charge);
 
@@ -106,6 +124,7 @@ private:
     void select(const Corner &point);
     void prepare(const std::vector<double> &loads, const std::vector<StrikePulse> &pulses);
     std::string transient(const std::vector<StrikePulse> &pulses) const;
+    std::vector<double> run_margins(const Corner &point, const std::string &analysis, const std::vector<double> &charges);
 
     const Cell &cell_;
     std::string kind_;

@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "measure/characterise.h"
+#include "measure/table.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
@@ -18,6 +19,7 @@
 #include <filesystem>
 #include <functional>
 #include <memory>
+#include <sstream>
 #include <string>
 #include <sys/file.h>
 #include <sys/wait.h>
@@ -405,30 +407,36 @@ TEST(Ngspice, FlatRunIsNotCutByHeldSources)
     EXPECT_GE(held, 310);
 }
 
-// a row of 17 loads runs as two transients of the 16-instance bench, each spanning the row, with the
-// hold of the heaviest load; the same row in one transient of a 17-instance bench gives the same values
+// the tt circuit of clkinvkapwr_2 holds the 18 instances of its named load axis; a row of 19 loads, as
+// after refinement grows the axis by one point, runs as two transients that each span the row, with the
+// hold of the heaviest load, is counted as split, and gives the values of one 19-instance transient
 TEST(Ngspice, RowOverTwoTransientsMatchesOneTransient)
 {
     const Project p = project();
     const Cell &cell = p.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
     const Corner point{"tt_025C_1v80", "tt", 1.80, 25};
+    const Settings split;
+    ASSERT_EQ(row_instances(cell, "tt", split), 18);
     std::vector<double> loads;
-    for (int k = 0; k < 17; ++k)
-        loads.push_back(0.0005 * std::pow(400.0, k / 16.0));
+    for (int k = 0; k < 19; ++k)
+        loads.push_back(round_index(0.0005 * std::pow(400.0, k / 18.0)));
     const DirectRow request{first_arc(cell).from, 0.1, loads};
+    int splits = 0;
     const auto entries = [&](const Settings &settings, const std::string &folder) {
         auto session = open_session(p, cell, "test", {"tt"}, settings, folder);
         Characteriser characteriser(p, cell, {point}, kit_thresholds(p, {point}), settings, *session);
         const auto rows = characteriser.rows_at({request}, 2.0, false);
+        splits = characteriser.split_rows();
         session->close();
         return rows;
     };
-    const Settings split;
     Settings whole;
-    whole.instances = 17;
+    whole.instances = 19;
     const std::string split_folder = scratch_folder("split-row");
     const auto a = entries(split, split_folder);
+    EXPECT_EQ(splits, 1);
     const auto b = entries(whole, scratch_folder("whole-row"));
+    EXPECT_EQ(splits, 0);
     ASSERT_EQ(a.size(), 4 * loads.size());
     ASSERT_EQ(a.size(), b.size());
     for (size_t k = 0; k < a.size(); ++k) {
@@ -436,6 +444,10 @@ TEST(Ngspice, RowOverTwoTransientsMatchesOneTransient)
         ASSERT_DOUBLE_EQ(a[k].load, b[k].load);
         EXPECT_NEAR(a[k].value, b[k].value, std::max(0.002 * std::fabs(b[k].value), 0.0001)) << a[k].figure << " " << a[k].load;
     }
+    const std::string bench = read_text(split_folder + "/bench_tt.cir");
+    EXPECT_NE(bench.find("\nx17 "), std::string::npos);
+    EXPECT_EQ(bench.find("\nx18 "), std::string::npos);
+
     // both transients hold as long as the 0.2 pF load needs
     const std::string log = read_text(split_folder + "/session.log");
     const auto hold_of = [&](const std::string &start) {
@@ -445,8 +457,10 @@ TEST(Ngspice, RowOverTwoTransientsMatchesOneTransient)
         const size_t from = log.find(" hold ", at) + 6;
         return log.substr(from, log.find(' ', from) - from);
     };
-    EXPECT_EQ(hold_of("loads 9 top 0.2 "), hold_of("loads 8 top 0.13"));
-    EXPECT_EQ(hold_of("loads 8 top 0.13").find("no line"), std::string::npos);
+    std::ostringstream second;
+    second << "loads 9 top " << loads[17] << " ";
+    EXPECT_EQ(hold_of("loads 10 top 0.2 "), hold_of(second.str()));
+    EXPECT_EQ(hold_of(second.str()).find("no line"), std::string::npos);
 }
 
 TEST(Ngspice, MaxCapacitanceMeetsTransitionLimit)

@@ -43,10 +43,12 @@ double seconds_since(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-// every entry of one training point (1.76 V, 45 C, between the searched columns) on a 14 by 14 index
-// up to the cell's tt index top, with the release 1 settings (20 ps maximum step, hold from the slope
-// of the 1.35 V search) and with the defaults; tables within 0.2% or 0.1 ps, capacitances within 0.2%.
-// The search at 1.35 V runs in the first session, before its point is timed.
+// the entries of one training point (1.76 V, 45 C, between the searched columns) on four rows of a
+// 14 by 14 index up to the cell's tt index top, with the release 1 settings (20 ps maximum step, hold
+// from the slope of the 1.35 V search) and with the defaults; tables within 0.2% or 0.1 ps, capacitances
+// within 0.2%. The rows are the first slew and the three largest, where the long ramps hold the
+// inverter's light-load entries that move most. The search at 1.35 V runs in the first session,
+// before its point is timed.
 void hold_point(const std::string &cell_name, double index_top)
 {
     const Project project = load_project(source_folder());
@@ -54,7 +56,8 @@ void hold_point(const std::string &cell_name, double index_top)
     const Corner searched{"tt_045C_1v35", "tt", 1.35, 45};
     const Corner point{"tt_045C_1v76", "tt", 1.76, 45};
     const auto thresholds = kit_thresholds(project, {point});
-    const auto slews = geometric(0.01, 1.5, 14);
+    const auto grid = geometric(0.01, 1.5, 14);
+    const std::vector<double> slews{grid[0], grid[11], grid[12], grid[13]};
     const auto loads = geometric(0.0005, index_top, 14);
 
     Settings before;
@@ -114,7 +117,7 @@ void hold_point(const std::string &cell_name, double index_top)
 
 }  // namespace
 
-// a known miss: three light-load entries (32 ps to 125 ps) move by up to 1.14 times the bound
+// a known miss: three light-load entries (32 ps to 125 ps) move by up to 1.15 times the bound
 TEST(PointCostMiss, InverterTablesHoldAcrossSettings)
 {
     hold_point("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", 0.4775);

@@ -14,6 +14,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <iostream>
@@ -377,4 +378,99 @@ TEST(Strike, CornerQcritFromStartMatchesFullSearch)
         ++compared;
     }
     EXPECT_EQ(compared, values.size());
+}
+
+namespace {
+
+// each Qcrit group with its own step and stop against a 1 ps step to 1.02 ns, at the slowest and the
+// fastest training point of each process as training ranks them. Both settings are run at the same two
+// charges 0.05 fC either side of the group's own Qcrit, and each crossing is taken by linear
+// interpolation between them, so the difference is the setting's and not the searches' stopping error.
+void groups_against_one_picosecond(const std::string &cell_name, const std::vector<Corner> &points)
+{
+    const Project p = load_project(source_folder());
+    const Cell &cell = p.cell(cell_name);
+    const std::string folder = scratch_folder("qcrit_groups");
+    double worst = 0;
+    std::vector<std::string> processes;
+    for (const auto &point : points)
+        if (std::find(processes.begin(), processes.end(), point.process) == processes.end())
+            processes.push_back(point.process);
+
+    // one session for each process, with a circuit for each group
+    for (const auto &process : processes) {
+        const std::string where = folder + "/" + process;
+        make_dirs(where);
+        std::string sources;
+        for (const auto &group : qcrit_groups()) {
+            const Bench bench = make_strike_bench(p, cell, group.kind, process, bench_vdd, group_instances(group).shapes,
+                                                  group.limits.strike_start);
+            write_text(where + "/" + group.kind + ".cir", bench.text);
+            sources += "source " + group.kind + ".cir\n";
+        }
+        const std::string path = p.path("decks/session.sp");
+        const std::string header = render(read_text(path), {{"stage", "test"}, {"cell", cell.name}, {"sources", sources}}, path);
+        Session session(where, header.substr(0, header.find('\n')));
+        session.run(header.substr(header.find('\n') + 1));
+        Circuits circuits(session, bench_vdd);
+
+        for (const auto &point : points) {
+            if (point.process != process)
+                continue;
+            for (const auto &group : qcrit_groups()) {
+                const QcritInstances instances = group_instances(group);
+                QcritLimits fine = group.limits;
+                fine.max_step = 0.001;
+                fine.stop = 0;
+                Striker at_chosen(cell, group.kind, instances.shapes, group.limits, session, circuits);
+                Striker at_fine(cell, group.kind, instances.shapes, fine, session, circuits);
+                const auto found = at_chosen.qcrit(point, instances.loads, instances.pulses);
+                std::vector<double> below, above;
+                for (const auto &result : found) {
+                    below.push_back(result.qcrit - 0.05);
+                    above.push_back(result.qcrit + 0.05);
+                }
+                const auto crossing = [&](Striker &striker) {
+                    const auto low = striker.margins(point, instances.loads, instances.pulses, below);
+                    const auto high = striker.margins(point, instances.loads, instances.pulses, above);
+                    std::vector<double> charges;
+                    for (std::size_t k = 0; k < low.size(); ++k) {
+                        EXPECT_TRUE(low[k] >= 0 && high[k] < 0) << point.name << " " << instances.shapes[k] << " " << instances.loads[k]
+                                                                << ": no crossing within 0.05 fC of " << found[k].qcrit << " fC";
+                        charges.push_back(below[k] + (above[k] - below[k]) * low[k] / (low[k] - high[k]));
+                    }
+                    return charges;
+                };
+                const auto chosen = crossing(at_chosen);
+                const auto reference = crossing(at_fine);
+                for (std::size_t k = 0; k < chosen.size(); ++k) {
+                    const double difference = chosen[k] - reference[k];
+                    worst = std::max(worst, std::fabs(difference));
+                    std::printf("%s %s %s %g fF: %.4f fC against %.4f fC at 1 ps (%+.4f)\n", cell_name.c_str(), point.name.c_str(),
+                                instances.shapes[k].c_str(), instances.loads[k] * 1e3, chosen[k], reference[k], difference);
+                    EXPECT_LE(std::fabs(difference), 0.025) << point.name << " " << instances.shapes[k] << " " << instances.loads[k];
+                }
+            }
+        }
+        session.close();
+    }
+    std::printf("%s: worst %.4f fC of 0.025 fC\n", cell_name.c_str(), worst);
+}
+
+}  // namespace
+
+TEST(Strike, IsolationQcritGroupsAgainstOnePicosecond)
+{
+    groups_against_one_picosecond("sky130_fd_sc_hd__lpflow_inputiso1p_1",
+                                  {{"tt_n45C_1v35", "tt", 1.35, -45}, {"tt_150C_2v00", "tt", 2.00, 150},
+                                   {"ss_n45C_1v30", "ss", 1.30, -45}, {"ss_150C_1v85", "ss", 1.85, 150},
+                                   {"ff_n45C_1v50", "ff", 1.50, -45}, {"ff_045C_2v05", "ff", 2.05, 45}});
+}
+
+TEST(Strike, InverterQcritGroupsAgainstOnePicosecond)
+{
+    groups_against_one_picosecond("sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+                                  {{"tt_n45C_1v35", "tt", 1.35, -45}, {"tt_000C_2v00", "tt", 2.00, 0},
+                                   {"ss_n45C_1v30", "ss", 1.30, -45}, {"ss_000C_1v85", "ss", 1.85, 0},
+                                   {"ff_150C_1v50", "ff", 1.50, 150}, {"ff_045C_2v05", "ff", 2.05, 45}});
 }
