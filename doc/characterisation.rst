@@ -23,7 +23,7 @@ lpflow_lsbuf_lh_isowell_4         A to X                           kit SPICE net
 The ngspice session
 -------------------
 
-The session deck is generated from ``decks/session.sp`` and one bench per process corner from ``decks/bench.cir``. A bench takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, includes the kit netlist, and holds sixteen row instances on shared ideal input sources, each output with its own load capacitor, and one capacitance instance on sources of its own. A source that holds a level for a run is a pulse whose corners lie a second or more away, because ngspice cuts the step at every corner of a source: with the 2 ns period of the first release a flat 31 ns run of inputiso1p_1 took 749 time points, and with the held pulse 329 (``Ngspice.FlatRunIsNotCutByHeldSources``). ngspice runs in pipe mode with ``num_threads=1`` and with jemalloc preloaded (``LD_PRELOAD``, the library CMake finds; the session log says which). With glibc's allocator every circuit a session loads took longer than the one before: the seven circuits of a screening session of clkinvkapwr_2 took 5.9, 17, 32, 47, 55, 74 and 88 s, and 2.9 to 16.7 s each with jemalloc, and three rows of inputiso1p_1 gave the same printed values under both (a probe of this release). ``Ngspice.SessionPreloadsTheAllocator`` holds the preload. ngspice reads every command through readline, which walks its whole history for each new line, so a command cost more the later it came in a session: 10 000 commands took 1.4 s at the start and 10 s after 50 000 more, and late in the training sessions of the CI run of e083928, 40% of 20 seconds sampled with perf went there. Each session therefore writes ``inputrc`` into its folder with ``set history-size 0`` and starts ngspice with ``INPUTRC`` naming it (``Ngspice.CommandsDoNotSlowDownOverASession``: 5000 commands at the start and after 40 000 more within a factor of two). Commands are sent one batch at a time, and each batch ends with an echoed marker so that its output can be read and checked before the next.
+The session deck is generated from ``decks/session.sp`` and one bench per process corner from ``decks/bench.cir``. A bench takes its own ``.lib`` section of ``libs.tech/combined/sky130.lib.spice``, includes the kit netlist, and holds one row instance for each load of the process's named load axis (``row_instances``; eight where the description names no grid) on shared ideal input sources, each output with its own load capacitor, and one capacitance instance on sources of its own. A source that holds a level for a run is a pulse whose corners lie a second or more away, because ngspice cuts the step at every corner of a source: with the 2 ns period of the first release a flat 31 ns run of inputiso1p_1 took 749 time points, and with the held pulse 329 (``Ngspice.FlatRunIsNotCutByHeldSources``). ngspice runs in pipe mode with ``num_threads=1`` and with jemalloc preloaded (``LD_PRELOAD``, the library CMake finds; the session log says which). With glibc's allocator every circuit a session loads took longer than the one before: the seven circuits of a screening session of clkinvkapwr_2 took 5.9, 17, 32, 47, 55, 74 and 88 s, and 2.9 to 16.7 s each with jemalloc, and three rows of inputiso1p_1 gave the same printed values under both (a probe of this release). ``Ngspice.SessionPreloadsTheAllocator`` holds the preload. ngspice reads every command through readline, which walks its whole history for each new line, so a command cost more the later it came in a session: 10 000 commands took 1.4 s at the start and 10 s after 50 000 more, and late in the training sessions of the CI run of e083928, 40% of 20 seconds sampled with perf went there. Each session therefore writes ``inputrc`` into its folder with ``set history-size 0`` and starts ngspice with ``INPUTRC`` naming it (``Ngspice.CommandsDoNotSlowDownOverASession``: 5000 commands at the start and after 40 000 more within a factor of two). Commands are sent one batch at a time, and each batch ends with an echoed marker so that its output can be read and checked before the next.
 
 The session loads each bench with ``source`` and selects it with ``setcirc``. A ``source`` or a ``reset`` renumbers the circuits in ``setcirc``'s listing, so the number is read from the listing by the bench title before every selection, and the title that ``setcirc N`` prints is checked. VDD is changed by altering the DC value of every source that sits at VDD (the supplies, and in a strike circuit the inputs held high and the capacitance source), only when VDD changes. ``alterparam`` and ``reset`` are not used, because ngspice 45 keeps the deck for a reset of the circuit loaded or reset last only: an ``alterparam`` on an earlier circuit fails with "No internal deck available", and its ``reset`` reloads the other circuit. ``set temp`` follows every selection. Sources and loads are changed with ``alter`` before every run, and ``destroy all`` follows every measurement.
 
@@ -50,9 +50,9 @@ Measurements
 
 Thresholds, slew derate and default_max_transition are read from the kit Liberty named for the process in the description (tt: ``sky130_fd_sc_hd__tt_025C_1v80.lib``). Delays are taken at 50% of the swing and transitions between 20% and 80%. The input is a straight ramp whose full swing lasts slew x derate / (0.8 - 0.2). A row transient ramps the related pin up and back down, with the other inputs at their side state, so one transient gives cell_rise, cell_fall, rise_transition and fall_transition for every load instance. A negative-unate arc takes cell_rise from the falling input.
 
-The hold after each edge is 0.5 ns plus four times the larger of 10% of default_max_transition and the largest transition of the row. That transition is the worse output transition already measured at the row's largest load, at the same point and on the same arc, by a row of another slew. The first row of a point and arc has no such measurement and takes the transition expected from the searches instead (default_max_transition / max_capacitance per pF, of the slowest search of the point's temperature). A row therefore stops at a time set by its own slew (the two ramps) and by the transitions it reaches at its own point, not at the slowest point of the grid.
+The hold after each edge is 0.5 ns plus four times the larger of 10% of default_max_transition and the largest transition of the row. That transition is the worse output transition already measured at the row's largest load, at the same point and on the same arc, by a row of another slew. The first row of a point and arc has no such measurement and takes the transition per pF of the slowest ranked point of the point's temperature instead (the worse transition of its ranking row divided by the ranking load, or default_max_transition / max_capacitance at the searched point). A row therefore stops at a time set by its own slew (the two ramps) and by the transitions it reaches at its own point, not at the slowest point of the grid.
 
-A row of more loads than the bench has instances is dealt in turn, from its lightest load up, to the fewest transients that hold it, so that each transient spans the row from its lightest to its heaviest loads; a row of 17 loads runs as 9 and 8. Every transient of a row takes the hold of the row's heaviest load, also when an index refinement simulates only the row's new loads, because the second edge's delay depends on how far slow internal nodes have settled: the PMOS stack node of inputiso1p_1 moves SLEEP to X cell_fall at 1.76 V and 45 C by 0.6 ps between a 1.1 ns and an 8 ns hold (a probe at 10 ps slew). ``Ngspice.RowOverTwoTransientsMatchesOneTransient`` holds a row of 17 loads over two transients to the same row in one transient of a 17-instance bench within 0.2% or 0.1 ps. Sixteen instances hold every load axis of the trained indexes in one transient; with fifteen, a 16-load axis of ff ran as a 15-load and a 1-load transient, and the 1-load transients took 644 of 1353 s of an ff training session of inputiso1p_1 in a probe. An idle instance switches at 0.5 fF and costs about as much as one that carries a load, so a row is split no further than the bench needs.
+A row of more loads than the bench has instances is dealt in turn, from its lightest load up, to the fewest transients that hold it, so that each transient spans the row from its lightest to its heaviest loads; a row of 19 loads on an 18-instance bench runs as 10 and 9. Every transient of a row takes the hold of the row's heaviest load, also when an index refinement simulates only the row's new loads, because the second edge's delay depends on how far slow internal nodes have settled: the PMOS stack node of inputiso1p_1 moves SLEEP to X cell_fall at 1.76 V and 45 C by 0.6 ps between a 1.1 ns and an 8 ns hold (a probe at 10 ps slew). ``Ngspice.RowOverTwoTransientsMatchesOneTransient`` holds such a row to the same row in one transient of a 19-instance bench within 0.2% or 0.1 ps, and checks that it is counted as split. An idle instance switches at 0.5 fF and costs about as much as one that carries a load, so each process circuit holds exactly the instances of its named load axis: with sixteen for every process, clkinvkapwr_2 at tt (18 loads) ran every row as two transients and inputiso1p_1 at ss used 12 of the 16. The table rows at the training points that were split are counted in ``results.csv`` (split_rows of each process) and printed by ``amtis characterise``; refinement rows, which hold the midpoints as well, always are.
 
 Every output must be within 2% of VDD of its rail before the first edge, before the second edge and at the end of the run, and every edge measurement must find its crossing. A row that fails either is run again with the hold doubled, up to three times, and then fails with the error Settle. A hold that only just passes the 2% check still moves the delay of the second edge by about 1% (1.3% for clkinvkapwr_2 at 0.2 pF and 1.80 V), so a row that needed a longer hold is taken from one more run with the hold that settled doubled again (``Ngspice.UnsettledRowRerunsWithDoubledHold``).
 
@@ -73,7 +73,7 @@ The max_capacitance search simulates 0.5 fF and 100 fF first, doubles the upper 
 Index grids
 -----------
 
-Slews run from 10 ps to default_max_transition and loads from 0.5 fF to the greatest max_capacitance of the session's points, each on a geometric grid of eight points rounded to 0.1 fs and 0.1 aF. Every interval midpoint of both axes, and every centre of a grid cell, is simulated at every point and compared with bilinear interpolation of the grid entries around it, for all four tables of every arc. A midpoint that misses by more than 2% or 1 ps becomes an index point, worst first, while its axis holds fewer than 18 points (the architecture's budget of index points per axis; the ff indexes of both sample cells reach 16 loads), and the check repeats. Every entry that still misses with a full index is written to ``results.csv`` as an interpolation_miss row and counted by ``amtis characterise``. The row holds the point the entry was simulated at, the output of the arc as its pin, the input and the table as its related pin (``A cell_fall``), the entry's slew and load, and the error in ns. A cell centre misses on both axes and is one row. The grid is the same at every point of the session.
+In the reference mode slews run from 10 ps to default_max_transition and loads from 0.5 fF to the greatest max_capacitance of the session's points, each on eight points placed on each side of the cell's inversion entry (``start_axis``): the points are geometric from the lower end to the entry and from the entry to the upper end, each side taking its share of the seven intervals by its span in log, so the entry is one of the eight. Training starts instead from the grid that the description names for the process, as the surrogate chapter describes. Every interval midpoint of both axes, and every centre of a grid cell, is simulated and compared with bilinear interpolation of the grid entries around it, for all four tables of every arc. A midpoint that misses by more than 2% or 1 ps becomes an index point, worst first, while its axis holds fewer than 18 points (the architecture's budget of index points per axis; the tt load axis of clkinvkapwr_2 holds 18), and the check repeats. Every entry that still misses with a full index is written to ``results.csv`` as an interpolation_miss row and counted by ``amtis characterise``. The row holds the point the entry was simulated at, the output of the arc as its pin, the input and the table as its related pin (``A cell_fall``), the entry's slew and load, and the error in ns. A cell centre misses on both axes and is one row. The grid is the same at every point of the session.
 
 Time step
 ---------
@@ -114,7 +114,7 @@ temperature after reset                a 125 C row after alterparam and reset ag
 DC rail check                          every output in every input state, in every characterise session           10% of VDD
 pin capacitance                        charge over swing against AC admittance integrated over the swing          5%
 max_capacitance                        a second transient at 0.95, 1 and 1.05 times the searched load             2 ps
-max_capacitance from the table         the training table's value against the search at ten training points       2%
+max_capacitance from the table         the training table's value against the search at the searched points       2%
                                        in every training session
 validation                             every predicted entry at eight points that the fit never saw               3% or 1 ps,
                                                                                                                   median 1%

@@ -282,4 +282,44 @@ Review of the plan for Qcrit and temperature inversion
      - No direct crossover lay on the entry judged, so inversion_crossovers could read 0.
      - medium
      - Each cell names its inversion entry, added to the index of every process.
-     - pending: comes with the inversion entries.
+     - ``StartGrid.EveryNamedGridHoldsTheEntryAndFitsTheLimit`` and ``StartGrid.EntryIsOneOfEightPoints``: the entry is a point of every named grid and of every starting axis. The count of direct crossovers is pending with the inversion bench.
+
+Review of the CI budget cuts
+----------------------------
+
+CI passed whole at 62.6 and 68.4 minutes on two cores, over its limit. The cuts of the budget chapter and the place of the inversion entry in the starting grid were reviewed on the measured stage lines before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R37
+     - The five budget cuts add up to about 3,000 core-seconds, and the inputiso1p_1 chain alone reached the CI limit after the build, so a cut to the other chain shortens nothing.
+     - high
+     - The aim is set from the measured chains, and each cut is judged by what it takes off the inputiso1p_1 chain and the total.
+     - The stage lines of the CI run in the budget chapter, with the training-point time of each cell and process before and after the cuts.
+   * - R38
+     - One instance count for every process, sized to the longest load axis, left idle instances in every row of the shorter axes, and refinement could still outgrow it.
+     - high
+     - Each process circuit holds exactly the instances of its named load axis. A row that outgrows it is split over transients that each span the row, and the count of split rows is reported.
+     - ``Ngspice.RowOverTwoTransientsMatchesOneTransient`` (an 18-instance process circuit and a row of 19 loads), ``StartGrid.InstancesFollowTheNamedLoadAxis``, ``StartGrid.AxisOneLongerSplitsItsRows``; the split rows of every training session in the ``amtis characterise`` summary.
+   * - R39
+     - The tt load axis of clkinvkapwr_2 reached 18 points from a plain start, so adding the inversion load would have made 19.
+     - high
+     - The eight starting points lie on each side of the inversion entry, and a grid is named only when refinement from it closes within 18 points.
+     - ``StartGrid.EntryIsOneOfEightPoints``, ``StartGrid.NamedGridThatMissesGainsItsPoints``, ``StartGrid.NamedGridAtTheLimitKeepsItsMiss``; the refinement lines of the training sessions of the CI run, which confirm each named grid in one round.
+   * - R40
+     - With the grid named and fewer max_capacitance searches, nothing rechecked the index top.
+     - high
+     - One search a process at its fastest training point fixes the index top, and a point of the highest VDD whose transition at that top is still short of the limit is searched as well. A named grid whose top lies below the search is extended, never clamped.
+     - ``StartGrid.TopBelowTheSearchIsExtended``, ``StartGrid.TopAboveTheSearchIsNotClamped``, ``StartGrid.NamedGridStartsTheIndex``; the table value against the search at the fastest point and the index-top check of every point in each training session.
+   * - R41
+     - One stop and one step for all ten Qcrit instances are bound by the worst of them, and holding a new setting against the old 2 ps step would break the rule of choosing steps against a 1 ps run.
+     - medium
+     - The Qcrit loads are searched in two groups, each in a circuit of its own with its own step and stop, chosen against a 1 ps run within 0.025 fC at the slowest and the fastest training point of each process.
+     - ``Strike.IsolationQcritGroupsAgainstOnePicosecond`` and ``Strike.InverterQcritGroupsAgainstOnePicosecond``.

@@ -44,9 +44,22 @@ A spent point at which a miss was measured stays as a regression point. It is si
 
 The description is refused when a validation point, a regression point or a specification corner of the process lies on the training grid. Points are named like corners (``tt_n45C_1v35``), and no two points of a process may share a name. A point at 1.650001 V and 45 C is therefore refused, because it takes the name of the training point at 1.65 V. Every validation and regression point lies inside the process's voltage domain and the library's temperature domain, both ends included. A cell is described once. Every number of the description and of the locked corners must be finite, and a NaN or an infinity is refused where it is read, with the key that holds it, because every comparison with NaN is false and a NaN would pass each rule above (``Config.NotANumberInEitherColumnFails``, ``Config.InfinityInEitherColumnFails``).
 
-The training session of a cell holds the 35 points of every process of the description in one ngspice session, in which every process circuit is loaded once. The processes are trained in turn, each with its own searches, index and hold slope, as described below for one process. max_capacitance is searched at the lowest and the highest training VDD of every training temperature (ten searches), because the drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C). The point with the least searched max_capacitance is the slowest and the one with the greatest the fastest. The index grid starts on eight slews from 10 ps to 1.5 ns and eight loads from 0.5 fF to the greatest searched max_capacitance, and is refined at the slowest and the fastest point only, as the characterisation chapter describes. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
+The training session of a cell holds the 35 points of every process of the description in one ngspice session, in which every process circuit is loaded once. The processes are trained in turn, each with its own search, index and hold slope, as described below for one process. The drive need not be monotonic in temperature (clkinvkapwr_2 is strongest at 0 C and 2.00 V, not at -45 C), so the lowest and the highest training VDD of every training temperature are ranked first by one row at the 1.5 ns slew on the last load of the named grid (100 fF where none is named): the point whose worse transition there is greatest is the slowest and the one where it is least is the fastest. max_capacitance is searched at the fastest point, which fixes the index top. A point of the highest VDD whose transition at that top is still short of 1.5 ns by more than the search tolerance reaches further, so it is searched as well and the greater value taken. The ranking rows at the named top are entries of the top load, so the tables reuse them. The index starts from the grid that the description names for the cell and process (``[cell.grid.PROCESS]``), whose load axis is extended by a point at the searched max_capacitance where the search lies above its last load and is never cut where it lies below. Where no grid is named the index starts from eight points on each side of the inversion entry on both axes (the reference mode's start). The index is refined at the slowest and the fastest point only, as the characterisation chapter describes, and a named grid is confirmed in one round. The refined grid then holds at every point of the process, so each table entry is one figure across the domain.
 
-At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. A point whose transitions stay further below the limit fails with IndexTop. At the ten searched points the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
+Each named grid is the refinement of the eight-point start around the inversion entry at the slowest and the fastest point of its process, ranked on a 100 fF load in that first run, and a second run from the named grids, ranked on their last load as training does, closed in one round at every process of both sample cells (``reports/named_grids.md``). With the grids named, refinement simulates only the midpoints of the final grid, where it used to simulate those of every round from an eight by eight start. The slowest and the fastest point below are those of the second run.
+
+===============  =======  ====================  ===================  ================
+cell             process  named grid            last load (pF)       slowest, fastest
+===============  =======  ====================  ===================  ================
+clkinvkapwr_2    tt       16 slews x 18 loads   0.4774693            tt_n45C_1v35, tt_000C_2v00
+clkinvkapwr_2    ss       13 slews x 15 loads   0.3697295            ss_n45C_1v30, ss_000C_1v85
+clkinvkapwr_2    ff       16 slews x 16 loads   0.5031869            ff_n45C_1v50, ff_045C_2v05
+inputiso1p_1     tt       12 slews x 14 loads   0.177151             tt_n45C_1v35, tt_150C_2v00
+inputiso1p_1     ss       11 slews x 12 loads   0.1396431            ss_n45C_1v30, ss_150C_1v85
+inputiso1p_1     ff       12 slews x 14 loads   0.1737374            ff_n45C_1v50, ff_045C_2v05
+===============  =======  ====================  ===================  ================
+
+At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. A point whose transitions stay further below the limit fails with IndexTop. At each searched point the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
 
 Surfaces
 --------

@@ -4,6 +4,7 @@
 #include "spice/runfolder.h"
 
 #include "expect_error.h"
+#include "project_copy.h"
 #include "scratch.h"
 #include "project_paths.h"
 
@@ -57,26 +58,7 @@ private:
     std::optional<std::string> saved_;
 };
 
-// the cell description, locked limits and decks under a fresh root
-std::string copy_project(const std::string &kit)
-{
-    namespace fs = std::filesystem;
-    const fs::path source = source_folder(), root = scratch_folder("config");
-
-    fs::create_directories(root / "cells");
-    fs::create_directories(root / "signoff");
-    fs::copy(source / "signoff/lpflow.limits.toml", root / "signoff/lpflow.limits.toml");
-    fs::copy(source / "decks", root / "decks", fs::copy_options::recursive);
-
-    std::string description = read_text((source / "cells/lpflow.toml").string());
-    const std::string line = "kit = \"sky130A\"";
-    const size_t at = description.find(line);
-    if (at == std::string::npos)
-        throw std::runtime_error("cells/lpflow.toml names no sky130A kit");
-    description.replace(at, line.size(), "kit = \"" + kit + "\"");
-    write_text((root / "cells/lpflow.toml").string(), description);
-    return root.string();
-}
+std::string copy_project(const std::string &kit) { return copy_project_with("kit = \"sky130A\"", "kit = \"" + kit + "\""); }
 
 }  // namespace
 

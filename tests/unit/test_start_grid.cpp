@@ -4,6 +4,7 @@
 #include "spice/runfolder.h"
 
 #include "expect_error.h"
+#include "project_copy.h"
 #include "scratch.h"
 #include "project_paths.h"
 
@@ -37,23 +38,6 @@ void expect_geometric(const std::vector<double> &axis, std::size_t first, std::s
         EXPECT_NEAR(axis[i + 1] / axis[i], ratio, 1e-4) << "point " << i;
 }
 
-// the description under a fresh root, with text replaced
-std::string project_with(const std::string &from, const std::string &to)
-{
-    namespace fs = std::filesystem;
-    const fs::path source = source_folder(), root = scratch_folder("start_grid");
-    fs::create_directories(root / "cells");
-    fs::create_directories(root / "signoff");
-    fs::copy(source / "signoff/lpflow.limits.toml", root / "signoff/lpflow.limits.toml");
-    fs::copy(source / "decks", root / "decks", fs::copy_options::recursive);
-    std::string description = read_text((source / "cells/lpflow.toml").string());
-    const std::size_t at = description.find(from);
-    if (at == std::string::npos)
-        throw std::runtime_error("the description holds no '" + from + "'");
-    description.replace(at, from.size(), to);
-    write_text((root / "cells/lpflow.toml").string(), description);
-    return root.string();
-}
 
 }  // namespace
 
@@ -260,7 +244,7 @@ TEST(StartGrid, NamedGridAtTheLimitKeepsItsMiss)
 
 TEST(StartGrid, GridWithoutTheEntryFails)
 {
-    const std::string root = project_with("inversion = { slew = 0.100, load = 0.010 }", "inversion = { slew = 0.100, load = 0.011 }");
+    const std::string root = copy_project_with("inversion = { slew = 0.100, load = 0.010 }", "inversion = { slew = 0.100, load = 0.011 }");
     try {
         load_project(root);
         ADD_FAILURE() << "a grid without the inversion load was taken";
@@ -274,28 +258,28 @@ TEST(StartGrid, GridWithoutTheEntryFails)
 
 TEST(StartGrid, GridOfAnUnknownProcessFails)
 {
-    const std::string root = project_with("[cell.grid.ff]\nslews = [0.01, 0.0215443", "[cell.grid.sf]\nslews = [0.01, 0.0215443");
+    const std::string root = copy_project_with("[cell.grid.ff]\nslews = [0.01, 0.0215443", "[cell.grid.sf]\nslews = [0.01, 0.0215443");
     expect_error([&] { load_project(root); }, "CellDescription", "process sf");
     std::filesystem::remove_all(root);
 }
 
 TEST(StartGrid, GridThatDoesNotRiseFails)
 {
-    const std::string root = project_with("slews = [0.01, 0.0215443, 0.0464159, 0.1,", "slews = [0.01, 0.0464159, 0.0215443, 0.1,");
+    const std::string root = copy_project_with("slews = [0.01, 0.0215443, 0.0464159, 0.1,", "slews = [0.01, 0.0464159, 0.0215443, 0.1,");
     expect_error([&] { load_project(root); }, "CellDescription", "does not rise");
     std::filesystem::remove_all(root);
 }
 
 TEST(StartGrid, GridWithoutAnEntryFails)
 {
-    const std::string root = project_with("inversion = { slew = 0.100, load = 0.010 }\n", "");
+    const std::string root = copy_project_with("inversion = { slew = 0.100, load = 0.010 }\n", "");
     expect_error([&] { load_project(root); }, "CellDescription", "names no inversion entry");
     std::filesystem::remove_all(root);
 }
 
 TEST(StartGrid, GarbledEntryFails)
 {
-    const std::string root = project_with("inversion = { slew = 0.100, load = 0.010 }", "inversion = { slew = \"fast\", load = 0.010 }");
+    const std::string root = copy_project_with("inversion = { slew = 0.100, load = 0.010 }", "inversion = { slew = \"fast\", load = 0.010 }");
     expect_error([&] { load_project(root); }, "CellDescription", "inversion.slew");
     std::filesystem::remove_all(root);
 }

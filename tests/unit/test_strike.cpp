@@ -472,5 +472,5 @@ TEST(Strike, InverterQcritGroupsAgainstOnePicosecond)
     groups_against_one_picosecond("sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
                                   {{"tt_n45C_1v35", "tt", 1.35, -45}, {"tt_000C_2v00", "tt", 2.00, 0},
                                    {"ss_n45C_1v30", "ss", 1.30, -45}, {"ss_000C_1v85", "ss", 1.85, 0},
-                                   {"ff_150C_1v50", "ff", 1.50, 150}, {"ff_045C_2v05", "ff", 2.05, 45}});
+                                   {"ff_n45C_1v50", "ff", 1.50, -45}, {"ff_045C_2v05", "ff", 2.05, 45}});
 }

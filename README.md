@@ -20,7 +20,7 @@ The stages can also be run alone:
 
 | command | writes |
 |---|---|
-| `amtis characterise CELL` | the training grids of every process in the cell's one training session, `build/runs/CELL/HASH/` (generated deck, circuits, session script and log, `results.csv`) |
+| `amtis characterise CELL` | the training grids of every process in the cell's one training session, each refined from the index that the description names for the cell and process (`[cell.grid.PROCESS]`), `build/runs/CELL/HASH/` (generated deck, circuits, session script and log, `results.csv`); its summary prints each process's index, searches, refinement and split rows |
 | `amtis characterise CELL --corners A,B` | direct runs at the corners in one session, the reference mode, at any corner that `amtis liberty` takes; any other is refused with the error of `amtis liberty` before a session starts |
 | `amtis rail CELL` | the DC rail check alone, in its own run folder |
 | `amtis screen CELL` | `build/screening/CELL.csv` (effects, ranks, kept factors and one-at-a-time checks), `build/screening/CELL.runs.csv` (the 48 runs), `reports/screening/CELL.md`; fails when an effect disagrees with its one-at-a-time pair |
