@@ -103,7 +103,16 @@ Corners
 
 ``amtis characterise CELL --corners CORNER`` and ``amtis liberty --direct CORNER`` take any corner that ``amtis liberty`` takes and refuse the others with the same CornerName and Domain errors, so a corner written on request can be checked against direct runs at it without a change to the description (``LibertyCommand.RequestedCornerSharesItsRunFolder``, ``LibertyCommand.CornerRefusedAsLibertyRefusesIt``). A direct session searches its index over all of its corners and its run folder is keyed by the whole list, so ``amtis liberty --direct`` reads the session named with ``--corners A,B``, or else that of the description's ``direct_corners`` where the corner is one of them and that of the corner alone otherwise. Its tables lie on that session's index, not on the index of the corner written from the surfaces, so the two Liberty files are not compared with each other.
 
-``amtis compare-direct CORNER [--corners A,B] CELL...`` compares the tables in memory instead. It builds the tables that ``amtis liberty CORNER`` writes, with the entries marked direct taken from the corner session, and those that ``amtis liberty --direct`` writes from the session that holds the corner. At every entry of every arc's four tables of the direct run, it reads the surface table bilinearly, as the written table is read between index points, and prints for each cell the worst of ``|surface - direct| / max(0.05 |direct|, 2 ps)`` with its entry and both values, and the count of entries. An entry outside the surface index is read on the end intervals and counted apart. A missing model or session fails with the error of the liberty command that needs it. Cells, arcs or tables that differ between the two sides, a value that is not finite, and a corner that is not written or leaves out a cell given all fail with the error Compare (``CornerCheck.MismatchedCellsArcsAndTablesFail``, ``CornerCheck.NonFiniteValueFails``, ``StaleModel.CompareDirectAtRequestedCorner``). The worst error of ``tt_085C_1v65`` written from the surfaces against its direct run, which ``amtis compare-direct tt_085C_1v65 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1`` measures once ``amtis characterise CELL --corners tt_085C_1v65`` has run for both cells, lies at **[figure not yet measured]** of 5% or 2 ps.
+``amtis compare-direct CORNER [--corners A,B] CELL...`` compares the tables in memory instead. It builds the tables that ``amtis liberty CORNER`` writes, with the entries marked direct taken from the corner session, and those that ``amtis liberty --direct`` writes from the session that holds the corner. At every entry of every arc's four tables of the direct run, it reads the surface table bilinearly, as the written table is read between index points, and prints for each cell the worst of ``|surface - direct| / max(0.05 |direct|, 2 ps)`` with its entry and both values, and the count of entries. An entry outside the surface index is read on the end intervals and counted apart. A missing model or session fails with the error of the liberty command that needs it. Cells, arcs or tables that differ between the two sides, a value that is not finite, and a corner that is not written or leaves out a cell given all fail with the error Compare (``CornerCheck.MismatchedCellsArcsAndTablesFail``, ``CornerCheck.NonFiniteValueFails``, ``StaleModel.CompareDirectAtRequestedCorner``). ``amtis compare-direct tt_085C_1v65 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1``, after ``amtis characterise CELL --corners tt_085C_1v65`` for both cells, compared the corner written from the surfaces of the training run of commit 6f25cc6 (a clean clone built with ``make -j 8 check``, 2026-12-24) with its direct runs:
+
+=============  ===========  ================================================  ========================  =========
+cell           worst        entry                                             surface against direct    entries
+=============  ===========  ================================================  ========================  =========
+clkinvkapwr_2  0.358        rise_transition A to Y at 0.267 ns and 2.28 fF    54.73 ps against 55.73 ps  780
+inputiso1p_1   0.331        fall_transition SLEEP to X at 1.5 ns and 5.45 fF  82.61 ps against 84.00 ps  968
+=============  ===========  ================================================  ========================  =========
+
+The worst entry lies at 0.358 of 5% or 2 ps, and no direct entry lay outside the surface index. The direct sessions refined their own index from eight points to 13 by 15 (clkinvkapwr_2) and 11 by 11 (inputiso1p_1) and took 33 s and 53 s.
 
 A cell whose validation missed (any predicted entry past its share, or the median past 1%) is left out of every corner of that process, and so is a cell that stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` at that corner (NAME ``*`` or the configuration's name given with ``--name``), which is how a miss that signoff finds at one corner leaves the cell out. A corner's library is written only while it still holds an inverter and a two-input cell, because the mapping check and the timed paths need both. Otherwise the whole corner stays out, and its row ``*:liberty:CORNER/present`` carries the measured error of every cell that missed. At a kit-shipped corner whose configuration takes the reference mode's direct library meanwhile, the row is ``amtis:surrogate:CORNER/present`` instead, because the corner does have a library. A corner that is not written has no rows for its cells. ``amtis liberty`` fails when a cell or corner that it leaves out has no such row, or when a corner it writes still has one, and prints the row to add or remove.
 
