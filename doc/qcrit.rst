@@ -8,26 +8,26 @@ Searches at the points
 
 The training, validation and corner sessions of a cell load two Qcrit circuits for each process beside its timing circuit, one for each group of the Qcrit load axis. Each circuit holds one instance of the cell for each load of its group and pulse shape (I1 with ta = 100 ps and tb = 5 ps, I2 with tau = 60.98 ps from the refit of eq. 4), each with its own current source. A search step is one transient of each group, after the timing rows of the session, and every transient starts its pulses at 20 ps.
 
-==========  ===========  ===========  ==============================
-group       loads (fF)   maximum step stop after the strike
-==========  ===========  ===========  ==============================
-qcrit       2 to 20      2 ps         0.35 ns
-qcrit_heavy 50           1 ps         0.45 ns
-==========  ===========  ===========  ==============================
+============  ==========  ============  =====================
+group         loads (fF)  maximum step  stop after the strike
+============  ==========  ============  =====================
+qcrit         2 to 20     2 ps          0.35 ns
+qcrit_heavy   50          1 ps          0.45 ns
+============  ==========  ============  =====================
 
 Both settings were chosen against a run with a 1 ps step to 1.02 ns. At the slowest ss point (1.30 V, -45 C) a stop of 0.3 ns left every load up to 20 fF unchanged and moved Qcrit of inputiso1p_1 at 50 fF by 0.36 fC, a stop of 0.2 ns moved 10 fF by 0.13 fC, and 0.4 ns changed nothing, so the least output voltage, which the search compares with VDD/2, falls before 0.3 ns up to 20 fF and before 0.4 ns at 50 fF. The 2 ps step of the first Qcrit release leaves Qcrit 0.03 to 0.04 fC low at 50 fF on the fast points, above the 0.025 fC that each search may spend on its step (inputiso1p_1 I2 at 2.00 V and 150 C, 81.711 fC against 81.745 fC), while it holds the lighter loads within 0.018 fC; 1.5 ps, 5 ps and 10 ps did worse at 50 fF. So the 50 fF instances run at 1 ps in a circuit of their own, which costs a second model load per process and session. At 2.00 V and 150 C a transient of all ten instances took 0.37 s with a 2 ps step to 1.02 ns, 0.17 s to 0.45 ns and 0.33 s with a 1 ps step to 0.45 ns (a probe of this release on a loaded host, whose times are rough). ``Strike.IsolationQcritGroupsAgainstOnePicosecond`` and ``Strike.InverterQcritGroupsAgainstOnePicosecond`` hold each group against the 1 ps run within 0.025 fC at the slowest and the fastest training point of each process: both settings are run at the same two charges 0.05 fC either side of the group's own Qcrit, and the crossing of each is interpolated between them, so the figure is the step's and not the searches' stopping error. Run on their own on 2026-12-24 they gave a worst difference of 0.0173 fC for inputiso1p_1 (I2 at 20 fF, tt_150C_2v00) and 0.0176 fC for clkinvkapwr_2 (I2 at 20 fF, ss_000C_1v85); the 50 fF group differed by at most 0.0001 fC. The qcrit bench keeps one circuit of all ten instances at a 2 ps step to 1.02 ns, because it loads its circuit once per corner and the 0.5 fC bound leaves it room.
 
 The first point of a process is searched from [0, 100 fC] with the upper end doubled until the output is upset. Every other point starts from the values of its nearest point already searched in the same process, the distance taken over the spans of the session's points in VDD and T. Both ends of [0.95 s, 1.05 s] are simulated first, s being that value. An end that does not hold the crossing becomes the other end, and the bracket widens by doubling its distance from s until it holds the crossing, down to zero charge, which must not upset the output, or up to 6.4 pC, past which the search fails. Brent's method then narrows each bracket to 0.05 fC. A corner starts each search from the surface's value there.
 
-======================================  ==================================================================
-test                                    what it holds
-======================================  ==================================================================
-``Strike.NeighbourBracketHoldsTheCrossing``   both ends first and no widening when the start is close
-``Strike.NeighbourHighEndShortWidens``  an upper end that is not upset widens upwards, every end simulated
-``Strike.NeighbourLowEndUpsetWidens``   a lower end that is upset widens downwards
-``Strike.NeighbourUpsetAtZeroFails``    a lower end at zero charge that is upset fails
+================================================  =============================================================================================
+test                                              what it holds
+================================================  =============================================================================================
+``Strike.NeighbourBracketHoldsTheCrossing``       both ends first and no widening when the start is close
+``Strike.NeighbourHighEndShortWidens``            an upper end that is not upset widens upwards, every end simulated
+``Strike.NeighbourLowEndUpsetWidens``             a lower end that is upset widens downwards
+``Strike.NeighbourUpsetAtZeroFails``              a lower end at zero charge that is upset fails
 ``Strike.CornerQcritFromStartMatchesFullSearch``  a corner session started 8% off against full searches in a session of its own, within 0.05 fC
-======================================  ==================================================================
+================================================  =============================================================================================
 
 Surfaces
 --------

@@ -105,12 +105,12 @@ Corners
 
 ``amtis compare-direct CORNER [--corners A,B] CELL...`` compares the tables in memory instead. It builds the tables that ``amtis liberty CORNER`` writes, with the entries marked direct taken from the corner session, and those that ``amtis liberty --direct`` writes from the session that holds the corner. At every entry of every arc's four tables of the direct run, it reads the surface table bilinearly, as the written table is read between index points, and prints for each cell the worst of ``|surface - direct| / max(0.05 |direct|, 2 ps)`` with its entry and both values, and the count of entries. An entry outside the surface index is read on the end intervals and counted apart. A missing model or session fails with the error of the liberty command that needs it. Cells, arcs or tables that differ between the two sides, a value that is not finite, and a corner that is not written or leaves out a cell given all fail with the error Compare (``CornerCheck.MismatchedCellsArcsAndTablesFail``, ``CornerCheck.NonFiniteValueFails``, ``StaleModel.CompareDirectAtRequestedCorner``). ``amtis compare-direct tt_085C_1v65 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1p_1``, after ``amtis characterise CELL --corners tt_085C_1v65`` for both cells, compared the corner written from the surfaces of the training run of commit 6f25cc6 (a clean clone built with ``make -j 8 check``, 2026-12-24) with its direct runs:
 
-=============  ===========  ================================================  ========================  =========
-cell           worst        entry                                             surface against direct    entries
-=============  ===========  ================================================  ========================  =========
-clkinvkapwr_2  0.358        rise_transition A to Y at 0.267 ns and 2.28 fF    54.73 ps against 55.73 ps  780
-inputiso1p_1   0.331        fall_transition SLEEP to X at 1.5 ns and 5.45 fF  82.61 ps against 84.00 ps  968
-=============  ===========  ================================================  ========================  =========
+=============  ===========  ================================================  ==========================  =========
+cell           worst        entry                                             surface against direct      entries
+=============  ===========  ================================================  ==========================  =========
+clkinvkapwr_2  0.358        rise_transition A to Y at 0.267 ns and 2.28 fF    54.73 ps against 55.73 ps   780
+inputiso1p_1   0.331        fall_transition SLEEP to X at 1.5 ns and 5.45 fF  82.61 ps against 84.00 ps   968
+=============  ===========  ================================================  ==========================  =========
 
 The worst entry lies at 0.358 of 5% or 2 ps, and no direct entry lay outside the surface index. The direct sessions refined their own index from eight points to 13 by 15 (clkinvkapwr_2) and 11 by 11 (inputiso1p_1) and took 33 s and 53 s.
 
