@@ -96,7 +96,7 @@ training session, three processes               1553 s                      2762
 one training point, tables (tt / ss / ff)       14.9 s / 7.3 s / 9.4 s      15.8 s / 16.7 s / 19.6 s
 refinement (tt / ss / ff)                       100 s / 63 s / 105 s        174 s / 161 s / 238 s
 validation session, three processes             298 s                       435 s
-corner sessions, both cells                     14 s to 31 s a corner, eleven corners
+corner sessions, both cells                     14 s to 31 s a corner       eleven corners
 ==============================================  ==========================  ==========================
 
 ctest took 525 s beside the inputiso1p_1 training, the corner on request (``make check-requested``) 18 s, signoff's run 58 s. The training of inputiso1p_1 starts first, right after the build, and is the longest chain.
@@ -146,3 +146,49 @@ signoff checks                                  spec (the qcrit bench) 37 s, fau
 ==============================================  ==========================  ==========================
 
 Qcrit took 290 s of the inputiso1p_1 training session and 232 s of the clkinvkapwr_2 one (105 points each), and 52 s and 57 s of the validation sessions (25 points each). Without it the inputiso1p_1 chain would have ended near 3220 s on this host. Bringing CI back under 60 minutes needs about 4 minutes off the inputiso1p_1 chain. The Qcrit transients run to 1.02 ns with a 2 ps maximum step whatever the load, and their stop time is the first candidate, checked against the 1 ps run as the timing rows were. That cut is not built.
+
+The repair of the CI budget names each process's starting grid in the description, sizes each process circuit to its own load axis, ranks the points and searches max_capacitance once a process, and searches Qcrit in two load groups with their own step and stop (the surrogate and Qcrit chapters). Its ``.ci/run`` on commit c770496 (2026-12-24, fresh clone, empty HOME, ``taskset -c 0,1``, nothing else running on the host) passed in 2813 s for ``make check`` (46.9 min, against the 52 min aimed at before the inversion and path benches and the 60 min budget), with 538 tests and SIGNOFF PASS. Its stage lines:
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           167 s                       0 to 167
+ctest                                           403 s                       167 to 570
+training, inputiso1p_1 (tt, ss, ff)             1772 s                      167 to 1940
+screening, clkinvkapwr_2                        101 s                       570 to 671
+screening, inputiso1p_1                         117 s                       671 to 787
+training, clkinvkapwr_2 (tt, ss, ff)            1248 s                      787 to 2036
+fit, both cells                                 15 s and 12 s
+validation, inputiso1p_1                        626 s                       1954 to 2580
+validation, clkinvkapwr_2                       457 s                       2048 to 2504
+corner, each of eleven corners, both cells      13 s to 35 s                2580 to 2707
+corner on request, tt_085C_1v65                 31 s                        2706 to 2737
+mapping                                         8 s                         2707 to 2715
+signoff run                                     95 s                        2715 to 2809
+==============================================  ==========================  ==========================
+
+signoff's checks took 56 s (logic), 57 s (arcs), 55 s (spec, the qcrit bench), 35 s (faults), 24 s (reference) and 4 s (liberty). Against the run of 698b468 the inputiso1p_1 training took 1772 s instead of 2812 s and the clkinvkapwr_2 training 1248 s instead of 1793 s, and ctest 403 s instead of 534 s. Validation of inputiso1p_1 took 626 s against 542 s; both validations ran side by side on the two cores in each run, and of the 626 s, 435 s were analyses (381 s of table rows at 0.65 s a row, 37 s of Qcrit), so the rest went to loading nine circuits and to measurement commands. Where this came from was not found. The training sessions of the run, read from their ``results.csv``:
+
+==============================  =========================  =========================
+figure (tt / ss / ff)           clkinvkapwr_2              inputiso1p_1
+==============================  =========================  =========================
+index                           16x18 / 13x15 / 16x16      12x14 / 11x12 / 12x14
+tables, a training point        8.5 s / 5.4 s / 6.7 s      11.2 s / 9.1 s / 11.2 s
+Qcrit, a training point         1.6 s / 1.3 s / 1.1 s      1.4 s / 1.6 s / 1.1 s
+refinement, one round           68 s / 56 s / 58 s         103 s / 101 s / 86 s
+ranking rows and searches       21 s / 18 s / 19 s         27 s / 36 s / 23 s
+table rows split                none                       none
+==============================  =========================  =========================
+
+In the CI run of 8f35fc5 refinement took 100 s, 63 s and 105 s (clkinvkapwr_2) and 174 s, 161 s and 238 s (inputiso1p_1) from the eight by eight start, and the ten max_capacitance searches of a process 414 s in all in the review run. The cost of one training point before and after was measured side by side in a probe of this release: one session for each setting at the point of 45 C and the fourth training VDD of each process, on the process's named index, tables on a bench of sixteen instances and Qcrit in one circuit of ten instances at a 2 ps step to 1.02 ns (before), against this release's bench and Qcrit groups (after), every Qcrit search started 3% off its value. The host ran a ``make -j 8 check`` beside it, so the figures compare the two settings with each other and not with the CI run.
+
+==============================  =========================  =========================
+point (tt / ss / ff)            clkinvkapwr_2              inputiso1p_1
+==============================  =========================  =========================
+tables before                   14.4 s / 5.8 s / 8.2 s     16.1 s / 13.2 s / 14.4 s
+tables after                    8.4 s / 5.5 s / 7.6 s      12.1 s / 9.8 s / 14.0 s
+Qcrit before                    1.29 s / 1.33 s / 1.32 s   1.27 s / 1.34 s / 1.33 s
+Qcrit after                     0.72 s / 0.68 s / 0.75 s   0.71 s / 1.09 s / 0.76 s
+==============================  =========================  =========================
+
+The largest gain is clkinvkapwr_2 at tt, whose 18 loads ran every row as two transients on sixteen instances. With the two benches still to come (about 7 minutes), CI is expected near 54 minutes on two cores. The inputiso1p_1 chain (training, fit and validation) is the critical path at 2413 s after the build.
