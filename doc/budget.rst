@@ -167,7 +167,7 @@ mapping                                         8 s                         2707
 signoff run                                     95 s                        2715 to 2809
 ==============================================  ==========================  ==========================
 
-signoff's checks took 56 s (logic), 57 s (arcs), 55 s (spec, the qcrit bench), 35 s (faults), 24 s (reference) and 4 s (liberty). Against the run of 698b468 the inputiso1p_1 training took 1772 s instead of 2812 s and the clkinvkapwr_2 training 1248 s instead of 1793 s, and ctest 403 s instead of 534 s. Validation of inputiso1p_1 took 626 s against 542 s; both validations ran side by side on the two cores in each run, and of the 626 s, 435 s were analyses (381 s of table rows at 0.65 s a row, 37 s of Qcrit), so the rest went to loading nine circuits and to measurement commands. Where this came from was not found. The training sessions of the run, read from their ``results.csv``:
+signoff's checks took 56 s (logic), 57 s (arcs), 55 s (spec, the qcrit bench), 35 s (faults), 24 s (reference) and 4 s (liberty). Against the run of 698b468 the inputiso1p_1 training took 1772 s instead of 2812 s and the clkinvkapwr_2 training 1248 s instead of 1793 s, and ctest 403 s instead of 534 s. Validation of inputiso1p_1 took 626 s against 542 s; both validations ran side by side on the two cores in each run, and of the 626 s, 435 s were analyses (381 s of table rows at 0.65 s a row, 37 s of Qcrit), so the rest went to loading nine circuits and to measurement commands. A second ``.ci/run`` on commit 79e1077, whose sources differ from c770496 only in documents and reports, passed in 2921 s for ``make check`` (SIGNOFF PASS) on a slower host (build 240 s, ctest 485 s, training 2012 s and 1347 s) with validation at 496 s and 338 s, so the validation time moves with the host by more than the difference to the run of 698b468. The training sessions of the run, read from their ``results.csv``:
 
 ==============================  =========================  =========================
 figure (tt / ss / ff)           clkinvkapwr_2              inputiso1p_1
