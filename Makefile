@@ -23,8 +23,8 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: setup amtis unit test-case check-pending screening sample library reference check-mapping signoff-sample \
-        signoff-library report report-library check-requested check stage-times clean FORCE
+.PHONY: setup amtis unit test-case refit check-pending screening inversion sample library reference check-mapping \
+        signoff-sample signoff-library report report-library check-requested check stage-times clean FORCE
 
 setup:
 	scripts/setup
@@ -46,6 +46,15 @@ test-case: setup
 	cmake --build $(BUILD) -j $(JOBS) --target amtis amtis_tests
 	$(BUILD)/amtis_tests --gtest_filter=$(CASE)
 
+# the surfaces and their validation again from the runs already made, as the copy of a fault that
+# touches the fit needs them for the inversion bench
+REFIT       ?= $(SAMPLE)
+refit: setup
+	scripts/relocate_build $(BUILD)
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD) -j $(JOBS) --target amtis
+	for cell in $(REFIT); do $(AMTIS) fit $(KIT_LIBRARY)__$$cell && $(AMTIS) validate $(KIT_LIBRARY)__$$cell || exit 1; done
+
 check-pending: $(AMTIS)
 	$(AMTIS) check-pending signoff/sample.toml
 	$(AMTIS) check-pending signoff/lpflow.toml
@@ -62,6 +71,12 @@ build/stamps/%.fitted: build/stamps/%.trained build/stamps/%.screened
 
 build/stamps/%.validated: build/stamps/%.fitted
 	scripts/stage validation $* $(AMTIS) validate $(KIT_LIBRARY)__$* | tee $@.part
+	mv $@.part $@
+
+# model and direct crossovers of the delays at 125 C and -40 C; the inversion bench of signoff reads
+# the direct runs again from their folders
+build/stamps/%.inverted: build/stamps/%.validated
+	scripts/stage inversion $* $(AMTIS) inversion $(KIT_LIBRARY)__$* | tee $@.part
 	mv $@.part $@
 
 # direct runs at the kit's own corners, the reference mode
@@ -92,6 +107,8 @@ build/lib-direct/%.lib: $(foreach c,$(CELLS),build/stamps/$(c).direct)
 
 screening: $(foreach c,$(SAMPLE),build/stamps/$(c).screened)
 
+inversion: $(foreach c,$(SAMPLE),build/stamps/$(c).inverted)
+
 sample: $(SAMPLE_LIBS)
 
 library: $(LIBRARY_LIBS)
@@ -116,14 +133,14 @@ check-requested: $(foreach c,$(SAMPLE),build/stamps/$(c).validated)
 	grep -q '^sky130_fd_sc_hd__lpflow_clkinvkapwr_2,Y,I2,2,' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
 	grep -q '^end,20$$' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
 
-signoff-sample: sample
+signoff-sample: sample inversion
 	scripts/stage signoff sample signoff run signoff/sample.toml
 
 # reports/library.md from the validation files and the sample's signoff report
 report: signoff-sample
 	scripts/stage report sample $(AMTIS) report --signoff build/signoff/sample/report.json $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
-signoff-library: library
+signoff-library: library $(foreach c,$(CELLS),build/stamps/$(c).inverted)
 	scripts/stage signoff lpflow signoff run signoff/lpflow.toml
 
 # reports/lpflow/library.md from the validation files of every built cell and the library's signoff report

@@ -1,4 +1,5 @@
 #include "common/config.h"
+#include "inversion/inversion.h"
 #include "liberty/corner_library.h"
 #include "report/library_report.h"
 #include "measure/characterise.h"
@@ -40,6 +41,10 @@ const char *const usage =
     "                                      characterise session at A,B, as a fraction of 5% or 2 ps\n"
     "  report [--signoff JSON] [--out MD] CELL...\n"
     "                                      reports/library.md from the validation files and signoff's arcs items\n"
+    "  inversion CELL                      model and direct crossovers of the delays at 125 C and -40 C,\n"
+    "                                      every arc and process, build/inversion/CELL.csv\n"
+    "  inversion-bench CELL...             signoff's inversion bench: every cell's crossovers, then the\n"
+    "                                      misses, arcs, tables and direct crossovers inside the domain\n"
     "  qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...\n"
     "                                      signoff's Qcrit bench at its corner: every row of the corner's\n"
     "                                      Qcrit table under DIR against a search on signoff's models\n"
@@ -163,6 +168,22 @@ int command_validate(const Project &project, const std::vector<std::string> &arg
     if (args.size() != 1)
         throw Error("Usage", "validate needs one cell");
     validate_cell(project, project.cell(args[0]));
+    return 0;
+}
+
+int command_inversion(const Project &project, const std::vector<std::string> &args)
+{
+    if (args.size() != 1)
+        throw Error("Usage", "inversion needs one cell");
+    const Cell &cell = project.cell(args[0]);
+    print_inversion(cell.name, inversion_cell(project, cell));
+    std::printf("  %s\n", inversion_path(project, cell.name).c_str());
+    return 0;
+}
+
+int command_inversion_bench(const Project &project, const std::vector<std::string> &args)
+{
+    inversion_bench(project, args);
     return 0;
 }
 
@@ -357,6 +378,10 @@ int main(int argc, char **argv)
             return command_validate(project, args);
         if (command == "report")
             return command_report(project, args);
+        if (command == "inversion")
+            return command_inversion(project, args);
+        if (command == "inversion-bench")
+            return command_inversion_bench(project, args);
         if (command == "qcrit-bench")
             return command_qcrit_bench(project, args);
         std::fputs(usage, stderr);

@@ -304,6 +304,49 @@ std::vector<CornerSummary> summarise_arcs(const Project &project, const std::vec
     return result;
 }
 
+namespace {
+
+std::string crossing_text(const std::vector<double> &roots, const std::string &sign)
+{
+    if (!roots.empty()) {
+        std::string text;
+        for (double root : roots)
+            text += (text.empty() ? "" : ", ") + fixed(root, 4) + " V";
+        return text;
+    }
+    if (sign == "+")
+        return "none, slower at 125 C";
+    if (sign == "-")
+        return "none, faster at 125 C";
+    return "none";
+}
+
+}  // namespace
+
+std::string inversion_section(const std::vector<InversionRow> &rows)
+{
+    const InversionCounts counts = count_inversion(rows);
+    std::ostringstream out;
+    out << "\n## Temperature inversion\n\n"
+        << "The VDD at which the delay at a cell's inversion entry is the same at 125 C and at -40 C, for every delay table of "
+           "every arc and process: from the entry's best surface (model) and from bisection on direct runs to 5 mV (direct). "
+           "The window is 2e/s, never under 5 mV, where e is the surface's worst relative error at the validation points and s "
+           "the slope of ln(d125/d-40) against VDD between the direct runs at the domain's ends. A crossover inside the domain "
+           "with none of the other kind within the window is a miss, and one only in the margin (the domain widened by the "
+           "window) is reported and not counted. Where neither shows a crossover, the sign at the domain's low end is given. "
+           "The direct runs reach 150 mV past the domain, and a window past that is marked.\n\n"
+        << counts.tables << " tables of " << counts.arcs << " arcs, " << counts.crossovers << " direct crossovers inside the domain, "
+        << counts.misses << " misses.\n\n"
+        << "| cell | arc | table | process | model crossover or sign | direct crossover | window | verdict |\n"
+        << "|---|---|---|---|---|---|---|---|\n";
+    for (const auto &row : rows)
+        out << "| " << row.cell << " | " << row.from << " to " << row.to << " | " << row.table << " | " << row.process << " | "
+            << crossing_text(row.model, row.model_sign) << " | " << crossing_text(row.direct, row.direct_sign) << " | "
+            << fixed(row.window * 1e3, 1) << " mV" << (row.beyond_reach ? ", past the runs' reach" : "") << " | "
+            << row.judged.verdict << " |\n";
+    return out.str();
+}
+
 std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
                            std::vector<std::pair<std::string, std::string>> &svg_files)
 {
@@ -317,7 +360,8 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
     out << "Written by `amtis report` from the validation files of ";
     for (size_t k = 0; k < inputs.cells.size(); ++k)
         out << (k ? ", " : "") << inputs.cells[k].cell->name;
-    out << " (" << inputs.validation_run << ") and from the arcs, reference and qcrit_error items of " << inputs.report_json
+    out << " (" << inputs.validation_run << "), from the inversion files of `amtis inversion`, and from the arcs, reference and "
+           "qcrit_error items of " << inputs.report_json
         << ". "
         << "A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median "
         << "signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items "
@@ -356,6 +400,7 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
     if (!regression.empty())
         validation_section("Regression points, reported apart", true);
     out << qcrit_validation_section(inputs.cells, figures, svg_files);
+    out << inversion_section(inputs.inversion);
 
     const auto corners = summarise_arcs(project, inputs.arcs);
     out << "\n## Signoff's arcs items\n\n";
@@ -414,6 +459,8 @@ void write_library_report(const Project &project, const std::vector<std::string>
         validation.cell = &cell;
         validation.rows = read_validation(validation_path(project, cell), models.back(), sha256_hex(read_text(path)), project);
         inputs.cells.push_back(validation);
+        const auto inversion = read_inversion(inversion_path(project, name), sha256_hex(read_text(path)));
+        inputs.inversion.insert(inputs.inversion.end(), inversion.begin(), inversion.end());
         for (const auto &fitted : models.back().processes)
             inputs.validation_run += std::string(inputs.validation_run.empty() ? "" : ", ") + name + " " + fitted.process +
                                      " training run " + fitted.training_run.substr(fitted.training_run.rfind('/') + 1, 16);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/config.h"
+#include "inversion/inversion.h"
 #include "report/histogram.h"
 #include "report/qcrit_report.h"
 #include "surrogate/validation.h"
@@ -90,17 +91,21 @@ struct ReportInputs {
     std::vector<ArcsItem> arcs;
     std::vector<ReferenceItem> reference;
     QcritBench qcrit_bench;
+    std::vector<InversionRow> inversion;    // every cell's, as amtis inversion wrote them
     std::string report_json;                // as named in the report
     std::string validation_run;             // what made the validation files, as named in the report
 };
+
+// the inversion table: every delay table of every arc and process with its crossovers or signs
+std::string inversion_section(const std::vector<InversionRow> &rows);
 
 // reports/library.md and its figures; figures names the folder as the report links it
 std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
                            std::vector<std::pair<std::string, std::string>> &svg_files);
 
-// reports/library.md: the validation file of every cell against its current model, and the arcs, reference
-// and qcrit_error items of signoff's report with the spec values beside it; the figures go to figures,
-// which the report links relative to the report's folder
+// reports/library.md: the validation and inversion files of every cell against its current model, and the
+// arcs, reference and qcrit_error items of signoff's report with the spec values beside it; the figures go
+// to figures, which the report links relative to the report's folder
 void write_library_report(const Project &project, const std::vector<std::string> &cells, const std::string &report_json,
                           const std::string &out, const std::string &figures);
 

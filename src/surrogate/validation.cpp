@@ -221,8 +221,11 @@ ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, doubl
         if (is_table(row.figure) && row.simulated != 0)
             signed_errors.push_back(row.signed_pct);
     }
-    if (verdict.predicted == 0 || signed_errors.empty())
-        throw Error("Validation", "no predicted entry to validate");
+    // a process whose every table entry is marked direct has no surface to stand on, so it misses
+    if (signed_errors.empty()) {
+        verdict.reason = "no predicted table entry to validate, every one is marked direct";
+        return verdict;
+    }
     verdict.median_signed_pct = median(signed_errors);
 
     verdict.worst_missed = verdict.worst_ratio > 1;

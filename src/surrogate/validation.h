@@ -46,7 +46,8 @@ struct ValidationVerdict {
     std::string reason;             // empty on a pass
 };
 
-// every predicted table and capacitance entry within its share (Qcrit rows are judged apart), and the median signed error of the predicted tables within median_pct
+// every predicted table and capacitance entry within its share (Qcrit rows are judged apart), and the median signed error of the predicted tables within median_pct;
+// rows with no predicted table entry miss
 ValidationVerdict judge_validation(const std::vector<ValidationRow> &rows, double median_pct = 1.0);
 
 // the Qcrit rows: every predicted value within qcrit_share (fC)

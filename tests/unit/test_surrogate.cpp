@@ -1155,3 +1155,37 @@ TEST(QcritSurface, ModelJsonRoundTrip)
     EXPECT_EQ(back.processes[0].qcrit[0].related_pin, "I2");
     EXPECT_DOUBLE_EQ(predict_qcrit(back.processes[0].qcrit[0], 1.7, 30), predict_qcrit(tt.qcrit[0], 1.7, 30));
 }
+
+// an entry marked direct keeps its best surface, and validation records that surface's error, which the
+// inversion check reads
+TEST(Surrogate, ValidationRecordsSurfaceOfMarkedEntry)
+{
+    CellModel model = inverter_model();
+    ProcessModel &process = model.processes.front();
+    process.entries.front().surface.direct = true;
+    const EntryModel &marked = process.entries.front();
+    const auto rows = full_validation(process);
+    int seen = 0;
+    for (const auto &row : rows)
+        if (row.figure == marked.figure && row.related_pin == marked.related_pin && same_value(row.slew, marked.slew) &&
+            same_value(row.load, marked.load)) {
+            ++seen;
+            EXPECT_TRUE(row.direct);
+            EXPECT_DOUBLE_EQ(row.predicted, marked.surface.predict(row.vdd, row.temp));
+            EXPECT_NEAR(row.simulated, 0.99 * row.predicted, 1e-12);
+            EXPECT_GT(row.ratio, 0);
+        }
+    EXPECT_EQ(seen, static_cast<int>(project().process("tt").validated().size()));
+}
+
+TEST(Surrogate, NoPredictedTableEntryMisses)
+{
+    ValidationRow marked = row_with(0.5, 0.501);
+    marked.direct = true;
+    const ValidationVerdict verdict = judge_validation({marked, marked});
+    EXPECT_FALSE(verdict.pass);
+    EXPECT_EQ(verdict.direct, 2);
+    EXPECT_NE(verdict.reason.find("every one is marked direct"), std::string::npos) << verdict.reason;
+    EXPECT_FALSE(judge_validation({}).pass);
+    EXPECT_TRUE(judge_validation({marked, row_with(0.5, 0.501)}).pass);
+}
