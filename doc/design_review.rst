@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R31) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R43) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
      - A fixed bracket of plus and minus 0.05 V is narrower than the crossover error that the delay budget allows.
      - high
      - A direct crossover found by its own search and judged within 2e/s.
-     - pending: inversion bench (``amtis:bench:inversion``) and the drop_vt_term fault.
+     - The inversion bench in both signoff configurations, with the spec rows inversion_misses and inversion_crossovers; the drop_vt_term fault, caught by spec:inversion_misses in CI; ``Ngspice.InversionBisectionAgainstScan`` (the bisection against a scan at 10 mV steps).
 
 Second review
 -------------
@@ -166,7 +166,7 @@ Review of the surrogate's redesign
      - The crossover window built on the arc's worst error covers the whole domain.
      - medium
      - e is the validated error of the centre entry at 125 C and -40 C.
-     - pending: inversion bench (``amtis:bench:inversion``).
+     - e is the worst relative error of the named inversion entry's best surface at the validation and regression points of its process (``Inversion.EntryErrorPicksWorstPointInBothOrders``, ``Inversion.ArcJudgedFromSurfaceValidationAndDirectRuns``); the windows of the sample run from 6.7 mV to 95 mV where s is above 0.1 per volt (the inversion chapter).
    * - R19
      - One CI cell needs more than 30 minutes of one core.
      - medium
@@ -262,27 +262,27 @@ Review of the plan for Qcrit and temperature inversion
      - A Qcrit table written before the ss and ff corners would have had nothing to play it back.
      - high
      - The Qcrit table, the qcrit bench and its spec row qcrit_error landed in one change, after the ss and ff corners. A corner's Qcrit table is written even where its Liberty is left out.
-     - ``StaleModel.QcritTableWrittenWithoutTheLiberty``, ``StaleModel.QcritMissNeedsItsRow``; the qcrit bench at the eleven corners of ``signoff/sample.toml`` in CI. The inversion half is pending with the inversion bench.
+     - ``StaleModel.QcritTableWrittenWithoutTheLiberty``, ``StaleModel.QcritMissNeedsItsRow``; the qcrit bench at the eleven corners of ``signoff/sample.toml`` in CI. No crossover is reported before the inversion bench and its two spec rows, which landed together in both configurations with ``amtis inversion``.
    * - R33
      - A crossover near the top of the domain was sought only inside it and counted as a miss on a clean build.
      - high
      - Both crossovers are sought over the domain widened by the window.
-     - pending: comes with the inversion bench.
+     - ``Inversion.DirectJustInsideEachEndWithModelInTheMargin`` (no miss at either end), ``Inversion.DirectJustInsideEachEndWithNoModelRoot`` (a miss at each end), ``Inversion.ModelRootJustInsideTheWindowOnBothSides``, ``Inversion.ModelRootJustOutsideTheWindowOnBothSides``, ``Inversion.CrossoversOnlyInTheMarginAreNotCounted``. In the sample, inputiso1p_1 SLEEP to X cell_fall at ss crosses 5.7 mV (model) and 21.2 mV (direct) above the top of its domain and is reported as margin.
    * - R34
      - An inversion entry marked direct had no surface to check, so drop_vt_term could escape.
      - high
      - The inversion check uses the best surface of the entry whether or not it is marked.
-     - pending: comes with the inversion bench and the drop_vt_term fault.
+     - ``Surrogate.ValidationRecordsSurfaceOfMarkedEntry``, ``Inversion.CouplingTermsCarryTheCrossover`` (a planted crossover fitted with and without the coupling terms), and the drop_vt_term fault in CI, under which five direct crossovers find no model root. Under the fault every ss table entry of inputiso1p_1 is marked direct, which validation now judges a miss of that process instead of stopping (``Surrogate.NoPredictedTableEntryMisses``), so the fault's copy still writes its validation file.
    * - R35
      - With ss and ff, CI had little room left for the Qcrit and inversion benches.
      - high
      - The Qcrit searches start from the neighbouring point's value, and every change reports the time of each stage from its CI run.
-     - ``Strike.NeighbourBracketHoldsTheCrossing``, ``Strike.CornerQcritFromStartMatchesFullSearch``; the stage times of the budget chapter.
+     - ``Strike.NeighbourBracketHoldsTheCrossing``, ``Strike.CornerQcritFromStartMatchesFullSearch``; the stage times of the budget chapter. The fault's copy reads the direct inversion runs of the clean build from their run folders (``make refit`` refits and validates again from the runs already made), and the inversion stage of each cell runs after its own validation, beside the corners.
    * - R36
      - No direct crossover lay on the entry judged, so inversion_crossovers could read 0.
      - medium
      - Each cell names its inversion entry, added to the index of every process.
-     - ``StartGrid.EveryNamedGridHoldsTheEntryAndFitsTheLimit`` and ``StartGrid.EntryIsOneOfEightPoints``: the entry is a point of every named grid and of every starting axis. The count of direct crossovers is pending with the inversion bench.
+     - ``StartGrid.EveryNamedGridHoldsTheEntryAndFitsTheLimit`` and ``StartGrid.EntryIsOneOfEightPoints``: the entry is a point of every named grid and of every starting axis. The inversion bench counts five direct crossovers inside their domains on the sample (spec row inversion_crossovers, at least 1).
 
 Review of the CI budget cuts
 ----------------------------
@@ -323,3 +323,26 @@ CI passed whole at 62.6 and 68.4 minutes on two cores, over its limit. The cuts 
      - medium
      - The Qcrit loads are searched in two groups, each in a circuit of its own with its own step and stop, chosen against a 1 ps run within 0.025 fC at the slowest and the fastest training point of each process.
      - ``Strike.IsolationQcritGroupsAgainstOnePicosecond`` and ``Strike.InverterQcritGroupsAgainstOnePicosecond``.
+
+Findings while building the inversion bench
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R42
+     - Under drop_vt_term every ss table entry of inputiso1p_1 is marked direct, and ``amtis validate`` stopped with "no predicted entry to validate", so the fault's copy had no validation file and its bench failed with an error instead of a miss.
+     - high
+     - A process with no predicted table entry is a validation miss with that reason, and the validation file is written. A corner of that process then leaves the cell out and needs its pending row, as for any other miss.
+     - ``Surrogate.NoPredictedTableEntryMisses``; the drop_vt_term fault, caught by spec:inversion_misses.
+   * - R43
+     - signoff 1.6c starts a ``no_corners`` command once for each corner, eleven at the same time, and the copies that wrote ``build/inversion/CELL.csv`` collided on its rename.
+     - medium
+     - The bench reads the models, the validation files and the direct runs and writes nothing, and fails where the direct runs are missing. ``make inversion`` makes them before signoff.
+     - ``Ngspice.InversionBisectionAgainstScan`` (a read-only search without runs fails, then reads the runs again); the inversion bench in CI.

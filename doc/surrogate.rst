@@ -83,7 +83,7 @@ The offset 0.5 s / 0.6 is the time from the start of the input ramp to its 50% p
 
 The form is chosen by leave-one-out error on the entry's own grid. Each fold leaves out one inner temperature row or one inner voltage column (eight folds on the 7 by 5 grid), fits the remaining 28 or 30 points, and predicts the left-out ones. The score of a form is its worst error on the left-out points divided by the surface's share of the bound, 3% of the value or 1 ps, whichever is larger (3% alone for capacitances). A form whose fold would have fewer than twice as many points as coefficients is ruled out. Among the forms within 0.05 of the best score the one with the fewest terms is taken, then the lower score, then the earlier form of the family, so an exact quadratic never gains a term by rounding. The surface is then fitted on all 35 points by Eigen's column-pivoting QR. A fit with fewer than twice as many points as coefficients (TooFewPoints), a grid point without a value (MissingPoint), a point off the grid (TrainingPoint) or an index that differs between points (Index) is refused.
 
-An entry whose best score is above 1 has no surface that meets its share. It is marked direct in the model, simulated at every corner that is written in one transient for its table row, and listed in the Liberty file's comment. Its surface is still stored, and validation reports its error without judging it.
+An entry whose best score is above 1 has no surface that meets its share. It is marked direct in the model, simulated at every corner that is written in one transient for its table row, and listed in the Liberty file's comment. Its surface is still stored, and validation records and reports its error at every point without judging it, because the inversion check of the inversion chapter reads that error for the inversion entry, marked or not.
 
 ``amtis fit`` reads the cell's screening verdict and refuses to run without it, or when a one-at-a-time check in it failed. The kept factors (over both variants) are carried into the model: a kept model corner gives a surrogate per process, a kept strike pulse a Qcrit surface per pulse shape, and a kept load a Qcrit surface per load of the Qcrit axis. The Qcrit chapter describes those surfaces. The model file holds, per process, the training grid, the index, the hold slope of the training searches, the training run folder and, for every entry, its form, scaling, coefficients, score and mark.
 
@@ -92,7 +92,7 @@ The model also records what it was fitted to. For each process it keeps the trai
 Validation
 ----------
 
-``amtis validate CELL`` runs the eight validation points and the regression points of every process in the cell's one validation session, each point on its process's index and with its process's hold slope. Every entry is compared with its surface. max_capacitance is compared as a corner writes it: read from the point's predicted 1.5 ns transition rows (the direct run where an entry is marked) against the reading of the point's own simulated rows, and held to 3%. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners.
+``amtis validate CELL`` runs the eight validation points and the regression points of every process in the cell's one validation session, each point on its process's index and with its process's hold slope. Every entry is compared with its surface. max_capacitance is compared as a corner writes it: read from the point's predicted 1.5 ns transition rows (the direct run where an entry is marked) against the reading of the point's own simulated rows, and held to 3%. A predicted entry must lie within the surface's share, 3% or 1 ps, because signoff's arcs check adds the interpolation between index points to it, and the 5% or 2 ps budget holds both. The median signed error (predicted minus simulated, over the simulated magnitude) of the predicted table entries must lie within 1% for the process, because a shift common to every entry moves the median against the kit's tables where a spread of errors does not. No wider figure is set for any class of arcs or corners. A process whose every table entry is marked direct has nothing predicted to judge, and misses with that reason (the validation file is still written).
 
 ``build/validation/CELL.csv`` holds every entry at every point with its simulated and predicted value, share, ratio, signed error and status, and closes with the row count and the SHA-256 of the model file it judged. ``amtis liberty`` refuses a validation file made from another model. It also refuses a file that does not hold every entry of the model and the max_capacitance of every output exactly once at every validation and regression point of the description, and names the point and the entry that is missing or doubled, because a file cut at a line boundary with a rewritten closing row would otherwise pass.
 

@@ -76,6 +76,43 @@ EntryModel fall_entry(const Surface &surface)
     return entry;
 }
 
+// the planted entry of both tables and its direct runs at the ends of the tt domain, crossing at 1.702 V
+struct PlantedArc {
+    ProcessModel model;
+    DirectArc direct;
+    double slope = 0;
+};
+
+PlantedArc planted_arc()
+{
+    PlantedArc arc;
+    arc.model.process = "tt";
+    arc.model.entries.push_back(fall_entry(linear_surface(planted)));
+    EntryModel rise = arc.model.entries.back();
+    rise.figure = "cell_rise";
+    arc.model.entries.push_back(rise);
+
+    DirectArc &direct = arc.direct;
+    direct.process = "tt";
+    direct.arc = Arc{"A", "Y", "negative_unate", "combinational", {}};
+    direct.low = 1.40;
+    direct.high = 1.95;
+    direct.at_low = {1.40, {planted(1.40, 125), planted(1.40, 125), 0.1, 0.1}, {planted(1.40, -40), planted(1.40, -40), 0.1, 0.1}};
+    direct.at_high = {1.95, {planted(1.95, 125), planted(1.95, 125), 0.1, 0.1}, {planted(1.95, -40), planted(1.95, -40), 0.1, 0.1}};
+    direct.fall = {1.702};
+    arc.slope = std::fabs(std::log(planted(1.95, 125) / planted(1.95, -40)) - std::log(planted(1.40, 125) / planted(1.40, -40))) / 0.55;
+    return arc;
+}
+
+// both tables' validation rows at one point, with the relative error given
+std::vector<ValidationRow> both_tables(double error)
+{
+    ValidationRow fall = validation_row("tt_023C_1v67", 0.100, 0.100 * (1 + error));
+    ValidationRow rise = fall;
+    rise.figure = "cell_rise";
+    return {fall, rise};
+}
+
 }  // namespace
 
 // root finder
@@ -277,40 +314,33 @@ TEST(Inversion, EntryErrorPicksWorstPointInBothOrders)
 // one table through the whole judgement: the planted surface crosses at 1.70 V, the direct runs at 1.702 V
 TEST(Inversion, ArcJudgedFromSurfaceValidationAndDirectRuns)
 {
-    ProcessModel model;
-    model.process = "tt";
-    model.entries.push_back(fall_entry(linear_surface(planted)));
-    EntryModel rise = model.entries.back();
-    rise.figure = "cell_rise";
-    model.entries.push_back(rise);
-
-    DirectArc direct;
-    direct.process = "tt";
-    direct.arc = Arc{"A", "Y", "negative_unate", "combinational", {}};
-    direct.low = 1.40;
-    direct.high = 1.95;
-    direct.at_low = {1.40, {planted(1.40, 125), planted(1.40, 125), 0.1, 0.1}, {planted(1.40, -40), planted(1.40, -40), 0.1, 0.1}};
-    direct.at_high = {1.95, {planted(1.95, 125), planted(1.95, 125), 0.1, 0.1}, {planted(1.95, -40), planted(1.95, -40), 0.1, 0.1}};
-    direct.fall = {1.702};
-    direct.rise = {};
-
-    ValidationRow rise_row = validation_row("tt_023C_1v67", 0.100, 0.1005);
-    rise_row.figure = "cell_rise";
-    const auto rows = judge_arc(inverter, model, {validation_row("tt_023C_1v67", 0.100, 0.1005), rise_row}, direct, 0.2, 0.01);
+    const PlantedArc arc = planted_arc();
+    const auto rows = judge_arc(inverter, arc.model, both_tables(0.005), arc.direct, 0.2, 0.01);
     ASSERT_EQ(rows.size(), 2u);
     const InversionRow &fall = rows[1];
     EXPECT_EQ(fall.table, "cell_fall");
     ASSERT_EQ(fall.model.size(), 1u);
     EXPECT_NEAR(fall.model[0], 1.70, 1e-4);
-    const double slope = std::fabs(std::log(planted(1.95, 125) / planted(1.95, -40)) - std::log(planted(1.40, 125) / planted(1.40, -40))) / 0.55;
-    EXPECT_NEAR(fall.slope, slope, 1e-9);
-    EXPECT_NEAR(fall.window, std::max(2 * 0.005 / slope, 0.005), 1e-9);
+    EXPECT_NEAR(fall.slope, arc.slope, 1e-9);
+    EXPECT_NEAR(fall.window, std::max(2 * 0.005 / arc.slope, 0.005), 1e-9);
+    EXPECT_FALSE(fall.beyond_reach);
     EXPECT_EQ(fall.judged.verdict, "match");
     EXPECT_EQ(fall.judged.crossovers, 1);
-    // the rise table has no validation row, which fails before its verdict
-    EXPECT_THROW(judge_arc(inverter, model, {}, direct, 0.2, 0.01), Error);
-    // and the model root with no direct partner is a miss
+    // the model root of the rise table has no direct partner
     EXPECT_EQ(rows[0].judged.verdict, "miss");
+    expect_error([&] { judge_arc(inverter, arc.model, {}, arc.direct, 0.2, 0.01); }, "Inversion", "no row");
+}
+
+// a window just past the 150 mV that the direct runs reach is marked, one just inside is not
+TEST(Inversion, WindowJustPastTheReach)
+{
+    const PlantedArc arc = planted_arc();
+    const auto past = judge_arc(inverter, arc.model, both_tables(0.1501 * arc.slope / 2), arc.direct, 0.2, 0.01);
+    EXPECT_TRUE(past[1].beyond_reach);
+    EXPECT_NEAR(past[1].window, 0.1501, 1e-6);
+    const auto inside = judge_arc(inverter, arc.model, both_tables(0.1499 * arc.slope / 2), arc.direct, 0.2, 0.01);
+    EXPECT_FALSE(inside[1].beyond_reach);
+    EXPECT_EQ(inside[1].judged.verdict, "match");
 }
 
 // files
