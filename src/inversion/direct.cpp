@@ -42,7 +42,6 @@ std::vector<Arc> combinational(const Cell &cell)
 }
 
 struct Plan {
-    std::vector<Corner> ends;           // both temperatures at every bracket point
     std::string header, deck;
     std::vector<std::pair<std::string, std::string>> files;
 };
@@ -80,11 +79,8 @@ Plan make_plan(const Project &project, const Cell &cell, const std::map<std::str
          << spice_number(inversion_resolution) << "\n";
     for (const auto &[name, process] : project.processes) {
         text << "* bracket " << name;
-        for (double vdd : inversion_bracket(process)) {
+        for (double vdd : inversion_bracket(process))
             text << " " << spice_number(vdd);
-            for (double temp : {inversion_hot, inversion_cold})
-                plan.ends.push_back({run_name(name, "bracket", vdd, temp), name, vdd, temp});
-        }
         const ProcessIndex &index = index_of(indexes, name);
         check_entry_load(cell, index, name);
         text << "\n* index_load " << name;
