@@ -149,10 +149,11 @@ report-library: signoff-library
 	    $(addprefix $(KIT_LIBRARY)__,$(CELLS))
 
 # the longest chain first: inputiso1p_1 trains three processes in one session while the other core
-# runs the unit tests, both screenings and the clkinvkapwr_2 chain
+# runs the unit tests, both screenings and the clkinvkapwr_2 chain; each cell's inversion runs start
+# once it is validated, beside the corners
 LONGEST     := build/stamps/lpflow_inputiso1p_1.trained
 
-check: $(LONGEST) unit check-pending screening check-mapping check-requested signoff-sample report
+check: $(LONGEST) unit check-pending screening inversion check-mapping check-requested signoff-sample report
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -192,3 +192,27 @@ Qcrit after                     0.72 s / 0.68 s / 0.75 s   0.71 s / 1.09 s / 0.7
 ==============================  =========================  =========================
 
 The largest gain is clkinvkapwr_2 at tt, whose 18 loads ran every row as two transients on sixteen instances. With the two benches still to come (about 7 minutes), CI is expected near 54 minutes on two cores. The inputiso1p_1 chain (training, fit and validation) is the critical path at 2413 s after the build.
+
+The inversion bench adds the inversion stage of each cell after its validation (the direct runs of the inversion chapter), the bench and its spec rows to signoff's spec check, and the drop_vt_term fault to its faults check. Its ``.ci/run`` on commit 5bcab8e (2026-12-24, fresh clone, empty HOME, ``taskset -c 0,1``) passed in 3239 s for ``make check`` (54.0 min), with 563 tests and SIGNOFF PASS. The host was slower than for the run of c770496 (the build took 270 s against 167 s and the inputiso1p_1 training 2070 s against 1772 s). Its stage lines:
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           270 s                       0 to 270
+ctest                                           496 s                       270 to 766
+training, inputiso1p_1 (tt, ss, ff)             2070 s                      270 to 2340
+screening, clkinvkapwr_2                        127 s                       766 to 894
+screening, inputiso1p_1                         129 s                       894 to 1023
+training, clkinvkapwr_2 (tt, ss, ff)            1423 s                      1023 to 2445
+fit, both cells                                 13 s and 10 s
+validation, inputiso1p_1                        474 s                       2352 to 2827
+validation, clkinvkapwr_2                       352 s                       2455 to 2808
+inversion, clkinvkapwr_2                        61 s                        2808 to 2869
+corner, each of eleven corners, both cells      12 s to 25 s                2827 to 2949
+corner on request, tt_085C_1v65                 22 s                        2942 to 2964
+mapping                                         10 s                        2964 to 2974
+inversion, inputiso1p_1                         130 s                       2949 to 3079
+signoff run                                     158 s                       3079 to 3237
+==============================================  ==========================  ==========================
+
+signoff's checks took 51 s (logic), 53 s (arcs), 60 s (spec, the qcrit and inversion benches), 95 s (faults, with drop_vt_term), 17 s (reference) and 5 s (liberty). Make started the inputiso1p_1 inversion only after the eleven corners, so it ran alone on the critical path for 105 s while the other core idled. ``make check`` now lists the inversion stages before the corners, so each starts as soon as its cell is validated and runs beside them. The critical path is the inputiso1p_1 chain, 2557 s from the end of the build to the end of its validation.

@@ -1,6 +1,6 @@
 # Library report
 
-Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso1p_1 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ff training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ss training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 tt training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_inputiso1p_1 ff training run 51384a999fa6ffea, sky130_fd_sc_hd__lpflow_inputiso1p_1 ss training run 51384a999fa6ffea, sky130_fd_sc_hd__lpflow_inputiso1p_1 tt training run 51384a999fa6ffea) and from the arcs, reference and qcrit_error items of build/signoff/sample/report.json. A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a bin edge is counted in the bin above it.
+Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso1p_1 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ff training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ss training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 tt training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_inputiso1p_1 ff training run 51384a999fa6ffea, sky130_fd_sc_hd__lpflow_inputiso1p_1 ss training run 51384a999fa6ffea, sky130_fd_sc_hd__lpflow_inputiso1p_1 tt training run 51384a999fa6ffea), from the inversion files of `amtis inversion`, and from the arcs, reference and qcrit_error items of build/signoff/sample/report.json. A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a bin edge is counted in the bin above it.
 
 ## Validation points
 
@@ -201,6 +201,33 @@ Qcrit of each cell's struck output, as its surfaces predict it, against the sear
 ![Qcrit ff](figures/qcrit_ff.svg)
 ![Qcrit ss](figures/qcrit_ss.svg)
 ![Qcrit tt](figures/qcrit_tt.svg)
+
+## Temperature inversion
+
+The VDD at which the delay at a cell's inversion entry is the same at 125 C and at -40 C, for every delay table of every arc and process: from the entry's best surface (model) and from bisection on direct runs to 5 mV (direct). The window is 2e/s, never under 5 mV, where e is the surface's worst relative error at the validation points and s the slope of ln(d125/d-40) against VDD between the direct runs at the domain's ends. A crossover inside the domain with none of the other kind within the window is a miss, and one only in the margin (the domain widened by the window) is reported and not counted. Where neither shows a crossover, the sign at the domain's low end is given. The direct runs reach 150 mV past the domain, and a window past that is marked.
+
+18 tables of 3 arcs, 5 direct crossovers inside the domain, 0 misses.
+
+| cell | arc | table | process | model crossover or sign | direct crossover | window | verdict |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | ff | none, faster at 125 C | none, faster at 125 C | 20.2 mV | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | ff | 1.6328 V | 1.6398 V | 10.9 mV | match |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 95.5 mV | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | ss | 1.4221 V | 1.4257 V | 46.3 mV | match |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 429.8 mV, past the runs' reach | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | tt | 1.6591 V | 1.6644 V | 11.8 mV | match |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_rise | ff | 1.8846 V | 1.8893 V | 10.1 mV | match |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | ff | none, faster at 125 C | 2.0351 V | 6.7 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | ff | 1.8516 V | 1.8542 V | 10.8 mV | match |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_fall | ff | none, faster at 125 C | none, faster at 125 C | 14.6 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 19.4 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | ss | none, faster at 125 C | 1.8399 V | 14.3 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 18.8 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_fall | ss | 1.8057 V | 1.8212 V | 15.2 mV | margin |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 30.8 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | tt | none, faster at 125 C | 2.0368 V | 16.1 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 18.5 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_fall | tt | none, faster at 125 C | none, faster at 125 C | 13.3 mV | none |
 
 ## Signoff's arcs items
 
