@@ -9,7 +9,7 @@ BUILD       := build/cmake
 AMTIS       := $(BUILD)/amtis
 KIT_LIBRARY := sky130_fd_sc_hd
 SAMPLE      := lpflow_clkinvkapwr_2 lpflow_inputiso1p_1
-CELLS       := $(SAMPLE) lpflow_clkbufkapwr_8
+CELLS       := $(SAMPLE) lpflow_clkbufkapwr_8 lpflow_isobufsrc_4 lpflow_lsbuf_lh_isowell_4
 CORNERS     := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v60 tt_060C_1v50 tt_150C_1v80 tt_150C_1v40 \
                ss_100C_1v60 ss_n40C_1v44 ss_150C_1v60 ff_n40C_1v95 ff_150C_1v95
 DIRECT      := tt_025C_1v80 tt_100C_1v80

@@ -1,7 +1,6 @@
 #include "inversion/direct.h"
 
 #include "inversion/crossover.h"
-#include "spice/circuits.h"
 #include "spice/code_digest.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
@@ -39,6 +38,22 @@ std::vector<Arc> combinational(const Cell &cell)
         if (arc.type == "combinational")
             arcs.push_back(arc);
     return arcs;
+}
+
+// one load instance a circuit: the process circuit of a row also loads the index's heaviest loads,
+// which at the bracket's low end (1.20 V at ss, -40 C) did not settle within eight times their hold
+Settings one_instance()
+{
+    Settings settings;
+    settings.instances = 1;
+    return settings;
+}
+
+// the hold after each edge that a row of the whole index takes, from the heaviest load and the hold slope
+// of the training searches, because the second edge's delay moves with how far slow internal nodes settle
+double index_hold(const Settings &settings, const ProcessIndex &index, const Thresholds &thresholds)
+{
+    return settings.settle_base + settings.hold_transitions * std::max(index.slope * index.loads.back(), 0.1 * thresholds.max_transition);
 }
 
 struct Plan {
@@ -83,16 +98,13 @@ Plan make_plan(const Project &project, const Cell &cell, const std::map<std::str
             text << " " << spice_number(vdd);
         const ProcessIndex &index = index_of(indexes, name);
         check_entry_load(cell, index, name);
-        text << "\n* index_load " << name;
-        for (double load : index.loads)
-            text << " " << spice_number(load);
-        text << "\n* ns_per_pf " << name << " " << spice_number(index.slope) << "\n";
+        text << "\n* hold " << name << " " << spice_number(index_hold(settings, index, thresholds.at(name))) << "\n";
     }
     text << thresholds_and_arcs(cell, thresholds) << settings.text();
 
     plan.deck = plan.header + text.str();
     for (const auto &name : processes) {
-        const Bench bench = make_bench(project, cell, name, bench_vdd, row_instances(cell, name, settings));
+        const Bench bench = make_bench(project, cell, name, bench_vdd, settings.instances);
         plan.files.emplace_back("bench_" + name + ".cir", bench.text);
         plan.deck += bench.text;
     }
@@ -145,23 +157,6 @@ bool set_value(EdgeValues &edge, const std::string &figure, double value)
     else
         return false;
     return true;
-}
-
-// the entry's four values in a row of the characteriser
-EdgeValues entry_edge(const std::vector<ResultRow> &rows, const Corner &point, const Arc &arc, const Cell &cell)
-{
-    EdgeValues edge;
-    int found = 0;
-    for (const auto &row : rows) {
-        if (row.point != point.name || row.pin != arc.to || row.related_pin != arc.from || !same(row.slew, cell.inversion_slew) ||
-            !same(row.load, cell.inversion_load))
-            continue;
-        found += set_value(edge, row.figure, row.value) ? 1 : 0;
-    }
-    if (found != 4)
-        throw Error("Inversion", "the row at " + point.name + " does not hold the inversion entry of " + arc.from + " to " + arc.to +
-                                     " once");
-    return edge;
 }
 
 void add_rows(std::vector<ResultRow> &rows, const Corner &run, const Arc &arc, const Cell &cell, const EdgeValues &edge)
@@ -226,7 +221,7 @@ DirectOutcome direct_inversion(const Project &project, const Cell &cell, const s
     if (combinational(cell).empty())
         throw Error("Inversion", cell.name + " has no combinational arc");
 
-    const Settings settings;
+    const Settings settings = one_instance();
     std::vector<Corner> nominal;
     for (const auto &[name, process] : project.processes)
         nominal.push_back({name, name, process.vdd_low, inversion_hot});
@@ -256,18 +251,22 @@ DirectOutcome direct_inversion(const Project &project, const Cell &cell, const s
         throw Error("Inversion", cell.name + " has no direct inversion runs in " + folder.path + "; run `amtis inversion " + cell.name + "`");
     } else {
         run_in_folder(folder, plan.header, plan.deck, plan.files, [&](Session &session) {
-            // every step's characteriser shares the selection, so the VDD of each circuit is known
-            Circuits circuits(session, bench_vdd);
+            std::vector<Corner> ends;
+            for (const auto &[name, process] : project.processes)
+                for (double temp : {inversion_hot, inversion_cold})
+                    ends.push_back({run_name(name, "end", process.vdd_low, temp), name, process.vdd_low, temp});
+            Characteriser characteriser(project, cell, ends, thresholds, settings, session);
             std::vector<ResultRow> rows;
             outcome.arcs = search(project, cell, [&](const std::string &process, const Arc &arc, double vdd) {
-                const Corner hot{run_name(process, arc.from, vdd, inversion_hot), process, vdd, inversion_hot};
-                const Corner cold{run_name(process, arc.from, vdd, inversion_cold), process, vdd, inversion_cold};
-                const ProcessIndex &index = index_of(indexes, process);
-                Characteriser characteriser(project, cell, {hot, cold}, thresholds, settings, session, &circuits);
-                const auto row = characteriser.rows_at({{arc.from, cell.inversion_slew, index.loads}}, index.slope, false);
-                DirectPair pair{vdd, entry_edge(row, hot, arc, cell), entry_edge(row, cold, arc, cell)};
-                add_rows(rows, hot, arc, cell, pair.hot);
-                add_rows(rows, cold, arc, cell, pair.cold);
+                const double hold = index_hold(settings, index_of(indexes, process), thresholds.at(process));
+                DirectPair pair{vdd, {}, {}};
+                for (double temp : {inversion_hot, inversion_cold}) {
+                    const Corner run{run_name(process, arc.from, vdd, temp), process, vdd, temp};
+                    characteriser.select(run);
+                    const EdgeValues edge = characteriser.row(arc, cell.inversion_slew, {cell.inversion_load}, hold).front();
+                    add_rows(rows, run, arc, cell, edge);
+                    (temp == inversion_hot ? pair.hot : pair.cold) = edge;
+                }
                 return pair;
             });
             return rows;

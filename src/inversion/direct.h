@@ -40,9 +40,10 @@ std::vector<double> inversion_bracket(const Process &process);
 double hot_less_cold(const DirectPair &pair, const std::string &table);
 
 // the direct crossovers of every combinational arc of the cell at every process, in one session: the
-// entry's row on the process's index loads (indexes, with the hold slope of its training) at both
-// temperatures at each bracket point, then bisection of each table to inversion_tolerance; a folder
-// that holds the runs is read again instead, and without may_run a folder that does not fails
+// entry alone on a circuit of one load instance, held after each edge as a row of the process's index
+// (indexes: loads and hold slope of its training), at both temperatures at each bracket point, then
+// bisection of each table to inversion_tolerance; a folder that holds the runs is read again instead, and
+// without may_run a folder that does not fails
 DirectOutcome direct_inversion(const Project &project, const Cell &cell, const std::map<std::string, ProcessIndex> &indexes,
                                const std::string &runs, bool may_run = true);
 

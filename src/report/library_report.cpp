@@ -22,14 +22,16 @@ namespace amtis {
 
 namespace {
 
-const char *const class_order[] = {"positive-unate combinational", "negative-unate combinational", "isolation enable"};
+const char *const class_order[] = {"positive-unate combinational", "negative-unate combinational", "isolation enable, positive unate",
+                                    "isolation enable, negative unate"};
+constexpr int class_count = 4;
 
 int class_rank(const std::string &name)
 {
-    for (int k = 0; k < 3; ++k)
+    for (int k = 0; k < class_count; ++k)
         if (name == class_order[k])
             return k;
-    return 3;
+    return class_count;
 }
 
 bool has_attribute(const Pin &pin, const std::string &attribute)
@@ -69,12 +71,11 @@ std::string arc_class(const Cell &cell, const std::string &related_pin, const st
         if (arc.from != related_pin || arc.to != pin)
             continue;
         const Pin *from = cell.pin(related_pin);
-        if (from && has_attribute(*from, "isolation_cell_enable_pin"))
-            return "isolation enable";
+        const bool enable = from && has_attribute(*from, "isolation_cell_enable_pin");
         if (arc.sense == "positive_unate")
-            return "positive-unate combinational";
+            return enable ? "isolation enable, positive unate" : "positive-unate combinational";
         if (arc.sense == "negative_unate")
-            return "negative-unate combinational";
+            return enable ? "isolation enable, negative unate" : "negative-unate combinational";
         throw Error("Report", cell.name + " " + related_pin + " to " + pin + " has sense '" + arc.sense + "', which no class takes");
     }
     throw Error("Report", cell.name + " has no arc " + related_pin + " to " + pin);

@@ -14,8 +14,8 @@
 
 namespace amtis {
 
-// positive-unate combinational, negative-unate combinational or isolation enable, by the arc's
-// related pin and sense
+// positive-unate combinational, negative-unate combinational, or isolation enable of either sense, by
+// the arc's related pin and sense
 std::string arc_class(const Cell &cell, const std::string &related_pin, const std::string &pin);
 // delays (cell_rise, cell_fall) or transitions; empty for a figure outside the timing tables
 std::string table_group(const std::string &figure);

@@ -116,7 +116,9 @@ TEST(LibraryReport, ClassesOfTheSampleArcs)
     const Project &p = report_project();
     EXPECT_EQ(arc_class(p.cell(report_inverter), "A", "Y"), "negative-unate combinational");
     EXPECT_EQ(arc_class(p.cell(report_isolation), "A", "X"), "positive-unate combinational");
-    EXPECT_EQ(arc_class(p.cell(report_isolation), "SLEEP", "X"), "isolation enable");
+    EXPECT_EQ(arc_class(p.cell(report_isolation), "SLEEP", "X"), "isolation enable, positive unate");
+    EXPECT_EQ(arc_class(p.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "SLEEP", "X"), "isolation enable, negative unate");
+    EXPECT_EQ(arc_class(p.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "A", "X"), "positive-unate combinational");
     expect_error([&] { arc_class(p.cell(report_isolation), "B", "X"); }, "Report", "no arc B to X");
     EXPECT_EQ(table_group("cell_fall"), "delays");
     EXPECT_EQ(table_group("rise_transition"), "transitions");
@@ -151,7 +153,7 @@ TEST(LibraryReport, EmptyClassHasNoWorst)
     EXPECT_EQ(direct_only.predicted, 0);
     EXPECT_EQ(direct_only.direct, 1);
     EXPECT_EQ(direct_only.histogram.total(), 0);
-    const ClassSummary &no_rows = find(summaries, "isolation enable", "transitions");
+    const ClassSummary &no_rows = find(summaries, "isolation enable, positive unate", "transitions");
     EXPECT_FALSE(no_rows.has_worst);
     EXPECT_EQ(no_rows.predicted + no_rows.direct, 0);
 
