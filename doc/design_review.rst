@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R43) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R45) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -28,8 +28,8 @@ First review
    * - R3
      - The kit's SPICE netlist of lpflow_lsbuf_lh_isowell_4 has no path from the output pull-down to VGND, so X never reaches a rail.
      - high
-     - A DC rail check of every output in every input state at tt, 1.80 V, 25 C before any characterisation, failing with the error RailCheck. The cell waits for the netlist converted from the kit's CDL.
-     - ``Ngspice.RailCheckFailsKitLevelShifterNetlist`` (X at 0.43 V for A low) and ``Ngspice.RailCheckPassesEveryOtherCell`` (the other five described cells). The converted netlist is pending (CDL converter).
+     - A DC rail check of every output in every input state at tt, 1.80 V, 25 C before any characterisation, failing with the error RailCheck. The cell is simulated from its subcircuit converted from the kit's CDL (R45).
+     - ``Ngspice.RailCheckFailsKitLevelShifterNetlist`` (X at 0.43 V for A low) and ``Ngspice.RailCheckPassesEveryOtherCell`` (the other five described cells); ``Ngspice.LevelShifterDcLevelsOnConvertedNetlist`` on the converted subcircuit.
    * - R4
      - Searches meant to fail collide with the error rule, the hold push-out lands on the capture boundary, and a Qcrit bench upset at zero charge gave 0.0015 fC with no error.
      - high
@@ -346,3 +346,13 @@ Findings while building the inversion bench
      - medium
      - The bench reads the models, the validation files and the direct runs and writes nothing, and fails where the direct runs are missing. ``make inversion`` makes them before signoff.
      - ``Ngspice.InversionBisectionAgainstScan`` (a read-only search without runs fails, then reads the runs again); the inversion bench in CI.
+   * - R44
+     - The direct inversion runs took the entry's row on the training circuit, whose heaviest loads need not settle 150 mV below the domain. A 0.2 pF load on isobufsrc_4 at 1.20 V, ss, -40 C was still short of its rail after eight times its hold, which stops the session.
+     - medium
+     - The entry runs alone on a circuit with one load instance, held as long as a row of the whole index, which gives the sample the same crossovers but one (3.5 mV apart) in a third of the time.
+     - ``Ngspice.InversionBisectionAgainstScan`` (the bisection on the one-instance circuit against a scan on the training circuit's row); the inversion stages of ``make library``.
+   * - R45
+     - The kit's SPICE netlist of lsbuf_lh_isowell_4 never pulls X to VGND (R3), so the cell could not be characterised.
+     - high
+     - The cell's subcircuit is converted from the kit's CDL by ``scripts/cdl_to_spice`` (every m=N device written out as N instances) into ``cells/netlists/``, committed with its generator, named by the description's netlist key and by the [[cell]] netlist key of ``signoff/lpflow.toml``.
+     - ``Cdl.DevicesWrittenOutWithTheirWidths``, ``Cdl.GarbledLinesFail``, ``Cdl.CommittedLevelShifterNetlistIsCurrent``, ``Ngspice.ConvertedNetlistMatchesKitDelay`` (inputiso1p_1 from its CDL against the kit's netlist, within 0.5%), ``Ngspice.LevelShifterDcLevelsOnConvertedNetlist`` (X at 0 V and 1.80 V for A low and high).

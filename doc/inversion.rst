@@ -21,11 +21,11 @@ The model crossover is a root in VDD of f(v, 125 C) - f(v, -40 C), f being the b
 Direct crossover
 ----------------
 
-The direct crossover comes from ngspice runs of the entry's row, that is the entry's slew on every load of the process's index in one transient, on the same process circuit and with the same hold rule as a corner session (the hold slope of the training searches). A step is one such transient at 125 C and one at -40 C, at one VDD, for one arc. Both delay tables of the arc are read from the same transients.
+The direct crossover comes from ngspice runs of the entry alone, on a circuit of the process with one load instance, each edge held as long as a row of the process's whole index holds it (from the heaviest load of the index and the hold slope of the training searches), because the second edge's delay moves with how far slow internal nodes have settled. A step is one transient at 125 C and one at -40 C, at one VDD, for one arc. Both delay tables of the arc are read from the same transients. The entry is not run on its row of the training circuit, because heavy loads need not settle at the bracket's low end: in a probe of this release a 0.2 pF load on isobufsrc_4 at 1.20 V, ss, -40 C was still short of its rail after eight times its hold (a hold slope of 3 ns/pF), and the session stopped. On the sample the two ways give the same crossovers but one, which moves by 3.5 mV (inputiso1p_1 SLEEP to X cell_rise at ff), and the one-instance circuit takes a third of the time.
 
 The bracket of a process holds four VDDs: each end of the voltage domain and 150 mV past each end. Every interval of the bracket whose ends differ in the sign of d(125 C) - d(-40 C) is halved until it is no wider than 5 mV, and the crossover is the middle of the last interval. VDDs are taken on a 0.1 mV grid. An arc without a crossover costs 8 transients a process, and a crossover inside the domain 14 more.
 
-The runs of a cell are one ngspice session in a run folder of its own, keyed like every other by its deck: the entry, the bracket, the index loads and hold slope of every process, the thresholds, the arcs, the settings and the circuits. Nothing in the key comes from a surface, so a change to the fit (the drop_vt_term fault among them) reads the same runs again. A folder that is read again replays the bisection from its rows and fails on a step it does not hold.
+The runs of a cell are one ngspice session in a run folder of its own, keyed like every other by its deck: the entry, the bracket, the hold of every process, the thresholds, the arcs, the settings and the circuits. Nothing in the key comes from a surface, so a change to the fit (the drop_vt_term fault among them) reads the same runs again. A folder that is read again replays the bisection from its rows and fails on a step it does not hold.
 
 Window and verdict
 ------------------

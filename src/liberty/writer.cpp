@@ -79,6 +79,25 @@ std::string attribute_value(const std::string &value, const std::string &what) {
     return quoted(value, what);
 }
 
+bool is_voltage_range(const std::string &name) { return name == "input_voltage_range" || name == "output_voltage_range"; }
+
+// a level shifter's range as the description gives it, "LOW, HIGH" in volts, written as a complex attribute
+std::string voltage_range(const std::string &value, const std::string &what) {
+    const auto comma = value.find(',');
+    double ends[2] = {0, 0};
+    bool read = comma != std::string::npos && value.find(',', comma + 1) == std::string::npos;
+    for (int k = 0; read && k < 2; ++k) {
+        const std::string part = k == 0 ? value.substr(0, comma) : value.substr(comma + 1);
+        const auto first = part.find_first_not_of(' '), last = part.find_last_not_of(' ');
+        read = first != std::string::npos && is_number(part.substr(first, last - first + 1));
+        if (read)
+            ends[k] = std::stod(part.substr(first, last - first + 1));
+    }
+    if (!read || !(ends[0] > 0) || !(ends[1] > ends[0]))
+        fail(what + " is '" + value + "', not two rising voltages 'LOW, HIGH'");
+    return "(" + fixed(ends[0], 4, what) + ", " + fixed(ends[1], 4, what) + ")";
+}
+
 std::string number_list(const std::vector<double> &values, int digits, const std::string &what) {
     std::string text;
     for (std::size_t i = 0; i < values.size(); ++i) {
@@ -262,7 +281,10 @@ void write_cell(Text &out, const CellResult &result) {
     out.line(1, "cell (" + quoted(cell.name, what) + ") {");
     out.attribute(2, "area", fixed(cell.area, area_digits, what + " area"));
     for (const auto &[name, value] : cell.attributes)
-        out.attribute(2, name, attribute_value(value, what + " attribute " + name));
+        if (is_voltage_range(name))
+            out.line(2, name + " " + voltage_range(value, what + " " + name) + ";");
+        else
+            out.attribute(2, name, attribute_value(value, what + " attribute " + name));
 
     for (const auto &supply : cell.supplies) {
         const std::string where = what + " supply " + supply.name;

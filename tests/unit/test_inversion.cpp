@@ -428,9 +428,9 @@ TEST(Inversion, BenchRefusesMissingValidationFile)
     expect_error([&] { inversion_bench(project, {}); }, "Usage", "no cell");
 }
 
-// the direct crossover of the inverter's cell_fall at tt against a scan of direct runs at 10 mV steps over
-// 60 mV in a session of its own, both on the row of the named tt grid; a bench that has no runs to read
-// fails rather than running them
+// the direct crossover of the inverter's cell_fall at tt, bisected on the one-instance circuit, against a
+// scan at 10 mV steps over 60 mV of the named tt grid's row on the training circuit, in a session of its
+// own; a bench that has no runs to read fails rather than running them
 TEST(Ngspice, InversionBisectionAgainstScan)
 {
     Project project = load_project(source_folder());

@@ -310,3 +310,19 @@ TEST(LibertyWriter, HeaderNumberBeyondFormatThrows) {
 
     expect_error([&] { amtis::write_liberty("lib", header, corner, {}, {cell}, ""); }, "Liberty");
 }
+
+// a level shifter's input and output ranges are complex attributes of two voltages
+TEST(LibertyWriter, VoltageRangesOfLevelShifter) {
+    amtis::CellResult shifter = kapwr_buffer();
+    shifter.cell.attributes = {{"is_level_shifter", "true"}, {"input_voltage_range", "1.35, 2.00"}, {"output_voltage_range", "1.35,2"}};
+    const std::string text = write({shifter});
+    EXPECT_NE(text.find("\n        input_voltage_range (1.3500, 2.0000);\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("\n        output_voltage_range (1.3500, 2.0000);\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("is_level_shifter : true;"), std::string::npos);
+
+    for (const char *garbled : {"1.35", "1.35, 2.0, 2.1", "2.00, 1.35", "1.35, 2.0x", "0, 1.8", ", 1.8"}) {
+        amtis::CellResult bad = shifter;
+        bad.cell.attributes = {{"input_voltage_range", garbled}};
+        expect_error([&] { write({bad}); }, "Liberty", "not two rising voltages");
+    }
+}

@@ -39,6 +39,7 @@ The stages can also be run alone:
 | `make inversion` | the inversion stage of each sample cell after its validation (`amtis inversion`), which the inversion bench of `signoff/sample.toml` reads |
 | `make refit [REFIT='CELL...']` | nothing new; in a copy of the project, as signoff's fault copies make it, points the build folder at the copy, compiles what changed, and fits and validates the cells again (the sample by default) from the runs already made |
 | `make test-case CASE=TEST` | nothing; runs one GoogleTest case, as signoff's fault copies do, compiling only what changed since the build |
+| `scripts/cdl_to_spice CDL CELL OUT` | OUT, the cell's subcircuit converted from the kit's CDL for the benches (every m=N device written out as N instances, w and l in microns); `cells/netlists/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.spice` was made by `scripts/cdl_to_spice $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 cells/netlists/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.spice`, because the kit's SPICE netlist of the cell never pulls X to VGND |
 | `scripts/relocate_build BUILD` | points a CMake build folder copied together with its checkout at the copy, keeping the time stamps of its own files |
 | `scripts/check_mapping LIB...` | nothing; fails when Yosys cannot map `tests/cases/iso_domain.v` with the library's own cells |
 | `amtis check-pending CONFIG` | nothing; fails when a locked corner has neither a lib nor a row `NAME:liberty:CORNER/present`, when a key names an unknown configuration or check, when a row stands under an accuracy check of signoff (spec, reference, arcs) without a 'tool:' reason, when a 'tool:' reason names neither a test that ctest lists nor a `make check...` target, or when an expected failure of ctest has no row `amtis:miss:TEST` |
