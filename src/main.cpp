@@ -11,6 +11,7 @@
 #include "surrogate/stages.h"
 
 #include <cmath>
+#include <filesystem>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -352,6 +353,10 @@ int main(int argc, char **argv)
         root = args[1];
         args.erase(args.begin(), args.begin() + 2);
     }
+    // a session includes a netlist of the project by its path, and ngspice reads it from the run folder
+    root = std::filesystem::absolute(root).lexically_normal().string();
+    if (root.size() > 1 && root.back() == '/')
+        root.pop_back();
     if (args.empty() || args[0] == "help" || args[0] == "--help") {
         std::fputs(usage, args.empty() ? stderr : stdout);
         return args.empty() ? 2 : 0;

@@ -4,6 +4,7 @@
 #include "spice/runfolder.h"
 
 #include "command_outcome.h"
+#include "project_copy.h"
 #include "project_paths.h"
 #include "scratch.h"
 
@@ -11,6 +12,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <string>
 
 using namespace amtis;
@@ -155,4 +157,14 @@ TEST(Ngspice, LevelShifterDcLevelsOnConvertedNetlist)
     EXPECT_GT(low, -0.18);
     EXPECT_GT(high, 1.62);
     EXPECT_LT(high, 1.98);
+}
+
+// run from the project root, a session still finds the converted netlist, which ngspice reads from the run folder
+TEST(Cdl, LevelShifterRailFromProjectRoot)
+{
+    namespace fs = std::filesystem;
+    const std::string root = copy_project_with("[library]", "[library]");
+    fs::copy(fs::path(source_folder()) / "cells/netlists", fs::path(root) / "cells/netlists", fs::copy_options::recursive);
+    const Outcome outcome = run_command("cd " + root + " && " + amtis_binary() + " rail " + level_shifter);
+    EXPECT_EQ(outcome.status, 0) << outcome.text;
 }
