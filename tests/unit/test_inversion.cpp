@@ -415,7 +415,8 @@ TEST(Inversion, ReportTableGivesCrossoverOrSign)
 
 TEST(Inversion, BenchRefusesCellWithoutEntry)
 {
-    const std::string root = copy_project_with("inversion = { slew = 0.100, load = 0.050 }\n", "");
+    const std::string root = copy_project_with(
+        "strike = { node = \"X\", state = { A = 1 } }\ninversion = { slew = 0.100, load = 0.050 }\n", "strike = { node = \"X\", state = { A = 1 } }\n");
     const Project project = load_project(root);
     expect_error([&] { inversion_bench(project, {buffer}); }, "Inversion", "names no inversion entry");
 }

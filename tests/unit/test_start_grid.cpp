@@ -150,8 +150,9 @@ TEST(StartGrid, UnnamedGridStartsAroundTheEntry)
     EXPECT_TRUE(holds(index.loads, 0.05));
     EXPECT_DOUBLE_EQ(index.loads.back(), 0.95);
 
-    expect_error([&] { start_index(project.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "tt", settings, 1.5, 0.3); },
-                 "CellDescription", "inversion entry");
+    Cell without = cell;
+    without.inversion_slew = without.inversion_load = 0;
+    expect_error([&] { start_index(without, "tt", settings, 1.5, 0.3); }, "CellDescription", "inversion entry");
 }
 
 // the row instances of a process circuit
