@@ -216,3 +216,27 @@ signoff run                                     158 s                       3079
 ==============================================  ==========================  ==========================
 
 signoff's checks took 51 s (logic), 53 s (arcs), 60 s (spec, the qcrit and inversion benches), 95 s (faults, with drop_vt_term), 17 s (reference) and 5 s (liberty). Make started the inputiso1p_1 inversion only after the eleven corners, so it ran alone on the critical path for 105 s while the other core idled. ``make check`` now lists the inversion stages before the corners, so each starts as soon as its cell is validated and runs beside them. The critical path is the inputiso1p_1 chain, 2557 s from the end of the build to the end of its validation.
+
+The direct inversion runs then moved to a circuit of one load instance (the inversion chapter), and ``make library`` gained isobufsrc_4 and lsbuf_lh_isowell_4. The ``.ci/run`` of b319695 ran while a ``make library`` used six other cores of the host and took 3586 s (59.8 min, SIGNOFF PASS), every stage 10% to 30% slower than on the quiet host, so that figure is not the two-core budget's. The ``.ci/run`` on commit 8ca23db (2026-12-24, fresh clone, empty HOME, ``taskset -c 0,1``, the other work of the host stopped for its duration) passed in 3234 s for ``make check`` (53.9 min), with 571 tests and SIGNOFF PASS. Its stage lines:
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           225 s                       0 to 225
+ctest                                           491 s                       225 to 717
+training, inputiso1p_1 (tt, ss, ff)             2064 s                      225 to 2289
+screening, clkinvkapwr_2                        110 s                       717 to 827
+screening, inputiso1p_1                         162 s                       827 to 988
+training, clkinvkapwr_2 (tt, ss, ff)            1494 s                      988 to 2483
+fit, both cells                                 21 s and 13 s
+validation, inputiso1p_1                        539 s                       2310 to 2850
+validation, clkinvkapwr_2                       429 s                       2496 to 2925
+inversion, inputiso1p_1                         25 s                        2850 to 2875
+inversion, clkinvkapwr_2                        27 s                        2925 to 2952
+corner, each of eleven corners, both cells      12 s to 38 s                2925 to 3066
+corner on request, tt_085C_1v65                 28 s                        3058 to 3086
+mapping                                         8 s                         3066 to 3074
+signoff run                                     157 s                       3074 to 3231
+==============================================  ==========================  ==========================
+
+signoff's checks took 57 s (logic), 56 s (arcs), 64 s (spec, the qcrit and inversion benches), 90 s (faults), 18 s (reference) and 4 s (liberty). The critical path is the inputiso1p_1 chain, 2625 s from the end of the build to the end of its validation, followed by the corners and signoff (384 s). The path bench still to come has about 6 minutes left under 60 on this host.

@@ -77,23 +77,23 @@ direct_sign     the same from the direct runs
 Results
 -------
 
-The sample cells, from the models, validation files and direct runs of the CI run of 5bcab8e (2026-12-24, the same figures as ``amtis inversion`` gave on the models of the CI run of c770496, whose training and validation runs have the same keys). No table misses, and five direct crossovers lie inside their domains. The direct runs took 60.5 s for clkinvkapwr_2 (66 transients) and 128.0 s for inputiso1p_1 (116 transients), 189 s of one core against the 3 minutes of the budget. The bench itself reads them again in about a second for each of its eleven starts. signoff's faults check took 95 s with the drop_vt_term fault beside the two older ones, against 35 s without it in the CI run of c770496.
+The sample cells, from the models, validation files and direct runs of the CI run of 8ca23db (2026-12-24, fresh clone, two cores). No table misses, and five direct crossovers lie inside their domains. The direct runs took 26.2 s for clkinvkapwr_2 (66 transients) and 24.3 s for inputiso1p_1 (116 transients), 51 s of one core against the 3 minutes of the budget. On the training circuit's whole row (the CI run of 5bcab8e) they had taken 60.5 s and 128.0 s. The bench reads them again in about a second for each of its eleven starts. signoff's faults check took 90 s with the drop_vt_term fault beside the two older ones, against 35 s without it in the CI run of c770496.
 
 =============  ==========  =========  =======  ========  ========  ========  ========
 cell           arc         table      process  model     direct    window    verdict
 =============  ==========  =========  =======  ========  ========  ========  ========
 clkinvkapwr_2  A to Y      cell_fall  tt       1.6591 V  1.6644 V  11.8 mV   match
-clkinvkapwr_2  A to Y      cell_fall  ss       1.4221 V  1.4257 V  46.3 mV   match
+clkinvkapwr_2  A to Y      cell_fall  ss       1.4221 V  1.4257 V  46.4 mV   match
 clkinvkapwr_2  A to Y      cell_fall  ff       1.6328 V  1.6398 V  10.9 mV   match
 inputiso1p_1   A to X      cell_rise  ff       1.8846 V  1.8893 V  10.1 mV   match
-inputiso1p_1   SLEEP to X  cell_rise  ff       1.8516 V  1.8542 V  10.8 mV   match
+inputiso1p_1   SLEEP to X  cell_rise  ff       1.8516 V  1.8577 V  10.8 mV   match
 inputiso1p_1   SLEEP to X  cell_fall  ss       1.8057 V  1.8212 V  15.2 mV   margin
 inputiso1p_1   A to X      cell_fall  ff       none      2.0351 V  6.7 mV    none
 inputiso1p_1   A to X      cell_fall  ss       none      1.8399 V  14.3 mV   none
 inputiso1p_1   A to X      cell_fall  tt       none      2.0368 V  16.1 mV   none
 =============  ==========  =========  =======  ========  ========  ========  ========
 
-The direct crossovers of the last three rows lie 35 mV, 40 mV and 87 mV above their domains, past their windows, so they are reported and not judged. Every other table shows no crossover of either kind. Every table without a model crossover inside its widened domain is faster at 125 C than at -40 C at the low end of its domain, by both the model and the direct runs. The window of clkinvkapwr_2 cell_rise at tt is 430 mV (s of 0.043 per volt), past the direct runs' reach. At ss the SLEEP to X cell_fall crossovers of inputiso1p_1 lie 5.7 mV and 21.2 mV above the domain's top, 15.5 mV apart, so neither is inside the domain and neither is counted.
+The direct crossovers of the last three rows lie 35 mV, 40 mV and 87 mV above their domains, past their windows, so they are reported and not judged. Every other table shows no crossover of either kind. Every table without a model crossover inside its widened domain is faster at 125 C than at -40 C at the low end of its domain, by both the model and the direct runs. The window of clkinvkapwr_2 cell_rise at tt is 429 mV (s of 0.043 per volt), past the direct runs' reach. At ss the SLEEP to X cell_fall crossovers of inputiso1p_1 lie 5.7 mV and 21.2 mV above the domain's top, 15.5 mV apart, so neither is inside the domain and neither is counted.
 
 The architecture's scans put the inputiso1p_1 rise crossover at ff near 1.76 V, where these runs, made with the kit's ngspice initialisation, find 1.889 V.
 

@@ -18,12 +18,12 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 | negative-unate combinational | transitions | ff | 470 | 42 | 0.75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 rise_transition A to Y at 0.3915 ns, 1.36 fF | ff_n40C_1v75 | 0.016% |
 | negative-unate combinational | transitions | ss | 330 | 60 | 0.74 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 rise_transition A to Y at 0.2957 ns, 10.00 fF | ss_n40C_1v55 | 0.015% |
 | negative-unate combinational | transitions | tt | 492 | 84 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 rise_transition A to Y at 0.2957 ns, 0.93 fF | tt_023C_1v67 | -0.030% |
-| isolation enable | delays | ff | 336 | 0 | 0.37 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_rise SLEEP to X at 1.5000 ns, 10.00 fF | ff_n19C_1v89 | 0.017% |
-| isolation enable | delays | ss | 264 | 0 | 0.60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_rise SLEEP to X at 1.5000 ns, 57.99 fF | ss_150C_1v64 | -0.216% |
-| isolation enable | delays | tt | 331 | 5 | 0.50 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_fall SLEEP to X at 0.5747 ns, 1.65 fF | tt_150C_1v69 | -0.138% |
-| isolation enable | transitions | ff | 336 | 0 | 0.65 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 1.5000 ns, 0.50 fF | ff_n40C_1v75 | 0.015% |
-| isolation enable | transitions | ss | 257 | 7 | 0.59 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 0.5747 ns, 4.73 fF | ss_150C_1v64 | -0.059% |
-| isolation enable | transitions | tt | 302 | 34 | 0.67 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 0.5747 ns, 1.65 fF | tt_n40C_1v44 | -0.097% |
+| isolation enable, positive unate | delays | ff | 336 | 0 | 0.37 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_rise SLEEP to X at 1.5000 ns, 10.00 fF | ff_n19C_1v89 | 0.017% |
+| isolation enable, positive unate | delays | ss | 264 | 0 | 0.60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_rise SLEEP to X at 1.5000 ns, 57.99 fF | ss_150C_1v64 | -0.216% |
+| isolation enable, positive unate | delays | tt | 331 | 5 | 0.50 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_fall SLEEP to X at 0.5747 ns, 1.65 fF | tt_150C_1v69 | -0.138% |
+| isolation enable, positive unate | transitions | ff | 336 | 0 | 0.65 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 1.5000 ns, 0.50 fF | ff_n40C_1v75 | 0.015% |
+| isolation enable, positive unate | transitions | ss | 257 | 7 | 0.59 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 0.5747 ns, 4.73 fF | ss_150C_1v64 | -0.059% |
+| isolation enable, positive unate | transitions | tt | 302 | 34 | 0.67 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 0.5747 ns, 1.65 fF | tt_n40C_1v44 | -0.097% |
 
 | class | tables | process | < -3.0 | -3.0 to -2.5 | -2.5 to -2.0 | -2.0 to -1.5 | -1.5 to -1.0 | -1.0 to -0.5 | -0.5 to 0.0 | 0.0 to 0.5 | 0.5 to 1.0 | 1.0 to 1.5 | 1.5 to 2.0 | 2.0 to 2.5 | 2.5 to 3.0 | >= 3.0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -39,12 +39,12 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 | negative-unate combinational | transitions | ff | 0 | 0 | 5 | 25 | 79 | 192 | 1396 | 1639 | 280 | 100 | 42 | 2 | 0 | 0 |
 | negative-unate combinational | transitions | ss | 0 | 2 | 3 | 15 | 62 | 339 | 844 | 1035 | 261 | 41 | 28 | 10 | 0 | 0 |
 | negative-unate combinational | transitions | tt | 3 | 1 | 25 | 65 | 214 | 406 | 1459 | 1408 | 212 | 89 | 37 | 13 | 2 | 2 |
-| isolation enable | delays | ff | 3 | 0 | 3 | 1 | 2 | 98 | 1100 | 1332 | 142 | 5 | 0 | 0 | 0 | 2 |
-| isolation enable | delays | ss | 0 | 0 | 0 | 2 | 89 | 613 | 464 | 718 | 178 | 36 | 12 | 0 | 0 | 0 |
-| isolation enable | delays | tt | 0 | 0 | 0 | 0 | 21 | 256 | 1301 | 764 | 276 | 29 | 1 | 0 | 0 | 0 |
-| isolation enable | transitions | ff | 0 | 0 | 0 | 4 | 33 | 130 | 1093 | 1276 | 137 | 14 | 1 | 0 | 0 | 0 |
-| isolation enable | transitions | ss | 0 | 0 | 0 | 5 | 28 | 484 | 578 | 707 | 224 | 24 | 6 | 0 | 0 | 0 |
-| isolation enable | transitions | tt | 0 | 0 | 1 | 8 | 58 | 217 | 1164 | 827 | 101 | 28 | 12 | 0 | 0 | 0 |
+| isolation enable, positive unate | delays | ff | 3 | 0 | 3 | 1 | 2 | 98 | 1100 | 1332 | 142 | 5 | 0 | 0 | 0 | 2 |
+| isolation enable, positive unate | delays | ss | 0 | 0 | 0 | 2 | 89 | 613 | 464 | 718 | 178 | 36 | 12 | 0 | 0 | 0 |
+| isolation enable, positive unate | delays | tt | 0 | 0 | 0 | 0 | 21 | 256 | 1301 | 764 | 276 | 29 | 1 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | ff | 0 | 0 | 0 | 4 | 33 | 130 | 1093 | 1276 | 137 | 14 | 1 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | ss | 0 | 0 | 0 | 5 | 28 | 484 | 578 | 707 | 224 | 24 | 6 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | tt | 0 | 0 | 1 | 8 | 58 | 217 | 1164 | 827 | 101 | 28 | 12 | 0 | 0 | 0 |
 
 ![ff positive-unate combinational delays](figures/validation_ff_positive_unate_combinational_delays.svg)
 ![ss positive-unate combinational delays](figures/validation_ss_positive_unate_combinational_delays.svg)
@@ -58,12 +58,12 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 ![ff negative-unate combinational transitions](figures/validation_ff_negative_unate_combinational_transitions.svg)
 ![ss negative-unate combinational transitions](figures/validation_ss_negative_unate_combinational_transitions.svg)
 ![tt negative-unate combinational transitions](figures/validation_tt_negative_unate_combinational_transitions.svg)
-![ff isolation enable delays](figures/validation_ff_isolation_enable_delays.svg)
-![ss isolation enable delays](figures/validation_ss_isolation_enable_delays.svg)
-![tt isolation enable delays](figures/validation_tt_isolation_enable_delays.svg)
-![ff isolation enable transitions](figures/validation_ff_isolation_enable_transitions.svg)
-![ss isolation enable transitions](figures/validation_ss_isolation_enable_transitions.svg)
-![tt isolation enable transitions](figures/validation_tt_isolation_enable_transitions.svg)
+![ff isolation enable, positive unate delays](figures/validation_ff_isolation_enable__positive_unate_delays.svg)
+![ss isolation enable, positive unate delays](figures/validation_ss_isolation_enable__positive_unate_delays.svg)
+![tt isolation enable, positive unate delays](figures/validation_tt_isolation_enable__positive_unate_delays.svg)
+![ff isolation enable, positive unate transitions](figures/validation_ff_isolation_enable__positive_unate_transitions.svg)
+![ss isolation enable, positive unate transitions](figures/validation_ss_isolation_enable__positive_unate_transitions.svg)
+![tt isolation enable, positive unate transitions](figures/validation_tt_isolation_enable__positive_unate_transitions.svg)
 
 ## Regression points, reported apart
 
@@ -81,12 +81,12 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 | negative-unate combinational | transitions | ff | 0 | 0 | none predicted | | | |
 | negative-unate combinational | transitions | ss | 0 | 0 | none predicted | | | |
 | negative-unate combinational | transitions | tt | 492 | 84 | 0.70 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 rise_transition A to Y at 0.0946 ns, 3.68 fF | tt_n40C_1v58 | 0.487% |
-| isolation enable | delays | ff | 0 | 0 | none predicted | | | |
-| isolation enable | delays | ss | 0 | 0 | none predicted | | | |
-| isolation enable | delays | tt | 331 | 5 | 0.25 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_fall SLEEP to X at 0.3873 ns, 0.50 fF | tt_n40C_1v58 | 0.344% |
-| isolation enable | transitions | ff | 0 | 0 | none predicted | | | |
-| isolation enable | transitions | ss | 0 | 0 | none predicted | | | |
-| isolation enable | transitions | tt | 302 | 34 | 0.75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 0.5747 ns, 1.06 fF | tt_n40C_1v58 | 0.512% |
+| isolation enable, positive unate | delays | ff | 0 | 0 | none predicted | | | |
+| isolation enable, positive unate | delays | ss | 0 | 0 | none predicted | | | |
+| isolation enable, positive unate | delays | tt | 331 | 5 | 0.25 | sky130_fd_sc_hd__lpflow_inputiso1p_1 cell_fall SLEEP to X at 0.3873 ns, 0.50 fF | tt_n40C_1v58 | 0.344% |
+| isolation enable, positive unate | transitions | ff | 0 | 0 | none predicted | | | |
+| isolation enable, positive unate | transitions | ss | 0 | 0 | none predicted | | | |
+| isolation enable, positive unate | transitions | tt | 302 | 34 | 0.75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 fall_transition SLEEP to X at 0.5747 ns, 1.06 fF | tt_n40C_1v58 | 0.512% |
 
 | class | tables | process | < -3.0 | -3.0 to -2.5 | -2.5 to -2.0 | -2.0 to -1.5 | -1.5 to -1.0 | -1.0 to -0.5 | -0.5 to 0.0 | 0.0 to 0.5 | 0.5 to 1.0 | 1.0 to 1.5 | 1.5 to 2.0 | 2.0 to 2.5 | 2.5 to 3.0 | >= 3.0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -102,12 +102,12 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 | negative-unate combinational | transitions | ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | negative-unate combinational | transitions | ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | negative-unate combinational | transitions | tt | 0 | 0 | 0 | 0 | 1 | 1 | 18 | 230 | 139 | 58 | 36 | 7 | 0 | 2 |
-| isolation enable | delays | ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| isolation enable | delays | ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| isolation enable | delays | tt | 0 | 0 | 0 | 0 | 0 | 2 | 26 | 238 | 65 | 0 | 0 | 0 | 0 | 0 |
-| isolation enable | transitions | ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| isolation enable | transitions | ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| isolation enable | transitions | tt | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 128 | 136 | 12 | 12 | 1 | 0 | 0 |
+| isolation enable, positive unate | delays | ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | delays | ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | delays | tt | 0 | 0 | 0 | 0 | 0 | 2 | 26 | 238 | 65 | 0 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | ff | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | tt | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 128 | 136 | 12 | 12 | 1 | 0 | 0 |
 
 ![ff positive-unate combinational delays](figures/regression_ff_positive_unate_combinational_delays.svg)
 ![ss positive-unate combinational delays](figures/regression_ss_positive_unate_combinational_delays.svg)
@@ -121,12 +121,12 @@ Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_c
 ![ff negative-unate combinational transitions](figures/regression_ff_negative_unate_combinational_transitions.svg)
 ![ss negative-unate combinational transitions](figures/regression_ss_negative_unate_combinational_transitions.svg)
 ![tt negative-unate combinational transitions](figures/regression_tt_negative_unate_combinational_transitions.svg)
-![ff isolation enable delays](figures/regression_ff_isolation_enable_delays.svg)
-![ss isolation enable delays](figures/regression_ss_isolation_enable_delays.svg)
-![tt isolation enable delays](figures/regression_tt_isolation_enable_delays.svg)
-![ff isolation enable transitions](figures/regression_ff_isolation_enable_transitions.svg)
-![ss isolation enable transitions](figures/regression_ss_isolation_enable_transitions.svg)
-![tt isolation enable transitions](figures/regression_tt_isolation_enable_transitions.svg)
+![ff isolation enable, positive unate delays](figures/regression_ff_isolation_enable__positive_unate_delays.svg)
+![ss isolation enable, positive unate delays](figures/regression_ss_isolation_enable__positive_unate_delays.svg)
+![tt isolation enable, positive unate delays](figures/regression_tt_isolation_enable__positive_unate_delays.svg)
+![ff isolation enable, positive unate transitions](figures/regression_ff_isolation_enable__positive_unate_transitions.svg)
+![ss isolation enable, positive unate transitions](figures/regression_ss_isolation_enable__positive_unate_transitions.svg)
+![tt isolation enable, positive unate transitions](figures/regression_tt_isolation_enable__positive_unate_transitions.svg)
 
 ## Qcrit
 
@@ -212,21 +212,21 @@ The VDD at which the delay at a cell's inversion entry is the same at 125 C and 
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | ff | none, faster at 125 C | none, faster at 125 C | 20.2 mV | none |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | ff | 1.6328 V | 1.6398 V | 10.9 mV | match |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 95.5 mV | none |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | ss | 1.4221 V | 1.4257 V | 46.3 mV | match |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 429.8 mV, past the runs' reach | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 95.2 mV | none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | ss | 1.4221 V | 1.4257 V | 46.4 mV | match |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 428.9 mV, past the runs' reach | none |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A to Y | cell_fall | tt | 1.6591 V | 1.6644 V | 11.8 mV | match |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_rise | ff | 1.8846 V | 1.8893 V | 10.1 mV | match |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | ff | none, faster at 125 C | 2.0351 V | 6.7 mV | none |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | ff | 1.8516 V | 1.8542 V | 10.8 mV | match |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | ff | 1.8516 V | 1.8577 V | 10.8 mV | match |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_fall | ff | none, faster at 125 C | none, faster at 125 C | 14.6 mV | none |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 19.4 mV | none |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | ss | none, faster at 125 C | 1.8399 V | 14.3 mV | none |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | ss | none, faster at 125 C | none, faster at 125 C | 18.8 mV | none |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_fall | ss | 1.8057 V | 1.8212 V | 15.2 mV | margin |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 30.8 mV | none |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | tt | none, faster at 125 C | 2.0368 V | 16.1 mV | none |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 18.5 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | cell_fall | tt | none, faster at 125 C | 2.0368 V | 16.0 mV | none |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_rise | tt | none, faster at 125 C | none, faster at 125 C | 18.4 mV | none |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X | cell_fall | tt | none, faster at 125 C | none, faster at 125 C | 13.3 mV | none |
 
 ## Signoff's arcs items
@@ -237,68 +237,68 @@ The VDD at which the delay at a cell's inversion entry is the same at 125 C and 
 | ff_150C_1v95 (extrapolated) | positive-unate combinational | transitions | 4 | 0.12 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_150C_1v95/slew/A-X/fall/between | 64.9 ps | 65.3 ps | -0.344% |
 | ff_150C_1v95 (extrapolated) | negative-unate combinational | delays | 4 | 0.07 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ff_150C_1v95/delay/A-Y/rise/between | 18.0 ps | 18.2 ps | -0.298% |
 | ff_150C_1v95 (extrapolated) | negative-unate combinational | transitions | 4 | 0.06 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ff_150C_1v95/slew/A-Y/fall | 153.0 ps | 153.5 ps | -0.340% |
-| ff_150C_1v95 (extrapolated) | isolation enable | delays | 4 | 0.14 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_150C_1v95/delay/SLEEP-X/rise/between | 61.8 ps | 62.3 ps | -0.088% |
-| ff_150C_1v95 (extrapolated) | isolation enable | transitions | 4 | 0.12 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_150C_1v95/slew/SLEEP-X/fall/between | 71.9 ps | 72.3 ps | -0.426% |
+| ff_150C_1v95 (extrapolated) | isolation enable, positive unate | delays | 4 | 0.14 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_150C_1v95/delay/SLEEP-X/rise/between | 61.8 ps | 62.3 ps | -0.088% |
+| ff_150C_1v95 (extrapolated) | isolation enable, positive unate | transitions | 4 | 0.12 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_150C_1v95/slew/SLEEP-X/fall/between | 71.9 ps | 72.3 ps | -0.426% |
 | ff_n40C_1v95 | positive-unate combinational | delays | 4 | 0.25 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95/delay/A-X/rise/between | 54.1 ps | 54.8 ps | -0.034% |
 | ff_n40C_1v95 | positive-unate combinational | transitions | 4 | 0.29 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95/slew/A-X/fall/between | 37.4 ps | 37.9 ps | -0.517% |
 | ff_n40C_1v95 | negative-unate combinational | delays | 4 | 0.10 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ff_n40C_1v95/delay/A-Y/fall/between | 20.8 ps | 21.0 ps | -0.075% |
 | ff_n40C_1v95 | negative-unate combinational | transitions | 4 | 0.11 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ff_n40C_1v95/slew/A-Y/fall/between | 19.1 ps | 19.3 ps | -0.320% |
-| ff_n40C_1v95 | isolation enable | delays | 4 | 0.05 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95/delay/SLEEP-X/rise/between | 203.0 ps | 203.5 ps | -0.051% |
-| ff_n40C_1v95 | isolation enable | transitions | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95/slew/SLEEP-X/fall/between | 47.0 ps | 47.5 ps | -0.167% |
+| ff_n40C_1v95 | isolation enable, positive unate | delays | 4 | 0.05 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95/delay/SLEEP-X/rise/between | 203.0 ps | 203.5 ps | -0.051% |
+| ff_n40C_1v95 | isolation enable, positive unate | transitions | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95/slew/SLEEP-X/fall/between | 47.0 ps | 47.5 ps | -0.167% |
 | ss_100C_1v60 | positive-unate combinational | delays | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60/delay/A-X/rise/between | 177.8 ps | 179.3 ps | -0.405% |
 | ss_100C_1v60 | positive-unate combinational | transitions | 4 | 0.08 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60/slew/A-X/fall/between | 85.6 ps | 86.0 ps | -0.328% |
 | ss_100C_1v60 | negative-unate combinational | delays | 4 | 0.07 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_100C_1v60/delay/A-Y/fall | 84.4 ps | 84.1 ps | 0.193% |
 | ss_100C_1v60 | negative-unate combinational | transitions | 4 | 0.13 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_100C_1v60/slew/A-Y/fall | 49.4 ps | 49.7 ps | -0.083% |
-| ss_100C_1v60 | isolation enable | delays | 4 | 0.19 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60/delay/SLEEP-X/fall/between | 273.9 ps | 276.5 ps | -0.601% |
-| ss_100C_1v60 | isolation enable | transitions | 4 | 0.08 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60/slew/SLEEP-X/fall/between | 52.5 ps | 52.7 ps | -0.355% |
+| ss_100C_1v60 | isolation enable, positive unate | delays | 4 | 0.19 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60/delay/SLEEP-X/fall/between | 273.9 ps | 276.5 ps | -0.601% |
+| ss_100C_1v60 | isolation enable, positive unate | transitions | 4 | 0.08 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60/slew/SLEEP-X/fall/between | 52.5 ps | 52.7 ps | -0.355% |
 | ss_150C_1v60 (extrapolated) | positive-unate combinational | delays | 4 | 0.28 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_150C_1v60/delay/A-X/fall/between | 714.1 ps | 704.2 ps | 0.714% |
 | ss_150C_1v60 (extrapolated) | positive-unate combinational | transitions | 4 | 0.15 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_150C_1v60/slew/A-X/fall/between | 77.5 ps | 78.1 ps | 0.029% |
 | ss_150C_1v60 (extrapolated) | negative-unate combinational | delays | 4 | 0.30 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_150C_1v60/delay/A-Y/rise/between | 95.0 ps | 96.5 ps | -0.054% |
 | ss_150C_1v60 (extrapolated) | negative-unate combinational | transitions | 4 | 0.15 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_150C_1v60/slew/A-Y/fall/between | 28.0 ps | 27.7 ps | 0.345% |
-| ss_150C_1v60 (extrapolated) | isolation enable | delays | 4 | 0.20 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_150C_1v60/delay/SLEEP-X/rise | 320.9 ps | 317.7 ps | 0.455% |
-| ss_150C_1v60 (extrapolated) | isolation enable | transitions | 4 | 0.06 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_150C_1v60/slew/SLEEP-X/rise/between | 21.7 ps | 21.6 ps | 0.088% |
+| ss_150C_1v60 (extrapolated) | isolation enable, positive unate | delays | 4 | 0.20 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_150C_1v60/delay/SLEEP-X/rise | 320.9 ps | 317.7 ps | 0.455% |
+| ss_150C_1v60 (extrapolated) | isolation enable, positive unate | transitions | 4 | 0.06 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_150C_1v60/slew/SLEEP-X/rise/between | 21.7 ps | 21.6 ps | 0.088% |
 | ss_n40C_1v44 | positive-unate combinational | delays | 4 | 0.24 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v44/delay/A-X/fall | 654.1 ps | 646.3 ps | 0.776% |
 | ss_n40C_1v44 | positive-unate combinational | transitions | 4 | 0.25 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v44/slew/A-X/rise/between | 61.3 ps | 60.5 ps | 0.925% |
 | ss_n40C_1v44 | negative-unate combinational | delays | 4 | 0.26 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_n40C_1v44/delay/A-Y/rise/between | 137.5 ps | 135.7 ps | 0.339% |
 | ss_n40C_1v44 | negative-unate combinational | transitions | 4 | 0.25 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_n40C_1v44/slew/A-Y/rise/between | 98.2 ps | 97.0 ps | -0.366% |
-| ss_n40C_1v44 | isolation enable | delays | 4 | 0.25 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v44/delay/SLEEP-X/rise | 349.2 ps | 344.9 ps | 0.913% |
-| ss_n40C_1v44 | isolation enable | transitions | 4 | 0.23 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v44/slew/SLEEP-X/rise | 245.4 ps | 242.6 ps | 0.940% |
+| ss_n40C_1v44 | isolation enable, positive unate | delays | 4 | 0.25 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v44/delay/SLEEP-X/rise | 349.2 ps | 344.9 ps | 0.913% |
+| ss_n40C_1v44 | isolation enable, positive unate | transitions | 4 | 0.23 | sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_n40C_1v44/slew/SLEEP-X/rise | 245.4 ps | 242.6 ps | 0.940% |
 | tt_025C_1v80 | positive-unate combinational | delays | 4 | 0.11 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/delay/A-X/rise | 117.2 ps | 116.6 ps | -0.023% |
 | tt_025C_1v80 | positive-unate combinational | transitions | 4 | 0.30 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/slew/A-X/rise/between | 41.9 ps | 42.5 ps | -1.183% |
 | tt_025C_1v80 | negative-unate combinational | delays | 4 | 0.08 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80/delay/A-Y/rise | 29.1 ps | 29.2 ps | -0.154% |
 | tt_025C_1v80 | negative-unate combinational | transitions | 4 | 0.23 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80/slew/A-Y/rise/between | 128.5 ps | 130.0 ps | -0.470% |
-| tt_025C_1v80 | isolation enable | delays | 4 | 0.15 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/delay/SLEEP-X/fall/between | 173.1 ps | 174.5 ps | -0.583% |
-| tt_025C_1v80 | isolation enable | transitions | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/slew/SLEEP-X/fall | 28.0 ps | 28.4 ps | -0.889% |
+| tt_025C_1v80 | isolation enable, positive unate | delays | 4 | 0.15 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/delay/SLEEP-X/fall/between | 173.1 ps | 174.5 ps | -0.583% |
+| tt_025C_1v80 | isolation enable, positive unate | transitions | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/slew/SLEEP-X/fall | 28.0 ps | 28.4 ps | -0.889% |
 | tt_060C_1v50 | positive-unate combinational | delays | 4 | 0.09 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_060C_1v50/delay/A-X/rise | 159.2 ps | 159.9 ps | -0.301% |
 | tt_060C_1v50 | positive-unate combinational | transitions | 4 | 0.21 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_060C_1v50/slew/A-X/rise/between | 43.9 ps | 44.4 ps | -0.683% |
 | tt_060C_1v50 | negative-unate combinational | delays | 4 | 0.11 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_060C_1v50/delay/A-Y/rise/between | 426.8 ps | 429.2 ps | -0.392% |
 | tt_060C_1v50 | negative-unate combinational | transitions | 4 | 0.25 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_060C_1v50/slew/A-Y/fall/between | 86.1 ps | 87.2 ps | -0.563% |
-| tt_060C_1v50 | isolation enable | delays | 4 | 0.24 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_060C_1v50/delay/SLEEP-X/fall | 585.2 ps | 592.3 ps | -0.810% |
-| tt_060C_1v50 | isolation enable | transitions | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_060C_1v50/slew/SLEEP-X/fall/between | 41.8 ps | 42.2 ps | -0.620% |
+| tt_060C_1v50 | isolation enable, positive unate | delays | 4 | 0.24 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_060C_1v50/delay/SLEEP-X/fall | 585.2 ps | 592.3 ps | -0.810% |
+| tt_060C_1v50 | isolation enable, positive unate | transitions | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_060C_1v50/slew/SLEEP-X/fall/between | 41.8 ps | 42.2 ps | -0.620% |
 | tt_100C_1v80 | positive-unate combinational | delays | 4 | 0.19 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_100C_1v80/delay/A-X/fall | 395.3 ps | 391.6 ps | 0.350% |
 | tt_100C_1v80 | positive-unate combinational | transitions | 4 | 0.26 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_100C_1v80/slew/A-X/rise | 36.1 ps | 36.6 ps | -0.483% |
 | tt_100C_1v80 | negative-unate combinational | delays | 4 | 0.08 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_100C_1v80/delay/A-Y/rise | 120.1 ps | 119.6 ps | 0.109% |
 | tt_100C_1v80 | negative-unate combinational | transitions | 4 | 0.14 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_100C_1v80/slew/A-Y/rise/between | 156.4 ps | 155.3 ps | 0.419% |
-| tt_100C_1v80 | isolation enable | delays | 4 | 0.11 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_100C_1v80/delay/SLEEP-X/fall/between | 187.4 ps | 188.5 ps | 0.043% |
-| tt_100C_1v80 | isolation enable | transitions | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_100C_1v80/slew/SLEEP-X/rise/between | 43.4 ps | 43.7 ps | -0.039% |
+| tt_100C_1v80 | isolation enable, positive unate | delays | 4 | 0.11 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_100C_1v80/delay/SLEEP-X/fall/between | 187.4 ps | 188.5 ps | 0.043% |
+| tt_100C_1v80 | isolation enable, positive unate | transitions | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_100C_1v80/slew/SLEEP-X/rise/between | 43.4 ps | 43.7 ps | -0.039% |
 | tt_150C_1v40 (extrapolated) | positive-unate combinational | delays | 4 | 0.04 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v40/delay/A-X/rise/between | 359.4 ps | 360.1 ps | -0.148% |
 | tt_150C_1v40 (extrapolated) | positive-unate combinational | transitions | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v40/slew/A-X/rise/between | 321.2 ps | 323.3 ps | -0.471% |
 | tt_150C_1v40 (extrapolated) | negative-unate combinational | delays | 4 | 0.07 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_150C_1v40/delay/A-Y/rise/between | 125.0 ps | 124.6 ps | 0.035% |
 | tt_150C_1v40 (extrapolated) | negative-unate combinational | transitions | 4 | 0.29 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_150C_1v40/slew/A-Y/rise/between | 110.0 ps | 111.6 ps | -0.473% |
-| tt_150C_1v40 (extrapolated) | isolation enable | delays | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v40/delay/SLEEP-X/fall/between | 564.8 ps | 568.6 ps | -0.185% |
-| tt_150C_1v40 (extrapolated) | isolation enable | transitions | 4 | 0.12 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v40/slew/SLEEP-X/rise/between | 64.3 ps | 64.7 ps | -0.133% |
+| tt_150C_1v40 (extrapolated) | isolation enable, positive unate | delays | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v40/delay/SLEEP-X/fall/between | 564.8 ps | 568.6 ps | -0.185% |
+| tt_150C_1v40 (extrapolated) | isolation enable, positive unate | transitions | 4 | 0.12 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v40/slew/SLEEP-X/rise/between | 64.3 ps | 64.7 ps | -0.133% |
 | tt_150C_1v80 (extrapolated) | positive-unate combinational | delays | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v80/delay/A-X/rise/between | 99.2 ps | 100.1 ps | 0.157% |
 | tt_150C_1v80 (extrapolated) | positive-unate combinational | transitions | 4 | 0.05 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v80/slew/A-X/rise/between | 64.6 ps | 64.4 ps | -0.022% |
 | tt_150C_1v80 (extrapolated) | negative-unate combinational | delays | 4 | 0.24 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_150C_1v80/delay/A-Y/fall/between | 69.0 ps | 69.8 ps | -0.147% |
 | tt_150C_1v80 (extrapolated) | negative-unate combinational | transitions | 4 | 0.14 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_150C_1v80/slew/A-Y/rise | 159.0 ps | 160.1 ps | 0.065% |
-| tt_150C_1v80 (extrapolated) | isolation enable | delays | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v80/delay/SLEEP-X/rise | 101.5 ps | 102.4 ps | -0.513% |
-| tt_150C_1v80 (extrapolated) | isolation enable | transitions | 4 | 0.14 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v80/slew/SLEEP-X/rise/between | 32.1 ps | 32.3 ps | 0.010% |
+| tt_150C_1v80 (extrapolated) | isolation enable, positive unate | delays | 4 | 0.17 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v80/delay/SLEEP-X/rise | 101.5 ps | 102.4 ps | -0.513% |
+| tt_150C_1v80 (extrapolated) | isolation enable, positive unate | transitions | 4 | 0.14 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_150C_1v80/slew/SLEEP-X/rise/between | 32.1 ps | 32.3 ps | 0.010% |
 | tt_n40C_1v60 | positive-unate combinational | delays | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_1v60/delay/A-X/rise/between | 132.2 ps | 133.1 ps | -0.048% |
 | tt_n40C_1v60 | positive-unate combinational | transitions | 4 | 0.13 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_1v60/slew/A-X/fall | 67.6 ps | 67.2 ps | 0.205% |
 | tt_n40C_1v60 | negative-unate combinational | delays | 4 | 0.08 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_n40C_1v60/delay/A-Y/rise/between | 158.6 ps | 157.9 ps | 0.025% |
 | tt_n40C_1v60 | negative-unate combinational | transitions | 4 | 0.15 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_n40C_1v60/slew/A-Y/fall | 63.3 ps | 62.8 ps | -0.181% |
-| tt_n40C_1v60 | isolation enable | delays | 4 | 0.16 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_1v60/delay/SLEEP-X/rise/between | 110.3 ps | 111.2 ps | -0.353% |
-| tt_n40C_1v60 | isolation enable | transitions | 4 | 0.03 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_1v60/slew/SLEEP-X/rise | 60.4 ps | 60.3 ps | 0.098% |
+| tt_n40C_1v60 | isolation enable, positive unate | delays | 4 | 0.16 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_1v60/delay/SLEEP-X/rise/between | 110.3 ps | 111.2 ps | -0.353% |
+| tt_n40C_1v60 | isolation enable, positive unate | transitions | 4 | 0.03 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_1v60/slew/SLEEP-X/rise | 60.4 ps | 60.3 ps | 0.098% |
 
 Over every corner:
 
@@ -308,15 +308,15 @@ Over every corner:
 | positive-unate combinational | transitions | 0 | 0 | 0 | 3 | 2 | 9 | 17 | 7 | 5 | 1 | 0 | 0 | 0 | 0 |
 | negative-unate combinational | delays | 0 | 0 | 0 | 1 | 1 | 4 | 18 | 17 | 2 | 1 | 0 | 0 | 0 | 0 |
 | negative-unate combinational | transitions | 0 | 0 | 0 | 0 | 4 | 9 | 16 | 9 | 4 | 2 | 0 | 0 | 0 | 0 |
-| isolation enable | delays | 0 | 0 | 0 | 0 | 2 | 10 | 20 | 5 | 4 | 3 | 0 | 0 | 0 | 0 |
-| isolation enable | transitions | 0 | 0 | 0 | 0 | 2 | 12 | 11 | 12 | 5 | 2 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | delays | 0 | 0 | 0 | 0 | 2 | 10 | 20 | 5 | 4 | 3 | 0 | 0 | 0 | 0 |
+| isolation enable, positive unate | transitions | 0 | 0 | 0 | 0 | 2 | 12 | 11 | 12 | 5 | 2 | 0 | 0 | 0 | 0 |
 
 ![arcs positive-unate combinational delays](figures/arcs_positive_unate_combinational_delays.svg)
 ![arcs positive-unate combinational transitions](figures/arcs_positive_unate_combinational_transitions.svg)
 ![arcs negative-unate combinational delays](figures/arcs_negative_unate_combinational_delays.svg)
 ![arcs negative-unate combinational transitions](figures/arcs_negative_unate_combinational_transitions.svg)
-![arcs isolation enable delays](figures/arcs_isolation_enable_delays.svg)
-![arcs isolation enable transitions](figures/arcs_isolation_enable_transitions.svg)
+![arcs isolation enable, positive unate delays](figures/arcs_isolation_enable__positive_unate_delays.svg)
+![arcs isolation enable, positive unate transitions](figures/arcs_isolation_enable__positive_unate_transitions.svg)
 
 ## Signoff's reference check
 
