@@ -40,8 +40,8 @@ std::vector<Arc> combinational(const Cell &cell)
     return arcs;
 }
 
-// one load instance a circuit: the process circuit of a row also loads the index's heaviest loads,
-// which at the bracket's low end (1.20 V at ss, -40 C) did not settle within eight times their hold
+// one load instance a circuit: a row on the process circuit also loads heavy loads, and in a probe a
+// 0.2 pF load on isobufsrc_4 at 1.20 V, ss, -40 C did not settle within eight times its hold
 Settings one_instance()
 {
     Settings settings;
@@ -204,13 +204,18 @@ std::vector<double> inversion_bracket(const Process &process)
             direct_vdd(process.vdd_high + inversion_margin)};
 }
 
-double hot_less_cold(const DirectPair &pair, const std::string &table)
+double table_delay(const EdgeValues &edge, const std::string &table)
 {
     if (table == "cell_rise")
-        return pair.hot.cell_rise - pair.cold.cell_rise;
+        return edge.cell_rise;
     if (table == "cell_fall")
-        return pair.hot.cell_fall - pair.cold.cell_fall;
+        return edge.cell_fall;
     throw Error("Inversion", "no delay table " + table);
+}
+
+double hot_less_cold(const DirectPair &pair, const std::string &table)
+{
+    return table_delay(pair.hot, table) - table_delay(pair.cold, table);
 }
 
 DirectOutcome direct_inversion(const Project &project, const Cell &cell, const std::map<std::string, ProcessIndex> &indexes,

@@ -36,6 +36,8 @@ struct DirectOutcome {
 // the bracket of a process: the domain's ends and inversion_margin past each
 std::vector<double> inversion_bracket(const Process &process);
 
+// cell_rise or cell_fall of a run
+double table_delay(const EdgeValues &edge, const std::string &table);
 // cell_rise or cell_fall of a pair, hot less cold
 double hot_less_cold(const DirectPair &pair, const std::string &table);
 

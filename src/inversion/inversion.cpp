@@ -109,10 +109,8 @@ std::vector<InversionRow> judge_arc(const std::string &cell, const ProcessModel 
         row.low = direct.low;
         row.high = direct.high;
         row.error = entry_error(validation, model.process, *entry, row.error_point);
-        row.slope = ratio_slope(direct.low, table == "cell_rise" ? direct.at_low.hot.cell_rise : direct.at_low.hot.cell_fall,
-                                table == "cell_rise" ? direct.at_low.cold.cell_rise : direct.at_low.cold.cell_fall, direct.high,
-                                table == "cell_rise" ? direct.at_high.hot.cell_rise : direct.at_high.hot.cell_fall,
-                                table == "cell_rise" ? direct.at_high.cold.cell_rise : direct.at_high.cold.cell_fall);
+        row.slope = ratio_slope(direct.low, table_delay(direct.at_low.hot, table), table_delay(direct.at_low.cold, table), direct.high,
+                                table_delay(direct.at_high.hot, table), table_delay(direct.at_high.cold, table));
         row.window = crossover_window(row.error, row.slope);
 
         // the direct runs reach inversion_margin past the domain, so neither kind is sought further
