@@ -14,6 +14,10 @@ CORNERS     := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v60 tt_060C_1v50 tt_150C_1v80 
                ss_100C_1v60 ss_n40C_1v44 ss_150C_1v60 ff_n40C_1v95 ff_150C_1v95
 DIRECT      := tt_025C_1v80 tt_100C_1v80
 JOBS        ?= $(shell nproc)
+# make library and make check run cells side by side without -j on the command line
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS   += -j$(JOBS)
+endif
 
 SAMPLE_LIBS    := $(foreach c,$(CORNERS),build/sample/$(c)/amtis_lpflow__$(c).lib)
 LIBRARY_LIBS   := $(foreach c,$(CORNERS),build/lib/$(c)/amtis_lpflow__$(c).lib)

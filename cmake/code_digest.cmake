@@ -8,6 +8,7 @@ cmake_minimum_required(VERSION 3.20)
 set(CODE_DIGEST_PATTERNS
     decks/*
     src/common/*.h src/common/*.cpp
+    src/kit/*.h src/kit/*.cpp
     src/spice/*.h src/spice/*.cpp
     src/measure/*.h src/measure/*.cpp
     src/strike/*.h src/strike/*.cpp

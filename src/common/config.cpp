@@ -230,6 +230,15 @@ std::vector<std::string> Cell::outputs() const
     return names;
 }
 
+std::vector<Arc> Cell::timing_arcs() const
+{
+    std::vector<Arc> found;
+    for (const auto &arc : arcs)
+        if (arc.type == "combinational")
+            found.push_back(arc);
+    return found;
+}
+
 const Cell &Project::cell(const std::string &name) const
 {
     for (const auto &cell : cells)

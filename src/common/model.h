@@ -78,6 +78,8 @@ struct Cell {
     const Supply *supply(const std::string &supply_name) const;
     std::vector<std::string> inputs() const;
     std::vector<std::string> outputs() const;
+    // the combinational arcs, in the order of the description
+    std::vector<Arc> timing_arcs() const;
 };
 
 // one table of an arc, values[slew][load], in ns

@@ -1,6 +1,7 @@
 #include "inversion/direct.h"
 
 #include "inversion/crossover.h"
+#include "measure/characteriser.h"
 #include "spice/code_digest.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
@@ -31,15 +32,6 @@ std::string run_name(const std::string &process, const std::string &from, double
     return text;
 }
 
-std::vector<Arc> combinational(const Cell &cell)
-{
-    std::vector<Arc> arcs;
-    for (const auto &arc : cell.arcs)
-        if (arc.type == "combinational")
-            arcs.push_back(arc);
-    return arcs;
-}
-
 // one load instance a circuit: a row on the process circuit also loads heavy loads, and in a probe a
 // 0.2 pF load on isobufsrc_4 at 1.20 V, ss, -40 C did not settle within eight times its hold
 Settings one_instance()
@@ -47,13 +39,6 @@ Settings one_instance()
     Settings settings;
     settings.instances = 1;
     return settings;
-}
-
-// the hold after each edge that a row of the whole index takes, from the heaviest load and the hold slope
-// of the training searches, because the second edge's delay moves with how far slow internal nodes settle
-double index_hold(const Settings &settings, const ProcessIndex &index, const Thresholds &thresholds)
-{
-    return settings.settle_base + settings.hold_transitions * std::max(index.slope * index.loads.back(), 0.1 * thresholds.max_transition);
 }
 
 struct Plan {
@@ -98,7 +83,7 @@ Plan make_plan(const Project &project, const Cell &cell, const std::map<std::str
             text << " " << spice_number(vdd);
         const ProcessIndex &index = index_of(indexes, name);
         check_entry_load(cell, index, name);
-        text << "\n* hold " << name << " " << spice_number(index_hold(settings, index, thresholds.at(name))) << "\n";
+        text << "\n* hold " << name << " " << spice_number(hold_after(settings, index.slope * index.loads.back(), thresholds.at(name))) << "\n";
     }
     text << thresholds_and_arcs(cell, thresholds) << settings.text();
 
@@ -118,7 +103,7 @@ std::vector<DirectArc> search(const Project &project, const Cell &cell,
 {
     std::vector<DirectArc> found;
     for (const auto &[name, process] : project.processes)
-        for (const auto &arc : combinational(cell)) {
+        for (const auto &arc : cell.timing_arcs()) {
             std::map<long, DirectPair> seen;
             auto at = [&](double vdd) -> const DirectPair & {
                 const long step = vdd_step(vdd);
@@ -223,7 +208,7 @@ DirectOutcome direct_inversion(const Project &project, const Cell &cell, const s
 {
     if (!(cell.inversion_slew > 0) || !(cell.inversion_load > 0))
         throw Error("Inversion", cell.name + " names no inversion entry");
-    if (combinational(cell).empty())
+    if (cell.timing_arcs().empty())
         throw Error("Inversion", cell.name + " has no combinational arc");
 
     const Settings settings = one_instance();
@@ -263,7 +248,10 @@ DirectOutcome direct_inversion(const Project &project, const Cell &cell, const s
             Characteriser characteriser(project, cell, ends, thresholds, settings, session);
             std::vector<ResultRow> rows;
             outcome.arcs = search(project, cell, [&](const std::string &process, const Arc &arc, double vdd) {
-                const double hold = index_hold(settings, index_of(indexes, process), thresholds.at(process));
+                // the hold that a row of the whole index takes, from its heaviest load and the hold slope of the
+                // training searches, because the second edge's delay moves with how far slow internal nodes settle
+                const ProcessIndex &index = index_of(indexes, process);
+                const double hold = hold_after(settings, index.slope * index.loads.back(), thresholds.at(process));
                 DirectPair pair{vdd, {}, {}};
                 for (double temp : {inversion_hot, inversion_cold}) {
                     const Corner run{run_name(process, arc.from, vdd, temp), process, vdd, temp};

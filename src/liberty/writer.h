@@ -1,7 +1,7 @@
 #pragma once
 
 #include "common/model.h"
-#include "liberty/kit_header.h"
+#include "kit/kit_header.h"
 
 #include <string>
 #include <vector>

@@ -2,6 +2,7 @@
 
 #include "common/model.h"
 #include "measure/characterise.h"
+#include "measure/characteriser.h"
 #include "screen/paper.h"
 #include "spice/circuits.h"
 #include "spice/code_digest.h"
@@ -59,15 +60,6 @@ std::vector<Point> points_of_design()
 // points that differ only in the pulse share a simulation, because both shapes run in one transient
 using Key = std::tuple<std::string, double, double, double, double>;
 Key key_of(const Levels &levels) { return {levels.process, levels.vdd, levels.temp, levels.slew, levels.load}; }
-
-std::vector<Arc> combinational(const Cell &cell)
-{
-    std::vector<Arc> arcs;
-    for (const auto &arc : cell.arcs)
-        if (arc.type == "combinational")
-            arcs.push_back(arc);
-    return arcs;
-}
 
 Corner nominal_point() { return {"tt_025C_1v80", "tt", 1.80, 25}; }
 
@@ -161,7 +153,7 @@ ScreenOutcome screen_session(const Project &project, const Cell &cell, const std
             simulated.push_back({process + "_" + spice_number(vdd) + "_" + spice_number(temp), process, vdd, temp});
         Characteriser characteriser(project, cell, simulated, thresholds, settings, session, &circuits);
         Striker striker(cell, "strike", shapes, limits, session, circuits);
-        const auto arcs = combinational(cell);
+        const auto arcs = cell.timing_arcs();
 
         // in the order of process, VDD and temperature, so each circuit's supplies change once for each VDD
         std::map<Key, std::vector<ResultRow>> measured;
@@ -215,7 +207,7 @@ std::vector<VariantScreening> analyse_screening(const Cell &cell, const std::vec
     std::map<std::tuple<std::string, std::string, std::string, std::string>, double> values;
     for (const auto &row : rows)
         values[{row.point, row.figure, row.pin, row.related_pin}] = row.value;
-    const auto arcs = combinational(cell);
+    const auto arcs = cell.timing_arcs();
     const auto design = folded_design();
 
     // responses: delays in ps, Qcrit in fC of the run's own pulse

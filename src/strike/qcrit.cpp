@@ -4,7 +4,7 @@
 #include "spice/circuits.h"
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
-#include "measure/search.h"
+#include "common/search.h"
 #include "strike/pulse.h"
 
 #include <algorithm>

@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "measure/characterise.h"
+#include "measure/characteriser.h"
 #include "spice/ngspice.h"
 #include "spice/runfolder.h"
 

@@ -1,4 +1,5 @@
 #include "inversion/crossover.h"
+#include "measure/characteriser.h"
 #include "inversion/direct.h"
 #include "inversion/inversion.h"
 #include "report/library_report.h"

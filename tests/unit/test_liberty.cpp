@@ -1,4 +1,4 @@
-#include "liberty/kit_header.h"
+#include "kit/kit_header.h"
 #include "liberty/writer.h"
 
 #include "expect_error.h"

@@ -1,5 +1,6 @@
 #include "common/config.h"
 #include "measure/characterise.h"
+#include "measure/characteriser.h"
 #include "measure/table.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"

@@ -1,4 +1,5 @@
 #include "measure/characterise.h"
+#include "measure/characteriser.h"
 
 #include <gtest/gtest.h>
 
@@ -11,6 +12,48 @@ TEST(Picks, LeastLoadPerOutputInBothOrders)
     EXPECT_DOUBLE_EQ(forward.at("X"), 0.14);
     EXPECT_DOUBLE_EQ(backward.at("X"), 0.14);
     EXPECT_DOUBLE_EQ(forward.at("Y"), 0.30);
+}
+
+// isobufsrc_4 at ff, 45 C, 2.05 V: SLEEP to X reaches 1.5 ns at the index top of 0.3861 pF, and A to X
+// is at 1.4786 ns there; the training failed on A to X before an arc short of the limit took no part
+TEST(Picks, ArcShortOfTheLimitTakesNoPartInBothOrders)
+{
+    const ArcReach sleep{"X", 0.386092, true, ""};
+    const ArcReach data{"X", 0, false, "A to X short"};
+    const auto forward = least_reached({sleep, data});
+    const auto backward = least_reached({data, sleep});
+    EXPECT_DOUBLE_EQ(forward.at("X"), 0.386092);
+    EXPECT_DOUBLE_EQ(backward.at("X"), 0.386092);
+}
+
+TEST(Picks, LeastReachedInBothOrdersPerOutput)
+{
+    const ArcReach a{"X", 0.3917, true, ""}, b{"X", 0.3861, true, ""}, c{"Y", 0.2, true, ""};
+    EXPECT_DOUBLE_EQ(least_reached({a, b, c}).at("X"), 0.3861);
+    EXPECT_DOUBLE_EQ(least_reached({c, b, a}).at("X"), 0.3861);
+    EXPECT_DOUBLE_EQ(least_reached({a, b, c}).at("Y"), 0.2);
+}
+
+TEST(Picks, OutputWithNoArcReachingTheLimitFails)
+{
+    const ArcReach a{"X", 0, false, "A to X short"}, b{"X", 0, false, "SLEEP to X short"}, c{"Y", 0.2, true, ""};
+    EXPECT_THROW(least_reached({a, b, c}), Error);
+    EXPECT_THROW(least_reached({c, b}), Error);
+    EXPECT_THROW(least_reached({}), Error);
+}
+
+// the table's reading past the limit: one tolerance short of 1.5 ns at the last load is reached there, just
+// past that tolerance is short and leaves the arc out
+TEST(Picks, ArcJustInsideAndJustPastTheTolerance)
+{
+    const std::vector<double> loads{0.2, 0.386092};
+    EXPECT_DOUBLE_EQ(load_at_transition(loads, {1.0, 1.5 - 0.001}, 1.5, 0.001), 0.386092);
+    try {
+        load_at_transition(loads, {1.0, 1.5 - 0.0011}, 1.5, 0.001);
+        FAIL() << "a transition past the tolerance short of the limit was read as reaching it";
+    } catch (const Error &error) {
+        EXPECT_EQ(error.name(), "IndexTop");
+    }
 }
 
 TEST(Picks, IndexTopIsGreatestInBothOrders)

@@ -1,5 +1,5 @@
 #include "common/model.h"
-#include "measure/search.h"
+#include "common/search.h"
 
 #include "expect_error.h"
 

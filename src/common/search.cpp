@@ -1,4 +1,4 @@
-#include "measure/search.h"
+#include "common/search.h"
 
 #include "common/model.h"
 

@@ -1,4 +1,4 @@
-#include "liberty/kit_header.h"
+#include "kit/kit_header.h"
 
 #include "common/model.h"
 
