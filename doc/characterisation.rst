@@ -34,7 +34,7 @@ The engine relies on the behaviour of ngspice 45 described above, so the version
 Run folders
 -----------
 
-A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/spice``, ``src/measure`` and ``src/strike`` and of the screening design and session, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
+A session runs in ``build/runs/CELL/HASH/``. HASH is the SHA-256 of the generated deck (session header, the plan of points, thresholds, arcs and settings, and every bench), the ngspice version string, the size and modification time of the combined model file, the kit netlist and the tt, ss and ff corner files, and the code digest. The code digest is the SHA-256 of the path and content of every deck template under ``decks/`` and every source under ``src/common``, ``src/kit`` (the kit Liberty header that the thresholds come from), ``src/spice``, ``src/measure`` and ``src/strike`` and of the screening design and session, computed by ``cmake/code_digest.cmake`` when Amtis is built and compiled into it. A change to how a session is generated or measured therefore never reuses a run folder of the earlier code, while a change to the Liberty writer, the pending check or the command line keeps the folders. The plan and its key are generated in ``src/measure/plan.cpp`` without a session, which is how the fit and the Liberty writer find the training run; the sessions of the stages are in ``characterise.cpp``, and the characteriser that they drive is split by job into ``rows.cpp`` (row and capacitance decks and their measurements, the rail check), ``searches.cpp`` (ranking and the max_capacitance search), ``refinement.cpp`` (grid refinement and the table rows), ``training.cpp`` and ``qcrit_rows.cpp``, with the axes and picks in ``index.cpp`` and the settings and kit thresholds in ``settings.cpp``. The folder holds ``deck.sp``, the benches, ``session.sp`` (every command sent, replayable with ``ngspice -b``), ``session.log`` and ``results.csv``.
 
 ``results.csv`` has one row for each figure (point, figure, pin, related pin, slew in ns, load in pF, value) and ends with ``end,N``, the row count. The first six fields are the key of a row, with slew and load compared as printed, and a second row with the same key is refused on writing and on reading, naming the key and the folder. A folder whose file reads back with a matching count is reused.
 
