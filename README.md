@@ -14,7 +14,7 @@ Run every test and the sample sign-off:
 
     make check
 
-Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL, and jemalloc, which every ngspice session preloads) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells in parallel (`make -j`), one ngspice thread each. `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), finds the inversion crossovers of both cells (`make inversion`), writes its eleven libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check` and ends with `make stage-times`, so every CI run prints the wall time of each stage.
+Both commands do their own set-up on a fresh machine: `scripts/setup` installs the Debian packages that Amtis builds with (g++, cmake, Eigen, GoogleTest, nlohmann-json, toml++, OpenSSL, and jemalloc, which every ngspice session preloads) and checks for the tools below. `make library` writes `build/lib/CORNER/amtis_lpflow__CORNER.lib` from the surfaces where the rules allow. It runs one ngspice session per cell and stage, cells side by side, one ngspice thread each; without `-j` on the command line make runs `JOBS` stages at once (default `nproc`). `make check` builds Amtis, runs the unit and ngspice tests with ctest, checks the pending list, screens, trains, fits and validates the CI sample (lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1), finds the inversion crossovers of both cells (`make inversion`), writes its eleven libraries from the surfaces into `build/sample/`, maps `tests/cases/iso_domain.v` with every library written (`make check-mapping`), runs `signoff run signoff/sample.toml`, writes `reports/library.md` (`make report`) and prints `signoff/pending`. `make reference` builds the direct libraries of the kit-shipped corners into `build/direct/` and `build/lib-direct/`. `.ci/run` calls `make check` and ends with `make stage-times`, so every CI run prints the wall time of each stage.
 
 The stages can also be run alone:
 
