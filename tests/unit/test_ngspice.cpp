@@ -220,9 +220,11 @@ TEST(Ngspice, RailCheckPassesEveryOtherCell)
 {
     const Project p = project();
     const std::string runs = scratch_folder("r3pass");
-    for (const auto &cell : p.cells)
-        if (cell.name != "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4")
+    for (const auto &cell : p.cells) {
+        if (cell.name != "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4") {
             EXPECT_NO_THROW(rail_stage(p, cell, kit_thresholds(p, {}), Settings(), runs)) << cell.name;
+        }
+    }
 }
 
 // pin capacitance by charge over swing against AC admittance integrated over the swing

@@ -123,7 +123,7 @@ TEST(StartGrid, EveryNamedGridHoldsTheEntryAndFitsTheLimit)
 {
     const Project project = load_project(source_folder());
     const Settings settings;
-    for (const char *name : {inverter, isolation}) {
+    for (const char *name : {inverter, isolation, "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"}) {
         const Cell &cell = project.cell(name);
         for (const auto &[process, unused] : project.processes) {
             ASSERT_TRUE(cell.start_grids.count(process)) << name << " " << process;
@@ -139,7 +139,7 @@ TEST(StartGrid, EveryNamedGridHoldsTheEntryAndFitsTheLimit)
 TEST(StartGrid, UnnamedGridStartsAroundTheEntry)
 {
     const Project project = load_project(source_folder());
-    const Cell &cell = project.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8");
+    const Cell &cell = project.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4");
     const Settings settings;
     ASSERT_FALSE(cell.start_grids.count("tt"));
 
@@ -164,7 +164,7 @@ TEST(StartGrid, InstancesFollowTheNamedLoadAxis)
     const Cell &cell = project.cell(inverter);
     EXPECT_EQ(row_instances(cell, "tt", settings), static_cast<int>(cell.start_grids.at("tt").loads.size()));
     EXPECT_EQ(row_instances(cell, "ss", settings), static_cast<int>(cell.start_grids.at("ss").loads.size()));
-    EXPECT_EQ(row_instances(project.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8"), "tt", settings), settings.start_points);
+    EXPECT_EQ(row_instances(project.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "tt", settings), settings.start_points);
 
     Settings fixed;
     fixed.instances = 5;
