@@ -416,10 +416,13 @@ TEST(Inversion, ReportTableGivesCrossoverOrSign)
 
 TEST(Inversion, BenchRefusesCellWithoutEntry)
 {
+    // isobufsrc_4 names no grid, which a cell without an entry may not
     const std::string root = copy_project_with(
-        "strike = { node = \"X\", state = { A = 1 } }\ninversion = { slew = 0.100, load = 0.050 }\n", "strike = { node = \"X\", state = { A = 1 } }\n");
+        "# a direct scan here crosses for A to X cell_fall near 1.82 V at ff and in no other table\n"
+        "inversion = { slew = 0.100, load = 0.050 }\n",
+        "");
     const Project project = load_project(root);
-    expect_error([&] { inversion_bench(project, {buffer}); }, "Inversion", "names no inversion entry");
+    expect_error([&] { inversion_bench(project, {"sky130_fd_sc_hd__lpflow_isobufsrc_4"}); }, "Inversion", "names no inversion entry");
 }
 
 TEST(Inversion, BenchRefusesMissingValidationFile)
