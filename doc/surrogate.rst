@@ -57,12 +57,12 @@ clkinvkapwr_2    ff       16 slews x 16 loads   0.5031869            ff_n45C_1v5
 inputiso1p_1     tt       12 slews x 14 loads   0.177151             tt_n45C_1v35, tt_150C_2v00
 inputiso1p_1     ss       11 slews x 12 loads   0.1396431            ss_n45C_1v30, ss_150C_1v85
 inputiso1p_1     ff       12 slews x 14 loads   0.1737374            ff_n45C_1v50, ff_045C_2v05
-clkbufkapwr_8    tt       10 slews x 13 loads   1.4166219            tt_n45C_1v35, tt_150C_2v00
-clkbufkapwr_8    ss       10 slews x 10 loads   1.1160991            ss_n45C_1v30, ss_150C_1v85
-clkbufkapwr_8    ff       11 slews x 14 loads   1.3898464            ff_n45C_1v50, ff_045C_2v05
+clkbufkapwr_8    tt       10 slews x 13 loads   1.417                tt_n45C_1v35, tt_150C_2v00
+clkbufkapwr_8    ss       10 slews x 10 loads   1.117                ss_n45C_1v30, ss_150C_1v85
+clkbufkapwr_8    ff       11 slews x 14 loads   1.39                 ff_n45C_1v50, ff_045C_2v05
 ===============  =======  ====================  ===================  ================
 
-The clkbufkapwr_8 grids are the indexes that its training run of the 8-core ``make -j 8 library`` of commit ede76eb grew from the eight by eight start (the slowest and the fastest point above are that run's). With no grid named its bench held eight row instances, so 363 of 385 table rows at ff and every row at ss and tt ran as two transients; with the grids named, each row of the index is one transient on a bench of one instance a load. isobufsrc_4 and lsbuf_lh_isowell_4 name no grid yet and start from eight by eight.
+The clkbufkapwr_8 grids are the indexes that its training run of the 8-core ``make -j 8 library`` of commit ede76eb grew from the eight by eight start (the slowest and the fastest point above are that run's). Each last load is that run's searched index top (1.4166219, 1.1160991 and 1.3898464 pF) rounded up to four digits. With the top named exactly, the ff search of the next run, ranked on the named last load, ended at 1.38985 pF, just above it, and the axis took a fifteenth point a tenth of a femtofarad past the fourteenth (a run of 2f5299f on 8 cores, stopped when this was seen). With no grid named its bench held eight row instances, so 363 of 385 table rows at ff and every row at ss and tt ran as two transients; with the grids named, each row of the index is one transient on a bench of one instance a load. isobufsrc_4 and lsbuf_lh_isowell_4 name no grid yet and start from eight by eight.
 
 At every training point max_capacitance is read from that point's own transition table. For each arc the worse of rise_transition and fall_transition along the load index at the 1.5 ns slew is interpolated linearly to 1.5 ns, and the least over the arcs into an output is taken. The last load stands where its transition is short of the limit by no more than the search tolerance (1 ps), because the index ends at a searched value. An arc whose transition at the last load stays further below the limit reaches it past the index top, which the least of the other arcs into the same output ends at, so it takes no part in that output's max_capacitance; an output none of whose arcs reaches the limit fails with IndexTop. isobufsrc_4 at ff, 45 C and 2.05 V needs this: the index ends at the 0.3861 pF of SLEEP to X, where A to X, searched at 0.3917 pF, reaches 1.4786 ns (8-core run of ede76eb, whose training stopped there). At each searched point the table value must lie within 2% of the search (error MaxCapacitance), so the reading is checked in every training session.
 
