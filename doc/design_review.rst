@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R45) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R46) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -356,3 +356,22 @@ Findings while building the inversion bench
      - high
      - The cell's subcircuit is converted from the kit's CDL by ``scripts/cdl_to_spice`` (every m=N device written out as N instances) into ``cells/netlists/``, committed with its generator, named by the description's netlist key and by the [[cell]] netlist key of ``signoff/lpflow.toml``.
      - ``Cdl.DevicesWrittenOutWithTheirWidths``, ``Cdl.GarbledLinesFail``, ``Cdl.CommittedLevelShifterNetlistIsCurrent``, ``Ngspice.ConvertedNetlistMatchesKitDelay`` (inputiso1p_1 from its CDL against the kit's netlist, within 0.5%), ``Ngspice.LevelShifterDcLevelsOnConvertedNetlist`` (X at 0 V and 1.80 V for A low and high).
+
+Findings of the full library's release
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R46
+     - A run key is the hash of the session's deck, and the deck holds neither the description's named grids nor the inversion entry, which set the index that training refines from. A training run made on another grid of the same size is therefore read again as current, and so is the model fitted to it. It was seen when the named last loads of clkbufkapwr_8 were rounded up while its training on the old ones was running: the new session took the same folder.
+     - medium
+     - Pending: the key takes the grids and the entry in a release that trains every cell again, since the change moves every run key. Until then a grid is changed only with its cell's run folders removed.
+     - ``RunKeyMiss.NamedGridIsInTheTrainingKey``, an expected failure of ctest with its row in ``signoff/pending``.
+

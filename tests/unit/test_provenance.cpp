@@ -3,6 +3,8 @@
 #include "surrogate/provenance.h"
 
 #include "expect_error.h"
+#include "project_copy.h"
+#include "project_paths.h"
 
 #include <gtest/gtest.h>
 
@@ -147,3 +149,18 @@ TEST(Provenance, ModelWithoutRecordRefused)
         expect_error([&] { model_from_json(older); }, "Model", key);
     }
 }
+
+// The description's named grid and inversion entry feed the training session, but its run key is the
+// hash of the session's deck, which holds neither: two descriptions whose clkbufkapwr_8 ff grids differ
+// only in the last load (1.39 pF and 1.40 pF) give one training folder, so a complete run made on the
+// other grid would be read again. A known miss, seen when the named last loads were rounded up after a
+// run had started on the old ones; the key takes the grids and the entry in a release that trains again.
+TEST(RunKeyMiss, NamedGridIsInTheTrainingKey)
+{
+    const std::string name = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+    const Project named = load_project(source_folder());
+    const Project moved = load_project(copy_project_with("0.3051367, 0.4588118, 1.39]", "0.3051367, 0.4588118, 1.40]"));
+    ASSERT_NE(named.cell(name).start_grids.at("ff").loads.back(), moved.cell(name).start_grids.at("ff").loads.back());
+    EXPECT_NE(training_folder(named, named.cell(name)).hash, training_folder(moved, moved.cell(name)).hash);
+}
+
