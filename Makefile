@@ -137,19 +137,24 @@ check-requested: $(foreach c,$(SAMPLE),build/stamps/$(c).validated)
 	grep -q '^sky130_fd_sc_hd__lpflow_clkinvkapwr_2,Y,I2,2,' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
 	grep -q '^end,20$$' build/requested/$(REQUESTED)/amtis_lpflow__$(REQUESTED).qcrit.csv
 
+# the paths bench writes build/paths/sample/CORNER.csv at each corner; none may stay from an earlier run
 signoff-sample: sample inversion
+	rm -rf build/paths/sample
 	scripts/stage signoff sample signoff run signoff/sample.toml
 
 # reports/library.md from the validation files and the sample's signoff report
 report: signoff-sample
-	scripts/stage report sample $(AMTIS) report --signoff build/signoff/sample/report.json $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
+	scripts/stage report sample $(AMTIS) report --signoff build/signoff/sample/report.json --paths build/paths/sample \
+	    $(addprefix $(KIT_LIBRARY)__,$(SAMPLE))
 
 signoff-library: library $(foreach c,$(CELLS),build/stamps/$(c).inverted)
+	rm -rf build/paths/lpflow
 	scripts/stage signoff lpflow signoff run signoff/lpflow.toml
 
 # reports/lpflow/library.md from the validation files of every built cell and the library's signoff report
 report-library: signoff-library
-	scripts/stage report lpflow $(AMTIS) report --signoff build/signoff/lpflow/report.json --out reports/lpflow/library.md \
+	scripts/stage report lpflow $(AMTIS) report --signoff build/signoff/lpflow/report.json --paths build/paths/lpflow \
+	    --out reports/lpflow/library.md \
 	    $(addprefix $(KIT_LIBRARY)__,$(CELLS))
 
 # the longest chain first: inputiso1p_1 trains three processes in one session while the other core

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R46) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R49) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -179,7 +179,7 @@ Review of the surrogate's redesign
      - ``Fit.QuadraticInVddRecovered``, ``Fit.RoundedQuadraticGainsNoTerm`` (an exact quadratic rounded to 0.1 fs gains no term), ``Fit.CubicInVoltageTakesCube``, ``Fit.FewerTermsWinWithinWindow``.
 
 Review of the changes after the surrogate landed at tt
------------------------------------------------------
+------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -374,4 +374,38 @@ Findings of the full library's release
      - medium
      - Pending: the key takes the grids and the entry in a release that trains every cell again, since the change moves every run key. Until then a grid is changed only with its cell's run folders removed.
      - ``RunKeyMiss.NamedGridIsInTheTrainingKey``, an expected failure of ctest with its row in ``signoff/pending``.
+
+Findings while building the paths bench
+---------------------------------------
+
+The paths bench answers three earlier findings. R12: the spec row ``path_error`` comes back into
+``signoff/sample.toml`` and ``signoff/lpflow.toml`` with its bench, at the architecture's 10%, and
+``amtis:bench:paths`` leaves ``signoff/pending``. R13: the timed paths need the inverter and a two-input
+cell in every written corner; a chain whose cell a corner leaves out stands only on that cell's pending row.
+R37: the bench is timed in CI before room is claimed for it (the budget chapter).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R47
+     - The issue asked for a second sample chain through SLEEP of inputiso1p_1 with A high. The cell is X = A | SLEEP, so with A high X never moves and there is no path to time.
+     - medium
+     - The chain takes the arc of the cell description, SLEEP to X with A low (positive unate).
+     - ``Paths.SampleDescription`` (the side input of iso_sleep and its end edges); the iso_sleep rows of the paths table.
+   * - R48
+     - OpenSTA 3.1.0 reads a SPEF resistor whose value is ``abc29.76`` with no warning or error, so a bench that relied on OpenSTA alone would time a garbled wire.
+     - medium
+     - The bench reads every R and C of the same SPEF file for the deck, and its reader fails on any line it cannot parse.
+     - ``Paths.GarbledSpefFails``; ``Sta.GarbledSpefLineFails`` for a line that OpenSTA itself refuses.
+   * - R49
+     - OpenSTA's end slew of iso_a, whose last inverter is driven through 500 um of met2, was 0.125 ns against 0.146 ns from ngspice at tt_025C_1v80 (-14% and -17% for the two edges), while its arrival was within 1.1%.
+     - low
+     - None in the bench: the specification bounds the arrival and not the end slew, so the slew error is printed (``worst_slew_pct``) and reported per path, and OpenSTA's default delay calculator is kept as a flow runs it. With ``arnoldi`` the slew came to 0.131 ns.
+     - The paths table of the library report, every corner.
 

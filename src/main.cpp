@@ -3,6 +3,7 @@
 #include "liberty/corner_library.h"
 #include "report/library_report.h"
 #include "measure/characterise.h"
+#include "paths/paths_bench.h"
 #include "screen/screening.h"
 #include "signoff/pending.h"
 #include "signoff/qcrit_bench.h"
@@ -40,8 +41,9 @@ const char *const usage =
     "  compare-direct CORNER [--corners A,B] CELL...\n"
     "                                      tables of the cells at a corner from their models against the\n"
     "                                      characterise session at A,B, as a fraction of 5% or 2 ps\n"
-    "  report [--signoff JSON] [--out MD] CELL...\n"
-    "                                      reports/library.md from the validation files and signoff's arcs items\n"
+    "  report [--signoff JSON] [--paths DIR] [--out MD] CELL...\n"
+    "                                      reports/library.md from the validation files, signoff's arcs items\n"
+    "                                      and the paths bench's files in DIR (build/paths/sample)\n"
     "  inversion CELL                      model and direct crossovers of the delays at 125 C and -40 C,\n"
     "                                      every arc and process, build/inversion/CELL.csv\n"
     "  inversion-bench CELL...             signoff's inversion bench: every cell's crossovers, then the\n"
@@ -49,6 +51,10 @@ const char *const usage =
     "  qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...\n"
     "                                      signoff's Qcrit bench at its corner: every row of the corner's\n"
     "                                      Qcrit table under DIR against a search on signoff's models\n"
+    "  paths-bench DESCRIPTION --lib DIR --out DIR [--name CONFIG] [--pending FILE]\n"
+    "                                      signoff's paths bench at its corner: each chain of the\n"
+    "                                      description timed by OpenSTA on DIR/CORNER's library with its\n"
+    "                                      SPEF wires, against ngspice on signoff's models, OUT/CORNER.csv\n"
     "  check-pending CONFIG [PENDING]      every locked corner has a lib or a row\n"
     "                                      NAME:liberty:CORNER/present, every key is known, no row\n"
     "                                      stands under an accuracy check, and every expected failure\n"
@@ -190,18 +196,20 @@ int command_inversion_bench(const Project &project, const std::vector<std::strin
 
 int command_report(const Project &project, const std::vector<std::string> &args)
 {
-    std::string report_json = "build/signoff/sample/report.json", out = "reports/library.md";
+    std::string report_json = "build/signoff/sample/report.json", out = "reports/library.md", paths = "build/paths/sample";
     std::vector<std::string> cells;
     for (size_t i = 0; i < args.size(); ++i) {
         if (args[i] == "--signoff" && i + 1 < args.size())
             report_json = args[++i];
         else if (args[i] == "--out" && i + 1 < args.size())
             out = args[++i];
+        else if (args[i] == "--paths" && i + 1 < args.size())
+            paths = args[++i];
         else
             cells.push_back(args[i]);
     }
     const std::string folder = out.find('/') == std::string::npos ? "" : out.substr(0, out.rfind('/') + 1);
-    write_library_report(project, cells, report_json, out, folder + "figures");
+    write_library_report(project, cells, report_json, paths, out, folder + "figures");
     std::printf("%s\n", out.c_str());
     return 0;
 }
@@ -327,6 +335,29 @@ int command_qcrit_bench(const Project &project, const std::vector<std::string> &
     return 0;
 }
 
+int command_paths_bench(const Project &project, const std::vector<std::string> &args)
+{
+    std::string description, lib_dir, out_dir, config, pending = "signoff/pending";
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--lib" && i + 1 < args.size())
+            lib_dir = args[++i];
+        else if (args[i] == "--out" && i + 1 < args.size())
+            out_dir = args[++i];
+        else if (args[i] == "--name" && i + 1 < args.size())
+            config = args[++i];
+        else if (args[i] == "--pending" && i + 1 < args.size())
+            pending = args[++i];
+        else if (description.empty())
+            description = args[i];
+        else
+            throw Error("Usage", "unexpected argument " + args[i]);
+    }
+    if (description.empty() || lib_dir.empty() || out_dir.empty())
+        throw Error("Usage", "paths-bench DESCRIPTION --lib DIR --out DIR [--name CONFIG] [--pending FILE]");
+    paths_bench(project, description, lib_dir, config, pending, out_dir);
+    return 0;
+}
+
 int command_check_pending(const std::string &root, const std::vector<std::string> &args)
 {
     if (args.empty() || args.size() > 2)
@@ -389,6 +420,8 @@ int main(int argc, char **argv)
             return command_inversion_bench(project, args);
         if (command == "qcrit-bench")
             return command_qcrit_bench(project, args);
+        if (command == "paths-bench")
+            return command_paths_bench(project, args);
         std::fputs(usage, stderr);
         return 2;
     } catch (const Error &error) {

@@ -440,11 +440,13 @@ std::string library_report(const Project &project, const ReportInputs &inputs, c
     }
 
     out << qcrit_bench_section(inputs.qcrit_bench, spec_values_path(inputs.report_json));
+    if (!inputs.paths.corners.empty())
+        out << paths_section(inputs.paths);
     return out.str();
 }
 
 void write_library_report(const Project &project, const std::vector<std::string> &cells, const std::string &report_json,
-                          const std::string &out, const std::string &figures)
+                          const std::string &paths, const std::string &out, const std::string &figures)
 {
     if (cells.empty())
         throw Error("Usage", "report needs the cells of the library");
@@ -469,6 +471,7 @@ void write_library_report(const Project &project, const std::vector<std::string>
     inputs.arcs = read_arcs_items(project.path(report_json));
     inputs.reference = read_reference_items(project.path(report_json));
     inputs.qcrit_bench = read_qcrit_bench(project, project.path(report_json));
+    inputs.paths = read_paths_report(project, report_json, paths);
 
     const std::string folder = out.substr(0, out.rfind('/') + 1);
     std::string relative = figures;

@@ -3,6 +3,7 @@
 #include "common/config.h"
 #include "inversion/inversion.h"
 #include "report/histogram.h"
+#include "report/paths_report.h"
 #include "report/qcrit_report.h"
 #include "surrogate/validation.h"
 
@@ -92,6 +93,7 @@ struct ReportInputs {
     std::vector<ReferenceItem> reference;
     QcritBench qcrit_bench;
     std::vector<InversionRow> inversion;    // every cell's, as amtis inversion wrote them
+    PathsReport paths;                      // none where no corner is given
     std::string report_json;                // as named in the report
     std::string validation_run;             // what made the validation files, as named in the report
 };
@@ -103,10 +105,10 @@ std::string inversion_section(const std::vector<InversionRow> &rows);
 std::string library_report(const Project &project, const ReportInputs &inputs, const std::string &figures,
                            std::vector<std::pair<std::string, std::string>> &svg_files);
 
-// reports/library.md: the validation and inversion files of every cell against its current model, and the
-// arcs, reference and qcrit_error items of signoff's report with the spec values beside it; the figures go
-// to figures, which the report links relative to the report's folder
+// reports/library.md: the validation and inversion files of every cell against its current model, the
+// arcs, reference and qcrit_error items of signoff's report with the spec values beside it, and the paths
+// bench's files in paths; the figures go to figures, which the report links relative to the report's folder
 void write_library_report(const Project &project, const std::vector<std::string> &cells, const std::string &report_json,
-                          const std::string &out, const std::string &figures);
+                          const std::string &paths, const std::string &out, const std::string &figures);
 
 }  // namespace amtis

@@ -2,7 +2,7 @@
 
 Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
-The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `qcrit.rst` (Qcrit surfaces, the Qcrit table beside each Liberty and the qcrit bench that plays it back), `inversion.rst` (the crossover of the delays at 125 C and -40 C of every arc, from the surfaces and from direct runs, and the inversion bench), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the eleven corners of the locked limits (six tt, three ss, two ff) are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature for each process, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass at every process, so CI writes all eleven corners from the surfaces and `signoff/sample.toml` judges them, the 150 C corners marked extrapolated; `reports/library.md` gives the errors by class of arc and process, and the margin of each kit-shipped corner to the bound of signoff's reference check. `make report-library` builds the full library (`make library`, every described cell that is built), runs `signoff run signoff/lpflow.toml` and writes `reports/lpflow/library.md`. Direct runs at the kit-shipped tt corners remain as the reference mode (`make reference`), outside CI.
+The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `qcrit.rst` (Qcrit surfaces, the Qcrit table beside each Liberty and the qcrit bench that plays it back), `inversion.rst` (the crossover of the delays at 125 C and -40 C of every arc, from the surfaces and from direct runs, and the inversion bench), `paths.rst` (the paths bench: chains of the library's cells with SPEF wires, OpenSTA against ngspice), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the eleven corners of the locked limits (six tt, three ss, two ff) are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature for each process, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass at every process, so CI writes all eleven corners from the surfaces and `signoff/sample.toml` judges them, the 150 C corners marked extrapolated; `reports/library.md` gives the errors by class of arc and process, and the margin of each kit-shipped corner to the bound of signoff's reference check. `make report-library` builds the full library (`make library`, every described cell that is built), runs `signoff run signoff/lpflow.toml` and writes `reports/lpflow/library.md`. Direct runs at the kit-shipped tt corners remain as the reference mode (`make reference`), outside CI.
 
 ## Commands
 
@@ -32,6 +32,7 @@ The stages can also be run alone:
 | `amtis inversion CELL` | `build/inversion/CELL.csv`, for every delay table of every arc and process the crossover of the delays at 125 C and -40 C at the cell's inversion entry from its best surface and by bisection on direct runs to 5 mV, the window 2e/s and the verdict; the direct runs go to a run folder of their own (`build/runs/CELL/HASH/`) and are read again when it holds them; refuses a cell with no inversion entry, no validation file or a stale model |
 | `amtis inversion-bench CELL...` | nothing; signoff's inversion bench, which judges the cells as `amtis inversion` does from their direct runs, writes nothing, fails where the runs are missing, and prints every row, then `misses`, `arcs`, `tables` and `crossovers` |
 | `amtis qcrit-bench DIR [--name CONFIG] CELL...` | nothing; signoff's qcrit bench at its corner, which searches every row of the corner's Qcrit table under DIR on signoff's models and netlists and prints `worst_fc` and `rows` |
+| `amtis paths-bench DESCRIPTION --lib DIR --out OUT [--name CONFIG] [--pending FILE]` | `OUT/CORNER.csv`; signoff's paths bench at its corner: for each chain of the description (`benches/paths/sample.toml`, `benches/paths/lpflow.toml`) a Verilog netlist, a SPEF file of its wires, an OpenSTA run on `DIR/CORNER/amtis_lpflow__CORNER.lib` and an ngspice run of the same chain on signoff's models with every R and C of the SPEF file, all in `$SIGNOFF_DIR`; prints `worst_pct` (the worst arrival error over every chain and edge), `worst_slew_pct` and `paths`; fails on any OpenSTA warning or error, a driver without parasitics other than the input, a garbled SPEF line, a failed ngspice run, or a cell missing from the library without its pending row |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
 | `scripts/session_times [--point NAME] LOG` | nothing; prints the time of every row and capacitance transient of a session from its `session.log`, the Qcrit time of each point as a kind of its own (its search's transients and their time), and the totals by kind |
 | `scripts/stage KIND SUBJECT COMMAND...` | `build/stages/KIND.SUBJECT`, the start, end and exit status of the command; every stage of the Makefile runs under it |
@@ -49,6 +50,7 @@ The stages can also be run alone:
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation, in pipe mode |
+| OpenSTA (`sta`) | the paths bench's static timing of each chain with its SPEF wires |
 | sky130A under `$PDK_ROOT` | sky130_fd_sc_hd netlists, LEF and Liberty headers, the combined device models |
 | `signoff` | the project's sign-off of the written Liberty |
 
