@@ -1,6 +1,6 @@
 #include "paths/paths_bench.h"
 
-#include "signoff/qcrit_bench.h"
+#include "signoff/environment.h"
 #include "spice/circuits.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
@@ -8,7 +8,6 @@
 
 #include <nlohmann/json.hpp>
 
-#include <fnmatch.h>
 #include <sys/wait.h>
 
 #include <algorithm>
@@ -25,22 +24,6 @@
 namespace amtis {
 
 namespace {
-
-std::string environment(const char *name)
-{
-    const char *value = std::getenv(name);
-    if (!value || !*value)
-        throw Error("Signoff", std::string(name) + " is not set");
-    return value;
-}
-
-std::string absolute_file(const std::string &path, const std::string &what)
-{
-    const std::string absolute = std::filesystem::absolute(path).string();
-    if (!std::ifstream(absolute))
-        throw Error("PathsBench", what + " names a missing file " + absolute);
-    return absolute;
-}
 
 std::string ns(double value) { return spice_number(value) + "n"; }
 
@@ -65,20 +48,6 @@ std::set<std::string> liberty_cells(const std::string &path)
             cells.insert(line.substr(at + 7, end - at - 7));
     }
     return cells;
-}
-
-const PendingRow *left_out_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
-                               const std::string &corner)
-{
-    const std::string item = cell + "/" + corner + "/present";
-    std::vector<std::string> keys{"*:liberty:" + item};
-    if (!config.empty())
-        keys.push_back(config + ":liberty:" + item);
-    for (const auto &row : pending)
-        for (const auto &key : keys)
-            if (fnmatch(row.key.c_str(), key.c_str(), 0) == 0)
-                return &row;
-    return nullptr;
 }
 
 // runs OpenSTA on the script in folder and returns its whole output; a non-zero exit is Error("Sta")
@@ -427,12 +396,13 @@ PathsOutcome paths_bench(const Project &project, const std::string &description,
     const auto started = std::chrono::steady_clock::now();
     const Corner corner = signoff_corner();
     const PathsDescription paths = read_paths(project, project.path(description));
-    const std::string header = absolute_file(environment("SIGNOFF_HEADER"), "SIGNOFF_HEADER");
-    const std::string netlist = absolute_file(environment("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST");
-    const std::string folder = std::filesystem::absolute(environment("SIGNOFF_DIR")).string();
+    const std::string header = signoff_file("SIGNOFF_HEADER");
+    const std::string netlist = signoff_file("SIGNOFF_NETLIST");
+    const std::string folder = std::filesystem::absolute(signoff_variable("SIGNOFF_DIR")).string();
     make_dirs(folder);
-    const std::string liberty =
-        absolute_file(project.path(lib_dir + "/" + corner.name + "/amtis_lpflow__" + corner.name + ".lib"), "the corner's library");
+    const std::string liberty = std::filesystem::absolute(project.path(lib_dir + "/" + corner.name + "/amtis_lpflow__" + corner.name + ".lib"));
+    if (!std::ifstream(liberty))
+        throw Error("PathsBench", "the corner's library " + liberty + " is missing");
     const std::set<std::string> written = liberty_cells(liberty);
     const auto listed = read_pending(project.path(pending));
     const Thresholds thresholds = kit_thresholds(project, {corner}).at(corner.process);

@@ -181,6 +181,28 @@ nlohmann::json signoff_check_items(const std::string &report_json, const std::st
     return found["items"];
 }
 
+SpecItem spec_item(const std::string &report_json, const std::string &name)
+{
+    SpecItem found;
+    bool seen = false;
+    for (const auto &item : signoff_check_items(report_json, "spec")) {
+        if (!item.is_object() || !item.contains("name") || !item["name"].is_string())
+            throw Error("Report", report_json + ": a spec item without a name");
+        if (item["name"] != name)
+            continue;
+        if (seen)
+            throw Error("Report", report_json + ": two " + name + " items in the spec check");
+        if (!item.contains("status") || !item["status"].is_string() || !item.contains("text") || !item["text"].is_string())
+            throw Error("Report", report_json + ": the " + name + " item has no status or text");
+        found.status = item["status"];
+        found.text = item["text"];
+        seen = true;
+    }
+    if (!seen)
+        throw Error("Report", report_json + ": the spec check has no " + name + " item");
+    return found;
+}
+
 std::vector<ReferenceItem> read_reference_items(const std::string &report_json)
 {
     const nlohmann::json reference = signoff_check_items(report_json, "reference");

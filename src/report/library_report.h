@@ -46,6 +46,13 @@ std::vector<ClassSummary> summarise_validation(const std::vector<CellValidation>
 // items fails
 nlohmann::json signoff_check_items(const std::string &report_json, const std::string &check);
 
+// the one item of signoff's spec check with the name given; a missing or garbled report, no such item, two
+// of them, or one without a status or a text fails
+struct SpecItem {
+    std::string status, text;
+};
+SpecItem spec_item(const std::string &report_json, const std::string &name);
+
 // an arcs item of signoff's report: CELL/CORNER/delay|slew/FROM-TO/rise|fall[/between]
 struct ArcsItem {
     std::string name, cell, corner, kind, from, to, edge;

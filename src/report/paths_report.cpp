@@ -26,22 +26,9 @@ PathsReport read_paths_report(const Project &project, const std::string &report_
 {
     PathsReport paths;
     paths.folder = folder;
-    bool found = false;
-    for (const auto &item : signoff_check_items(project.path(report_json), "spec")) {
-        if (!item.is_object() || !item.contains("name") || !item["name"].is_string())
-            throw Error("Report", report_json + ": a spec item without a name");
-        if (item["name"] != "path_error")
-            continue;
-        if (found)
-            throw Error("Report", report_json + ": two path_error items in the spec check");
-        if (!item.contains("status") || !item["status"].is_string() || !item.contains("text") || !item["text"].is_string())
-            throw Error("Report", report_json + ": the path_error item has no status or text");
-        paths.status = item["status"];
-        paths.text = item["text"];
-        found = true;
-    }
-    if (!found)
-        throw Error("Report", report_json + ": the spec check has no path_error item");
+    const SpecItem item = spec_item(project.path(report_json), "path_error");
+    paths.status = item.status;
+    paths.text = item.text;
 
     for (const auto &corner : project.corners) {
         const std::string path = project.path(folder + "/" + corner.name + ".csv");

@@ -136,22 +136,9 @@ std::string spec_values_path(const std::string &report_json)
 QcritBench read_qcrit_bench(const Project &project, const std::string &report_json)
 {
     QcritBench bench;
-    bool found = false;
-    for (const auto &item : signoff_check_items(report_json, "spec")) {
-        if (!item.is_object() || !item.contains("name") || !item["name"].is_string())
-            throw Error("Report", report_json + ": a spec item without a name");
-        if (item["name"] != "qcrit_error")
-            continue;
-        if (found)
-            throw Error("Report", report_json + ": two qcrit_error items in the spec check");
-        if (!item.contains("status") || !item["status"].is_string() || !item.contains("text") || !item["text"].is_string())
-            throw Error("Report", report_json + ": the qcrit_error item has no status or text");
-        bench.status = item["status"];
-        bench.text = item["text"];
-        found = true;
-    }
-    if (!found)
-        throw Error("Report", report_json + ": the spec check has no qcrit_error item");
+    const SpecItem item = spec_item(report_json, "qcrit_error");
+    bench.status = item.status;
+    bench.text = item.text;
 
     const std::string path = spec_values_path(report_json);
     std::ifstream in(path);

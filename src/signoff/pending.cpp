@@ -1,5 +1,7 @@
 #include "signoff/pending.h"
 
+#include <fnmatch.h>
+
 #include "common/config.h"
 #include "common/model.h"
 #include "signoff/test_list.h"
@@ -139,6 +141,20 @@ bool carries_figure(const std::string &reason)
 }
 
 }  // namespace
+
+const PendingRow *left_out_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
+                               const std::string &corner)
+{
+    const std::string item = cell + "/" + corner + "/present";
+    std::vector<std::string> keys{"*:liberty:" + item};
+    if (!config.empty())
+        keys.push_back(config + ":liberty:" + item);
+    for (const auto &row : pending)
+        for (const auto &key : keys)
+            if (fnmatch(row.key.c_str(), key.c_str(), 0) == 0)
+                return &row;
+    return nullptr;
+}
 
 bool accuracy_key(const std::string &key)
 {

@@ -14,6 +14,11 @@ struct PendingRow {
 // rows of a pending list; a row without a reason or a line with a carriage return is an error
 std::vector<PendingRow> read_pending(const std::string &path);
 
+// the row that lets a cell go from a corner's library: CONFIG:liberty:CELL/CORNER/present or
+// *:liberty:CELL/CORNER/present, each key matched as an fnmatch pattern; nullptr when there is none
+const PendingRow *left_out_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
+                               const std::string &corner);
+
 // NAME:spec:ROW, NAME:reference[:ITEM] or NAME:arcs[:ITEM], a row under one of signoff's accuracy checks
 bool accuracy_key(const std::string &key);
 

@@ -1,6 +1,7 @@
 #include "signoff/qcrit_bench.h"
 
 #include "liberty/qcrit_table.h"
+#include "signoff/environment.h"
 
 #include "common/model.h"
 #include "spice/circuits.h"
@@ -24,33 +25,6 @@
 namespace amtis {
 
 namespace {
-
-std::string environment(const char *name)
-{
-    const char *value = std::getenv(name);
-    if (!value || !*value)
-        throw Error("Signoff", std::string(name) + " is not set");
-    return value;
-}
-
-double environment_number(const char *name)
-{
-    const std::string text = environment(name);
-    char *end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (*end != '\0' || !std::isfinite(value))
-        throw Error("Signoff", std::string(name) + " '" + text + "' is not a number");
-    return value;
-}
-
-// an absolute path, since ngspice reads the includes from the session folder
-std::string signoff_file(const char *name)
-{
-    const std::string path = std::filesystem::absolute(environment(name)).string();
-    if (!std::ifstream(path))
-        throw Error("Signoff", std::string(name) + " names a missing file " + path);
-    return path;
-}
 
 std::size_t instance_of(const QcritInstances &instances, const QcritTableRow &row)
 {
@@ -99,7 +73,7 @@ std::unique_ptr<Session> open_playback(const Project &project, const std::vector
 {
     const std::string header = signoff_file("SIGNOFF_HEADER");
     const std::string netlist = signoff_file("SIGNOFF_NETLIST");
-    const std::string folder = std::filesystem::absolute(environment("SIGNOFF_DIR")).string();
+    const std::string folder = std::filesystem::absolute(signoff_variable("SIGNOFF_DIR")).string();
     make_dirs(folder);
 
     const std::string sources = session_sources(project, cells, corner, header, netlist, folder);
@@ -161,14 +135,12 @@ void print_cell(const std::string &cell, const std::vector<QcritPlayback> &playe
 const PendingRow *qcrit_excuse(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
                                const Corner &corner)
 {
-    const std::string item = cell + "/" + corner.name + "/present";
-    std::vector<std::string> keys{"*:liberty:" + item, "amtis:qcrit:" + cell + "/" + corner.process};
-    if (!config.empty())
-        keys.push_back(config + ":liberty:" + item);
+    if (const PendingRow *row = left_out_row(pending, config, cell, corner.name))
+        return row;
+    const std::string key = "amtis:qcrit:" + cell + "/" + corner.process;
     for (const auto &row : pending)
-        for (const auto &key : keys)
-            if (fnmatch(row.key.c_str(), key.c_str(), 0) == 0)
-                return &row;
+        if (fnmatch(row.key.c_str(), key.c_str(), 0) == 0)
+            return &row;
     return nullptr;
 }
 
@@ -200,18 +172,6 @@ std::size_t worst_difference(const std::vector<double> &differences)
         if (worst == differences.size() || std::fabs(differences[k]) > std::fabs(differences[worst]))
             worst = k;
     return worst;
-}
-
-Corner signoff_corner()
-{
-    Corner corner;
-    corner.name = environment("SIGNOFF_CORNER");
-    corner.process = environment("SIGNOFF_PROCESS");
-    corner.vdd = environment_number("SIGNOFF_VDD");
-    corner.temp = environment_number("SIGNOFF_TEMP");
-    if (!(corner.vdd > 0))
-        throw Error("Signoff", "SIGNOFF_VDD " + spice_number(corner.vdd) + " is not positive");
-    return corner;
 }
 
 QcritBenchOutcome qcrit_bench(const Project &project, const std::string &dir, const std::string &config,

@@ -2,6 +2,7 @@
 
 #include "common/config.h"
 #include "liberty/qcrit_table.h"
+#include "signoff/environment.h"
 #include "signoff/pending.h"
 
 #include <string>
@@ -34,9 +35,6 @@ struct QcritBenchOutcome {
     double worst = 0;           // fC, largest magnitude of a difference
     double seconds = 0;
 };
-
-// the signoff corner of the environment: SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP
-Corner signoff_corner();
 
 // every row of the corner's Qcrit table under dir against a search of the cell's strike circuit on the
 // models and netlist that signoff gives (SIGNOFF_HEADER, SIGNOFF_NETLIST), in one ngspice session in

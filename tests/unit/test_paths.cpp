@@ -11,6 +11,7 @@
 #include "expect_error.h"
 #include "project_paths.h"
 #include "scratch.h"
+#include "signoff_environment.h"
 
 #include <gtest/gtest.h>
 
@@ -416,15 +417,8 @@ TEST(Ngspice, PathsBenchAtOneCorner)
     const std::string folder = scratch_folder("paths-bench");
     make_dirs(folder + "/lib/tt_025C_1v80");
     write_text(folder + "/lib/tt_025C_1v80/amtis_lpflow__tt_025C_1v80.lib", read_text(sample_liberty()));
-    write_text(folder + "/header.spice", ".lib \"" + p.kit.models() + "\" tt\n.temp 25\n.param vdd=1.8\n");
     write_text(folder + "/pending", "# none\n");
-    setenv("SIGNOFF_CORNER", "tt_025C_1v80", 1);
-    setenv("SIGNOFF_PROCESS", "tt", 1);
-    setenv("SIGNOFF_VDD", "1.8", 1);
-    setenv("SIGNOFF_TEMP", "25", 1);
-    setenv("SIGNOFF_HEADER", (folder + "/header.spice").c_str(), 1);
-    setenv("SIGNOFF_NETLIST", p.kit.netlist().c_str(), 1);
-    setenv("SIGNOFF_DIR", (folder + "/signoff").c_str(), 1);
+    SignoffEnvironment environment(p, folder);
     const PathsOutcome outcome = paths_bench(p, sample, folder + "/lib", "sample", folder + "/pending", folder + "/out");
     EXPECT_EQ(outcome.paths.size(), 4u);
     EXPECT_TRUE(std::filesystem::exists(folder + "/out/tt_025C_1v80.csv"));
@@ -440,9 +434,7 @@ TEST(Ngspice, PathsBenchAtOneCorner)
     write_text(folder + "/pending", "*:liberty:" + inverter + "/*/present  left out in this test\n");
     expect_error([&] { paths_bench(p, sample, folder + "/lib", "sample", folder + "/pending", folder + "/out"); }, "PathsBench",
                  "no chain");
-    for (const char *name : {"SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                             "SIGNOFF_DIR"})
-        unsetenv(name);
+    SignoffEnvironment::unset();
     expect_error([&] { paths_bench(p, sample, folder + "/lib", "sample", folder + "/pending", folder + "/out"); }, "Signoff", "is not set");
 }
 

@@ -9,6 +9,7 @@
 #include "strike/qcrit.h"
 
 #include "expect_error.h"
+#include "signoff_environment.h"
 #include "scratch.h"
 #include "project_paths.h"
 
@@ -231,21 +232,13 @@ TEST(QcritBench, PlaybackMatchesSearch)
     }
     make_dirs(folder + "/lib/tt_025C_1v80");
     write_text(qcrit_table_path(p, folder + "/lib", corner.name), table_text(rows));
-    write_text(folder + "/header.sp", "* models of tt_025C_1v80\n.lib \"" + p.kit.models() +
-                                          "\" tt\n.option seed=1\n.temp 25\n.param vdd=1.8\n");
     write_text(folder + "/pending", "# no rows\n");
 
-    setenv("SIGNOFF_CORNER", "tt_025C_1v80", 1);
-    setenv("SIGNOFF_PROCESS", "tt", 1);
-    setenv("SIGNOFF_VDD", "1.8", 1);
-    setenv("SIGNOFF_TEMP", "25", 1);
-    setenv("SIGNOFF_HEADER", (folder + "/header.sp").c_str(), 1);
-    setenv("SIGNOFF_NETLIST", p.kit.netlist().c_str(), 1);
-    setenv("SIGNOFF_DIR", (folder + "/signoff").c_str(), 1);
-    const QcritBenchOutcome outcome = qcrit_bench(p, folder + "/lib", "", folder + "/pending", {inputiso});
-    for (const char *name : {"SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
-                             "SIGNOFF_NETLIST", "SIGNOFF_DIR"})
-        unsetenv(name);
+    QcritBenchOutcome outcome;
+    {
+        const SignoffEnvironment environment(p, folder);
+        outcome = qcrit_bench(p, folder + "/lib", "", folder + "/pending", {inputiso});
+    }
 
     ASSERT_EQ(outcome.rows.size(), found.size());
     for (const auto &row : outcome.rows) {
