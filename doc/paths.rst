@@ -45,14 +45,17 @@ iso_a             inputiso1p_1 A (met1_200), clkinvkapwr_2 (li1_20),            
                   clkinvkapwr_2 (met2_500), clkinvkapwr_2 (met1_100)
 iso_sleep         inputiso1p_1 SLEEP (met1_100), clkinvkapwr_2 (met2_500),         0.3 ns      20 fF
                   clkinvkapwr_2 (li1_20), clkinvkapwr_2 (met1_200)
-isobuf_a          isobufsrc_4 A (met2_1000), clkbufkapwr_8 (met2_1000),            0.2 ns      30 fF
-                  clkinvkapwr_2 (met1_200), lsbuf_lh_isowell_4 (met1_100)
+aon_ls            clkbufkapwr_8 (met2_1000), clkinvkapwr_2 (met1_200),             0.2 ns      30 fF
+                  lsbuf_lh_isowell_4 (met2_500)
+isobuf_a          isobufsrc_4 A (met2_1000), clkbufkapwr_8 (met1_200),             0.2 ns      30 fF
+                  clkinvkapwr_2 (met1_100)
 isobuf_sleep      isobufsrc_4 SLEEP (met1_200), clkinvkapwr_2 (li1_20),            0.1 ns      50 fF
-                  clkbufkapwr_8 (met2_1000), lsbuf_lh_isowell_4 (met2_500)
+                  clkinvkapwr_2 (met2_500)
 ================  ==============================================================  ==========  ======
 
-The CI sample runs iso_a and iso_sleep; the full library runs all four, so every combinational arc of
-the written cells is timed, each at a rising and a falling input. inputiso1p_1 is X = A | SLEEP, so its
+The CI sample runs iso_a and iso_sleep; the full library runs all five, so every combinational arc of
+the written cells is timed, each at a rising and a falling input. isobufsrc_4 stands in chains of its
+own, so a corner that leaves it out still times clkbufkapwr_8 and lsbuf_lh_isowell_4. inputiso1p_1 is X = A | SLEEP, so its
 SLEEP to X arc holds A low, as the cell description's arc does. The issue that asked for the bench wrote
 "through SLEEP (A high)", under which X stays high whatever SLEEP does; the chain follows the cell.
 
@@ -107,6 +110,8 @@ test                                                   holds
 ``Paths.NegativeErrorLargerThanPositiveIsWorst``       -8% is worst against +6% and +3%, and the sign of each error
 ``Paths.SampleDescription``                            the sample's chains, their side inputs and end edges, a
                                                        negative-unate first stage, a non-unate arc refused
+``Paths.LibraryDescriptionTimesEveryArc``              every combinational arc of every described cell but the latch
+                                                       stands in a chain of ``benches/paths/lpflow.toml``
 ``Paths.DescriptionRefusals``                          an unknown cell, wire, arc or key, a missing or negative value,
                                                        a duplicate chain, no wire or chain, a garbled file, no file
 ``Paths.SpefReadBackGivesEveryWire``                   each net's resistors and capacitors of the written SPEF file

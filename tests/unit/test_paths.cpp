@@ -122,6 +122,25 @@ TEST(Paths, SampleDescription)
     EXPECT_NEAR(wire.capacitance(), 2.998, 1e-9);
 }
 
+// the full library's chains pass through every combinational arc of every described cell but the latch,
+// whose arcs come with its part
+TEST(Paths, LibraryDescriptionTimesEveryArc)
+{
+    const Project p = project();
+    const PathsDescription paths = read_paths(p, source_folder() + "/benches/paths/lpflow.toml");
+    for (const auto &cell : p.cells) {
+        if (!cell.latch_enable.empty())
+            continue;
+        for (const auto &arc : cell.timing_arcs()) {
+            bool timed = false;
+            for (const auto &chain : paths.chains)
+                for (const auto &stage : chain.stages)
+                    timed = timed || (stage.cell == cell.name && stage.arc.from == arc.from);
+            EXPECT_TRUE(timed) << cell.name << " " << arc.from << " to " << arc.to;
+        }
+    }
+}
+
 TEST(Paths, DescriptionRefusals)
 {
     EXPECT_NO_THROW(read_text_description(wire_text + chain_text(inverter_stage)));
