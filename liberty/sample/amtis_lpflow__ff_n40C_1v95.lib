@@ -1,5 +1,5 @@
 library ("amtis_lpflow__ff_n40C_1v95") {
-    /* amtis liberty ff_n40C_1v95 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run 1057561196d29b5e) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 51384a999fa6ffea). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 94 of 1026; rise_transition A to Y at 0.295743 ns, 0.0005 pF; rise_transition A to Y at 0.391487 ns, 0.0005 pF; rise_transition A to Y at 0.391487 ns, 0.0009286 pF; cell_rise A to Y at 0.578898 ns, 0.0005 pF; cell_fall A to Y at 0.578898 ns, 0.0005 pF; rise_transition A to Y at 0.578898 ns, 0.0005 pF; cell_rise A to Y at 0.578898 ns, 0.0009286 pF; cell_fall A to Y at 0.578898 ns, 0.0009286 pF; rise_transition A to Y at 0.578898 ns, 0.0009286 pF; cell_fall A to Y at 0.578898 ns, 0.0013572 pF; rise_transition A to Y at 0.578898 ns, 0.0013572 pF; cell_rise A to Y at 0.766309 ns, 0.0005 pF; cell_fall A to Y at 0.766309 ns, 0.0005 pF; rise_transition A to Y at 0.766309 ns, 0.0005 pF; fall_transition A to Y at 0.766309 ns, 0.0005 pF; cell_rise A to Y at 0.766309 ns, 0.0009286 pF; cell_fall A to Y at 0.766309 ns, 0.0009286 pF; rise_transition A to Y at 0.766309 ns, 0.0009286 pF; fall_transition A to Y at 0.766309 ns, 0.0009286 pF; cell_rise A to Y at 0.766309 ns, 0.0013572 pF; cell_fall A to Y at 0.766309 ns, 0.0013572 pF; rise_transition A to Y at 0.766309 ns, 0.0013572 pF; cell_fall A to Y at 0.766309 ns, 0.0025206 pF; rise_transition A to Y at 0.766309 ns, 0.0025206 pF; cell_rise A to Y at 0.949732 ns, 0.0005 pF; cell_fall A to Y at 0.949732 ns, 0.0005 pF; rise_transition A to Y at 0.949732 ns, 0.0005 pF; fall_transition A to Y at 0.949732 ns, 0.0005 pF; cell_rise A to Y at 0.949732 ns, 0.0009286 pF; cell_fall A to Y at 0.949732 ns, 0.0009286 pF; rise_transition A to Y at 0.949732 ns, 0.0009286 pF; cell_rise A to Y at 0.949732 ns, 0.0013572 pF; cell_fall A to Y at 0.949732 ns, 0.0013572 pF; rise_transition A to Y at 0.949732 ns, 0.0013572 pF; cell_fall A to Y at 0.949732 ns, 0.0025206 pF; rise_transition A to Y at 0.949732 ns, 0.0025206 pF; cell_fall A to Y at 0.949732 ns, 0.003684 pF; rise_transition A to Y at 0.949732 ns, 0.003684 pF; cell_rise A to Y at 1.13315 ns, 0.0005 pF; cell_fall A to Y at 1.13315 ns, 0.0005 pF; rise_transition A to Y at 1.13315 ns, 0.0005 pF; fall_transition A to Y at 1.13315 ns, 0.0005 pF; cell_rise A to Y at 1.13315 ns, 0.0009286 pF; cell_fall A to Y at 1.13315 ns, 0.0009286 pF; rise_transition A to Y at 1.13315 ns, 0.0009286 pF; cell_rise A to Y at 1.13315 ns, 0.0013572 pF; cell_fall A to Y at 1.13315 ns, 0.0013572 pF; rise_transition A to Y at 1.13315 ns, 0.0013572 pF; fall_transition A to Y at 1.13315 ns, 0.0013572 pF; cell_rise A to Y at 1.13315 ns, 0.0025206 pF; cell_fall A to Y at 1.13315 ns, 0.0025206 pF; rise_transition A to Y at 1.13315 ns, 0.0025206 pF; cell_fall A to Y at 1.13315 ns, 0.003684 pF; rise_transition A to Y at 1.13315 ns, 0.003684 pF; cell_fall A to Y at 1.13315 ns, 0.006842 pF; cell_rise A to Y at 1.31658 ns, 0.0005 pF; cell_fall A to Y at 1.31658 ns, 0.0005 pF; rise_transition A to Y at 1.31658 ns, 0.0005 pF; cell_rise A to Y at 1.31658 ns, 0.0009286 pF; cell_fall A to Y at 1.31658 ns, 0.0009286 pF; rise_transition A to Y at 1.31658 ns, 0.0009286 pF; cell_rise A to Y at 1.31658 ns, 0.0013572 pF; cell_fall A to Y at 1.31658 ns, 0.0013572 pF; rise_transition A to Y at 1.31658 ns, 0.0013572 pF; fall_transition A to Y at 1.31658 ns, 0.0013572 pF; cell_rise A to Y at 1.31658 ns, 0.0025206 pF; cell_fall A to Y at 1.31658 ns, 0.0025206 pF; rise_transition A to Y at 1.31658 ns, 0.0025206 pF; fall_transition A to Y at 1.31658 ns, 0.0025206 pF; cell_fall A to Y at 1.31658 ns, 0.003684 pF; rise_transition A to Y at 1.31658 ns, 0.003684 pF; cell_fall A to Y at 1.31658 ns, 0.006842 pF; rise_transition A to Y at 1.31658 ns, 0.006842 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0009286 pF; cell_fall A to Y at 1.5 ns, 0.0009286 pF; rise_transition A to Y at 1.5 ns, 0.0009286 pF; fall_transition A to Y at 1.5 ns, 0.0009286 pF; cell_rise A to Y at 1.5 ns, 0.0013572 pF; cell_fall A to Y at 1.5 ns, 0.0013572 pF; rise_transition A to Y at 1.5 ns, 0.0013572 pF; fall_transition A to Y at 1.5 ns, 0.0013572 pF; cell_rise A to Y at 1.5 ns, 0.0025206 pF; cell_fall A to Y at 1.5 ns, 0.0025206 pF; rise_transition A to Y at 1.5 ns, 0.0025206 pF; fall_transition A to Y at 1.5 ns, 0.0025206 pF; cell_rise A to Y at 1.5 ns, 0.003684 pF; cell_fall A to Y at 1.5 ns, 0.003684 pF; rise_transition A to Y at 1.5 ns, 0.003684 pF; cell_fall A to Y at 1.5 ns, 0.006842 pF; rise_transition A to Y at 1.5 ns, 0.006842 pF; cell_fall A to Y at 1.5 ns, 0.01 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 0 of 1348. */
+    /* amtis liberty ff_n40C_1v95 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run efbdb68896aaf228) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 1d6c34eaf3e4b8cc). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 94 of 1026; rise_transition A to Y at 0.295743 ns, 0.0005 pF; rise_transition A to Y at 0.391487 ns, 0.0005 pF; rise_transition A to Y at 0.391487 ns, 0.0009286 pF; cell_rise A to Y at 0.578898 ns, 0.0005 pF; cell_fall A to Y at 0.578898 ns, 0.0005 pF; rise_transition A to Y at 0.578898 ns, 0.0005 pF; cell_rise A to Y at 0.578898 ns, 0.0009286 pF; cell_fall A to Y at 0.578898 ns, 0.0009286 pF; rise_transition A to Y at 0.578898 ns, 0.0009286 pF; cell_fall A to Y at 0.578898 ns, 0.0013572 pF; rise_transition A to Y at 0.578898 ns, 0.0013572 pF; cell_rise A to Y at 0.766309 ns, 0.0005 pF; cell_fall A to Y at 0.766309 ns, 0.0005 pF; rise_transition A to Y at 0.766309 ns, 0.0005 pF; fall_transition A to Y at 0.766309 ns, 0.0005 pF; cell_rise A to Y at 0.766309 ns, 0.0009286 pF; cell_fall A to Y at 0.766309 ns, 0.0009286 pF; rise_transition A to Y at 0.766309 ns, 0.0009286 pF; fall_transition A to Y at 0.766309 ns, 0.0009286 pF; cell_rise A to Y at 0.766309 ns, 0.0013572 pF; cell_fall A to Y at 0.766309 ns, 0.0013572 pF; rise_transition A to Y at 0.766309 ns, 0.0013572 pF; cell_fall A to Y at 0.766309 ns, 0.0025206 pF; rise_transition A to Y at 0.766309 ns, 0.0025206 pF; cell_rise A to Y at 0.949732 ns, 0.0005 pF; cell_fall A to Y at 0.949732 ns, 0.0005 pF; rise_transition A to Y at 0.949732 ns, 0.0005 pF; fall_transition A to Y at 0.949732 ns, 0.0005 pF; cell_rise A to Y at 0.949732 ns, 0.0009286 pF; cell_fall A to Y at 0.949732 ns, 0.0009286 pF; rise_transition A to Y at 0.949732 ns, 0.0009286 pF; cell_rise A to Y at 0.949732 ns, 0.0013572 pF; cell_fall A to Y at 0.949732 ns, 0.0013572 pF; rise_transition A to Y at 0.949732 ns, 0.0013572 pF; cell_fall A to Y at 0.949732 ns, 0.0025206 pF; rise_transition A to Y at 0.949732 ns, 0.0025206 pF; cell_fall A to Y at 0.949732 ns, 0.003684 pF; rise_transition A to Y at 0.949732 ns, 0.003684 pF; cell_rise A to Y at 1.13315 ns, 0.0005 pF; cell_fall A to Y at 1.13315 ns, 0.0005 pF; rise_transition A to Y at 1.13315 ns, 0.0005 pF; fall_transition A to Y at 1.13315 ns, 0.0005 pF; cell_rise A to Y at 1.13315 ns, 0.0009286 pF; cell_fall A to Y at 1.13315 ns, 0.0009286 pF; rise_transition A to Y at 1.13315 ns, 0.0009286 pF; cell_rise A to Y at 1.13315 ns, 0.0013572 pF; cell_fall A to Y at 1.13315 ns, 0.0013572 pF; rise_transition A to Y at 1.13315 ns, 0.0013572 pF; fall_transition A to Y at 1.13315 ns, 0.0013572 pF; cell_rise A to Y at 1.13315 ns, 0.0025206 pF; cell_fall A to Y at 1.13315 ns, 0.0025206 pF; rise_transition A to Y at 1.13315 ns, 0.0025206 pF; cell_fall A to Y at 1.13315 ns, 0.003684 pF; rise_transition A to Y at 1.13315 ns, 0.003684 pF; cell_fall A to Y at 1.13315 ns, 0.006842 pF; cell_rise A to Y at 1.31658 ns, 0.0005 pF; cell_fall A to Y at 1.31658 ns, 0.0005 pF; rise_transition A to Y at 1.31658 ns, 0.0005 pF; cell_rise A to Y at 1.31658 ns, 0.0009286 pF; cell_fall A to Y at 1.31658 ns, 0.0009286 pF; rise_transition A to Y at 1.31658 ns, 0.0009286 pF; cell_rise A to Y at 1.31658 ns, 0.0013572 pF; cell_fall A to Y at 1.31658 ns, 0.0013572 pF; rise_transition A to Y at 1.31658 ns, 0.0013572 pF; fall_transition A to Y at 1.31658 ns, 0.0013572 pF; cell_rise A to Y at 1.31658 ns, 0.0025206 pF; cell_fall A to Y at 1.31658 ns, 0.0025206 pF; rise_transition A to Y at 1.31658 ns, 0.0025206 pF; fall_transition A to Y at 1.31658 ns, 0.0025206 pF; cell_fall A to Y at 1.31658 ns, 0.003684 pF; rise_transition A to Y at 1.31658 ns, 0.003684 pF; cell_fall A to Y at 1.31658 ns, 0.006842 pF; rise_transition A to Y at 1.31658 ns, 0.006842 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0009286 pF; cell_fall A to Y at 1.5 ns, 0.0009286 pF; rise_transition A to Y at 1.5 ns, 0.0009286 pF; fall_transition A to Y at 1.5 ns, 0.0009286 pF; cell_rise A to Y at 1.5 ns, 0.0013572 pF; cell_fall A to Y at 1.5 ns, 0.0013572 pF; rise_transition A to Y at 1.5 ns, 0.0013572 pF; fall_transition A to Y at 1.5 ns, 0.0013572 pF; cell_rise A to Y at 1.5 ns, 0.0025206 pF; cell_fall A to Y at 1.5 ns, 0.0025206 pF; rise_transition A to Y at 1.5 ns, 0.0025206 pF; fall_transition A to Y at 1.5 ns, 0.0025206 pF; cell_rise A to Y at 1.5 ns, 0.003684 pF; cell_fall A to Y at 1.5 ns, 0.003684 pF; rise_transition A to Y at 1.5 ns, 0.003684 pF; cell_fall A to Y at 1.5 ns, 0.006842 pF; rise_transition A to Y at 1.5 ns, 0.006842 pF; cell_fall A to Y at 1.5 ns, 0.01 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 0 of 1348. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

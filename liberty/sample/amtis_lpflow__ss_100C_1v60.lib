@@ -1,5 +1,5 @@
 library ("amtis_lpflow__ss_100C_1v60") {
-    /* amtis liberty ss_100C_1v60 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run 1057561196d29b5e) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 51384a999fa6ffea). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 72 of 782; rise_transition A to Y at 0.0696478 ns, 0.0005 pF; rise_transition A to Y at 0.0696478 ns, 0.0009286 pF; rise_transition A to Y at 0.0696478 ns, 0.0013572 pF; rise_transition A to Y at 0.0945742 ns, 0.0005 pF; rise_transition A to Y at 0.0945742 ns, 0.0009286 pF; rise_transition A to Y at 0.0945742 ns, 0.0013572 pF; rise_transition A to Y at 0.0945742 ns, 0.0025206 pF; rise_transition A to Y at 0.147287 ns, 0.0005 pF; rise_transition A to Y at 0.147287 ns, 0.0009286 pF; rise_transition A to Y at 0.147287 ns, 0.0013572 pF; rise_transition A to Y at 0.147287 ns, 0.0025206 pF; rise_transition A to Y at 0.147287 ns, 0.003684 pF; rise_transition A to Y at 0.2 ns, 0.0005 pF; rise_transition A to Y at 0.2 ns, 0.0009286 pF; rise_transition A to Y at 0.2 ns, 0.0013572 pF; rise_transition A to Y at 0.2 ns, 0.0025206 pF; rise_transition A to Y at 0.2 ns, 0.003684 pF; rise_transition A to Y at 0.295743 ns, 0.0009286 pF; rise_transition A to Y at 0.295743 ns, 0.0013572 pF; rise_transition A to Y at 0.295743 ns, 0.0025206 pF; rise_transition A to Y at 0.295743 ns, 0.003684 pF; rise_transition A to Y at 0.295743 ns, 0.006842 pF; rise_transition A to Y at 0.391487 ns, 0.0025206 pF; rise_transition A to Y at 0.391487 ns, 0.003684 pF; rise_transition A to Y at 0.391487 ns, 0.006842 pF; rise_transition A to Y at 0.391487 ns, 0.01 pF; rise_transition A to Y at 0.578898 ns, 0.0005 pF; rise_transition A to Y at 0.578898 ns, 0.0009286 pF; rise_transition A to Y at 0.578898 ns, 0.003684 pF; rise_transition A to Y at 0.578898 ns, 0.006842 pF; rise_transition A to Y at 0.578898 ns, 0.01 pF; rise_transition A to Y at 0.578898 ns, 0.0173294 pF; rise_transition A to Y at 0.766309 ns, 0.0005 pF; rise_transition A to Y at 0.766309 ns, 0.0009286 pF; rise_transition A to Y at 0.766309 ns, 0.0013572 pF; rise_transition A to Y at 0.766309 ns, 0.006842 pF; rise_transition A to Y at 0.766309 ns, 0.01 pF; rise_transition A to Y at 0.766309 ns, 0.0173294 pF; rise_transition A to Y at 0.766309 ns, 0.0246587 pF; cell_rise A to Y at 1.13315 ns, 0.0005 pF; cell_fall A to Y at 1.13315 ns, 0.0005 pF; rise_transition A to Y at 1.13315 ns, 0.0005 pF; fall_transition A to Y at 1.13315 ns, 0.0005 pF; cell_rise A to Y at 1.13315 ns, 0.0009286 pF; cell_fall A to Y at 1.13315 ns, 0.0009286 pF; rise_transition A to Y at 1.13315 ns, 0.0009286 pF; cell_fall A to Y at 1.13315 ns, 0.0013572 pF; rise_transition A to Y at 1.13315 ns, 0.0013572 pF; rise_transition A to Y at 1.13315 ns, 0.0025206 pF; rise_transition A to Y at 1.13315 ns, 0.003684 pF; rise_transition A to Y at 1.13315 ns, 0.01 pF; rise_transition A to Y at 1.13315 ns, 0.0173294 pF; rise_transition A to Y at 1.13315 ns, 0.0246587 pF; rise_transition A to Y at 1.13315 ns, 0.0427321 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; fall_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0009286 pF; cell_fall A to Y at 1.5 ns, 0.0009286 pF; rise_transition A to Y at 1.5 ns, 0.0009286 pF; fall_transition A to Y at 1.5 ns, 0.0009286 pF; cell_rise A to Y at 1.5 ns, 0.0013572 pF; cell_fall A to Y at 1.5 ns, 0.0013572 pF; rise_transition A to Y at 1.5 ns, 0.0013572 pF; fall_transition A to Y at 1.5 ns, 0.0013572 pF; cell_fall A to Y at 1.5 ns, 0.0025206 pF; rise_transition A to Y at 1.5 ns, 0.0025206 pF; rise_transition A to Y at 1.5 ns, 0.003684 pF; rise_transition A to Y at 1.5 ns, 0.0173294 pF; rise_transition A to Y at 1.5 ns, 0.0246587 pF; rise_transition A to Y at 1.5 ns, 0.0427321 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 28 of 1060; fall_transition A to X at 0.762199 ns, 0.0005 pF; fall_transition A to X at 0.762199 ns, 0.0007787 pF; fall_transition A to X at 0.762199 ns, 0.0010574 pF; rise_transition A to X at 1.1311 ns, 0.0005 pF; fall_transition A to X at 1.1311 ns, 0.0005 pF; fall_transition A to X at 1.1311 ns, 0.0007787 pF; fall_transition A to X at 1.1311 ns, 0.0010574 pF; fall_transition A to X at 1.1311 ns, 0.0016468 pF; fall_transition A to X at 1.1311 ns, 0.0022361 pF; fall_transition A to X at 1.1311 ns, 0.0034824 pF; rise_transition A to X at 1.5 ns, 0.0005 pF; fall_transition A to X at 1.5 ns, 0.0005 pF; rise_transition A to X at 1.5 ns, 0.0007787 pF; fall_transition A to X at 1.5 ns, 0.0007787 pF; rise_transition A to X at 1.5 ns, 0.0010574 pF; fall_transition A to X at 1.5 ns, 0.0010574 pF; fall_transition A to X at 1.5 ns, 0.0016468 pF; fall_transition A to X at 1.5 ns, 0.0022361 pF; fall_transition A to X at 1.5 ns, 0.0034824 pF; fall_transition A to X at 1.5 ns, 0.0047287 pF; fall_transition A to X at 1.5 ns, 0.0073644 pF; rise_transition SLEEP to X at 1.1311 ns, 0.0005 pF; fall_transition SLEEP to X at 1.1311 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.0005 pF; fall_transition SLEEP to X at 1.5 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.0007787 pF; fall_transition SLEEP to X at 1.5 ns, 0.0007787 pF; fall_transition SLEEP to X at 1.5 ns, 0.0010574 pF. */
+    /* amtis liberty ss_100C_1v60 from the fitted surfaces of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 (training run efbdb68896aaf228) sky130_fd_sc_hd__lpflow_inputiso1p_1 (training run 1d6c34eaf3e4b8cc). Entries simulated at the corner, one row transient each: sky130_fd_sc_hd__lpflow_clkinvkapwr_2: 72 of 782; rise_transition A to Y at 0.0696478 ns, 0.0005 pF; rise_transition A to Y at 0.0696478 ns, 0.0009286 pF; rise_transition A to Y at 0.0696478 ns, 0.0013572 pF; rise_transition A to Y at 0.0945742 ns, 0.0005 pF; rise_transition A to Y at 0.0945742 ns, 0.0009286 pF; rise_transition A to Y at 0.0945742 ns, 0.0013572 pF; rise_transition A to Y at 0.0945742 ns, 0.0025206 pF; rise_transition A to Y at 0.147287 ns, 0.0005 pF; rise_transition A to Y at 0.147287 ns, 0.0009286 pF; rise_transition A to Y at 0.147287 ns, 0.0013572 pF; rise_transition A to Y at 0.147287 ns, 0.0025206 pF; rise_transition A to Y at 0.147287 ns, 0.003684 pF; rise_transition A to Y at 0.2 ns, 0.0005 pF; rise_transition A to Y at 0.2 ns, 0.0009286 pF; rise_transition A to Y at 0.2 ns, 0.0013572 pF; rise_transition A to Y at 0.2 ns, 0.0025206 pF; rise_transition A to Y at 0.2 ns, 0.003684 pF; rise_transition A to Y at 0.295743 ns, 0.0009286 pF; rise_transition A to Y at 0.295743 ns, 0.0013572 pF; rise_transition A to Y at 0.295743 ns, 0.0025206 pF; rise_transition A to Y at 0.295743 ns, 0.003684 pF; rise_transition A to Y at 0.295743 ns, 0.006842 pF; rise_transition A to Y at 0.391487 ns, 0.0025206 pF; rise_transition A to Y at 0.391487 ns, 0.003684 pF; rise_transition A to Y at 0.391487 ns, 0.006842 pF; rise_transition A to Y at 0.391487 ns, 0.01 pF; rise_transition A to Y at 0.578898 ns, 0.0005 pF; rise_transition A to Y at 0.578898 ns, 0.0009286 pF; rise_transition A to Y at 0.578898 ns, 0.003684 pF; rise_transition A to Y at 0.578898 ns, 0.006842 pF; rise_transition A to Y at 0.578898 ns, 0.01 pF; rise_transition A to Y at 0.578898 ns, 0.0173294 pF; rise_transition A to Y at 0.766309 ns, 0.0005 pF; rise_transition A to Y at 0.766309 ns, 0.0009286 pF; rise_transition A to Y at 0.766309 ns, 0.0013572 pF; rise_transition A to Y at 0.766309 ns, 0.006842 pF; rise_transition A to Y at 0.766309 ns, 0.01 pF; rise_transition A to Y at 0.766309 ns, 0.0173294 pF; rise_transition A to Y at 0.766309 ns, 0.0246587 pF; cell_rise A to Y at 1.13315 ns, 0.0005 pF; cell_fall A to Y at 1.13315 ns, 0.0005 pF; rise_transition A to Y at 1.13315 ns, 0.0005 pF; fall_transition A to Y at 1.13315 ns, 0.0005 pF; cell_rise A to Y at 1.13315 ns, 0.0009286 pF; cell_fall A to Y at 1.13315 ns, 0.0009286 pF; rise_transition A to Y at 1.13315 ns, 0.0009286 pF; cell_fall A to Y at 1.13315 ns, 0.0013572 pF; rise_transition A to Y at 1.13315 ns, 0.0013572 pF; rise_transition A to Y at 1.13315 ns, 0.0025206 pF; rise_transition A to Y at 1.13315 ns, 0.003684 pF; rise_transition A to Y at 1.13315 ns, 0.01 pF; rise_transition A to Y at 1.13315 ns, 0.0173294 pF; rise_transition A to Y at 1.13315 ns, 0.0246587 pF; rise_transition A to Y at 1.13315 ns, 0.0427321 pF; cell_rise A to Y at 1.5 ns, 0.0005 pF; cell_fall A to Y at 1.5 ns, 0.0005 pF; rise_transition A to Y at 1.5 ns, 0.0005 pF; fall_transition A to Y at 1.5 ns, 0.0005 pF; cell_rise A to Y at 1.5 ns, 0.0009286 pF; cell_fall A to Y at 1.5 ns, 0.0009286 pF; rise_transition A to Y at 1.5 ns, 0.0009286 pF; fall_transition A to Y at 1.5 ns, 0.0009286 pF; cell_rise A to Y at 1.5 ns, 0.0013572 pF; cell_fall A to Y at 1.5 ns, 0.0013572 pF; rise_transition A to Y at 1.5 ns, 0.0013572 pF; fall_transition A to Y at 1.5 ns, 0.0013572 pF; cell_fall A to Y at 1.5 ns, 0.0025206 pF; rise_transition A to Y at 1.5 ns, 0.0025206 pF; rise_transition A to Y at 1.5 ns, 0.003684 pF; rise_transition A to Y at 1.5 ns, 0.0173294 pF; rise_transition A to Y at 1.5 ns, 0.0246587 pF; rise_transition A to Y at 1.5 ns, 0.0427321 pF. sky130_fd_sc_hd__lpflow_inputiso1p_1: 28 of 1060; fall_transition A to X at 0.762199 ns, 0.0005 pF; fall_transition A to X at 0.762199 ns, 0.0007787 pF; fall_transition A to X at 0.762199 ns, 0.0010574 pF; rise_transition A to X at 1.1311 ns, 0.0005 pF; fall_transition A to X at 1.1311 ns, 0.0005 pF; fall_transition A to X at 1.1311 ns, 0.0007787 pF; fall_transition A to X at 1.1311 ns, 0.0010574 pF; fall_transition A to X at 1.1311 ns, 0.0016468 pF; fall_transition A to X at 1.1311 ns, 0.0022361 pF; fall_transition A to X at 1.1311 ns, 0.0034824 pF; rise_transition A to X at 1.5 ns, 0.0005 pF; fall_transition A to X at 1.5 ns, 0.0005 pF; rise_transition A to X at 1.5 ns, 0.0007787 pF; fall_transition A to X at 1.5 ns, 0.0007787 pF; rise_transition A to X at 1.5 ns, 0.0010574 pF; fall_transition A to X at 1.5 ns, 0.0010574 pF; fall_transition A to X at 1.5 ns, 0.0016468 pF; fall_transition A to X at 1.5 ns, 0.0022361 pF; fall_transition A to X at 1.5 ns, 0.0034824 pF; fall_transition A to X at 1.5 ns, 0.0047287 pF; fall_transition A to X at 1.5 ns, 0.0073644 pF; rise_transition SLEEP to X at 1.1311 ns, 0.0005 pF; fall_transition SLEEP to X at 1.1311 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.0005 pF; fall_transition SLEEP to X at 1.5 ns, 0.0005 pF; rise_transition SLEEP to X at 1.5 ns, 0.0007787 pF; fall_transition SLEEP to X at 1.5 ns, 0.0007787 pF; fall_transition SLEEP to X at 1.5 ns, 0.0010574 pF. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
