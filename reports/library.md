@@ -1,6 +1,6 @@
 # Library report
 
-Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso1p_1 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ff training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ss training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 tt training run 1057561196d29b5e, sky130_fd_sc_hd__lpflow_inputiso1p_1 ff training run 51384a999fa6ffea, sky130_fd_sc_hd__lpflow_inputiso1p_1 ss training run 51384a999fa6ffea, sky130_fd_sc_hd__lpflow_inputiso1p_1 tt training run 51384a999fa6ffea), from the inversion files of `amtis inversion`, and from the arcs, reference and qcrit_error items of build/signoff/sample/report.json. A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a bin edge is counted in the bin above it.
+Written by `amtis report` from the validation files of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso1p_1 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ff training run efbdb68896aaf228, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 ss training run efbdb68896aaf228, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 tt training run efbdb68896aaf228, sky130_fd_sc_hd__lpflow_inputiso1p_1 ff training run 1d6c34eaf3e4b8cc, sky130_fd_sc_hd__lpflow_inputiso1p_1 ss training run 1d6c34eaf3e4b8cc, sky130_fd_sc_hd__lpflow_inputiso1p_1 tt training run 1d6c34eaf3e4b8cc), from the inversion files of `amtis inversion`, and from the arcs, reference and qcrit_error items of build/signoff/sample/report.json. A predicted entry is held to its share of the bound (3% or 1 ps) at every validation point, and the median signed error (predicted minus simulated, over the simulated magnitude) of a process to 1%. Signoff's arcs items are judged by signoff against 5% or 2 ps. The histograms have bins of 0.5% from -3% to 3%, and a value on a bin edge is counted in the bin above it.
 
 ## Validation points
 
@@ -349,3 +349,56 @@ Signoff's qcrit bench searches every row of each corner's Qcrit table again on t
 | ss_150C_1v60 | schematic | 0.0781 | yes |
 | ff_n40C_1v95 | schematic | 0.0826 | no |
 | ff_150C_1v95 | schematic | 0.0837 | yes |
+
+## Timed paths
+
+Each chain of the paths bench timed by OpenSTA on the corner's library with its SPEF wires, against ngspice on signoff's models with every R and C of the same SPEF file. The arrival is from the input's 50% crossing to the end's, the end slew in the library's slew units, and the error is OpenSTA minus ngspice over ngspice. The spec row path_error bounds the worst arrival error over every chain and edge of a corner; the end slew is reported and not bounded. From build/paths/sample/CORNER.csv.
+
+signoff's path_error item: pass, 5.195 (at most 10) at ss_n40C_1v44; 11 values from 2.106 to 5.195
+
+| corner | chain | input edge | end edge | OpenSTA arrival | ngspice arrival | error | OpenSTA end slew | ngspice end slew | slew error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | iso_a | rise | fall | 0.8784 ns | 0.8882 ns | -1.10% | 0.1250 ns | 0.1460 ns | -14.40% |
+| tt_025C_1v80 | iso_a | fall | rise | 0.8588 ns | 0.8680 ns | -1.06% | 0.1200 ns | 0.1447 ns | -17.09% |
+| tt_025C_1v80 | iso_sleep | rise | fall | 0.8608 ns | 0.8906 ns | -3.35% | 0.1928 ns | 0.1935 ns | -0.36% |
+| tt_025C_1v80 | iso_sleep | fall | rise | 0.8783 ns | 0.8850 ns | -0.76% | 0.1944 ns | 0.2018 ns | -3.64% |
+| tt_100C_1v80 | iso_a | rise | fall | 0.8387 ns | 0.8471 ns | -1.00% | 0.1305 ns | 0.1538 ns | -15.14% |
+| tt_100C_1v80 | iso_a | fall | rise | 0.8637 ns | 0.8635 ns | 0.02% | 0.1291 ns | 0.1487 ns | -13.16% |
+| tt_100C_1v80 | iso_sleep | rise | fall | 0.8552 ns | 0.8818 ns | -3.01% | 0.2131 ns | 0.2148 ns | -0.78% |
+| tt_100C_1v80 | iso_sleep | fall | rise | 0.8373 ns | 0.8424 ns | -0.60% | 0.1819 ns | 0.1894 ns | -3.96% |
+| tt_n40C_1v60 | iso_a | rise | fall | 1.2890 ns | 1.2944 ns | -0.41% | 0.1439 ns | 0.1684 ns | -14.57% |
+| tt_n40C_1v60 | iso_a | fall | rise | 1.0770 ns | 1.1129 ns | -3.23% | 0.1486 ns | 0.1821 ns | -18.38% |
+| tt_n40C_1v60 | iso_sleep | rise | fall | 1.1290 ns | 1.1748 ns | -3.90% | 0.2042 ns | 0.2045 ns | -0.15% |
+| tt_n40C_1v60 | iso_sleep | fall | rise | 1.2330 ns | 1.2353 ns | -0.19% | 0.2828 ns | 0.2886 ns | -2.02% |
+| tt_060C_1v50 | iso_a | rise | fall | 1.2680 ns | 1.2901 ns | -1.72% | 0.1578 ns | 0.1939 ns | -18.61% |
+| tt_060C_1v50 | iso_a | fall | rise | 1.1920 ns | 1.2222 ns | -2.47% | 0.1551 ns | 0.1970 ns | -21.27% |
+| tt_060C_1v50 | iso_sleep | rise | fall | 1.2080 ns | 1.2610 ns | -4.20% | 0.2546 ns | 0.2568 ns | -0.87% |
+| tt_060C_1v50 | iso_sleep | fall | rise | 1.2320 ns | 1.2495 ns | -1.40% | 0.2641 ns | 0.2743 ns | -3.72% |
+| tt_150C_1v80 | iso_a | rise | fall | 0.8217 ns | 0.8318 ns | -1.21% | 0.1342 ns | 0.1589 ns | -15.53% |
+| tt_150C_1v80 | iso_a | fall | rise | 0.8609 ns | 0.8589 ns | 0.24% | 0.1377 ns | 0.1519 ns | -9.36% |
+| tt_150C_1v80 | iso_sleep | rise | fall | 0.8529 ns | 0.8791 ns | -2.98% | 0.2244 ns | 0.2286 ns | -1.85% |
+| tt_150C_1v80 | iso_sleep | fall | rise | 0.8168 ns | 0.8217 ns | -0.60% | 0.1752 ns | 0.1840 ns | -4.79% |
+| tt_150C_1v40 | iso_a | rise | fall | 1.2950 ns | 1.3253 ns | -2.28% | 0.1758 ns | 0.2208 ns | -20.37% |
+| tt_150C_1v40 | iso_a | fall | rise | 1.3010 ns | 1.3119 ns | -0.83% | 0.1811 ns | 0.2194 ns | -17.45% |
+| tt_150C_1v40 | iso_sleep | rise | fall | 1.2980 ns | 1.3505 ns | -3.89% | 0.3065 ns | 0.3098 ns | -1.06% |
+| tt_150C_1v40 | iso_sleep | fall | rise | 1.2610 ns | 1.2818 ns | -1.62% | 0.2596 ns | 0.2718 ns | -4.49% |
+| ss_100C_1v60 | iso_a | rise | fall | 1.3360 ns | 1.3633 ns | -2.00% | 0.1842 ns | 0.2263 ns | -18.62% |
+| ss_100C_1v60 | iso_a | fall | rise | 1.3670 ns | 1.3849 ns | -1.29% | 0.1732 ns | 0.2146 ns | -19.28% |
+| ss_100C_1v60 | iso_sleep | rise | fall | 1.3690 ns | 1.4183 ns | -3.48% | 0.3219 ns | 0.3233 ns | -0.45% |
+| ss_100C_1v60 | iso_sleep | fall | rise | 1.3120 ns | 1.3304 ns | -1.39% | 0.2649 ns | 0.2748 ns | -3.62% |
+| ss_n40C_1v44 | iso_a | rise | fall | 2.7200 ns | 2.7146 ns | 0.20% | 0.2330 ns | 0.2780 ns | -16.17% |
+| ss_n40C_1v44 | iso_a | fall | rise | 1.9300 ns | 2.0358 ns | -5.19% | 0.2895 ns | 0.3302 ns | -12.34% |
+| ss_n40C_1v44 | iso_sleep | rise | fall | 2.0780 ns | 2.1845 ns | -4.88% | 0.3278 ns | 0.3284 ns | -0.19% |
+| ss_n40C_1v44 | iso_sleep | fall | rise | 2.4080 ns | 2.4043 ns | 0.16% | 0.5778 ns | 0.5686 ns | 1.62% |
+| ss_150C_1v60 | iso_a | rise | fall | 1.2700 ns | 1.2905 ns | -1.59% | 0.1901 ns | 0.2330 ns | -18.41% |
+| ss_150C_1v60 | iso_a | fall | rise | 1.3560 ns | 1.3566 ns | -0.05% | 0.1849 ns | 0.2167 ns | -14.68% |
+| ss_150C_1v60 | iso_sleep | rise | fall | 1.3460 ns | 1.3874 ns | -2.98% | 0.3406 ns | 0.3429 ns | -0.67% |
+| ss_150C_1v60 | iso_sleep | fall | rise | 1.2580 ns | 1.2688 ns | -0.85% | 0.2488 ns | 0.2581 ns | -3.58% |
+| ff_n40C_1v95 | iso_a | rise | fall | 0.6923 ns | 0.6959 ns | -0.52% | 0.1021 ns | 0.1129 ns | -9.54% |
+| ff_n40C_1v95 | iso_a | fall | rise | 0.6167 ns | 0.6237 ns | -1.12% | 0.1012 ns | 0.1189 ns | -14.89% |
+| ff_n40C_1v95 | iso_sleep | rise | fall | 0.6283 ns | 0.6457 ns | -2.70% | 0.1329 ns | 0.1344 ns | -1.15% |
+| ff_n40C_1v95 | iso_sleep | fall | rise | 0.6897 ns | 0.6892 ns | 0.07% | 0.1754 ns | 0.1804 ns | -2.76% |
+| ff_150C_1v95 | iso_a | rise | fall | 0.7460 ns | 0.7505 ns | -0.60% | 0.1184 ns | 0.1310 ns | -9.64% |
+| ff_150C_1v95 | iso_a | fall | rise | 0.6556 ns | 0.6564 ns | -0.12% | 0.1233 ns | 0.1361 ns | -9.38% |
+| ff_150C_1v95 | iso_sleep | rise | fall | 0.6806 ns | 0.6952 ns | -2.11% | 0.1729 ns | 0.1764 ns | -1.99% |
+| ff_150C_1v95 | iso_sleep | fall | rise | 0.6948 ns | 0.6973 ns | -0.36% | 0.1768 ns | 0.1816 ns | -2.63% |

@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/688f3109725ec794`, 65 simulated points, session 109.6 s. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_clkinvkapwr_2` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/1cc063525c75e5ae`, 65 simulated points, session 120.8 s. Qcrit is struck on Y held high (A = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 

@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_inputiso1p_1
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_inputiso1p_1` from the session in `build/runs/sky130_fd_sc_hd__lpflow_inputiso1p_1/c7e225c59731484a`, 65 simulated points, session 161.7 s. Qcrit is struck on X held high (A = 1, SLEEP = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_inputiso1p_1` from the session in `build/runs/sky130_fd_sc_hd__lpflow_inputiso1p_1/521179d4b8a1a449`, 65 simulated points, session 176.9 s. Qcrit is struck on X held high (A = 1, SLEEP = 0), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 

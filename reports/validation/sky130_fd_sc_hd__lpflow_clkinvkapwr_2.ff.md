@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_clkinvkapwr_2, process ff
 
-Written by `amtis validate` from validation run 7835fb15df51c68c (427 s). Training run 1057561196d29b5e, index 16 slews x 16 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run 9903c298d5497786 (389 s). Training run efbdb68896aaf228, index 16 slews x 16 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 7464 predicted comparisons, worst 0.753 of the share; median signed error 0.013%.
 

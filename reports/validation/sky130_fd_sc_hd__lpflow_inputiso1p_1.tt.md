@@ -1,6 +1,6 @@
 # Validation of sky130_fd_sc_hd__lpflow_inputiso1p_1, process tt
 
-Written by `amtis validate` from validation run 8673fc66dc21b480 (538 s). Training run 51384a999fa6ffea, index 12 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
+Written by `amtis validate` from validation run c2e749ccfb611e17 (565 s). Training run 1d6c34eaf3e4b8cc, index 12 slews x 14 loads. Each predicted entry is held to 3% or 1 ps (3% for capacitances) at every validation point, and the median signed error of the predicted tables to 1%.
 
 Verdict: pass. 11340 predicted comparisons, worst 0.916 of the share; median signed error -0.051%.
 
