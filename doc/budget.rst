@@ -119,7 +119,7 @@ corner, each of eleven corners, both cells      14 s to 33 s                2636
 corner on request, tt_085C_1v65                 17 s                        2742 to 2759
 mapping                                         10 s                        2759 to 2769
 signoff run                                     51 s                        2759 to 2811
-signoff checks                                  logic 16 s, liberty 3 s, arcs 17 s, reference 15 s, faults 32 s
+signoff checks                                  logic 16 s, liberty 3 s,    arcs 17 s, reference 15 s, faults 32 s
 ==============================================  ==========================  ==========================
 
 The inputiso1p_1 chain (training, fit, validation) is the critical path at 2487 s; the other core finished the unit tests, both screenings and the clkinvkapwr_2 chain by 2267 s. Of the 2042 s of the inputiso1p_1 training session, 2026 s went into the table rows, refinements, searches and pin capacitances of the three processes as its ``results.csv`` times them, and a training point took 15.0 s (tt), 11.6 s (ss) and 13.2 s (ff) for its tables; to come under 45 minutes a training point of inputiso1p_1 has to drop by about a tenth more.
@@ -142,7 +142,7 @@ corner, each of eleven corners, both cells      14 s to 15 s                3559
 corner on request, tt_085C_1v65                 22 s                        3666 to 3687
 mapping                                         7 s                         3671 to 3677
 signoff run                                     77 s                        3677 to 3754
-signoff checks                                  spec (the qcrit bench) 37 s, faults 34 s
+signoff checks                                  spec (qcrit bench) 37 s,    faults 34 s
 ==============================================  ==========================  ==========================
 
 Qcrit took 290 s of the inputiso1p_1 training session and 232 s of the clkinvkapwr_2 one (105 points each), and 52 s and 57 s of the validation sessions (25 points each). Without it the inputiso1p_1 chain would have ended near 3220 s on this host. Bringing CI back under 60 minutes needs about 4 minutes off the inputiso1p_1 chain. The Qcrit transients run to 1.02 ns with a 2 ps maximum step whatever the load, and their stop time is the first candidate, checked against the 1 ps run as the timing rows were. That cut is not built.
@@ -240,3 +240,69 @@ signoff run                                     157 s                       3074
 ==============================================  ==========================  ==========================
 
 signoff's checks took 57 s (logic), 56 s (arcs), 64 s (spec, the qcrit and inversion benches), 90 s (faults), 18 s (reference) and 4 s (liberty). The critical path is the inputiso1p_1 chain, 2625 s from the end of the build to the end of its validation, followed by the corners and signoff (384 s). The path bench still to come has about 6 minutes left under 60 on this host.
+
+The full library on eight cores
+-------------------------------
+
+``make -k -j 8 report-library check`` ran on a fresh clone of commit ace0020 on this 8-core host on 2026-12-24, from 15:13. The clkbufkapwr_8 training was stopped 25 minutes in, when its ff load axis took a point just past its named top (the surrogate chapter), and ran again from 15:39 with the tops rounded up (commit 3a278dd) in ``make -k -j 3 build/stamps/lpflow_clkbufkapwr_8.inverted`` in the same clone. The isobufsrc_4 training was stopped at 15:57, 45 minutes in, at its twentieth ff point: its ff index had grown to 16 slews by 18 loads on eight row instances, so each point took 96 transients of six loads and 94 s to 153 s, which puts its three processes at an estimated 4 to 5 hours of one core. Neither run is a ``make library`` of a fresh clone, and ``make library`` did not finish: it needs isobufsrc_4. The host also ran the builds and a ``ctest -j 3`` of another worktree (15:50 to 15:54) and, from 16:09, a ``.ci/run`` on cores 0 and 1, with this run moved to cores 2 to 7.
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s after 15:13)
+==============================================  ==========================  ==========================
+build                                           104 s                       0 to 104
+screening, each of five cells                   185 s to 376 s              104 to 677
+ctest (one test failed, fixed in 2f5299f)       375 s                       439 to 814
+training, clkinvkapwr_2 (tt, ss, ff)            1818 s                      104 to 1922
+training, inputiso1p_1                          2458 s                      104 to 2562
+validation, clkinvkapwr_2                       455 s                       1934 to 2389
+validation, inputiso1p_1                        533 s                       2576 to 3109
+corners of the sample, eleven                   17 s to 34 s                3109 to 3166
+signoff run of the sample                       91 s                        3166 to 3257
+training, lsbuf_lh_isowell_4                    3338 s                      677 to 4015
+validation, lsbuf_lh_isowell_4                  838 s                       4030 to 4868
+training, clkbufkapwr_8, second start           4769 s                      1560 to 6329
+==============================================  ==========================  ==========================
+
+The longest chain is isobufsrc_4's, whose training alone would take several times the 60-minute aim; the next is clkbufkapwr_8's, 4769 s of training and then its validation. The aim of 60 minutes on 8 cores is missed, and ``make library`` as the README's first command does not end within this stop. Each stage runs one ngspice session a cell, as the architecture's session chapter and finding R24 hold, so more cores do not shorten a cell's chain; what shortens it is fewer transients a point.
+
+clkbufkapwr_8 before and after its grids were named, from the ``amtis characterise`` summaries of the 8-core run of ede76eb (before, a quiet host) and of this run (after, a busier host):
+
+==============================================  ==========================  ==========================
+                                                before (ede76eb)            after (3a278dd)
+==============================================  ==========================  ==========================
+row instances, tt / ss / ff                     8 / 8 / 8                   13 / 10 / 14
+table rows over more than one transient         330 / 330 / 363             0 / 0 / 0
+tables over 35 points, tt / ss / ff             964 s / 1028 s / 1132 s     770 s / 834 s / 1080 s
+a table row, tt / ss / ff                       2.75 s / 2.94 s / 2.94 s    2.20 s / 2.38 s / 2.80 s
+a training point's tables, tt / ss / ff         27.5 s / 29.4 s / 32.3 s    22.0 s / 23.8 s / 30.9 s
+refinement, tt / ss / ff                        294 s / 220 s / 260 s       178 s / 200 s / 309 s
+whole training session                          4795 s                      4769 s
+==============================================  ==========================  ==========================
+
+At review a row transient of clkbufkapwr_8 took 3.7 s on sixteen instances. Naming the grids took 14% off the table rows and 11% off the refinement, but the session as a whole took as long, because the rest of it (the ranking, the searches, the pin capacitance and Qcrit) took 1289 s against 823 s on the busier host.
+
+The paths bench in CI
+---------------------
+
+The ``.ci/run`` of commit 0298dd5 (2026-12-24, fresh clone, empty HOME, ``taskset -c 0,1``) passed with 595 tests and SIGNOFF PASS, ``make check`` in 3370 s (56.2 min). The host ran the clkbufkapwr_8 chain and the level shifter's validation and inversion on cores 2 to 7 throughout.
+
+==============================================  ==========================  ==========================
+stage                                           wall time                   from and to (s)
+==============================================  ==========================  ==========================
+build                                           286 s                       0 to 286
+ctest                                           735 s                       286 to 1021
+training, inputiso1p_1 (tt, ss, ff)             2146 s                      286 to 2432
+screening, clkinvkapwr_2                        121 s                       1021 to 1142
+screening, inputiso1p_1                         177 s                       1142 to 1319
+training, clkinvkapwr_2 (tt, ss, ff)            1335 s                      1320 to 2654
+fit, both cells                                 16 s and 16 s
+validation, inputiso1p_1                        566 s                       2448 to 3015
+validation, clkinvkapwr_2                       390 s                       2670 to 3061
+inversion, both cells                           25 s each                   3015 to 3086
+corner, each of eleven corners, both cells      12 s to 24 s                3061 to 3189
+corner on request, tt_085C_1v65                 16 s                        3179 to 3194
+mapping                                         7 s                         3189 to 3196
+signoff run                                     172 s                       3194 to 3367
+==============================================  ==========================  ==========================
+
+signoff's checks took 48 s (logic), 47 s (arcs), 82 s (spec, the qcrit, paths and inversion benches), 88 s (faults), 17 s (reference) and 5 s (liberty). The paths bench took 2.9 s to 9.2 s a corner as it printed them, 52 s over the eleven corners, against the 4 minutes allowed; its corners run side by side with those of the other benches, so the spec check grew by 18 s over the run of 5bcab8e. ctest took 735 s against 491 s, of which the new tests of this release are about 25 s; the rest is the busier host. The inputiso1p_1 chain (2729 s after the build) is the critical path, and CI's margin to 60 minutes is under 4 minutes on this host.
