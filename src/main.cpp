@@ -46,7 +46,8 @@ const char *const usage =
     "                                      and the paths bench's files in DIR (build/paths/sample)\n"
     "  inversion CELL                      model and direct crossovers of the delays at 125 C and -40 C,\n"
     "                                      every arc and process, build/inversion/CELL.csv\n"
-    "  inversion-bench CELL...             signoff's inversion bench: every cell's crossovers, then the\n"
+    "  inversion-bench [--name CONFIG] [--pending FILE] CELL...\n"
+    "                                      signoff's inversion bench: every cell's crossovers, then the\n"
     "                                      misses, arcs, tables and direct crossovers inside the domain\n"
     "  qcrit-bench DIR [--name CONFIG] [--pending FILE] CELL...\n"
     "                                      signoff's Qcrit bench at its corner: every row of the corner's\n"
@@ -190,7 +191,17 @@ int command_inversion(const Project &project, const std::vector<std::string> &ar
 
 int command_inversion_bench(const Project &project, const std::vector<std::string> &args)
 {
-    inversion_bench(project, args);
+    std::vector<std::string> names;
+    std::string config, pending = "signoff/pending";
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--name" && i + 1 < args.size())
+            config = args[++i];
+        else if (args[i] == "--pending" && i + 1 < args.size())
+            pending = args[++i];
+        else
+            names.push_back(args[i]);
+    }
+    inversion_bench(project, names, config, pending);
     return 0;
 }
 

@@ -297,15 +297,40 @@ void print_inversion(const std::string &cell, const InversionOutcome &outcome)
         std::printf("  %s\n", inversion_line(row).c_str());
 }
 
-void inversion_bench(const Project &project, const std::vector<std::string> &names)
+const PendingRow *process_left_out(const Project &project, const std::vector<PendingRow> &pending, const std::string &config,
+                                   const std::string &cell, const std::string &process)
+{
+    const PendingRow *first = nullptr;
+    for (const auto &corner : project.corners) {
+        if (corner.process != process)
+            continue;
+        const PendingRow *row = left_out_row(pending, config, cell, corner.name);
+        if (!row)
+            return nullptr;
+        if (!first)
+            first = row;
+    }
+    return first;
+}
+
+void inversion_bench(const Project &project, const std::vector<std::string> &names, const std::string &config,
+                     const std::string &pending)
 {
     if (names.empty())
         throw Error("Usage", "the inversion bench names no cell");
+    const auto listed = read_pending(project.path(pending));
     std::vector<InversionRow> all;
     for (const auto &name : names) {
         const InversionOutcome outcome = judge_inversion(project, project.cell(name), false);
         print_inversion(name, outcome);
-        all.insert(all.end(), outcome.rows.begin(), outcome.rows.end());
+        for (const auto &row : outcome.rows) {
+            if (const PendingRow *left = process_left_out(project, listed, config, row.cell, row.process)) {
+                std::printf("  not counted: %s %s to %s %s, left out of every %s corner (%s line %d)\n", row.cell.c_str(), row.from.c_str(),
+                            row.to.c_str(), row.table.c_str(), row.process.c_str(), pending.c_str(), left->line);
+                continue;
+            }
+            all.push_back(row);
+        }
     }
     const InversionCounts counts = count_inversion(all);
     std::printf("misses = %d\n", counts.misses);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/config.h"
+#include "signoff/pending.h"
 #include "inversion/crossover.h"
 #include "inversion/direct.h"
 #include "surrogate/model.h"
@@ -68,8 +69,17 @@ struct InversionCounts {
 };
 InversionCounts count_inversion(const std::vector<InversionRow> &rows);
 
+// the pending row that leaves the cell out of the library at every locked corner of the process
+// (CONFIG:liberty:CELL/CORNER/present or *:liberty:...), the one of the first corner; nullptr where a
+// corner of the process still holds the cell, or the process has no locked corner
+const PendingRow *process_left_out(const Project &project, const std::vector<PendingRow> &pending, const std::string &config,
+                                   const std::string &cell, const std::string &process);
+
 // the inversion bench (amtis inversion-bench): every cell named, its rows printed, then misses, arcs,
-// tables and crossovers as figures; the direct runs must have been made by amtis inversion
-void inversion_bench(const Project &project, const std::vector<std::string> &names);
+// tables and crossovers as figures; the direct runs must have been made by amtis inversion. The rows
+// of a process whose every corner leaves the cell out of the library are printed as left out and not
+// counted, since no written table stands on that process's surfaces.
+void inversion_bench(const Project &project, const std::vector<std::string> &names, const std::string &config = "",
+                     const std::string &pending = "signoff/pending");
 
 }  // namespace amtis

@@ -494,3 +494,33 @@ TEST(Ngspice, InversionBisectionAgainstScan)
     std::printf("cell_fall A to Y at tt: bisection %.4f V, scan %.4f V\n", bisected, scanned);
     EXPECT_NEAR(bisected, scanned, 0.003) << "bisection " << bisected << " V, scan " << scanned << " V";
 }
+
+// a process whose every locked corner leaves the cell out of the library is not counted by the bench;
+// one corner still holding the cell keeps it counted
+TEST(Inversion, ProcessLeftOutAtEveryCorner)
+{
+    const Project project = load_project(source_folder());
+    auto rows = [](std::vector<std::string> keys) {
+        std::vector<PendingRow> list;
+        int line = 0;
+        for (auto &key : keys)
+            list.push_back({key, "left out in this test, 1.1 times the window", ++line});
+        return list;
+    };
+    const std::vector<PendingRow> all_ss = rows({"lpflow:liberty:" + buffer + "/ss_100C_1v60/present", "lpflow:liberty:" + buffer +
+                                                 "/ss_n40C_1v44/present", "lpflow:liberty:" + buffer + "/ss_150C_1v60/present"});
+    const PendingRow *left = process_left_out(project, all_ss, "lpflow", buffer, "ss");
+    ASSERT_NE(left, nullptr);
+    EXPECT_EQ(left->line, 1);
+    EXPECT_EQ(process_left_out(project, all_ss, "lpflow", buffer, "tt"), nullptr);
+    EXPECT_EQ(process_left_out(project, all_ss, "sample", buffer, "ss"), nullptr);
+    EXPECT_EQ(process_left_out(project, all_ss, "lpflow", inverter, "ss"), nullptr);
+    // two of the three ss corners
+    const std::vector<PendingRow> two(all_ss.begin(), all_ss.begin() + 2);
+    EXPECT_EQ(process_left_out(project, two, "lpflow", buffer, "ss"), nullptr);
+    EXPECT_EQ(process_left_out(project, {all_ss[2], all_ss[0]}, "lpflow", buffer, "ss"), nullptr);
+    // a pattern over the process's corners, and the configuration's wildcard
+    EXPECT_NE(process_left_out(project, rows({"*:liberty:" + buffer + "/ss_*/present"}), "lpflow", buffer, "ss"), nullptr);
+    EXPECT_NE(process_left_out(project, rows({"*:liberty:" + buffer + "/ss_*/present"}), "", buffer, "ss"), nullptr);
+    EXPECT_EQ(process_left_out(project, rows({"*:liberty:" + buffer + "/ss_1*/present"}), "lpflow", buffer, "ss"), nullptr);
+}
