@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R49) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R50) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -374,6 +374,11 @@ Findings of the full library's release
      - medium
      - Pending: the key takes the grids and the entry in a release that trains every cell again, since the change moves every run key. Until then a grid is changed only with its cell's run folders removed.
      - ``RunKeyMiss.NamedGridIsInTheTrainingKey``, an expected failure of ctest with its row in ``signoff/pending``.
+   * - R50
+     - The ss surfaces of clkbufkapwr_8 put the cell_rise crossover of A to X at 1.7589 V against 1.7843 V in the direct runs, 25.4 mV apart against a window of 22.8 mV, while its ss tables pass validation at 0.856 of the share. The inversion bench counted the two misses whatever the library held.
+     - high
+     - The cell is left out of the three ss corners with a row for each, its measured error in the reason, as a validation miss would leave it. The bench does not count the rows of a process whose every corner leaves the cell out, and prints them with their pending line.
+     - ``Inversion.ProcessLeftOutAtEveryCorner``; the full library's inversion bench and its ss corners without clkbufkapwr_8.
 
 Findings while building the paths bench
 ---------------------------------------

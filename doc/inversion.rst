@@ -50,6 +50,8 @@ The inversion bench
 
 Both signoff configurations run ``amtis inversion-bench CELL...`` as the ``[[bench]]`` inversion with ``no_corners``, and judge its figures with the spec rows inversion_misses (at most 0) and inversion_crossovers (direct crossovers inside the domain, at least 1). The bench prints every row, then ``misses``, ``arcs``, ``tables`` and ``crossovers``. It fails when a cell names no inversion entry, when a cell has no validation file or the file does not cover every process of its current model, and when the direct runs are missing. It reads the models, the validation files and the direct runs and writes nothing. signoff 1.6c starts the command once for each of the eleven corners at the same time, even with ``no_corners``, which is why the runs are made beforehand by ``make inversion`` (``amtis inversion`` for each sample cell, after its validation) and the bench only reads them.
 
+A surface whose crossover misses is an accuracy miss of its cell at that process, so the cell is left out of that process's corners and stands in ``signoff/pending`` with its measured error, one row ``CONFIG:liberty:CELL/CORNER/present`` for each corner, as for a validation miss. The bench (``amtis inversion-bench [--name CONFIG] [--pending FILE] CELL...``) prints the rows of a process whose every locked corner leaves the cell out as not counted, with the pending line, and counts no miss or crossover of them, since no written table stands on that process's surfaces. A process with one corner still holding the cell is counted whole (``Inversion.ProcessLeftOutAtEveryCorner``). A pending file that is missing or garbled fails the bench.
+
 The drop_vt_term fault of both configurations (``tests/faults/drop_vt_term.patch``) takes v t, v^2 t and v t^2 out of the surface family. Its build is ``make refit``, which compiles the patched fit, fits and validates every cell again from its training and validation runs, and leaves the direct runs as they are. The bench must then fail spec:inversion_misses. A validation that finds no predicted table entry at a process (under the fault every ss entry of inputiso1p_1 is marked direct) is a miss of that process and still writes its file.
 
 Files
@@ -138,5 +140,26 @@ Tests
      - the bench fails on a cell with no validation file
    * - ``Ngspice.InversionBisectionAgainstScan``
      - the direct crossover of clkinvkapwr_2 cell_fall at tt against a scan at 10 mV steps
+
+The full library's clkbufkapwr_8 and lsbuf_lh_isowell_4, from ``amtis inversion`` in the 8-core run of this release (commit 3a278dd for clkbufkapwr_8; the budget chapter):
+
+==================  =========  =======  ==========  ==========  =======  ===========================
+cell                table      process  model       direct      window   verdict
+==================  =========  =======  ==========  ==========  =======  ===========================
+clkbufkapwr_8       cell_rise  ff       1.6923 V    1.6854 V    13.3 mV  match
+clkbufkapwr_8       cell_fall  ff       1.9442 V    1.9527 V    27.8 mV  match
+clkbufkapwr_8       cell_rise  ss       1.7589 V    1.7843 V    22.8 mV  miss, 25.4 mV apart
+clkbufkapwr_8       cell_fall  ss       none        none        24.3 mV  none, faster hot
+clkbufkapwr_8       cell_rise  tt       1.8573 V    1.8748 V    18.7 mV  match
+clkbufkapwr_8       cell_fall  tt       none        none        19.9 mV  none, faster hot
+lsbuf_lh_isowell_4 cell_rise  ff       1.7133 V    1.7136 V    9.7 mV   match
+lsbuf_lh_isowell_4 cell_fall  ff       1.9080 V    1.9211 V    18.7 mV  match
+lsbuf_lh_isowell_4 cell_rise  ss       none        none        21.3 mV  none, faster hot
+lsbuf_lh_isowell_4 cell_fall  ss       none        none        23.4 mV  none, faster hot
+lsbuf_lh_isowell_4 cell_rise  tt       none        2.0087 V    24.7 mV  none (direct beyond 2.00 V)
+lsbuf_lh_isowell_4 cell_fall  tt       none        none        29.1 mV  none, faster hot
+==================  =========  =======  ==========  ==========  =======  ===========================
+
+The ss cell_rise crossover of clkbufkapwr_8 misses by 1.11 times its window, so clkbufkapwr_8 is left out of the three ss corners of the full library and stands in ``signoff/pending`` with that error; its ss tables passed validation (0.856 of the share). The lsbuf_lh_isowell_4 tt cell_rise direct crossover lies 9 mV above the domain's top of 2.00 V and inside the window, which the bench does not count as a miss.
 
 The scan of ``Ngspice.InversionBisectionAgainstScan`` runs in a session of its own and interpolates linearly between the two scan points around the change of sign. The two must agree within 3 mV. Run on 2026-12-24 the bisection gave 1.6644 V and the scan 1.6635 V.
