@@ -318,10 +318,12 @@ void inversion_bench(const Project &project, const std::vector<std::string> &nam
 {
     if (names.empty())
         throw Error("Usage", "the inversion bench names no cell");
+    std::vector<std::pair<std::string, InversionOutcome>> outcomes;
+    for (const auto &name : names)
+        outcomes.emplace_back(name, judge_inversion(project, project.cell(name), false));
     const auto listed = read_pending(project.path(pending));
     std::vector<InversionRow> all;
-    for (const auto &name : names) {
-        const InversionOutcome outcome = judge_inversion(project, project.cell(name), false);
+    for (const auto &[name, outcome] : outcomes) {
         print_inversion(name, outcome);
         for (const auto &row : outcome.rows) {
             if (const PendingRow *left = process_left_out(project, listed, config, row.cell, row.process)) {
