@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R50) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R51) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -379,6 +379,11 @@ Findings of the full library's release
      - high
      - The cell is left out of the three ss corners with a row for each, its measured error in the reason, as a validation miss would leave it. The bench does not count the rows of a process whose every corner leaves the cell out, and prints them with their pending line.
      - ``Inversion.ProcessLeftOutAtEveryCorner``; the full library's inversion bench and its ss corners without clkbufkapwr_8.
+   * - R51
+     - A run key takes the size and modification time of every file that a session includes. For lsbuf_lh_isowell_4 that is the project's own converted netlist, whose time changes in any copy, so signoff's copy for drop_vt_term keyed another training folder and its refit of the full library failed on the level shifter.
+     - medium
+     - Pending: the project's own files are to be keyed by their content, in a release that trains again. Until then the full library's drop_vt_term refits the other three cells, and the bench reads the level shifter's own model.
+     - ``RunKeyMiss.OwnNetlistKeyedByContent``, an expected failure of ctest with its row in ``signoff/pending``; the faults check of ``signoff run signoff/lpflow.toml``.
 
 Findings while building the paths bench
 ---------------------------------------

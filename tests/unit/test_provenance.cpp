@@ -9,6 +9,8 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <filesystem>
+#include <chrono>
 #include <functional>
 #include <string>
 
@@ -162,5 +164,25 @@ TEST(RunKeyMiss, NamedGridIsInTheTrainingKey)
     const Project moved = load_project(copy_project_with("0.3051367, 0.4588118, 1.39]", "0.3051367, 0.4588118, 1.40]"));
     ASSERT_NE(named.cell(name).start_grids.at("ff").loads.back(), moved.cell(name).start_grids.at("ff").loads.back());
     EXPECT_NE(training_folder(named, named.cell(name)).hash, training_folder(moved, moved.cell(name)).hash);
+}
+
+// The run key takes the size and modification time of every file a session includes, the project's own
+// converted netlist of lsbuf_lh_isowell_4 among them, so a copy of the project with the same netlist
+// text (as signoff makes for a fault) keys another training folder, and the fault's refit finds no run.
+// A known miss, seen when drop_vt_term's refit of the full library failed on the level shifter; the
+// project's own files are to be keyed by their content in a release that trains again.
+TEST(RunKeyMiss, OwnNetlistKeyedByContent)
+{
+    namespace fs = std::filesystem;
+    const std::string name = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4";
+    const Project source = load_project(source_folder());
+    const std::string root = copy_project_with("[library]", "[library]");
+    const std::string netlist = source.cell(name).netlist;
+    fs::create_directories(fs::path(root) / fs::path(netlist).parent_path());
+    fs::copy_file(source.path(netlist), fs::path(root) / netlist);
+    fs::last_write_time(fs::path(root) / netlist, fs::last_write_time(source.path(netlist)) + std::chrono::seconds(60));
+    const Project copy = load_project(root);
+    ASSERT_EQ(read_text(source.path(netlist)), read_text(copy.path(netlist)));
+    EXPECT_EQ(training_folder(source, source.cell(name)).hash, training_folder(copy, copy.cell(name)).hash);
 }
 
