@@ -30,7 +30,7 @@ The stages can also be run alone:
 | `amtis liberty --direct CORNER [--corners A,B] [--out DIR] CELL...` | the same Liberty from the direct runs of the session at A,B, with no Qcrit table, at any corner that `amtis liberty` takes; without `--corners` the session is the description's `direct_corners` where CORNER is one of them and CORNER alone otherwise (`amtis characterise CELL --corners tt_085C_1v65`, then `amtis liberty --direct tt_085C_1v65 --out build/requested-direct CELL`) |
 | `amtis compare-direct CORNER [--corners A,B] CELL...` | nothing; builds the tables of the cells at CORNER from the models as `amtis liberty CORNER` does (reusing or running its corner session for entries marked direct) and from the direct session as `amtis liberty --direct CORNER --corners A,B` does, reads the surface table bilinearly at every entry of the direct tables and prints a Markdown table of each cell's worst error as a fraction of 5% or 2 ps, its entry and both values, and the entries compared, with those outside the surface index counted apart; fails with the errors of either command when a side is missing, and with Compare when the cells, arcs or tables differ, a value is not finite, or the corner is not written or leaves a cell out |
 | `amtis inversion CELL` | `build/inversion/CELL.csv`, for every delay table of every arc and process the crossover of the delays at 125 C and -40 C at the cell's inversion entry from its best surface and by bisection on direct runs to 5 mV, the window 2e/s and the verdict; the direct runs go to a run folder of their own (`build/runs/CELL/HASH/`) and are read again when it holds them; refuses a cell with no inversion entry, no validation file or a stale model |
-| `amtis inversion-bench CELL...` | nothing; signoff's inversion bench, which judges the cells as `amtis inversion` does from their direct runs, writes nothing, fails where the runs are missing, and prints every row, then `misses`, `arcs`, `tables` and `crossovers` |
+| `amtis inversion-bench [--name CONFIG] [--pending FILE] CELL...` | nothing; signoff's inversion bench, which judges the cells as `amtis inversion` does from their direct runs, writes nothing, fails where the runs are missing, and prints every row, then `misses`, `arcs`, `tables` and `crossovers`; the rows of a process whose every corner leaves the cell out (a row `CONFIG:liberty:CELL/CORNER/present` or `*:liberty:...` in FILE, default `signoff/pending`) are printed as not counted |
 | `amtis qcrit-bench DIR [--name CONFIG] CELL...` | nothing; signoff's qcrit bench at its corner, which searches every row of the corner's Qcrit table under DIR on signoff's models and netlists and prints `worst_fc` and `rows` |
 | `amtis paths-bench DESCRIPTION --lib DIR --out OUT [--name CONFIG] [--pending FILE]` | `OUT/CORNER.csv`; signoff's paths bench at its corner: for each chain of the description (`benches/paths/sample.toml`, `benches/paths/lpflow.toml`) a Verilog netlist, a SPEF file of its wires, an OpenSTA run on `DIR/CORNER/amtis_lpflow__CORNER.lib` and an ngspice run of the same chain on signoff's models with every R and C of the SPEF file, all in `$SIGNOFF_DIR`; prints `worst_pct` (the worst arrival error over every chain and edge), `worst_slew_pct` and `paths`; fails on any OpenSTA warning or error, a driver without parasitics other than the input, a garbled SPEF line, a failed ngspice run, or a cell missing from the library without its pending row |
 | `amtis report [--signoff JSON] [--out MD] CELL...` | `reports/library.md` and its SVG histograms under `reports/figures/`, from the validation files and the arcs items of signoff's `report.json` (default `build/signoff/sample/report.json`) |
