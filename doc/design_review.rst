@@ -382,7 +382,7 @@ Findings of the full library's release
    * - R51
      - A run key takes the size and modification time of every file that a session includes. For lsbuf_lh_isowell_4 that is the project's own converted netlist, whose time changes in any copy, so signoff's copy for drop_vt_term keyed another training folder and its refit of the full library failed on the level shifter.
      - medium
-     - Pending: the project's own files are to be keyed by their content, in a release that trains again. Until then the full library's drop_vt_term refits the other three cells, and the bench reads the level shifter's own model.
+     - Pending: the project's own files are to be keyed by their content, in a release that trains again. Until then the full library's drop_vt_term stands in ``signoff/pending``: refit without the level shifter, the patched bench cannot read the level shifter's unpatched surfaces, which hold a v^2 t term.
      - ``RunKeyMiss.OwnNetlistKeyedByContent``, an expected failure of ctest with its row in ``signoff/pending``; the faults check of ``signoff run signoff/lpflow.toml``.
 
 Findings while building the paths bench
