@@ -1,6 +1,6 @@
 # Screening of sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 
-Written by `amtis screen sky130_fd_sc_hd__lpflow_clkbufkapwr_8` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkbufkapwr_8/ba3bd59c27e1242f`, 65 simulated points, session 269.4 s. Qcrit is struck on X held high (A = 1), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
+Written by `amtis screen sky130_fd_sc_hd__lpflow_clkbufkapwr_8` from the session in `build/runs/sky130_fd_sc_hd__lpflow_clkbufkapwr_8/5db4ee0281fe55a0`, 65 simulated points, reused from an earlier run. Qcrit is struck on X held high (A = 1), with I1 at ta = 100 ps and tb = 5 ps and I2 at tau = 60.98 ps from the refit below.
 
 ## Wide variant
 
