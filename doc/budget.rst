@@ -265,6 +265,8 @@ training, clkbufkapwr_8, second start           4769 s                      1560
 
 The longest chain is isobufsrc_4's, whose training alone would take several times the 60-minute aim; the next is clkbufkapwr_8's, 4769 s of training and then its validation. The aim of 60 minutes on 8 cores is missed, and ``make library`` as the README's first command does not end within this stop. Each stage runs one ngspice session a cell, as the architecture's session chapter and finding R24 hold, so more cores do not shorten a cell's chain; what shortens it is fewer transients a point.
 
+The four cells whose training finished were then written at the eleven corners by ``amtis liberty CORNER --out build/lib --name lpflow`` six corners at a time (about 3 minutes, the corner sessions of clkbufkapwr_8 with its Qcrit searches the longest at 91 s), and again once clkbufkapwr_8 stood in the pending list at the ss corners (R50), which reused every corner session. ``signoff run signoff/lpflow.toml`` took 139 s on cores 2 to 7 and ended SIGNOFF OPEN (the surrogate chapter's full-library results and ``reports/lpflow/library.md``, written by ``amtis report`` from that run).
+
 clkbufkapwr_8 before and after its grids were named, from the ``amtis characterise`` summaries of the 8-core run of ede76eb (before, a quiet host) and of this run (after, a busier host):
 
 ==============================================  ==========================  ==========================

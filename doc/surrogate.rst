@@ -210,4 +210,23 @@ inputiso1p_1   ff       13 slews x 16 loads   4 of 1668         0.61 (fall_trans
 
 Every cell passes at every process, so all eleven corners are written from the surfaces. ``reports/validation/CELL.PROCESS.md`` gives the worst entry of every table with its point. In the CI run of commit 0eef20c (2026-12-23, fresh clone, empty HOME, ``taskset -c 0,1``), which wrote the same tables, ``signoff run signoff/sample.toml`` ended SIGNOFF PASS: logic (22 items), liberty (110), arcs (297 of 297), reference (5), rebuilt (4) and faults (2) passed. The kit medians against the 25% bound for plain netlists were 12.30% (tt_025C_1v80), 12.84% (tt_100C_1v80), 22.21% (ss_100C_1v60, a margin of 2.79 points), 19.11% (ss_n40C_1v44) and 9.63% (ff_n40C_1v95); inputiso1p_1 is furthest at every corner, at 28.1% and 26.5% at the two ss corners. The worst arcs item of each new corner, as a fraction of 5% or 2 ps, was 0.44 at ss_100C_1v60 (clkinvkapwr_2 A to Y rise slew, 19.0 ps against 19.9 ps), 0.26 at ss_n40C_1v44, 0.29 at ss_150C_1v60 (extrapolated), 0.21 at ff_n40C_1v95 and 0.16 at ff_150C_1v95 (extrapolated).
 
-``make report-library`` ran on this machine on 2026-12-23 on the sources of commit e57840f, whose measurement sources are those of 8f35fc5, with clkbufkapwr_8 as the third cell; ``reports/lpflow/library.md`` names its runs and gives its figures.
+The full library of this release was built on this 8-core host on 2026-12-24 from the sources of commits ace0020 and 3a278dd, whose code digest is that of the CI run of 0298dd5 (the budget chapter gives the stages), and ``reports/lpflow/library.md`` names its runs. isobufsrc_4 did not finish its training and stands in ``signoff/pending``. The other four cells, from their ``amtis fit`` and ``amtis validate`` lines:
+
+==================  =======  ====================  ================  ====================  ===========
+cell                process  index                 entries direct    worst of the share    worst Qcrit
+==================  =======  ====================  ================  ====================  ===========
+clkinvkapwr_2       tt       16 slews x 18 loads   173 of 1154       0.808                 0.154 fC
+clkinvkapwr_2       ss       13 slews x 15 loads   72 of 782         0.737                 0.109 fC
+clkinvkapwr_2       ff       16 slews x 16 loads   94 of 1026        0.753                 0.082 fC
+inputiso1p_1        tt       12 slews x 14 loads   89 of 1348        0.916                 0.068 fC
+inputiso1p_1        ss       11 slews x 12 loads   28 of 1060        0.904                 0.051 fC
+inputiso1p_1        ff       12 slews x 14 loads   0 of 1348         0.647                 0.039 fC
+clkbufkapwr_8       tt       10 slews x 13 loads   49 of 522         0.918                 0.197 fC
+clkbufkapwr_8       ss       10 slews x 10 loads   25 of 402         0.856                 0.228 fC
+clkbufkapwr_8       ff       11 slews x 14 loads   4 of 618          0.789                 all direct
+lsbuf_lh_isowell_4  tt       8 slews x 8 loads     0 of 258          0.442                 0.138 fC
+lsbuf_lh_isowell_4  ss       8 slews x 8 loads     3 of 258          0.585                 0.136 fC
+lsbuf_lh_isowell_4  ff       8 slews x 8 loads     0 of 258          0.402                 0.126 fC
+==================  =======  ====================  ================  ====================  ===========
+
+Every cell passes validation at every process. clkbufkapwr_8 is left out of the three ss corners because its ss surfaces miss the inversion check (the inversion chapter, R50), so the ss corners hold three cells and the others four. ``signoff run signoff/lpflow.toml`` ended SIGNOFF OPEN: lock, logic (41 items), arcs (468), reference (5) and spec (qcrit_error, path_error, inversion_misses and inversion_crossovers) passed; liberty is open on the rows of isobufsrc_4, the latch and clkbufkapwr_8 at ss, and faults on drop_vt_term, whose copy finds no training run of the level shifter (R51). The worst arcs item of each corner lies at 0.16 to 0.36 of 5% or 2 ps, the largest the lsbuf_lh_isowell_4 A to X cell_fall at ss_n40C_1v44 (815.0 ps against 800.5 ps) and its fall slew between points at tt_025C_1v80. The kit median errors are 13.26% (tt_025C_1v80), 13.91% (tt_100C_1v80), 23.48% (ss_100C_1v60), 20.22% (ss_n40C_1v44) and 9.42% (ff_n40C_1v95) against 25%; ss_100C_1v60 keeps 1.52 points.
