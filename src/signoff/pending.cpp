@@ -142,18 +142,22 @@ bool carries_figure(const std::string &reason)
 
 }  // namespace
 
-const PendingRow *left_out_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
-                               const std::string &corner)
+const PendingRow *present_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &item)
 {
-    const std::string item = cell + "/" + corner + "/present";
-    std::vector<std::string> keys{"*:liberty:" + item};
+    std::vector<std::string> keys{"*:liberty:" + item + "/present"};
     if (!config.empty())
-        keys.push_back(config + ":liberty:" + item);
+        keys.push_back(config + ":liberty:" + item + "/present");
     for (const auto &row : pending)
         for (const auto &key : keys)
             if (fnmatch(row.key.c_str(), key.c_str(), 0) == 0)
                 return &row;
     return nullptr;
+}
+
+const PendingRow *left_out_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
+                               const std::string &corner)
+{
+    return present_row(pending, config, cell + "/" + corner);
 }
 
 bool accuracy_key(const std::string &key)

@@ -14,8 +14,10 @@ struct PendingRow {
 // rows of a pending list; a row without a reason or a line with a carriage return is an error
 std::vector<PendingRow> read_pending(const std::string &path);
 
-// the row that lets a cell go from a corner's library: CONFIG:liberty:CELL/CORNER/present or
-// *:liberty:CELL/CORNER/present, each key matched as an fnmatch pattern; nullptr when there is none
+// the row CONFIG:liberty:ITEM/present or *:liberty:ITEM/present, each row's key matched as an fnmatch
+// pattern as signoff matches it (ITEM a corner, or CELL/CORNER); nullptr when there is none
+const PendingRow *present_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &item);
+// the row that lets a cell go from a corner's library: present_row of CELL/CORNER
 const PendingRow *left_out_row(const std::vector<PendingRow> &pending, const std::string &config, const std::string &cell,
                                const std::string &corner);
 

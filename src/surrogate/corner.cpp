@@ -148,14 +148,6 @@ CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std:
     return decision;
 }
 
-const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item)
-{
-    for (const auto &row : rows)
-        if (row.key == "*:liberty:" + item + "/present" || (!config.empty() && row.key == config + ":liberty:" + item + "/present"))
-            return &row;
-    return nullptr;
-}
-
 std::vector<std::string> pending_mismatches(const CornerDecision &decision, const std::vector<PendingRow> &rows,
                                             const std::string &config, const std::string &corner)
 {

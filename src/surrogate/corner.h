@@ -52,9 +52,6 @@ struct CornerDecision {
 // two-input cell; the result does not depend on the order given
 CornerDecision decide_corner(const std::vector<Cell> &cells, const std::map<std::string, CellMiss> &misses);
 
-// the row NAME:liberty:ITEM/present of the pending list, NAME the configuration's (when given) or *
-const PendingRow *present_row(const std::vector<PendingRow> &rows, const std::string &config, const std::string &item);
-
 // what the pending list must change to match the decision: a row for every cell left out of a written
 // corner, a row for a corner not written (or amtis:surrogate:CORNER/present where the configuration takes another
 // library there) and none for its cells, and no row for a corner that is written. The row that leaves a cell or

@@ -507,3 +507,19 @@ TEST(PendingKeys, AccuracyKeys)
     EXPECT_FALSE(accuracy_key("amtis:mapping"));
     EXPECT_FALSE(accuracy_key("reference"));
 }
+
+// amtis liberty, the benches and signoff read a present row alike: its key is a pattern
+TEST(PendingRowMatch, PresentRowKeyIsAPattern)
+{
+    const std::string cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+    const std::vector<PendingRow> rows{{"lpflow:liberty:" + cell + "/ss_*/present", "left out, 1.11 times the window", 1},
+                                       {"*:liberty:tt_150C_1v40/present", "not written, 1.2 times the share", 2}};
+    ASSERT_NE(present_row(rows, "lpflow", cell + "/ss_100C_1v60"), nullptr);
+    EXPECT_EQ(present_row(rows, "lpflow", cell + "/ss_100C_1v60")->line, 1);
+    EXPECT_EQ(left_out_row(rows, "lpflow", cell, "ss_n40C_1v44"), &rows[0]);
+    EXPECT_EQ(present_row(rows, "lpflow", cell + "/tt_025C_1v80"), nullptr);
+    EXPECT_EQ(present_row(rows, "sample", cell + "/ss_100C_1v60"), nullptr);
+    EXPECT_EQ(present_row(rows, "", cell + "/ss_100C_1v60"), nullptr);
+    EXPECT_EQ(present_row(rows, "sample", "tt_150C_1v40"), &rows[1]);
+    EXPECT_EQ(present_row(rows, "sample", "tt_150C_1v80"), nullptr);
+}
