@@ -131,10 +131,10 @@ test                                                   holds
 ``Sta.GarbledSpefLineFails``                           a SPEF line OpenSTA cannot parse (``*CAPX``)
 ``Sta.WarningFailsTheBench``                           a SPEF net the design does not have: OpenSTA's warning
 ``Ngspice.OneSectionWireAgainstElmore``                one section of 1000 ohm and 10 fF from a SPEF file, driven by a
-                                                       500 ps ramp: the 50% delay against R x C = 10 ps by hand,
+                                                       500 ps ramp: the 50% delay against R x C = 10 ps in closed form,
                                                        within 1%
-``Ngspice.PathsChainAgainstHandDeck``                  chain iso_a from its SPEF file against
-                                                       ``tests/cases/paths/iso_a_tt.sp``, written by hand, at tt,
+``Ngspice.PathsChainAgainstSeparateDeck``                  chain iso_a from its SPEF file against
+                                                       ``tests/cases/paths/iso_a_tt.sp``, written out apart, at tt,
                                                        1.80 V, 25 C: delays and end slews within 0.5%
 ``Ngspice.PathsBenchAtOneCorner``                      the whole bench at tt_025C_1v80; the inverter left out of the
                                                        library fails without its pending row, leaves no chain with it,
@@ -145,8 +145,8 @@ OpenSTA reads a SPEF resistor whose value is ``abc29.76`` with no warning (a pro
 the bench's own reading of the SPEF file is what fails on such a line.
 
 In a probe of this release on the committed tt_025C_1v80 sample library of commit ede76eb (before this
-release's sample was rebuilt), the single section gave 10.0000 ps against 10.0000 ps by hand, the deck
-from the SPEF file and the deck by hand gave 0.88818 ns and 0.88818 ns (rise) and 0.86801 ns and
+release's sample was rebuilt), the single section gave 10.0000 ps against 10.0000 ps in closed form, the deck
+from the SPEF file and the deck written out apart gave 0.88818 ns and 0.88818 ns (rise) and 0.86801 ns and
 0.86800 ns (fall), and the four paths of the sample came within 3.35% in arrival and 17.1% in end slew.
 The largest slew errors are those of iso_a, whose last inverter is driven through met2_500: OpenSTA gave
 0.125 ns at the end against 0.146 ns from ngspice, and with ``set_delay_calculator arnoldi`` 0.131 ns.

@@ -361,7 +361,7 @@ TEST(Sta, WarningFailsTheBench)
 }
 
 // a wire of one section driven by a straight ramp, its elements from a SPEF file: the 50% delay from
-// the ramp to the far end against the Elmore delay by hand. R = 1000 ohm and C = 10 fF give
+// the ramp to the far end against the Elmore delay in closed form. R = 1000 ohm and C = 10 fF give
 // RC = 10 ps; for a ramp of T = 500 ps the output lags the input by RC (1 - exp(-(T/2 + d)/RC)),
 // which is RC to within exp(-25).
 
@@ -388,42 +388,42 @@ TEST(Ngspice, OneSectionWireAgainstElmore)
     std::printf("one section of 1000 ohm and 10 fF: ngspice %.4f ps, Elmore %.4f ps\n", values.at("d") * 1e12, elmore * 1e12);
 }
 
-// the bench's deck of chain iso_a, from its SPEF file, against the deck written by hand in
+// the bench's deck of chain iso_a, from its SPEF file, against the deck written out apart in
 // tests/cases/paths/iso_a_tt.sp, both on the kit's tt models at 1.80 V and 25 C in one session:
 // both edges' delays and end slews within 0.5%
 
-TEST(Ngspice, PathsChainAgainstHandDeck)
+TEST(Ngspice, PathsChainAgainstSeparateDeck)
 {
     const Project p = project();
     const PathsDescription paths = read_paths(p, source_folder() + "/" + sample);
     const Chain &chain = paths.chains[0];
     const Corner corner{"tt_025C_1v80", "tt", 1.80, 25};
     const Thresholds thresholds = kit_thresholds(p, {corner}).at("tt");
-    const std::string folder = scratch_folder("paths-hand");
+    const std::string folder = scratch_folder("paths-separate");
     write_text(folder + "/header.spice", ".lib \"" + p.kit.models() + "\" tt\n.temp 25\n");
     const auto elements = read_spef(chain_spef(paths, chain, "path_iso_a"), "path_iso_a.spef");
-    // the ramp times that the hand deck takes: up at 0.1 ns, down at 4.1666667 ns, each 0.1666667 ns
+    // the ramp times that the separate deck takes: up at 0.1 ns, down at 4.1666667 ns, each 0.1666667 ns
     RampTimes ramp = ramp_times(chain, thresholds, 0.5);
     ASSERT_NEAR(ramp.rise_ramp, 0.1 / 0.6, 1e-9);
     ramp.fall_at = 4.1666667;
     ramp.stop = 8.3333333;
     write_text(folder + "/generated.cir", chain_circuit(p, chain, elements, corner, ramp, folder + "/header.spice", p.kit.netlist()));
-    std::string hand = read_text(source_folder() + "/tests/cases/paths/iso_a_tt.sp");
-    hand.replace(hand.find("\"MODELS\""), 8, "\"" + p.kit.models() + "\"");
-    hand.replace(hand.find("\"NETLIST\""), 9, "\"" + p.kit.netlist() + "\"");
-    write_text(folder + "/hand.cir", hand);
+    std::string separate = read_text(source_folder() + "/tests/cases/paths/iso_a_tt.sp");
+    separate.replace(separate.find("\"MODELS\""), 8, "\"" + p.kit.models() + "\"");
+    separate.replace(separate.find("\"NETLIST\""), 9, "\"" + p.kit.netlist() + "\"");
+    write_text(folder + "/separate.cir", separate);
 
     Chain other = chain;
-    other.name = "hand";
+    other.name = "separate";
     const std::vector<const Chain *> chains{&chain, &other};
-    const auto ends = simulate_chains(p, chains, {{chain.name, "generated.cir"}, {"hand", "hand.cir"}},
-                                      {{chain.name, ramp}, {"hand", ramp}}, corner, thresholds, folder);
+    const auto ends = simulate_chains(p, chains, {{chain.name, "generated.cir"}, {"separate", "separate.cir"}},
+                                      {{chain.name, ramp}, {"separate", ramp}}, corner, thresholds, folder);
     for (const char *edge : {"rise", "fall"}) {
-        const SpiceEnd &generated = ends.at(chain.name).at(edge), &by_hand = ends.at("hand").at(edge);
-        EXPECT_NEAR(generated.delay, by_hand.delay, 0.005 * by_hand.delay) << edge;
-        EXPECT_NEAR(generated.slew, by_hand.slew, 0.005 * by_hand.slew) << edge;
-        std::printf("iso_a %s at tt, 1.80 V, 25 C: delay %.5f ns from the SPEF, %.5f ns by hand; end slew %.5f and %.5f ns\n", edge,
-                    generated.delay, by_hand.delay, generated.slew, by_hand.slew);
+        const SpiceEnd &generated = ends.at(chain.name).at(edge), &apart = ends.at("separate").at(edge);
+        EXPECT_NEAR(generated.delay, apart.delay, 0.005 * apart.delay) << edge;
+        EXPECT_NEAR(generated.slew, apart.slew, 0.005 * apart.slew) << edge;
+        std::printf("iso_a %s at tt, 1.80 V, 25 C: delay %.5f ns from the SPEF, %.5f ns from the separate deck; end slew %.5f and %.5f ns\n", edge,
+                    generated.delay, apart.delay, generated.slew, apart.slew);
     }
 }
 

@@ -1,7 +1,8 @@
-* amtis path hand tt
-* Chain iso_a of benches/paths/sample.toml written by hand for Ngspice.PathsChainAgainstHandDeck: the
+* amtis path separate tt
+* Chain iso_a of benches/paths/sample.toml written out element by element, apart from the bench's
+* generator, for Ngspice.PathsChainAgainstSeparateDeck: the
 * kit's tt models at 1.80 V and 25 C, one supply node for every power and well pin, and each wire's
-* sections worked out by hand from the description's values per um. MODELS and NETLIST are replaced
+* sections worked out from the description's values per um. MODELS and NETLIST are replaced
 * by the test with the kit's files.
 .option scale=1e-6
 .lib "MODELS" tt
