@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R51) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
+The plan was reviewed against the requirements before the engine was built, and again by a second reading of the plan and the specification. After the engine landed the architecture's design review added the findings R12 to R15 on the changed plan, R16 to R20 on the redesigned surrogate and R21 to R31 on the changes after the surrogate landed at tt. The tables below keep every finding (R1 to R52) and every case of the second reading (S1 to S6), with the test or run that covers it. A finding whose part is not built yet is marked pending with the part that will cover it, and the unbuilt part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -384,6 +384,11 @@ Findings of the full library's release
      - medium
      - Pending: the project's own files are to be keyed by their content, in a release that trains again. Until then the full library's drop_vt_term stands in ``signoff/pending``: refit without the level shifter, the patched bench cannot read the level shifter's unpatched surfaces, which hold a v^2 t term.
      - ``RunKeyMiss.OwnNetlistKeyedByContent``, an expected failure of ctest with its row in ``signoff/pending``; the faults check of ``signoff run signoff/lpflow.toml``.
+   * - R52
+     - The inversion chapter let a user drop the 150 C corner below the 125 C crossover; the README omitted that the netlists carry no layout parasitics.
+     - medium
+     - Both now say what holds.
+     - None; documents only.
 
 Findings while building the paths bench
 ---------------------------------------

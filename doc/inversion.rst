@@ -1,7 +1,7 @@
 Temperature inversion
 =====================
 
-At a low supply the delay of a sky130 cell shortens with heat, and at a high supply it lengthens. Between the two lies the crossover voltage, where the delay at 125 C equals the delay at -40 C. Below it the cold corner and not the hot one sets the timing, so a domain signed off from -40 C to 150 C needs the crossover of every arc. ``amtis inversion CELL`` gives it for every delay table (cell_rise and cell_fall) of every combinational arc at every process, from the surfaces (the model crossover) and from direct runs (the direct crossover), and judges the one against the other.
+At a low supply the delay of a sky130 cell shortens with heat, and at a high supply it lengthens. Between the two lies the crossover voltage, where the delay at 125 C equals the delay at -40 C. Below it the -40 C corner is slower than the 125 C one. The crossover of the 150 C and -40 C delays lies at another voltage, which Amtis does not compute, so near the crossover a domain signed off from -40 C to 150 C is timed at both -40 C and 150 C. ``amtis inversion CELL`` gives the 125 C crossover for every delay table (cell_rise and cell_fall) of every combinational arc at every process, from the surfaces (the model crossover) and from direct runs (the direct crossover), and judges the one against the other.
 
 A crossover depends on the entry as well as the arc, so each cell's description names its inversion entry, a (slew, load) pair that is a point of the index of every process. The entry is therefore a table entry at every training and validation point, and its surface is fitted like any other.
 
