@@ -1,6 +1,6 @@
 # Amtis
 
-Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. The kit's SPICE netlists, and the level shifter's netlist converted from the kit's CDL, carry no layout parasitics: no wiring capacitance and no diffusion areas or perimeters, which the device models then take as zero. The tables therefore describe the cells without diffusion and wiring capacitance and are optimistic for the laid-out cells. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
+Amtis characterises the low-power cells of sky130_fd_sc_hd (the lpflow isolation cells, the KAPWR clock buffer and inverter, the isolation latch and the level shifter) in ngspice and writes per-corner Liberty that OpenSTA and Yosys read. It is written in C++17 and drives ngspice 45 with the kit's own SPICE netlists and the combined sky130 device models. These netlists, and the level shifter's netlist converted from the kit's CDL, carry no layout parasitics: no wiring capacitance and no diffusion areas or perimeters, which the device models then take as zero. The tables therefore describe the cells without layout parasitics and are optimistic for the laid-out cells. Every number in a written table comes from the project's own ngspice runs; only the header (units, thresholds, operating conditions) is read from the kit's Liberty.
 
 The method and its stages are described in the reference manual under `doc/`: `characterisation.rst` (the engine, its measurements and checks), `screening.rst` (the Plackett-Burman screening with fold-over, the strike pulses and the Qcrit search), `surrogate.rst` (training, the fitted surfaces, validation and the Liberty written from them), `qcrit.rst` (Qcrit surfaces, the Qcrit table beside each Liberty and the qcrit bench that plays it back), `inversion.rst` (the crossover of the delays at 125 C and -40 C of every arc, from the surfaces and from direct runs, and the inversion bench), `paths.rst` (the paths bench: chains of the library's cells with SPEF wires, OpenSTA against ngspice), `budget.rst` (measured times) and `design_review.rst` (the review findings and the tests that cover them). In this release the eleven corners of the locked limits (six tt, three ss, two ff) are predicted from surfaces fitted to a 7 by 5 training grid of VDD and temperature for each process, with the entries that no surface meets simulated at the corner itself. The surfaces are checked at validation points drawn by a fixed rule and at a regression point where an earlier grid missed. A cell whose surfaces miss at a validation point is left out, and a corner left without an inverter and a two-input cell is not written. Both cells of the CI sample pass at every process, so CI writes all eleven corners from the surfaces and `signoff/sample.toml` judges them, the 150 C corners marked extrapolated; `reports/library.md` gives the errors by class of arc and process, and the margin of each kit-shipped corner to the bound of signoff's reference check. `make report-library` builds the full library (`make library`, every described cell that is built), runs `signoff run signoff/lpflow.toml` and writes `reports/lpflow/library.md`. Direct runs at the kit-shipped tt corners remain as the reference mode (`make reference`), outside CI.
 
